@@ -1,0 +1,143 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+DECK_DIR = Path(__file__).parent / "decks"
+PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
+ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|failed!|singular matrix|timestep too small", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def render(template, values):
+    text = (DECK_DIR / template).read_text() if not isinstance(template, Path) else template.read_text()
+
+    def fill(match):
+        name = match.group(1)
+        if name not in values:
+            raise SpiceError(f"deck template {template} needs a value for {name}")
+        return str(values[name])
+
+    return PLACEHOLDER.sub(fill, text)
+
+
+def check_output(lines, where):
+    for line in lines:
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"ngspice reported an error in {where}: {line.strip()}")
+
+
+def parse_values(lines, names, where):
+    found = {}
+    for line in lines:
+        match = VALUE_LINE.match(line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = float(match.group(2))
+    check_output(lines, where)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"no value printed for {', '.join(missing)} in {where}")
+    return found
+
+
+def read_waveforms(path, names):
+    text = Path(path).read_text().splitlines()
+    if not text:
+        raise SpiceError(f"empty waveform file {path}")
+    header = text[0].split()
+    expected = ["time"] + list(names)
+    if [column.lower() for column in header] != [name.lower() for name in expected]:
+        raise SpiceError(f"waveform file {path} has columns {header}, expected {expected}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in text[1:]])
+    except ValueError as error:
+        raise SpiceError(f"garbled waveform file {path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(expected):
+        raise SpiceError(f"waveform file {path} holds no usable rows")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise SpiceError(f"waveform file {path} has a non-finite value or a time that does not increase")
+    return {name: data[:, index] for index, name in enumerate(expected)}
+
+
+def ngspice_path():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SpiceError("ngspice is not on PATH; it is needed for every characterization run")
+    return path
+
+
+class Session:
+    """ngspice in pipe mode, so that one model load serves every probe of a job."""
+
+    def __init__(self, deck_text, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = self.folder / "deck.sp"
+        self.deck.write_text(deck_text)
+        self.commands = open(self.folder / "commands.cir", "w")
+        self.transcript = open(self.folder / "ngspice.log", "w")
+        self.count = 0
+        self.transients = 0
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(
+            [ngspice_path(), "-p", self.deck.name],
+            cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1, env=environment)
+        self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"])
+
+    def send(self, lines):
+        self.count += 1
+        marker = f"@@piqrit {self.count}"
+        for line in lines:
+            self.commands.write(line + "\n")
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.write(f"echo {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.transcript.write("\n".join(output))
+                raise SpiceError(f"ngspice stopped before finishing {self.deck}")
+            if line.strip() == marker:
+                break
+            output.append(line.rstrip("\n"))
+        self.transcript.write("\n".join(output) + "\n")
+        self.transcript.flush()
+        check_output(output, self.deck)
+        return output
+
+    def transient(self, sources, stop, max_step, vectors, alters=()):
+        lines = [f"alter @{name}[pwl] = [ {' '.join(f'{value:.12g}' for value in pwl)} ]"
+                 for name, pwl in sources.items()]
+        lines += list(alters)
+        wave = "wave.txt"
+        lines += [f"tran {max_step:.6g} {stop:.12g} 0 {max_step:.6g}",
+                  f"wrdata {wave} {' '.join(vectors)}",
+                  "destroy all"]
+        self.send(lines)
+        self.transients += 1
+        return read_waveforms(self.folder / wave, vectors)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.commands.close()
+        self.transcript.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
