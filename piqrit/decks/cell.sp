@@ -2,7 +2,6 @@
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp}}
-.option reltol=1e-4
 
 vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0

@@ -1,0 +1,234 @@
+import re
+from pathlib import Path
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+LIBERTY_ROOT = Path("liberty/sky130")
+PG_PINS = (
+    ("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
+    ("VNB", "pwell", 'physical_connection : "device_layer";'),
+    ("VPB", "nwell", 'physical_connection : "device_layer";'),
+    ("VPWR", "primary_power", 'related_bias_pin : "VPB";'),
+)
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+def unit_scale(text, base):
+    """Seconds, farads and so on per Liberty unit, e.g. '1ns' with base 's' gives 1e-9."""
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([fpnumk]?)" + base + r"\s*", text, re.IGNORECASE)
+    if match is None:
+        raise LibertyError(f"cannot read the unit {text!r} as a multiple of {base}")
+    return float(match.group(1)) * PREFIXES[match.group(2).lower()]
+
+
+class Units:
+    def __init__(self, header):
+        attributes = header.attributes
+        self.time = unit_scale(attributes["time_unit"], "s")
+        self.voltage = unit_scale(attributes["voltage_unit"], "V")
+        self.leakage = unit_scale(attributes["leakage_power_unit"], "W")
+        value, prefix = header.capacitive_load_unit
+        self.capacitance = unit_scale(f"{value}{prefix}", "f")
+        self.energy = self.capacitance * self.voltage ** 2
+
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("    " * self.depth + text)
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, name, template, index_1, values, index_2=None):
+        self.open(f'{name} ("{template}")')
+        self.line(f'index_1 ("{row(index_1)}");')
+        if index_2 is None:
+            self.line(f'values ("{row(values)}");')
+        else:
+            self.line(f'index_2 ("{row(index_2)}");')
+            rows = [f'"{row(values_row)}"' for values_row in values]
+            self.line("values (" + ", \\\n".join(rows) + ");")
+        self.close()
+
+
+def check_table(name, values):
+    flat = [value for values_row in values for value in (values_row if isinstance(values_row, list) else [values_row])]
+    if not flat or any(value is None for value in flat):
+        raise LibertyError(f"table {name} has a missing value")
+    return values
+
+
+def write_library(cell, corner, header, results, command):
+    units = Units(header)
+    slews = [value * 1e-9 / units.time for value in corner.slews_ns]
+    loads = [value * 1e-12 / units.capacitance for value in corner.loads_pf]
+    constraint_slews = [slews[0], slews[len(slews) // 2], slews[-1]]
+    attributes = header.attributes
+    out = Writer()
+    out.line(f"/* written by {command} from piqrit's own ngspice runs; do not edit */")
+    out.open(f'library ("piqrit_{cell.name}_{corner.name}")')
+    out.line('technology ("cmos");')
+    out.line('delay_model : "table_lookup";')
+    for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        out.line(f'{key} : "{attributes[key]}";')
+    value, prefix = header.capacitive_load_unit
+    out.line(f'capacitive_load_unit ({number(value)}, "{prefix}");')
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+        out.line(f"{key} : {number(attributes[key])};")
+    out.line(f"nom_process : {number(header.nom_process)};")
+    out.line(f"nom_voltage : {number(corner.vdd)};")
+    out.line(f"nom_temperature : {number(corner.temp)};")
+    out.open(f'operating_conditions ("{corner.name}")')
+    out.line(f"process : {number(header.nom_process)};")
+    out.line(f"voltage : {number(corner.vdd)};")
+    out.line(f"temperature : {number(corner.temp)};")
+    out.close()
+    out.line(f'default_operating_conditions : "{corner.name}";')
+    for pin, level in (("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)):
+        out.line(f'voltage_map ("{pin}", {number(level)});')
+    out.open('lu_table_template ("delay_7x7")')
+    out.line('variable_1 : "input_net_transition";')
+    out.line('variable_2 : "total_output_net_capacitance";')
+    out.line(f'index_1 ("{row(slews)}");')
+    out.line(f'index_2 ("{row(loads)}");')
+    out.close()
+    out.open('power_lut_template ("energy_7x7")')
+    out.line('variable_1 : "input_transition_time";')
+    out.line('variable_2 : "total_output_net_capacitance";')
+    out.line(f'index_1 ("{row(slews)}");')
+    out.line(f'index_2 ("{row(loads)}");')
+    out.close()
+    if cell.latch is not None:
+        out.open('lu_table_template ("constraint_3x3")')
+        out.line('variable_1 : "related_pin_transition";')
+        out.line('variable_2 : "constrained_pin_transition";')
+        out.line(f'index_1 ("{row(constraint_slews)}");')
+        out.line(f'index_2 ("{row(constraint_slews)}");')
+        out.close()
+        out.open('lu_table_template ("pulse_3")')
+        out.line('variable_1 : "related_pin_transition";')
+        out.line(f'index_1 ("{row(constraint_slews)}");')
+        out.close()
+    write_cell(out, cell, corner, results, units, slews, loads, constraint_slews)
+    out.close()
+    return "\n".join(out.lines) + "\n"
+
+
+def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews):
+    leakage = results["leakage"]
+    missing = [state for state in cell.leakage if state not in leakage]
+    if missing:
+        raise LibertyError(f"{cell.name} at {corner.name}: no leakage for {missing}")
+    out.open(f'cell ("{cell.name}")')
+    out.line(f"area : {number(cell.area)};")
+    out.line(f"cell_leakage_power : {number(sum(leakage.values()) / len(leakage) / units.leakage)};")
+    for state in cell.leakage:
+        out.open("leakage_power ()")
+        out.line(f'when : "{state}";')
+        out.line(f"value : {number(leakage[state] / units.leakage)};")
+        out.close()
+    for pin, kind, extra in PG_PINS:
+        out.open(f'pg_pin ("{pin}")')
+        out.line(f'pg_type : "{kind}";')
+        out.line(extra)
+        out.line(f'voltage_name : "{pin}";')
+        out.close()
+    if cell.latch is not None:
+        out.open(f'latch ("{cell.latch.state[0]}", "{cell.latch.state[1]}")')
+        out.line(f'enable : "{cell.latch.enable}";')
+        out.line(f'data_in : "{cell.latch.data_in}";')
+        out.close()
+    for pin in cell.inputs:
+        capacitance = results["capacitance"].get(pin)
+        if not capacitance:
+            raise LibertyError(f"{cell.name} at {corner.name}: no capacitance measured on {pin}")
+        rise = capacitance["rise"] / units.capacitance
+        fall = capacitance["fall"] / units.capacitance
+        out.open(f'pin ("{pin}")')
+        out.line('direction : "input";')
+        if cell.latch is not None and pin == cell.latch.enable:
+            out.line('clock : "true";')
+        out.line(f"capacitance : {number((rise + fall) / 2)};")
+        out.line(f"rise_capacitance : {number(rise)};")
+        out.line(f"fall_capacitance : {number(fall)};")
+        out.line(f"max_transition : {number(slews[-1])};")
+        out.line('related_power_pin : "VPWR";')
+        out.line('related_ground_pin : "VGND";')
+        if cell.latch is not None and pin == cell.latch.data_in:
+            write_constraints(out, cell, results, units, constraint_slews)
+        if cell.latch is not None and pin == cell.latch.enable:
+            widths = check_table("min_pulse_width", results["pulse"]["min_pulse_width_high"])
+            out.open("timing ()")
+            out.line(f'related_pin : "{pin}";')
+            out.line('timing_type : "min_pulse_width";')
+            out.table("rise_constraint", "pulse_3", constraint_slews, [value / units.time for value in widths])
+            out.close()
+        out.close()
+    for pin, function in cell.outputs.items():
+        out.open(f'pin ("{pin}")')
+        out.line('direction : "output";')
+        out.line(f'function : "{function}";')
+        out.line(f"max_capacitance : {number(loads[-1])};")
+        out.line('related_power_pin : "VPWR";')
+        out.line('related_ground_pin : "VGND";')
+        for arc in cell.arcs:
+            if arc.output != pin:
+                continue
+            tables = results["arcs"][f"arc:{arc.related}:{arc.output}"]
+            out.open("timing ()")
+            out.line(f'related_pin : "{arc.related}";')
+            out.line(f'timing_sense : "{arc.sense}";')
+            out.line(f'timing_type : "{"rising_edge" if arc.kind == "enable" else "combinational"}";')
+            for name in ARC_TABLES:
+                values = check_table(name, tables[name])
+                out.table(name, "delay_7x7", slews, [[value / units.time for value in values_row]
+                                                     for values_row in values], loads)
+            out.close()
+            out.open("internal_power ()")
+            out.line(f'related_pin : "{arc.related}";')
+            for name in ("rise_power", "fall_power"):
+                values = check_table(name, tables[name])
+                out.table(name, "energy_7x7", slews, [[value / units.energy for value in values_row]
+                                                      for values_row in values], loads)
+            out.close()
+        out.close()
+    out.close()
+
+
+def write_constraints(out, cell, results, units, constraint_slews):
+    constraints = results["constraints"]
+    for kind in ("setup", "hold"):
+        out.open("timing ()")
+        out.line(f'related_pin : "{cell.latch.enable}";')
+        out.line(f'timing_type : "{kind}_falling";')
+        for edge in ("rise", "fall"):
+            values = check_table(f"{kind}_{edge}", constraints.get(f"{kind}_{edge}"))
+            out.table(f"{edge}_constraint", "constraint_3x3", constraint_slews,
+                      [[value / units.time for value in values_row] for values_row in values], constraint_slews)
+        out.close()
+
+
+def library_path(cell_name, corner_name, root=LIBERTY_ROOT):
+    return Path(root) / corner_name / f"{cell_name}.lib"
