@@ -34,6 +34,21 @@ class Conditions:
     models: str
 
 
+def full_ramp(slew, thresholds, edge="rise"):
+    """Length of a straight ramp whose threshold-to-threshold time is the table index."""
+    lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100
+    upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100
+    return slew * thresholds["slew_derate_from_library"] / (upper - lower)
+
+
+def on_time(delay, reference_delay):
+    return delay is not None and delay <= (1 + PUSH_OUT) * reference_delay
+
+
+def holds_value(level, target, vdd):
+    return abs(level - target) <= CAPTURED * vdd
+
+
 def source_name(pin):
     return f"v_{pin.lower()}"
 
@@ -72,9 +87,7 @@ class Bench:
         return self.session.transients
 
     def ramp(self, slew, edge="rise"):
-        lower = self.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100
-        upper = self.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100
-        return slew * self.thresholds["slew_derate_from_library"] / (upper - lower)
+        return full_ramp(slew, self.thresholds, edge)
 
     def level(self, kind, edge):
         return self.vdd * self.thresholds[f"{kind}_threshold_pct_{edge}"] / 100
@@ -308,7 +321,7 @@ class LatchProbe:
         return measure.crossing(waves.time, waves.v(self.latch.output), self.level, self.data_edge)
 
     def ends_at(self, waves, stop, value):
-        return abs(waves.at(self.latch.output, stop) - value) <= CAPTURED * self.vdd
+        return holds_value(waves.at(self.latch.output, stop), value, self.vdd)
 
     def reference(self):
         """Data to output delay with the latch transparent long enough."""
@@ -323,8 +336,8 @@ class LatchProbe:
     def setup_passes(self, offset, reference_delay):
         waves, change, stop = self.simulate(offset)
         crossed = self.output_crossing(waves)
-        on_time = crossed is not None and crossed - change <= (1 + PUSH_OUT) * reference_delay
-        return on_time and self.ends_at(waves, stop, self.new)
+        delay = None if crossed is None else crossed - change
+        return on_time(delay, reference_delay) and self.ends_at(waves, stop, self.new)
 
     def hold_passes(self, offset):
         waves, change, stop = self.simulate(offset)
@@ -381,7 +394,7 @@ def pulse_width_table(bench):
             stop = opening + max(width, 0.0) + ramp + wait
             waves = bench.run({latch.enable: enable, latch.data_in: data}, {latch.output: conditions.loads[0]}, stop)
             crossed = measure.crossing(waves.time, waves.v(latch.output), bench.level("output", "rise"), "rise")
-            captured = abs(waves.at(latch.output, stop) - bench.vdd) <= CAPTURED * bench.vdd
+            captured = holds_value(waves.at(latch.output, stop), bench.vdd, bench.vdd)
             return (None if crossed is None else crossed - opening), captured
 
         relaxed = ramp + 2 * wait
@@ -393,7 +406,7 @@ def pulse_width_table(bench):
 
         def passes(width):
             delay, captured = simulate(width)
-            return delay is not None and delay <= (1 + PUSH_OUT) * reference_delay and captured
+            return on_time(delay, reference_delay) and captured
 
         try:
             bracket = bisect(passes, passing=relaxed, failing=0.0, resolution=step,

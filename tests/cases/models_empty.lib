@@ -1,0 +1,3 @@
+* no devices: the test cells hold only ideal elements
+.lib tt
+.endl tt

@@ -1,0 +1,52 @@
+import pytest
+
+from piqrit import kit
+from conftest import CASES
+
+
+def test_every_shipped_header_reads(headers):
+    assert len(headers) >= 6
+    for header in headers:
+        assert header.library == kit.LIBRARY_PREFIX + header.corner
+        assert header.process == header.corner.split("_")[0]
+        assert header.nom_process == 1.0
+
+
+def test_ccsnoise_copies_are_skipped(headers):
+    assert not any("ccsnoise" in header.path for header in headers)
+
+
+def test_lowest_supply_is_least_voltage(headers):
+    lowest = kit.lowest_shipped_supply(headers)
+    assert all(lowest.voltage <= header.voltage for header in headers)
+    assert lowest.process == "ss"
+
+
+def test_lowest_supply_picks_least_in_either_order(headers):
+    high = max(headers, key=lambda header: header.voltage)
+    low = min(headers, key=lambda header: header.voltage)
+    assert kit.lowest_shipped_supply([high, low]) is low
+    assert kit.lowest_shipped_supply([low, high]) is low
+
+
+def test_case_header_reads():
+    header = kit.read_header(CASES / "header_good.lib")
+    assert (header.corner, header.process, header.voltage, header.temperature) == ("tt_025C_1v80", "tt", 1.8, 25)
+    assert header.attributes["slew_lower_threshold_pct_rise"] == 20
+    assert header.capacitive_load_unit == (1.0, "pf")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("header_garbled.lib", "does not parse"),
+    ("header_nokit.lib", "no known process"),
+    ("header_mismatch.lib", "does not match"),
+    ("header_no_threshold.lib", "input_threshold_pct_rise"),
+])
+def test_bad_header_fails(name, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_header(CASES / name)
+
+
+def test_missing_header_file_fails():
+    with pytest.raises(kit.KitError, match="no_such_header"):
+        kit.read_header(CASES / "no_such_header.lib")
