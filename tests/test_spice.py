@@ -1,0 +1,61 @@
+import pytest
+
+from piqrit import spice
+from conftest import CASES
+
+
+def test_values_are_parsed():
+    lines = ["ngspice 3 -> print delay", "delay = 1.25e-10", "slew = 3.0e-11"]
+    assert spice.parse_values(lines, ["delay", "slew"], "deck") == {"delay": 1.25e-10, "slew": 3.0e-11}
+
+
+def test_missing_value_fails():
+    with pytest.raises(spice.SpiceError, match="no value printed for slew"):
+        spice.parse_values(["delay = 1.25e-10"], ["delay", "slew"], "deck")
+
+
+def test_failed_measure_fails():
+    lines = ["Error: measure  delay  trig(TRIG) : out of interval",
+             " meas tran delay trig v(a) val=0.9 rise=3 targ v(x) val=0.9 rise=1 failed!", "slew = 3e-11"]
+    with pytest.raises(spice.SpiceError, match="error"):
+        spice.parse_values(lines, ["slew"], "deck")
+
+
+def test_ngspice_error_line_fails():
+    lines = ['doAnalyses: TRAN:  Timestep too small; time = 9.2e-09, timestep = 1.25e-24: trouble with node "q"',
+             "delay = 1e-10"]
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        spice.parse_values(lines, ["delay"], "deck")
+
+
+def test_render_needs_every_value():
+    with pytest.raises(spice.SpiceError, match="needs a value for corner"):
+        spice.render("cell.sp", {"cell": "x"})
+
+
+def test_waveform_file_is_read(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 0\n 1e-9 1.8\n")
+    data = spice.read_waveforms(path, ["v(a)"])
+    assert list(data["v(a)"]) == [0.0, 1.8]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(b)\n 0 0\n 1e-9 1\n", "columns"),
+    (" time v(a)\n 0 0\n 1e-9 garbled\n", "garbled"),
+    (" time v(a)\n 0 0\n 0 1\n", "does not increase"),
+    (" time v(a)\n 0 0\n", "no usable rows"),
+])
+def test_bad_waveform_file_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_waveforms(path, ["v(a)"])
+
+
+def test_session_reports_simulation_error(tmp_path):
+    deck = f'* broken\n.lib "{CASES / "models_empty.lib"}" tt\nv1 a 0 1\nr1 a 0 1k\n.end\n'
+    with spice.Session(deck, tmp_path) as session:
+        with pytest.raises(spice.SpiceError):
+            session.send(["tran 1p 1n", "meas tran x find v(nonexistent) at=0.5n"])
