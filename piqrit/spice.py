@@ -62,8 +62,9 @@ def read_waveforms(path, names):
         raise SpiceError(f"garbled waveform file {path}: {error}") from None
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(expected):
         raise SpiceError(f"waveform file {path} holds no usable rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise SpiceError(f"waveform file {path} has a non-finite value or a time that does not increase")
+    # ngspice can print a few points of one time where it cuts its step at a breakpoint
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] <= data[0, 0]:
+        raise SpiceError(f"waveform file {path} has a non-finite value or a time that goes back")
     return {name: data[:, index] for index, name in enumerate(expected)}
 
 

@@ -44,7 +44,8 @@ def test_waveform_file_is_read(tmp_path):
     ("", "empty"),
     (" time v(b)\n 0 0\n 1e-9 1\n", "columns"),
     (" time v(a)\n 0 0\n 1e-9 garbled\n", "garbled"),
-    (" time v(a)\n 0 0\n 0 1\n", "does not increase"),
+    (" time v(a)\n 0 0\n 1e-9 1\n 0.5e-9 1\n", "goes back"),
+    (" time v(a)\n 0 nan\n 1e-9 1\n", "non-finite"),
     (" time v(a)\n 0 0\n", "no usable rows"),
 ])
 def test_bad_waveform_file_fails(tmp_path, text, message):

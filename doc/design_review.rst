@@ -1,0 +1,114 @@
+Design review
+=============
+
+The architecture was reviewed before any design work, and a second review of the plan added cases 1 to 4
+at the foot of the table. Each row gives the failing case, its severity, the fix taken into the plan, and
+the test or run that covers it. Where the part is not built yet, the row names its entry in
+signoff/pending instead, and the rule stands in that entry's reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test, run or pending row
+   * - DR1
+     - storage_6t at sensor_coldstart struck near Qcrit sits at its metastable point for tens of
+       nanoseconds, so a decision at a fixed early time is undecided in about a third of bisections.
+     - high
+     - each strike is decided by the sign of v(node) minus v(complement) at the end of a per-corner
+       window, and a difference under 2 % of VDD ends the bisection at that charge
+     - not built: ``piqrit:qcrit``
+   * - DR2
+     - the 4-sigma quantile lies about 1.8 sigma beyond every simulated instance, so a held-back check
+       cannot see the surrogate's error there
+     - high
+     - the most probable shift vector and the 4 nearest draws are played back with ``alter`` of delvto
+     - not built: ``piqrit:qcrit``
+   * - DR3
+     - pairs against the centre row share one device per column, and their chi-squared interval covered
+       the true sigma only about half the time
+     - high
+     - chi-squared limits only from disjoint neighbour pairs; the centre pairings carry no limits
+     - not built: ``piqrit:variability``
+   * - DR4
+     - a setup bisection probes a failing offset, Q never changes, and a rule that stops on a missing
+       crossing stops every sequential cell at its first failing probe
+     - high
+     - inside a bisection a missing crossing or more than 10 % push-out is a failing probe; only the
+       relaxed reference probe without a crossing stops the cell
+     - the CI sample writes sky130_fd_sc_hd__dlxtp_1 with setup, hold and min_pulse_width tables at
+       sensor_sleep and tt_025C_1v80; tg_latch, keeper_latch and storage_6t are pending
+       (``piqrit:cell:*``)
+   * - DR5
+     - every shipped header gives ``process : 1.0``, so the model section cannot come from it
+     - medium
+     - the process comes from the operating_conditions prefix, checked against the library name, and
+       1.0 stays as nom_process
+     - tests/test_kit.py: ``test_every_shipped_header_reads`` and ``test_bad_header_fails`` with the
+       name nokit_025C_1v80 and a mismatched name
+   * - DR6
+     - the nfet_01v8 mismatch carries a geometry factor (4.15 at 0.42/0.15) that pfet_01v8 lacks, so
+       one rule for both misjudges one of them
+     - medium
+     - the expected sigma comes from each device type's own delvto expression, and AVT is compared with
+       the kit for pfet_01v8 only
+     - not built: ``piqrit:variability``
+   * - DR7
+     - raising delvto by 30 mV moves the pfet_01v8 threshold magnitude by -27.4 mV
+     - medium
+     - delvto and the extracted shift are compared by a fitted slope and residual for each type
+     - not built: ``piqrit:variability``
+   * - DR8
+     - files holding several cells cannot equal a CI rebuild of a sample of cells
+     - medium
+     - one library per cell and corner, and ``[[rebuilt]]`` names exactly the sample's files
+     - signoff's rebuilt check in ``make test``
+   * - DR9
+     - 7 by 7 constraint tables cost three to four times the plan's transient budget
+     - medium
+     - 3 by 3 constraint tables, one job per constraint table
+     - transients and minutes for each cell and corner in the closing note of the first
+       characterization issue
+   * - DR10
+     - CI had no budget, and the pull-down fault would rerun every cell-corner
+     - medium
+     - a CI budget table, and one fresh storage_6t Qcrit deck for the pull-down fault
+     - CI step times in the closing note of each issue that changes CI; the fault is pending
+       (``piqrit:fault:*``)
+   * - DR11
+     - 200 bootstrap resamples move the band edges by about 15 % with the seed
+     - low
+     - 1000 resamples in the main job, 200 in CI, each edge printed with its Monte Carlo spread
+     - not built: ``piqrit:qcrit``
+   * - 1
+     - a latch hold probe in which D rises, Q follows, and D falls back before GATE closes passes a rule
+       that only asks whether Q reached a new value, and a removal probe that correctly keeps Q reset
+       fails it
+     - high
+     - the pass rule is set for each constraint: latch setup measures D-to-Q push-out and needs the new
+       value held after GATE closes; hold needs Q never to cross the output threshold and to keep the
+       old value; pulse width needs the new value loaded; removal will need Q to stay reset
+     - the dlxtp_1 benches (piqrit/characterize/benches.py) and tests/test_benches.py for the limits;
+       removal on dfrtp_1 is pending (``piqrit:cell:sky130_fd_sc_hd__dfrtp_1``)
+   * - 2
+     - the 40 ns Qcrit window at sensor_coldstart is shorter than the latch's 50 ns time constant, so a
+       mismatched instance that recovers is recorded as a flip
+     - high
+     - a window of at least 10 time constants and a decision only near opposite rails, extended a
+       bounded number of times otherwise; the window sits in the locked limits file too
+     - not built: ``piqrit:qcrit:sensor_coldstart_window``
+   * - 3
+     - storage_6t setup and WL pulse width measured with light outputs fail a write into the permitted
+       10 fF sense load
+     - medium
+     - setup and minimum WL width with 10 fF on Q and Q_N, hold unloaded, max_capacitance 10 fF
+     - not built: ``piqrit:cell:storage_6t``
+   * - 4
+     - the storage_6t view times BL only, so a late BL_N passes OpenSTA while the write fails
+     - medium
+     - setup, hold and delay arcs for BL_N as well as BL, each with the other bit line settled
+     - not built: ``piqrit:cell:storage_6t``

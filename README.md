@@ -1,0 +1,55 @@
+# piqrit
+
+Piqrit characterizes a small sky130 cell set at low-voltage corners for sensor chips that run well below
+the supplies of the shipped sky130_fd_sc_hd corners. It writes ngspice decks from templates, runs them on
+the PDK's own device models, and turns the simulated waveforms into NLDM Liberty files, one library per
+cell and corner. Device variability and soft-error critical charge are planned studies of the same kit
+and are listed in signoff/pending until they are built.
+
+## Set-up and use
+
+Two commands do all the set-up. Each creates `.venv` and installs the package with numpy, scipy, pandas,
+scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
+
+| command | what it does |
+|---|---|
+| `make library` | the main job: every built cell at every built corner, written to liberty/sky130/CORNER/CELL.lib |
+| `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, and `signoff run` |
+
+`make library JOBS=N` limits the parallel ngspice runs (default: the number of cores).
+
+The `piqrit` command has two subcommands.
+
+| subcommand | options | output |
+|---|---|---|
+| `piqrit corners` | `--spec FILE` | the shipped and project corners in one table, temperatures outside -40 to 125 C flagged, and the lowest shipped supply as read |
+| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--out DIR` | Liberty libraries and a progress line for every finished table |
+
+## Tools
+
+The project needs these tools on PATH, and a missing one stops the run with its name:
+
+- ngspice, which runs every deck,
+- OpenSTA (`sta`) and Yosys, which read every written library inside signoff's liberty check,
+- `signoff`, the project's sign-off command. It re-simulates the written tables and judges them.
+  Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on
+  signoff/pending, which CI prints.
+
+The PDK is found through `$PDK_ROOT` (and `$PDK`, default sky130A). The anchor cells are characterized on
+the netlist that `signoff extract signoff/piqrit_sky130.toml CELL` writes to build/extracted, so the
+Liberty and signoff's re-simulation use the same netlist.
+
+## Layout
+
+| path | contents |
+|---|---|
+| piqrit/kit.py, piqrit/corners.py | the shipped Liberty headers and the corner specification |
+| piqrit/spice.py, piqrit/pool.py | deck rendering, ngspice in pipe mode, one run folder and one thread a job |
+| piqrit/characterize/ | cell descriptions, benches, measurements and the bisection |
+| piqrit/liberty.py | the Liberty writer |
+| piqrit/decks/ | SPICE deck templates |
+| cells/sky130/ | own cell netlists and the TOML description of every cell |
+| corners/sky130.toml | the corners and their table indices |
+| liberty/sky130/ | committed Liberty, one library per cell and corner |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | the reference manual and the design review table |
