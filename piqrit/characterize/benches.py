@@ -423,8 +423,6 @@ def leakage_states(bench):
     settle = 20 * bench.conditions.wait
     results = {}
     steep = bench.ramp(bench.conditions.slews[0])
-    # trapezoidal integration rings on the supply current at this long step, so leakage runs use gear
-    bench.session.send(["option method=gear"])
     for state in cell.leakage:
         levels = parse_state(state, cell)
         waves_in = {}

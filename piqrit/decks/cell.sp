@@ -2,6 +2,7 @@
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp}}
+.option method=gear
 
 vpwr vpwr 0 {{vdd}}
 vgnd vgnd 0 0
