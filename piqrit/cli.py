@@ -8,6 +8,7 @@ from piqrit.characterize.cells import CellError, find_cell
 from piqrit.characterize.run import CharacterizeError, characterize
 from piqrit.corners import CORNER_FILE, CornerError, corners_main, load_corners
 from piqrit.liberty import LIBERTY_ROOT, LibertyError, library_path, write_library
+from piqrit.pending import pending_main
 from piqrit.pool import JobError, worker_count
 
 
@@ -49,9 +50,9 @@ def characterize_main(argv):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    commands = {"corners": corners_main, "characterize": characterize_main}
+    commands = {"corners": corners_main, "characterize": characterize_main, "pending": pending_main}
     if not argv or argv[0] not in commands:
-        print("usage: piqrit {corners,characterize} [options]", file=sys.stderr)
+        print("usage: piqrit {corners,characterize,pending} [options]", file=sys.stderr)
         return 2
     return commands[argv[0]](argv[1:])
 

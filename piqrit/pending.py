@@ -1,0 +1,56 @@
+import re
+import sys
+from pathlib import Path
+
+PENDING = Path("signoff/pending")
+# signoff's reference check is the kit median, its arcs check the unseen points
+GATE_CHECKS = ("reference", "arcs")
+GATE_WORDS = re.compile(r"kit_median|median_error|held_out|heldout|timed_path|paths", re.IGNORECASE)
+ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+def read_pending(path=PENDING):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PendingError(f"cannot read the pending list: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = ROW.match(line)
+        if match is None or ":" not in match.group(1):
+            raise PendingError(f"{path}:{number}: a row needs a NAME:CHECK key and a reason")
+        rows.append((match.group(1), match.group(2).strip()))
+    return rows
+
+
+def accuracy_gates(rows):
+    gates = []
+    for key, reason in rows:
+        parts = key.split(":")
+        if parts[1] in GATE_CHECKS or GATE_WORDS.search(key):
+            gates.append(key)
+    return gates
+
+
+def pending_main(argv=None):
+    path = Path(argv[0]) if argv else PENDING
+    try:
+        rows = read_pending(path)
+    except PendingError as error:
+        print(f"piqrit pending: {error}", file=sys.stderr)
+        return 1
+    for key, reason in rows:
+        print(f"{key}  {reason}")
+    gates = accuracy_gates(rows)
+    if gates:
+        print(f"piqrit pending: accuracy gates may not stand on the pending list: {', '.join(gates)}",
+              file=sys.stderr)
+        return 1
+    print(f"{len(rows)} pending rows, no accuracy gate among them")
+    return 0

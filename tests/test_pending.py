@@ -1,0 +1,25 @@
+import pytest
+
+from piqrit import pending
+from conftest import CASES
+
+
+def test_project_list_reads_and_holds_no_gate():
+    rows = pending.read_pending()
+    assert rows and not pending.accuracy_gates(rows)
+
+
+@pytest.mark.parametrize("name, gate", [("pending_gate.txt", "piqrit_sky130:reference:tt_025C_1v80"),
+                                        ("pending_paths.txt", "piqrit:timed_paths")])
+def test_accuracy_gate_on_list_fails(name, gate):
+    assert pending.accuracy_gates(pending.read_pending(CASES / name)) == [gate]
+    assert pending.pending_main([str(CASES / name)]) == 1
+
+
+def test_row_without_reason_fails():
+    with pytest.raises(pending.PendingError, match="needs a NAME:CHECK key and a reason"):
+        pending.read_pending(CASES / "pending_garbled.txt")
+
+
+def test_missing_list_fails():
+    assert pending.pending_main([str(CASES / "no_such_pending")]) == 1
