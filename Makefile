@@ -25,7 +25,7 @@ extract:
 library: $(BIN)/piqrit extract
 	$(BIN)/piqrit characterize $(cell_args) $(corner_args) $(job_args)
 
-unit: $(BIN)/piqrit
+unit: $(BIN)/piqrit extract
 	$(BIN)/python -m pytest -q tests
 
 sample: $(BIN)/piqrit extract

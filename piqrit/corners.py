@@ -27,6 +27,7 @@ class Corner:
     use: str
     slews_ns: tuple
     loads_pf: tuple
+    max_step_ps: float
     shipped: bool
 
 
@@ -64,7 +65,8 @@ def load_corners(path, headers):
             tau_fall=float(_field(params, "tau_fall", where)),
             qcrit_window=float(_field(params, "qcrit_window", where)), use=_field(entry, "use", where),
             slews_ns=_grid(_field(grid, "slew_ns", where), "slew_ns", where),
-            loads_pf=_grid(_field(grid, "load_pf", where), "load_pf", where), shipped=name in shipped))
+            loads_pf=_grid(_field(grid, "load_pf", where), "load_pf", where),
+            max_step_ps=float(_field(grid, "max_step_ps", where)), shipped=name in shipped))
     validate(corners, headers)
     return corners
 
@@ -82,6 +84,8 @@ def validate(corners, headers):
                               f"{', '.join(kit.PROCESSES)}")
         if not (0 < corner.tau_rise < corner.tau_fall):
             raise CornerError(f"corner {corner.name}: tau_rise must be positive and shorter than tau_fall")
+        if corner.max_step_ps <= 0:
+            raise CornerError(f"corner {corner.name}: max_step_ps must be positive")
         if corner.qcrit_window <= 0:
             raise CornerError(f"corner {corner.name}: qcrit_window must be positive")
         if corner.shipped:

@@ -13,6 +13,10 @@ VALUE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|failed!|singular matrix|timestep too small", re.IGNORECASE)
 
 
+STEP_RETRIES = 3
+STEP_SHRINK = 0.97
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -121,10 +125,18 @@ class Session:
                  for name, pwl in sources.items()]
         lines += list(alters)
         wave = "wave.txt"
-        lines += [f"tran {max_step:.6g} {stop:.12g} 0 {max_step:.6g}",
-                  f"wrdata {wave} {' '.join(vectors)}",
-                  "destroy all"]
-        self.send(lines)
+        # ngspice can stall at a PWL breakpoint that meets its step grid badly ("timestep too small");
+        # a step 3 % shorter moves the grid off it, and the count of such retries is fixed
+        for attempt in range(STEP_RETRIES + 1):
+            step = max_step * STEP_SHRINK ** attempt
+            try:
+                self.send(lines + [f"tran {step:.6g} {stop:.12g} 0 {step:.6g}",
+                                   f"wrdata {wave} {' '.join(vectors)}", "destroy all"])
+                break
+            except SpiceError as error:
+                self.send(["destroy all"])
+                if "timestep too small" not in str(error).lower() or attempt == STEP_RETRIES:
+                    raise
         self.transients += 1
         return read_waveforms(self.folder / wave, vectors)
 

@@ -67,3 +67,10 @@ def test_supply_energy_of_load_is_cv2(switch_cell):
     for row in tables["rise_power"] + tables["fall_power"]:
         assert abs(row[0]) <= 0.01 * LOAD * VDD ** 2
     assert tables["cell_rise"][0][0] > 0 and tables["cell_fall"][0][0] > 0
+
+
+def test_leakage_drift_limit():
+    assert benches.leakage_settled(100.0 * (1 + 0.01 * (1 - 1e-6)), 100.0)
+    assert benches.leakage_settled(100.0 * (1 - 0.01 * (1 - 1e-6)), 100.0)
+    assert not benches.leakage_settled(100.0 * (1 + 0.01 * (1 + 1e-6)), 100.0)
+    assert not benches.leakage_settled(100.0 * (1 - 0.01 * (1 + 1e-6)), 100.0)

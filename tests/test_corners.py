@@ -97,3 +97,12 @@ def test_corners_command_prints_table(capsys):
 
 def test_corners_command_fails_on_bad_file(capsys):
     assert corners.corners_main(["--spec", str(CASES / "no_such_corners.toml")]) == 1
+
+
+def test_short_time_step_is_accepted(project, headers):
+    corners.validate(replace(project, "sensor_sleep", max_step_ps=1e-6), headers)
+
+
+def test_zero_time_step_is_rejected(project, headers):
+    with pytest.raises(corners.CornerError, match="max_step_ps"):
+        corners.validate(replace(project, "sensor_sleep", max_step_ps=0.0), headers)

@@ -60,3 +60,47 @@ def test_session_reports_simulation_error(tmp_path):
     with spice.Session(deck, tmp_path) as session:
         with pytest.raises(spice.SpiceError):
             session.send(["tran 1p 1n", "meas tran x find v(nonexistent) at=0.5n"])
+
+
+class ScriptedSession(spice.Session):
+    """Session whose ngspice answers each transient with the next error of a list, then with a waveform."""
+
+    def __init__(self, folder, errors):
+        self.folder = folder
+        self.transients = 0
+        self.errors = list(errors)
+        self.steps = []
+
+    def send(self, lines):
+        command = next((line for line in lines if line.startswith("tran ")), None)
+        if command is None:
+            return []
+        self.steps.append(float(command.split()[1]))
+        if self.errors:
+            raise spice.SpiceError(self.errors.pop(0))
+        (self.folder / "wave.txt").write_text("time v(a)\n0 0\n1e-9 1\n")
+        return []
+
+
+TOO_SMALL = "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1.25e-24"
+
+
+def test_short_step_retry_recovers(tmp_path):
+    session = ScriptedSession(tmp_path, [TOO_SMALL] * spice.STEP_RETRIES)
+    session.transient({}, 1e-9, 1e-12, ["v(a)"])
+    assert session.transients == 1
+    assert session.steps[-1] == pytest.approx(1e-12 * spice.STEP_SHRINK ** spice.STEP_RETRIES)
+
+
+def test_step_retries_end_after_their_count(tmp_path):
+    session = ScriptedSession(tmp_path, [TOO_SMALL] * (spice.STEP_RETRIES + 1))
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        session.transient({}, 1e-9, 1e-12, ["v(a)"])
+    assert len(session.steps) == spice.STEP_RETRIES + 1
+
+
+def test_other_errors_are_not_retried(tmp_path):
+    session = ScriptedSession(tmp_path, ["singular matrix"])
+    with pytest.raises(spice.SpiceError, match="singular"):
+        session.transient({}, 1e-9, 1e-12, ["v(a)"])
+    assert len(session.steps) == 1

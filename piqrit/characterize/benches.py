@@ -13,6 +13,9 @@ SETTLED = 0.02
 CAPTURED = 0.10
 PUSH_OUT = 0.10
 RETRIES = 6
+LEAKAGE_HOLD = 100e-6
+LEAKAGE_DRIFT = 0.01
+LEAKAGE_EXTENSIONS = 2
 MAX_HALVINGS = 16
 
 
@@ -187,9 +190,10 @@ def combinational_table(bench, arc):
     tables = {name: empty_table(rows, columns) for name in
               ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     capacitance = {}
-    wait = conditions.wait
+    waits = [conditions.wait] * columns
     for i, j, slew, load in grid_points(conditions):
         ramp_rise, ramp_fall = bench.ramp(slew, "rise"), bench.ramp(slew, "fall")
+        wait = waits[j]
         for _ in range(RETRIES):
             related = Pwl(0.0)
             middle_rise = LEAD + ramp_rise
@@ -204,6 +208,7 @@ def combinational_table(bench, arc):
             rise_start, fall_start = middle_rise - ramp_rise / 2, middle_fall - ramp_fall / 2
             if waves.settled(arc.output, fall_start, first == "rise") and \
                     waves.settled(arc.output, stop, second == "rise"):
+                waits[j] = wait
                 break
             wait *= 2
         else:
@@ -234,30 +239,33 @@ def enable_table(bench, arc):
               ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     capacitance = {}
     steep = bench.ramp(conditions.slews[0])
-    wait = conditions.wait
+    waits = [conditions.wait] * columns
     for i, j, slew, load in grid_points(conditions):
         ramp = bench.ramp(slew)
+        wait = waits[j]
         for _ in range(RETRIES):
+            # only the opening edges are measured, so the enable closes on the steepest slew
             enable, data = Pwl(bench.vdd), Pwl(0.0)
-            close_first = LEAD + ramp
-            enable.ramp_at(close_first, ramp, 0.0)
-            data_rise = close_first + ramp / 2 + wait + steep / 2
+            close_first = LEAD + steep
+            enable.ramp_at(close_first, steep, 0.0)
+            data_rise = close_first + steep + wait
             data.ramp_at(data_rise, steep, bench.vdd)
             open_rise = data_rise + steep / 2 + wait + ramp / 2
             enable.ramp_at(open_rise, ramp, bench.vdd)
-            close_second = open_rise + ramp + wait
-            enable.ramp_at(close_second, ramp, 0.0)
-            data_fall = close_second + ramp / 2 + wait + steep / 2
+            close_second = open_rise + ramp / 2 + wait + steep / 2
+            enable.ramp_at(close_second, steep, 0.0)
+            data_fall = close_second + steep + wait
             data.ramp_at(data_fall, steep, 0.0)
             open_fall = data_fall + steep / 2 + wait + ramp / 2
             enable.ramp_at(open_fall, ramp, bench.vdd)
             stop = open_fall + ramp / 2 + wait
             waves = bench.run({latch.enable: enable, latch.data_in: data}, {arc.output: load}, stop)
-            marks = {"rise": (open_rise - ramp / 2, close_second - ramp / 2),
+            marks = {"rise": (open_rise - ramp / 2, close_second - steep / 2),
                      "fall": (open_fall - ramp / 2, stop)}
             if waves.settled(arc.output, data_rise - steep / 2, False) and \
                     waves.settled(arc.output, marks["rise"][1], True) and \
                     waves.settled(arc.output, stop, False):
+                waits[j] = wait
                 break
             wait *= 2
         else:
@@ -269,7 +277,7 @@ def enable_table(bench, arc):
             tables[f"{out_edge}_transition"][i][j] = transition
             tables[f"{out_edge}_power"][i][j] = energy
         if i == rows // 2 and j == 0:
-            close_start = close_second - ramp / 2
+            close_start = close_second - steep / 2
             capacitance = {"rise": waves.charge(arc.related, marks["rise"][0], close_start) / bench.vdd,
                            "fall": -waves.charge(arc.related, close_start, data_fall - steep / 2) / bench.vdd}
     return {"tables": tables, "capacitance": {arc.related: capacitance}}
@@ -418,7 +426,12 @@ def pulse_width_table(bench):
     return {"tables": {"min_pulse_width_high": widths}}
 
 
+def leakage_settled(early, late):
+    return abs(late - early) <= LEAKAGE_DRIFT * abs(late)
+
+
 def leakage_states(bench):
+    """Supply power in each state, held until the slow subthreshold tails of the internal nodes have died."""
     cell = bench.cell
     settle = 20 * bench.conditions.wait
     results = {}
@@ -442,11 +455,20 @@ def leakage_states(bench):
             start = LEAD
         for pin in cell.inputs:
             waves_in.setdefault(pin, Pwl(levels[pin] * bench.vdd))
-        stop = start + settle
-        waves = bench.run(waves_in, {}, stop, max_step=settle / 200)
+        hold = LEAKAGE_HOLD
+        for _ in range(LEAKAGE_EXTENSIONS + 1):
+            stop = start + hold
+            waves = bench.run(waves_in, {}, stop, max_step=stop / 1000)
+            early = waves.static_current(start + hold / 3)
+            late = measure.average(waves.time, waves.supply_current(), stop - 0.05 * hold, stop)
+            if leakage_settled(early, late):
+                break
+            hold *= 10
+        else:
+            raise BenchError(f"the supply current of {cell.name} in leakage state {state} still drifts after "
+                             f"{hold / 10:g} s; deck {bench.session.deck}")
         for pin, value in levels.items():
             if pin in cell.outputs and not waves.settled(pin, stop, value == 1):
                 raise BenchError(f"{cell.name} does not hold {pin}={value} in leakage state {state}")
-        current = measure.average(waves.time, waves.supply_current(), stop - 0.2 * settle, stop)
-        results[state] = current * bench.vdd
+        results[state] = late * bench.vdd
     return {"leakage": results}

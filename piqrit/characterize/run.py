@@ -9,7 +9,6 @@ from piqrit.characterize.cells import find_cell
 from piqrit.pool import run_jobs
 
 RUN_ROOT = Path("build/runs")
-MAX_STEP = 1e-12
 THRESHOLD_KEYS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -58,7 +57,7 @@ def conditions_for(corner, thresholds):
     return benches.Conditions(
         corner=corner.name, section=corner.process, vdd=corner.vdd, temp=corner.temp,
         thresholds=thresholds, slews=tuple(value * 1e-9 for value in corner.slews_ns),
-        loads=tuple(value * 1e-12 for value in corner.loads_pf), max_step=MAX_STEP,
+        loads=tuple(value * 1e-12 for value in corner.loads_pf), max_step=corner.max_step_ps * 1e-12,
         wait=settle_wait(corner.vdd), models=str(kit.model_library()))
 
 

@@ -47,11 +47,11 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
         cell_leakage_power : 0.5782149;
         leakage_power () {
             when : "!A";
-            value : 0.769156;
+            value : 0.7691558;
         }
         leakage_power () {
             when : "A";
-            value : 0.3872739;
+            value : 0.387274;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -75,9 +75,9 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001608291;
-            rise_capacitance : 0.001608285;
-            fall_capacitance : 0.001608298;
+            capacitance : 0.001608297;
+            rise_capacitance : 0.001608492;
+            fall_capacitance : 0.001608102;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -95,46 +95,46 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.04864703, 0.05205408, 0.05902409, 0.07336516, 0.1059441, 0.1881541, 0.4019522", \
-"0.05321895, 0.05662562, 0.06359266, 0.07792047, 0.1104945, 0.192719, 0.4065233", \
-"0.06424591, 0.0676451, 0.07458437, 0.08884174, 0.121363, 0.2036334, 0.4174934", \
-"0.0872269, 0.09100997, 0.09838028, 0.1128745, 0.1453277, 0.2275919, 0.4415468", \
-"0.1186037, 0.1235168, 0.1328544, 0.1493007, 0.1826042, 0.2649232, 0.4788051", \
-"0.1578889, 0.1640057, 0.1761715, 0.1971428, 0.2334058, 0.3157216, 0.529715", \
-"0.2034233, 0.2107392, 0.2261108, 0.2541644, 0.2997227, 0.3851769, 0.5991774");
+                    values ("0.0486309, 0.0520387, 0.0590106, 0.07335104, 0.105926, 0.1881333, 0.401931", \
+"0.05321564, 0.05662323, 0.06359237, 0.07791946, 0.1104895, 0.1927114, 0.4065152", \
+"0.064249, 0.06764906, 0.07459031, 0.08884679, 0.1213642, 0.2036324, 0.4174919", \
+"0.08722791, 0.09101129, 0.09838548, 0.1128812, 0.1453313, 0.227593, 0.4415474", \
+"0.1186055, 0.1235172, 0.1328545, 0.1493049, 0.1826069, 0.2649245, 0.4788061", \
+"0.1578329, 0.1639472, 0.1761118, 0.1970891, 0.2333575, 0.3156706, 0.529659", \
+"0.2033867, 0.2107001, 0.2260767, 0.254134, 0.2997036, 0.3851519, 0.5991519");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.05614265, 0.05955186, 0.06647215, 0.07970767, 0.1060242, 0.1663093, 0.3199896", \
-"0.06096147, 0.06436468, 0.07127354, 0.08449778, 0.1108225, 0.1711278, 0.3248281", \
-"0.0726745, 0.0760652, 0.0829369, 0.09610652, 0.1224405, 0.1827916, 0.3365743", \
-"0.09932147, 0.1028631, 0.1098919, 0.1231534, 0.1496031, 0.2100804, 0.3640273", \
-"0.1399979, 0.1444272, 0.153142, 0.1686498, 0.1971647, 0.2587996, 0.4127671", \
-"0.1935265, 0.1990919, 0.2102436, 0.2301534, 0.2633938, 0.3276489, 0.482503", \
-"0.264336, 0.2711325, 0.2850228, 0.310532, 0.3529877, 0.4243734, 0.5803009");
+                    values ("0.05612343, 0.05953096, 0.06645096, 0.07968567, 0.1060008, 0.1662842, 0.3199642", \
+"0.06095722, 0.06435895, 0.07126774, 0.08449114, 0.110814, 0.1711095, 0.3248181", \
+"0.07267811, 0.07606672, 0.08293732, 0.09610669, 0.1224393, 0.182784, 0.3365713", \
+"0.09932559, 0.1028655, 0.1098938, 0.1231565, 0.1496058, 0.21008, 0.3640282", \
+"0.1400015, 0.1444296, 0.1531437, 0.1686528, 0.1971691, 0.2588021, 0.4127691", \
+"0.1935641, 0.1991095, 0.2102498, 0.2301553, 0.2634089, 0.3276781, 0.4825461", \
+"0.2643706, 0.2711623, 0.2850426, 0.3105506, 0.3530293, 0.4244214, 0.5803467");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01157501, 0.01413308, 0.0202571, 0.03616265, 0.08027466, 0.2000031, 0.5147474", \
-"0.01157806, 0.01411447, 0.02026259, 0.03616294, 0.08027699, 0.2000027, 0.5147475", \
-"0.01158145, 0.01412372, 0.02028853, 0.03619826, 0.08029033, 0.2000029, 0.5147475", \
-"0.01393146, 0.01637477, 0.02208328, 0.03718676, 0.08052634, 0.2000134, 0.5147475", \
-"0.01922355, 0.02229592, 0.02824861, 0.04190968, 0.08265253, 0.2004976, 0.5147529", \
-"0.02677287, 0.03084798, 0.03866735, 0.05251161, 0.08847762, 0.2019633, 0.5154034", \
-"0.03905453, 0.04395616, 0.05452567, 0.07265219, 0.106027, 0.2088511, 0.517325");
+                    values ("0.01160611, 0.01416401, 0.02027951, 0.03616997, 0.08027466, 0.2000032, 0.5147477", \
+"0.01161155, 0.0141469, 0.02028462, 0.03617033, 0.08027712, 0.2000028, 0.5147478", \
+"0.01161458, 0.01415624, 0.02031038, 0.03620584, 0.0802904, 0.2000031, 0.5147477", \
+"0.0139595, 0.01640481, 0.02210621, 0.03719828, 0.08052738, 0.2000136, 0.5147478", \
+"0.01924, 0.02231419, 0.02826793, 0.04192485, 0.0826533, 0.2004975, 0.5147531", \
+"0.02678792, 0.03086426, 0.03868911, 0.0525323, 0.08848537, 0.2019573, 0.515404", \
+"0.0390622, 0.04396638, 0.0545408, 0.07267196, 0.1060451, 0.2088525, 0.5173165");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01039044, 0.01276322, 0.01775767, 0.02876635, 0.05602816, 0.129857, 0.329008", \
-"0.01038844, 0.0127668, 0.01776051, 0.02877485, 0.05603156, 0.1298569, 0.3290079", \
-"0.01039379, 0.01278159, 0.01779958, 0.02882894, 0.05605384, 0.1298604, 0.3290074", \
-"0.01156784, 0.01390177, 0.01873672, 0.02943887, 0.05633202, 0.1299153, 0.3290095", \
-"0.0165223, 0.01923982, 0.0245756, 0.03504702, 0.06052462, 0.1316663, 0.32912", \
-"0.02469762, 0.02791939, 0.03454317, 0.04637139, 0.07007704, 0.1369099, 0.331305", \
-"0.03724397, 0.0408314, 0.04876451, 0.06382807, 0.08934208, 0.1493472, 0.3350857");
+                    values ("0.0104064, 0.01278101, 0.01777184, 0.02877801, 0.05603341, 0.129858, 0.3290089", \
+"0.01040493, 0.01278379, 0.01777522, 0.0287867, 0.05603678, 0.1298583, 0.3290088", \
+"0.01040964, 0.01279785, 0.01781466, 0.02884078, 0.05605904, 0.1298616, 0.3290083", \
+"0.01158181, 0.01391843, 0.01875285, 0.02945235, 0.05633775, 0.1299164, 0.3290104", \
+"0.01653286, 0.01925053, 0.02458734, 0.03506005, 0.06053252, 0.1316683, 0.3291209", \
+"0.02469574, 0.02792304, 0.03454903, 0.04637926, 0.07008381, 0.1369078, 0.3313045", \
+"0.03724096, 0.04083053, 0.04876535, 0.06383246, 0.08936447, 0.1493507, 0.3350765");
                 }
             }
             internal_power () {
@@ -142,24 +142,24 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.009845628, 0.00990439, 0.01010283, 0.01055149, 0.01112459, 0.01140465, 0.009719454", \
-"0.009694361, 0.00976189, 0.009956557, 0.01038921, 0.01096403, 0.01136636, 0.009621172", \
-"0.009515934, 0.009576931, 0.009746132, 0.01011321, 0.01064416, 0.01109266, 0.009478865", \
-"0.009552047, 0.009558504, 0.009619243, 0.009830875, 0.01025449, 0.01074341, 0.009416447", \
-"0.01006647, 0.01000847, 0.009952684, 0.009980224, 0.01021497, 0.01064139, 0.009856144", \
-"0.01180601, 0.01164589, 0.01144264, 0.01125311, 0.01121358, 0.01144081, 0.01136284", \
-"0.01694032, 0.01659322, 0.01613266, 0.01564547, 0.01521842, 0.01505591, 0.01518453");
+                    values ("0.009823618, 0.009891469, 0.01008818, 0.01053315, 0.01110321, 0.01139279, 0.009711954", \
+"0.009691434, 0.009758985, 0.009953864, 0.01038684, 0.01095367, 0.0112615, 0.009617849", \
+"0.009515564, 0.009576585, 0.009745917, 0.01011316, 0.01063835, 0.01100221, 0.009478257", \
+"0.009553086, 0.009559975, 0.009618317, 0.00983121, 0.01025206, 0.01067679, 0.009416045", \
+"0.01006744, 0.01000937, 0.009953115, 0.009980032, 0.01021528, 0.01061579, 0.009856398", \
+"0.01180501, 0.0116446, 0.01144084, 0.01124991, 0.0112104, 0.01143292, 0.01135765", \
+"0.01694108, 0.01659326, 0.01613548, 0.0156478, 0.01521894, 0.01505437, 0.01518138");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01355113, 0.01366772, 0.01403449, 0.01470515, 0.01534502, 0.01561926, 0.01429844", \
-"0.01341243, 0.01354066, 0.0138946, 0.01454434, 0.0151958, 0.01556935, 0.01421707", \
-"0.01328233, 0.01339693, 0.0137073, 0.01428903, 0.01494428, 0.01537343, 0.01415351", \
-"0.01327702, 0.01332955, 0.01352989, 0.01398396, 0.01463288, 0.01518421, 0.01425207", \
-"0.01400305, 0.01390256, 0.01391298, 0.01417409, 0.0147154, 0.01533267, 0.01489385", \
-"0.01635204, 0.01601704, 0.01565665, 0.01560509, 0.01592711, 0.01649037, 0.0166635", \
-"0.02211967, 0.02155275, 0.020664, 0.01997786, 0.01990778, 0.02026452, 0.02074199");
+                    values ("0.01352953, 0.01366017, 0.01402277, 0.01468599, 0.01532453, 0.0156076, 0.01429142", \
+"0.01341078, 0.01353906, 0.01389307, 0.01454196, 0.01518653, 0.01548526, 0.01421459", \
+"0.01328274, 0.01339705, 0.01370711, 0.01428818, 0.01493846, 0.0153021, 0.01415289", \
+"0.01327699, 0.01332985, 0.01353001, 0.01398369, 0.01463035, 0.01513271, 0.01425228", \
+"0.01400339, 0.01390308, 0.01391352, 0.01417433, 0.01471515, 0.01531283, 0.01489447", \
+"0.01635432, 0.01601808, 0.01565705, 0.01560513, 0.01592719, 0.01649003, 0.0166671", \
+"0.02212079, 0.02155406, 0.02066497, 0.01997934, 0.0199115, 0.02026677, 0.02074318");
                 }
             }
         }
