@@ -11,7 +11,7 @@ cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
 job_args := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: library test unit sample signoff extract clean
+.PHONY: library test unit sample signoff report extract clean
 
 $(BIN)/piqrit: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -33,6 +33,9 @@ sample: $(BIN)/piqrit extract
 
 signoff:
 	signoff run $(CONFIG)
+
+report: $(BIN)/piqrit signoff
+	$(BIN)/piqrit report --corner tt_025C_1v80
 
 test: unit sample signoff
 

@@ -92,8 +92,10 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - the pass rule is set for each constraint: latch setup measures D-to-Q push-out and needs the new
        value held after GATE closes; hold needs Q never to cross the output threshold and to keep the
        old value; pulse width needs the new value loaded; removal will need Q to stay reset
-     - the dlxtp_1 benches (piqrit/characterize/benches.py) and tests/test_benches.py for the limits;
-       removal on dfrtp_1 is pending (``piqrit:cell:sky130_fd_sc_hd__dfrtp_1``)
+     - tests/test_latch_rules.py runs the case on dlxtp_1 at tt_025C_1v80 (D falling 200 ps before
+       GATE closes fails hold, and D arriving 1 ns before the close on a long-open GATE passes setup);
+       tests/test_benches.py holds the push-out and captured-value limits; removal on dfrtp_1 is
+       pending (``piqrit:cell:sky130_fd_sc_hd__dfrtp_1``)
    * - 2
      - the 40 ns Qcrit window at sensor_coldstart is shorter than the latch's 50 ns time constant, so a
        mismatched instance that recovers is recorded as a flip

@@ -10,6 +10,7 @@ from piqrit.corners import CORNER_FILE, CornerError, corners_main, load_corners
 from piqrit.liberty import LIBERTY_ROOT, LibertyError, library_path, write_library
 from piqrit.pending import pending_main
 from piqrit.pool import JobError, worker_count
+from piqrit.report import report_main
 
 
 def characterize_main(argv):
@@ -50,9 +51,10 @@ def characterize_main(argv):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    commands = {"corners": corners_main, "characterize": characterize_main, "pending": pending_main}
+    commands = {"corners": corners_main, "characterize": characterize_main, "pending": pending_main,
+                "report": report_main}
     if not argv or argv[0] not in commands:
-        print("usage: piqrit {corners,characterize,pending} [options]", file=sys.stderr)
+        print("usage: piqrit {corners,characterize,pending,report} [options]", file=sys.stderr)
         return 2
     return commands[argv[0]](argv[1:])
 
