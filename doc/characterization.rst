@@ -1,0 +1,176 @@
+Characterization
+================
+
+Every cell is simulated in ngspice on the PDK's own device models (libs.tech/combined, section from the
+corner's process) and on the netlist that signoff re-simulates: the schematic for own cells, and for the
+anchors the C-only extraction that ``signoff extract`` writes to build/extracted. One job holds one table
+of one cell at one corner. It runs in its own folder under build/runs with one ngspice process in pipe
+mode, so the models are loaded once per job, and every probe of the job is a transient with ``alter``\ ed
+sources. Input edges are straight ramps whose 20 to 80 % time is the table index, so the full ramp is the
+index over 0.6. Thresholds, slew derate and units are those of the shipped sky130_fd_sc_hd headers, which
+the run reads and checks for agreement before it starts.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - table
+     - stimulus
+     - figures
+   * - combinational arc
+     - a rising and then a falling input ramp at each of the 7 by 7 slew and load points, side inputs
+       held at the arc's state
+     - cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power, and the input
+       capacitance at the middle slew and lightest load
+   * - latch enable arc (GATE to Q)
+     - D changes with the latch closed, and GATE then opens at the table slew, once for each output edge
+     - the same figures against the opening edge
+   * - setup and hold
+     - a D edge against the closing GATE edge on a 3 by 3 grid of the first, middle and last slews
+     - the offset found by bisection, against the falling edge of GATE
+   * - min_pulse_width
+     - a high pulse on GATE that loads new data, at the same three slews
+     - the shortest width that still loads the data, by bisection
+   * - leakage
+     - each listed state set up by edges and then held
+     - supply power in each state
+
+The closing GATE edges that precede a measured opening edge use the steepest slew of the corner. Only the
+opening edge is measured, and a slow closing edge would lengthen the run at every slew.
+
+Energy is the supply energy inside the edge's window less the leakage over the window, and less the load's
+C V\ :sup:`2` on a rising output. Pin capacitance is the input source's charge over the swing.
+
+Constraint probes
+-----------------
+
+A bisection first runs a relaxed probe (data far from the closing edge). That probe must cross the output
+threshold and end at the new value, otherwise the cell stops with the deck named. Inside the bisection a
+probe fails, and does not stop the cell, when it breaks the rule of its constraint:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - constraint
+     - a probe passes when
+   * - setup
+     - the D to Q delay is at most 10 % over the relaxed probe's, and Q holds the new value within 10 % of
+       VDD at the end of the run
+   * - hold
+     - Q never crosses the output threshold and keeps the old value within 10 % of VDD
+   * - min_pulse_width
+     - the GATE to Q delay is at most 10 % over the relaxed pulse's, and Q ends at the new value
+
+The setup rule measures push-out from the D edge. A latch that has been open for a long time before D
+arrives is not counted as late. Pulses narrower than their ramp are triangles whose 50 % width is the
+probed width. The bisection stops at 0.5 % of the relaxed delay, and at least 1 ps, and the passing end of
+its bracket is written.
+
+Settling and time step
+----------------------
+
+Each edge is followed by a wait, first 0.5 ns times (1.8 V / VDD)\ :sup:`4`. Where the output has not
+settled within 2 % of its rail, the point is run again with the wait doubled, at most six times. A load
+column keeps the longest wait it needed, so the following rows start from it.
+
+The largest ngspice step is set for each corner in corners/sky130.toml, at about a twelfth of the corner's
+fastest output transition. The deck integrates with Gear's method, because the trapezoidal rule rang on the
+supply current after long steps. A transient that stops with "timestep too small" at a PWL breakpoint is
+run again with a step 3 % shorter, at most three times.
+
+The table below is the fastest point of clock_buffer (A to X, smallest slew, 0.5 fF) at several steps. It
+was made with ``.venv/bin/python scripts/step_study.py --corner CORNER --steps-ps 0.1,0.5,1,2,4,8`` at
+commit 0a77d95.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step (ps)
+     - cell_rise (ps)
+     - cell_fall (ps)
+     - rise_transition (ps)
+     - fall_transition (ps)
+   * - tt_025C_1v80
+     - 0.1
+     - 48.640
+     - 56.150
+     - 11.533
+     - 10.366
+   * - tt_025C_1v80
+     - 1 (chosen)
+     - 48.631
+     - 56.123
+     - 11.606
+     - 10.406
+   * - tt_025C_1v80
+     - 4
+     - 48.228
+     - 55.719
+     - 12.202
+     - 10.981
+   * - sensor_sleep
+     - 0.1
+     - 231.506
+     - 311.725
+     - 52.421
+     - 55.261
+   * - sensor_sleep
+     - 4 (chosen)
+     - 231.092
+     - 311.352
+     - 52.479
+     - 55.296
+   * - sensor_sleep
+     - 8
+     - 230.333
+     - 310.506
+     - 52.813
+     - 55.515
+
+Leakage
+-------
+
+The internal nodes of a closed latch discharge slowly through off devices, so a hold of a few
+nanoseconds overstates its leakage many times. Each state is therefore held for 100 us with a step of a thousandth of the run. The current averaged over the last 5 % must lie within 1 %
+of the current at a third of the hold, otherwise the hold is made ten times longer, at most twice, and then
+the cell stops.
+
+Cost and accuracy of the CI sample
+----------------------------------
+
+The CI sample is both cells at sensor_sleep and tt_025C_1v80. The figures below come from
+``bash .ci/run`` on a clean clone of commit bbc828b, limited to two cores with ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - transients
+     - core-minutes
+   * - clock_buffer
+     - sensor_sleep
+     - 52
+     - 0.2
+   * - clock_buffer
+     - tt_025C_1v80
+     - 54
+     - 0.2
+   * - sky130_fd_sc_hd__dlxtp_1
+     - sensor_sleep
+     - 685
+     - 8.5
+   * - sky130_fd_sc_hd__dlxtp_1
+     - tt_025C_1v80
+     - 704
+     - 5.2
+
+The whole CI run took 472 s, of which the sample took 423 s. Against the kit's tt_025C_1v80 tables,
+signoff gave a median delay and slew error of 6.2 % for dlxtp_1 (kit_median_error_tt_025C_1v80_extracted_pct,
+limit 10 %). Its constraints lie 12.5 % from the kit's at the median, a figure that signoff notes and does
+not judge. The error histograms are in reports/kit_error_tt_025C_1v80.md, which ``make report`` writes.

@@ -16,14 +16,18 @@ scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
 | `make library` | the main job: every built cell at every built corner, written to liberty/sky130/CORNER/CELL.lib |
 | `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, and `signoff run` |
 
-`make library JOBS=N` limits the parallel ngspice runs (default: the number of cores).
+`make library JOBS=N` limits the parallel ngspice runs (default: the number of cores). After `make test`,
+`make report` writes reports/kit_error_tt_025C_1v80.md. The method, its rules and the measured cost of the
+CI sample are described in the reference manual (doc), chapter Characterization.
 
-The `piqrit` command has two subcommands.
+The `piqrit` command has four subcommands.
 
 | subcommand | options | output |
 |---|---|---|
 | `piqrit corners` | `--spec FILE` | the shipped and project corners in one table, temperatures outside -40 to 125 C flagged, and the lowest shipped supply as read |
 | `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--out DIR` | Liberty libraries and a progress line for every finished table |
+| `piqrit pending` | | signoff/pending, and a failure where an accuracy gate stands on it |
+| `piqrit report` | `--corner NAME`, `--reference CSV`, `--out FILE` | error histograms of the anchors against the kit's tables, from signoff's reference CSV |
 
 ## Tools
 
