@@ -1,8 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and a second review of the plan added cases 1 to 4
-at the foot of the table. Each row gives the failing case, its severity, the fix taken into the plan, and
+Rows DR1 to DR11 are the cases of the design review of the architecture, made before any design work.
+Cases 1 to 4 at the foot of the table were filed later from a reading of the plan and the specification,
+with nothing simulated. Each row gives the failing case, its severity, the fix taken into the plan, and
 the test or run that covers it. Where the part is not built yet, the row names its entry in
 signoff/pending instead, and the rule stands in that entry's reason.
 

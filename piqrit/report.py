@@ -95,13 +95,15 @@ def bin_label(low, high):
     return f"{low:g} to {high:g}"
 
 
-def error_table(rows):
+def error_table(rows, median=True):
     errors = relative_errors(rows)
     lines = ["| error (%) | entries |", "|---|--:|"]
     for low, high, count in zip(EDGES_PCT, EDGES_PCT[1:], histogram(errors, EDGES_PCT)):
         lines.append(f"| {bin_label(low, high)} | {count} |")
-    lines += ["", f"{len(rows)} entries, median absolute error {median_abs_error_pct(errors):.2f} %."]
-    return lines
+    summary = f"{len(rows)} entries"
+    if median:
+        summary += f", median absolute error {median_abs_error_pct(errors):.2f} %"
+    return lines + ["", summary + "."]
 
 
 def group(rows, key):
@@ -139,7 +141,10 @@ def write_report(csv_path, corner, out_path, command):
             lines += error_table(kinds[kind])
         else:
             lines.append(f"The CSV contains no {kind} entries.")
-    lines += ["", "## All delay and transition entries", ""] + error_table(rated)
+    # the median over all entries is signoff's own kit_median_error figure, so it is not computed again here
+    lines += ["", "## All delay and transition entries", "",
+              f"The median over these entries is signoff's figure kit_median_error_{corner}_extracted_pct, "
+              "in its report.json.", ""] + error_table(rated, median=False)
 
     # constraints in ps
     if signed:

@@ -134,7 +134,6 @@ class Session:
                                    f"wrdata {wave} {' '.join(vectors)}", "destroy all"])
                 break
             except SpiceError as error:
-                self.send(["destroy all"])
                 if "timestep too small" not in str(error).lower() or attempt == STEP_RETRIES:
                     raise
         self.transients += 1
