@@ -101,9 +101,12 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - the 40 ns Qcrit window at sensor_coldstart is shorter than the latch's 50 ns time constant, so a
        mismatched instance that recovers is recorded as a flip
      - high
-     - a window of at least 10 time constants and a decision only near opposite rails, extended a
-       bounded number of times otherwise; the window sits in the locked limits file too
-     - not built: ``piqrit:qcrit:sensor_coldstart_window``
+     - a strike is decided only once it has resolved, when v(node) minus v(complement) exceeds 80 % of VDD
+       in magnitude; an unresolved strike runs on for another window at most three times. The windows
+       (20 ns at sensor_sleep, 11 ns at ss_n40C_1v28, 60 ns at sensor_coldstart) stand in the locked
+       limits file and in corners/sky130.toml
+     - tests/test_corners.py holds the corner file equal to the lock; the resolve rule is not built:
+       ``piqrit:qcrit``
    * - 3
      - storage_6t setup and WL pulse width measured with light outputs fail a write into the permitted
        10 fF sense load
