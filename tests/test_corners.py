@@ -1,4 +1,5 @@
 import dataclasses
+import re
 import tomllib
 
 import pytest
@@ -106,3 +107,102 @@ def test_short_time_step_is_accepted(project, headers):
 def test_zero_time_step_is_rejected(project, headers):
     with pytest.raises(corners.CornerError, match="max_step_ps"):
         corners.validate(replace(project, "sensor_sleep", max_step_ps=0.0), headers)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("corner_temp_text.toml", "temp = 'hot' is not a number"),
+    ("corner_vdd_nan.toml", "vdd = nan is not a finite number"),
+    ("corner_vdd_negative.toml", "vdd = -1 is not positive"),
+    ("corner_vdd_zero.toml", "vdd = 0 is not positive"),
+    ("corner_slew_nan.toml", "slew_ns[2] = nan is not a finite number"),
+    ("corner_step_nan.toml", "max_step_ps = nan is not a finite number"),
+])
+def test_bad_corner_value_is_refused(headers, case, message):
+    path = CASES / case
+    with pytest.raises(corners.CornerError, match=re.escape(f"{path} corner sensor_sleep: {message}")):
+        corners.load_corners(path, headers)
+
+
+def derived(tmp_path, old, new):
+    text = (CASES / "corner_sleep.toml").read_text()
+    assert old in text
+    path = tmp_path / "corner_sleep.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = 1.00", "vdd = inf", "vdd = inf is not a finite number"),
+    ("vdd = 1.00", "vdd = true", "vdd = True is not a number"),
+    ("vdd = 1.00", 'vdd = "1.0"', "vdd = '1.0' is not a number"),
+    ("temp = 25", "temp = nan", "temp = nan is not a finite number"),
+    ("temp = 25", "temp = -inf", "temp = -inf is not a finite number"),
+    ("temp = 25", "temp = false", "temp = False is not a number"),
+    ("tau_rise = 5e-12", 'tau_rise = "5ps"', "params.tau_rise = '5ps' is not a number"),
+    ("tau_fall = 50e-12", "tau_fall = inf", "params.tau_fall = inf is not a finite number"),
+    ("qcrit_window = 20e-9", "qcrit_window = true", "params.qcrit_window = True is not a number"),
+    ("qcrit_window = 20e-9", "qcrit_window = 0", "qcrit_window = 0 is not positive"),
+    ("0.003422,", '"0.003422",', "load_pf[2] = '0.003422' is not a number"),
+    ("max_step_ps = 4", "max_step_ps = 0", "max_step_ps = 0 is not positive"),
+    ("max_step_ps = 4", "max_step_ps = [4]", "max_step_ps = [4] is not a number"),
+    ('process = "tt"', "process = 1", "process = 1 is not a string"),
+    ('process = "tt"', 'process = "nokit"', "process nokit is not one of"),
+    ("use = ", "use = 3 #", "use = 3 is not a string"),
+    ("params = {", "params = 3 #", "params = 3 is not a table"),
+])
+def test_corner_value_just_past_limit_is_refused(tmp_path, headers, old, new, message):
+    path = derived(tmp_path, old, new)
+    with pytest.raises(corners.CornerError, match=re.escape(f"{path} corner sensor_sleep: {message}")):
+        corners.load_corners(path, headers)
+
+
+@pytest.mark.parametrize("old, new, key, value", [
+    ("vdd = 1.00", "vdd = 1e-6", "vdd", 1e-6),
+    ("vdd = 1.00", "vdd = 1", "vdd", 1.0),
+    ("temp = 25", "temp = 1.7e308", "temp", 1.7e308),
+    ("temp = 25", "temp = -300", "temp", -300.0),
+    ("qcrit_window = 20e-9", "qcrit_window = 1e-30", "qcrit_window", 1e-30),
+    ("max_step_ps = 4", "max_step_ps = 1e-6", "max_step_ps", 1e-6),
+])
+def test_corner_value_just_inside_limit_is_accepted(tmp_path, headers, old, new, key, value):
+    [corner] = corners.load_corners(derived(tmp_path, old, new), headers)
+    assert getattr(corner, key) == value
+
+
+def test_corner_name_not_text_is_refused(tmp_path, headers):
+    path = derived(tmp_path, 'name = "sensor_sleep"', "name = 7")
+    with pytest.raises(corners.CornerError, match=re.escape(f"{path} corner 1: name = 7 is not a string")):
+        corners.load_corners(path, headers)
+
+
+def test_grid_entry_not_table_is_refused(tmp_path, headers):
+    text = (CASES / "corner_sleep.toml").read_text()
+    path = tmp_path / "corner_sleep.toml"
+    path.write_text(text[:text.index("[grid.sensor_sleep]")] + "[grid]\nsensor_sleep = 3\n")
+    with pytest.raises(corners.CornerError, match=re.escape(f"{path} grid: grid.sensor_sleep = 3 is not a table")):
+        corners.load_corners(path, headers)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner = 5", "corner = 5 is not a list of [[corner]] tables"),
+    ("corner = []", "corner = [] is not a list of [[corner]] tables"),
+    ('corner = ["sensor_sleep"]', "corner = ['sensor_sleep'] is not a list of [[corner]] tables"),
+    ("grid = 3\n[[corner]]\nname = 'sensor_sleep'", "grid = 3 is not a table"),
+])
+def test_corner_file_of_wrong_shape_is_refused(tmp_path, headers, text, message):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    with pytest.raises(corners.CornerError, match=re.escape(f"{path}: {message}")):
+        corners.load_corners(path, headers)
+
+
+def test_binary_corner_file_is_refused(tmp_path, headers):
+    path = tmp_path / "corners.toml"
+    path.write_bytes(b"\xff\xfe\x00vdd")
+    with pytest.raises(corners.CornerError, match=re.escape(f"cannot read corner file {path}")):
+        corners.load_corners(path, headers)
+
+
+def test_corners_command_reports_bad_value(capsys):
+    assert corners.corners_main(["--spec", str(CASES / "corner_temp_text.toml")]) == 1
+    assert "temp = 'hot' is not a number" in capsys.readouterr().err

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import tomllib
@@ -56,6 +57,13 @@ def _require(table, key, where):
     return table[key]
 
 
+def _text(table, key, where):
+    value = _require(table, key, where)
+    if not isinstance(value, str):
+        raise CellError(f"{where}: {key} = {value!r} is not a string")
+    return value
+
+
 def lef_area(cell_name):
     lef = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / \
         "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -72,15 +80,26 @@ def load_cell(path):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CellError(f"cannot read cell description {path}: {error}") from None
     where = str(path)
-    name = _require(data, "name", where)
-    ports = tuple(_require(data, "ports", where))
+    name = _text(data, "name", where)
+    ports = _require(data, "ports", where)
+    if not isinstance(ports, list) or not all(isinstance(port, str) for port in ports):
+        raise CellError(f"{where}: ports = {ports!r} is not a list of names")
+    ports = tuple(ports)
+
+    # spice names are case-insensitive, so A and a would be one node of the netlist
+    folded = [port.upper() for port in ports]
+    repeated = sorted({port for port in ports if folded.count(port.upper()) > 1})
+    if repeated:
+        raise CellError(f"{where}: ports name {', '.join(repeated)} more than once in {list(ports)}")
     missing = [port for port in SUPPLY_PORTS if port not in ports]
     if missing:
         raise CellError(f"{where} lacks the supply ports {missing}")
     pins = _require(data, "pins", where)
+    if not isinstance(pins, dict) or not all(isinstance(entry, dict) for entry in pins.values()):
+        raise CellError(f"{where}: pins = {pins!r} is not a table of pin tables")
     inputs = tuple(pin for pin, entry in pins.items() if entry.get("direction") == "input")
     outputs = {pin: entry.get("function") for pin, entry in pins.items() if entry.get("direction") == "output"}
     unknown = [pin for pin in pins if pin not in ports]
@@ -90,14 +109,18 @@ def load_cell(path):
         raise CellError(f"{where}: every output needs a function")
 
     arcs = []
-    for entry in data.get("arc", []):
-        arc = Arc(kind=_require(entry, "kind", where), related=_require(entry, "related", where),
-                  output=_require(entry, "output", where), sense=_require(entry, "sense", where),
-                  side=dict(entry.get("side", {})))
+    entries = data.get("arc", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CellError(f"{where}: arc = {entries!r} is not a list of [[arc]] tables")
+    for entry in entries:
+        arc = Arc(kind=_text(entry, "kind", where), related=_text(entry, "related", where),
+                  output=_text(entry, "output", where), sense=_text(entry, "sense", where),
+                  side=_side_table(entry.get("side", {}), where))
         if arc.kind not in ARC_KINDS or arc.sense not in SENSES:
             raise CellError(f"{where}: arc {arc} has an unknown kind or sense")
         if arc.related not in inputs or arc.output not in outputs:
             raise CellError(f"{where}: arc {arc.related} to {arc.output} names an unknown pin")
+        _check_side(arc, inputs, where)
         arcs.append(arc)
     if not arcs:
         raise CellError(f"{where} lists no timing arc")
@@ -105,22 +128,115 @@ def load_cell(path):
     latch = None
     if "latch" in data:
         entry = data["latch"]
-        latch = Latch(enable=_require(entry, "enable", where), data_in=_require(entry, "data_in", where),
-                      output=_require(entry, "output", where), state=tuple(entry.get("state", ("IQ", "IQ_N"))))
+        if not isinstance(entry, dict):
+            raise CellError(f"{where}: latch = {entry!r} is not a table")
+        state = entry.get("state", ["IQ", "IQ_N"])
+        if not isinstance(state, list) or len(state) != 2 or not all(isinstance(word, str) for word in state):
+            raise CellError(f"{where}: latch state = {state!r} is not a pair of names")
+        latch = Latch(enable=_text(entry, "enable", where), data_in=_text(entry, "data_in", where),
+                      output=_text(entry, "output", where), state=tuple(state))
         if latch.enable not in inputs or latch.data_in not in inputs or latch.output not in outputs:
             raise CellError(f"{where}: the latch names an unknown pin")
 
     if "area" in data:
-        area, area_source = float(data["area"]), _require(data, "area_source", where)
+        area, area_source = data["area"], _require(data, "area_source", where)
+        if isinstance(area, bool) or not isinstance(area, (int, float)) or not 0 < area < math.inf:
+            raise CellError(f"{where}: area = {area!r} is not a positive number")
+        area = float(area)
     else:
         area, area_source = lef_area(name), "the kit's LEF"
-    netlist = _require(data, "netlist", where)
+    netlist = _text(data, "netlist", where)
     source = _require(data, "source", where)
     if source not in ("schematic", "extracted"):
         raise CellError(f"{where}: source must be schematic or extracted")
-    leakage = tuple(_require(data, "leakage", where))
-    return Cell(name=name, netlist=netlist, source=source, ports=ports, area=area, area_source=area_source,
-                inputs=inputs, outputs=outputs, arcs=tuple(arcs), latch=latch, leakage=leakage)
+    leakage = _require(data, "leakage", where)
+    if not isinstance(leakage, list) or not leakage or not all(isinstance(state, str) for state in leakage):
+        raise CellError(f"{where}: leakage = {leakage!r} is not a list of one or more states")
+    cell = Cell(name=name, netlist=netlist, source=source, ports=ports, area=area, area_source=area_source,
+                inputs=inputs, outputs=outputs, arcs=tuple(arcs), latch=latch, leakage=tuple(leakage))
+    _check_leakage(cell, where)
+    return cell
+
+
+def _side_table(side, where):
+    if not isinstance(side, dict):
+        raise CellError(f"{where}: side = {side!r} is not a table of pin levels")
+    return dict(side)
+
+
+def _check_side(arc, inputs, where):
+    for pin, value in arc.side.items():
+        if pin == arc.related:
+            raise CellError(f"{where}: arc {arc.related} to {arc.output} holds its own related pin {pin} in side")
+        if pin not in inputs:
+            raise CellError(f"{where}: arc {arc.related} to {arc.output} has side pin {pin}, which is not an "
+                            f"input of the cell")
+        if isinstance(value, bool) or not isinstance(value, int) or value not in (0, 1):
+            raise CellError(f"{where}: arc {arc.related} to {arc.output} has side {pin} = {value!r}, which is "
+                            f"not 0 or 1")
+
+
+def _check_leakage(cell, where):
+    seen = {}
+    for state in cell.leakage:
+        try:
+            levels = parse_state(state, cell)
+        except CellError as error:
+            raise CellError(f"{where}: {error}") from None
+        latch = cell.latch
+        if latch is not None and latch.output not in levels:
+            raise CellError(f"{where}: leakage state {state} does not give the stored level of {latch.output}")
+        if latch is not None and levels[latch.enable] == 1 and levels[latch.data_in] != levels[latch.output]:
+            raise CellError(f"{where}: leakage state {state} cannot hold, since the open latch passes "
+                            f"{latch.data_in} to {latch.output}")
+        key = tuple(sorted(levels.items()))
+        if key in seen:
+            raise CellError(f"{where}: leakage state {state} repeats {seen[key]}")
+        seen[key] = state
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r"(\s\$|;).*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _subckt_ports(path, name):
+    """The ports of subcircuit name in the netlist at path, or None when it has no such subcircuit."""
+    for line in _logical_lines(Path(path).read_text(errors="replace")):
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name.lower():
+            ports = []
+            for token in tokens[2:]:
+                if "=" in token or token.lower() == "params:":
+                    break
+                ports.append(token)
+            return ports
+    return None
+
+
+def check_netlist(cell):
+    path = Path(cell.netlist)
+    if not path.is_file():
+        raise CellError(f"the netlist {path} of {cell.name} is missing")
+    try:
+        ports = _subckt_ports(path, cell.name)
+    except OSError as error:
+        raise CellError(f"cannot read the netlist {path} of {cell.name}: {error}") from None
+    if ports is None:
+        raise CellError(f"{path} has no subcircuit {cell.name}")
+
+    # the deck connects the cell by position, so a swapped pair such as VPB and VNB biases the wrong well
+    if [port.upper() for port in ports] != [port.upper() for port in cell.ports]:
+        raise CellError(f"{path}: subcircuit {cell.name} has the ports {' '.join(ports)}, but its description "
+                        f"lists {' '.join(cell.ports)}")
 
 
 def find_cell(name, folder=CELL_DIR):
@@ -137,9 +253,11 @@ def parse_state(text, cell):
     for term in text.split("&"):
         term = term.strip()
         value = 0 if term.startswith("!") else 1
-        pin = term.lstrip("!")
+        pin = term[1:].strip() if term.startswith("!") else term
         if pin not in cell.inputs and pin not in cell.outputs:
             raise CellError(f"leakage state {text} of {cell.name} names an unknown pin {pin}")
+        if pin in levels:
+            raise CellError(f"leakage state {text} of {cell.name} names {pin} twice")
         levels[pin] = value
     if set(cell.inputs) - set(levels):
         raise CellError(f"leakage state {text} of {cell.name} leaves an input open")

@@ -1,0 +1,181 @@
+import dataclasses
+import re
+
+import pytest
+
+from piqrit.characterize import cells
+from conftest import CASES, ROOT
+
+AND2 = CASES / "cell_and2.toml"
+DLXTP = ROOT / "cells/sky130/sky130_fd_sc_hd__dlxtp_1.toml"
+
+
+def derived(tmp_path, old, new, base=AND2):
+    text = base.read_text()
+    assert old in text
+    path = tmp_path / base.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def refused(path, message):
+    with pytest.raises(cells.CellError, match=re.escape(f"{path}: {message}")):
+        cells.load_cell(path)
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "cells/sky130").glob("*.toml")), ids=lambda path: path.stem)
+def test_project_cells_load_and_match_their_netlists(path):
+    cells.check_netlist(cells.load_cell(path.relative_to(ROOT)))
+
+
+def test_and2_case_loads_and_matches_its_netlist():
+    cell = cells.load_cell(AND2)
+    assert cell.arcs[0].side == {"B": 1}
+    cells.check_netlist(cell)
+
+
+def test_swapped_bulk_ports_are_refused():
+    cell = cells.load_cell(CASES / "cell_ports_swapped.toml")
+    message = (f"tests/cases/cell_ports_swapped.spice: subcircuit cell_ports_swapped has the ports "
+               f"A VGND VPB VNB VPWR Y, but its description lists A VGND VNB VPB VPWR Y")
+    with pytest.raises(cells.CellError, match=re.escape(message)):
+        cells.check_netlist(cell)
+
+
+def netlist_cell(tmp_path, header):
+    path = tmp_path / "cell_and2.spice"
+    path.write_text(f"{header}\n.ends\n")
+    return dataclasses.replace(cells.load_cell(AND2), netlist=str(path)), path
+
+
+@pytest.mark.parametrize("header", [
+    ".SUBCKT CELL_AND2 a b vgnd vnb vpb vpwr x",
+    ".subckt cell_and2 A B VGND VNB VPB VPWR X params: wn=0.42",
+    ".subckt cell_and2 A B VGND VNB VPB VPWR X wn = 0.42",
+    ".subckt cell_and2 A B VGND\n* bulk and supply\n+ VNB VPB VPWR X",
+    "* .subckt cell_and2 X A B VGND VNB VPB VPWR\n.subckt cell_and2 A B VGND VNB VPB VPWR X $ and gate",
+])
+def test_netlist_ports_in_order_are_accepted(tmp_path, header):
+    cells.check_netlist(netlist_cell(tmp_path, header)[0])
+
+
+@pytest.mark.parametrize("header, ports", [
+    (".subckt cell_and2 A B VGND VNB VPB VPWR", "A B VGND VNB VPB VPWR"),
+    (".subckt cell_and2 A B VGND VNB VPB VPWR X Y", "A B VGND VNB VPB VPWR X Y"),
+    (".subckt cell_and2 B A VGND VNB VPB VPWR X", "B A VGND VNB VPB VPWR X"),
+])
+def test_netlist_ports_out_of_order_are_refused(tmp_path, header, ports):
+    cell, path = netlist_cell(tmp_path, header)
+    message = f"{path}: subcircuit cell_and2 has the ports {ports}, but its description lists A B VGND VNB VPB VPWR X"
+    with pytest.raises(cells.CellError, match=re.escape(message)):
+        cells.check_netlist(cell)
+
+
+def test_netlist_without_the_subcircuit_is_refused(tmp_path):
+    cell, path = netlist_cell(tmp_path, ".subckt cell_or2 A B VGND VNB VPB VPWR X")
+    with pytest.raises(cells.CellError, match=re.escape(f"{path} has no subcircuit cell_and2")):
+        cells.check_netlist(cell)
+
+
+def test_missing_netlist_is_refused():
+    cell = dataclasses.replace(cells.load_cell(AND2), netlist="tests/cases/cell_no_such.spice")
+    with pytest.raises(cells.CellError, match=re.escape("the netlist tests/cases/cell_no_such.spice of cell_and2 "
+                                                        "is missing")):
+        cells.check_netlist(cell)
+
+
+def test_unknown_side_pin_is_refused():
+    refused(CASES / "cell_side_unknown.toml", "arc A to X has side pin C, which is not an input of the cell")
+
+
+@pytest.mark.parametrize("side, message", [
+    ("{X = 1}", "arc A to X has side pin X, which is not an input of the cell"),
+    ("{A = 1}", "arc A to X holds its own related pin A in side"),
+    ("{B = 2}", "arc A to X has side B = 2, which is not 0 or 1"),
+    ("{B = -1}", "arc A to X has side B = -1, which is not 0 or 1"),
+    ("{B = true}", "arc A to X has side B = True, which is not 0 or 1"),
+    ("{B = 1.0}", "arc A to X has side B = 1.0, which is not 0 or 1"),
+    ('{B = "1"}', "arc A to X has side B = '1', which is not 0 or 1"),
+    ('"B"', "side = 'B' is not a table of pin levels"),
+])
+def test_bad_side_is_refused(tmp_path, side, message):
+    refused(derived(tmp_path, "side = {B = 1}", f"side = {side}"), message)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_side_level_zero_or_one_is_accepted(tmp_path, level):
+    cell = cells.load_cell(derived(tmp_path, "side = {B = 1}", f"side = {{B = {level}}}"))
+    assert cell.arcs[0].side == {"B": level}
+
+
+def test_empty_leakage_is_refused():
+    refused(CASES / "cell_leakage_empty.toml", "leakage = [] is not a list of one or more states")
+
+
+@pytest.mark.parametrize("leakage, message", [
+    ('["A&C"]', "leakage state A&C of cell_and2 names an unknown pin C"),
+    ('["A"]', "leakage state A of cell_and2 leaves an input open"),
+    ('["A&!A&B"]', "leakage state A&!A&B of cell_and2 names A twice"),
+    ('["!!A&B"]', "leakage state !!A&B of cell_and2 names an unknown pin !A"),
+    ('["VPWR&A&B"]', "leakage state VPWR&A&B of cell_and2 names an unknown pin VPWR"),
+    ('["A&B", "!A&B", "A&B"]', "leakage state A&B repeats A&B"),
+    ('["A&B", "B&A"]', "leakage state B&A repeats A&B"),
+    ('"A&B"', "leakage = 'A&B' is not a list of one or more states"),
+    ("[1]", "leakage = [1] is not a list of one or more states"),
+])
+def test_bad_leakage_is_refused(tmp_path, leakage, message):
+    refused(derived(tmp_path, 'leakage = ["!A&!B", "!A&B", "A&!B", "A&B"]', f"leakage = {leakage}"), message)
+
+
+def test_one_leakage_state_is_accepted(tmp_path):
+    cell = cells.load_cell(derived(tmp_path, 'leakage = ["!A&!B", "!A&B", "A&!B", "A&B"]', 'leakage = ["A&B"]'))
+    assert cell.leakage == ("A&B",)
+
+
+def test_latch_leakage_without_stored_level_is_refused(tmp_path):
+    path = derived(tmp_path, '"D&GATE&Q"', '"D&GATE"', base=DLXTP)
+    refused(path, "leakage state D&GATE does not give the stored level of Q")
+
+
+def test_latch_leakage_that_cannot_hold_is_refused(tmp_path):
+    path = derived(tmp_path, '"D&GATE&Q"', '"D&GATE&!Q"', base=DLXTP)
+    refused(path, "leakage state D&GATE&!Q cannot hold, since the open latch passes D to Q")
+
+
+def test_latch_state_not_a_pair_is_refused(tmp_path):
+    refused(derived(tmp_path, 'state = ["IQ", "IQ_N"]', 'state = ["IQ"]', base=DLXTP),
+            "latch state = ['IQ'] is not a pair of names")
+
+
+@pytest.mark.parametrize("ports, message", [
+    ('["A", "A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]', "ports name A more than once"),
+    ('["A", "B", "b", "VGND", "VNB", "VPB", "VPWR", "X"]', "ports name B, b more than once"),
+    ('"A B VGND VNB VPB VPWR X"', "ports = 'A B VGND VNB VPB VPWR X' is not a list of names"),
+])
+def test_bad_ports_are_refused(tmp_path, ports, message):
+    refused(derived(tmp_path, 'ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]', f"ports = {ports}"), message)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("area = 3.75", "area = 0", "area = 0 is not a positive number"),
+    ("area = 3.75", "area = nan", "area = nan is not a positive number"),
+    ("area = 3.75", 'area = "big"', "area = 'big' is not a positive number"),
+    ('name = "cell_and2"', "name = 2", "name = 2 is not a string"),
+    ('netlist = "tests/cases/cell_and2.spice"', "netlist = 2", "netlist = 2 is not a string"),
+    ("[pins]\nA = {", "[pins]\nA = 3 #", "pins = {'A': 3, "),
+    ("[[arc]]", "[arc.A]", "arc = {'A': {"),
+    ('related = "A"', 'related = ["A"]', "related = ['A'] is not a string"),
+])
+def test_garbled_description_is_refused(tmp_path, old, new, message):
+    refused(derived(tmp_path, old, new), message)
+
+
+def test_small_area_is_accepted(tmp_path):
+    assert cells.load_cell(derived(tmp_path, "area = 3.75", "area = 1e-6")).area == 1e-6
+
+
+def test_binary_description_is_refused(tmp_path):
+    path = tmp_path / "cell_and2.toml"
+    path.write_bytes(b"\xff\xfe\x00name")
+    with pytest.raises(cells.CellError, match=re.escape(f"cannot read cell description {path}")):
+        cells.load_cell(path)
