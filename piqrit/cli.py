@@ -1,62 +1,94 @@
 import argparse
-import json
+import signal
 import sys
-from pathlib import Path
 
 from piqrit import kit
-from piqrit.characterize.cells import CellError, find_cell
-from piqrit.characterize.run import CharacterizeError, characterize
-from piqrit.corners import CORNER_FILE, CornerError, corners_main, load_corners
-from piqrit.liberty import LIBERTY_ROOT, LibertyError, library_path, write_library
+from piqrit.characterize.cells import CELL_DIR, CellError, find_cell
+from piqrit.characterize.run import RUNS_ROOT, SUMMARY, CharacterizeError, characterize
+from piqrit.corners import CORNER_FILE, CornerError, corners_main, load_corners, temperature_flag
+from piqrit.liberty import LIBERTY_ROOT
 from piqrit.pending import pending_main
-from piqrit.pool import JobError, worker_count
+from piqrit.pool import Interrupted, JobError, worker_count
 from piqrit.report import report_main
+
+COMMANDS = {
+    "corners": "list the shipped and project corners, with temperatures outside the kit's range flagged",
+    "characterize": "characterize cells at corners and write one Liberty library per cell and corner",
+    "pending": "print signoff/pending and fail where an accuracy gate stands on it",
+    "report": "error histograms of the anchors against the kit's tables",
+}
+
+
+def unique(names):
+    return list(dict.fromkeys(names))
 
 
 def characterize_main(argv):
-    parser = argparse.ArgumentParser(prog="piqrit characterize")
+    parser = argparse.ArgumentParser(prog="piqrit characterize", description=COMMANDS["characterize"] + ".")
     parser.add_argument("--cell", action="append", required=True, help="cell name; repeat for more")
     parser.add_argument("--corner", action="append", required=True, help="corner name; repeat for more")
     parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: nproc)")
-    parser.add_argument("--spec", default=str(CORNER_FILE))
-    parser.add_argument("--out", default=str(LIBERTY_ROOT), help="root of the written Liberty tree")
+    parser.add_argument("--spec", default=str(CORNER_FILE), help=f"corner file (default: {CORNER_FILE})")
+    parser.add_argument("--cells", default=str(CELL_DIR), help=f"folder of cell descriptions (default: {CELL_DIR})")
+    parser.add_argument("--out", default=str(LIBERTY_ROOT),
+                        help=f"root of the written Liberty tree, OUT/CORNER/CELL.lib (default: {LIBERTY_ROOT})")
+    parser.add_argument("--runs", default=str(RUNS_ROOT),
+                        help=f"folder that receives this run's own run folder (default: {RUNS_ROOT})")
     arguments = parser.parse_args(argv)
     try:
+        workers = worker_count(arguments.jobs)
         headers = kit.shipped_headers()
         corners = {corner.name: corner for corner in load_corners(arguments.spec, headers)}
-        unknown = [name for name in arguments.corner if name not in corners]
+        names = unique(arguments.corner)
+        unknown = [name for name in names if name not in corners]
         if unknown:
             raise CornerError(f"unknown corners {unknown}; {arguments.spec} defines {sorted(corners)}")
-        chosen = [corners[name] for name in arguments.corner]
-        cells = {name: find_cell(name) for name in arguments.cell}
-        header = next(item for item in headers if item.corner == "tt_025C_1v80")
-        results = characterize(list(cells), chosen, worker_count(arguments.jobs))
-        summary = {}
-        for (cell_name, corner_name), result in sorted(results.items()):
-            command = f"piqrit characterize --cell {cell_name} --corner {corner_name}"
-            text = write_library(cells[cell_name], corners[corner_name], header, result, command)
-            path = library_path(cell_name, corner_name, arguments.out)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-            summary[f"{cell_name}/{corner_name}"] = {"transients": result["transients"],
-                                                     "core_seconds": round(result["seconds"], 1)}
-            print(f"wrote {path} ({result['transients']} transients, {result['seconds'] / 60:.1f} core-minutes)")
-        Path("build").mkdir(exist_ok=True)
-        Path("build/characterize_summary.json").write_text(json.dumps(summary, indent=1))
-    except (kit.KitError, CornerError, CellError, CharacterizeError, LibertyError, JobError) as error:
+        chosen = [corners[name] for name in names]
+        cells = [find_cell(name, arguments.cells) for name in unique(arguments.cell)]
+        for corner in chosen:
+            flag = temperature_flag(corner.temp)
+            if flag:
+                print(f"corner {corner.name}: {flag}")
+        outcome = characterize(cells, chosen, workers, arguments.out, arguments.spec, arguments.runs)
+    except Interrupted as error:
+        print(f"piqrit characterize: {error}; libraries finished before it were written whole, "
+              f"see {arguments.out}/{SUMMARY}", file=sys.stderr)
+        return 128 + error.signal_number
+    except KeyboardInterrupt:
+        print("piqrit characterize: interrupted before any simulation", file=sys.stderr)
+        return 128 + signal.SIGINT
+    except (kit.KitError, CornerError, CellError, CharacterizeError, JobError, OSError) as error:
         print(f"piqrit characterize: {error}", file=sys.stderr)
+        return 1
+    print(f"run folder {outcome.run_folder}")
+    if outcome.stopped:
+        for key, errors in sorted(outcome.stopped.items()):
+            print(f"piqrit characterize: {key} stopped, its library was not written:", file=sys.stderr)
+            for error in errors:
+                print(f"  {error}", file=sys.stderr)
         return 1
     return 0
 
 
+def usage():
+    width = max(len(name) for name in COMMANDS)
+    lines = ["usage: piqrit COMMAND [options]", "", "commands:"]
+    lines += [f"  {name.ljust(width)}  {text}" for name, text in COMMANDS.items()]
+    lines += ["", "piqrit COMMAND --help prints the options of each command."]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    commands = {"corners": corners_main, "characterize": characterize_main, "pending": pending_main,
+    handlers = {"corners": corners_main, "characterize": characterize_main, "pending": pending_main,
                 "report": report_main}
-    if not argv or argv[0] not in commands:
-        print("usage: piqrit {corners,characterize,pending,report} [options]", file=sys.stderr)
+    if argv and argv[0] in ("-h", "--help"):
+        print(usage())
+        return 0
+    if not argv or argv[0] not in handlers:
+        print(usage(), file=sys.stderr)
         return 2
-    return commands[argv[0]](argv[1:])
+    return handlers[argv[0]](argv[1:])
 
 
 if __name__ == "__main__":

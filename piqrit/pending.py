@@ -1,3 +1,4 @@
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -39,7 +40,11 @@ def accuracy_gates(rows):
 
 
 def pending_main(argv=None):
-    path = Path(argv[0]) if argv else PENDING
+    parser = argparse.ArgumentParser(prog="piqrit pending",
+                                     description="Print the pending list and fail where an accuracy gate stands on it.")
+    parser.add_argument("path", nargs="?", default=str(PENDING), help=f"pending list (default: {PENDING})")
+    arguments = parser.parse_args(argv)
+    path = Path(arguments.path)
     try:
         rows = read_pending(path)
     except PendingError as error:

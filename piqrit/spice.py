@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from piqrit.pool import die_with_parent
+
 DECK_DIR = Path(__file__).parent / "decks"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -15,6 +17,9 @@ ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|failed!|singular matrix|timestep
 
 STEP_RETRIES = 3
 STEP_SHRINK = 0.97
+SESSION_SETUP = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12")
+PROBE_DECK = "probe.sp"
+PROBE_WAVE = "probe_wave.txt"
 
 
 class SpiceError(RuntimeError):
@@ -86,7 +91,9 @@ class Session:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = self.folder / "deck.sp"
+        self.deck_text = deck_text
         self.deck.write_text(deck_text)
+        self.probe_lines = []
         self.commands = open(self.folder / "commands.cir", "w")
         self.transcript = open(self.folder / "ngspice.log", "w")
         self.count = 0
@@ -95,8 +102,8 @@ class Session:
         self.process = subprocess.Popen(
             [ngspice_path(), "-p", self.deck.name],
             cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True, bufsize=1, env=environment)
-        self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"])
+            stderr=subprocess.STDOUT, text=True, bufsize=1, env=environment, preexec_fn=die_with_parent)
+        self.send(list(SESSION_SETUP))
 
     def send(self, lines):
         self.count += 1
@@ -129,15 +136,26 @@ class Session:
         # a step 3 % shorter moves the grid off it, and the count of such retries is fixed
         for attempt in range(STEP_RETRIES + 1):
             step = max_step * STEP_SHRINK ** attempt
+            run = lines + [f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"]
+            self.probe_lines = run + [f"wrdata {PROBE_WAVE} {' '.join(vectors)}"]
             try:
-                self.send(lines + [f"tran {step:.6g} {stop:.12g} 0 {step:.6g}",
-                                   f"wrdata {wave} {' '.join(vectors)}", "destroy all"])
+                self.send(run + [f"wrdata {wave} {' '.join(vectors)}", "destroy all"])
                 break
             except SpiceError as error:
                 if "timestep too small" not in str(error).lower() or attempt == STEP_RETRIES:
                     raise
         self.transients += 1
         return read_waveforms(self.folder / wave, vectors)
+
+    def write_probe(self):
+        """The deck with the last transient in a control block, so that ngspice alone replays it."""
+        body = self.deck_text.rstrip()
+        if body.lower().endswith(".end"):
+            body = body[:-4].rstrip()
+        control = [".control", *SESSION_SETUP, *self.probe_lines, ".endc", ".end"]
+        path = self.folder / PROBE_DECK
+        path.write_text(body + "\n" + "\n".join(control) + "\n")
+        return path
 
     def close(self):
         if self.process.poll() is None:

@@ -1,3 +1,6 @@
+import math
+import subprocess
+
 import pytest
 
 from piqrit import spice
@@ -104,3 +107,21 @@ def test_other_errors_are_not_retried(tmp_path):
     with pytest.raises(spice.SpiceError, match="singular"):
         session.transient({}, 1e-9, 1e-12, ["v(a)"])
     assert len(session.steps) == 1
+
+
+def test_probe_deck_replays_the_last_transient(tmp_path):
+    deck = (f'* rc probe\n.lib "{CASES / "models_empty.lib"}" tt\nvin a 0 pwl(0 0 1 0)\nr1 a b 1k\n'
+            "cload b 0 1p\n.end\n")
+    with spice.Session(deck, tmp_path) as session:
+        session.transient({"vin": [0, 0, 1e-9, 1.0]}, 2e-9, 1e-12, ["v(a)", "v(b)"], ["alter cload = 2e-12"])
+        judged = session.transient({"vin": [0, 0, 0.5e-9, 0.8]}, 3e-9, 2e-12, ["v(a)", "v(b)"],
+                                   ["alter cload = 0.5e-12"])
+        probe = session.write_probe()
+    replay = subprocess.run(["ngspice", probe.name], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=60)
+    assert replay.returncode == 0, replay.stdout
+    replayed = spice.read_waveforms(tmp_path / spice.PROBE_WAVE, ["v(a)", "v(b)"])
+    assert replayed["time"] == pytest.approx(judged["time"], rel=1e-9)
+    assert replayed["v(b)"] == pytest.approx(judged["v(b)"], rel=1e-9, abs=1e-12)
+    # 1 kohm and the altered 0.5 pF: the ramp's lag of one time constant leaves 1 - 1/e, decaying 2.5 ns more
+    assert judged["v(b)"][-1] == pytest.approx(0.8 * (1 - (1 - math.exp(-1)) * math.exp(-5)), rel=0.001)

@@ -338,7 +338,7 @@ class LatchProbe:
         crossed = self.output_crossing(waves)
         if crossed is None or not self.ends_at(waves, stop, self.new):
             raise BenchError(f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge never reaches "
-                             f"the output; deck {self.bench.session.deck}")
+                             "the output")
         return offset, crossed - change
 
     def setup_passes(self, offset, reference_delay):
@@ -376,7 +376,7 @@ def constraint_table(bench, kind, data_edge):
                     table[i][j] = bracket.passing
             except BisectionError as error:
                 raise BenchError(f"{bench.cell.name} {kind} {data_edge} at enable slew {enable_slew} "
-                                 f"data slew {data_slew}: {error}; deck {bench.session.deck}") from None
+                                 f"data slew {data_slew}: {error}") from None
             probes += 1
     return {"tables": {f"{kind}_{data_edge}": table}, "points": probes}
 
@@ -408,8 +408,7 @@ def pulse_width_table(bench):
         relaxed = ramp + 2 * wait
         reference_delay, captured = simulate(relaxed)
         if reference_delay is None or not captured:
-            raise BenchError(f"{bench.cell.name}: a relaxed enable pulse does not load the latch; "
-                             f"deck {bench.session.deck}")
+            raise BenchError(f"{bench.cell.name}: a relaxed enable pulse does not load the latch")
         step = resolution(reference_delay)
 
         def passes(width):
@@ -420,8 +419,7 @@ def pulse_width_table(bench):
             bracket = bisect(passes, passing=relaxed, failing=0.0, resolution=step,
                              halvings=halvings(relaxed, step))
         except BisectionError as error:
-            raise BenchError(f"{bench.cell.name} pulse width at slew {slew}: {error}; "
-                             f"deck {bench.session.deck}") from None
+            raise BenchError(f"{bench.cell.name} pulse width at slew {slew}: {error}") from None
         widths.append(bracket.passing)
     return {"tables": {"min_pulse_width_high": widths}}
 
@@ -466,7 +464,7 @@ def leakage_states(bench):
             hold *= 10
         else:
             raise BenchError(f"the supply current of {cell.name} in leakage state {state} still drifts after "
-                             f"{hold / 10:g} s; deck {bench.session.deck}")
+                             f"{hold / 10:g} s")
         for pin, value in levels.items():
             if pin in cell.outputs and not waves.settled(pin, stop, value == 1):
                 raise BenchError(f"{cell.name} does not hold {pin}={value} in leakage state {state}")

@@ -1,14 +1,20 @@
 import json
+import os
+import sys
+import tempfile
 import time
 from dataclasses import dataclass
+from datetime import datetime
 from pathlib import Path
 
 from piqrit import kit
 from piqrit.characterize import benches
-from piqrit.characterize.cells import find_cell
+from piqrit.characterize.cells import Cell, check_netlist
+from piqrit.liberty import LibertyError, library_path, write_library
 from piqrit.pool import run_jobs
 
-RUN_ROOT = Path("build/runs")
+RUNS_ROOT = Path("build/runs")
+SUMMARY = "run_summary.json"
 THRESHOLD_KEYS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -24,14 +30,15 @@ class CharacterizeError(RuntimeError):
 
 @dataclass(frozen=True)
 class Job:
-    cell: str
+    cell: Cell
     corner: str
     table: str
     conditions: benches.Conditions
+    folder: Path
 
     @property
-    def folder(self):
-        return RUN_ROOT / self.cell / self.corner / self.table.replace(":", "_")
+    def key(self):
+        return self.cell.name, self.corner
 
 
 def kit_thresholds(headers):
@@ -69,24 +76,44 @@ def tables_of(cell):
     return tables
 
 
-def run_job(job):
-    cell = find_cell(job.cell)
-    started = time.monotonic()
-    bench = benches.Bench(cell, job.conditions, job.folder)
+def new_run_folder(root=RUNS_ROOT):
+    """A folder of this run's own, so that runs started together never share a job folder."""
+    root = Path(root)
     try:
-        kind, *rest = job.table.split(":")
-        if kind == "arc":
-            arc = next(arc for arc in cell.arcs if [arc.related, arc.output] == rest)
-            table = benches.enable_table if arc.kind == "enable" else benches.combinational_table
-            result = table(bench, arc)
-        elif kind in ("setup", "hold"):
-            result = benches.constraint_table(bench, kind, rest[0])
-        elif kind == "pulse":
-            result = benches.pulse_width_table(bench)
-        elif kind == "leakage":
-            result = benches.leakage_states(bench)
-        else:
-            raise CharacterizeError(f"unknown table {job.table}")
+        root.mkdir(parents=True, exist_ok=True)
+        stamp = datetime.now().strftime("%Y%m%d-%H%M%S")
+        return Path(tempfile.mkdtemp(prefix=f"{stamp}-", dir=root))
+    except OSError as error:
+        raise CharacterizeError(f"cannot make a run folder under {root}: {error}") from None
+
+
+def run_table(bench, cell, table):
+    kind, *rest = table.split(":")
+    if kind == "arc":
+        arc = next(arc for arc in cell.arcs if [arc.related, arc.output] == rest)
+        measure_table = benches.enable_table if arc.kind == "enable" else benches.combinational_table
+        return measure_table(bench, arc)
+    if kind in ("setup", "hold"):
+        return benches.constraint_table(bench, kind, rest[0])
+    if kind == "pulse":
+        return benches.pulse_width_table(bench)
+    if kind == "leakage":
+        return benches.leakage_states(bench)
+    raise CharacterizeError(f"unknown table {table}")
+
+
+def run_job(job):
+    started = time.monotonic()
+    try:
+        bench = benches.Bench(job.cell, job.conditions, job.folder)
+    except Exception as error:
+        raise CharacterizeError(f"{error}; run folder {job.folder}") from None
+    try:
+        result = run_table(bench, job.cell, job.table)
+    except Exception as error:
+        probe = bench.session.write_probe()
+        raise CharacterizeError(f"{error}; run folder {job.folder}, replay the failing probe there with "
+                                f"ngspice {probe.name}") from None
     finally:
         bench.close()
     result["transients"] = bench.transients
@@ -115,24 +142,119 @@ def merge(results):
     return merged
 
 
-def characterize(cell_names, corners, workers, stream=None):
-    """Characterize every cell at every corner; returns {(cell, corner): merged results}."""
+def prepare_output(cells, corners, out_root):
+    """Make every corner folder and prove it writable, so that a bad --out stops the run before it simulates."""
+    out_root = Path(out_root)
+    for corner in corners:
+        folder = out_root / corner.name
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+        except (FileExistsError, NotADirectoryError):
+            raise CharacterizeError(f"--out {out_root}: {folder} or a folder above it is a file, "
+                                    "not a folder") from None
+        except OSError as error:
+            raise CharacterizeError(f"--out {out_root}: cannot make {folder}: {error.strerror}") from None
+        for cell in cells:
+            path = library_path(cell.name, corner.name, out_root)
+            if path.exists() and not path.is_file():
+                raise CharacterizeError(f"--out {out_root}: {path} exists and is not a file")
+        try:
+            with tempfile.NamedTemporaryFile(dir=folder, prefix=".piqrit-", suffix=".tmp"):
+                pass
+        except OSError as error:
+            raise CharacterizeError(f"--out {out_root}: cannot write in {folder}: {error.strerror}") from None
+
+
+def write_whole(text, path):
+    """Write beside the target and rename, so a reader never sees half a library."""
+    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.stem}-", suffix=".tmp",
+                                         delete=False)
+    try:
+        with handle:
+            handle.write(text)
+        os.replace(handle.name, path)
+    except BaseException:
+        Path(handle.name).unlink(missing_ok=True)
+        raise
+
+
+@dataclass
+class Outcome:
+    written: dict
+    stopped: dict
+    summary: dict
+    run_folder: Path
+
+
+def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, stream=sys.stderr):
+    """Characterize every cell at every corner, writing each cell-corner library once all its jobs succeed.
+
+    A cell-corner with a failed job is not written, so its earlier library stays as it was.
+    """
     headers = kit.shipped_headers()
     thresholds = kit_thresholds(headers)
+    header = next((item for item in headers if item.corner == "tt_025C_1v80"), None)
+    if header is None:
+        raise CharacterizeError("no shipped tt_025C_1v80 header, whose units the libraries take")
+    for cell in cells:
+        check_netlist(cell)
+    prepare_output(cells, corners, out_root)
+    run_folder = new_run_folder(runs_root)
+    by_name = {corner.name: corner for corner in corners}
+
     jobs = []
     for corner in corners:
         conditions = conditions_for(corner, thresholds)
-        for name in cell_names:
-            cell = find_cell(name)
-            if not Path(cell.netlist).is_file():
-                raise CharacterizeError(f"netlist {cell.netlist} of {name} is missing "
-                                        "(anchor netlists come from signoff extract)")
-            jobs += [Job(name, corner.name, table, conditions) for table in tables_of(cell)]
+        for cell in cells:
+            for table in tables_of(cell):
+                folder = run_folder / cell.name / corner.name / table.replace(":", "_")
+                jobs.append(Job(cell, corner.name, table, conditions, folder))
     jobs.sort(key=lambda job: job.table.startswith("leakage"))
-    arguments = {} if stream is None else {"stream": stream}
-    results = run_jobs(run_job, jobs, workers, label=lambda job: f"{job.cell} {job.corner} {job.table}",
-                       **arguments)
-    grouped = {}
-    for job, result in zip(jobs, results):
-        grouped.setdefault((job.cell, job.corner), {})[job.table] = result
-    return {key: merge(value) for key, value in grouped.items()}
+
+    remaining = {}
+    for job in jobs:
+        remaining[job.key] = remaining.get(job.key, 0) + 1
+    results, errors = {}, {}
+    outcome = Outcome(written={}, stopped={}, summary={}, run_folder=run_folder)
+
+    def finished(index, result, error):
+        job = jobs[index]
+        if error is None:
+            results.setdefault(job.key, {})[job.table] = result
+        else:
+            errors.setdefault(job.key, []).append(f"{job.table}: {error}")
+        remaining[job.key] -= 1
+        if remaining[job.key] == 0:
+            close_cell_corner(job.cell, by_name[job.corner])
+
+    def close_cell_corner(cell, corner):
+        key = f"{cell.name}/{corner.name}"
+        if (cell.name, corner.name) in errors:
+            outcome.stopped[key] = errors[(cell.name, corner.name)]
+            return
+        merged = merge(results.pop((cell.name, corner.name)))
+        command = f"piqrit characterize --cell {cell.name} --corner {corner.name} --spec {spec}"
+        try:
+            text = write_library(cell, corner, header, merged, command)
+        except LibertyError as error:
+            outcome.stopped[key] = [f"liberty: {error}"]
+            return
+        path = library_path(cell.name, corner.name, out_root)
+        write_whole(text, path)
+        outcome.written[key] = path
+        outcome.summary[key] = {"transients": merged["transients"], "core_seconds": round(merged["seconds"], 1),
+                                "library": str(path)}
+        print(f"wrote {path} ({merged['transients']} transients, {merged['seconds'] / 60:.1f} core-minutes)",
+              file=stream, flush=True)
+
+    try:
+        run_jobs(run_job, jobs, workers, label=lambda job: f"{job.cell.name} {job.corner} {job.table}",
+                 stream=stream, finished=finished)
+    finally:
+        write_summary(outcome, out_root)
+    return outcome
+
+
+def write_summary(outcome, out_root):
+    summary = {"run_folder": str(outcome.run_folder), "written": outcome.summary, "stopped": outcome.stopped}
+    write_whole(json.dumps(summary, indent=1) + "\n", Path(out_root) / SUMMARY)

@@ -1,0 +1,206 @@
+import json
+import os
+import signal
+import subprocess
+import sys
+import uuid
+
+import pytest
+from liberty.parser import parse_liberty
+
+from piqrit import cli, spice
+from piqrit.pending import pending_main
+from conftest import CASES, ROOT
+from processes import tagged_processes, wait_for
+
+CLOCK_BUFFER = ["--cell", "clock_buffer", "--corner", "sensor_sleep"]
+
+
+def command(*arguments):
+    return [sys.executable, "-m", "piqrit.cli", "characterize", *map(str, arguments)]
+
+
+def run(*arguments, **options):
+    return subprocess.run(command(*arguments), cwd=ROOT, capture_output=True, text=True, **options)
+
+
+def start(*arguments, **options):
+    return subprocess.Popen(command(*arguments), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True, **options)
+
+
+def ngspice_running(tag):
+    names = []
+    for pid in tagged_processes(tag):
+        try:
+            names.append(open(f"/proc/{pid}/comm").read().strip())
+        except OSError:
+            continue
+    return "ngspice" in names
+
+
+def job_folders(runs, cell="clock_buffer", corner="sensor_sleep"):
+    return sorted(runs.glob(f"*/{cell}/{corner}/*"))
+
+
+# concurrent runs
+
+def test_concurrent_runs_equal_a_lone_run(tmp_path):
+    runs = tmp_path / "runs"
+    lone = run(*CLOCK_BUFFER, "--jobs", 2, "--out", tmp_path / "lone", "--runs", runs)
+    assert lone.returncode == 0, lone.stderr
+
+    # the second run repeats its names, which must not start two jobs in one folder
+    first = start(*CLOCK_BUFFER, "--jobs", 2, "--out", tmp_path / "first", "--runs", runs)
+    second = start(*CLOCK_BUFFER, *CLOCK_BUFFER, "--jobs", 2, "--out", tmp_path / "second", "--runs", runs)
+    for process in (first, second):
+        _, error = process.communicate(timeout=600)
+        assert process.returncode == 0, error
+
+    expected = (tmp_path / "lone/sensor_sleep/clock_buffer.lib").read_bytes()
+    assert b"--spec corners/sky130.toml" in expected.splitlines()[0]
+    for out in ("first", "second"):
+        assert (tmp_path / out / "sensor_sleep/clock_buffer.lib").read_bytes() == expected
+        summary = json.loads((tmp_path / out / "run_summary.json").read_text())
+        assert list(summary["written"]) == ["clock_buffer/sensor_sleep"] and summary["stopped"] == {}
+    assert len(list(runs.iterdir())) == 3
+    assert [folder.name for folder in job_folders(runs)] == ["arc_A_X", "leakage"] * 3
+
+
+# interrupts
+
+@pytest.mark.parametrize("signal_number", [signal.SIGINT, signal.SIGTERM, signal.SIGKILL])
+def test_interrupt_ends_every_process_and_starts_no_job(tmp_path, signal_number):
+    tag = uuid.uuid4().hex
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    process = start(*CLOCK_BUFFER, "--jobs", 1, "--out", out, "--runs", runs,
+                    env=dict(os.environ, PIQRIT_TEST_TAG=tag))
+    try:
+        assert wait_for(lambda: job_folders(runs) and ngspice_running(tag), tries=600, pause=0.05)
+        os.kill(process.pid, signal_number)
+        _, error = process.communicate(timeout=60)
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.communicate()
+
+    if signal_number == signal.SIGKILL:
+        assert process.returncode == -signal.SIGKILL
+    else:
+        assert process.returncode == 128 + signal_number
+        assert f"interrupted by {signal.Signals(signal_number).name}" in error
+    assert wait_for(lambda: not tagged_processes(tag), tries=200, pause=0.05), tagged_processes(tag)
+    assert len(job_folders(runs)) == 1
+    assert not (out / "sensor_sleep/clock_buffer.lib").exists()
+
+
+# libraries written whole
+
+def test_file_where_a_corner_folder_belongs_stops_before_simulating(tmp_path):
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    earlier = out / "tt_025C_1v80/clock_buffer.lib"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("earlier library\n")
+    (out / "sensor_sleep").write_text("a plain file\n")
+
+    result = run("--cell", "clock_buffer", "--corner", "tt_025C_1v80", "--corner", "sensor_sleep",
+                 "--out", out, "--runs", runs)
+    assert result.returncode == 1
+    assert f"{out / 'sensor_sleep'} or a folder above it is a file" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert earlier.read_text() == "earlier library\n"
+    assert (out / "sensor_sleep").read_text() == "a plain file\n"
+    assert not runs.exists()
+
+
+def test_folder_where_a_library_belongs_stops_before_simulating(tmp_path):
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    (out / "sensor_sleep/clock_buffer.lib").mkdir(parents=True)
+    result = run(*CLOCK_BUFFER, "--out", out, "--runs", runs)
+    assert result.returncode == 1
+    assert "clock_buffer.lib exists and is not a file" in result.stderr
+    assert not runs.exists()
+
+
+def test_stopped_cell_corner_keeps_its_earlier_library(tmp_path):
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    folder = out / "sensor_sleep"
+    folder.mkdir(parents=True)
+    (folder / "energy_cell.lib").write_text("earlier energy_cell\n")
+    (folder / "stuck_cell.lib").write_text("earlier stuck_cell\n")
+
+    result = run("--cells", "tests/cases", "--cell", "energy_cell", "--cell", "stuck_cell",
+                 "--corner", "sensor_sleep", "--out", out, "--runs", runs)
+    assert result.returncode == 1
+    assert "stuck_cell/sensor_sleep stopped" in result.stderr
+    assert "X of stuck_cell did not settle" in result.stderr
+    assert (folder / "stuck_cell.lib").read_text() == "earlier stuck_cell\n"
+    text = (folder / "energy_cell.lib").read_text()
+    assert text.startswith("/* written by piqrit characterize --cell energy_cell --corner sensor_sleep")
+    assert parse_liberty(text.split("*/", 1)[1]).get_groups("cell")[0].args[0] == "energy_cell"
+    assert sorted(path.name for path in folder.iterdir()) == ["energy_cell.lib", "stuck_cell.lib"]
+    summary = json.loads((out / "run_summary.json").read_text())
+    assert list(summary["written"]) == ["energy_cell/sensor_sleep"]
+    assert list(summary["stopped"]) == ["stuck_cell/sensor_sleep"]
+
+    # the failing probe, replayed by ngspice alone, gives the waveform the bench judged
+    probe_folder = job_folders(runs, "stuck_cell")[0]
+    assert probe_folder.name == "arc_A_X" and str(probe_folder) in result.stderr
+    replay = subprocess.run(["ngspice", spice.PROBE_DECK], cwd=probe_folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=120)
+    assert replay.returncode == 0, replay.stdout
+    vectors = ["v(a)", "v(x)", "i(vpwr)", "i(v_a)"]
+    judged = spice.read_waveforms(probe_folder / "wave.txt", vectors)
+    replayed = spice.read_waveforms(probe_folder / spice.PROBE_WAVE, vectors)
+    assert replayed["time"] == pytest.approx(judged["time"], rel=1e-9)
+    assert replayed["v(x)"] == pytest.approx(judged["v(x)"], rel=1e-9, abs=1e-12)
+    assert judged["v(x)"][-1] == pytest.approx(0.5, rel=0.01)
+
+
+# input refused before simulating
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--cell", "clock_buffer", "--corner", "nokit_025C_1v80"], "unknown corners ['nokit_025C_1v80']"),
+    (["--cell", "no_such_cell", "--corner", "sensor_sleep"], "no cell description"),
+    ([*CLOCK_BUFFER, "--jobs", "0"], "--jobs must be at least 1"),
+    ([*CLOCK_BUFFER, "--spec", "tests/cases/no_such_corners.toml"], "cannot read corner file"),
+])
+def test_bad_arguments_fail_before_simulating(tmp_path, arguments, message):
+    runs = tmp_path / "runs"
+    result = run(*arguments, "--out", tmp_path / "out", "--runs", runs)
+    assert result.returncode == 1
+    assert message in result.stderr and "Traceback" not in result.stderr
+    assert not runs.exists()
+
+
+def test_characterize_prints_the_temperature_flag(tmp_path):
+    plain_file = tmp_path / "out"
+    plain_file.write_text("not a folder\n")
+    result = run("--spec", CASES / "corner_hot.toml", "--cell", "clock_buffer", "--corner", "sensor_hot",
+                 "--out", plain_file, "--runs", tmp_path / "runs")
+    assert "corner sensor_hot: temperature 150 C outside -40 to 125 C" in result.stdout
+    assert result.returncode == 1
+
+
+# help
+
+def test_top_level_help_lists_commands(capsys):
+    assert cli.main(["--help"]) == 0
+    text = capsys.readouterr().out
+    assert all(name in text for name in ("corners", "characterize", "pending", "report"))
+    assert cli.main([]) == 2
+
+
+@pytest.mark.parametrize("name, option", [("characterize", "--runs"), ("corners", "--spec"),
+                                          ("pending", "path"), ("report", "--reference")])
+def test_each_command_prints_its_options(capsys, name, option):
+    with pytest.raises(SystemExit) as stop:
+        cli.main([name, "--help"])
+    assert stop.value.code == 0
+    assert option in capsys.readouterr().out
+
+
+def test_pending_does_not_read_help_as_a_file(capsys):
+    with pytest.raises(SystemExit):
+        pending_main(["--help"])
+    assert "cannot read" not in capsys.readouterr().err
