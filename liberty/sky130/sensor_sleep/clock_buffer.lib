@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell clock_buffer --corner sensor_sleep from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell clock_buffer --corner sensor_sleep --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_clock_buffer_sensor_sleep") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell sky130_fd_sc_hd__dlxtp_1 --corner sensor_sleep from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell sky130_fd_sc_hd__dlxtp_1 --corner sensor_sleep --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell clock_buffer --corner tt_025C_1v80 from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell clock_buffer --corner tt_025C_1v80 --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_clock_buffer_tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
