@@ -4,9 +4,8 @@ Characterization
 Every cell is simulated in ngspice on the PDK's own device models (libs.tech/combined, section from the
 corner's process) and on the netlist that signoff re-simulates: the schematic for own cells, and for the
 anchors the C-only extraction that ``signoff extract`` writes to build/extracted. One job holds one table
-of one cell at one corner. It runs in its own folder under build/runs with one ngspice process in pipe
-mode, so the models are loaded once per job, and every probe of the job is a transient with ``alter``\ ed
-sources. Input edges are straight ramps whose 20 to 80 % time is the table index, so the full ramp is the
+of one cell at one corner. It runs in its own job folder with one ngspice process in pipe mode, so the
+models are loaded once per job, and every probe of the job is a transient with ``alter``\ ed sources. Input edges are straight ramps whose 20 to 80 % time is the table index, so the full ramp is the
 index over 0.6. Thresholds, slew derate and units are those of the shipped sky130_fd_sc_hd headers, which
 the run reads and checks for agreement before it starts.
 
@@ -139,6 +138,58 @@ The internal nodes of a closed latch discharge slowly through off devices, so a 
 nanoseconds overstates its leakage many times. Each state is therefore held for 100 us with a step of a thousandth of the run. The current averaged over the last 5 % must lie within 1 %
 of the current at a third of the hold, otherwise the hold is made ten times longer, at most twice, and then
 the cell stops.
+
+Run folder
+----------
+
+Every run of ``piqrit characterize`` makes a run folder of its own under build/runs (or ``--runs``), named
+by its start time and a unique suffix, so runs started together never share a file. The run folder
+holds one job folder for each table, RUN/CELL/CORNER/TABLE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - file
+     - contents
+   * - deck.sp
+     - the cell, its sources and loads, the model section and the temperature, as ngspice loads them
+   * - commands.cir
+     - every command sent to ngspice, in order
+   * - ngspice.log
+     - ngspice's answer to those commands
+   * - wave.txt
+     - the waveforms of the last transient
+   * - result.json
+     - the job's tables, written when the job succeeds
+   * - probe.sp
+     - written when the job stops: deck.sp with the stopping probe's ``alter`` and ``tran`` commands in a
+       control block
+   * - probe_wave.txt
+     - written by ngspice when probe.sp is replayed
+
+A job that stops names its job folder in the error. The stopping probe is replayed there with
+``ngspice probe.sp`` alone. It writes probe_wave.txt with the same columns as wave.txt and, in a
+terminal, leaves the ngspice prompt open for ``plot``.
+
+Each cell-corner library is written to a hidden temporary file in its corner folder and renamed over the
+earlier library once every job of that cell and corner has succeeded. A cell-corner with a stopped job
+keeps its earlier library, the run writes every other one, exits with status 1 and lists what stopped.
+The ``--out`` tree is checked before anything is simulated: each corner folder is made and written to
+once, and a library path that is not a plain file stops the run. The run summary, OUT/run_summary.json,
+names the run folder, the transients and core-seconds of each written library and the errors of each
+stopped cell-corner.
+
+SIGINT and SIGTERM cancel the queued jobs, end the running jobs with their ngspice processes and make
+``piqrit characterize`` exit with 128 plus the signal number. Libraries that were complete before the
+signal stay written. Each job runs in a process group of its own and asks the kernel to end it when its
+parent dies (PR_SET_PDEATHSIG), as does each ngspice process, so even a killed ``piqrit`` leaves no job
+and no ngspice behind.
+
+Corner files and cell descriptions are checked when they are read, before any job starts. Every number
+in a corner file must be finite and of a numeric type, and VDD positive. A cell description must list
+its ports in the order of the netlist's ``.subckt`` line, name only existing input pins on an arc's side
+and at least one leakage state, and every state must set each input.
 
 Cost and accuracy of the CI sample
 ----------------------------------

@@ -2,8 +2,8 @@ Design review
 =============
 
 Rows DR1 to DR11 are the cases of the design review of the architecture, made before any design work.
-Cases 1 to 4 at the foot of the table were filed later from a reading of the plan and the specification,
-with nothing simulated. Each row gives the failing case, its severity, the fix taken into the plan, and
+Cases 1 to 4 were filed later from a reading of the plan and the specification, with nothing simulated.
+Cases 5 to 11 came from running the ``piqrit`` command on bad input and interrupting its runs. Each row gives the failing case, its severity, the fix taken into the plan, and
 the test or run that covers it. Where the part is not built yet, the row names its entry in
 signoff/pending instead, and the rule stands in that entry's reason.
 
@@ -118,3 +118,64 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - medium
      - setup, hold and delay arcs for BL_N as well as BL, each with the other bit line settled
      - not built: ``piqrit:cell:storage_6t``
+   * - 5
+     - two runs of clock_buffer at sensor_burst started together shared build/runs/CELL/CORNER/TABLE
+       whatever ``--out`` said, and one exited 0 with a wrong library (cell_rise 0.1615 ns instead of
+       0.1138 ns); a repeated ``--corner`` started two jobs in one folder
+     - high
+     - every run makes a run folder of its own, repeated names are merged, and the run summary is written
+       beside the libraries of that run
+     - tests/test_run_safety.py: ``test_concurrent_runs_equal_a_lone_run`` (two concurrent runs at
+       sensor_sleep, one with repeated names, each byte-identical to a lone run); it fails on a copy whose
+       runs share one folder
+   * - 6
+     - Ctrl-C still started the queued jobs, SIGINT to the main process ran them all and discarded them,
+       and after SIGKILL or SIGTERM a surviving worker started a queued job
+     - medium
+     - SIGINT and SIGTERM cancel the queue, kill every running job's process group and exit with 128 plus
+       the signal number; each job and each ngspice process is killed by the kernel when its parent dies
+     - tests/test_run_safety.py: ``test_interrupt_ends_every_process_and_starts_no_job`` for SIGINT,
+       SIGTERM and SIGKILL, counting job folders and tagged processes; tests/test_pool.py
+   * - 7
+     - a plain file in ``--out`` where a corner folder belongs was found only after the whole simulation,
+       after the first corner's library had been replaced, and the run ended in a traceback
+     - medium
+     - ``--out`` is checked before simulating; each cell-corner library is written to a temporary file
+       and renamed once all of its own jobs succeed; a run with a stopped cell-corner writes the others and
+       exits 1 with the list
+     - tests/test_run_safety.py: ``test_file_where_a_corner_folder_belongs_stops_before_simulating``,
+       ``test_folder_where_a_library_belongs_stops_before_simulating``,
+       ``test_stopped_cell_corner_keeps_its_earlier_library``
+   * - 8
+     - vdd of nan, -1 or 0, a temperature or time step of nan and nan in a slew list were accepted, and
+       ``temp = "hot"`` ended in a traceback
+     - medium
+     - every number of a corner file must be finite and numeric, and vdd positive; the message names the
+       file, corner, key and value; ``piqrit characterize`` prints the temperature flag, and the Liberty
+       header names the corner file
+     - tests/test_corners.py: ``test_bad_corner_value_is_refused``,
+       ``test_corner_value_just_past_limit_is_refused``, ``test_corner_value_just_inside_limit_is_accepted``;
+       tests/test_run_safety.py: ``test_characterize_prints_the_temperature_flag``
+   * - 9
+     - the TOML port order was never compared with the ``.subckt`` line, so with VPB and VNB swapped the
+       leakage job ran at the wrong bulk bias; an unknown ``side`` pin was ignored and ``leakage = []``
+       crashed the writer after the whole simulation
+     - medium
+     - the port order is compared by name before simulating, and side pins, side levels and leakage states
+       are checked when the description is read
+     - tests/test_cells.py: ``test_swapped_bulk_ports_are_refused``, ``test_unknown_side_pin_is_refused``,
+       ``test_empty_leakage_is_refused`` and their neighbours
+   * - 10
+     - a settle or measurement failure named the cell, corner and table but not the run folder, and left
+       nothing to replay
+     - low
+     - every failure names its job folder and leaves probe.sp there, which ``ngspice probe.sp`` replays
+     - tests/test_run_safety.py: ``test_stopped_cell_corner_keeps_its_earlier_library`` replays the probe
+       of a stuck cell and compares its waveform with the judged one; tests/test_spice.py:
+       ``test_probe_deck_replays_the_last_transient``
+   * - 11
+     - ``piqrit pending --help`` read ``--help`` as a file name, and ``piqrit --help`` printed no options
+     - low
+     - every subcommand parses its options with a help text, and ``piqrit --help`` lists the subcommands
+     - tests/test_run_safety.py: ``test_top_level_help_lists_commands``,
+       ``test_each_command_prints_its_options``, ``test_pending_does_not_read_help_as_a_file``

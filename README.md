@@ -20,14 +20,21 @@ scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
 `make report` writes reports/kit_error_tt_025C_1v80.md. The method, its rules and the measured cost of the
 CI sample are described in the reference manual (doc), chapter Characterization.
 
-The `piqrit` command has four subcommands.
+The `piqrit` command has four subcommands. `piqrit --help` lists them and `piqrit COMMAND --help` prints
+the options of each.
 
 | subcommand | options | output |
 |---|---|---|
 | `piqrit corners` | `--spec FILE` | the shipped and project corners in one table, temperatures outside -40 to 125 C flagged, and the lowest shipped supply as read |
-| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--out DIR` | Liberty libraries and a progress line for every finished table |
-| `piqrit pending` | | signoff/pending, and a failure where an accuracy gate stands on it |
+| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR` | one Liberty library per cell and corner, OUT/run_summary.json, and a progress line for every finished table |
+| `piqrit pending` | `[FILE]` | signoff/pending, and a failure where an accuracy gate stands on it |
 | `piqrit report` | `--corner NAME`, `--reference CSV`, `--out FILE` | error histograms of the anchors against the kit's tables, from signoff's reference CSV |
+
+`piqrit characterize` exits with status 0 when every library was written, 1 when a cell-corner stopped
+or the input was refused, and 128 plus the signal number after SIGINT or SIGTERM. Each run keeps its
+files in a run folder of its own under build/runs. A stopped job names its folder, where `ngspice
+probe.sp` replays the probe that stopped it. The reference manual's chapter Characterization, section
+Run folder, describes the files.
 
 ## Tools
 
