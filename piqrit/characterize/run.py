@@ -182,7 +182,6 @@ def write_whole(text, path):
 class Outcome:
     written: dict
     stopped: dict
-    summary: dict
     run_folder: Path
 
 
@@ -215,7 +214,7 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
     for job in jobs:
         remaining[job.key] = remaining.get(job.key, 0) + 1
     results, errors = {}, {}
-    outcome = Outcome(written={}, stopped={}, summary={}, run_folder=run_folder)
+    outcome = Outcome(written={}, stopped={}, run_folder=run_folder)
 
     def finished(index, result, error):
         job = jobs[index]
@@ -241,9 +240,8 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
             return
         path = library_path(cell.name, corner.name, out_root)
         write_whole(text, path)
-        outcome.written[key] = path
-        outcome.summary[key] = {"transients": merged["transients"], "core_seconds": round(merged["seconds"], 1),
-                                "library": str(path)}
+        outcome.written[key] = {"library": str(path), "transients": merged["transients"],
+                                "core_seconds": round(merged["seconds"], 1)}
         print(f"wrote {path} ({merged['transients']} transients, {merged['seconds'] / 60:.1f} core-minutes)",
               file=stream, flush=True)
 
@@ -256,5 +254,5 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
 
 
 def write_summary(outcome, out_root):
-    summary = {"run_folder": str(outcome.run_folder), "written": outcome.summary, "stopped": outcome.stopped}
+    summary = {"run_folder": str(outcome.run_folder), "written": outcome.written, "stopped": outcome.stopped}
     write_whole(json.dumps(summary, indent=1) + "\n", Path(out_root) / SUMMARY)
