@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+from piqrit import kit
+
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 LIBERTY_ROOT = Path("liberty/sky130")
 PG_PINS = (
@@ -93,9 +95,7 @@ def write_library(cell, corner, header, results, command):
         out.line(f'{key} : "{attributes[key]}";')
     value, prefix = header.capacitive_load_unit
     out.line(f'capacitive_load_unit ({number(value)}, "{prefix}");')
-    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+    for key in kit.THRESHOLDS:
         out.line(f"{key} : {number(attributes[key])};")
     out.line(f"nom_process : {number(header.nom_process)};")
     out.line(f"nom_voltage : {number(corner.vdd)};")

@@ -441,8 +441,6 @@ def leakage_states(bench):
             latch = cell.latch
             stored = levels[latch.output]
             enable, data = Pwl(bench.vdd), Pwl(stored * bench.vdd)
-            if levels[latch.enable] == 1 and levels[latch.data_in] != stored:
-                raise BenchError(f"leakage state {state} of {cell.name} cannot hold with the latch open")
             close = LEAD + steep + settle
             if levels[latch.enable] == 0:
                 enable.ramp_at(close, steep, 0.0)

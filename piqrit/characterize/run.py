@@ -15,13 +15,6 @@ from piqrit.pool import run_jobs
 
 RUNS_ROOT = Path("build/runs")
 SUMMARY = "run_summary.json"
-THRESHOLD_KEYS = (
-    "input_threshold_pct_rise", "input_threshold_pct_fall",
-    "output_threshold_pct_rise", "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
 
 
 class CharacterizeError(RuntimeError):
@@ -45,7 +38,7 @@ def kit_thresholds(headers):
     """Thresholds and derate shared by every shipped header; a disagreement stops the run."""
     values = {}
     for header in headers:
-        for key in THRESHOLD_KEYS:
+        for key in kit.THRESHOLDS:
             value = float(header.attributes[key])
             if values.setdefault(key, value) != value:
                 raise CharacterizeError(f"shipped headers disagree on {key}: {values[key]} and {value} "
