@@ -4,7 +4,7 @@ import dataclasses
 import time
 
 from piqrit import kit
-from piqrit.characterize import benches
+from piqrit.characterize import arcs, testbench
 from piqrit.characterize.cells import find_cell
 from piqrit.characterize.run import conditions_for, kit_thresholds, new_run_folder
 from piqrit.corners import get_corner
@@ -24,14 +24,14 @@ base = conditions_for(corner, kit_thresholds(headers))
 slew, load = (int(value) for value in arguments.point.split(","))
 run_folder = new_run_folder()
 arc = cell.arcs[arguments.arc]
-table = benches.enable_table if arc.kind == "enable" else benches.combinational_table
+table = arcs.enable_table if arc.kind == "enable" else arcs.combinational_table
 print(f"{'step (ps)':>9} {'cell_rise':>11} {'cell_fall':>11} {'rise_tr':>11} {'fall_tr':>11} {'seconds':>8}"
       f"  (ps, {arc.related} to {arc.output} at slew {base.slews[slew] * 1e9:g} ns, load {base.loads[load] * 1e12:g} pF)")
 for step in (float(value) for value in arguments.steps_ps.split(",")):
     conditions = dataclasses.replace(base, slews=base.slews[slew:slew + 1],
                                      loads=base.loads[load:load + 1], max_step=step * 1e-12)
     started = time.monotonic()
-    bench = benches.Bench(cell, conditions, run_folder / f"arc{arguments.arc}_{slew}_{load}_{step:g}ps")
+    bench = testbench.Bench(cell, conditions, run_folder / f"arc{arguments.arc}_{slew}_{load}_{step:g}ps")
     try:
         tables = table(bench, arc)["tables"]
     finally:

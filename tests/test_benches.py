@@ -1,6 +1,6 @@
 import pytest
 
-from piqrit.characterize import benches
+from piqrit.characterize import arcs, constraints, leakage, testbench
 from piqrit.characterize.cells import load_cell
 from conftest import CASES
 
@@ -16,33 +16,33 @@ LOAD = 20e-15
 
 
 def test_ramp_is_index_over_0p6():
-    assert benches.full_ramp(0.3e-9, THRESHOLDS) == pytest.approx(0.5e-9)
-    assert benches.full_ramp(0.3e-9, THRESHOLDS, "fall") == pytest.approx(0.5e-9)
+    assert testbench.full_ramp(0.3e-9, THRESHOLDS) == pytest.approx(0.5e-9)
+    assert testbench.full_ramp(0.3e-9, THRESHOLDS, "fall") == pytest.approx(0.5e-9)
 
 
 def test_push_out_limit():
-    assert benches.on_time(1.1 * (1 - 1e-9), 1.0)
-    assert not benches.on_time(1.1 * (1 + 1e-9), 1.0)
-    assert not benches.on_time(None, 1.0)
+    assert constraints.on_time(1.1 * (1 - 1e-9), 1.0)
+    assert not constraints.on_time(1.1 * (1 + 1e-9), 1.0)
+    assert not constraints.on_time(None, 1.0)
 
 
 def test_captured_value_limit():
-    assert benches.holds_value(0.1 * VDD * (1 - 1e-9), 0.0, VDD)
-    assert not benches.holds_value(0.1 * VDD * (1 + 1e-9), 0.0, VDD)
-    assert benches.holds_value(VDD * (0.9 + 1e-9), VDD, VDD)
-    assert not benches.holds_value(VDD * (0.9 - 1e-9), VDD, VDD)
+    assert constraints.holds_value(0.1 * VDD * (1 - 1e-9), 0.0, VDD)
+    assert not constraints.holds_value(0.1 * VDD * (1 + 1e-9), 0.0, VDD)
+    assert constraints.holds_value(VDD * (0.9 + 1e-9), VDD, VDD)
+    assert not constraints.holds_value(VDD * (0.9 - 1e-9), VDD, VDD)
 
 
 @pytest.fixture(scope="module")
 def switch_cell(tmp_path_factory):
     cell = load_cell(CASES / "energy_cell.toml")
-    conditions = benches.Conditions(
+    conditions = testbench.Conditions(
         corner="test", section="tt", vdd=VDD, temp=25, thresholds=THRESHOLDS,
         slews=(20e-12, 100e-12), loads=(LOAD,), max_step=1e-12, wait=1e-9,
         models=str(CASES / "models_empty.lib"))
-    bench = benches.Bench(cell, conditions, tmp_path_factory.mktemp("switch"))
+    bench = testbench.Bench(cell, conditions, tmp_path_factory.mktemp("switch"))
     try:
-        yield cell, bench, benches.combinational_table(bench, cell.arcs[0]), benches.leakage_states(bench)
+        yield cell, bench, arcs.combinational_table(bench, cell.arcs[0]), leakage.leakage_states(bench)
     finally:
         bench.close()
 
@@ -70,7 +70,7 @@ def test_supply_energy_of_load_is_cv2(switch_cell):
 
 
 def test_leakage_drift_limit():
-    assert benches.leakage_settled(100.0 * (1 + 0.01 * (1 - 1e-6)), 100.0)
-    assert benches.leakage_settled(100.0 * (1 - 0.01 * (1 - 1e-6)), 100.0)
-    assert not benches.leakage_settled(100.0 * (1 + 0.01 * (1 + 1e-6)), 100.0)
-    assert not benches.leakage_settled(100.0 * (1 - 0.01 * (1 + 1e-6)), 100.0)
+    assert leakage.leakage_settled(100.0 * (1 + 0.01 * (1 - 1e-6)), 100.0)
+    assert leakage.leakage_settled(100.0 * (1 - 0.01 * (1 - 1e-6)), 100.0)
+    assert not leakage.leakage_settled(100.0 * (1 + 0.01 * (1 + 1e-6)), 100.0)
+    assert not leakage.leakage_settled(100.0 * (1 - 0.01 * (1 + 1e-6)), 100.0)

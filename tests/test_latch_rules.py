@@ -1,7 +1,7 @@
 import pytest
 
 from piqrit import kit
-from piqrit.characterize import benches
+from piqrit.characterize import constraints, testbench
 from piqrit.characterize.cells import find_cell
 from piqrit.characterize.run import conditions_for, kit_thresholds
 from piqrit.corners import get_corner
@@ -13,14 +13,14 @@ LATCH = "sky130_fd_sc_hd__dlxtp_1"
 def bench(tmp_path_factory):
     headers = kit.shipped_headers()
     conditions = conditions_for(get_corner("tt_025C_1v80", headers=headers), kit_thresholds(headers))
-    bench = benches.Bench(find_cell(LATCH), conditions, tmp_path_factory.mktemp("latch"))
+    bench = testbench.Bench(find_cell(LATCH), conditions, tmp_path_factory.mktemp("latch"))
     yield bench
     bench.close()
 
 
 def probe(bench, edge):
     steep = bench.conditions.slews[0]
-    return benches.LatchProbe(bench, edge, steep, steep)
+    return constraints.LatchProbe(bench, edge, steep, steep)
 
 
 def test_data_taken_before_close_fails_hold(bench):

@@ -8,7 +8,7 @@ from datetime import datetime
 from pathlib import Path
 
 from piqrit import kit
-from piqrit.characterize import benches
+from piqrit.characterize import arcs, constraints, leakage, testbench
 from piqrit.characterize.cells import Cell, check_netlist
 from piqrit.liberty import LibertyError, library_path, write_library
 from piqrit.pool import run_jobs
@@ -26,7 +26,7 @@ class Job:
     cell: Cell
     corner: str
     table: str
-    conditions: benches.Conditions
+    conditions: testbench.Conditions
     folder: Path
 
     @property
@@ -54,7 +54,7 @@ def settle_wait(vdd):
 
 
 def conditions_for(corner, thresholds):
-    return benches.Conditions(
+    return testbench.Conditions(
         corner=corner.name, section=corner.process, vdd=corner.vdd, temp=corner.temp,
         thresholds=thresholds, slews=tuple(value * 1e-9 for value in corner.slews_ns),
         loads=tuple(value * 1e-12 for value in corner.loads_pf), max_step=corner.max_step_ps * 1e-12,
@@ -84,21 +84,21 @@ def run_table(bench, cell, table):
     kind, *rest = table.split(":")
     if kind == "arc":
         arc = next(arc for arc in cell.arcs if [arc.related, arc.output] == rest)
-        measure_table = benches.enable_table if arc.kind == "enable" else benches.combinational_table
+        measure_table = arcs.enable_table if arc.kind == "enable" else arcs.combinational_table
         return measure_table(bench, arc)
     if kind in ("setup", "hold"):
-        return benches.constraint_table(bench, kind, rest[0])
+        return constraints.constraint_table(bench, kind, rest[0])
     if kind == "pulse":
-        return benches.pulse_width_table(bench)
+        return constraints.pulse_width_table(bench)
     if kind == "leakage":
-        return benches.leakage_states(bench)
+        return leakage.leakage_states(bench)
     raise CharacterizeError(f"unknown table {table}")
 
 
 def run_job(job):
     started = time.monotonic()
     try:
-        bench = benches.Bench(job.cell, job.conditions, job.folder)
+        bench = testbench.Bench(job.cell, job.conditions, job.folder)
     except Exception as error:
         raise CharacterizeError(f"{error}; run folder {job.folder}") from None
     try:

@@ -1,0 +1,54 @@
+from piqrit.characterize import measure
+from piqrit.characterize.testbench import LEAD, BenchError
+from piqrit.characterize.cells import parse_state
+from piqrit.characterize.waveform import Pwl
+
+LEAKAGE_HOLD = 100e-6
+LEAKAGE_DRIFT = 0.01
+LEAKAGE_EXTENSIONS = 2
+
+
+def leakage_settled(early, late):
+    return abs(late - early) <= LEAKAGE_DRIFT * abs(late)
+
+
+def leakage_states(bench):
+    """Supply power in each state, held until the slow subthreshold tails of the internal nodes have died."""
+    cell = bench.cell
+    settle = 20 * bench.conditions.wait
+    results = {}
+    steep = bench.ramp(bench.conditions.slews[0])
+    for state in cell.leakage:
+        levels = parse_state(state, cell)
+        waves_in = {}
+        if cell.latch is not None:
+            latch = cell.latch
+            stored = levels[latch.output]
+            enable, data = Pwl(bench.vdd), Pwl(stored * bench.vdd)
+            close = LEAD + steep + settle
+            if levels[latch.enable] == 0:
+                enable.ramp_at(close, steep, 0.0)
+            data.ramp_at(close + steep + settle / 2, steep, levels[latch.data_in] * bench.vdd)
+            waves_in = {latch.enable: enable, latch.data_in: data}
+            start = close + 2 * steep + settle
+        else:
+            start = LEAD
+        for pin in cell.inputs:
+            waves_in.setdefault(pin, Pwl(levels[pin] * bench.vdd))
+        hold = LEAKAGE_HOLD
+        for _ in range(LEAKAGE_EXTENSIONS + 1):
+            stop = start + hold
+            waves = bench.run(waves_in, {}, stop, max_step=stop / 1000)
+            early = waves.static_current(start + hold / 3)
+            late = measure.average(waves.time, waves.supply_current(), stop - 0.05 * hold, stop)
+            if leakage_settled(early, late):
+                break
+            hold *= 10
+        else:
+            raise BenchError(f"the supply current of {cell.name} in leakage state {state} still drifts after "
+                             f"{hold / 10:g} s")
+        for pin, value in levels.items():
+            if pin in cell.outputs and not waves.settled(pin, stop, value == 1):
+                raise BenchError(f"{cell.name} does not hold {pin}={value} in leakage state {state}")
+        results[state] = late * bench.vdd
+    return {"leakage": results}
