@@ -11,7 +11,7 @@ cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
 job_args := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: library test unit sample signoff report extract clean
+.PHONY: library test unit sample limits signoff report extract clean
 
 $(BIN)/piqrit: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,13 +31,16 @@ unit: $(BIN)/piqrit extract
 sample: $(BIN)/piqrit extract
 	$(BIN)/piqrit characterize $(cell_args) $(corner_args) $(job_args) --out build/liberty/sky130
 
+limits: $(BIN)/piqrit sample
+	$(BIN)/piqrit limits liberty/sky130 build/liberty/sky130
+
 signoff:
 	signoff run $(CONFIG)
 
 report: $(BIN)/piqrit signoff
 	$(BIN)/piqrit report --corner tt_025C_1v80
 
-test: unit sample signoff
+test: unit sample limits signoff
 
 clean:
 	rm -rf build

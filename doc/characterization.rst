@@ -33,6 +33,11 @@ Benches
    * - min_pulse_width
      - a high pulse on GATE that loads new data, at the same three slews
      - the shortest width that still loads the data, by bisection
+   * - input pin power
+     - for each ``[[input_power]]`` entry of the cell description, a rising and a falling edge of the pin at
+       each slew of the index, with the other inputs (and a latch's stored value) held at the entry's
+       ``when`` state
+     - rise_power and fall_power of an ``internal_power`` group on the input pin with that ``when``
    * - leakage
      - each listed state set up by edges and then held
      - supply power in each state
@@ -40,41 +45,94 @@ Benches
 The closing GATE edges that precede a measured opening edge use the steepest slew of the corner. Only the
 opening edge is measured, and a slow closing edge would lengthen the run at every slew.
 
-Energy is the supply energy inside the edge's window less the leakage over the window, and less the load's
-C V\ :sup:`2` on a rising output. Pin capacitance is the input source's charge over the swing.
+Pin capacitance is the input source's charge over the swing.
+
+Energy
+------
+
+The internal energy of an edge is the energy drawn from VPWR over the edge's window, less leakage, and on
+a rising output less the load's share. A window runs from the start of the input ramp to the start of the
+next edge, or to the end of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - term
+     - value
+   * - leakage
+     - the leakage power of the state before the edge up to the input's midpoint, and that of the state
+       after it from there on, both taken from the cell's own leakage table
+   * - load's share
+     - C VDD times the output's rise over the window, on rising outputs only, because the charge that a
+       falling output dumps into VGND never passed through VPWR
+   * - window closed
+     - the energy over the first half of the window lies within ``WINDOW_SETTLED`` of the energy over the
+       whole window, or within ``ENERGY_FLOOR`` of it for energies near zero
+
+A point whose window has not closed is run again with the wait doubled, in the same count of runs as the
+settling of the output. The current at the window's end is never used as the leakage. An edge that changes
+the leakage state never returns to the earlier current, and the internal nodes of a closed latch take
+about 100 us to reach their static current at sensor_sleep. Every leakage job of a run therefore finishes
+before any arc or input pin job starts, and those jobs subtract the values of the leakage table that the
+library carries. A state of the edge that matches no leakage state of the description stops the cell.
+
+Input pin edges that switch no output, such as GATE closing on dlxtp_1 or D moving while the latch is
+closed, are booked on the input pin. Each ``[[input_power]]`` entry names the pin and a ``when`` state that
+holds every output still. The bench stops the cell when an output moves further than 2 % of VDD from its
+rail during such a run, because the condition then does not hold the output.
 
 Constraint probes
 -----------------
 
-A bisection first runs a relaxed probe (data far from the closing edge). That probe must cross the output
-threshold and end at the new value, otherwise the cell stops with the deck named. Inside the bisection a
-probe fails, and does not stop the cell, when it breaks the rule of its constraint:
+Each constraint is found by bisection. A relaxed probe runs first (D far ahead of the closing edge, or an
+enable pulse much wider than the delay), and it must be decided at the new value, otherwise the cell stops
+with the deck named. Inside the bisection a probe that breaks the rule of its constraint fails and moves
+the bracket, and the cell goes on.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 80
 
    * - constraint
-     - a probe passes when
+     - a decided probe passes when
    * - setup
-     - the D to Q delay is at most 10 % over the relaxed probe's, and Q holds the new value within 10 % of
-       VDD at the end of the run
+     - Q ends at the new value, and the D to Q delay is at most ``PUSH_OUT`` (10 %) over the relaxed
+       probe's
    * - hold
-     - Q never crosses the output threshold and keeps the old value within 10 % of VDD
+     - Q ends at the old value, and at no time of the run does it lie further than ``HOLD_EXCURSION``
+       (10 % of VDD) from that value
    * - min_pulse_width
-     - the GATE to Q delay is at most 10 % over the relaxed pulse's, and Q ends at the new value
+     - Q ends at the new value, and the GATE to Q delay is at most ``PUSH_OUT`` over the relaxed pulse's
+
+Recovery and removal are not built yet, because they belong to the flip-flop anchor on the pending list.
+
+A probe is decided once Q ends the run within ``SETTLED`` of a rail and has moved by no more than
+``DRIFT`` (a tenth of that band) over the second half of the tail after the last edge. Until then the
+probe is run again with its tail doubled, in at most ``RETRIES`` runs, and a probe that is still undecided
+fails. The table result counts these probes under ``undecided``. The drift condition matters at low VDD,
+where a latch that closes near its hold boundary resolves over tens of nanoseconds. In one hold probe of
+dlxtp_1 at sensor_sleep, Q lay 10 mV above ground and was still rising one wait (5.25 ns) after the close,
+and it reached VDD within 21 ns of the close.
 
 The setup rule measures push-out from the D edge. A latch that has been open for a long time before D
 arrives is not counted as late. Pulses narrower than their ramp are triangles whose 50 % width is the
 probed width. The bisection stops at 0.5 % of the relaxed delay, and at least 1 ps, and the passing end of
 its bracket is written.
 
+The rules are checked against a positive latch of ideal switches (tests/cases/switch_latch.spice) whose
+storage node is Q, charged through a pass switch with the time constant τ. With steep edges its setup and
+min_pulse_width are τ ln 2 and its hold is −τ ln(1 / (1 − ``HOLD_EXCURSION``)). The test works out the
+exact values for the ramps, the bench load and the switches' hysteresis, and allows 2 % of τ plus the
+bisection step.
+
 Settling and time step
 ----------------------
 
 Each edge is followed by a wait, first 0.5 ns times (1.8 V / VDD)\ :sup:`4`. Where the output has not
-settled within 2 % of its rail, the point is run again with the wait doubled, at most six times. A load
-column keeps the longest wait it needed, so the following rows start from it.
+settled within 2 % of its rail (``SETTLED``), or an energy window has not closed, the point is run again
+with the wait doubled, in at most ``RETRIES`` runs. A load column keeps the longest wait it needed, so the
+following rows start from it.
 
 The largest ngspice step is set for each corner in corners/sky130.toml, at about a twelfth of the corner's
 fastest output transition. The deck integrates with Gear's method, because the trapezoidal rule rang on the
@@ -138,6 +196,32 @@ The internal nodes of a closed latch discharge slowly through off devices, so a 
 nanoseconds overstates its leakage many times. Each state is therefore held for 100 us with a step of a thousandth of the run. The current averaged over the last 5 % must lie within 1 %
 of the current at a third of the hold, otherwise the hold is made ten times longer, at most twice, and then
 the cell stops.
+
+Slew range and max_capacitance
+------------------------------
+
+Each corner's slew index must reach the slowest output transition that a cell produces at its
+max_capacitance. A transition past the last index makes STA extrapolate the delay and setup of the pin it
+drives. The corner grids are fixed, so the load is limited instead, as in the kit's own libraries. For each
+output pin the writer takes every rise_transition and fall_transition table of the arcs to that pin and
+forms, at each load, the greatest transition over all slews, arcs and both edges. It writes as
+max_capacitance the largest load at which that greatest transition, linear between loads, equals the last
+slew index, or the last load where it stays within the index. The value is rounded down to 7 significant
+digits. Each row's own interpolant lies below that of the greatest transitions, so the limit is
+conservative. Every output pin carries max_transition equal to the last slew index, as every input pin
+does. A cell-corner whose transition already lies past the last index at the first load is not written,
+and the run names the cell, corner, pin and transition.
+
+``piqrit limits PATH ...`` checks every .lib file under the given files and folders, and ``make test`` runs
+it on liberty/sky130 and on the sample in build/liberty/sky130. For each output pin, every row of every
+rise_transition and fall_transition table is interpolated linearly in load at max_capacitance. The result
+must lie within the table's last index_1 and within the pin's max_transition, and max_capacitance must not
+exceed the last index_2. The only allowance is ROUNDING_SLACK in piqrit/limits.py, a relative slack for
+values printed at 7 significant digits. A library also fails when it does not parse, when an output pin
+lacks max_capacitance or max_transition, when an index or a values row is missing or is not a list of
+numbers, or when its table template is not indexed by input transition and load. A given path that holds
+no .lib file fails as well. The command prints one line per library and a verdict, and exits with status 0
+only when every library passes.
 
 Run folder
 ----------

@@ -3,8 +3,10 @@ Design review
 
 Rows DR1 to DR11 are the cases of the design review of the architecture, made before any design work.
 Cases 1 to 4 were filed later from a reading of the plan and the specification, with nothing simulated.
-Cases 5 to 11 came from running the ``piqrit`` command on bad input and interrupting its runs. Each row gives the failing case, its severity, the fix taken into the plan, and
-the test or run that covers it. Where the part is not built yet, the row names its entry in
+Cases 5 to 11 came from running the ``piqrit`` command on bad input and interrupting its runs. Rows DR12 to
+DR17 are the cases of the review of the changed plan. Cases 12 to 16 came from running the first cells at
+the edges of their tables with the project's own benches. Each row gives the failing case, its severity,
+the fix taken into the plan, and the test or run that covers it. Where the part is not built yet, the row names its entry in
 signoff/pending instead, and the rule stands in that entry's reason.
 
 .. list-table::
@@ -85,18 +87,66 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - low
      - 1000 resamples in the main job, 200 in CI, each edge printed with its Monte Carlo spread
      - not built: ``piqrit:qcrit``
+   * - DR12
+     - an energy window that closes when the supply current is back at its static value never closes.
+       After A falls, clock_buffer at tt_025C_1v80 settles at 427 pA against 215 pA before the edge, and
+       dlxtp_1 at sensor_sleep needs about 100 us to reach its static 8.4 pA
+     - high
+     - a window closes when its first half gives the energy of the whole within ``WINDOW_SETTLED``, in at
+       most ``RETRIES`` runs; the leakage of the state before the edge is subtracted up to the input's
+       midpoint and that of the state after it beyond, both from the cell's leakage table
+     - tests/test_energy.py: ``test_heavy_load_energy_matches_a_long_window`` (dlxtp_1 D to Q at
+       sensor_sleep, 0.1602 pF, against a run with four times the settled wait),
+       ``test_leakage_before_and_after_the_midpoint``
+   * - DR13
+     - the general sentence "a probe whose output never reaches its new value fails" contradicts hold and
+       removal, which pass exactly when the output keeps its old value
+     - medium
+     - the Constraint probes section of the reference manual states each constraint's pass rule once, in
+       one table, and the general sentence is gone
+     - tests/test_latch_rules.py and tests/test_constraints.py; removal is not built
+       (``piqrit:cell:sky130_fd_sc_hd__dfrtp_1``)
+   * - DR14
+     - subtracting C VDD times the output's change on a falling output adds C VDD\ :sup:`2` to
+       fall_power (0.168 pJ against 0.008 pJ at dlxtp_1, sensor_sleep, 0.1602 pF)
+     - medium
+     - the load's share is subtracted on rising outputs only
+     - tests/test_energy.py: ``test_load_share_on_rising_output_only``, and the falling edge of
+       ``test_heavy_load_energy_matches_a_long_window``
+   * - DR15
+     - writing libraries only when every job of the run succeeds loses every good cell-corner of
+       ``make library`` to one stopped table
+     - medium
+     - each cell-corner library is written whole when all of its own jobs succeed, and the run exits
+       non-zero with the list of what stopped
+     - tests/test_run_safety.py: ``test_stopped_cell_corner_keeps_its_earlier_library``
+   * - DR16
+     - the timed-path note set a 5 % trigger that the probe had already crossed (5.2 %), and signoff's
+       ``[models] waveform`` holds one shape for every corner of a configuration
+     - medium
+     - the bound stays the specification's 10 %; the timed-path study measures the bias at each corner
+       and moves the benches to a measured driver waveform where a whole path lies beyond 5 %, with a
+       signoff configuration for each group of corners whose shapes agree
+     - not built: ``piqrit:mapping``
+   * - DR17
+     - the ss_n40C_1v28 Qcrit window of 10 ns broke the plan's own rule of twice the slower cell's swing
+       time (5.4 ns)
+     - low
+     - 11 ns in the corner file and in the locked limits file
+     - tests/test_corners.py: ``test_corner_file_equals_lock``, and the lock check of ``signoff run``
    * - 1
      - a latch hold probe in which D rises, Q follows, and D falls back before GATE closes passes a rule
        that only asks whether Q reached a new value, and a removal probe that correctly keeps Q reset
        fails it
      - high
      - the pass rule is set for each constraint: latch setup measures D-to-Q push-out and needs the new
-       value held after GATE closes; hold needs Q never to cross the output threshold and to keep the
-       old value; pulse width needs the new value loaded; removal will need Q to stay reset
+       value held after GATE closes, hold needs the old value held with Q never further than
+       ``HOLD_EXCURSION`` of VDD from it, pulse width needs the new value loaded, and removal will need Q
+       to stay reset
      - tests/test_latch_rules.py runs the case on dlxtp_1 at tt_025C_1v80 (D falling 200 ps before
        GATE closes fails hold, and D arriving 1 ns before the close on a long-open GATE passes setup);
-       tests/test_benches.py holds the push-out and captured-value limits; removal on dfrtp_1 is
-       pending (``piqrit:cell:sky130_fd_sc_hd__dfrtp_1``)
+       tests/test_constraints.py holds the push-out, excursion and decision limits; removal on dfrtp_1
+       is pending (``piqrit:cell:sky130_fd_sc_hd__dfrtp_1``)
    * - 2
      - the 40 ns Qcrit window at sensor_coldstart is shorter than the latch's 50 ns time constant, so a
        mismatched instance that recovers is recorded as a flip
@@ -179,3 +229,55 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - every subcommand parses its options with a help text, and ``piqrit --help`` lists the subcommands
      - tests/test_run_safety.py: ``test_top_level_help_lists_commands``,
        ``test_each_command_prints_its_options``, ``test_pending_does_not_read_help_as_a_file``
+   * - 12
+     - at the fastest slew and 0.1602 pF the written internal energy was negative (dlxtp_1 D to Q at
+       sensor_sleep -0.00560 and -0.00133 pJ, GATE to Q rise -0.00242 pJ) or low (clock_buffer at
+       tt_025C_1v80 0.009712 and 0.01429 pJ against 0.01167 and 0.01585 pJ with both window ends
+       settled), because the current at the window's end, still the load's tail, was taken as leakage
+       and the full load C VDD\ :sup:`2` was subtracted
+     - high
+     - windows close by the energy itself, leakage comes from the leakage table on either side of the
+       input's midpoint, and the load's share is C VDD times the output's rise
+     - tests/test_energy.py: ``test_heavy_load_energy_matches_a_long_window`` at the three points, and
+       ``test_slow_rc_tail_against_hand_calculation`` on tests/cases/tail_cell.spice (C VDD\ :sup:`2` of
+       a 20 fF branch behind 50 kOhm)
+   * - 13
+     - a hold probe at sensor_sleep was judged one wait after the close, with Q at 0.071 V and still
+       rising toward the new value, so hold_rise[0][0] of dlxtp_1 was written as -2287.7 ps; at
+       tt_025C_1v80 the rule accepted a 42 % excursion of Q
+     - high
+     - a probe is decided only once Q lies within ``SETTLED`` of a rail and moves by no more than
+       ``DRIFT`` over the second half of its tail, run on with the tail doubled in at most ``RETRIES``
+       runs, and a probe still undecided fails; hold also fails when Q moves further than
+       ``HOLD_EXCURSION`` of VDD from the old rail
+     - tests/test_latch_rules.py: ``test_slow_resolution_at_sleep_fails_hold`` (-2287.7 ps at
+       sensor_sleep), ``test_output_passing_through_the_band_fails_hold``,
+       ``test_glitch_past_the_excursion_fails_hold``; tests/test_constraints.py:
+       ``test_switch_latch_glitch_past_the_excursion_fails_hold``
+   * - 14
+     - dlxtp_1 Q at sensor_sleep reached a 19.58 ns rise transition at its max_capacitance of 0.1602 pF,
+       past the last slew index of 11.81 ns (1.695 ns against 1.5 ns at tt_025C_1v80), so OpenSTA
+       extrapolated the next pin's delay and setup
+     - medium
+     - each output's max_capacitance is capped at the load where its slowest transition reaches the last
+       slew index, outputs carry max_transition, and ``piqrit limits`` holds every written library to it
+     - tests/test_limits.py, and ``piqrit limits`` over the committed and the rebuilt libraries in
+       ``make test``
+   * - 15
+     - the energy of input edges that switch no output (GATE closing on dlxtp_1) was booked nowhere, so
+       the GATE arc's rise plus fall energy was 1.63 times the kit's at tt_025C_1v80
+     - medium
+     - ``[[input_power]]`` entries in the cell description, measured by their own bench and written as
+       internal_power on the input pin with a when condition that holds the outputs still
+     - tests/test_energy.py: ``test_input_power_of_a_known_capacitor`` on tests/cases/input_power_cell.spice
+       (C VDD\ :sup:`2` of 30 fF on A's rise, nothing on its fall) and
+       ``test_input_power_stops_when_the_output_switches``
+   * - 16
+     - no bench had a known answer for setup, hold or pulse width, and a change of the Liberty writer
+       showed only as a changed library
+     - medium
+     - an ideal-switch latch whose constraints follow by hand, and a golden library written from fixed
+       results
+     - tests/test_constraints.py: ``test_switch_latch_constraints``, ``test_switch_latch_pulse_width`` on
+       tests/cases/switch_latch.spice; tests/test_liberty_golden.py against
+       tests/cases/golden_dlxtp_1.lib

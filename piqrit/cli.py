@@ -7,6 +7,7 @@ from piqrit.characterize.cells import CELL_DIR, CellError, find_cell
 from piqrit.characterize.run import RUNS_ROOT, SUMMARY, CharacterizeError, characterize
 from piqrit.corners import CORNER_FILE, CornerError, corners_main, load_corners, temperature_flag
 from piqrit.liberty import LIBERTY_ROOT
+from piqrit.limits import limits_main
 from piqrit.pending import pending_main
 from piqrit.pool import Interrupted, JobError, worker_count
 from piqrit.report import report_main
@@ -16,6 +17,7 @@ COMMANDS = {
     "characterize": "characterize cells at corners and write one Liberty library per cell and corner",
     "pending": "print signoff/pending and fail where an accuracy gate stands on it",
     "report": "error histograms of the anchors against the kit's tables",
+    "limits": "check every output's transition at max_capacitance against the slew index of written libraries",
 }
 
 
@@ -81,7 +83,7 @@ def usage():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     handlers = {"corners": corners_main, "characterize": characterize_main, "pending": pending_main,
-                "report": report_main}
+                "report": report_main, "limits": limits_main}
     if argv and argv[0] in ("-h", "--help"):
         print(usage())
         return 0

@@ -1,4 +1,6 @@
+import math
 import re
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from piqrit import kit
@@ -41,6 +43,13 @@ def number(value):
     return f"{value:.7g}"
 
 
+def number_down(value):
+    """The 7-digit text of value, rounded towards minus infinity."""
+    exact = Decimal(value)
+    step = Decimal(1).scaleb(exact.adjusted() - 6)
+    return number(float(exact.quantize(step, rounding=ROUND_FLOOR)))
+
+
 def row(values):
     return ", ".join(number(value) for value in values)
 
@@ -80,14 +89,38 @@ def check_table(name, values):
     return values
 
 
-def write_library(cell, corner, header, results, command):
+def load_limit(tables, loads, last_slew, where):
+    """Largest load at which the slowest transition of the tables (rows by slew, columns by load) reaches
+    last_slew, linear between load columns."""
+    if not tables:
+        raise LibertyError(f"{where}: no transition table to set max_capacitance from")
+
+    rows = [values_row for table in tables for values_row in table]
+    if any(len(values_row) != len(loads) for values_row in rows):
+        raise LibertyError(f"{where}: a transition row does not have {len(loads)} loads")
+    if not all(math.isfinite(value) for values_row in rows for value in values_row):
+        raise LibertyError(f"{where}: a transition is not a finite number")
+
+    # every row's interpolant lies below that of the column maxima, so the limit is conservative
+    slowest = [max(values_row[column] for values_row in rows) for column in range(len(loads))]
+    if slowest[0] > last_slew:
+        raise LibertyError(f"{where}: transition {number(slowest[0])} at the first load {number(loads[0])} "
+                           f"lies past the last slew index {number(last_slew)}")
+    if slowest[-1] <= last_slew:
+        return loads[-1]
+    column = max(index for index, value in enumerate(slowest) if value <= last_slew)
+    share = (last_slew - slowest[column]) / (slowest[column + 1] - slowest[column])
+    return loads[column] + share * (loads[column + 1] - loads[column])
+
+
+def write_library(cell, corner, header, results, command, source="piqrit's own ngspice runs"):
     units = Units(header)
     slews = [value * 1e-9 / units.time for value in corner.slews_ns]
     loads = [value * 1e-12 / units.capacitance for value in corner.loads_pf]
     constraint_slews = [slews[0], slews[len(slews) // 2], slews[-1]]
     attributes = header.attributes
     out = Writer()
-    out.line(f"/* written by {command} from piqrit's own ngspice runs; do not edit */")
+    out.line(f"/* written by {command} from {source}; do not edit */")
     out.open(f'library ("piqrit_{cell.name}_{corner.name}")')
     out.line('technology ("cmos");')
     out.line('delay_model : "table_lookup";')
@@ -130,6 +163,11 @@ def write_library(cell, corner, header, results, command):
         out.open('lu_table_template ("pulse_3")')
         out.line('variable_1 : "related_pin_transition";')
         out.line(f'index_1 ("{row(constraint_slews)}");')
+        out.close()
+    if cell.input_power:
+        out.open('power_lut_template ("energy_7")')
+        out.line('variable_1 : "input_transition_time";')
+        out.line(f'index_1 ("{row(slews)}");')
         out.close()
     write_cell(out, cell, corner, results, units, slews, loads, constraint_slews)
     out.close()
@@ -185,12 +223,24 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
             out.line('timing_type : "min_pulse_width";')
             out.table("rise_constraint", "pulse_3", constraint_slews, [value / units.time for value in widths])
             out.close()
+        write_input_power(out, cell, pin, results, units, slews)
         out.close()
     for pin, function in cell.outputs.items():
+        transitions = []
+        for arc in cell.arcs:
+            if arc.output == pin:
+                tables = results["arcs"][f"arc:{arc.related}:{arc.output}"]
+                for name in ("rise_transition", "fall_transition"):
+                    transitions.append([[value / units.time for value in values_row]
+                                        for values_row in check_table(name, tables[name])])
+        capacitance = load_limit(transitions, loads, slews[-1], f"{cell.name} at {corner.name}, pin {pin}")
         out.open(f'pin ("{pin}")')
         out.line('direction : "output";')
         out.line(f'function : "{function}";')
-        out.line(f"max_capacitance : {number(loads[-1])};")
+        # rounded down, so that the written limit never lies past the load where the slowest transition
+        # reaches the last slew index
+        out.line(f"max_capacitance : {number_down(capacitance)};")
+        out.line(f"max_transition : {number(slews[-1])};")
         out.line('related_power_pin : "VPWR";')
         out.line('related_ground_pin : "VGND";')
         for arc in cell.arcs:
@@ -215,6 +265,21 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
             out.close()
         out.close()
     out.close()
+
+
+def write_input_power(out, cell, pin, results, units, slews):
+    for entry in cell.input_power:
+        if entry.pin != pin:
+            continue
+        tables = results["input_power"].get((entry.pin, entry.when))
+        if tables is None:
+            raise LibertyError(f"{cell.name}: no input power measured on {pin} when {entry.when}")
+        out.open("internal_power ()")
+        out.line(f'when : "{entry.when}";')
+        for name in ("rise_power", "fall_power"):
+            values = check_table(name, tables[name])
+            out.table(name, "energy_7", slews, [value / units.energy for value in values])
+        out.close()
 
 
 def write_constraints(out, cell, results, units, constraint_slews):

@@ -10,8 +10,6 @@ from piqrit.pool import die_with_parent
 
 DECK_DIR = Path(__file__).parent / "decks"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|failed!|singular matrix|timestep too small", re.IGNORECASE)
 
 
@@ -42,19 +40,6 @@ def check_output(lines, where):
     for line in lines:
         if ERROR_LINE.search(line):
             raise SpiceError(f"ngspice reported an error in {where}: {line.strip()}")
-
-
-def parse_values(lines, names, where):
-    found = {}
-    for line in lines:
-        match = VALUE_LINE.match(line)
-        if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = float(match.group(2))
-    check_output(lines, where)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SpiceError(f"no value printed for {', '.join(missing)} in {where}")
-    return found
 
 
 def read_waveforms(path, names):

@@ -4,7 +4,7 @@ import dataclasses
 import time
 
 from piqrit import kit
-from piqrit.characterize import arcs, testbench
+from piqrit.characterize import arcs, leakage, testbench
 from piqrit.characterize.cells import find_cell
 from piqrit.characterize.run import conditions_for, kit_thresholds, new_run_folder
 from piqrit.corners import get_corner
@@ -33,7 +33,7 @@ for step in (float(value) for value in arguments.steps_ps.split(",")):
     started = time.monotonic()
     bench = testbench.Bench(cell, conditions, run_folder / f"arc{arguments.arc}_{slew}_{load}_{step:g}ps")
     try:
-        tables = table(bench, arc)["tables"]
+        tables = table(bench, arc, leakage.leakage_states(bench)["leakage"])["tables"]
     finally:
         bench.close()
     values = [tables[name][0][0] * 1e12 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]

@@ -1,6 +1,6 @@
 import pytest
 
-from piqrit.characterize import arcs, constraints, leakage, testbench
+from piqrit.characterize import arcs, leakage, testbench
 from piqrit.characterize.cells import load_cell
 from conftest import CASES
 
@@ -20,19 +20,6 @@ def test_ramp_is_index_over_0p6():
     assert testbench.full_ramp(0.3e-9, THRESHOLDS, "fall") == pytest.approx(0.5e-9)
 
 
-def test_push_out_limit():
-    assert constraints.on_time(1.1 * (1 - 1e-9), 1.0)
-    assert not constraints.on_time(1.1 * (1 + 1e-9), 1.0)
-    assert not constraints.on_time(None, 1.0)
-
-
-def test_captured_value_limit():
-    assert constraints.holds_value(0.1 * VDD * (1 - 1e-9), 0.0, VDD)
-    assert not constraints.holds_value(0.1 * VDD * (1 + 1e-9), 0.0, VDD)
-    assert constraints.holds_value(VDD * (0.9 + 1e-9), VDD, VDD)
-    assert not constraints.holds_value(VDD * (0.9 - 1e-9), VDD, VDD)
-
-
 @pytest.fixture(scope="module")
 def switch_cell(tmp_path_factory):
     cell = load_cell(CASES / "energy_cell.toml")
@@ -42,7 +29,8 @@ def switch_cell(tmp_path_factory):
         models=str(CASES / "models_empty.lib"))
     bench = testbench.Bench(cell, conditions, tmp_path_factory.mktemp("switch"))
     try:
-        yield cell, bench, arcs.combinational_table(bench, cell.arcs[0]), leakage.leakage_states(bench)
+        states = leakage.leakage_states(bench)
+        yield cell, bench, arcs.combinational_table(bench, cell.arcs[0], states["leakage"]), states
     finally:
         bench.close()
 

@@ -33,7 +33,18 @@ def test_transition_and_delay_by_hand():
     assert measure.transition(TIME, RAMP, 0.2, 0.8, "rise", 0.0, "x") == pytest.approx(0.6)
     assert measure.transition(TIME, RAMP, 0.2, 0.8, "fall", 2.5, "x") == pytest.approx(0.6)
     late = np.array([0.0, 0.0, 0.0, 1.0, 1.0])
-    assert measure.delay(TIME, RAMP, late, 0.5, 0.5, "rise", "rise", 0.0, "x") == pytest.approx(1.0)
+    assert measure.delay(TIME, RAMP, late, 0.5, 0.5, "rise", "rise", 0.0, None, "x") == pytest.approx(1.0)
+
+
+def test_output_ahead_of_its_input_gives_a_negative_delay():
+    early = np.array([0.0, 1.0, 1.0, 1.0, 1.0])
+    assert measure.delay(TIME, RAMP, early, 0.5, 0.5, "rise", "rise", 0.0, None, "x") == pytest.approx(-1.0)
+
+
+def test_delay_outside_its_window_fails():
+    late = np.array([0.0, 0.0, 0.0, 1.0, 1.0])
+    with pytest.raises(measure.MeasureError, match="x output"):
+        measure.delay(TIME, RAMP, late, 0.5, 0.5, "rise", "rise", 0.0, 2.0, "x")
 
 
 def test_integral_by_hand():

@@ -133,7 +133,7 @@ def test_stopped_cell_corner_keeps_its_earlier_library(tmp_path):
                  "--corner", "sensor_sleep", "--out", out, "--runs", runs)
     assert result.returncode == 1
     assert "stuck_cell/sensor_sleep stopped" in result.stderr
-    assert "X of stuck_cell did not settle" in result.stderr
+    assert "X is not within 2 % of its rail" in result.stderr
     assert (folder / "stuck_cell.lib").read_text() == "earlier stuck_cell\n"
     text = (folder / "energy_cell.lib").read_text()
     assert text.startswith("/* written by piqrit characterize --cell energy_cell --corner sensor_sleep")

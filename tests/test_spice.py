@@ -7,28 +7,22 @@ from piqrit import spice
 from conftest import CASES
 
 
-def test_values_are_parsed():
-    lines = ["ngspice 3 -> print delay", "delay = 1.25e-10", "slew = 3.0e-11"]
-    assert spice.parse_values(lines, ["delay", "slew"], "deck") == {"delay": 1.25e-10, "slew": 3.0e-11}
-
-
-def test_missing_value_fails():
-    with pytest.raises(spice.SpiceError, match="no value printed for slew"):
-        spice.parse_values(["delay = 1.25e-10"], ["delay", "slew"], "deck")
-
-
 def test_failed_measure_fails():
     lines = ["Error: measure  delay  trig(TRIG) : out of interval",
              " meas tran delay trig v(a) val=0.9 rise=3 targ v(x) val=0.9 rise=1 failed!", "slew = 3e-11"]
     with pytest.raises(spice.SpiceError, match="error"):
-        spice.parse_values(lines, ["slew"], "deck")
+        spice.check_output(lines, "deck")
 
 
 def test_ngspice_error_line_fails():
     lines = ['doAnalyses: TRAN:  Timestep too small; time = 9.2e-09, timestep = 1.25e-24: trouble with node "q"',
              "delay = 1e-10"]
     with pytest.raises(spice.SpiceError, match="Timestep too small"):
-        spice.parse_values(lines, ["delay"], "deck")
+        spice.check_output(lines, "deck")
+
+
+def test_clean_output_passes():
+    spice.check_output(["delay = 1e-10", "Note: no errors"], "deck")
 
 
 def test_render_needs_every_value():

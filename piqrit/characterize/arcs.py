@@ -1,6 +1,9 @@
 from piqrit.characterize import measure
-from piqrit.characterize.testbench import LEAD, RETRIES, BenchError, empty_table, grid_points
+from piqrit.characterize.energy import settled_energy, state_power
+from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError, empty_table, grid_points
 from piqrit.characterize.waveform import Pwl
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
 def output_edges(sense):
@@ -11,33 +14,63 @@ def output_edges(sense):
     raise BenchError(f"a combinational bench needs a unate arc, not {sense}")
 
 
-def edge_figures(bench, waves, related, output, in_edge, out_edge, start, stop, load, leak_before):
-    """Delay, transition and internal energy of one output edge inside [start, stop]."""
-    what = f"{related} to {output} ({out_edge})"
-    in_level = bench.level("input", in_edge)
-    out_level = bench.level("output", out_edge)
-    t_in = measure.require_crossing(waves.time, waves.v(related), in_level, in_edge, after=start,
-                                    what=f"{what} input")
-    t_out = measure.require_crossing(waves.time, waves.v(output), out_level, out_edge, after=start,
-                                     before=stop, what=f"{what} output")
-    lower, upper = bench.slew_levels(out_edge)
-    slew = measure.transition(waves.time, waves.v(output), lower, upper, out_edge, after=start, what=what)
+class Edge:
+    """One input edge of a run and its window, from the ramp's start to the next edge's start."""
+
+    def __init__(self, in_edge, out_edge, start, middle, stop, before, after):
+        self.in_edge = in_edge
+        self.out_edge = out_edge
+        self.start = start
+        self.middle = middle
+        self.stop = stop
+        self.before = before
+        self.after = after
+
+    def energy(self, waves, output, load):
+        return settled_energy(waves, output, self.start, self.middle, self.stop, self.before, self.after, load,
+                              self.out_edge == "rise")
+
+
+def edge_figures(bench, waves, related, output, edge, load):
+    """Delay, transition and internal energy of one output edge inside its window."""
+    what = f"{related} to {output} ({edge.out_edge})"
+    delay = measure.delay(waves.time, waves.v(related), waves.v(output), bench.level("input", edge.in_edge),
+                          bench.level("output", edge.out_edge), edge.in_edge, edge.out_edge, edge.start,
+                          edge.stop, what)
+    lower, upper = bench.slew_levels(edge.out_edge)
+    slew = measure.transition(waves.time, waves.v(output), lower, upper, edge.out_edge, after=edge.start,
+                              what=what)
     slew /= bench.thresholds["slew_derate_from_library"]
-    leak_after = waves.static_current(stop)
-    leakage = 0.5 * (leak_before + leak_after) * bench.vdd * (stop - start)
-    energy = waves.energy(start, stop) - leakage
-    if out_edge == "rise":
-        energy -= load * bench.vdd ** 2
-    return t_out - t_in, slew, energy
+    energy, _ = edge.energy(waves, output, load)
+    return delay, slew, energy
 
 
-def combinational_table(bench, arc):
+def unsettled(waves, output, edges, load):
+    """Why the run is too short, or None: each output must reach its rail and each energy window close."""
+    for edge in edges:
+        if not waves.settled(output, edge.stop, edge.out_edge == "rise"):
+            return f"{output} is not within {SETTLED * 100:g} % of its rail at {edge.stop:.4g} s"
+        _, closed = edge.energy(waves, output, load)
+        if not closed:
+            return (f"the {edge.out_edge} energy window of {output} from {edge.start:.4g} s to {edge.stop:.4g} s "
+                    "had not closed")
+    return None
+
+
+def combinational_table(bench, arc, leakage):
     conditions = bench.conditions
+    cell = bench.cell
     rows, columns = len(conditions.slews), len(conditions.loads)
     first, second = output_edges(arc.sense)
-    tables = {name: empty_table(rows, columns) for name in
-              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    tables = {name: empty_table(rows, columns) for name in TABLES}
     capacitance = {}
+
+    # leakage states on either side of each edge, with the output where the state names it
+    levels = {}
+    for level, out_edge in ((0, second), (1, first)):
+        levels[level] = dict(arc.side, **{arc.related: level, arc.output: int(out_edge == "rise")})
+    low, high = (state_power(cell, leakage, levels[level]) for level in (0, 1))
+
     waits = [conditions.wait] * columns
     for i, j, slew, load in grid_points(conditions):
         ramp_rise, ramp_fall = bench.ramp(slew, "rise"), bench.ramp(slew, "fall")
@@ -54,38 +87,44 @@ def combinational_table(bench, arc):
                 waves_in[pin] = Pwl(value * bench.vdd)
             waves = bench.run(waves_in, {arc.output: load}, stop)
             rise_start, fall_start = middle_rise - ramp_rise / 2, middle_fall - ramp_fall / 2
-            if waves.settled(arc.output, fall_start, first == "rise") and \
-                    waves.settled(arc.output, stop, second == "rise"):
+            edges = (Edge("rise", first, rise_start, middle_rise, fall_start, low, high),
+                     Edge("fall", second, fall_start, middle_fall, stop, high, low))
+            reason = unsettled(waves, arc.output, edges, load)
+            if reason is None:
                 waits[j] = wait
                 break
             wait *= 2
         else:
-            raise BenchError(f"{arc.output} of {bench.cell.name} did not settle at slew {slew} load {load}")
-        leak_start = waves.static_current(waves.time[0])
-        for in_edge, out_edge, start, end in (("rise", first, rise_start, fall_start),
-                                              ("fall", second, fall_start, stop)):
-            delay, transition, energy = edge_figures(bench, waves, arc.related, arc.output, in_edge, out_edge,
-                                                     start, end, load, leak_start)
-            tables[f"cell_{out_edge}"][i][j] = delay
-            tables[f"{out_edge}_transition"][i][j] = transition
-            tables[f"{out_edge}_power"][i][j] = energy
-            leak_start = waves.static_current(end)
+            raise BenchError(f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F: "
+                             f"{reason} after {RETRIES} runs")
+        for edge in edges:
+            delay, transition, energy = edge_figures(bench, waves, arc.related, arc.output, edge, load)
+            tables[f"cell_{edge.out_edge}"][i][j] = delay
+            tables[f"{edge.out_edge}_transition"][i][j] = transition
+            tables[f"{edge.out_edge}_power"][i][j] = energy
         if i == rows // 2 and j == 0:
             capacitance = {"rise": waves.charge(arc.related, rise_start, fall_start) / bench.vdd,
                            "fall": -waves.charge(arc.related, fall_start, stop) / bench.vdd}
-    return {"tables": tables, "capacitance": {arc.related: capacitance}}
+    return {"tables": tables, "capacitance": {arc.related: capacitance}, "waits": waits}
 
 
-def enable_table(bench, arc):
+def enable_table(bench, arc, leakage):
     """Latch enable to output: the enable opens on data already changed, in both directions."""
     conditions = bench.conditions
-    latch = bench.cell.latch
+    cell = bench.cell
+    latch = cell.latch
     if latch is None or arc.related != latch.enable:
-        raise BenchError(f"{bench.cell.name}: an enable arc needs a latch whose enable is {arc.related}")
+        raise BenchError(f"{cell.name}: an enable arc needs a latch whose enable is {arc.related}")
     rows, columns = len(conditions.slews), len(conditions.loads)
-    tables = {name: empty_table(rows, columns) for name in
-              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    tables = {name: empty_table(rows, columns) for name in TABLES}
     capacitance = {}
+
+    def power(data, enable, stored):
+        return state_power(cell, leakage, {latch.data_in: data, latch.enable: enable, latch.output: stored})
+
+    closed_rise, open_rise_state = power(1, 0, 0), power(1, 1, 1)
+    closed_fall, open_fall_state = power(0, 0, 1), power(0, 1, 0)
+
     steep = bench.ramp(conditions.slews[0])
     waits = [conditions.wait] * columns
     for i, j, slew, load in grid_points(conditions):
@@ -108,26 +147,26 @@ def enable_table(bench, arc):
             enable.ramp_at(open_fall, ramp, bench.vdd)
             stop = open_fall + ramp / 2 + wait
             waves = bench.run({latch.enable: enable, latch.data_in: data}, {arc.output: load}, stop)
-            marks = {"rise": (open_rise - ramp / 2, close_second - steep / 2),
-                     "fall": (open_fall - ramp / 2, stop)}
-            if waves.settled(arc.output, data_rise - steep / 2, False) and \
-                    waves.settled(arc.output, marks["rise"][1], True) and \
-                    waves.settled(arc.output, stop, False):
+            edges = (Edge("rise", "rise", open_rise - ramp / 2, open_rise, close_second - steep / 2,
+                          closed_rise, open_rise_state),
+                     Edge("rise", "fall", open_fall - ramp / 2, open_fall, stop, closed_fall, open_fall_state))
+            reason = unsettled(waves, arc.output, edges, load)
+            if reason is None and not waves.settled(arc.output, data_rise - steep / 2, False):
+                reason = f"{arc.output} is not low before the data rises"
+            if reason is None:
                 waits[j] = wait
                 break
             wait *= 2
         else:
-            raise BenchError(f"{arc.output} of {bench.cell.name} did not settle at slew {slew} load {load}")
-        for out_edge, (start, end) in marks.items():
-            delay, transition, energy = edge_figures(bench, waves, arc.related, arc.output, "rise", out_edge,
-                                                     start, end, load, waves.static_current(start))
-            tables[f"cell_{out_edge}"][i][j] = delay
-            tables[f"{out_edge}_transition"][i][j] = transition
-            tables[f"{out_edge}_power"][i][j] = energy
+            raise BenchError(f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F: "
+                             f"{reason} after {RETRIES} runs")
+        for edge in edges:
+            delay, transition, energy = edge_figures(bench, waves, arc.related, arc.output, edge, load)
+            tables[f"cell_{edge.out_edge}"][i][j] = delay
+            tables[f"{edge.out_edge}_transition"][i][j] = transition
+            tables[f"{edge.out_edge}_power"][i][j] = energy
         if i == rows // 2 and j == 0:
             close_start = close_second - steep / 2
-            capacitance = {"rise": waves.charge(arc.related, marks["rise"][0], close_start) / bench.vdd,
+            capacitance = {"rise": waves.charge(arc.related, edges[0].start, close_start) / bench.vdd,
                            "fall": -waves.charge(arc.related, close_start, data_fall - steep / 2) / bench.vdd}
-    return {"tables": tables, "capacitance": {arc.related: capacitance}}
-
-
+    return {"tables": tables, "capacitance": {arc.related: capacitance}, "waits": waits}

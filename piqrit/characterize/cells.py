@@ -25,6 +25,12 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class InputPower:
+    pin: str
+    when: str
+
+
+@dataclass(frozen=True)
 class Latch:
     enable: str
     data_in: str
@@ -45,6 +51,7 @@ class Cell:
     arcs: tuple
     latch: Latch | None
     leakage: tuple
+    input_power: tuple = ()
 
     @property
     def signal_ports(self):
@@ -152,9 +159,20 @@ def load_cell(path):
     leakage = _require(data, "leakage", where)
     if not isinstance(leakage, list) or not leakage or not all(isinstance(state, str) for state in leakage):
         raise CellError(f"{where}: leakage = {leakage!r} is not a list of one or more states")
+    entries = data.get("input_power", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CellError(f"{where}: input_power = {entries!r} is not a list of [[input_power]] tables")
+    input_power = tuple(InputPower(pin=_text(entry, "pin", where), when=_text(entry, "when", where))
+                        for entry in entries)
     cell = Cell(name=name, netlist=netlist, source=source, ports=ports, area=area, area_source=area_source,
-                inputs=inputs, outputs=outputs, arcs=tuple(arcs), latch=latch, leakage=tuple(leakage))
+                inputs=inputs, outputs=outputs, arcs=tuple(arcs), latch=latch, leakage=tuple(leakage),
+                input_power=input_power)
     _check_leakage(cell, where)
+    for entry in cell.input_power:
+        try:
+            parse_when(entry, cell)
+        except CellError as error:
+            raise CellError(f"{where}: {error}") from None
     return cell
 
 
@@ -247,18 +265,48 @@ def find_cell(name, folder=CELL_DIR):
     return load_cell(path)
 
 
+def parse_when(entry, cell):
+    """The levels that an input_power entry's when condition holds, checked to keep every output still."""
+    what = f"input_power of {entry.pin} when {entry.when}"
+    if entry.pin not in cell.inputs:
+        raise CellError(f"{what}: {entry.pin} is not an input of {cell.name}")
+    levels = _terms(entry.when, cell, what)
+    others = set(cell.inputs) - {entry.pin}
+    if entry.pin in levels or set(levels) & others != others:
+        raise CellError(f"{what}: the condition must set every other input and not {entry.pin} itself")
+    latch = cell.latch
+    if latch is None:
+        if set(levels) - others:
+            raise CellError(f"{what}: a combinational cell's condition names inputs only")
+        return levels
+    if set(levels) - others != {latch.output}:
+        raise CellError(f"{what}: a latch's condition names the other inputs and the stored {latch.output}")
+    if entry.pin == latch.enable and levels[latch.data_in] != levels[latch.output]:
+        raise CellError(f"{what}: opening the latch would pass {latch.data_in} to {latch.output}")
+    if entry.pin == latch.data_in and levels[latch.enable] != 0:
+        raise CellError(f"{what}: {entry.pin} reaches {latch.output} while {latch.enable} is high")
+    if entry.pin not in (latch.enable, latch.data_in):
+        raise CellError(f"{what}: the latch bench knows only {latch.enable} and {latch.data_in}")
+    return levels
+
+
 def parse_state(text, cell):
     """A leakage state as Liberty writes it, e.g. 'D&!GATE&Q', into pin levels."""
+    levels = _terms(text, cell, f"leakage state {text}")
+    if set(cell.inputs) - set(levels):
+        raise CellError(f"leakage state {text} of {cell.name} leaves an input open")
+    return levels
+
+
+def _terms(text, cell, what):
     levels = {}
     for term in text.split("&"):
         term = term.strip()
         value = 0 if term.startswith("!") else 1
         pin = term[1:].strip() if term.startswith("!") else term
         if pin not in cell.inputs and pin not in cell.outputs:
-            raise CellError(f"leakage state {text} of {cell.name} names an unknown pin {pin}")
+            raise CellError(f"{what} of {cell.name} names an unknown pin {pin}")
         if pin in levels:
-            raise CellError(f"leakage state {text} of {cell.name} names {pin} twice")
+            raise CellError(f"{what} of {cell.name} names {pin} twice")
         levels[pin] = value
-    if set(cell.inputs) - set(levels):
-        raise CellError(f"leakage state {text} of {cell.name} leaves an input open")
     return levels

@@ -1,21 +1,112 @@
 import math
 
+import numpy as np
+
 from piqrit.characterize import measure
-from piqrit.characterize.testbench import LEAD, BenchError, empty_table
+from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError, empty_table
 from piqrit.characterize.bisect import BisectionError, bisect
 from piqrit.characterize.waveform import Pwl
 
-CAPTURED = 0.10
 PUSH_OUT = 0.10
+HOLD_EXCURSION = 0.10
+DRIFT = SETTLED / 10
 MAX_HALVINGS = 16
+PASS, FAIL, UNDECIDED = "pass", "fail", "undecided"
 
 
-def on_time(delay, reference_delay):
-    return delay is not None and delay <= (1 + PUSH_OUT) * reference_delay
+def rails(edge, vdd):
+    """Old and new level of the output for a data edge."""
+    if edge == "rise":
+        return 0.0, vdd
+    if edge == "fall":
+        return vdd, 0.0
+    raise BenchError(f"edge must be rise or fall, not {edge!r}")
 
 
-def holds_value(level, target, vdd):
-    return abs(level - target) <= CAPTURED * vdd
+def checked_wave(time, value, vdd):
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0 < vdd < math.inf:
+        raise BenchError(f"VDD {vdd!r} is not a positive number")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise BenchError(f"a probe needs two or more samples of time and output, not {time.shape} and "
+                         f"{value.shape}")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise BenchError("a probe waveform holds a non-finite value")
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise BenchError("a probe waveform has a time that goes back")
+    return time, value
+
+
+def checked_time(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{name} {value!r} is not a finite number")
+    return float(value)
+
+
+def resolved_rail(time, value, vdd, tail):
+    """The rail that the output has resolved to at the end of the run, or None.
+
+    The output must end within SETTLED of VDD from the rail and move by no more than DRIFT of VDD over the
+    second half of the tail.
+    """
+    time, value = checked_wave(time, value, vdd)
+    tail = checked_time("tail", tail)
+    if not 0 < tail <= time[-1] - time[0]:
+        raise BenchError(f"tail {tail} does not lie inside the run of {time[-1] - time[0]} s")
+    since = time[-1] - tail / 2
+    late = np.append(value[time > since], np.interp(since, time, value))
+    if np.ptp(late) > DRIFT * vdd:
+        return None
+    for rail in (0.0, vdd):
+        if abs(value[-1] - rail) <= SETTLED * vdd:
+            return rail
+    return None
+
+
+def arrival_verdict(time, value, vdd, tail, edge, level, start, reference_delay):
+    """setup and min_pulse_width: the new value arrives within PUSH_OUT of the relaxed delay and stays."""
+    _, new = rails(edge, vdd)
+    start = checked_time("start", start)
+    reference_delay = checked_time("reference delay", reference_delay)
+    if reference_delay <= 0:
+        raise BenchError(f"reference delay {reference_delay} is not positive")
+    rail = resolved_rail(time, value, vdd, tail)
+    if rail is None:
+        return UNDECIDED
+    if rail != new:
+        return FAIL
+    crossed = measure.crossing(time, value, checked_time("level", level), edge, after=start)
+    if crossed is None or crossed - start > (1 + PUSH_OUT) * reference_delay:
+        return FAIL
+    return PASS
+
+
+def hold_verdict(time, value, vdd, tail, edge):
+    """hold: the output ends at the old rail and never leaves it by more than HOLD_EXCURSION of VDD."""
+    old, _ = rails(edge, vdd)
+    _, checked = checked_wave(time, value, vdd)
+
+    # an excursion past the limit fails the probe whether or not the latch has resolved yet
+    if np.max(np.abs(checked - old)) > HOLD_EXCURSION * vdd:
+        return FAIL
+    rail = resolved_rail(time, value, vdd, tail)
+    if rail is None:
+        return UNDECIDED
+    return PASS if rail == old else FAIL
+
+
+def extended(run, wait, runs=RETRIES):
+    """Verdict of run(tail), with the tail after the last edge doubled while the output is unresolved."""
+    tail = checked_time("wait", wait)
+    if tail <= 0 or runs < 1:
+        raise BenchError(f"a probe needs a positive wait and one or more runs, not {wait} and {runs}")
+    for _ in range(runs):
+        verdict = run(tail)
+        if verdict != UNDECIDED:
+            return verdict
+        tail *= 2
+    return UNDECIDED
 
 
 def constraint_slews(conditions):
@@ -38,16 +129,16 @@ class LatchProbe:
         self.bench = bench
         self.latch = bench.cell.latch
         self.vdd = bench.vdd
-        self.old = 0.0 if data_edge == "rise" else bench.vdd
-        self.new = bench.vdd - self.old
+        self.old, self.new = rails(data_edge, bench.vdd)
         self.data_edge = data_edge
         self.enable_ramp = bench.ramp(enable_slew, "fall")
         self.data_ramp = bench.ramp(data_slew, data_edge)
         self.load = bench.conditions.loads[0]
         self.wait = bench.conditions.wait
         self.level = bench.level("output", data_edge)
+        self.undecided = 0
 
-    def simulate(self, offset):
+    def simulate(self, offset, tail):
         """offset is the data midpoint after the enable's closing midpoint (negative before it)."""
         span = (self.enable_ramp + self.data_ramp) / 2
         close = LEAD + span + max(-offset, 0.0)
@@ -55,36 +146,57 @@ class LatchProbe:
         enable, data = Pwl(self.vdd), Pwl(self.old)
         enable.ramp_at(close, self.enable_ramp, 0.0)
         data.ramp_at(change, self.data_ramp, self.new)
-        stop = max(close, change) + span + self.wait
+        stop = max(close, change) + span + tail
         waves = self.bench.run({self.latch.enable: enable, self.latch.data_in: data},
                                {self.latch.output: self.load}, stop)
-        return waves, change, stop
+        return waves.time, waves.v(self.latch.output), change
 
-    def output_crossing(self, waves):
-        return measure.crossing(waves.time, waves.v(self.latch.output), self.level, self.data_edge)
-
-    def ends_at(self, waves, stop, value):
-        return holds_value(waves.at(self.latch.output, stop), value, self.vdd)
+    def passes(self, offset, judge):
+        verdict = extended(judge_run(self.simulate, offset, judge), self.wait)
+        if verdict == UNDECIDED:
+            self.undecided += 1
+        return verdict == PASS
 
     def reference(self):
         """Data to output delay with the latch transparent long enough."""
         offset = -(self.enable_ramp + self.data_ramp) - 2 * self.wait
-        waves, change, stop = self.simulate(offset)
-        crossed = self.output_crossing(waves)
-        if crossed is None or not self.ends_at(waves, stop, self.new):
-            raise BenchError(f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge never reaches "
-                             "the output")
-        return offset, crossed - change
+        delay = relaxed_delay(self.simulate, offset, self.wait, self.vdd, self.level, self.data_edge,
+                              f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge")
+        return offset, delay
 
     def setup_passes(self, offset, reference_delay):
-        waves, change, stop = self.simulate(offset)
-        crossed = self.output_crossing(waves)
-        delay = None if crossed is None else crossed - change
-        return on_time(delay, reference_delay) and self.ends_at(waves, stop, self.new)
+        def judge(time, output, change, tail):
+            return arrival_verdict(time, output, self.vdd, tail, self.data_edge, self.level, change,
+                                   reference_delay)
+        return self.passes(offset, judge)
 
     def hold_passes(self, offset):
-        waves, change, stop = self.simulate(offset)
-        return self.output_crossing(waves) is None and self.ends_at(waves, stop, self.old)
+        def judge(time, output, change, tail):
+            return hold_verdict(time, output, self.vdd, tail, self.data_edge)
+        return self.passes(offset, judge)
+
+
+def judge_run(simulate, value, judge):
+    return lambda tail: judge(*simulate(value, tail), tail)
+
+
+def relaxed_delay(simulate, value, wait, vdd, level, edge, what):
+    """Delay of a relaxed probe. It must be decided at the new rail, and anything else stops the cell."""
+    _, new = rails(edge, vdd)
+    last = {}
+
+    def judge(time, output, start, tail):
+        last.update(time=time, output=output, start=start)
+        rail = resolved_rail(time, output, vdd, tail)
+        return UNDECIDED if rail is None else PASS if rail == new else FAIL
+
+    verdict = extended(judge_run(simulate, value, judge), wait)
+    crossed = None
+    if verdict == PASS:
+        crossed = measure.crossing(last["time"], last["output"], level, edge, after=last["start"])
+    if crossed is None:
+        raise BenchError(f"{what} does not leave the output settled at the new value ({verdict})")
+    return crossed - last["start"]
 
 
 def constraint_table(bench, kind, data_edge):
@@ -92,7 +204,7 @@ def constraint_table(bench, kind, data_edge):
     conditions = bench.conditions
     slews = constraint_slews(conditions)
     table = empty_table(3, 3)
-    probes = 0
+    probes = undecided = 0
     for i, enable_slew in enumerate(slews):
         for j, data_slew in enumerate(slews):
             probe = LatchProbe(bench, data_edge, enable_slew, data_slew)
@@ -113,7 +225,8 @@ def constraint_table(bench, kind, data_edge):
                 raise BenchError(f"{bench.cell.name} {kind} {data_edge} at enable slew {enable_slew} "
                                  f"data slew {data_slew}: {error}") from None
             probes += 1
-    return {"tables": {f"{kind}_{data_edge}": table}, "points": probes}
+            undecided += probe.undecided
+    return {"tables": {f"{kind}_{data_edge}": table}, "points": probes, "undecided": undecided}
 
 
 def pulse_width_table(bench):
@@ -121,12 +234,14 @@ def pulse_width_table(bench):
     conditions = bench.conditions
     latch = bench.cell.latch
     steep = bench.ramp(conditions.slews[0])
+    level = bench.level("output", "rise")
+    wait = conditions.wait
     widths = []
+    undecided = 0
     for slew in constraint_slews(conditions):
         ramp = bench.ramp(slew)
-        wait = conditions.wait
 
-        def simulate(width):
+        def simulate(width, tail):
             enable, data = Pwl(bench.vdd), Pwl(0.0)
             close = LEAD + ramp
             enable.ramp_at(close, ramp, 0.0)
@@ -134,21 +249,24 @@ def pulse_width_table(bench):
             data.ramp_at(change, steep, bench.vdd)
             opening = change + steep / 2 + wait + ramp / 2
             enable.pulse(opening, width, ramp, bench.vdd, 0.0)
-            stop = opening + max(width, 0.0) + ramp + wait
+            stop = opening + max(width, 0.0) + ramp + tail
             waves = bench.run({latch.enable: enable, latch.data_in: data}, {latch.output: conditions.loads[0]}, stop)
-            crossed = measure.crossing(waves.time, waves.v(latch.output), bench.level("output", "rise"), "rise")
-            captured = holds_value(waves.at(latch.output, stop), bench.vdd, bench.vdd)
-            return (None if crossed is None else crossed - opening), captured
+            return waves.time, waves.v(latch.output), opening
 
         relaxed = ramp + 2 * wait
-        reference_delay, captured = simulate(relaxed)
-        if reference_delay is None or not captured:
-            raise BenchError(f"{bench.cell.name}: a relaxed enable pulse does not load the latch")
+        reference_delay = relaxed_delay(simulate, relaxed, wait, bench.vdd, level, "rise",
+                                        f"{bench.cell.name}: a relaxed enable pulse at slew {slew}")
         step = resolution(reference_delay)
 
+        def judge(time, output, opening, tail):
+            return arrival_verdict(time, output, bench.vdd, tail, "rise", level, opening, reference_delay)
+
         def passes(width):
-            delay, captured = simulate(width)
-            return on_time(delay, reference_delay) and captured
+            nonlocal undecided
+            verdict = extended(judge_run(simulate, width, judge), wait)
+            if verdict == UNDECIDED:
+                undecided += 1
+            return verdict == PASS
 
         try:
             bracket = bisect(passes, passing=relaxed, failing=0.0, resolution=step,
@@ -156,6 +274,4 @@ def pulse_width_table(bench):
         except BisectionError as error:
             raise BenchError(f"{bench.cell.name} pulse width at slew {slew}: {error}") from None
         widths.append(bracket.passing)
-    return {"tables": {"min_pulse_width_high": widths}}
-
-
+    return {"tables": {"min_pulse_width_high": widths}, "undecided": undecided}

@@ -36,9 +36,12 @@ def require_crossing(time, value, level, edge, after=None, before=None, what="cr
     return when
 
 
-def delay(time, source, target, source_level, target_level, source_edge, target_edge, after, what):
-    start = require_crossing(time, source, source_level, source_edge, after=after, what=f"{what} input")
-    end = require_crossing(time, target, target_level, target_edge, after=start, what=f"{what} output")
+def delay(time, source, target, source_level, target_level, source_edge, target_edge, after, before, what):
+    """Input to output crossing inside [after, before]; the output may cross first, giving a negative delay."""
+    start = require_crossing(time, source, source_level, source_edge, after=after, before=before,
+                             what=f"{what} input")
+    end = require_crossing(time, target, target_level, target_edge, after=after, before=before,
+                           what=f"{what} output")
     return end - start
 
 

@@ -3,12 +3,12 @@ import os
 import sys
 import tempfile
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from datetime import datetime
 from pathlib import Path
 
 from piqrit import kit
-from piqrit.characterize import arcs, constraints, leakage, testbench
+from piqrit.characterize import arcs, constraints, input_power, leakage, testbench
 from piqrit.characterize.cells import Cell, check_netlist
 from piqrit.liberty import LibertyError, library_path, write_library
 from piqrit.pool import run_jobs
@@ -28,6 +28,7 @@ class Job:
     table: str
     conditions: testbench.Conditions
     folder: Path
+    leakage: dict | None = None
 
     @property
     def key(self):
@@ -65,6 +66,7 @@ def tables_of(cell):
     tables = [f"arc:{arc.related}:{arc.output}" for arc in cell.arcs]
     if cell.latch is not None:
         tables += ["setup:rise", "setup:fall", "hold:rise", "hold:fall", "pulse"]
+    tables += [f"power:{entry.pin}:{entry.when}" for entry in cell.input_power]
     tables.append("leakage")
     return tables
 
@@ -80,16 +82,23 @@ def new_run_folder(root=RUNS_ROOT):
         raise CharacterizeError(f"cannot make a run folder under {root}: {error}") from None
 
 
-def run_table(bench, cell, table):
+def job_folder_name(table):
+    return table.replace(":", "_").replace("&", "_").replace("!", "n")
+
+
+def run_table(bench, cell, table, leakage_table):
     kind, *rest = table.split(":")
     if kind == "arc":
         arc = next(arc for arc in cell.arcs if [arc.related, arc.output] == rest)
         measure_table = arcs.enable_table if arc.kind == "enable" else arcs.combinational_table
-        return measure_table(bench, arc)
+        return measure_table(bench, arc, leakage_table)
     if kind in ("setup", "hold"):
         return constraints.constraint_table(bench, kind, rest[0])
     if kind == "pulse":
         return constraints.pulse_width_table(bench)
+    if kind == "power":
+        entry = next(entry for entry in cell.input_power if [entry.pin, entry.when] == rest)
+        return input_power.input_power_table(bench, entry, leakage_table)
     if kind == "leakage":
         return leakage.leakage_states(bench)
     raise CharacterizeError(f"unknown table {table}")
@@ -102,7 +111,7 @@ def run_job(job):
     except Exception as error:
         raise CharacterizeError(f"{error}; run folder {job.folder}") from None
     try:
-        result = run_table(bench, job.cell, job.table)
+        result = run_table(bench, job.cell, job.table, job.leakage)
     except Exception as error:
         probe = bench.session.write_probe()
         raise CharacterizeError(f"{error}; run folder {job.folder}, replay the failing probe there with "
@@ -116,10 +125,11 @@ def run_job(job):
 
 
 def merge(results):
-    merged = {"arcs": {}, "constraints": {}, "capacitance": {}, "leakage": {}, "pulse": {},
-              "transients": 0, "seconds": 0.0}
+    merged = {"arcs": {}, "constraints": {}, "capacitance": {}, "leakage": {}, "pulse": {}, "input_power": {},
+              "transients": 0, "seconds": 0.0, "undecided": 0}
     for table, result in results.items():
         merged["transients"] += result["transients"]
+        merged["undecided"] += result.get("undecided", 0)
         merged["seconds"] += result["seconds"]
         kind = table.split(":")[0]
         if kind == "arc":
@@ -130,6 +140,9 @@ def merge(results):
             merged["constraints"].update(result["tables"])
         elif kind == "pulse":
             merged["pulse"].update(result["tables"])
+        elif kind == "power":
+            entry = result["input_power"]
+            merged["input_power"][(entry["pin"], entry["when"])] = entry["tables"]
         else:
             merged["leakage"].update(result["leakage"])
     return merged
@@ -194,23 +207,23 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
     run_folder = new_run_folder(runs_root)
     by_name = {corner.name: corner for corner in corners}
 
-    jobs = []
+    # the energy benches subtract the leakage table, so every leakage job runs first
+    first, later = [], []
     for corner in corners:
         conditions = conditions_for(corner, thresholds)
         for cell in cells:
             for table in tables_of(cell):
-                folder = run_folder / cell.name / corner.name / table.replace(":", "_")
-                jobs.append(Job(cell, corner.name, table, conditions, folder))
-    jobs.sort(key=lambda job: job.table.startswith("leakage"))
+                folder = run_folder / cell.name / corner.name / job_folder_name(table)
+                job = Job(cell, corner.name, table, conditions, folder)
+                (first if table == "leakage" else later).append(job)
 
     remaining = {}
-    for job in jobs:
+    for job in first + later:
         remaining[job.key] = remaining.get(job.key, 0) + 1
     results, errors = {}, {}
     outcome = Outcome(written={}, stopped={}, run_folder=run_folder)
 
-    def finished(index, result, error):
-        job = jobs[index]
+    def finished(job, result, error):
         if error is None:
             results.setdefault(job.key, {})[job.table] = result
         else:
@@ -234,13 +247,24 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
         path = library_path(cell.name, corner.name, out_root)
         write_whole(text, path)
         outcome.written[key] = {"library": str(path), "transients": merged["transients"],
-                                "core_seconds": round(merged["seconds"], 1)}
+                                "core_seconds": round(merged["seconds"], 1),
+                                "undecided_probes": merged["undecided"]}
         print(f"wrote {path} ({merged['transients']} transients, {merged['seconds'] / 60:.1f} core-minutes)",
               file=stream, flush=True)
 
-    try:
+    def run(jobs):
         run_jobs(run_job, jobs, workers, label=lambda job: f"{job.cell.name} {job.corner} {job.table}",
-                 stream=stream, finished=finished)
+                 stream=stream, finished=lambda index, result, error: finished(jobs[index], result, error))
+
+    try:
+        run(first)
+        ready = []
+        for job in later:
+            if job.key in errors:
+                finished(job, None, "not run, because the leakage table stopped")
+            else:
+                ready.append(replace(job, leakage=results[job.key]["leakage"]["leakage"]))
+        run(ready)
     finally:
         write_summary(outcome, out_root)
     return outcome

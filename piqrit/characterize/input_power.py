@@ -1,0 +1,86 @@
+import numpy as np
+
+from piqrit.characterize.cells import parse_when
+from piqrit.characterize.energy import settled_energy, state_power
+from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError
+from piqrit.characterize.waveform import Pwl
+
+
+def first_level(cell, pin, levels):
+    """The level the measured pin starts from: a latch's enable starts open, its data at the stored value."""
+    latch = cell.latch
+    if latch is not None and pin == latch.enable:
+        return 1
+    if latch is not None and pin == latch.data_in:
+        return levels[latch.output]
+    return 0
+
+
+def still_outputs(bench, waves, start):
+    """The outputs must stay within SETTLED of the rail they hold at start for the rest of the run."""
+    after = waves.time >= start
+    for pin in bench.cell.outputs:
+        value = waves.v(pin)
+        rail = bench.vdd if waves.at(pin, start) > bench.vdd / 2 else 0.0
+        moved = float(np.max(np.abs(value[after] - rail)))
+        if moved > SETTLED * bench.vdd:
+            return f"{pin} moves {moved:.4g} V from its rail"
+    return None
+
+
+def input_power_table(bench, entry, leakage):
+    """Supply energy of input edges that switch no output, less leakage, at each slew of the index."""
+    cell = bench.cell
+    latch = cell.latch
+    conditions = bench.conditions
+    levels = parse_when(entry, cell)
+    start_level = first_level(cell, entry.pin, levels)
+    start_power = state_power(cell, leakage, dict(levels, **{entry.pin: start_level}))
+    other_power = state_power(cell, leakage, dict(levels, **{entry.pin: 1 - start_level}))
+    edges = ("rise", "fall") if start_level == 0 else ("fall", "rise")
+    steep = bench.ramp(conditions.slews[0])
+    tables = {"rise_power": [None] * len(conditions.slews), "fall_power": [None] * len(conditions.slews)}
+    wait = conditions.wait
+    for index, slew in enumerate(conditions.slews):
+        for _ in range(RETRIES):
+            waves_in = {pin: Pwl(level * bench.vdd) for pin, level in levels.items() if pin in cell.inputs}
+            ready = LEAD
+
+            # a latch loads its stored value first, through the open enable
+            if latch is not None:
+                waves_in[latch.data_in] = Pwl(levels[latch.output] * bench.vdd)
+                waves_in[latch.enable] = Pwl(bench.vdd)
+                if entry.pin == latch.data_in:
+                    waves_in[latch.enable].ramp_at(LEAD + steep, steep, 0.0)
+                    ready = LEAD + 2 * steep + wait
+
+            measured = waves_in[entry.pin] = Pwl(start_level * bench.vdd)
+            windows = []
+            start = ready
+            for edge in edges:
+                ramp = bench.ramp(slew, edge)
+                middle = measured.ramp_at(start + ramp / 2, ramp, bench.vdd if edge == "rise" else 0.0)
+                windows.append((edge, start, middle))
+                start = middle + ramp / 2 + wait
+            stop = start
+            waves = bench.run(waves_in, {}, stop)
+
+            moved = still_outputs(bench, waves, windows[0][1])
+            if moved is not None:
+                raise BenchError(f"{cell.name}: {entry.pin} edges when {entry.when} at slew {slew:.4g} s switch an "
+                                 f"output ({moved}), so the condition does not hold the outputs still")
+            figures, closed = {}, True
+            for number, (edge, start, middle) in enumerate(windows):
+                end = windows[number + 1][1] if number + 1 < len(windows) else stop
+                before, after = (start_power, other_power) if number == 0 else (other_power, start_power)
+                figures[edge], done = settled_energy(waves, None, start, middle, end, before, after, 0.0, False)
+                closed = closed and done
+            if closed:
+                break
+            wait *= 2
+        else:
+            raise BenchError(f"{cell.name}: the energy windows of {entry.pin} when {entry.when} at slew {slew:.4g} s "
+                             f"had not closed after {RETRIES} runs")
+        for edge, energy in figures.items():
+            tables[f"{edge}_power"][index] = energy
+    return {"input_power": {"pin": entry.pin, "when": entry.when, "tables": tables}}

@@ -1,0 +1,417 @@
+import math
+
+import numpy as np
+import pytest
+
+from piqrit.characterize import constraints, testbench
+from piqrit.characterize.cells import load_cell
+from piqrit.characterize.constraints import FAIL, PASS, UNDECIDED
+from piqrit.characterize.testbench import RETRIES, SETTLED, BenchError
+from conftest import CASES
+
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+    "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
+    "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
+    "slew_derate_from_library": 1.0,
+}
+VDD = 1.0
+STOP = 4e-9
+TAIL = 1e-9
+NEAR = 1e-6
+
+# switch_latch.spice and its bench
+SWITCH_VDD = 1.8
+PASS_RESISTANCE = 5e3
+STORE = 20e-15
+LOAD = 20e-15
+HYSTERESIS = 1e-3
+TAU = PASS_RESISTANCE * (STORE + LOAD)
+SLEWS = (10e-12, 100e-12)
+
+
+def wave(corners, stop=STOP, step=10e-12):
+    """An output through the given (time, value) corners, sampled on a grid that holds every corner."""
+    times, values = zip(*corners)
+    time = np.union1d(np.arange(0.0, stop + step / 2, step), times)
+    return time, np.interp(time, times, values)
+
+
+def flat(level):
+    return wave([(0.0, level), (STOP, level)])
+
+
+# decision band
+
+@pytest.mark.parametrize("rail", [0.0, VDD])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_decision_band_limit(rail, side):
+    inside = rail + side * SETTLED * VDD * (1 - NEAR)
+    outside = rail + side * SETTLED * VDD * (1 + NEAR)
+    assert constraints.resolved_rail(*flat(inside), VDD, TAIL) == rail
+    assert constraints.resolved_rail(*flat(outside), VDD, TAIL) is None
+
+
+@pytest.mark.parametrize("rail", [0.0, VDD])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_drift_limit(rail, side):
+    since = STOP - TAIL / 2
+    for drift, expected in ((constraints.DRIFT * VDD * (1 - NEAR), rail),
+                            (constraints.DRIFT * VDD * (1 + NEAR), None)):
+        time, output = wave([(0.0, rail), (since, rail), (STOP, rail + side * drift)])
+        assert constraints.resolved_rail(time, output, VDD, TAIL) == expected
+
+
+def test_output_passing_through_the_band_is_undecided():
+    # Q still on its way from one rail to the other when the run stops
+    time, output = wave([(0.0, -0.05 * VDD), (STOP, 0.01 * VDD)])
+    assert constraints.resolved_rail(time, output, VDD, TAIL) is None
+
+
+def test_motion_before_the_last_half_tail_does_not_count():
+    time, output = wave([(0.0, 0.0), (1e-9, 0.5 * VDD), (STOP - TAIL / 2, 0.0), (STOP, 0.0)])
+    assert constraints.resolved_rail(time, output, VDD, TAIL) == 0.0
+
+
+# setup and min_pulse_width
+
+def arrival(edge, delay, end=None, start=1e-9, width=100e-12):
+    old, new = constraints.rails(edge, VDD)
+    crossed = start + delay
+    end = new if end is None else end
+    corners = [(0.0, old), (crossed - width / 2, old), (crossed + width / 2, new), (STOP - TAIL, end), (STOP, end)]
+    return wave(corners) + (start,)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_push_out_limit(edge):
+    reference = 200e-12
+    limit = (1 + constraints.PUSH_OUT) * reference
+    for delay, expected in ((limit * (1 - NEAR), PASS), (limit * (1 + NEAR), FAIL)):
+        time, output, start = arrival(edge, delay)
+        assert constraints.arrival_verdict(time, output, VDD, TAIL, edge, VDD / 2, start, reference) == expected
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_arrival_that_falls_back_fails(edge):
+    old, _ = constraints.rails(edge, VDD)
+    time, output, start = arrival(edge, 150e-12, end=old)
+    assert constraints.arrival_verdict(time, output, VDD, TAIL, edge, VDD / 2, start, 200e-12) == FAIL
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_arrival_still_moving_is_undecided(edge):
+    time, output, start = arrival(edge, 150e-12, end=VDD / 2)
+    assert constraints.arrival_verdict(time, output, VDD, TAIL, edge, VDD / 2, start, 200e-12) == UNDECIDED
+
+
+# hold
+
+def glitch(edge, height, end=None):
+    old, _ = constraints.rails(edge, VDD)
+    peak = old + height if edge == "rise" else old - height
+    end = old if end is None else end
+    return wave([(0.0, old), (1e-9, old), (1.2e-9, peak), (1.4e-9, old), (STOP - TAIL, end), (STOP, end)])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hold_excursion_limit(edge):
+    limit = constraints.HOLD_EXCURSION * VDD
+    assert constraints.hold_verdict(*glitch(edge, limit * (1 - NEAR)), VDD, TAIL, edge) == PASS
+    assert constraints.hold_verdict(*glitch(edge, limit * (1 + NEAR)), VDD, TAIL, edge) == FAIL
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hold_excursion_counts_either_side_of_the_old_rail(edge):
+    # a kick beyond the old rail is as far from it as one towards the new rail
+    limit = constraints.HOLD_EXCURSION * VDD
+    assert constraints.hold_verdict(*glitch(edge, -limit * (1 - NEAR)), VDD, TAIL, edge) == PASS
+    assert constraints.hold_verdict(*glitch(edge, -limit * (1 + NEAR)), VDD, TAIL, edge) == FAIL
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hold_ending_at_the_new_rail_fails(edge):
+    _, new = constraints.rails(edge, VDD)
+    assert constraints.hold_verdict(*glitch(edge, 0.0, end=new), VDD, TAIL, edge) == FAIL
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hold_still_moving_is_undecided(edge):
+    old, new = constraints.rails(edge, VDD)
+    end = old + 0.05 * (new - old)
+    assert constraints.hold_verdict(*glitch(edge, 0.0, end=end), VDD, TAIL, edge) == UNDECIDED
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hold_excursion_fails_before_the_latch_resolves(edge):
+    old, new = constraints.rails(edge, VDD)
+    end = old + 0.3 * (new - old)
+    assert constraints.hold_verdict(*glitch(edge, 0.0, end=end), VDD, TAIL, edge) == FAIL
+
+
+# extended runs
+
+def test_undecided_runs_end_undecided_after_the_count():
+    tails = []
+
+    def run(tail):
+        tails.append(tail)
+        return UNDECIDED
+
+    assert constraints.extended(run, 1e-9) == UNDECIDED
+    assert tails == [1e-9 * 2 ** count for count in range(RETRIES)]
+
+
+@pytest.mark.parametrize("verdict", [PASS, FAIL])
+def test_runs_stop_at_the_first_decision(verdict):
+    tails = []
+
+    def run(tail):
+        tails.append(tail)
+        return verdict if len(tails) == 3 else UNDECIDED
+
+    assert constraints.extended(run, 1e-9) == verdict
+    assert len(tails) == 3
+
+
+@pytest.mark.parametrize("wait", [0.0, -1e-9, math.nan, math.inf])
+def test_runs_need_a_positive_wait(wait):
+    with pytest.raises(BenchError):
+        constraints.extended(lambda tail: PASS, wait)
+
+
+# garbled input
+
+GOOD_TIME, GOOD_OUTPUT = flat(0.0)
+
+
+@pytest.mark.parametrize("time, output", [
+    ([], []),
+    ([0.0], [0.0]),
+    (GOOD_TIME, GOOD_OUTPUT[:-1]),
+    (GOOD_TIME, np.where(GOOD_TIME > 1e-9, math.nan, GOOD_OUTPUT)),
+    (np.where(GOOD_TIME > 1e-9, math.nan, GOOD_TIME), GOOD_OUTPUT),
+    (GOOD_TIME[::-1], GOOD_OUTPUT),
+    (np.stack([GOOD_TIME, GOOD_TIME]), np.stack([GOOD_OUTPUT, GOOD_OUTPUT])),
+], ids=["empty", "one sample", "unequal", "nan output", "nan time", "time backwards", "two rows"])
+def test_garbled_waveform_raises(time, output):
+    with pytest.raises(BenchError):
+        constraints.resolved_rail(time, output, VDD, TAIL)
+    with pytest.raises(BenchError):
+        constraints.hold_verdict(time, output, VDD, TAIL, "rise")
+    with pytest.raises(BenchError):
+        constraints.arrival_verdict(time, output, VDD, TAIL, "rise", VDD / 2, 1e-9, 200e-12)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.0, math.nan, math.inf, None, True])
+def test_bad_vdd_raises(vdd):
+    with pytest.raises(BenchError):
+        constraints.resolved_rail(GOOD_TIME, GOOD_OUTPUT, vdd, TAIL)
+
+
+@pytest.mark.parametrize("tail", [0.0, -TAIL, math.nan, 2 * STOP, None])
+def test_bad_tail_raises(tail):
+    with pytest.raises(BenchError):
+        constraints.resolved_rail(GOOD_TIME, GOOD_OUTPUT, VDD, tail)
+
+
+@pytest.mark.parametrize("edge, level, start, reference", [
+    ("up", VDD / 2, 1e-9, 200e-12),
+    ("rise", math.nan, 1e-9, 200e-12),
+    ("rise", VDD / 2, math.nan, 200e-12),
+    ("rise", VDD / 2, 1e-9, 0.0),
+    ("rise", VDD / 2, 1e-9, math.nan),
+    ("rise", VDD / 2, None, 200e-12),
+])
+def test_bad_arrival_arguments_raise(edge, level, start, reference):
+    time, output, _ = arrival("rise", 150e-12)
+    with pytest.raises(BenchError):
+        constraints.arrival_verdict(time, output, VDD, TAIL, edge, level, start, reference)
+
+
+def test_bad_hold_edge_raises():
+    with pytest.raises(BenchError):
+        constraints.hold_verdict(GOOD_TIME, GOOD_OUTPUT, VDD, TAIL, "up")
+
+
+# probes on a scripted output
+
+class Scripted:
+    """The parts of a Waves that a probe reads."""
+
+    def __init__(self, time, output):
+        self.time = time
+        self.output = output
+
+    def v(self, pin):
+        assert pin == "Q"
+        return self.output
+
+
+class ScriptedBench:
+    """A bench whose output is a function of the data-to-close offset, so no simulator runs."""
+
+    def __init__(self, respond, wait=1e-9):
+        self.cell = load_cell(CASES / "switch_latch.toml")
+        self.vdd = VDD
+        self.conditions = testbench.Conditions(
+            corner="test", section="tt", vdd=VDD, temp=25, thresholds=THRESHOLDS, slews=(10e-12,),
+            loads=(LOAD,), max_step=1e-12, wait=wait, models=str(CASES / "models_empty.lib"))
+        self.respond = respond
+        self.stops = []
+
+    def ramp(self, slew, edge="rise"):
+        return testbench.full_ramp(slew, THRESHOLDS, edge)
+
+    def level(self, kind, edge):
+        return VDD * THRESHOLDS[f"{kind}_threshold_pct_{edge}"] / 100
+
+    def run(self, waves, loads, stop):
+        self.stops.append(stop)
+        close = sum(time for time, _ in waves["GATE"].points[-2:]) / 2
+        change = sum(time for time, _ in waves["D"].points[-2:]) / 2
+        rising = waves["D"].level > 0
+        time = np.linspace(0.0, stop, 2001)
+        return Scripted(time, self.respond(time, change, change - close, rising))
+
+
+def stuck(time, change, offset, rising):
+    # near the old rail of a rising edge, outside the decision band and inside the hold excursion
+    return np.full_like(time, 0.05 * VDD)
+
+
+def ideal_latch(boundary, window):
+    """Takes the new data when it changes before boundary, never resolves within window of it."""
+    def respond(time, change, offset, rising):
+        old, new = (0.0, VDD) if rising else (VDD, 0.0)
+        if abs(offset - boundary) < window:
+            return np.full_like(time, old + 0.05 * (new - old))
+        if offset < boundary:
+            return np.where(time < change + 50e-12, old, new)
+        return np.full_like(time, old)
+    return respond
+
+
+@pytest.mark.parametrize("rule", ["setup", "hold"])
+def test_undecided_probe_fails_and_is_counted(rule):
+    bench = ScriptedBench(stuck)
+    probe = constraints.LatchProbe(bench, "rise", 10e-12, 10e-12)
+    passed = probe.setup_passes(1e-9, 100e-12) if rule == "setup" else probe.hold_passes(1e-9)
+    assert not passed
+    assert probe.undecided == 1
+    tails = np.diff(bench.stops)
+    assert len(bench.stops) == RETRIES and np.allclose(tails[1:], 2 * tails[:-1])
+
+
+@pytest.mark.parametrize("respond", [stuck, ideal_latch(boundary=-1.0, window=0.0)],
+                         ids=["never resolves", "keeps the old value"])
+def test_relaxed_probe_that_misses_the_new_rail_stops_the_cell(respond):
+    probe = constraints.LatchProbe(ScriptedBench(respond), "rise", 10e-12, 10e-12)
+    with pytest.raises(BenchError):
+        probe.reference()
+
+
+def test_table_counts_undecided_probes():
+    # probes within 5 ps of the boundary never resolve, so the passing end lies past the window
+    bench = ScriptedBench(ideal_latch(boundary=-50e-12, window=5e-12))
+    result = constraints.constraint_table(bench, "hold", "rise")
+    assert result["points"] == 9
+    assert result["undecided"] >= 9
+    for row in result["tables"]["hold_rise"]:
+        for value in row:
+            assert -45e-12 <= value <= -45e-12 + 1e-12
+
+
+# ideal-switch latch with answers worked by hand
+
+def ramp_response(elapsed, ramp):
+    """Q over VDD, elapsed after the start of a full-swing straight data ramp into the pass RC."""
+    if elapsed <= 0:
+        return 0.0
+    if elapsed <= ramp:
+        return (elapsed - TAU * (1 - math.exp(-elapsed / TAU))) / ramp
+    return 1 - TAU / ramp * math.expm1(ramp / TAU) * math.exp(-elapsed / TAU)
+
+
+def time_to_reach(fraction, ramp):
+    low, high = 0.0, 20 * TAU
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ramp_response(middle, ramp) < fraction else (low, middle)
+    return (low + high) / 2
+
+
+def switch_ramps(enable_slew, data_slew):
+    enable = testbench.full_ramp(enable_slew, THRESHOLDS, "fall")
+    data = testbench.full_ramp(data_slew, THRESHOLDS)
+    # the switch opens once GATE is HYSTERESIS below VDD/2, a little after the closing midpoint
+    return enable * HYSTERESIS / SWITCH_VDD, data
+
+
+def expected_setup(enable_slew, data_slew):
+    late, ramp = switch_ramps(enable_slew, data_slew)
+    return time_to_reach(0.5 + HYSTERESIS / SWITCH_VDD, ramp) - ramp / 2 - late
+
+
+def expected_hold(enable_slew, data_slew):
+    late, ramp = switch_ramps(enable_slew, data_slew)
+    return ramp / 2 + late - time_to_reach(constraints.HOLD_EXCURSION, ramp)
+
+
+def expected_width():
+    return TAU * math.log(1 / (0.5 - HYSTERESIS / SWITCH_VDD))
+
+
+# 2 % of tau plus the bisection step; a halved tau or a hold taken as -tau ln 2 lies far outside
+TOLERANCE = 0.02 * TAU + constraints.resolution(TAU * math.log(2))
+
+
+def test_hand_values_reduce_to_the_steep_edge_forms():
+    assert expected_setup(1e-15, 1e-15) == pytest.approx(TAU * math.log(2), abs=0.01 * TAU)
+    assert expected_hold(1e-15, 1e-15) == pytest.approx(
+        -TAU * math.log(1 / (1 - constraints.HOLD_EXCURSION)), abs=0.01 * TAU)
+    assert expected_width() == pytest.approx(TAU * math.log(2), abs=0.01 * TAU)
+
+
+@pytest.fixture(scope="module")
+def switch_bench(tmp_path_factory):
+    conditions = testbench.Conditions(
+        corner="test", section="tt", vdd=SWITCH_VDD, temp=25, thresholds=THRESHOLDS, slews=SLEWS,
+        loads=(LOAD,), max_step=1e-12, wait=1e-9, models=str(CASES / "models_empty.lib"))
+    bench = testbench.Bench(load_cell(CASES / "switch_latch.toml"), conditions,
+                            tmp_path_factory.mktemp("switch_latch"))
+    yield bench
+    bench.close()
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_switch_latch_constraints(switch_bench, kind, edge):
+    result = constraints.constraint_table(switch_bench, kind, edge)
+    expected = expected_setup if kind == "setup" else expected_hold
+    slews = constraints.constraint_slews(switch_bench.conditions)
+    assert result["points"] == 9 and result["undecided"] == 0
+    table = result["tables"][f"{kind}_{edge}"]
+    for i, enable_slew in enumerate(slews):
+        for j, data_slew in enumerate(slews):
+            assert table[i][j] == pytest.approx(expected(enable_slew, data_slew), abs=TOLERANCE), (i, j)
+
+
+def test_switch_latch_pulse_width(switch_bench):
+    result = constraints.pulse_width_table(switch_bench)
+    assert result["undecided"] == 0
+    for width in result["tables"]["min_pulse_width_high"]:
+        assert width == pytest.approx(expected_width(), abs=TOLERANCE)
+
+
+def test_switch_latch_glitch_past_the_excursion_fails_hold(switch_bench):
+    # D rises tau ln(1/0.8) before the close, so Q reaches about 20 % of VDD and the keeper pulls it back
+    steep = SLEWS[0]
+    probe = constraints.LatchProbe(switch_bench, "rise", steep, steep)
+    offset = -TAU * math.log(1 / 0.8)
+    time, output, _ = probe.simulate(offset, switch_bench.conditions.wait)
+    assert constraints.resolved_rail(time, output, SWITCH_VDD, switch_bench.conditions.wait) == 0.0
+    assert 0.15 * SWITCH_VDD < output.max() < 0.25 * SWITCH_VDD
+    assert not probe.hold_passes(offset)
+    assert probe.hold_passes(-TAU * math.log(1 / 0.95))

@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+from piqrit import kit
+from piqrit.characterize.cells import load_cell
+from piqrit.corners import get_corner
+from piqrit.liberty import write_library
+
+ROOT = Path(__file__).resolve().parent.parent
+GOLDEN = ROOT / "tests" / "cases" / "golden_dlxtp_1.lib"
+CELL = ROOT / "cells" / "sky130" / "sky130_fd_sc_hd__dlxtp_1.toml"
+COMMAND = "tests/test_liberty_golden.py --write"
+
+
+def grid(base, step_row, step_column, rows=7, columns=7):
+    """A table whose every entry differs, growing along both axes like a delay table."""
+    return [[base * (1 + step_row * i) * (1 + step_column * j) for j in range(columns)] for i in range(rows)]
+
+
+def fixed_results(cell):
+    arcs = {}
+    for number, arc in enumerate(cell.arcs):
+        scale = 1 + 0.5 * number
+        arcs[f"arc:{arc.related}:{arc.output}"] = {
+            "cell_rise": grid(100e-12 * scale, 0.3, 0.5), "cell_fall": grid(80e-12 * scale, 0.25, 0.4),
+            "rise_transition": grid(100e-12 * scale, 0.2, 0.6), "fall_transition": grid(15e-12 * scale, 0.2, 0.55),
+            "rise_power": grid(4e-15 * scale, 0.05, 0.1), "fall_power": grid(5e-15 * scale, 0.04, 0.08)}
+    constraints = {}
+    for kind, sign in (("setup", 1), ("hold", -1)):
+        for edge, offset in (("rise", 0.0), ("fall", 5e-12)):
+            constraints[f"{kind}_{edge}"] = [[sign * (60e-12 + offset) + 7e-12 * i - 3e-12 * j for j in range(3)]
+                                             for i in range(3)]
+    input_power = {(entry.pin, entry.when): {"rise_power": [(2e-15 + number * 1e-16) * (1 + 0.03 * i)
+                                                            for i in range(7)],
+                                             "fall_power": [(3e-15 + number * 1e-16) * (1 + 0.02 * i)
+                                                            for i in range(7)]}
+                   for number, entry in enumerate(cell.input_power)}
+    return {
+        "arcs": arcs, "constraints": constraints,
+        "capacitance": {pin: {"rise": 1.7e-15 + 0.1e-15 * number, "fall": 1.6e-15 + 0.1e-15 * number}
+                        for number, pin in enumerate(cell.inputs)},
+        "leakage": {state: 1e-12 * (number + 1) for number, state in enumerate(cell.leakage)},
+        "pulse": {"min_pulse_width_high": [300e-12, 320e-12, 410e-12]},
+        "input_power": input_power}
+
+
+def written():
+    headers = kit.shipped_headers()
+    header = next(item for item in headers if item.corner == "tt_025C_1v80")
+    cell = load_cell(CELL)
+    corner = get_corner("tt_025C_1v80", headers=headers)
+    return write_library(cell, corner, header, fixed_results(cell), COMMAND,
+                         source="the fixed results of that file, not from a simulation")
+
+
+def test_writer_matches_the_committed_library():
+    # a change of the writer shows as a diff of this file; write it again with --write once the change is meant
+    assert written() == GOLDEN.read_text()
+
+
+if __name__ == "__main__" and sys.argv[1:] == ["--write"]:
+    GOLDEN.write_text(written())

@@ -14,13 +14,13 @@ scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
 | command | what it does |
 |---|---|
 | `make library` | the main job: every built cell at every built corner, written to liberty/sky130/CORNER/CELL.lib |
-| `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, and `signoff run` |
+| `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, `piqrit limits` over the committed and the rebuilt libraries, and `signoff run` |
 
 `make library JOBS=N` limits the parallel ngspice runs (default: the number of cores). After `make test`,
 `make report` writes reports/kit_error_tt_025C_1v80.md. The method, its rules and the measured cost of the
 CI sample are described in the reference manual (doc), chapter Characterization.
 
-The `piqrit` command has four subcommands. `piqrit --help` lists them and `piqrit COMMAND --help` prints
+The `piqrit` command has five subcommands. `piqrit --help` lists them and `piqrit COMMAND --help` prints
 the options of each.
 
 | subcommand | options | output |
@@ -29,6 +29,7 @@ the options of each.
 | `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR` | one Liberty library per cell and corner, OUT/run_summary.json, and a progress line for every finished table |
 | `piqrit pending` | `[FILE]` | signoff/pending, and a failure where an accuracy gate stands on it |
 | `piqrit report` | `--corner NAME`, `--reference CSV`, `--out FILE` | error histograms of the anchors against the kit's tables, from signoff's reference CSV |
+| `piqrit limits` | `PATH...` (libraries or folders) | one line per library and a verdict: each output's transition at its max_capacitance must lie within the last slew index and its max_transition |
 
 `piqrit characterize` exits with status 0 when every library was written, 1 when a cell-corner stopped
 or the input was refused, and 128 plus the signal number after SIGINT or SIGTERM. Each run keeps its
@@ -56,7 +57,8 @@ Liberty and signoff's re-simulation use the same netlist.
 |---|---|
 | piqrit/kit.py, piqrit/corners.py | the shipped Liberty headers and the corner specification |
 | piqrit/spice.py, piqrit/pool.py | deck rendering, ngspice in pipe mode, one run folder and one thread a job |
-| piqrit/characterize/ | cell descriptions, benches, measurements and the bisection |
+| piqrit/characterize/ | cell descriptions, one module a bench (arcs, constraints, input pin power, leakage), the energy window, measurements and the bisection |
+| piqrit/limits.py | the check of max_capacitance against the slew index |
 | piqrit/liberty.py | the Liberty writer |
 | piqrit/decks/ | SPICE deck templates |
 | cells/sky130/ | own cell netlists and the TOML description of every cell |
