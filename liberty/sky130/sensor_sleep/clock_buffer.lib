@@ -86,6 +86,7 @@ library ("piqrit_clock_buffer_sensor_sleep") {
             direction : "output";
             function : "A";
             max_capacitance : 0.1602;
+            max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -106,12 +107,12 @@ library ("piqrit_clock_buffer_sensor_sleep") {
                 cell_fall ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.3113521, 0.3244538, 0.3502317, 0.3993134, 0.4997403, 0.7346671, 1.33584", \
-"0.3413391, 0.3544326, 0.3802334, 0.4293954, 0.5298657, 0.7647575, 1.36593", \
-"0.4229541, 0.4359708, 0.4616216, 0.5108239, 0.6115092, 0.8465196, 1.447769", \
-"0.6471315, 0.6599987, 0.6855701, 0.7349389, 0.8360268, 1.071404, 1.672938", \
-"1.246932, 1.261702, 1.290154, 1.34281, 1.4458, 1.681592, 2.283369", \
-"2.541387, 2.567977, 2.614858, 2.690222, 2.816309, 3.066199, 3.669674", \
+                    values ("0.3113521, 0.3244538, 0.3502317, 0.3993134, 0.4997403, 0.7346747, 1.336202", \
+"0.3413391, 0.3544326, 0.3802334, 0.4293954, 0.5298657, 0.7647636, 1.366259", \
+"0.4229541, 0.4359708, 0.4616216, 0.5108239, 0.6115092, 0.846523, 1.448026", \
+"0.6471315, 0.6599987, 0.6855701, 0.7349389, 0.8360268, 1.071405, 1.673077", \
+"1.246932, 1.261702, 1.290154, 1.34281, 1.4458, 1.681592, 2.283401", \
+"2.541387, 2.567977, 2.614858, 2.690222, 2.816309, 3.066199, 3.669676", \
 "5.122968, 5.181867, 5.282114, 5.429961, 5.635625, 5.945856, 6.565349");
                 }
                 rise_transition ("delay_7x7") {
@@ -128,10 +129,10 @@ library ("piqrit_clock_buffer_sensor_sleep") {
                 fall_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0552962, 0.06348217, 0.08275136, 0.1279959, 0.2403847, 0.5422041, 1.351464", \
-"0.05530218, 0.06346911, 0.08275324, 0.1279676, 0.2403638, 0.5422012, 1.351464", \
-"0.05533562, 0.06352553, 0.08287265, 0.1280904, 0.2403816, 0.542198, 1.351463", \
-"0.05550163, 0.06383296, 0.08331111, 0.1284631, 0.2405162, 0.54221, 1.351463", \
+                    values ("0.0552962, 0.06348217, 0.08275136, 0.1279959, 0.2403847, 0.5422038, 1.351463", \
+"0.05530218, 0.06346911, 0.08275324, 0.1279676, 0.2403638, 0.5422009, 1.351463", \
+"0.05533562, 0.06352553, 0.08287265, 0.1280904, 0.2403816, 0.5421978, 1.351463", \
+"0.05550163, 0.06383296, 0.08331111, 0.1284631, 0.2405162, 0.5422099, 1.351463", \
 "0.07041188, 0.07788105, 0.09575186, 0.1375911, 0.2447975, 0.5429937, 1.351485", \
 "0.1495535, 0.1576377, 0.1744334, 0.2112382, 0.3060387, 0.5790155, 1.362313", \
 "0.3643246, 0.3782202, 0.4024483, 0.4421882, 0.5169613, 0.7277662, 1.432982");
@@ -142,24 +143,24 @@ library ("piqrit_clock_buffer_sensor_sleep") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.002761079, 0.002808329, 0.002875768, 0.002961921, 0.003026848, 0.003041563, 0.002812626", \
-"0.002747736, 0.002794957, 0.002861455, 0.002946023, 0.003018515, 0.003039567, 0.002808384", \
-"0.002716101, 0.002761201, 0.002820478, 0.002892486, 0.002964849, 0.003004617, 0.002786273", \
-"0.002643837, 0.002679692, 0.002727406, 0.00278802, 0.002858327, 0.002916949, 0.002732862", \
-"0.002560224, 0.002590462, 0.002631852, 0.002684122, 0.002746961, 0.002811509, 0.002675104", \
-"0.002493264, 0.002517798, 0.002553098, 0.002598108, 0.002652271, 0.002714913, 0.002684463", \
-"0.002456461, 0.002474424, 0.00250298, 0.002540564, 0.002586689, 0.002640943, 0.00269788");
+                    values ("0.002761118, 0.002808368, 0.002875807, 0.002961961, 0.00302689, 0.003048112, 0.003050186", \
+"0.002747775, 0.002794996, 0.002861495, 0.002946063, 0.003018556, 0.00304602, 0.003044846", \
+"0.00271614, 0.002761241, 0.002820518, 0.002892526, 0.00296489, 0.003010794, 0.003019627", \
+"0.002643876, 0.002679731, 0.002727445, 0.00278806, 0.002858368, 0.002922439, 0.002958172", \
+"0.002560263, 0.002590501, 0.002631891, 0.002684162, 0.002747002, 0.002815109, 0.002872288", \
+"0.002493304, 0.002517837, 0.002553137, 0.002598148, 0.002652312, 0.002715406, 0.002780558", \
+"0.0024565, 0.002474463, 0.00250302, 0.002540604, 0.00258673, 0.002640988, 0.002703112");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.003761387, 0.00383241, 0.003942114, 0.004051085, 0.004109863, 0.004124984, 0.003937111", \
-"0.003750347, 0.003820616, 0.003930342, 0.004044525, 0.004107943, 0.004121324, 0.003933644", \
-"0.003727691, 0.003793888, 0.003892784, 0.0040022, 0.004079025, 0.004102206, 0.003922264", \
-"0.00366949, 0.003720853, 0.003799548, 0.003899774, 0.003997349, 0.004053248, 0.003902358", \
-"0.003581189, 0.0036236, 0.003690484, 0.003781439, 0.003885879, 0.003974915, 0.003878756", \
-"0.003504143, 0.00353839, 0.003594788, 0.003673659, 0.003770806, 0.00387389, 0.003882206", \
-"0.003454834, 0.003479967, 0.003525016, 0.003591461, 0.003675586, 0.003773485, 0.003869938");
+                    values ("0.003761348, 0.003832371, 0.003942075, 0.004051046, 0.004109824, 0.00413051, 0.004136513", \
+"0.003750308, 0.003820577, 0.003930303, 0.004044486, 0.004107904, 0.004126667, 0.00412977", \
+"0.003727652, 0.003793849, 0.003892745, 0.004002161, 0.004078986, 0.004107173, 0.004111038", \
+"0.003669451, 0.003720814, 0.003799509, 0.003899735, 0.00399731, 0.004057599, 0.004078125", \
+"0.00358115, 0.003623561, 0.003690445, 0.0037814, 0.00388584, 0.00397785, 0.004030853", \
+"0.003504104, 0.003538351, 0.003594749, 0.00367362, 0.003770767, 0.003874251, 0.003960507", \
+"0.003454795, 0.003479928, 0.003524977, 0.003591422, 0.003675547, 0.003773446, 0.003874419");
                 }
             }
         }

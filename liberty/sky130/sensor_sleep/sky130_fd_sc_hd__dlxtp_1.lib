@@ -52,6 +52,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
         variable_1 : "related_pin_transition";
         index_1 ("0.03, 0.5956, 11.81");
     }
+    power_lut_template ("energy_7") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+    }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
         cell_leakage_power : 0.008393297;
@@ -105,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001811469;
-            rise_capacitance : 0.001811441;
-            fall_capacitance : 0.001811496;
+            capacitance : 0.001811476;
+            rise_capacitance : 0.001811446;
+            fall_capacitance : 0.001811505;
             max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -135,25 +139,47 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.03, 0.5956, 11.81");
                     index_2 ("0.03, 0.5956, 11.81");
-                    values ("-2.28774, -2.621968, -7.321795", \
-"-1.830557, -2.166819, -6.877041", \
-"3.086655, 2.75732, -1.891016");
+                    values ("-2.167655, -2.517201, -7.288105", \
+"-1.714195, -2.054687, -6.842431", \
+"3.164609, 2.821859, -1.864584");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.03, 0.5956, 11.81");
                     index_2 ("0.03, 0.5956, 11.81");
-                    values ("-0.002799753, -0.3718728, -7.366536", \
-"0.3688261, 0.0001007059, -6.991488", \
-"7.564281, 7.200115, 0.1836288");
+                    values ("0.01418817, -0.3594497, -7.366536", \
+"0.381072, 0.01344441, -6.991488", \
+"7.564281, 7.208014, 0.1836288");
+                }
+            }
+            internal_power () {
+                when : "!GATE&Q";
+                rise_power ("energy_7") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+                    values ("0.0006688991, 0.0006624315, 0.0006440798, 0.0006082407, 0.0005616115, 0.0005188224, 0.0004839252");
+                }
+                fall_power ("energy_7") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+                    values ("0.002481665, 0.002453634, 0.002414473, 0.002378189, 0.00234989, 0.002323761, 0.002302621");
+                }
+            }
+            internal_power () {
+                when : "!GATE&!Q";
+                rise_power ("energy_7") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+                    values ("0.0007157371, 0.0007093928, 0.0006913333, 0.0006563551, 0.0006063563, 0.0005606062, 0.0005232758");
+                }
+                fall_power ("energy_7") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+                    values ("0.002408326, 0.002380325, 0.002341304, 0.002306391, 0.002277248, 0.002253541, 0.002233531");
                 }
             }
         }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001748961;
-            rise_capacitance : 0.001749784;
-            fall_capacitance : 0.001748139;
+            capacitance : 0.001748955;
+            rise_capacitance : 0.001749785;
+            fall_capacitance : 0.001748125;
             max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -165,11 +191,34 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                     values ("2.245485, 2.09832, 11.11154");
                 }
             }
+            internal_power () {
+                when : "D&Q";
+                rise_power ("energy_7") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+                    values ("0.00330932, 0.003305946, 0.003283834, 0.003219015, 0.003129985, 0.003048639, 0.002975163");
+                }
+                fall_power ("energy_7") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+                    values ("0.005371939, 0.005353481, 0.005320115, 0.005279815, 0.005240692, 0.005168768, 0.005105801");
+                }
+            }
+            internal_power () {
+                when : "!D&!Q";
+                rise_power ("energy_7") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+                    values ("0.003393341, 0.003389419, 0.003369199, 0.003307171, 0.00321894, 0.003138663, 0.003057823");
+                }
+                fall_power ("energy_7") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
+                    values ("0.005314189, 0.005295308, 0.005261653, 0.005220939, 0.005184253, 0.005110288, 0.005061012");
+                }
+            }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1602;
+            max_capacitance : 0.09603473;
+            max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -190,13 +239,13 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 cell_fall ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("1.982748, 2.012593, 2.071247, 2.182033, 2.397631, 2.901793, 4.170997", \
-"2.012188, 2.042037, 2.100688, 2.211407, 2.427021, 2.931233, 4.201063", \
-"2.098845, 2.128694, 2.187345, 2.297932, 2.513587, 3.017927, 4.289507", \
-"2.346422, 2.376267, 2.434922, 2.545271, 2.760988, 3.265595, 4.541543", \
-"3.030349, 3.060196, 3.118849, 3.228824, 3.444571, 3.949523, 5.234826", \
-"4.895291, 4.925137, 4.983789, 5.093318, 5.309066, 5.813992, 7.111707", \
-"9.408104, 9.437933, 9.496566, 9.60598, 9.821737, 10.32676, 11.62941");
+                    values ("1.984831, 2.014681, 2.073332, 2.183528, 2.399273, 2.904546, 4.207166", \
+"2.014206, 2.044053, 2.102707, 2.212892, 2.428641, 2.933903, 4.23653", \
+"2.100731, 2.130577, 2.189232, 2.299389, 2.515135, 3.02039, 4.323017", \
+"2.348068, 2.377918, 2.43657, 2.546659, 2.762404, 3.267633, 4.57024", \
+"3.031621, 3.061472, 3.121354, 3.230054, 3.4458, 3.950955, 5.253527", \
+"4.897097, 4.926947, 4.985597, 5.094295, 5.311109, 5.815071, 7.117593", \
+"9.409884, 9.439717, 9.498351, 9.608407, 9.824165, 10.32974, 11.63115");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
@@ -212,13 +261,13 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 fall_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.1349087, 0.1517946, 0.1894486, 0.2770691, 0.5067253, 1.156104, 2.920428", \
-"0.1349189, 0.1518026, 0.1894519, 0.277073, 0.5067233, 1.156101, 2.920427", \
-"0.1349171, 0.1518074, 0.1894513, 0.2770733, 0.5067139, 1.156091, 2.920424", \
-"0.1349106, 0.1517993, 0.1894482, 0.277069, 0.5067004, 1.156069, 2.920417", \
-"0.1349132, 0.1518067, 0.1894482, 0.2770677, 0.5066941, 1.156042, 2.920403", \
-"0.1349118, 0.1518048, 0.1894468, 0.2770702, 0.5066937, 1.156029, 2.920386", \
-"0.1349393, 0.1518339, 0.1894972, 0.2771055, 0.5067055, 1.15603, 2.92038");
+                    values ("0.1349194, 0.1518069, 0.1894524, 0.2770731, 0.5066951, 1.156029, 2.92038", \
+"0.1349119, 0.1518039, 0.1894461, 0.2770689, 0.5066939, 1.156029, 2.920379", \
+"0.1349124, 0.1517907, 0.1894472, 0.2770715, 0.5066947, 1.156029, 2.92038", \
+"0.1349183, 0.1518072, 0.1894522, 0.2770722, 0.5066943, 1.156029, 2.92038", \
+"0.1349197, 0.1518046, 0.1894478, 0.2770738, 0.5066953, 1.156029, 2.92038", \
+"0.1349197, 0.1518041, 0.1894536, 0.2770687, 0.5066957, 1.156029, 2.920379", \
+"0.1349485, 0.1518478, 0.1894996, 0.2771027, 0.5067052, 1.15603, 2.920379");
                 }
             }
             internal_power () {
@@ -226,24 +275,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.006592604, 0.006604959, 0.006622943, 0.006687924, 0.006343487, 0.005700189, -0.005596355", \
-"0.006586197, 0.006598522, 0.006616683, 0.006681342, 0.006340529, 0.005697055, -0.00559339", \
-"0.00655904, 0.006571368, 0.006590073, 0.006653558, 0.00632609, 0.005682784, -0.005577374", \
-"0.006507388, 0.006519719, 0.006539388, 0.006600649, 0.0063034, 0.005660877, -0.005533805", \
-"0.006448131, 0.006460475, 0.006481308, 0.006537801, 0.006327458, 0.005700685, -0.00523417", \
-"0.006396657, 0.006409014, 0.006430187, 0.006480272, 0.006452094, 0.005994842, -0.003619885", \
-"0.006354887, 0.006367168, 0.006388294, 0.006432894, 0.006472453, 0.006431214, 0.001043362");
+                    values ("0.006631536, 0.006643927, 0.006665118, 0.006706998, 0.006746956, 0.006796477, 0.006828282", \
+"0.00662505, 0.00663741, 0.006658596, 0.006700464, 0.006740421, 0.006789938, 0.006821741", \
+"0.006597424, 0.006609784, 0.006630962, 0.006672795, 0.006712752, 0.006762256, 0.006794052", \
+"0.006544907, 0.006557266, 0.006578452, 0.006620209, 0.00666016, 0.006709631, 0.006741411", \
+"0.006483071, 0.006495431, 0.006526879, 0.006558129, 0.006598083, 0.006647457, 0.006679191", \
+"0.006437081, 0.00644944, 0.006470622, 0.006501871, 0.006550769, 0.006590855, 0.00662243", \
+"0.006390834, 0.006403114, 0.006424241, 0.006463521, 0.006503614, 0.006551907, 0.006574852");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.008291086, 0.008314452, 0.008348045, 0.008427229, 0.008127274, 0.007595053, -0.001331227", \
-"0.008263849, 0.008287215, 0.008320974, 0.00839944, 0.008102304, 0.007571711, -0.001330956", \
-"0.00822678, 0.008250151, 0.008284404, 0.008360951, 0.008074113, 0.007548081, -0.001279825", \
-"0.008191957, 0.008215335, 0.008250444, 0.008323921, 0.008059392, 0.007542861, -0.001107472", \
-"0.008157837, 0.008181222, 0.008217391, 0.008286343, 0.008086865, 0.007588065, -0.0006215666", \
-"0.00811852, 0.008141906, 0.008178339, 0.008244823, 0.008193412, 0.007806892, 0.0007445697", \
-"0.008060789, 0.008083878, 0.008119761, 0.008185831, 0.008193665, 0.008134769, 0.003969633");
+                    values ("0.008356654, 0.008380049, 0.008416533, 0.00847128, 0.008479119, 0.008492788, 0.008504758", \
+"0.008328995, 0.008352396, 0.00838888, 0.008443511, 0.008451362, 0.008464964, 0.008476936", \
+"0.0082909, 0.008314297, 0.00835078, 0.008405072, 0.008412912, 0.00842638, 0.008438305", \
+"0.008254945, 0.008278345, 0.00831483, 0.008368281, 0.008376122, 0.008389241, 0.008400984", \
+"0.008220166, 0.008243562, 0.008299341, 0.008331682, 0.008339521, 0.008351774, 0.008363104", \
+"0.008201797, 0.008225181, 0.008261625, 0.008293904, 0.008318373, 0.00831234, 0.008322794", \
+"0.00815191, 0.008175002, 0.008210909, 0.008256788, 0.008265122, 0.008273835, 0.008268218");
                 }
             }
             timing () {
@@ -253,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("3.095463, 3.167794, 3.352558, 3.831565, 5.069653, 8.302412, 16.7418", \
-"3.129149, 3.201478, 3.38624, 3.865238, 5.103326, 8.336061, 16.77545", \
-"3.213243, 3.285574, 3.470334, 3.949196, 5.187283, 8.419982, 16.85934", \
-"3.437178, 3.509507, 3.694269, 4.172857, 5.410943, 8.643479, 17.08278", \
-"4.046627, 4.118961, 4.303723, 4.782096, 6.020184, 9.252689, 17.69198", \
-"5.4745, 5.546841, 5.731605, 6.209693, 7.447776, 10.68024, 19.11956", \
-"8.701026, 8.773384, 8.958151, 9.435695, 10.67374, 13.90598, 22.34527");
+                    values ("3.09784, 3.170197, 3.354962, 3.831565, 5.07101, 8.303092, 16.74198", \
+"3.131527, 3.203875, 3.388639, 3.865238, 5.104658, 8.33675, 16.77563", \
+"3.215486, 3.287831, 3.472596, 3.949196, 5.188581, 8.420634, 16.85951", \
+"3.439145, 3.511494, 3.696259, 4.173991, 5.412077, 8.644072, 17.0829", \
+"4.048382, 4.120732, 4.305496, 4.783196, 6.021283, 9.253275, 17.69209", \
+"5.477029, 5.549389, 5.734164, 6.210758, 7.448841, 10.68086, 19.11971", \
+"8.702862, 8.775226, 8.95999, 9.437181, 10.67523, 13.90658, 22.34545");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("2.281788, 2.312041, 2.371144, 2.480608, 2.696518, 3.200886, 4.502652", \
-"2.314031, 2.344283, 2.403385, 2.512849, 2.728759, 3.233125, 4.534891", \
-"2.399211, 2.429471, 2.488573, 2.598024, 2.813934, 3.318294, 4.620056", \
-"2.630074, 2.660329, 2.719439, 2.828855, 3.044765, 3.549109, 4.850862", \
-"3.251503, 3.281771, 3.340886, 3.450215, 3.666128, 4.170419, 5.472142", \
-"4.696282, 4.726561, 4.785686, 4.894896, 5.110808, 5.615007, 6.916669", \
-"7.933998, 7.964285, 8.023425, 8.132489, 8.3484, 8.85246, 10.15401");
+                    values ("2.282139, 2.31242, 2.371554, 2.480608, 2.696918, 3.201263, 4.503012", \
+"2.314379, 2.34466, 2.403793, 2.512849, 2.729158, 3.233502, 4.535252", \
+"2.39955, 2.429835, 2.488969, 2.598024, 2.814326, 3.318667, 4.620415", \
+"2.630381, 2.660661, 2.719797, 2.829222, 3.045141, 3.549473, 4.851216", \
+"3.251729, 3.282019, 3.341159, 3.450532, 3.666451, 4.170753, 5.472479", \
+"4.696553, 4.726872, 4.78604, 4.895121, 5.11104, 5.61528, 6.916963", \
+"7.934, 7.964318, 8.02349, 8.132732, 8.348658, 8.852629, 10.15424");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2561904, 0.3502913, 0.6015377, 1.267011, 3.015123, 7.597136, 19.58121", \
-"0.2561922, 0.3502948, 0.601536, 1.26701, 3.015123, 7.597136, 19.58121", \
-"0.2561938, 0.3502949, 0.6015373, 1.26701, 3.015123, 7.597136, 19.58121", \
-"0.2561956, 0.3502997, 0.6015379, 1.267011, 3.015123, 7.597136, 19.58121", \
-"0.2562127, 0.3503162, 0.6015445, 1.267011, 3.015123, 7.597136, 19.58121", \
-"0.256263, 0.3503534, 0.6015545, 1.26701, 3.015123, 7.597136, 19.58121", \
-"0.2562904, 0.3503819, 0.601538, 1.267017, 3.015126, 7.597137, 19.58121");
+                    values ("0.2562877, 0.3503802, 0.60156, 1.267011, 3.015123, 7.597136, 19.58121", \
+"0.256284, 0.3503808, 0.6015615, 1.26701, 3.015123, 7.597136, 19.58121", \
+"0.2562864, 0.3503815, 0.6015614, 1.26701, 3.015123, 7.597136, 19.58121", \
+"0.2562905, 0.3503799, 0.6015625, 1.267008, 3.015122, 7.597136, 19.58121", \
+"0.2563021, 0.3503907, 0.6015632, 1.267009, 3.015123, 7.597136, 19.58121", \
+"0.2563936, 0.3504775, 0.6015913, 1.267009, 3.015123, 7.597136, 19.58121", \
+"0.2563826, 0.3504726, 0.6015624, 1.267014, 3.015125, 7.597137, 19.58121");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.1381954, 0.1544245, 0.1912035, 0.2780779, 0.5070773, 1.156096, 2.92038", \
-"0.1382049, 0.1544295, 0.1912062, 0.2780802, 0.507074, 1.156097, 2.92038", \
-"0.1382155, 0.1544405, 0.1912074, 0.278079, 0.5070784, 1.156097, 2.92038", \
-"0.1382452, 0.1544661, 0.1912314, 0.2780835, 0.5070773, 1.156096, 2.92038", \
-"0.1382851, 0.154498, 0.1912471, 0.2780893, 0.5070822, 1.156097, 2.92038", \
-"0.1383649, 0.1545565, 0.1912831, 0.2781005, 0.5070855, 1.156098, 2.92038", \
-"0.1384629, 0.1546374, 0.1913408, 0.2781219, 0.507091, 1.156095, 2.920382");
+                    values ("0.1384103, 0.1545991, 0.1913172, 0.2780779, 0.5070976, 1.156099, 2.92038", \
+"0.1384176, 0.1545956, 0.191313, 0.2780802, 0.5070947, 1.156101, 2.92038", \
+"0.1384166, 0.154603, 0.1913166, 0.278079, 0.507099, 1.1561, 2.92038", \
+"0.1384346, 0.1546186, 0.1913291, 0.2781378, 0.507096, 1.1561, 2.92038", \
+"0.1384538, 0.154632, 0.1913373, 0.2781393, 0.507101, 1.1561, 2.92038", \
+"0.1386582, 0.1547932, 0.191437, 0.2781428, 0.5071028, 1.156101, 2.92038", \
+"0.1386868, 0.1548162, 0.1914569, 0.2781979, 0.5071211, 1.156097, 2.920382");
                 }
             }
             internal_power () {
@@ -300,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.008926121, 0.008938527, 0.008959442, 0.009013872, 0.008817051, 0.008217718, -0.002419782", \
-"0.00892388, 0.008936281, 0.008957193, 0.009011596, 0.008816485, 0.008217462, -0.002417131", \
-"0.008898551, 0.008910952, 0.008931924, 0.008986085, 0.008798331, 0.008201736, -0.002407984", \
-"0.008814853, 0.008827255, 0.00884835, 0.008901924, 0.00873453, 0.008145788, -0.002388473", \
-"0.00870998, 0.008722386, 0.008743622, 0.00879602, 0.008675971, 0.008112083, -0.002220852", \
-"0.008606955, 0.008619365, 0.008640665, 0.008691079, 0.008679368, 0.008265685, -0.001014215", \
-"0.008508468, 0.008520935, 0.008542101, 0.008591948, 0.008631609, 0.008582233, 0.002969691");
+                    values ("0.008960996, 0.008973449, 0.00899477, 0.009026321, 0.009077693, 0.009128745, 0.009161845", \
+"0.008958879, 0.008971293, 0.008992605, 0.009024141, 0.009075446, 0.009126494, 0.009159581", \
+"0.00893361, 0.008946015, 0.008967324, 0.008998865, 0.009050107, 0.009101126, 0.009134217", \
+"0.008850079, 0.008862493, 0.008883808, 0.008925661, 0.008966299, 0.009017248, 0.009050313", \
+"0.008745872, 0.008758286, 0.008779597, 0.008820721, 0.008861371, 0.008912029, 0.008944961", \
+"0.008652707, 0.008665082, 0.008686423, 0.008717944, 0.008758563, 0.008808265, 0.008840757", \
+"0.008558479, 0.008570885, 0.008592025, 0.008629554, 0.008669922, 0.00871105, 0.008742337");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.009304595, 0.009327867, 0.009364051, 0.009421882, 0.009429847, 0.009445169, 0.009457759", \
-"0.009299836, 0.009323103, 0.009359274, 0.009417055, 0.009425027, 0.009440363, 0.009452991", \
-"0.009273861, 0.009297123, 0.009333292, 0.00939098, 0.009398939, 0.009414178, 0.009426723", \
-"0.009203724, 0.009226983, 0.009263147, 0.009320776, 0.009328734, 0.009343906, 0.009356387", \
-"0.009132881, 0.009156146, 0.009192317, 0.009250472, 0.009258427, 0.009273682, 0.009286145", \
-"0.009064616, 0.00908788, 0.009124062, 0.009182992, 0.009190934, 0.009206573, 0.009219166", \
-"0.008985661, 0.009008918, 0.009045094, 0.009102279, 0.009110236, 0.009125487, 0.009138142");
+                    values ("0.009346765, 0.009370041, 0.009406226, 0.009438274, 0.009465226, 0.009476085, 0.009485305", \
+"0.00934209, 0.009365353, 0.009401526, 0.00943356, 0.009460428, 0.009471245, 0.009480449", \
+"0.00931633, 0.009339594, 0.009375762, 0.009407796, 0.009434426, 0.009445131, 0.009454279", \
+"0.009246965, 0.009270225, 0.009306389, 0.009356553, 0.009364518, 0.009374958, 0.009383978", \
+"0.009178818, 0.009202083, 0.009238255, 0.009287332, 0.009295282, 0.00930516, 0.009313898", \
+"0.009131092, 0.009154357, 0.009190543, 0.009222592, 0.009230534, 0.009239273, 0.009247429", \
+"0.009055043, 0.009078299, 0.009114472, 0.009158627, 0.009166598, 0.009160742, 0.009167702");
                 }
             }
         }

@@ -86,6 +86,7 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
             direction : "output";
             function : "A";
             max_capacitance : 0.1602;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -106,12 +107,12 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.05612343, 0.05953096, 0.06645096, 0.07968567, 0.1060008, 0.1662842, 0.3199642", \
-"0.06095722, 0.06435895, 0.07126774, 0.08449114, 0.110814, 0.1711095, 0.3248181", \
-"0.07267811, 0.07606672, 0.08293732, 0.09610669, 0.1224393, 0.182784, 0.3365713", \
-"0.09932559, 0.1028655, 0.1098938, 0.1231565, 0.1496058, 0.21008, 0.3640282", \
-"0.1400015, 0.1444296, 0.1531437, 0.1686528, 0.1971691, 0.2588021, 0.4127691", \
-"0.1935641, 0.1991095, 0.2102498, 0.2301553, 0.2634089, 0.3276781, 0.4825461", \
+                    values ("0.05612343, 0.05953096, 0.06645096, 0.07968567, 0.1060014, 0.166295, 0.3202489", \
+"0.06095722, 0.06435895, 0.07126774, 0.08449114, 0.1108144, 0.1711181, 0.3250763", \
+"0.07267811, 0.07606672, 0.08293732, 0.09610669, 0.1224394, 0.1827889, 0.3367784", \
+"0.09932559, 0.1028655, 0.1098938, 0.1231565, 0.1496059, 0.2100816, 0.3641558", \
+"0.1400015, 0.1444296, 0.1531437, 0.1686528, 0.1971691, 0.2588023, 0.4128114", \
+"0.1935641, 0.1991095, 0.2102498, 0.2301553, 0.2634089, 0.3276781, 0.4825493", \
 "0.2643706, 0.2711623, 0.2850426, 0.3105506, 0.3530293, 0.4244214, 0.5803467");
                 }
                 rise_transition ("delay_7x7") {
@@ -128,12 +129,12 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0104064, 0.01278101, 0.01777184, 0.02877801, 0.05603341, 0.129858, 0.3290089", \
-"0.01040493, 0.01278379, 0.01777522, 0.0287867, 0.05603678, 0.1298583, 0.3290088", \
-"0.01040964, 0.01279785, 0.01781466, 0.02884078, 0.05605904, 0.1298616, 0.3290083", \
-"0.01158181, 0.01391843, 0.01875285, 0.02945235, 0.05633775, 0.1299164, 0.3290104", \
-"0.01653286, 0.01925053, 0.02458734, 0.03506005, 0.06053252, 0.1316683, 0.3291209", \
-"0.02469574, 0.02792304, 0.03454903, 0.04637926, 0.07008381, 0.1369078, 0.3313045", \
+                    values ("0.0104064, 0.01278101, 0.01777184, 0.02877801, 0.05603333, 0.1298574, 0.3290083", \
+"0.01040493, 0.01278379, 0.01777522, 0.0287867, 0.05603674, 0.1298579, 0.3290083", \
+"0.01040964, 0.01279785, 0.01781466, 0.02884078, 0.05605904, 0.1298613, 0.3290082", \
+"0.01158181, 0.01391843, 0.01875285, 0.02945235, 0.05633775, 0.1299163, 0.3290101", \
+"0.01653286, 0.01925053, 0.02458734, 0.03506005, 0.06053252, 0.1316672, 0.3291205", \
+"0.02469574, 0.02792304, 0.03454903, 0.04637926, 0.07008381, 0.1369078, 0.3313044", \
 "0.03724096, 0.04083053, 0.04876535, 0.06383246, 0.08936447, 0.1493507, 0.3350765");
                 }
             }
@@ -142,24 +143,24 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.009823618, 0.009891469, 0.01008818, 0.01053315, 0.01110321, 0.01139279, 0.009711954", \
-"0.009691434, 0.009758985, 0.009953864, 0.01038684, 0.01095367, 0.0112615, 0.009617849", \
-"0.009515564, 0.009576585, 0.009745917, 0.01011316, 0.01063835, 0.01100221, 0.009478257", \
-"0.009553086, 0.009559975, 0.009618317, 0.00983121, 0.01025206, 0.01067679, 0.009416045", \
-"0.01006744, 0.01000937, 0.009953115, 0.009980032, 0.01021528, 0.01061579, 0.009856398", \
-"0.01180501, 0.0116446, 0.01144084, 0.01124991, 0.0112104, 0.01143292, 0.01135765", \
-"0.01694108, 0.01659326, 0.01613548, 0.0156478, 0.01521894, 0.01505437, 0.01518138");
+                    values ("0.009823713, 0.009891565, 0.01008828, 0.01053325, 0.011112, 0.01150064, 0.01167469", \
+"0.00969153, 0.009759081, 0.009953961, 0.01038694, 0.01096134, 0.01136367, 0.01154256", \
+"0.009515659, 0.009576681, 0.009746014, 0.01011326, 0.01064398, 0.01109269, 0.01132098", \
+"0.009553182, 0.009560071, 0.009618414, 0.00983131, 0.0102547, 0.01074384, 0.01107086", \
+"0.01006753, 0.01000946, 0.009953212, 0.009980132, 0.01021563, 0.01064256, 0.01103811", \
+"0.01180511, 0.01164469, 0.01144094, 0.01125001, 0.01121051, 0.01143508, 0.01180829", \
+"0.01694118, 0.01659336, 0.01613558, 0.0156479, 0.01521905, 0.0150546, 0.01521733");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01352953, 0.01366017, 0.01402277, 0.01468599, 0.01532453, 0.0156076, 0.01429142", \
-"0.01341078, 0.01353906, 0.01389307, 0.01454196, 0.01518653, 0.01548526, 0.01421459", \
-"0.01328274, 0.01339705, 0.01370711, 0.01428818, 0.01493846, 0.0153021, 0.01415289", \
-"0.01327699, 0.01332985, 0.01353001, 0.01398369, 0.01463035, 0.01513271, 0.01425228", \
-"0.01400339, 0.01390308, 0.01391352, 0.01417433, 0.01471515, 0.01531283, 0.01489447", \
-"0.01635432, 0.01601808, 0.01565705, 0.01560513, 0.01592719, 0.01649003, 0.0166671", \
-"0.02212079, 0.02155406, 0.02066497, 0.01997934, 0.0199115, 0.02026677, 0.02074318");
+                    values ("0.01352944, 0.01366007, 0.01402267, 0.01468589, 0.01533145, 0.01569432, 0.01585037", \
+"0.01341068, 0.01353896, 0.01389297, 0.01454186, 0.01519247, 0.01556611, 0.01572666", \
+"0.01328264, 0.01339696, 0.01370701, 0.01428808, 0.01494275, 0.01537205, 0.01557045", \
+"0.01327689, 0.01332975, 0.01352992, 0.01398359, 0.01463233, 0.01518383, 0.01548752", \
+"0.01400329, 0.01390299, 0.01391342, 0.01417424, 0.01471526, 0.0153337, 0.01575959", \
+"0.0163543, 0.01601806, 0.01565703, 0.01560511, 0.01592717, 0.01649156, 0.0170069", \
+"0.02212069, 0.02155396, 0.02066487, 0.01997925, 0.0199114, 0.02026658, 0.02077193");
                 }
             }
         }

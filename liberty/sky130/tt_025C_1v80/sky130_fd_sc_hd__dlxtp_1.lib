@@ -52,6 +52,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         index_1 ("0.01, 0.1225, 1.5");
     }
+    power_lut_template ("energy_7") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+    }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
         cell_leakage_power : 0.03650682;
@@ -105,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.002044442;
-            rise_capacitance : 0.002044532;
-            fall_capacitance : 0.002044352;
+            capacitance : 0.002044503;
+            rise_capacitance : 0.002044585;
+            fall_capacitance : 0.002044422;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -135,9 +139,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.1964561, -0.229266, -0.2859796", \
-"-0.1524941, -0.1860554, -0.2437866", \
-"0.05394114, 0.02057337, -0.03571101");
+                    values ("-0.1941346, -0.2279058, -0.2841646", \
+"-0.1511503, -0.1845122, -0.2418801", \
+"0.05663053, 0.02341235, -0.03268346");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
@@ -147,13 +151,35 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
 "0.3874524, 0.3387462, 0.01580376");
                 }
             }
+            internal_power () {
+                when : "!GATE&Q";
+                rise_power ("energy_7") {
+                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    values ("0.002301967, 0.002163244, 0.001962728, 0.001771544, 0.001706869, 0.001941214, 0.002893082");
+                }
+                fall_power ("energy_7") {
+                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    values ("0.008664094, 0.008448247, 0.008254324, 0.008146731, 0.008147483, 0.008416635, 0.009308061");
+                }
+            }
+            internal_power () {
+                when : "!GATE&!Q";
+                rise_power ("energy_7") {
+                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    values ("0.002465413, 0.002326748, 0.002126259, 0.001934703, 0.001862358, 0.002090393, 0.0030373");
+                }
+                fall_power ("energy_7") {
+                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    values ("0.008397712, 0.008181737, 0.007989439, 0.007885524, 0.007909561, 0.008184549, 0.00907951");
+                }
+            }
         }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001982281;
-            rise_capacitance : 0.001982853;
-            fall_capacitance : 0.00198171;
+            capacitance : 0.001982306;
+            rise_capacitance : 0.001982906;
+            fall_capacitance : 0.001981705;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -165,11 +191,34 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                     values ("0.1787109, 0.1834473, 0.3605957");
                 }
             }
+            internal_power () {
+                when : "D&Q";
+                rise_power ("energy_7") {
+                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    values ("0.010645, 0.01054091, 0.01031941, 0.009973445, 0.009734953, 0.009802289, 0.01060037");
+                }
+                fall_power ("energy_7") {
+                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    values ("0.01832011, 0.01813658, 0.01791587, 0.0176907, 0.0175173, 0.01765009, 0.01844865");
+                }
+            }
+            internal_power () {
+                when : "!D&!Q";
+                rise_power ("energy_7") {
+                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    values ("0.01078765, 0.01069041, 0.01046947, 0.01013933, 0.00990431, 0.009961169, 0.01073757");
+                }
+                fall_power ("energy_7") {
+                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    values ("0.01804444, 0.01785463, 0.01765963, 0.01742565, 0.01725207, 0.01739425, 0.01820622");
+                }
+            }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1602;
+            max_capacitance : 0.1415658;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -184,19 +233,19 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
 "0.3251877, 0.3324038, 0.349425, 0.3914338, 0.4991505, 0.7784553, 1.506969", \
 "0.3439711, 0.3511872, 0.3682084, 0.4102172, 0.5179338, 0.7972397, 1.525752", \
 "0.368352, 0.3755691, 0.3925877, 0.4345978, 0.5423144, 0.8216203, 1.550134", \
-"0.3929945, 0.400215, 0.4172359, 0.4592444, 0.5669639, 0.8462726, 1.574787", \
+"0.3929992, 0.400217, 0.4172387, 0.4592476, 0.5669674, 0.8462726, 1.574787", \
 "0.400877, 0.4080943, 0.4251164, 0.4671246, 0.5748402, 0.854146, 1.582661");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2100704, 0.2152307, 0.2261121, 0.2493044, 0.2981256, 0.4186395, 0.7384795", \
-"0.2150445, 0.2202052, 0.2310873, 0.2540819, 0.3029483, 0.4235627, 0.7432532", \
-"0.2282363, 0.2333975, 0.2442805, 0.2669881, 0.3159316, 0.4367711, 0.7561505", \
-"0.2602518, 0.2654134, 0.2762968, 0.2987614, 0.347789, 0.4690702, 0.7879056", \
-"0.322888, 0.3280491, 0.338934, 0.3613141, 0.4103771, 0.5322049, 0.8504705", \
-"0.4249467, 0.4301127, 0.4410019, 0.4633515, 0.5124232, 0.6344888, 0.9525333", \
-"0.5921942, 0.597368, 0.6082712, 0.6306147, 0.6797056, 0.8017756, 1.119817");
+                    values ("0.2109984, 0.216159, 0.2270431, 0.2494653, 0.2985286, 0.4206349, 0.7384795", \
+"0.2157764, 0.2209368, 0.2318208, 0.2542391, 0.3033024, 0.4254075, 0.7432532", \
+"0.2288315, 0.2339918, 0.2448758, 0.2671369, 0.3162002, 0.4383025, 0.7561505", \
+"0.2605885, 0.2657484, 0.2766326, 0.2988936, 0.347957, 0.4700528, 0.7879056", \
+"0.3231249, 0.3282866, 0.3391711, 0.3614336, 0.4104986, 0.5325962, 0.8504705", \
+"0.4251309, 0.430296, 0.4411853, 0.4634555, 0.512527, 0.6346288, 0.9525333", \
+"0.5924436, 0.5976163, 0.6085198, 0.6308109, 0.6799019, 0.8018902, 1.119817");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
@@ -206,19 +255,19 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
 "0.02569728, 0.03310192, 0.05351455, 0.1100812, 0.2611775, 0.6577025, 1.695422", \
 "0.02569761, 0.03310125, 0.05351433, 0.1100812, 0.2611775, 0.6577025, 1.695422", \
 "0.02569657, 0.03310635, 0.05351585, 0.1100808, 0.2611774, 0.6577026, 1.695422", \
-"0.02570489, 0.0331068, 0.05351574, 0.1100815, 0.261178, 0.6577028, 1.695422", \
+"0.0257019, 0.0331123, 0.05351859, 0.110081, 0.2611782, 0.6577028, 1.695422", \
 "0.02570711, 0.03310842, 0.05351876, 0.1100827, 0.2611783, 0.6577028, 1.695422");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01751804, 0.02121628, 0.03003895, 0.05171306, 0.1091789, 0.2664876, 0.684064", \
-"0.01751602, 0.02121774, 0.03003706, 0.0517122, 0.1091732, 0.2664851, 0.6840641", \
-"0.01751707, 0.02121803, 0.03003364, 0.05170984, 0.1091634, 0.2664797, 0.6840641", \
-"0.01751502, 0.02121509, 0.03003468, 0.05171025, 0.1091537, 0.2664718, 0.684064", \
-"0.01752499, 0.02121995, 0.03004563, 0.05171741, 0.1091518, 0.2664621, 0.684064", \
-"0.01753885, 0.02124623, 0.03005979, 0.05173196, 0.1091576, 0.2664602, 0.6840642", \
-"0.0176139, 0.02131274, 0.03012581, 0.05177567, 0.1091799, 0.2664643, 0.6840642");
+                    values ("0.01751829, 0.02121426, 0.03003953, 0.05171352, 0.1091499, 0.2664581, 0.684064", \
+"0.01751766, 0.02121114, 0.03004008, 0.05171336, 0.1091501, 0.2664582, 0.6840641", \
+"0.01751751, 0.02121111, 0.03004011, 0.05171207, 0.1091502, 0.2664584, 0.6840641", \
+"0.01751661, 0.02121085, 0.03004019, 0.0517115, 0.1091501, 0.2664584, 0.684064", \
+"0.01751857, 0.02121479, 0.03004484, 0.05171398, 0.1091511, 0.2664582, 0.684064", \
+"0.01754565, 0.0212414, 0.03006843, 0.05173036, 0.1091573, 0.2664596, 0.6840642", \
+"0.01761719, 0.02131112, 0.03012947, 0.05177665, 0.1091805, 0.2664644, 0.6840642");
                 }
             }
             internal_power () {
@@ -226,24 +275,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0224533, 0.02251405, 0.02254111, 0.02357356, 0.02050041, 0.01517456, 0.02393856", \
-"0.02234345, 0.02240448, 0.02245217, 0.02342529, 0.02048965, 0.01516227, 0.02379189", \
-"0.02217867, 0.02223975, 0.02232022, 0.02317748, 0.02054099, 0.01522214, 0.02354764", \
-"0.02211389, 0.0221753, 0.02229079, 0.0229251, 0.02099239, 0.01579071, 0.02330498", \
-"0.02226741, 0.02232926, 0.02245552, 0.02280703, 0.02212507, 0.01772559, 0.023213", \
-"0.02256961, 0.02263173, 0.0227587, 0.02299818, 0.02316561, 0.02116088, 0.02345913", \
-"0.02350204, 0.02356384, 0.02369088, 0.02391492, 0.02417177, 0.02415456, 0.02444927");
+                    values ("0.02319268, 0.02325468, 0.02338164, 0.0236159, 0.02387332, 0.02408696, 0.02419672", \
+"0.02304443, 0.02310655, 0.02323361, 0.02346757, 0.02372498, 0.02393857, 0.0240483", \
+"0.02281845, 0.02288033, 0.02300751, 0.02321963, 0.02347702, 0.02369038, 0.02380008", \
+"0.0225656, 0.02262748, 0.02275465, 0.02296677, 0.02322415, 0.02343731, 0.0235468", \
+"0.02244607, 0.02250805, 0.02263498, 0.02284716, 0.02310447, 0.0233169, 0.02342629", \
+"0.0226343, 0.02269624, 0.0228234, 0.02303538, 0.02329291, 0.02350358, 0.02361236", \
+"0.02355797, 0.02361977, 0.02374682, 0.02395873, 0.02421578, 0.02441164, 0.02451917");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.02862768, 0.02874264, 0.02886759, 0.02978037, 0.02763761, 0.02389531, 0.02995619", \
-"0.02846078, 0.02857589, 0.0287176, 0.02956288, 0.02751287, 0.02380378, 0.02973985", \
-"0.02834344, 0.0284588, 0.02862744, 0.02935992, 0.02750672, 0.0238759, 0.02953974", \
-"0.02833751, 0.02845309, 0.02865126, 0.02921598, 0.02781799, 0.02437055, 0.02940375", \
-"0.02848293, 0.02859849, 0.02880552, 0.02917548, 0.02862382, 0.0257005, 0.02938451", \
-"0.02877205, 0.02888698, 0.02909371, 0.02937671, 0.0294555, 0.02799086, 0.02962822", \
-"0.02960856, 0.02972161, 0.02992588, 0.03018893, 0.03034489, 0.03026596, 0.03049552");
+                    values ("0.02926717, 0.02938313, 0.02959116, 0.02987186, 0.03002252, 0.0301288, 0.03019895", \
+"0.02905013, 0.0291661, 0.02937413, 0.02965403, 0.02980468, 0.02991069, 0.02998124", \
+"0.02889151, 0.02900749, 0.02921554, 0.02945047, 0.02960114, 0.0297065, 0.029778", \
+"0.02874672, 0.02886266, 0.02907073, 0.02930566, 0.02945633, 0.02956035, 0.02963354", \
+"0.02870607, 0.02882166, 0.02902933, 0.02926415, 0.02941534, 0.0295171, 0.02959103", \
+"0.02890694, 0.02902189, 0.02922865, 0.02946371, 0.02961624, 0.02971377, 0.02978501", \
+"0.02974399, 0.02985711, 0.03006141, 0.03029688, 0.030453, 0.03052182, 0.03058241");
                 }
             }
             timing () {
@@ -253,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2837891, 0.2910388, 0.3081028, 0.3502887, 0.458014, 0.737412, 1.465975", \
-"0.2884567, 0.295706, 0.31277, 0.3549523, 0.4626776, 0.7420748, 1.470637", \
-"0.2990173, 0.3062671, 0.3233313, 0.3655002, 0.4732256, 0.7526161, 1.481172", \
-"0.3218217, 0.3290716, 0.3461359, 0.3882797, 0.496004, 0.7753827, 1.503928", \
-"0.3579728, 0.3652231, 0.3822879, 0.4244056, 0.5321294, 0.8114958, 1.540034", \
-"0.4047019, 0.411955, 0.4290222, 0.4711134, 0.5788337, 0.858189, 1.586724", \
-"0.4533322, 0.4605893, 0.4776593, 0.5197207, 0.6274334, 0.9067775, 1.635319");
+                    values ("0.2839442, 0.2911952, 0.3082617, 0.3502887, 0.4581113, 0.7374649, 1.465975", \
+"0.2886078, 0.2958587, 0.3129252, 0.3550489, 0.4627741, 0.742127, 1.470637", \
+"0.2991556, 0.3064067, 0.3234732, 0.3655904, 0.4733157, 0.7526646, 1.481172", \
+"0.3219349, 0.329186, 0.3462526, 0.3883576, 0.4960819, 0.7754246, 1.503928", \
+"0.3581231, 0.3653756, 0.3824447, 0.424472, 0.5321957, 0.8115317, 1.540034", \
+"0.4048154, 0.4120705, 0.4291412, 0.4711674, 0.5788876, 0.8582201, 1.586724", \
+"0.4534069, 0.4606655, 0.4777385, 0.5197596, 0.6274725, 0.9068066, 1.635319");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.259275, 0.2644869, 0.2754226, 0.2977414, 0.3468206, 0.4688129, 0.7865999", \
-"0.2639241, 0.2691349, 0.2800708, 0.3023886, 0.3514681, 0.4734597, 0.7912459", \
-"0.2747063, 0.2799174, 0.2908532, 0.3131675, 0.362247, 0.4842377, 0.8020223", \
-"0.2980596, 0.303272, 0.3142079, 0.3365168, 0.385596, 0.5075828, 0.8253642", \
-"0.333621, 0.3388332, 0.34977, 0.3720701, 0.4211497, 0.5431336, 0.8609115", \
-"0.3781079, 0.3833209, 0.3942573, 0.4165525, 0.4656322, 0.5876116, 0.9053884", \
-"0.4187984, 0.4240122, 0.434951, 0.4572491, 0.5063307, 0.6283086, 0.9460903");
+                    values ("0.2592903, 0.2645039, 0.2754415, 0.2977414, 0.3468333, 0.4688195, 0.7865999", \
+"0.2639384, 0.269151, 0.2800887, 0.3024003, 0.3514801, 0.4734659, 0.7912459", \
+"0.274718, 0.2799306, 0.2908681, 0.3131783, 0.3622582, 0.484243, 0.8020223", \
+"0.2980653, 0.3032793, 0.3142168, 0.3365237, 0.3856032, 0.5075861, 0.8253642", \
+"0.333618, 0.3388329, 0.3497727, 0.372074, 0.4211539, 0.5431322, 0.8609115", \
+"0.3780955, 0.3833107, 0.3942506, 0.4165512, 0.4656317, 0.5876105, 0.9053884", \
+"0.4187863, 0.4240022, 0.4349431, 0.4572465, 0.5063283, 0.6283081, 0.9460903");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.02573702, 0.03318193, 0.05358833, 0.1100987, 0.261175, 0.6577019, 1.695422", \
-"0.02573157, 0.03318454, 0.05358863, 0.110098, 0.2611748, 0.6577018, 1.695422", \
-"0.02573602, 0.03317815, 0.0535874, 0.1100986, 0.2611749, 0.657702, 1.695422", \
-"0.02573558, 0.03317788, 0.05358736, 0.1100986, 0.2611749, 0.657702, 1.695422", \
-"0.02573748, 0.03317964, 0.05358876, 0.1100987, 0.261175, 0.657702, 1.695422", \
-"0.02575145, 0.03320075, 0.05360214, 0.1100998, 0.2611755, 0.6577027, 1.695422", \
-"0.02578599, 0.03322967, 0.05361933, 0.1101056, 0.261176, 0.6577007, 1.695422");
+                    values ("0.02573665, 0.03318013, 0.05359131, 0.1100987, 0.2611749, 0.6577019, 1.695422", \
+"0.02573493, 0.03318544, 0.05359282, 0.1100996, 0.2611748, 0.6577017, 1.695422", \
+"0.02573095, 0.03318301, 0.05359308, 0.1100995, 0.2611748, 0.657702, 1.695422", \
+"0.02573145, 0.03318192, 0.05359272, 0.1100996, 0.2611748, 0.657702, 1.695422", \
+"0.02573102, 0.03318618, 0.05359797, 0.1101001, 0.261175, 0.6577019, 1.695422", \
+"0.02575046, 0.03320456, 0.05360749, 0.1101011, 0.2611759, 0.6577027, 1.695422", \
+"0.02578598, 0.03323092, 0.05362405, 0.1101066, 0.2611761, 0.6577007, 1.695422");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01782856, 0.02146679, 0.03019578, 0.0517992, 0.1091768, 0.2664606, 0.6840639", \
-"0.01783373, 0.02146535, 0.03020011, 0.05180098, 0.109178, 0.266461, 0.684064", \
-"0.01783036, 0.02146599, 0.03020271, 0.05179985, 0.1091786, 0.2664612, 0.684064", \
-"0.01782864, 0.02146773, 0.03019703, 0.05179904, 0.109177, 0.2664606, 0.6840639", \
-"0.01783456, 0.02147019, 0.03019837, 0.05179889, 0.1091774, 0.266461, 0.6840639", \
-"0.01783324, 0.02146946, 0.03020556, 0.0518006, 0.1091781, 0.2664619, 0.684064", \
-"0.01785056, 0.02148187, 0.03020923, 0.05180669, 0.1091802, 0.2664619, 0.684064");
+                    values ("0.0178371, 0.02147438, 0.03020106, 0.0517992, 0.1091776, 0.2664606, 0.6840639", \
+"0.01784256, 0.02147316, 0.03020458, 0.05180324, 0.1091787, 0.2664611, 0.684064", \
+"0.01783945, 0.02147367, 0.03020743, 0.05180222, 0.1091794, 0.2664613, 0.684064", \
+"0.01783672, 0.02147464, 0.03020171, 0.05180115, 0.1091777, 0.2664607, 0.6840639", \
+"0.01785124, 0.02148284, 0.03020819, 0.05180368, 0.1091786, 0.2664612, 0.6840639", \
+"0.01784675, 0.02147458, 0.03020813, 0.05180253, 0.1091792, 0.266462, 0.684064", \
+"0.01786169, 0.02149096, 0.03021536, 0.05180834, 0.1091807, 0.2664619, 0.684064");
                 }
             }
             internal_power () {
@@ -300,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.02936319, 0.029425, 0.02951975, 0.03026845, 0.02792327, 0.02269957, 0.03063797", \
-"0.02928902, 0.02935088, 0.02945205, 0.03016923, 0.02792697, 0.02271757, 0.03054036", \
-"0.02911177, 0.02917373, 0.02928544, 0.02993678, 0.02792369, 0.02275712, 0.03031211", \
-"0.02880566, 0.02886779, 0.02899065, 0.02951717, 0.02799273, 0.02298102, 0.02990151", \
-"0.02866561, 0.02872795, 0.02885541, 0.02919451, 0.02860042, 0.0243219, 0.0296022", \
-"0.02875425, 0.02881643, 0.02894414, 0.02919117, 0.02934851, 0.02724854, 0.02964972", \
-"0.02948445, 0.02954622, 0.02967308, 0.02991306, 0.03016883, 0.03010677, 0.03045016");
+                    values ("0.02989147, 0.02995392, 0.03008194, 0.03029599, 0.03057671, 0.03078816, 0.03089317", \
+"0.02979259, 0.02985504, 0.02998305, 0.03021768, 0.0304776, 0.03068898, 0.03079398", \
+"0.02956085, 0.0296233, 0.02975134, 0.02998556, 0.03024548, 0.0304568, 0.03056189", \
+"0.02914284, 0.0292053, 0.02933336, 0.02956658, 0.02982645, 0.03003749, 0.03014263", \
+"0.0288401, 0.02890253, 0.02903054, 0.02924448, 0.02950403, 0.02971405, 0.02981918", \
+"0.02883786, 0.02890006, 0.02902776, 0.02924191, 0.0295001, 0.02970758, 0.02981267", \
+"0.02956656, 0.02962834, 0.0297552, 0.02996782, 0.030224, 0.03042798, 0.03053305");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.03126557, 0.03138096, 0.03158769, 0.03188352, 0.03203518, 0.03214147, 0.03223161", \
-"0.03116159, 0.03127696, 0.0314838, 0.03177824, 0.0319299, 0.03203599, 0.03212592", \
-"0.0309423, 0.03105773, 0.0312648, 0.0315567, 0.03170834, 0.03181423, 0.03190377", \
-"0.03060295, 0.03071846, 0.03092569, 0.03121414, 0.03136575, 0.03147114, 0.03156054", \
-"0.03036412, 0.03047961, 0.03068699, 0.03096968, 0.03112119, 0.03122631, 0.03131491", \
-"0.03041337, 0.03052884, 0.03073605, 0.03101051, 0.03116274, 0.0312639, 0.03135188", \
-"0.03114164, 0.03125693, 0.03146393, 0.03173373, 0.03188641, 0.03198201, 0.03206636");
+                    values ("0.03135807, 0.03147359, 0.03168099, 0.0319157, 0.03210333, 0.03220161, 0.03225575", \
+"0.0312533, 0.03136881, 0.03157621, 0.03184641, 0.03199808, 0.03209612, 0.03215012", \
+"0.03103281, 0.03114834, 0.03135574, 0.03162515, 0.0317768, 0.03187439, 0.03192808", \
+"0.03069258, 0.03080812, 0.03101548, 0.0312832, 0.03143482, 0.03153169, 0.03158509", \
+"0.03048291, 0.03059843, 0.03080583, 0.03104052, 0.03119213, 0.03128689, 0.03133999", \
+"0.03052404, 0.03063954, 0.03084675, 0.03108154, 0.03123411, 0.03132648, 0.03137805", \
+"0.03124858, 0.03136389, 0.03157092, 0.03180578, 0.03195848, 0.03204558, 0.03209467");
                 }
             }
         }
