@@ -8,14 +8,8 @@ from piqrit.characterize.cells import load_cell
 from piqrit.characterize.constraints import FAIL, PASS, UNDECIDED
 from piqrit.characterize.testbench import RETRIES, SETTLED, BenchError
 from conftest import CASES
+from test_benches import THRESHOLDS
 
-THRESHOLDS = {
-    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-    "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
-    "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
-    "slew_derate_from_library": 1.0,
-}
 VDD = 1.0
 STOP = 4e-9
 TAIL = 1e-9

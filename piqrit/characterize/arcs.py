@@ -57,6 +57,14 @@ def unsettled(waves, output, edges, load):
     return None
 
 
+def store(tables, row, column, bench, waves, arc, edges, load):
+    for edge in edges:
+        delay, transition, energy = edge_figures(bench, waves, arc.related, arc.output, edge, load)
+        tables[f"cell_{edge.out_edge}"][row][column] = delay
+        tables[f"{edge.out_edge}_transition"][row][column] = transition
+        tables[f"{edge.out_edge}_power"][row][column] = energy
+
+
 def combinational_table(bench, arc, leakage):
     conditions = bench.conditions
     cell = bench.cell
@@ -97,11 +105,7 @@ def combinational_table(bench, arc, leakage):
         else:
             raise BenchError(f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F: "
                              f"{reason} after {RETRIES} runs")
-        for edge in edges:
-            delay, transition, energy = edge_figures(bench, waves, arc.related, arc.output, edge, load)
-            tables[f"cell_{edge.out_edge}"][i][j] = delay
-            tables[f"{edge.out_edge}_transition"][i][j] = transition
-            tables[f"{edge.out_edge}_power"][i][j] = energy
+        store(tables, i, j, bench, waves, arc, edges, load)
         if i == rows // 2 and j == 0:
             capacitance = {"rise": waves.charge(arc.related, rise_start, fall_start) / bench.vdd,
                            "fall": -waves.charge(arc.related, fall_start, stop) / bench.vdd}
@@ -160,11 +164,7 @@ def enable_table(bench, arc, leakage):
         else:
             raise BenchError(f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F: "
                              f"{reason} after {RETRIES} runs")
-        for edge in edges:
-            delay, transition, energy = edge_figures(bench, waves, arc.related, arc.output, edge, load)
-            tables[f"cell_{edge.out_edge}"][i][j] = delay
-            tables[f"{edge.out_edge}_transition"][i][j] = transition
-            tables[f"{edge.out_edge}_power"][i][j] = energy
+        store(tables, i, j, bench, waves, arc, edges, load)
         if i == rows // 2 and j == 0:
             close_start = close_second - steep / 2
             capacitance = {"rise": waves.charge(arc.related, edges[0].start, close_start) / bench.vdd,
