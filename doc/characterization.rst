@@ -279,7 +279,8 @@ Cost and accuracy of the CI sample
 ----------------------------------
 
 The CI sample is both cells at sensor_sleep and tt_025C_1v80. The figures below come from
-``bash .ci/run`` on a clean clone of commit bbc828b, limited to two cores with ``taskset -c 0,1``.
+``bash .ci/run`` on a clean clone of commit 44a49ba with an empty HOME, limited to two cores with
+``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -290,22 +291,23 @@ The CI sample is both cells at sensor_sleep and tt_025C_1v80. The figures below 
      - core-minutes
    * - clock_buffer
      - sensor_sleep
-     - 52
-     - 0.2
+     - 66
+     - 0.3
    * - clock_buffer
      - tt_025C_1v80
-     - 54
-     - 0.2
+     - 72
+     - 0.3
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
-     - 685
-     - 8.5
+     - 861
+     - 14.3
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
-     - 704
-     - 5.2
+     - 798
+     - 6.4
 
-The whole CI run took 472 s, of which the sample took 423 s. Against the kit's tt_025C_1v80 tables,
-signoff gave a median delay and slew error of 6.2 % for dlxtp_1 (kit_median_error_tt_025C_1v80_extracted_pct,
-limit 10 %). Its constraints lie 12.5 % from the kit's at the median, a figure that signoff notes and does
-not judge. The error histograms are in reports/kit_error_tt_025C_1v80.md, which ``make report`` writes.
+The whole CI run took 931 s, of which the unit tests took 230 s and the sample 639 s (4 s for the
+leakage jobs, then 635 s for the rest). Against the kit's tt_025C_1v80 tables, signoff gave a median delay
+and slew error of 6.30 % for dlxtp_1 (kit_median_error_tt_025C_1v80_extracted_pct, limit 10 %). Its
+constraints lie 12.1 % from the kit's at the median, a figure that signoff notes and does not judge. The
+error histograms are in reports/kit_error_tt_025C_1v80.md, which ``make report`` writes.
