@@ -2,16 +2,18 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CELLS := clock_buffer sky130_fd_sc_hd__dlxtp_1
-CORNERS := sensor_sleep tt_025C_1v80
+CORNERS := sensor_sleep sensor_burst sensor_coldstart tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95
+SAMPLE_CORNERS := sensor_sleep tt_025C_1v80
 ANCHORS := sky130_fd_sc_hd__dlxtp_1
 JOBS ?=
 CONFIG := signoff/piqrit_sky130.toml
 
 cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
+sample_args := $(foreach corner,$(SAMPLE_CORNERS),--corner $(corner))
 job_args := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: library test unit sample limits signoff report extract clean
+.PHONY: library test unit sample limits signoff report corners extract clean
 
 $(BIN)/piqrit: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,7 +31,7 @@ unit: $(BIN)/piqrit extract
 	$(BIN)/python -m pytest -q tests
 
 sample: $(BIN)/piqrit extract
-	$(BIN)/piqrit characterize $(cell_args) $(corner_args) $(job_args) --out build/liberty/sky130
+	$(BIN)/piqrit characterize $(cell_args) $(sample_args) $(job_args) --out build/liberty/sky130
 
 limits: $(BIN)/piqrit sample
 	$(BIN)/piqrit limits liberty/sky130 build/liberty/sky130
@@ -37,8 +39,14 @@ limits: $(BIN)/piqrit sample
 signoff:
 	signoff run $(CONFIG)
 
+corners: $(BIN)/piqrit
+	$(BIN)/piqrit corners
+
+# corners the kit ships tables for
+SHIPPED := tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95
+
 report: $(BIN)/piqrit signoff
-	$(BIN)/piqrit report --corner tt_025C_1v80
+	status=0; for corner in $(SHIPPED); do $(BIN)/piqrit report --corner $$corner || status=1; done; exit $$status
 
 test: unit sample limits signoff
 

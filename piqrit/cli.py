@@ -36,6 +36,8 @@ def characterize_main(argv):
                         help=f"root of the written Liberty tree, OUT/CORNER/CELL.lib (default: {LIBERTY_ROOT})")
     parser.add_argument("--runs", default=str(RUNS_ROOT),
                         help=f"folder that receives this run's own run folder (default: {RUNS_ROOT})")
+    parser.add_argument("--models", default="combined", choices=sorted(kit.MODEL_SETS),
+                        help="device model set (default: combined, the set that signoff re-simulates)")
     arguments = parser.parse_args(argv)
     try:
         workers = worker_count(arguments.jobs)
@@ -51,7 +53,8 @@ def characterize_main(argv):
             flag = temperature_flag(corner.temp)
             if flag:
                 print(f"corner {corner.name}: {flag}")
-        outcome = characterize(cells, chosen, workers, arguments.out, arguments.spec, arguments.runs)
+        outcome = characterize(cells, chosen, workers, arguments.out, arguments.spec, arguments.runs,
+                               model_set=arguments.models)
     except Interrupted as error:
         print(f"piqrit characterize: {error}; libraries finished before it were written whole, "
               f"see {arguments.out}/{SUMMARY}", file=sys.stderr)

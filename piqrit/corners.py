@@ -1,19 +1,28 @@
 import argparse
 import math
+import shlex
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from piqrit import kit
+from piqrit.report import ReportError, source_commit
 
 CORNER_FILE = Path("corners/sky130.toml")
 TEMPERATURE_RANGE = (-40.0, 125.0)
 GRID_POINTS = 7
+REPORT_FILE = Path("reports/corners.md")
+VOLTAGE_UNIT = "1V"
+GENERATOR = "piqrit/corners.py (`piqrit corners`)"
+HEADER_ATTRIBUTES = (*kit.THRESHOLDS, *kit.UNITS, "capacitive_load_unit")
 
 
 class CornerError(RuntimeError):
     pass
+
+
+GRID_KEYS = ("slew_ns", "load_pf", "max_step_ps", "first_wait_ns")
 
 
 @dataclass(frozen=True)
@@ -30,6 +39,7 @@ class Corner:
     loads_pf: tuple
     max_step_ps: float
     shipped: bool
+    first_wait_ns: float | None = None
 
 
 def _field(entry, key, where):
@@ -74,6 +84,9 @@ def _corner(entry, index, grids, path, shipped):
     name = _text(_field(entry, "name", where), "name", where)
     params = _table(_field(entry, "params", where), "params", where)
     grid = _table(_field(grids, name, f"{path} grid"), f"grid.{name}", f"{path} grid")
+    unknown = sorted(set(grid) - set(GRID_KEYS))
+    if unknown:
+        raise CornerError(f"{path} grid.{name}: unknown keys {', '.join(unknown)}")
     return Corner(
         name=name,
         process=_text(_field(entry, "process", where), "process", where),
@@ -86,7 +99,9 @@ def _corner(entry, index, grids, path, shipped):
         slews_ns=_grid(_field(grid, "slew_ns", where), "slew_ns", where),
         loads_pf=_grid(_field(grid, "load_pf", where), "load_pf", where),
         max_step_ps=_number(_field(grid, "max_step_ps", where), "max_step_ps", where),
-        shipped=name in shipped)
+        shipped=name in shipped,
+        first_wait_ns=(_number(grid["first_wait_ns"], "first_wait_ns", where) if "first_wait_ns" in grid
+                       else None))
 
 
 def load_corners(path, headers):
@@ -124,6 +139,8 @@ def validate(corners, headers, path=None):
                               f"{corner.tau_rise:g} and {corner.tau_fall:g}")
         if not corner.max_step_ps > 0:
             raise CornerError(f"{where}: max_step_ps = {corner.max_step_ps:g} is not positive")
+        if corner.first_wait_ns is not None and not corner.first_wait_ns > 0:
+            raise CornerError(f"{where}: first_wait_ns = {corner.first_wait_ns:g} is not positive")
         if not corner.qcrit_window > 0:
             raise CornerError(f"{where}: qcrit_window = {corner.qcrit_window:g} is not positive")
 
@@ -154,34 +171,160 @@ def get_corner(name, path=CORNER_FILE, headers=None):
     raise CornerError(f"no corner {name} in {path}")
 
 
+def lowest_supply(headers):
+    # the corner file gives vdd in volts and validate compares it with the header voltages as they stand
+    others = [f"{Path(header.path).name} ({header.attributes['voltage_unit']})" for header in headers
+              if header.attributes["voltage_unit"] != VOLTAGE_UNIT]
+    if others:
+        raise CornerError(f"the lowest shipped supply cannot be named in volts, because these headers give a "
+                          f"voltage_unit other than {VOLTAGE_UNIT}: {', '.join(others)}")
+    return kit.lowest_shipped_supply(headers)
+
+
+def _attribute(header, key):
+    if key == "capacitive_load_unit":
+        return header.capacitive_load_unit
+    return header.attributes[key]
+
+
+def _shown(value):
+    if isinstance(value, tuple):
+        return " ".join(_shown(part) for part in value)
+    if isinstance(value, float):
+        return f"{value:.10g}"
+    return str(value)
+
+
+def _scaled(value, scale):
+    return f"{value * scale:.6g}"
+
+
+def corner_tables(corners, headers):
+    tables = []
+
+    # shipped operating conditions
+    rows = [(header.corner, header.process, f"{header.voltage:g}", f"{header.temperature:g}",
+             f"{header.nom_process:g}", Path(header.path).name, temperature_flag(header.temperature))
+            for header in headers]
+    tables.append(("Shipped corners", ("corner", "process", f"voltage ({VOLTAGE_UNIT})", "temperature (C)",
+                                       "process factor", "file", "flag"), rows))
+
+    # thresholds and units, once where every header agrees
+    values = {key: [_attribute(header, key) for header in headers] for key in HEADER_ATTRIBUTES}
+    agreed = [(key, _shown(column[0])) for key, column in values.items() if len(set(column)) == 1]
+    split = [key for key, column in values.items() if len(set(column)) > 1]
+    if agreed:
+        tables.append(("Thresholds and units given alike by every shipped header", ("attribute", "value"),
+                       agreed))
+    if split:
+        rows = [(header.corner, *(_shown(values[key][index]) for key in split))
+                for index, header in enumerate(headers)]
+        tables.append(("Thresholds and units that differ between shipped headers", ("corner", *split), rows))
+
+    # project corners
+    rows = [(corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}",
+             _scaled(corner.tau_rise, 1e12), _scaled(corner.tau_fall, 1e12), _scaled(corner.qcrit_window, 1e9),
+             "yes" if corner.shipped else "no", temperature_flag(corner.temp), corner.use)
+            for corner in corners]
+    tables.append(("Project corners", ("corner", "process", "VDD (V)", "temperature (C)", "tau_rise (ps)",
+                                       "tau_fall (ps)", "Qcrit window (ns)", "shipped", "flag", "use"), rows))
+    return tables
+
+
+def _lowest_line(lowest):
+    return (f"lowest shipped supply: {lowest.voltage:g} V ({lowest.corner}, read from "
+            f"{Path(lowest.path).name})")
+
+
 def corner_report(corners, headers):
-    rows = [("corner", "source", "process", "VDD (V)", "temperature (C)", "flag")]
-    for header in headers:
-        rows.append((header.corner, "shipped", header.process, f"{header.voltage:.2f}",
-                     f"{header.temperature:g}", temperature_flag(header.temperature)))
-    for corner in corners:
-        source = "project, shipped" if corner.shipped else "project"
-        rows.append((corner.name, source, corner.process, f"{corner.vdd:.2f}", f"{corner.temp:g}",
-                     temperature_flag(corner.temp)))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    lowest = kit.lowest_shipped_supply(headers)
-    lines.append(f"lowest shipped supply: {lowest.voltage:g} V ({lowest.corner}, read from "
-                 f"{Path(lowest.path).name})")
+    lowest = lowest_supply(headers)
+    lines = []
+    for title, heading, rows in corner_tables(corners, headers):
+        rows = [heading, *rows]
+        widths = [max(len(row[column]) for row in rows) for column in range(len(heading))]
+        lines += [title, *("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+                           for row in rows), ""]
+    lines.append(_lowest_line(lowest))
     return "\n".join(lines)
 
 
+def _markdown_table(heading, rows):
+    def line(cells):
+        return "| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |"
+    return [line(heading), "|" + "|".join("---" for _ in heading) + "|", *(line(row) for row in rows)]
+
+
+def kit_relative(path):
+    """The path under $PDK_ROOT where it lies there, so that the report reads the same on every machine."""
+    try:
+        return f"$PDK_ROOT/{path.resolve().relative_to(kit.pdk_root().parent.resolve())}"
+    except (ValueError, kit.KitError):
+        return str(path)
+
+
+def markdown_report(corners, headers, spec, command, commit):
+    lowest = lowest_supply(headers)
+    folders = ", ".join(sorted({kit_relative(Path(header.path).parent) for header in headers}))
+    low, high = TEMPERATURE_RANGE
+    flagged = [header.corner for header in headers if temperature_flag(header.temperature)]
+    flagged += [corner.name for corner in corners if temperature_flag(corner.temp)]
+    verdict = f"Flagged corners: {', '.join(flagged)}." if flagged else "No corner is flagged."
+
+    lines = [f"Generated by {GENERATOR} with `{command}` at commit `{commit}`.", "",
+             "# Corners", "",
+             f"The shipped corners are read from the headers of the {len(headers)} sky130_fd_sc_hd Liberty "
+             f"files in {folders}. The ccsnoise copies are not read. The project corners are read from {spec}, "
+             "which was validated against the shipped headers before this report was written. No simulation "
+             "is run.", "",
+             f"The lowest shipped supply is {lowest.voltage:g} V, at {lowest.corner} "
+             f"({Path(lowest.path).name}). Every project corner that is not a shipped corner lies below it. "
+             "A project corner that is also a shipped corner equals its header in process, voltage and "
+             "temperature.", "",
+             f"A temperature outside {low:g} to {high:g} C is flagged, and both limits count as inside. "
+             + verdict]
+    notes = {
+        "Shipped corners": "Voltage, temperature and process factor are the values of each library's "
+                           "operating_conditions group, and the process is the first field of the corner "
+                           "name. Liberty gives temperature in C.",
+        "Thresholds and units that differ between shipped headers": "Each header's own value is shown.",
+        "Project corners": "tau_rise and tau_fall are the time constants of the injected pulse, and the Qcrit "
+                           "window is the time a strike is simulated before it is decided. They are used by "
+                           "the critical-charge study, which is not built yet (piqrit:qcrit in "
+                           "signoff/pending).",
+    }
+    for title, heading, rows in corner_tables(corners, headers):
+        lines += ["", f"## {title}", ""]
+        if title in notes:
+            lines += [notes[title], ""]
+        lines += _markdown_table(heading, rows)
+    return "\n".join(lines) + "\n"
+
+
 def corners_main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="piqrit corners",
                                      description="List the shipped and project corners, with temperatures "
-                                                 "outside the kit's range flagged.")
+                                                 "outside the kit's range flagged. The tables are written "
+                                                 "to --out as Markdown and printed as plain text.")
     parser.add_argument("--spec", default=str(CORNER_FILE), help=f"corner file (default: {CORNER_FILE})")
+    parser.add_argument("--out", default=str(REPORT_FILE), help=f"written report (default: {REPORT_FILE})")
     arguments = parser.parse_args(argv)
     try:
         headers = kit.shipped_headers()
         corners = load_corners(arguments.spec, headers)
-    except (kit.KitError, CornerError) as error:
+        command = shlex.join(["piqrit", "corners", *argv])
+        text = markdown_report(corners, headers, arguments.spec, command, source_commit())
+        summary = corner_report(corners, headers)
+        out = Path(arguments.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+
+        # renamed into place so that a failed write leaves no partial report
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text(text)
+        partial.replace(out)
+    except (kit.KitError, CornerError, ReportError, OSError) as error:
         print(f"piqrit corners: {error}", file=sys.stderr)
         return 1
-    print(corner_report(corners, headers))
+    print(summary)
+    print(f"wrote {arguments.out}")
     return 0

@@ -30,8 +30,15 @@ def pdk_root():
     return path
 
 
-def model_library():
-    path = pdk_root() / "libs.tech/combined/sky130.lib.spice"
+# combined is the set that signoff re-simulates; older is the set in libs.tech/ngspice, which some of the
+# kit's shipped tables agree with better
+MODEL_SETS = {"combined": "libs.tech/combined/sky130.lib.spice", "older": "libs.tech/ngspice/sky130.lib.spice"}
+
+
+def model_library(model_set="combined"):
+    if model_set not in MODEL_SETS:
+        raise KitError(f"unknown model set {model_set!r}; known sets: {', '.join(MODEL_SETS)}")
+    path = pdk_root() / MODEL_SETS[model_set]
     if not path.is_file():
         raise KitError(f"the model library {path} is missing")
     return path

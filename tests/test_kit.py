@@ -50,3 +50,13 @@ def test_bad_header_fails(name, message):
 def test_missing_header_file_fails():
     with pytest.raises(kit.KitError, match="no_such_header"):
         kit.read_header(CASES / "no_such_header.lib")
+
+
+def test_model_sets_name_existing_libraries():
+    assert kit.model_library().parts[-3:] == ("libs.tech", "combined", "sky130.lib.spice")
+    assert kit.model_library("older").parts[-3:] == ("libs.tech", "ngspice", "sky130.lib.spice")
+
+
+def test_unknown_model_set_fails():
+    with pytest.raises(kit.KitError, match="unknown model set 'nokit'"):
+        kit.model_library("nokit")

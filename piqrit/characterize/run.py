@@ -54,12 +54,13 @@ def settle_wait(vdd):
     return 0.5e-9 * (1.8 / vdd) ** 4
 
 
-def conditions_for(corner, thresholds):
+def conditions_for(corner, thresholds, model_set="combined"):
     return testbench.Conditions(
         corner=corner.name, section=corner.process, vdd=corner.vdd, temp=corner.temp,
         thresholds=thresholds, slews=tuple(value * 1e-9 for value in corner.slews_ns),
         loads=tuple(value * 1e-12 for value in corner.loads_pf), max_step=corner.max_step_ps * 1e-12,
-        wait=settle_wait(corner.vdd), models=str(kit.model_library()))
+        wait=settle_wait(corner.vdd) if corner.first_wait_ns is None else corner.first_wait_ns * 1e-9,
+        models=str(kit.model_library(model_set)))
 
 
 def tables_of(cell):
@@ -191,7 +192,8 @@ class Outcome:
     run_folder: Path
 
 
-def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, stream=sys.stderr):
+def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, stream=sys.stderr,
+                 model_set="combined"):
     """Characterize every cell at every corner, writing each cell-corner library once all its jobs succeed.
 
     A cell-corner with a failed job is not written, so its earlier library stays as it was.
@@ -210,7 +212,7 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
     # the energy benches subtract the leakage table, so every leakage job runs first
     first, later = [], []
     for corner in corners:
-        conditions = conditions_for(corner, thresholds)
+        conditions = conditions_for(corner, thresholds, model_set)
         for cell in cells:
             for table in tables_of(cell):
                 folder = run_folder / cell.name / corner.name / job_folder_name(table)
@@ -239,6 +241,8 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
             return
         merged = merge(results.pop((cell.name, corner.name)))
         command = f"piqrit characterize --cell {cell.name} --corner {corner.name} --spec {spec}"
+        if model_set != "combined":
+            command += f" --models {model_set}"
         try:
             text = write_library(cell, corner, header, merged, command)
         except LibertyError as error:

@@ -17,7 +17,8 @@ scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
 | `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, `piqrit limits` over the committed and the rebuilt libraries, and `signoff run` |
 
 `make library JOBS=N` limits the parallel ngspice runs (default: the number of cores). After `make test`,
-`make report` writes reports/kit_error_tt_025C_1v80.md. The method, its rules and the measured cost of the
+`make report` writes reports/kit_error_CORNER.md for each shipped corner and draws its histograms in
+build/report, and `make corners` writes reports/corners.md. The method, its rules and the measured cost of the
 CI sample are described in the reference manual (doc), chapter Characterization.
 
 The `piqrit` command has five subcommands. `piqrit --help` lists them and `piqrit COMMAND --help` prints
@@ -25,10 +26,10 @@ the options of each.
 
 | subcommand | options | output |
 |---|---|---|
-| `piqrit corners` | `--spec FILE` | the shipped and project corners in one table, temperatures outside -40 to 125 C flagged, and the lowest shipped supply as read |
-| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR` | one Liberty library per cell and corner, OUT/run_summary.json, and a progress line for every finished table |
+| `piqrit corners` | `--spec FILE`, `--out FILE` | the shipped and project corners, their thresholds, units, pulse constants and Qcrit windows, temperatures outside -40 to 125 C flagged, and the lowest shipped supply as read, printed and written to reports/corners.md |
+| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR`, `--models combined\|older` | one Liberty library per cell and corner, OUT/run_summary.json, and a progress line for every finished table |
 | `piqrit pending` | `[FILE]` | signoff/pending, and a failure where an accuracy gate stands on it |
-| `piqrit report` | `--corner NAME`, `--reference CSV`, `--out FILE` | error histograms of the anchors against the kit's tables, from signoff's reference CSV |
+| `piqrit report` | `--corner NAME`, `--reference CSV`, `--older CSV`, `--signoff-report JSON`, `--plots DIR`, `--out FILE` | error histograms of the anchors against the kit's tables, from signoff's reference CSV of each model set, with signoff's median and the 10 % and 25 % lines |
 | `piqrit limits` | `PATH...` (libraries or folders) | one line per library and a verdict: each output's transition at its max_capacitance must lie within the last slew index and its max_transition |
 
 `piqrit characterize` exits with status 0 when every library was written, 1 when a cell-corner stopped
