@@ -7,13 +7,15 @@ SAMPLE_CORNERS := sensor_sleep tt_025C_1v80
 ANCHORS := sky130_fd_sc_hd__dlxtp_1
 JOBS ?=
 CONFIG := signoff/piqrit_sky130.toml
+OLDER_CONFIG := signoff/piqrit_sky130_older.toml
+UNLIKE_KIT := ff_n40C_1v95
 
 cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
 sample_args := $(foreach corner,$(SAMPLE_CORNERS),--corner $(corner))
 job_args := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: library test unit sample limits signoff report corners extract clean
+.PHONY: library test unit sample limits signoff older report corners extract clean
 
 $(BIN)/piqrit: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +41,13 @@ limits: $(BIN)/piqrit sample
 signoff:
 	signoff run $(CONFIG)
 
+# the anchor on the older model set at the corners that piqrit_sky130.toml declares unlike the kit; the
+# reference check of the older configuration is the project's own kit median gate there
+older: $(BIN)/piqrit extract
+	$(BIN)/piqrit characterize $(foreach cell,$(ANCHORS),--cell $(cell)) \
+		$(foreach corner,$(UNLIKE_KIT),--corner $(corner)) $(job_args) --models older --out build/older/liberty/sky130
+	signoff run $(OLDER_CONFIG) --only reference
+
 corners: $(BIN)/piqrit
 	$(BIN)/piqrit corners
 
@@ -48,7 +57,7 @@ SHIPPED := tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95
 report: $(BIN)/piqrit signoff
 	status=0; for corner in $(SHIPPED); do $(BIN)/piqrit report --corner $$corner || status=1; done; exit $$status
 
-test: unit sample limits signoff
+test: unit sample limits signoff older
 
 clean:
 	rm -rf build

@@ -129,7 +129,10 @@ bisection step.
 Settling and time step
 ----------------------
 
-Each edge is followed by a wait, first 0.5 ns times (1.8 V / VDD)\ :sup:`4`. Where the output has not
+Each edge is followed by a wait, first 0.5 ns times (1.8 V / VDD)\ :sup:`4`, or ``first_wait_ns`` of the
+corner's grid where the corner file gives one. sensor_coldstart gives 16 ns, because dlxtp_1 takes 11.4 ns
+from D to Q there at 1 fF and about 67 ns at 0.1602 pF, which the guess of 3.6 ns does not reach within its
+doublings. Where the output has not
 settled within 2 % of its rail (``SETTLED``), or an energy window has not closed, the point is run again
 with the wait doubled, in at most ``RETRIES`` runs. A load column keeps the longest wait it needed, so the
 following rows start from it.
@@ -141,7 +144,9 @@ run again with a step 3 % shorter, at most three times.
 
 The table below is the fastest point of clock_buffer (A to X, smallest slew, 0.5 fF) at several steps. It
 was made with ``.venv/bin/python scripts/step_study.py --corner CORNER --steps-ps 0.1,0.5,1,2,4,8`` at
-commit 0a77d95.
+commit 0a77d95 for sensor_sleep and tt_025C_1v80, and at commit 6b6d1ea for the other corners (with
+``--steps-ps 0.05,0.1,0.25,0.5,1,2`` at ff_n40C_1v95). The chosen step is the longest that keeps the delays
+within 0.2 % and the transitions within 0.7 % of the shortest step.
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +193,78 @@ commit 0a77d95.
      - 310.506
      - 52.813
      - 55.515
+   * - sensor_burst
+     - 0.1
+     - 113.866
+     - 149.711
+     - 24.488
+     - 25.209
+   * - sensor_burst
+     - 2 (chosen)
+     - 113.778
+     - 149.610
+     - 24.593
+     - 25.255
+   * - sensor_burst
+     - 4
+     - 113.536
+     - 149.322
+     - 24.744
+     - 25.388
+   * - sensor_coldstart
+     - 0.1
+     - 293.152
+     - 501.442
+     - 84.116
+     - 83.421
+   * - sensor_coldstart
+     - 4 (chosen)
+     - 292.654
+     - 500.898
+     - 84.100
+     - 83.437
+   * - sensor_coldstart
+     - 8
+     - 291.724
+     - 499.851
+     - 84.043
+     - 83.497
+   * - ss_n40C_1v28
+     - 0.1
+     - 132.738
+     - 195.892
+     - 30.711
+     - 31.269
+   * - ss_n40C_1v28
+     - 2 (chosen)
+     - 132.522
+     - 195.630
+     - 30.746
+     - 31.291
+   * - ss_n40C_1v28
+     - 4
+     - 132.071
+     - 195.130
+     - 30.874
+     - 31.337
+   * - ff_n40C_1v95
+     - 0.05
+     - 35.151
+     - 44.762
+     - 8.749
+     - 8.258
+   * - ff_n40C_1v95
+     - 0.5 (chosen)
+     - 35.154
+     - 44.754
+     - 8.771
+     - 8.267
+   * - ff_n40C_1v95
+     - 1
+     - 35.143
+     - 44.740
+     - 8.831
+     - 8.301
 
 Leakage
 -------

@@ -15,10 +15,11 @@ TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SIGNED_TABLES = ("rise_constraint", "fall_constraint")
 EDGES_PCT = (-math.inf, -25, -10, -5, -2, 0, 2, 5, 10, 25, math.inf)
 PERCENTILE = 90
-LIMITS_PCT = (("extracted netlists (signoff's gate)", 10), ("plain netlists (acceptance line)", 25))
+LIMITS_PCT = (("extracted netlists (the gate)", 10), ("plain netlists (acceptance line)", 25))
 REFERENCE = "build/signoff/piqrit_sky130/models/reference.{corner}.csv"
 OLDER = "build/signoff/piqrit_sky130_older/models/reference.{corner}.csv"
 SIGNOFF_REPORT = "build/signoff/piqrit_sky130/report.json"
+OLDER_REPORT = "build/signoff/piqrit_sky130_older/report.json"
 FIGURE = "kit_median_error_{corner}_extracted_pct"
 REPORT = "reports/kit_error_{corner}.md"
 PLOTS = "build/report"
@@ -182,22 +183,44 @@ def signoff_figure(path, corner):
     return float(value), None
 
 
-def limit_lines(corner, figure, missing, signoff_path):
+def limit_lines(corner, figure, missing, signoff_path, unlike=None):
+    """The specification's two lines; unlike holds the older set's figure, its note and its report.json."""
     key = FIGURE.format(corner=corner)
     lines = ["## Median against the specification", "",
              "The specification sets two lines for the median absolute error of the delay and transition "
-             f"entries against the kit's shipped tables. The gate is signoff's own figure {key}, "
+             f"entries against the kit's shipped tables. Signoff computes the median as its figure {key}, "
              "which this report reads and does not compute."]
     if figure is not None:
-        lines[-1] += f" It was read from {signoff_path}."
+        lines[-1] += f" The combined set's was read from {signoff_path}."
     else:
         lines += ["", missing]
-    lines += ["", "| line | limit (%) | signoff's median (%) | meets |", "|---|--:|--:|---|"]
+    if unlike is None:
+        lines[-1] += " The gate is the combined set's figure."
+        lines += ["", "| line | limit (%) | combined set's median (%) | meets |", "|---|--:|--:|---|"]
+        for name, limit in LIMITS_PCT:
+            if figure is None:
+                lines.append(f"| {name} | {limit} | not known | not known |")
+            else:
+                lines.append(f"| {name} | {limit} | {figure:.2f} | {'yes' if figure <= limit else 'no'} |")
+        return lines
+
+    older_figure, older_missing, older_path = unlike
+    lines += ["", f"{corner} is declared unlike the kit in signoff/piqrit_sky130.toml, so the gate at this corner "
+                  "is the older set's figure, judged by the reference check of signoff/piqrit_sky130_older.toml "
+                  "in `make older`."]
+    if older_figure is not None:
+        lines[-1] += f" It was read from {older_path}."
+    else:
+        lines += ["", older_missing]
+    lines += ["", "| line | limit (%) | combined set's median (%) | older set's median (%) | gate meets |",
+              "|---|--:|--:|--:|---|"]
     for name, limit in LIMITS_PCT:
-        if figure is None:
-            lines.append(f"| {name} | {limit} | not known | not known |")
+        combined = "not known" if figure is None else f"{figure:.2f}"
+        if older_figure is None:
+            lines.append(f"| {name} | {limit} | {combined} | not known | not known |")
         else:
-            lines.append(f"| {name} | {limit} | {figure:.2f} | {'yes' if figure <= limit else 'no'} |")
+            lines.append(f"| {name} | {limit} | {combined} | {older_figure:.2f} | "
+                         f"{'yes' if older_figure <= limit else 'no'} |")
     return lines
 
 
@@ -291,7 +314,8 @@ def draw_histograms(kinds, older_kinds, corner, folder):
     return drawn
 
 
-def write_report(csv_path, corner, out_path, command, plots, older_path=None, signoff_path=None):
+def write_report(csv_path, corner, out_path, command, plots, older_path=None, signoff_path=None,
+                 unlike_kit=False, older_signoff_path=None):
     rows = read_reference(csv_path)
     rated = rated_rows(rows, csv_path)
     signed = [row for row in rows if row["table"] in SIGNED_TABLES]
@@ -327,7 +351,14 @@ def write_report(csv_path, corner, out_path, command, plots, older_path=None, si
     lines += summary_lines(rated, older)
     lines += ["", "These figures are computed here from the CSV, whose values are rounded, so the median over "
                   "all entries can differ from signoff's figure in the last digits."]
-    lines += [""] + limit_lines(corner, figure, missing, signoff_path)
+    unlike = None
+    if unlike_kit:
+        if older_signoff_path is None:
+            unlike = (None, f"{OLDER_REPORT} does not exist, so the older set's figure is not known to this "
+                            "report.", None)
+        else:
+            unlike = (*signoff_figure(older_signoff_path, corner), older_signoff_path)
+    lines += [""] + limit_lines(corner, figure, missing, signoff_path, unlike)
 
     # arcs covered
     lines += ["", "## Cells and arcs", "",
@@ -394,6 +425,9 @@ def report_main(argv=None):
     parser.add_argument("--older", help="signoff's reference CSV of the older model set "
                                         f"(default: {OLDER.format(corner='CORNER')}, not run where it is absent)")
     parser.add_argument("--signoff-report", help=f"signoff's report.json (default: {SIGNOFF_REPORT})")
+    parser.add_argument("--unlike-kit", action="store_true",
+                        help="the corner is declared unlike the kit, so the older set's median is the gate")
+    parser.add_argument("--older-report", help=f"signoff's report.json of the older set (default: {OLDER_REPORT})")
     parser.add_argument("--plots", default=PLOTS, help=f"folder of the drawn histograms (default: {PLOTS})")
     parser.add_argument("--out", help=f"written report (default: {REPORT.format(corner='CORNER')})")
     arguments = parser.parse_args(argv)
@@ -404,7 +438,8 @@ def report_main(argv=None):
     out = arguments.out or REPORT.format(corner=corner)
     try:
         command = f"{shlex.join(['piqrit', 'report', *argv])}` at commit `{source_commit()}"
-        write_report(reference, corner, out, command, arguments.plots, older, signoff_report)
+        write_report(reference, corner, out, command, arguments.plots, older, signoff_report,
+                     arguments.unlike_kit, existing_or_none(arguments.older_report, OLDER_REPORT))
     except ReportError as error:
         print(f"piqrit report: {error}", file=sys.stderr)
         return 1
