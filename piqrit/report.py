@@ -205,9 +205,9 @@ def limit_lines(corner, figure, missing, signoff_path, unlike=None):
         return lines
 
     older_figure, older_missing, older_path = unlike
-    lines += ["", f"{corner} is declared unlike the kit in signoff/piqrit_sky130.toml, so the gate at this corner "
-                  "is the older set's figure, judged by the reference check of signoff/piqrit_sky130_older.toml "
-                  "in `make older`."]
+    lines += ["", f"{corner} is taken as unlike the kit (signoff/pending gives the reason and the measured "
+                  "medians), so the gate at this corner is the older set's figure, judged by the reference check "
+                  "of signoff/piqrit_sky130_older.toml in `make older`."]
     if older_figure is not None:
         lines[-1] += f" It was read from {older_path}."
     else:
@@ -426,7 +426,7 @@ def report_main(argv=None):
                                         f"(default: {OLDER.format(corner='CORNER')}, not run where it is absent)")
     parser.add_argument("--signoff-report", help=f"signoff's report.json (default: {SIGNOFF_REPORT})")
     parser.add_argument("--unlike-kit", action="store_true",
-                        help="the corner is declared unlike the kit, so the older set's median is the gate")
+                        help="the corner is taken as unlike the kit, so the older set's median is the gate")
     parser.add_argument("--older-report", help=f"signoff's report.json of the older set (default: {OLDER_REPORT})")
     parser.add_argument("--plots", default=PLOTS, help=f"folder of the drawn histograms (default: {PLOTS})")
     parser.add_argument("--out", help=f"written report (default: {REPORT.format(corner='CORNER')})")

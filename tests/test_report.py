@@ -146,7 +146,7 @@ def test_older_figure_is_the_gate_where_unlike_the_kit(tmp_path, older, meets):
     older_path = signoff_json(tmp_path / "older", {"kit_median_error_tt_025C_1v80_extracted_pct": older})
     text = write(tmp_path, "reference_spread.csv", signoff_path=combined, unlike_kit=True,
                  older_signoff_path=older_path)
-    assert "is declared unlike the kit" in text
+    assert "is taken as unlike the kit" in text
     assert f"| extracted netlists (the gate) | 10 | 18.71 | {older:.2f} | {meets} |" in text
 
 
