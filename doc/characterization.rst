@@ -300,6 +300,91 @@ numbers, or when its table template is not indexed by input transition and load.
 no .lib file fails as well. The command prints one line per library and a verdict, and exits with status 0
 only when every library passes.
 
+Corners and their libraries
+---------------------------
+
+Both cells are characterized at five of the six corners of the locked limits file. The low-voltage corners
+keep the geometric slew index of corners/sky130.toml. The shipped corners take the index of the kit's own
+sky130_fd_sc_hd__dlxtp_1 tables at that corner, so that every anchor entry can be compared with a kit
+entry. The output max_capacitance follows from the rule of the section above. The figures below come from
+``make library JOBS=8`` at commit 7fe3a5f (sensor_sleep, sensor_burst, sensor_coldstart and
+tt_025C_1v80) and from ``piqrit characterize`` of both cells at ff_n40C_1v95 with ``--jobs 5`` on the grid
+of commit 270ff96, which holds the libraries it wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step (ps)
+     - clock_buffer transients / core-minutes
+     - dlxtp_1 transients / core-minutes
+     - dlxtp_1 Q max_capacitance (pF)
+   * - sensor_sleep
+     - 4
+     - 66 / 0.4
+     - 861 / 14.7
+     - 0.09603
+   * - sensor_burst
+     - 2
+     - 66 / 0.4
+     - 816 / 12.7
+     - 0.1602
+   * - sensor_coldstart
+     - 4
+     - 59 / 0.5
+     - 909 / 38.0
+     - 0.02525
+   * - tt_025C_1v80
+     - 1
+     - 72 / 0.3
+     - 798 / 6.8
+     - 0.1416
+   * - ff_n40C_1v95
+     - 0.5
+     - 72 / 0.4
+     - 793 / 15.5
+     - 0.1537
+
+clock_buffer keeps the last load of the index as its max_capacitance everywhere. At sensor_coldstart the
+rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF against a last slew index of 11.81 ns, so Q is
+limited to 25 fF there.
+
+Each shipped corner is held to the kit's tables by signoff's median of the anchor's delay and transition
+entries, at most 10 %. The kit's tables were not all made with the combined model set that signoff
+re-simulates, so the anchor is also characterized on the older set in libs.tech/ngspice
+(``piqrit characterize --models older``). The medians below come from ``signoff run`` of
+signoff/piqrit_sky130.toml and of the older set's configuration at commit 270ff96 (the older set's at
+tt_025C_1v80 and ss_n40C_1v28 from copies of that configuration naming those corners, which CI does not
+run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - combined set (%)
+     - older set (%)
+     - outcome
+   * - tt_025C_1v80
+     - 6.30
+     - 3.33
+     - held to the kit by signoff's reference check
+   * - ff_n40C_1v95
+     - 18.71
+     - 5.45
+     - unlike the kit, held by the older set's median
+   * - ss_n40C_1v28
+     - 10.90
+     - 17.18
+     - left out, listed in signoff/pending
+
+Only the locked limits file can declare a corner unlike the kit in signoff, so ff_n40C_1v95 stands on the
+pending list with a reason that begins with ``tool:``. ``make older`` judges its libraries with the
+liberty, logic and arcs checks of signoff/piqrit_sky130_ff.toml, characterizes the anchor there on the
+older set, and runs the reference check of signoff/piqrit_sky130_older.toml, which fails the build when
+the older set's median exceeds 10 %. ss_n40C_1v28 misses on both sets, so its libraries are not written
+by ``make library`` and the corner is listed with both medians until the cause is found.
+reports/kit_error_CORNER.md gives the histograms, medians and 90th percentiles of each shipped corner.
+
 Run folder
 ----------
 

@@ -134,6 +134,17 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - low
      - 11 ns in the corner file and in the locked limits file
      - tests/test_corners.py: ``test_corner_file_equals_lock``, and the lock check of ``signoff run``
+   * - DR18
+     - found by measurement at the review: the kit median at ff_n40C_1v95 cannot pass on the combined model
+       set that signoff re-simulates, because the kit's ff tables follow the older set in libs.tech/ngspice
+     - high
+     - libraries stay on the combined set; a shipped corner whose combined median misses while its
+       older-set median is within 10 % is taken as unlike the kit and held by the older-set median, and
+       any other corner that misses is left out and listed with its medians
+     - ``signoff run`` at commit 270ff96: ff_n40C_1v95 18.71 % combined and 5.45 % older, held by the
+       reference check of signoff/piqrit_sky130_older.toml in ``make older``; ss_n40C_1v28 10.90 % and
+       17.18 %, left out (``piqrit_sky130*:liberty:ss_n40C_1v28/present``); signoff takes unlike_kit only
+       from the locked limits file, so ff stands on the pending list with a ``tool:`` reason
    * - 1
      - a latch hold probe in which D rises, Q follows, and D falls back before GATE closes passes a rule
        that only asks whether Q reached a new value, and a removal probe that correctly keeps Q reset
