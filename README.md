@@ -14,11 +14,12 @@ scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
 | command | what it does |
 |---|---|
 | `make library` | the main job: every built cell at every built corner, written to liberty/sky130/CORNER/CELL.lib |
-| `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, `piqrit limits` over the committed and the rebuilt libraries, and `signoff run` |
+| `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, `piqrit limits` over the committed and the rebuilt libraries, `signoff run`, and `make older` (the ff_n40C_1v95 libraries in their own configuration, and the anchor's kit median there on the older model set) |
 
 `make library JOBS=N` limits the parallel ngspice runs (default: the number of cores). After `make test`,
-`make report` writes reports/kit_error_CORNER.md for each shipped corner and draws its histograms in
-build/report, and `make corners` writes reports/corners.md. The method, its rules and the measured cost of the
+`make report` writes reports/kit_error_CORNER.md at tt_025C_1v80 and ff_n40C_1v95 and draws their
+histograms in build/report, and `make corners` writes reports/corners.md. The report at ss_n40C_1v28, a
+corner left out for its kit median, names the commands that made it. The method, its rules and the measured cost of the
 CI sample are described in the reference manual (doc), chapter Characterization.
 
 The `piqrit` command has five subcommands. `piqrit --help` lists them and `piqrit COMMAND --help` prints
