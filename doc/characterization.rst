@@ -437,12 +437,31 @@ in a corner file must be finite and of a numeric type, and VDD positive. A cell 
 its ports in the order of the netlist's ``.subckt`` line, name only existing input pins on an arc's side
 and at least one leakage state, and every state must set each input.
 
-Cost and accuracy of the CI sample
-----------------------------------
+CI budget
+---------
 
-The CI sample is both cells at sensor_sleep and tt_025C_1v80. The figures below come from
-``bash .ci/run`` on a clean clone of commit 44a49ba with an empty HOME, limited to two cores with
-``taskset -c 0,1``.
+The CI sample is both cells at sensor_sleep and tt_025C_1v80, and ``[[rebuilt]]`` names exactly those four
+files. The figures below come from ``bash .ci/run`` on a clean clone of commit 2d22b2d with an empty HOME,
+limited to two cores with ``taskset -c 0,1``. The whole run took 1209 s of the 60 minutes allowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI step
+     - time on 2 cores (s)
+   * - system packages, tool check, Python set-up and extraction
+     - 35
+   * - unit tests (437)
+     - 216
+   * - sample rebuild (4 s of leakage jobs, then 603 s)
+     - 607
+   * - ``piqrit limits``, ``signoff run`` of the main configuration, and the liberty, logic and arcs checks
+       of the ff_n40C_1v95 configuration
+     - about 33
+   * - dlxtp_1 at ff_n40C_1v95 on the older model set (13 s of leakage, then 304 s) and its reference check
+     - about 317
+   * - pending list
+     - 1
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +473,7 @@ The CI sample is both cells at sensor_sleep and tt_025C_1v80. The figures below 
    * - clock_buffer
      - sensor_sleep
      - 66
-     - 0.3
+     - 0.4
    * - clock_buffer
      - tt_025C_1v80
      - 72
@@ -462,14 +481,17 @@ The CI sample is both cells at sensor_sleep and tt_025C_1v80. The figures below 
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
      - 861
-     - 14.3
+     - 13.6
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
      - 798
-     - 6.4
+     - 6.1
+   * - sky130_fd_sc_hd__dlxtp_1, older set
+     - ff_n40C_1v95
+     - 778
+     - 10.2
 
-The whole CI run took 931 s, of which the unit tests took 230 s and the sample 639 s (4 s for the
-leakage jobs, then 635 s for the rest). Against the kit's tt_025C_1v80 tables, signoff gave a median delay
-and slew error of 6.30 % for dlxtp_1 (kit_median_error_tt_025C_1v80_extracted_pct, limit 10 %). Its
-constraints lie 12.1 % from the kit's at the median, a figure that signoff notes and does not judge. The
-error histograms are in reports/kit_error_tt_025C_1v80.md, which ``make report`` writes.
+In that run signoff gave a median delay and slew error of 6.30 % for dlxtp_1 against the kit's
+tt_025C_1v80 tables (kit_median_error_tt_025C_1v80_extracted_pct, limit 10 %), and the older set's
+reference check at ff_n40C_1v95 passed. The constraints lie 12.1 % from the kit's at the median at
+tt_025C_1v80, a figure that signoff notes and does not judge.
