@@ -62,3 +62,26 @@ def test_leakage_drift_limit():
     assert leakage.leakage_settled(100.0 * (1 - 0.01 * (1 - 1e-6)), 100.0)
     assert not leakage.leakage_settled(100.0 * (1 + 0.01 * (1 + 1e-6)), 100.0)
     assert not leakage.leakage_settled(100.0 * (1 - 0.01 * (1 + 1e-6)), 100.0)
+
+
+def test_run_settled_doubles_the_wait_until_long_enough():
+    waits = []
+
+    def run(wait):
+        waits.append(wait)
+        return wait, None if len(waits) == testbench.RETRIES else "too short"
+
+    assert testbench.run_settled(run, 1.0, "x") == (2.0 ** (testbench.RETRIES - 1), 2.0 ** (testbench.RETRIES - 1))
+    assert waits == [2.0 ** n for n in range(testbench.RETRIES)]
+
+
+def test_run_settled_stops_after_its_count():
+    waits = []
+
+    def run(wait):
+        waits.append(wait)
+        return wait, "output still moving"
+
+    with pytest.raises(testbench.BenchError, match=f"cell A: output still moving after {testbench.RETRIES} runs"):
+        testbench.run_settled(run, 1.0, "cell A")
+    assert len(waits) == testbench.RETRIES

@@ -204,3 +204,32 @@ def test_pending_does_not_read_help_as_a_file(capsys):
     with pytest.raises(SystemExit):
         pending_main(["--help"])
     assert "cannot read" not in capsys.readouterr().err
+
+
+def test_stopped_leakage_runs_no_other_table_of_its_cell_corner(tmp_path, monkeypatch):
+    import io
+
+    from piqrit.characterize import run as characterize_run
+    from piqrit.characterize.cells import load_cell
+    from piqrit.corners import get_corner
+
+    started = tmp_path / "started"
+
+    def job(item):
+        with open(started, "a") as handle:
+            handle.write(item.table + "\n")
+        if item.table == "leakage":
+            raise RuntimeError("leakage held on purpose")
+        raise AssertionError(f"{item.table} must not start")
+
+    # the pool forks, so the stand-in job is what each job process runs
+    monkeypatch.setattr(characterize_run, "run_job", job)
+    cell = load_cell(CASES / "energy_cell.toml")
+    outcome = characterize_run.characterize([cell], [get_corner("sensor_sleep")], 1, tmp_path / "out",
+                                            "corners/sky130.toml", runs_root=tmp_path / "runs",
+                                            stream=io.StringIO())
+    assert started.read_text().split() == ["leakage"]
+    [errors] = outcome.stopped.values()
+    assert "leakage held on purpose" in errors[0]
+    assert errors[1] == "arc:A:X: not run, because the leakage table stopped"
+    assert not (tmp_path / "out" / "sensor_sleep" / "energy_cell.lib").exists()

@@ -1,6 +1,6 @@
 from piqrit.characterize import measure
 from piqrit.characterize.energy import settled_energy, state_power
-from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError, empty_table, grid_points
+from piqrit.characterize.testbench import LEAD, SETTLED, BenchError, empty_table, grid_points, run_settled
 from piqrit.characterize.waveform import Pwl
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
@@ -82,8 +82,8 @@ def combinational_table(bench, arc, leakage):
     waits = [conditions.wait] * columns
     for i, j, slew, load in grid_points(conditions):
         ramp_rise, ramp_fall = bench.ramp(slew, "rise"), bench.ramp(slew, "fall")
-        wait = waits[j]
-        for _ in range(RETRIES):
+
+        def point(wait):
             related = Pwl(0.0)
             middle_rise = LEAD + ramp_rise
             related.ramp_at(middle_rise, ramp_rise, bench.vdd)
@@ -97,14 +97,11 @@ def combinational_table(bench, arc, leakage):
             rise_start, fall_start = middle_rise - ramp_rise / 2, middle_fall - ramp_fall / 2
             edges = (Edge("rise", first, rise_start, middle_rise, fall_start, low, high),
                      Edge("fall", second, fall_start, middle_fall, stop, high, low))
-            reason = unsettled(waves, arc.output, edges, load)
-            if reason is None:
-                waits[j] = wait
-                break
-            wait *= 2
-        else:
-            raise BenchError(f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F: "
-                             f"{reason} after {RETRIES} runs")
+            return (waves, edges, stop), unsettled(waves, arc.output, edges, load)
+
+        (waves, edges, stop), waits[j] = run_settled(
+            point, waits[j], f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F")
+        rise_start, fall_start = edges[0].start, edges[1].start
         store(tables, i, j, bench, waves, arc, edges, load)
         if i == rows // 2 and j == 0:
             capacitance = {"rise": waves.charge(arc.related, rise_start, fall_start) / bench.vdd,
@@ -133,8 +130,8 @@ def enable_table(bench, arc, leakage):
     waits = [conditions.wait] * columns
     for i, j, slew, load in grid_points(conditions):
         ramp = bench.ramp(slew)
-        wait = waits[j]
-        for _ in range(RETRIES):
+
+        def point(wait):
             # only the opening edges are measured, so the enable closes on the steepest slew
             enable, data = Pwl(bench.vdd), Pwl(0.0)
             close_first = LEAD + steep
@@ -157,13 +154,10 @@ def enable_table(bench, arc, leakage):
             reason = unsettled(waves, arc.output, edges, load)
             if reason is None and not waves.settled(arc.output, data_rise - steep / 2, False):
                 reason = f"{arc.output} is not low before the data rises"
-            if reason is None:
-                waits[j] = wait
-                break
-            wait *= 2
-        else:
-            raise BenchError(f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F: "
-                             f"{reason} after {RETRIES} runs")
+            return (waves, edges, close_second, data_fall), reason
+
+        (waves, edges, close_second, data_fall), waits[j] = run_settled(
+            point, waits[j], f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F")
         store(tables, i, j, bench, waves, arc, edges, load)
         if i == rows // 2 and j == 0:
             close_start = close_second - steep / 2

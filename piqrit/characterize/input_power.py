@@ -2,7 +2,7 @@ import numpy as np
 
 from piqrit.characterize.cells import parse_when
 from piqrit.characterize.energy import settled_energy, state_power
-from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError
+from piqrit.characterize.testbench import LEAD, SETTLED, BenchError, run_settled
 from piqrit.characterize.waveform import Pwl
 
 
@@ -42,7 +42,8 @@ def input_power_table(bench, entry, leakage):
     tables = {"rise_power": [None] * len(conditions.slews), "fall_power": [None] * len(conditions.slews)}
     wait = conditions.wait
     for index, slew in enumerate(conditions.slews):
-        for _ in range(RETRIES):
+
+        def point(wait):
             waves_in = {pin: Pwl(level * bench.vdd) for pin, level in levels.items() if pin in cell.inputs}
             ready = LEAD
 
@@ -75,12 +76,9 @@ def input_power_table(bench, entry, leakage):
                 before, after = (start_power, other_power) if number == 0 else (other_power, start_power)
                 figures[edge], done = settled_energy(waves, None, start, middle, end, before, after, 0.0, False)
                 closed = closed and done
-            if closed:
-                break
-            wait *= 2
-        else:
-            raise BenchError(f"{cell.name}: the energy windows of {entry.pin} when {entry.when} at slew {slew:.4g} s "
-                             f"had not closed after {RETRIES} runs")
+            return figures, None if closed else "an energy window had not closed"
+
+        figures, wait = run_settled(point, wait, f"{cell.name}: {entry.pin} when {entry.when} at slew {slew:.4g} s")
         for edge, energy in figures.items():
             tables[f"{edge}_power"][index] = energy
     return {"input_power": {"pin": entry.pin, "when": entry.when, "tables": tables}}

@@ -128,6 +128,17 @@ class Waves:
         return measure.integral(self.time, self.input_current(pin), start, stop)
 
 
+def run_settled(run, wait, where):
+    """run(wait) gives a result and the reason the run was too short, or None; the wait doubles until it is
+    long enough, in at most RETRIES runs."""
+    for _ in range(RETRIES):
+        result, reason = run(wait)
+        if reason is None:
+            return result, wait
+        wait *= 2
+    raise BenchError(f"{where}: {reason} after {RETRIES} runs")
+
+
 def grid_points(conditions):
     return [(i, j, slew, load) for i, slew in enumerate(conditions.slews)
             for j, load in enumerate(conditions.loads)]
