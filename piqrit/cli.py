@@ -3,13 +3,16 @@ import signal
 import sys
 
 from piqrit import kit
+from piqrit.anchors import anchors_main
 from piqrit.characterize.cells import CELL_DIR, CellError, find_cell
 from piqrit.characterize.run import RUNS_ROOT, SUMMARY, CharacterizeError, characterize
 from piqrit.corners import CORNER_FILE, CornerError, corners_main, load_corners, temperature_flag
+from piqrit.drift import drift_main
 from piqrit.liberty import LIBERTY_ROOT
 from piqrit.limits import limits_main
 from piqrit.pending import pending_main
 from piqrit.pool import Interrupted, JobError, worker_count
+from piqrit.replay import replay_main
 from piqrit.report import report_main
 
 COMMANDS = {
@@ -18,6 +21,9 @@ COMMANDS = {
     "pending": "print signoff/pending and fail where an accuracy gate stands on it",
     "report": "error histograms of the anchors against the kit's tables",
     "limits": "check every output's transition at max_capacitance against the slew index of written libraries",
+    "anchors": "each anchor's median error against the kit at every shipped corner, held to its bound",
+    "replay": "one point of every delay and transition table of written libraries, run again in ngspice",
+    "drift": "the anchor's medians against the kit's ss_n40C files on both model sets (reports/kit_drift_ss.md)",
 }
 
 
@@ -86,7 +92,8 @@ def usage():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     handlers = {"corners": corners_main, "characterize": characterize_main, "pending": pending_main,
-                "report": report_main, "limits": limits_main}
+                "report": report_main, "limits": limits_main, "anchors": anchors_main, "replay": replay_main,
+                "drift": drift_main}
     if argv and argv[0] in ("-h", "--help"):
         print(usage())
         return 0

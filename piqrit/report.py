@@ -16,10 +16,9 @@ SIGNED_TABLES = ("rise_constraint", "fall_constraint")
 EDGES_PCT = (-math.inf, -25, -10, -5, -2, 0, 2, 5, 10, 25, math.inf)
 PERCENTILE = 90
 LIMITS_PCT = (("extracted netlists (the gate)", 10), ("plain netlists (acceptance line)", 25))
-REFERENCE = "build/signoff/piqrit_sky130/models/reference.{corner}.csv"
+REFERENCE = "build/signoff/piqrit_sky130_kit/models/reference.{corner}.csv"
 OLDER = "build/signoff/piqrit_sky130_older/models/reference.{corner}.csv"
-SIGNOFF_REPORT = "build/signoff/piqrit_sky130/report.json"
-OLDER_REPORT = "build/signoff/piqrit_sky130_older/report.json"
+SIGNOFF_REPORT = "build/signoff/piqrit_sky130_kit/report.json"
 FIGURE = "kit_median_error_{corner}_extracted_pct"
 REPORT = "reports/kit_error_{corner}.md"
 PLOTS = "build/report"
@@ -183,44 +182,59 @@ def signoff_figure(path, corner):
     return float(value), None
 
 
-def limit_lines(corner, figure, missing, signoff_path, unlike=None):
-    """The specification's two lines; unlike holds the older set's figure, its note and its report.json."""
+def limit_lines(corner, figure, missing, signoff_path):
+    """The specification's two lines against signoff's median, pooled over every anchor of the corner."""
     key = FIGURE.format(corner=corner)
     lines = ["## Median against the specification", "",
              "The specification sets two lines for the median absolute error of the delay and transition "
-             f"entries against the kit's shipped tables. Signoff computes the median as its figure {key}, "
-             "which this report reads and does not compute."]
+             f"entries against the kit's shipped tables. Signoff computes the median over every anchor of the "
+             f"corner as its figure {key}, which this report reads and does not compute."]
     if figure is not None:
-        lines[-1] += f" The combined set's was read from {signoff_path}."
+        lines[-1] += f" It was read from {signoff_path}."
     else:
         lines += ["", missing]
-    if unlike is None:
-        lines[-1] += " The gate is the combined set's figure."
-        lines += ["", "| line | limit (%) | combined set's median (%) | meets |", "|---|--:|--:|---|"]
-        for name, limit in LIMITS_PCT:
-            if figure is None:
-                lines.append(f"| {name} | {limit} | not known | not known |")
-            else:
-                lines.append(f"| {name} | {limit} | {figure:.2f} | {'yes' if figure <= limit else 'no'} |")
-        return lines
-
-    older_figure, older_missing, older_path = unlike
-    lines += ["", f"{corner} is taken as unlike the kit (signoff/pending gives the reason and the measured "
-                  "medians), so the gate at this corner is the older set's figure, judged by the reference check "
-                  "of signoff/piqrit_sky130_older.toml in `make older`."]
-    if older_figure is not None:
-        lines[-1] += f" It was read from {older_path}."
-    else:
-        lines += ["", older_missing]
-    lines += ["", "| line | limit (%) | combined set's median (%) | older set's median (%) | gate meets |",
-              "|---|--:|--:|--:|---|"]
+    lines += ["", "| line | limit (%) | pooled median (%) | meets |", "|---|--:|--:|---|"]
     for name, limit in LIMITS_PCT:
-        combined = "not known" if figure is None else f"{figure:.2f}"
-        if older_figure is None:
-            lines.append(f"| {name} | {limit} | {combined} | not known | not known |")
+        if figure is None:
+            lines.append(f"| {name} | {limit} | not known | not known |")
         else:
-            lines.append(f"| {name} | {limit} | {combined} | {older_figure:.2f} | "
-                         f"{'yes' if older_figure <= limit else 'no'} |")
+            lines.append(f"| {name} | {limit} | {figure:.2f} | {'yes' if figure <= limit else 'no'} |")
+    return lines
+
+
+def anchor_lines(corner, rated, older):
+    """Each anchor's own median against its bound at this corner, the gate of piqrit anchors."""
+    from piqrit.anchors import BOUNDS
+
+    lines = ["## Each anchor against its bound", "",
+             "A pooled median can hide one anchor's miss behind the others, so `piqrit anchors` holds each "
+             "anchor to its own median, computed as here from the reference CSV."]
+    bounds = {model_set: BOUNDS[model_set].get(corner) for model_set in BOUNDS}
+    if bounds["combined"] is None:
+        lines[-1] += f" It sets no bound at {corner}."
+
+    def verdict(median, bound):
+        return "no bound" if bound is None else ("yes" if median <= bound else "no")
+
+    def bound_text(bound):
+        return "none" if bound is None else f"{bound:g}"
+
+    header = "| anchor | combined set's median (%) | bound (%) | meets |"
+    rule = "|---|--:|--:|---|"
+    if older is not None:
+        header += " older set's median (%) | bound (%) | meets |"
+        rule += "--:|--:|---|"
+    lines += ["", header, rule]
+    ours = group(rated, lambda row: row["cell"])
+    theirs = group(older or [], lambda row: row["cell"])
+    for cell, members in ours.items():
+        median = median_abs_error_pct(relative_errors(members))
+        line = f"| {cell} | {median:.2f} | {bound_text(bounds['combined'])} | {verdict(median, bounds['combined'])} |"
+        if older is not None:
+            older_median = median_abs_error_pct(relative_errors(theirs[cell]))
+            line += (f" {older_median:.2f} | {bound_text(bounds['older'])} | "
+                     f"{verdict(older_median, bounds['older'])} |")
+        lines.append(line)
     return lines
 
 
@@ -314,8 +328,7 @@ def draw_histograms(kinds, older_kinds, corner, folder):
     return drawn
 
 
-def write_report(csv_path, corner, out_path, command, plots, older_path=None, signoff_path=None,
-                 unlike_kit=False, older_signoff_path=None):
+def write_report(csv_path, corner, out_path, command, plots, older_path=None, signoff_path=None):
     rows = read_reference(csv_path)
     rated = rated_rows(rows, csv_path)
     signed = [row for row in rows if row["table"] in SIGNED_TABLES]
@@ -351,14 +364,8 @@ def write_report(csv_path, corner, out_path, command, plots, older_path=None, si
     lines += summary_lines(rated, older)
     lines += ["", "These figures are computed here from the CSV, whose values are rounded, so the median over "
                   "all entries can differ from signoff's figure in the last digits."]
-    unlike = None
-    if unlike_kit:
-        if older_signoff_path is None:
-            unlike = (None, f"{OLDER_REPORT} does not exist, so the older set's figure is not known to this "
-                            "report.", None)
-        else:
-            unlike = (*signoff_figure(older_signoff_path, corner), older_signoff_path)
-    lines += [""] + limit_lines(corner, figure, missing, signoff_path, unlike)
+    lines += [""] + anchor_lines(corner, rated, older)
+    lines += [""] + limit_lines(corner, figure, missing, signoff_path)
 
     # arcs covered
     lines += ["", "## Cells and arcs", "",
@@ -425,9 +432,6 @@ def report_main(argv=None):
     parser.add_argument("--older", help="signoff's reference CSV of the older model set "
                                         f"(default: {OLDER.format(corner='CORNER')}, not run where it is absent)")
     parser.add_argument("--signoff-report", help=f"signoff's report.json (default: {SIGNOFF_REPORT})")
-    parser.add_argument("--unlike-kit", action="store_true",
-                        help="the corner is taken as unlike the kit, so the older set's median is the gate")
-    parser.add_argument("--older-report", help=f"signoff's report.json of the older set (default: {OLDER_REPORT})")
     parser.add_argument("--plots", default=PLOTS, help=f"folder of the drawn histograms (default: {PLOTS})")
     parser.add_argument("--out", help=f"written report (default: {REPORT.format(corner='CORNER')})")
     arguments = parser.parse_args(argv)
@@ -438,8 +442,7 @@ def report_main(argv=None):
     out = arguments.out or REPORT.format(corner=corner)
     try:
         command = f"{shlex.join(['piqrit', 'report', *argv])}` at commit `{source_commit()}"
-        write_report(reference, corner, out, command, arguments.plots, older, signoff_report,
-                     arguments.unlike_kit, existing_or_none(arguments.older_report, OLDER_REPORT))
+        write_report(reference, corner, out, command, arguments.plots, older, signoff_report)
     except ReportError as error:
         print(f"piqrit report: {error}", file=sys.stderr)
         return 1

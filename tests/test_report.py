@@ -134,32 +134,37 @@ def test_bad_older_fails(tmp_path, name, message):
 def test_limits_against_signoff_figure(tmp_path, figure, meets):
     path = signoff_json(tmp_path, {"kit_median_error_tt_025C_1v80_extracted_pct": figure})
     text = write(tmp_path, "reference_spread.csv", signoff_path=path)
-    assert f"The combined set's was read from {path}." in text
+    assert f"It was read from {path}." in text
     assert f"| extracted netlists (the gate) | 10 | {figure:.2f} | {meets[0]} |" in text
     assert f"| plain netlists (acceptance line) | 25 | {figure:.2f} | {meets[1]} |" in text
 
 
-@pytest.mark.parametrize("older, meets", [(5.45, "yes"), (10.0, "yes"), (10.01, "no")])
-def test_older_figure_is_the_gate_where_unlike_the_kit(tmp_path, older, meets):
-    combined = signoff_json(tmp_path, {"kit_median_error_tt_025C_1v80_extracted_pct": 18.71})
-    (tmp_path / "older").mkdir()
-    older_path = signoff_json(tmp_path / "older", {"kit_median_error_tt_025C_1v80_extracted_pct": older})
-    text = write(tmp_path, "reference_spread.csv", signoff_path=combined, unlike_kit=True,
-                 older_signoff_path=older_path)
-    assert "is taken as unlike the kit" in text
-    assert f"| extracted netlists (the gate) | 10 | 18.71 | {older:.2f} | {meets} |" in text
+def test_each_anchor_against_its_bound(tmp_path):
+    text = write(tmp_path, "reference_spread.csv")
+    assert "| sky130_fd_sc_hd__dlxtp_1 | 3.00 | 10 | yes |" in text
+    assert "| clock_buffer | 7.50 | 10 | yes |" in text
 
 
-def test_older_figure_missing_where_unlike_the_kit(tmp_path):
-    combined = signoff_json(tmp_path, {"kit_median_error_tt_025C_1v80_extracted_pct": 18.71})
-    text = write(tmp_path, "reference_spread.csv", signoff_path=combined, unlike_kit=True)
-    assert "the older set's figure is not known to this report" in text
-    assert "| extracted netlists (the gate) | 10 | 18.71 | not known | not known |" in text
+def test_each_anchor_with_the_older_set(tmp_path):
+    text = write(tmp_path, "reference_spread.csv", older_path=CASES / "reference_older.csv")
+    # no older-set bound at tt_025C_1v80
+    assert "| sky130_fd_sc_hd__dlxtp_1 | 3.00 | 10 | yes | 2.00 | none | no bound |" in text
+    text = report.write_report(CASES / "reference_spread.csv", "ff_n40C_1v95", tmp_path / "ff.md", "piqrit report",
+                               tmp_path / "plots", older_path=CASES / "reference_older.csv")
+    assert "| sky130_fd_sc_hd__dlxtp_1 | 3.00 | 20 | yes | 2.00 | 10 | yes |" in text
+
+
+def test_anchor_past_its_bound_is_marked(tmp_path):
+    text = write(tmp_path, "reference_double.csv")
+    assert "| sky130_fd_sc_hd__dlxtp_1 | 100.00 | 10 | no |" in text
+    text = report.write_report(CASES / "reference_double.csv", "tt", tmp_path / "tt.md", "piqrit report",
+                               tmp_path / "plots")
+    assert "It sets no bound at tt." in text and "| sky130_fd_sc_hd__dlxtp_1 | 100.00 | none | no bound |" in text
 
 
 def test_signoff_figure_missing(tmp_path):
     text = write(tmp_path, "reference_spread.csv")
-    assert ("build/signoff/piqrit_sky130/report.json does not exist, so signoff's figure "
+    assert ("build/signoff/piqrit_sky130_kit/report.json does not exist, so signoff's figure "
             "kit_median_error_tt_025C_1v80_extracted_pct is not known to this report.") in text
     assert "| extracted netlists (the gate) | 10 | not known | not known |" in text
     path = signoff_json(tmp_path, {"kit_median_error_ss_n40C_1v28_extracted_pct": 4.0})

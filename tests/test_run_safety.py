@@ -1,6 +1,7 @@
 import json
 import os
 import signal
+import stat
 import subprocess
 import sys
 import uuid
@@ -9,6 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from piqrit import cli, spice
+from piqrit.characterize import run as run_module
 from piqrit.pending import pending_main
 from conftest import CASES, ROOT
 from processes import tagged_processes, wait_for
@@ -233,3 +235,15 @@ def test_stopped_leakage_runs_no_other_table_of_its_cell_corner(tmp_path, monkey
     assert "leakage held on purpose" in errors[0]
     assert errors[1] == "arc:A:X: not run, because the leakage table stopped"
     assert not (tmp_path / "out" / "sensor_sleep" / "energy_cell.lib").exists()
+
+
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o077, 0o600), (0o002, 0o664)])
+def test_written_file_takes_the_umask(tmp_path, mask, mode):
+    earlier = os.umask(mask)
+    try:
+        path = tmp_path / "cell.lib"
+        run_module.write_whole("library\n", path)
+    finally:
+        os.umask(earlier)
+    assert path.read_text() == "library\n" and stat.S_IMODE(path.stat().st_mode) == mode
+    assert [item.name for item in tmp_path.iterdir()] == ["cell.lib"]

@@ -172,6 +172,12 @@ def prepare_output(cells, corners, out_root):
             raise CharacterizeError(f"--out {out_root}: cannot write in {folder}: {error.strerror}") from None
 
 
+def current_umask():
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
+
+
 def write_whole(text, path):
     """Write beside the target and rename, so a reader never sees half a library."""
     handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.stem}-", suffix=".tmp",
@@ -179,6 +185,8 @@ def write_whole(text, path):
     try:
         with handle:
             handle.write(text)
+        # a temporary file is made 0600, so it takes the mode that the umask gives a new file before the rename
+        os.chmod(handle.name, 0o666 & ~current_umask())
         os.replace(handle.name, path)
     except BaseException:
         Path(handle.name).unlink(missing_ok=True)

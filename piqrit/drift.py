@@ -1,0 +1,231 @@
+import argparse
+import shlex
+import statistics
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from piqrit import kit
+from piqrit.corners import CornerError, load_corners
+from piqrit.report import (TABLE_ORDER, ReportError, group, median_abs_error_pct, rated_rows, read_reference,
+                           relative_errors, signoff_figure, source_commit)
+
+CORNER_FILE = Path("corners/sky130_ss_drift.toml")
+CONFIG = "signoff/piqrit_sky130_drift.toml"
+CELL = "sky130_fd_sc_hd__dlxtp_1"
+ARCS = {"D-Q": "D to Q", "GATE-Q": "GATE to Q"}
+SETS = ("combined", "older")
+SIGNED_KIND = "rise_transition"
+PENDING_CORNER = "ss_n40C_1v28"
+REFERENCE = "build/signoff/piqrit_sky130_drift-{set}/models/reference.{corner}.csv"
+SIGNOFF_REPORT = "build/signoff/piqrit_sky130_drift-{set}/report.json"
+LIBERTY = "build/drift/{set}/liberty/sky130"
+REPORT = Path("reports/kit_drift_ss.md")
+GENERATOR = "piqrit/drift.py (`piqrit drift`)"
+
+
+class DriftError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Figures:
+    entries: int
+    median: float
+    kinds: dict
+    arcs: dict
+    signed: float
+    signoff: float
+
+
+def set_folder(model_set):
+    return str(Path(kit.MODEL_SETS[model_set]).parent)
+
+
+def study_corners(spec, headers):
+    """The corners of the study, highest supply first."""
+    corners = load_corners(spec, headers)
+    unshipped = [corner.name for corner in corners if not corner.shipped]
+    if unshipped:
+        raise DriftError(f"{spec}: the kit ships no tables at {', '.join(unshipped)}, so there is nothing to "
+                         "compare with")
+    if PENDING_CORNER not in {corner.name for corner in corners}:
+        raise DriftError(f"{spec} lacks {PENDING_CORNER}, whose medians the pending row cites")
+    return sorted(corners, key=lambda corner: -corner.vdd)
+
+
+def _medians(groups, names, path, what):
+    unknown = sorted(set(groups) - set(names))
+    if unknown:
+        raise DriftError(f"{path}: {what} {', '.join(unknown)} lie outside the study")
+    missing = [name for name in names if name not in groups]
+    if missing:
+        raise DriftError(f"{path}: no {what} {', '.join(missing)}")
+    return {name: median_abs_error_pct(relative_errors(groups[name])) for name in names}
+
+
+def corner_figures(reference, signoff_report, corner):
+    rows = read_reference(reference)
+    cells = sorted({row["cell"] for row in rows})
+    if CELL not in cells:
+        raise DriftError(f"{reference}: no rows of {CELL}")
+    if cells != [CELL]:
+        raise DriftError(f"{reference}: rows of {', '.join(cell for cell in cells if cell != CELL)}, "
+                         f"which the study does not cover")
+    rated = rated_rows(rows, reference)
+    kinds = group(rated, lambda row: row["table"])
+    arcs = group(rated, lambda row: row["arc"])
+    kind_medians = _medians(kinds, TABLE_ORDER, reference, "tables")
+    arc_medians = _medians(arcs, ARCS, reference, "arcs")
+
+    figure, missing = signoff_figure(signoff_report, corner)
+    if figure is None:
+        raise DriftError(missing)
+    return Figures(entries=len(rated), median=median_abs_error_pct(relative_errors(rated)), kinds=kind_medians,
+                   arcs=arc_medians, signed=100 * statistics.median(relative_errors(kinds[SIGNED_KIND])),
+                   signoff=figure)
+
+
+def leading_kinds(kinds):
+    greatest = max(kinds.values())
+    return [kind for kind, median in kinds.items() if median == greatest]
+
+
+def characterize_command(corners, model_set, spec):
+    words = ["piqrit", "characterize", "--spec", str(spec), "--cell", CELL]
+    for corner in corners:
+        words += ["--corner", corner.name]
+    return shlex.join(words + ["--models", model_set, "--out", LIBERTY.format(set=model_set)])
+
+
+def signoff_command(model_set):
+    words = ["signoff", "run", CONFIG, "--only", "reference"]
+    if model_set != "combined":
+        words += ["-D", f"set={model_set}"]
+    return shlex.join(words)
+
+
+def filled(pattern, option, **values):
+    # a pattern without {set} would read one set's file for both
+    missing = [name for name in values if "{" + name + "}" not in pattern]
+    if missing:
+        raise DriftError(f"{option} {pattern} lacks {', '.join('{' + name + '}' for name in missing)}")
+    try:
+        return pattern.format(**values)
+    except (KeyError, IndexError, ValueError) as error:
+        raise DriftError(f"{option} {pattern} cannot be filled in: {error!r}") from None
+
+
+def _table(heading, align, rows):
+    def line(cells):
+        return "| " + " | ".join(cells) + " |"
+    rule = "|" + "|".join("--:" if side == "r" else "---" for side in align) + "|"
+    return [line(heading), rule, *(line(row) for row in rows)]
+
+
+def study_text(corners, figures, sources, spec, command, commit):
+    combined, older = (set_folder(model_set) for model_set in SETS)
+    pending = {model_set: figures[PENDING_CORNER, model_set].signoff for model_set in SETS}
+    names = ", ".join(corner.name for corner in corners)
+
+    lines = [f"Generated by {GENERATOR} with `{command}` at commit `{commit}`.", "",
+             "# The kit's drift across its ss_n40C corners", "",
+             f"{CELL} is characterized on its extracted netlist at each of the kit's ss_n40C corners ({names}), "
+             f"once on the combined model set ({combined}) and once on the older set ({older}). At every corner "
+             "the slew and load index is that of the kit's own tables of the cell, and signoff's reference "
+             "check compares each delay and transition entry with the same entry of the shipped Liberty file "
+             "of that corner. The error of an entry is (own - kit) / kit.", "",
+             f"This is a study, not a gate. It measures how the kit's tables move away from both model sets as "
+             f"the supply falls, to explain the kit median missed at {PENDING_CORNER}. Its reference runs fail "
+             "wherever a median lies past 10 %, which is expected here and judges nothing.", "",
+             "## Sources", "",
+             "The libraries and reference runs are made by the commands below, from the project's root. The "
+             f"corners and their index come from {spec}.", "",
+             "| model set | libraries | reference run | reference CSVs and report.json |", "|---|---|---|---|"]
+    for model_set in SETS:
+        lines.append(f"| {set_folder(model_set)} | `{characterize_command(corners, model_set, spec)}` | "
+                     f"`{signoff_command(model_set)}` | {sources[model_set]} |")
+
+    # medians over every entry
+    lines += ["", "## Median over all delay and transition entries", "",
+              "The median and the four table medians are taken over the absolute error. The signed median of "
+              "rise_transition keeps the sign, so a positive value means that the cell's rising output is "
+              "slower than the kit's table says. Signoff's figure is its kit_median_error_CORNER_extracted_pct "
+              "from report.json. The medians computed here come from the CSV, whose values are rounded, so "
+              "they can differ from signoff's figure in the last digits.", ""]
+    rows = []
+    for corner in corners:
+        for model_set in SETS:
+            result = figures[corner.name, model_set]
+            rows.append((corner.name, set_folder(model_set), f"{corner.vdd:.2f}", str(result.entries),
+                         f"{result.median:.2f}", f"{result.signoff:.2f}", f"{result.signed:+.2f}",
+                         " and ".join(leading_kinds(result.kinds))))
+    lines += _table(("corner", "model set", "VDD (V)", "entries", "median (%)", "signoff's figure (%)",
+                     "rise_transition signed median (%)", "largest table median"), "llrrrrrl", rows)
+
+    # by table kind and by arc
+    lines += ["", "## Median by table kind", ""]
+    rows = [(corner.name, set_folder(model_set), *(f"{figures[corner.name, model_set].kinds[kind]:.2f}"
+                                                   for kind in TABLE_ORDER))
+            for corner in corners for model_set in SETS]
+    lines += _table(("corner", "model set", *(f"{kind} (%)" for kind in TABLE_ORDER)), "llrrrr", rows)
+    lines += ["", "## Median by arc", "",
+              "Each arc's median is taken over its four tables.", ""]
+    rows = [(corner.name, set_folder(model_set), *(f"{figures[corner.name, model_set].arcs[arc]:.2f}"
+                                                   for arc in ARCS))
+            for corner in corners for model_set in SETS]
+    lines += _table(("corner", "model set", *(f"{label} (%)" for label in ARCS.values())), "llrr", rows)
+
+    lines += ["", f"## Medians at {PENDING_CORNER}", "",
+              f"Signoff's figure for {CELL} at {PENDING_CORNER} is {pending['combined']:.2f} % on {combined} and "
+              f"{pending['older']:.2f} % on {older}. These are the two medians that the pending row of {CELL} at "
+              f"{PENDING_CORNER} cites."]
+    return "\n".join(lines) + "\n"
+
+
+def drift_main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="piqrit drift",
+                                     description=f"Medians of {CELL} against the kit's tables at the corners of "
+                                                 "the drift study, on both model sets, from signoff's reference "
+                                                 "runs. A study, not a gate.")
+    parser.add_argument("--spec", default=str(CORNER_FILE), help=f"corner file (default: {CORNER_FILE})")
+    parser.add_argument("--reference", default=REFERENCE,
+                        help=f"reference CSV, with {{set}} and {{corner}} filled in (default: {REFERENCE})")
+    parser.add_argument("--signoff-report", default=SIGNOFF_REPORT,
+                        help=f"signoff's report.json, with {{set}} filled in (default: {SIGNOFF_REPORT})")
+    parser.add_argument("--out", default=str(REPORT), help=f"written report (default: {REPORT})")
+    arguments = parser.parse_args(argv)
+    try:
+        corners = study_corners(arguments.spec, kit.shipped_headers())
+        figures, sources = {}, {}
+        for model_set in SETS:
+            signoff_report = filled(arguments.signoff_report, "--signoff-report", set=model_set)
+            for corner in corners:
+                reference = filled(arguments.reference, "--reference", set=model_set, corner=corner.name)
+                figures[corner.name, model_set] = corner_figures(reference, signoff_report, corner.name)
+            folder = Path(filled(arguments.reference, "--reference", set=model_set, corner="CORNER")).parent
+            sources[model_set] = f"{folder}, {signoff_report}"
+        command = shlex.join(["piqrit", "drift", *argv])
+        text = study_text(corners, figures, sources, arguments.spec, command, source_commit())
+        out = Path(arguments.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+
+        # renamed into place so that a failed write leaves no partial report
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text(text)
+        partial.replace(out)
+    except (kit.KitError, CornerError, ReportError, DriftError, OSError) as error:
+        print(f"piqrit drift: {error}", file=sys.stderr)
+        return 1
+    for corner in corners:
+        for model_set in SETS:
+            result = figures[corner.name, model_set]
+            print(f"{corner.name}  {model_set:8}  median {result.median:6.2f} %  signoff {result.signoff:6.2f} %  "
+                  f"{SIGNED_KIND} signed {result.signed:+7.2f} %")
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(drift_main())

@@ -13,16 +13,17 @@ scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
 
 | command | what it does |
 |---|---|
-| `make library` | the main job: every built cell at every built corner, written to liberty/sky130/CORNER/CELL.lib |
-| `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, `piqrit limits` over the committed and the rebuilt libraries, `signoff run`, and `make older` (the ff_n40C_1v95 libraries in their own configuration, and the anchor's kit median there on the older model set) |
+| `make library` | the main job: every built cell at every built corner, written to liberty/sky130/CORNER/CELL.lib; an anchor that misses its kit median at a shipped corner goes to liberty/left_out instead, and the anchors on the older model set go to liberty/older |
+| `make test` | the unit tests, the fixed CI sample rebuilt into build/liberty, `piqrit limits` over the committed and the rebuilt libraries, `signoff run` of the main configuration, `make kit` (each anchor's kit median at the shipped corners, from the project's two kit configurations) and `make replay` (one point of every older-set table in ngspice) |
 
 `make library JOBS=N` limits the parallel ngspice runs (default: the number of cores). After `make test`,
-`make report` writes reports/kit_error_CORNER.md at tt_025C_1v80 and ff_n40C_1v95 and draws their
-histograms in build/report, and `make corners` writes reports/corners.md. The report at ss_n40C_1v28, a
-corner left out for its kit median, names the commands that made it. The method, its rules and the measured cost of the
-CI sample are described in the reference manual (doc), chapter Characterization.
+`make report` writes reports/kit_error_CORNER.md at the three shipped corners and draws their histograms
+in build/report, and `make corners` writes reports/corners.md. `make drift` characterizes dlxtp_1 at the
+kit's ss_n40C corners on both model sets and writes reports/kit_drift_ss.md, a study that no test gates.
+The method, its rules and the measured cost of the CI sample are described in the reference manual (doc),
+chapter Characterization.
 
-The `piqrit` command has five subcommands. `piqrit --help` lists them and `piqrit COMMAND --help` prints
+The `piqrit` command has eight subcommands. `piqrit --help` lists them and `piqrit COMMAND --help` prints
 the options of each.
 
 | subcommand | options | output |
@@ -30,8 +31,11 @@ the options of each.
 | `piqrit corners` | `--spec FILE`, `--out FILE` | the shipped and project corners, their thresholds, units, pulse constants and Qcrit windows, temperatures outside -40 to 125 C flagged, and the lowest shipped supply as read, printed and written to reports/corners.md |
 | `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR`, `--models combined\|older` | one Liberty library per cell and corner, OUT/run_summary.json, and a progress line for every finished table |
 | `piqrit pending` | `[FILE]` | signoff/pending, and a failure where an accuracy gate stands on it |
-| `piqrit report` | `--corner NAME`, `--reference CSV`, `--older CSV`, `--signoff-report JSON`, `--plots DIR`, `--out FILE` | error histograms of the anchors against the kit's tables, from signoff's reference CSV of each model set, with signoff's median and the 10 % and 25 % lines |
+| `piqrit report` | `--corner NAME`, `--reference CSV`, `--older CSV`, `--signoff-report JSON`, `--plots DIR`, `--out FILE` | error histograms of the anchors against the kit's tables, from the reference CSVs of the kit configurations, with each anchor's median against its bound and signoff's pooled median against the 10 % and 25 % lines |
 | `piqrit limits` | `PATH...` (libraries or folders) | one line per library and a verdict: each output's transition at its max_capacitance must lie within the last slew index and its max_transition |
+| `piqrit anchors` | `--kit-run DIR`, `--older-run DIR`, `--pending FILE`, `--written DIR`, `--left-out DIR` | each anchor's median against the kit at every shipped corner and model set, with its bound and verdict; a failure where a written anchor is past its bound or a left-out one is not listed |
+| `piqrit replay` | `--models combined\|older`, `--jobs N`, `--spec FILE`, `--cells DIR`, `--runs DIR`, `LIBRARY...` | one line per replayed table point and a verdict: the middle entry of every delay and transition table, run again in ngspice, within 5 % or 2 ps |
+| `piqrit drift` | see `piqrit drift --help` | reports/kit_drift_ss.md, the anchor's medians against each of the kit's ss_n40C files on both model sets |
 
 `piqrit characterize` exits with status 0 when every library was written, 1 when a cell-corner stopped
 or the input was refused, and 128 plus the signal number after SIGINT or SIGTERM. Each run keeps its
@@ -61,10 +65,12 @@ Liberty and signoff's re-simulation use the same netlist.
 | piqrit/spice.py, piqrit/pool.py | deck rendering, ngspice in pipe mode, one run folder and one thread a job |
 | piqrit/characterize/ | cell descriptions, one module a bench (arcs, constraints, input pin power, leakage), the energy window, measurements and the bisection |
 | piqrit/limits.py | the check of max_capacitance against the slew index |
+| piqrit/anchors.py, piqrit/replay.py, piqrit/report.py, piqrit/drift.py | each anchor's kit median, the one-point replay, the kit error reports and the ss_n40C drift study |
 | piqrit/liberty.py | the Liberty writer |
 | piqrit/decks/ | SPICE deck templates |
 | cells/sky130/ | own cell netlists and the TOML description of every cell |
 | corners/sky130.toml | the corners and their table indices |
 | liberty/sky130/ | committed Liberty, one library per cell and corner |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| liberty/left_out/, liberty/older/ | anchors left out at a corner for their kit median, and the anchors on the older model set; no pattern of the main configuration reaches them |
+| signoff/ | the main signoff configuration, the locked limits, the pending list, and the project's kit, older-set and drift configurations |
 | doc/ | the reference manual and the design review table |
