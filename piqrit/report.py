@@ -409,12 +409,17 @@ def write_report(csv_path, corner, out_path, command, plots, older_path=None, si
 
 
 def source_commit():
+    """The commit of this checkout, marked -dirty when a tracked file outside reports/ differs from it."""
+    # a report written earlier in the same make run changes reports/, which must not mark the next one dirty
     try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                              check=True)
+        commit = subprocess.run(["git", "describe", "--always"], capture_output=True, text=True, check=True)
+        changed = subprocess.run(["git", "diff", "HEAD", "--quiet", "--", ".", ":(exclude)reports"],
+                                 capture_output=True, text=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"cannot name the commit of this checkout: {error}") from None
-    return done.stdout.strip()
+    if changed.returncode not in (0, 1):
+        raise ReportError(f"cannot compare this checkout with its commit: {changed.stderr.strip()}")
+    return commit.stdout.strip() + ("-dirty" if changed.returncode == 1 else "")
 
 
 def existing_or_none(given, default):

@@ -1,4 +1,5 @@
 import json
+import subprocess
 
 import pytest
 
@@ -214,3 +215,28 @@ def test_main_writes_and_fails(tmp_path, capsys):
                      option, str(CASES / "reference_absent.csv")]
         assert report.report_main(arguments) == 1
         assert capsys.readouterr().err.startswith("piqrit report: cannot read")
+
+
+def test_commit_is_dirty_only_outside_reports(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    git = ["git", "-c", "user.name=piqrit", "-c", "user.email=piqrit@localhost"]
+    subprocess.run(["git", "init", "-q"], check=True)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "kit.md").write_text("first\n")
+    (tmp_path / "cell.lib").write_text("first\n")
+    subprocess.run(["git", "add", "."], check=True)
+    subprocess.run([*git, "commit", "-qm", "first"], check=True)
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    assert report.source_commit() == head
+
+    (tmp_path / "reports" / "kit.md").write_text("written again\n")
+    assert report.source_commit() == head
+    (tmp_path / "cell.lib").write_text("changed\n")
+    assert report.source_commit() == f"{head}-dirty"
+
+
+def test_commit_outside_a_checkout_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(ReportError, match="cannot name the commit"):
+        report.source_commit()
