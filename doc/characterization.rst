@@ -290,7 +290,8 @@ does. A cell-corner whose transition already lies past the last index at the fir
 and the run names the cell, corner, pin and transition.
 
 ``piqrit limits PATH ...`` checks every .lib file under the given files and folders, and ``make test`` runs
-it on liberty/sky130 and on the sample in build/liberty/sky130. For each output pin, every row of every
+it on every committed tree (liberty/sky130, liberty/left_out and liberty/older) and on the sample in
+build/liberty/sky130. For each output pin, every row of every
 rise_transition and fall_transition table is interpolated linearly in load at max_capacitance. The result
 must lie within the table's last index_1 and within the pin's max_transition, and max_capacitance must not
 exceed the last index_2. The only allowance is ROUNDING_SLACK in piqrit/limits.py, a relative slack for
@@ -303,13 +304,14 @@ only when every library passes.
 Corners and their libraries
 ---------------------------
 
-Both cells are characterized at five of the six corners of the locked limits file. The low-voltage corners
-keep the geometric slew index of corners/sky130.toml. The shipped corners take the index of the kit's own
+Both cells are characterized at the six corners of the locked limits file. The low-voltage corners keep
+the geometric slew index of corners/sky130.toml. The shipped corners take the index of the kit's own
 sky130_fd_sc_hd__dlxtp_1 tables at that corner, so that every anchor entry can be compared with a kit
 entry. The output max_capacitance follows from the rule of the section above. The figures below come from
 ``make library JOBS=8`` at commit 7fe3a5f (sensor_sleep, sensor_burst, sensor_coldstart and
-tt_025C_1v80) and from ``piqrit characterize`` of both cells at ff_n40C_1v95 with ``--jobs 5`` on the grid
-of commit 270ff96, which holds the libraries it wrote.
+tt_025C_1v80), from ``piqrit characterize`` of both cells at ff_n40C_1v95 with ``--jobs 5`` on the grid
+of commit 270ff96, and from ``piqrit characterize`` of both cells at ss_n40C_1v28 with ``--jobs 5`` at
+commit 85a7927 while other runs shared the machine, so its core-minutes read high.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +341,11 @@ of commit 270ff96, which holds the libraries it wrote.
      - 72 / 0.3
      - 798 / 6.8
      - 0.1416
+   * - ss_n40C_1v28
+     - 2
+     - 72 / 0.7
+     - 954 / 33.3
+     - left out
    * - ff_n40C_1v95
      - 0.5
      - 72 / 0.4
@@ -349,41 +356,104 @@ clock_buffer keeps the last load of the index as its max_capacitance everywhere.
 rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF against a last slew index of 11.81 ns, so Q is
 limited to 25 fF there.
 
-Each shipped corner is held to the kit's tables by signoff's median of the anchor's delay and transition
-entries, at most 10 %. The kit's tables were not all made with the combined model set that signoff
-re-simulates, so the anchor is also characterized on the older set in libs.tech/ngspice
-(``piqrit characterize --models older``). The medians below come from ``signoff run`` of
-signoff/piqrit_sky130.toml and of the older set's configuration at commit 270ff96 (the older set's at
-tt_025C_1v80 and ss_n40C_1v28 from copies of that configuration naming those corners, which CI does not
-run).
+Anchors against the kit
+-----------------------
+
+Every written library is characterized on the combined model set, which signoff re-simulates. The kit's
+shipped tables were not all made with that set, so each anchor is held to the kit at each shipped corner
+by the median absolute error of its own delay and transition entries. signoff's median pools every anchor
+of a corner and could hide one anchor's miss behind the others.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - combined set (%)
-     - older set (%)
+   * - shipped corner
+     - each anchor's written library against the kit
+     - the same anchor on the older model set (libs.tech/ngspice)
+   * - tt_025C_1v80
+     - ``KIT_LINE_PCT``
+     -
+   * - ff_n40C_1v95
+     - ``FF_WIDENED_PCT``
+     - ``KIT_LINE_PCT``
+   * - ss_n40C_1v28
+     - ``KIT_LINE_PCT``
+     -
+
+The bounds are constants of piqrit/anchors.py. ``KIT_LINE_PCT`` is the specification's line for extracted
+netlists. ``FF_WIDENED_PCT`` is one widened figure for the class of the anchors' delay and transition
+tables at ff_n40C_1v95, twice the line at most. Its measured reason is the older set's median there: the
+kit's ff tables follow the older set, which the locked limits file records by declaring the corner unlike
+the kit.
+
+That declaration leaves nothing for a reference check to compare at ff_n40C_1v95 in any configuration that
+includes the locked file, so the comparisons are made in two configurations of the project's own. Both
+declare the three shipped corners with the locked process, supply, temperature and parameters, without
+including the file, and a test holds the values equal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - libraries read
+     - signoff run
+   * - signoff/piqrit_sky130_kit.toml
+     - the anchors' written libraries at the three shipped corners, and the libraries of anchors left out
+       there (liberty/left_out)
+     - ``--only reference``
+   * - signoff/piqrit_sky130_older.toml
+     - the anchors' older-set libraries at ff_n40C_1v95 (liberty/older), with ``[[rebuilt]]`` for
+       dlxtp_1's
+     - ``--only reference,rebuilt``
+
+signoff's own verdict on the first run is a fail by measurement wherever an anchor lies past signoff's
+10 % (ff_n40C_1v95, and every anchor left out), so ``make kit`` lets its exit status 1 through and leaves
+the decision to ``piqrit anchors``. The check reads both runs' report.json and reference CSVs. It fails on
+a reference item that is neither a measured pass nor a fail of a corner's median, on a corner with no
+item, on a failed rebuilt check, on a missing or garbled CSV, on an anchor with no entry, and when the
+pooled median computed from a CSV differs from signoff's figure by more than ``FIGURE_SLACK_PCT``. It then
+takes each anchor's median and fails when a written anchor lies past its bound. An anchor that misses is
+left out of the written library at that corner (``LEFT_OUT`` in the Makefile moves it to liberty/left_out)
+and must stand in signoff/pending as ``piqrit_sky130:liberty:CELL/CORNER/present`` with its measured
+median. The corner stays in the main configuration for every other cell. A left-out anchor that meets
+every bound fails the check as well, so that it is written back.
+
+The older-set libraries are written by ``make library`` with the others into liberty/older, which no
+pattern of the main configuration reaches. ``make older`` rebuilds dlxtp_1's into build/older for the
+rebuilt check. signoff re-simulates only the combined set, so ``piqrit replay`` runs one point of every
+delay and transition table of every committed older-set library in ngspice on the older set and fails
+when a value lies further than 5 % or 2 ps from it.
+
+The kit's ss_n40C_1v28 tables match neither model set. The kit's whole ss_n40C family drifts from both
+sets as the supply falls, led by rise_transition, which the study The kit's drift across its ss_n40C
+corners measures. It explains a missed figure and is never a gate.
+
+The medians below come from the runs of ``make kit`` at commit 7fa30fc, except the older set's at
+ss_n40C_1v28, which comes from the drift study (``make drift``, libraries characterized from the tree of
+the same commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - shipped corner
+     - dlxtp_1, combined set (%)
+     - dlxtp_1, older set (%)
      - outcome
    * - tt_025C_1v80
      - 6.30
-     - 3.33
-     - held to the kit by signoff's reference check
+     - not run
+     - written
    * - ff_n40C_1v95
      - 18.71
      - 5.45
-     - unlike the kit, held by the older set's median
+     - written, within the widened figure
    * - ss_n40C_1v28
      - 10.90
      - 17.18
      - left out, listed in signoff/pending
 
-Only the locked limits file can declare a corner unlike the kit in signoff, so ff_n40C_1v95 stands on the
-pending list with a reason that begins with ``tool:``. ``make older`` judges its libraries with the
-liberty, logic and arcs checks of signoff/piqrit_sky130_ff.toml, characterizes the anchor there on the
-older set, and runs the reference check of signoff/piqrit_sky130_older.toml, which fails the build when
-the older set's median exceeds 10 %. ss_n40C_1v28 misses on both sets, so its libraries are not written
-by ``make library`` and the corner is listed with both medians until the cause is found.
-reports/kit_error_CORNER.md gives the histograms, medians and 90th percentiles of each shipped corner.
+reports/kit_error_CORNER.md gives the histograms, medians and 90th percentiles of each shipped corner, from
+the reference CSVs of the same runs (``make report``).
 
 Run folder
 ----------

@@ -4,7 +4,8 @@ Design review
 Rows DR1 to DR11 are the cases of the design review of the architecture, made before any design work.
 Cases 1 to 4 were filed later from a reading of the plan and the specification, with nothing simulated.
 Cases 5 to 11 came from running the ``piqrit`` command on bad input and interrupting its runs. Rows DR12 to
-DR17 are the cases of the review of the changed plan. Cases 12 to 16 came from running the first cells at
+DR18 are the cases of the review of the changed plan, and rows DR19 to DR25 those of the review of its
+changed section Kit and corners. Cases 12 to 16 came from running the first cells at
 the edges of their tables with the project's own benches. Each row gives the failing case, its severity,
 the fix taken into the plan, and the test or run that covers it. Where the part is not built yet, the row names its entry in
 signoff/pending instead, and the rule stands in that entry's reason.
@@ -141,10 +142,65 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - libraries stay on the combined set; a shipped corner whose combined median misses while its
        older-set median is within 10 % is taken as unlike the kit and held by the older-set median, and
        any other corner that misses is left out and listed with its medians
-     - ``signoff run`` at commit 270ff96: ff_n40C_1v95 18.71 % combined and 5.45 % older, held by the
-       reference check of signoff/piqrit_sky130_older.toml in ``make older``; ss_n40C_1v28 10.90 % and
-       17.18 %, left out (``piqrit_sky130*:liberty:ss_n40C_1v28/present``); signoff takes unlike_kit only
-       from the locked limits file, so ff stands on the pending list with a ``tool:`` reason
+     - ``signoff run`` at commit 270ff96: ff_n40C_1v95 18.71 % combined and 5.45 % older, ss_n40C_1v28
+       10.90 % and 17.18 %; the locked limits file now declares ff_n40C_1v95 unlike the kit, and the
+       medians are held by ``piqrit anchors`` (DR21, DR22)
+   * - DR19
+     - once the locked file declares ff_n40C_1v95 unlike the kit, every configuration that includes it
+       inherits the declaration, so the older set's reference check compares nothing at ff and the run
+       fails as one that judges nothing
+     - high
+     - the project's two kit configurations do not include the locked file, declare the shipped corners
+       with the locked values, and run with ``--only reference`` (the older one with ``rebuilt`` too)
+     - tests/test_anchors.py: ``test_own_kit_configurations_declare_the_locked_corners``,
+       ``test_older_figure_missing_fails``; ``make kit`` in CI
+   * - DR20
+     - committed older-set libraries were never rebuilt nor simulated again, so a stale one, or one that
+       never came from piqrit, would pass the older-set gate
+     - medium
+     - ``make library`` writes every older-set library into liberty/older, the older configuration has
+       ``[[rebuilt]]`` for dlxtp_1's, and ``piqrit replay`` runs one point of every older-set delay and
+       transition table in ngspice on the older set, within 5 % or 2 ps
+     - tests/test_replay.py: ``test_older_set_library_and_a_scaled_copy``,
+       ``test_scaled_delay_table_fails_and_is_named``; ``make replay`` in CI
+   * - DR21
+     - with ff declared unlike the kit, nothing compared the written ff libraries with the kit, so a
+       flip-flop anchor 25 % off on the combined set would be written, and the ff histogram had no source
+     - medium
+     - the kit configuration reads the written libraries of every anchor at the three shipped corners, and
+       each anchor's median at ff is held to one widened bound (``FF_WIDENED_PCT``) whose measured reason
+       is the older-set median
+     - tests/test_anchors.py: ``test_widened_ff_bound_just_inside_and_just_past``,
+       ``test_widened_figure_is_not_the_older_sets``; reports/kit_error_ff_n40C_1v95.md
+   * - DR22
+     - signoff's reference gate pools every anchor of a corner, so one anchor at 10.9 % beside two at 8 %
+       passes at about 8 % and stays in the written library
+     - medium
+     - ``piqrit anchors`` takes each anchor's median from the reference CSVs and fails above its bound; an
+       anchor that misses is left out by name
+     - tests/test_anchors.py: ``test_anchor_just_past_hides_under_pooled_median``,
+       ``test_anchor_miss_found_in_either_order``, ``test_missing_csv_fails``, ``test_garbled_csv_fails``
+   * - DR23
+     - the CI budget table left out measured steps (the older-set rebuild, set-up and the unit tests) and
+       took a transient at sensor_sleep as cheaper than measured
+     - low
+     - the table holds every measured step, both kit configurations included
+     - the CI budget in the reference manual's chapter Characterization, measured at each change of CI
+   * - DR24
+     - a dlxtp_1 hold probe at sensor_sleep at 183.6 ps kept Q inside the 2 % band with little drift for
+       5.25 ns after the close and passed, yet Q reached the new value 84 ns later
+     - medium
+     - a constraint probe is decided only once the latch's own storage pair has resolved beyond 80 % of
+       VDD, as well as its output
+     - not built yet: the probe and range repairs that follow the repair of the shipped corners
+   * - DR25
+     - the kit's ss_n40C_1v28 tables match neither model set, and no single change of set, process section,
+       supply, temperature or netlist reproduces them
+     - medium
+     - the anchor is left out at that corner by name, the corner stays for every other cell, and a drift
+       study across the kit's ss_n40C files gives the measured reason, never a gate
+     - reports/kit_drift_ss.md (``piqrit drift``) and the row
+       ``piqrit_sky130:liberty:sky130_fd_sc_hd__dlxtp_1/ss_n40C_1v28/present`` in signoff/pending
    * - 1
      - a latch hold probe in which D rises, Q follows, and D falls back before GATE closes passes a rule
        that only asks whether Q reached a new value, and a removal probe that correctly keeps Q reset
