@@ -57,6 +57,13 @@ def project(tmp_path, cells=(LATCH, FLOP), kit=None, older=None, pending="", lef
                                  tmp_path / "left_out")
 
 
+def check_again(tmp_path):
+    """The check once more on a project that a test has changed after it was made."""
+    configs = {model_set: tmp_path / f"{model_set}.toml" for model_set in anchors.SETS}
+    folders = {"combined": tmp_path / "kit", "older": tmp_path / "older"}
+    return anchors.check_anchors(folders, configs, tmp_path / "pending", tmp_path / "written", tmp_path / "left_out")
+
+
 def medians(lines):
     return {(line[0], line[1], line[2]): round(line[4], 4) for line in lines}
 
@@ -111,10 +118,7 @@ def test_missing_csv_fails(tmp_path):
     _, faults = project(project_folder)
     assert faults == []
     (project_folder / "kit" / "models" / "reference.ss_n40C_1v28.csv").unlink()
-    configs = {model_set: project_folder / f"{model_set}.toml" for model_set in anchors.SETS}
-    folders = {"combined": project_folder / "kit", "older": project_folder / "older"}
-    _, faults = anchors.check_anchors(folders, configs, project_folder / "pending", project_folder / "written",
-                                      project_folder / "left_out")
+    _, faults = check_again(project_folder)
     assert len(faults) == 1 and "cannot read" in faults[0]
 
 
@@ -127,10 +131,7 @@ def test_missing_report_fails(tmp_path):
     project_folder = tmp_path / "one"
     project(project_folder)
     (project_folder / "older" / "report.json").unlink()
-    configs = {model_set: project_folder / f"{model_set}.toml" for model_set in anchors.SETS}
-    folders = {"combined": project_folder / "kit", "older": project_folder / "older"}
-    _, faults = anchors.check_anchors(folders, configs, project_folder / "pending", project_folder / "written",
-                                      project_folder / "left_out")
+    _, faults = check_again(project_folder)
     assert len(faults) == 1 and "report.json" in faults[0]
 
 
