@@ -510,9 +510,13 @@ and at least one leakage state, and every state must set each input.
 CI budget
 ---------
 
-The CI sample is both cells at sensor_sleep and tt_025C_1v80, and ``[[rebuilt]]`` names exactly those four
-files. The figures below come from ``bash .ci/run`` on a clean clone of commit 2d22b2d with an empty HOME,
-limited to two cores with ``taskset -c 0,1``. The whole run took 1209 s of the 60 minutes allowed.
+The CI sample is both cells at sensor_sleep and tt_025C_1v80, and ``[[rebuilt]]`` of the main configuration
+names exactly those four files. The older configuration's ``[[rebuilt]]`` names dlxtp_1's older-set library
+at ff_n40C_1v95, which CI rebuilds as well. The figures below come from ``bash .ci/run`` on a clean clone of
+commit e3c148c with an empty HOME, limited to two cores with ``taskset -c 0,1``, and are read from the
+seconds that .ci/run prints on every line. The whole run took 2779 s of the 60 minutes allowed. The same
+machine ran the sample of commit 2d22b2d in 607 s, and ran every transient about twice as slowly on this
+day (dlxtp_1 at sensor_sleep 28.5 core-minutes against 13.6).
 
 .. list-table::
    :header-rows: 1
@@ -520,18 +524,21 @@ limited to two cores with ``taskset -c 0,1``. The whole run took 1209 s of the 6
    * - CI step
      - time on 2 cores (s)
    * - system packages, tool check, Python set-up and extraction
-     - 35
-   * - unit tests (437)
-     - 216
-   * - sample rebuild (4 s of leakage jobs, then 603 s)
-     - 607
-   * - ``piqrit limits``, ``signoff run`` of the main configuration, and the liberty, logic and arcs checks
-       of the ff_n40C_1v95 configuration
-     - about 33
-   * - dlxtp_1 at ff_n40C_1v95 on the older model set (13 s of leakage, then 304 s) and its reference check
-     - about 317
+     - 74
+   * - unit tests (501)
+     - 553
+   * - sample rebuild
+     - 1349
+   * - ``piqrit limits`` and ``signoff run`` of the main configuration, whole, at six corners
+     - 30
+   * - dlxtp_1 at ff_n40C_1v95 on the older model set
+     - 717
+   * - reference runs of both kit configurations and ``piqrit anchors``
+     - 17
+   * - ``piqrit replay`` of the older-set library
+     - 34
    * - pending list
-     - 1
+     - 2
 
 .. list-table::
    :header-rows: 1
@@ -543,25 +550,24 @@ limited to two cores with ``taskset -c 0,1``. The whole run took 1209 s of the 6
    * - clock_buffer
      - sensor_sleep
      - 66
-     - 0.4
+     - 0.8
    * - clock_buffer
      - tt_025C_1v80
      - 72
-     - 0.3
+     - 0.6
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
      - 861
-     - 13.6
+     - 28.5
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
      - 798
-     - 6.1
+     - 14.8
    * - sky130_fd_sc_hd__dlxtp_1, older set
      - ff_n40C_1v95
      - 778
-     - 10.2
+     - 23.0
 
-In that run signoff gave a median delay and slew error of 6.30 % for dlxtp_1 against the kit's
-tt_025C_1v80 tables (kit_median_error_tt_025C_1v80_extracted_pct, limit 10 %), and the older set's
-reference check at ff_n40C_1v95 passed. The constraints lie 12.1 % from the kit's at the median at
-tt_025C_1v80, a figure that signoff notes and does not judge.
+In that run ``piqrit anchors`` gave dlxtp_1 6.30 % at tt_025C_1v80 and 18.71 % at ff_n40C_1v95 on the
+combined set, 5.45 % at ff_n40C_1v95 on the older set, and 10.90 % at ss_n40C_1v28, where the anchor is
+left out. ``piqrit replay`` found the 8 table points of the older-set library within 5 % or 2 ps.
