@@ -6,7 +6,8 @@ Cases 1 to 4 were filed later from a reading of the plan and the specification, 
 Cases 5 to 11 came from running the ``piqrit`` command on bad input and interrupting its runs. Rows DR12 to
 DR18 are the cases of the review of the changed plan, and rows DR19 to DR25 those of the review of its
 changed section Kit and corners. Cases 12 to 16 came from running the first cells at
-the edges of their tables with the project's own benches. Each row gives the failing case, its severity,
+the edges of their tables with the project's own benches, and cases 17 and 18 from driving the written
+libraries at their limits in OpenSTA. Each row gives the failing case, its severity,
 the fix taken into the plan, and the test or run that covers it. Where the part is not built yet, the row names its entry in
 signoff/pending instead, and the rule stands in that entry's reason.
 
@@ -188,11 +189,14 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - the CI budget in the reference manual's chapter Characterization, measured at each change of CI
    * - DR24
      - a dlxtp_1 hold probe at sensor_sleep at 183.6 ps kept Q inside the 2 % band with little drift for
-       5.25 ns after the close and passed, yet Q reached the new value 84 ns later
+       5.25 ns after the close and passed, yet Q reached the new value 84 ns later (73 ns in the runs made
+       here)
      - medium
-     - a constraint probe is decided only once the latch's own storage pair has resolved beyond 80 % of
-       VDD, as well as its output
-     - not built yet: the probe and range repairs that follow the repair of the shipped corners
+     - a constraint probe is decided only once the latch's own storage pair has resolved beyond
+       ``PAIR_RESOLVED`` of VDD and agrees with its output
+     - tests/test_latch_rules.py: ``test_hold_fall_on_a_flipping_pair_fails`` (183.6 ps at 11.81 by
+       11.81 ns) and ``test_hold_fall_on_a_metastable_pair_fails`` (-359.4 ps at 0.03 by 0.5956 ns), both
+       at sensor_sleep on the extracted dlxtp_1
    * - DR25
      - the kit's ss_n40C_1v28 tables match neither model set, and no single change of set, process section,
        supply, temperature or netlist reproduces them
@@ -348,3 +352,22 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - tests/test_constraints.py: ``test_switch_latch_constraints``, ``test_switch_latch_pulse_width`` on
        tests/cases/switch_latch.spice; tests/test_liberty_golden.py against
        tests/cases/golden_dlxtp_1.lib
+   * - 17
+     - dlxtp_1 Q at sensor_coldstart rises in 71.4 ns at 0.1602 pF against a last slew index of 11.81 ns,
+       so its max_capacitance was 25 fF, two or three gate loads
+     - medium
+     - the sensor_coldstart slew index gains two points at the same ratio, to 86.55 ns, and a grid may hold
+       more than seven points
+     - tests/test_corners.py: ``test_grid_with_added_points_is_accepted``; ``piqrit limits`` and
+       tests/test_sta_limits.py on the rebuilt sensor_coldstart libraries
+   * - 18
+     - driving dlxtp_1 at exactly its written max_capacitance with the last slew index at its inputs, the
+       review's OpenSTA read 1.5000001 ns against max_transition 1.5 ns at tt_025C_1v80 and ff_n40C_1v95.
+       The OpenSTA here read exactly 1.5 ns at ff_n40C_1v95, where the tables as printed lie 1.2e-7 ns
+       past the limit, because the limit was taken from unprinted values and ``piqrit limits`` allowed a
+       relative slack; at tt_025C_1v80 no cause was found
+     - medium
+     - max_capacitance is computed from the tables as printed, with room for single-precision lookup, and
+       ``piqrit limits`` applies the same rule with no slack
+     - tests/test_sta_limits.py (OpenSTA at exactly max_capacitance on every committed library, and one
+       part per million past the crossing flagged); tests/test_limits.py

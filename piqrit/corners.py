@@ -11,6 +11,7 @@ from piqrit.report import ReportError, source_commit
 
 CORNER_FILE = Path("corners/sky130.toml")
 TEMPERATURE_RANGE = (-40.0, 125.0)
+# the kit's own tables are 7 by 7; a grid gains points where signoff's between-point comparison needs them
 GRID_POINTS = 7
 REPORT_FILE = Path("reports/corners.md")
 VOLTAGE_UNIT = "1V"
@@ -70,8 +71,8 @@ def _number(value, key, where):
 
 
 def _grid(values, key, where):
-    if not isinstance(values, list) or len(values) != GRID_POINTS:
-        raise CornerError(f"{where}: {key} must hold {GRID_POINTS} values, not {values!r}")
+    if not isinstance(values, list) or len(values) < GRID_POINTS:
+        raise CornerError(f"{where}: {key} must hold {GRID_POINTS} or more values, not {values!r}")
     numbers = [_number(value, f"{key}[{index}]", where) for index, value in enumerate(values)]
     if numbers[0] <= 0 or any(b <= a for a, b in zip(numbers, numbers[1:])):
         raise CornerError(f"{where}: {key} must be positive and strictly increasing, not {values!r}")

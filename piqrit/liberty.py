@@ -1,5 +1,7 @@
+import bisect
 import math
 import re
+import struct
 from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
@@ -41,6 +43,10 @@ class Units:
 
 def number(value):
     return f"{value:.7g}"
+
+
+def printed(value):
+    return float(number(value))
 
 
 def number_down(value):
@@ -89,9 +95,66 @@ def check_table(name, values):
     return values
 
 
-def load_limit(tables, loads, last_slew, where):
-    """Largest load at which the slowest transition of the tables (rows by slew, columns by load) reaches
-    last_slew, linear between load columns."""
+# OpenSTA reads and looks tables up in single precision, each operand and step rounded to within 2**-24 of its
+# value; the room allows 16 of those on every term of the bound in interval_bound, where 6 are needed
+LOOKUP_ROOM = 2.0 ** -20
+
+
+def single_precision(value):
+    return struct.unpack("f", struct.pack("f", value))[0]
+
+
+def reads_within(capacitance, unit):
+    """Whether STA finds a load of exactly capacitance (in library units of unit farads) within a
+    max_capacitance of the same text. It holds the load in farads and the limit in library units, each in
+    single precision, and may compare them in either unit."""
+    limit = single_precision(capacitance)
+    load = single_precision(capacitance * unit)
+    return single_precision(load / unit) <= limit and load <= single_precision(limit * unit)
+
+
+def next_down(value):
+    """The next 7-digit number below value."""
+    return float(number_down(value * (1 - 1e-9)))
+
+
+def load_intervals(loads, load):
+    """Indices of the load intervals that hold load, both of them at an inner load point; the end intervals
+    extend past the axis."""
+    last = len(loads) - 2
+    low = min(max(bisect.bisect_right(loads, load) - 1, 0), last)
+    if 0 < low and load == loads[low]:
+        return [low - 1, low]
+    return [low]
+
+
+def interval_bound(rows, loads, low, load, limit):
+    """Slowest transition of the rows at load, linear in the load interval from index low and taken column by
+    column, and the room that a single-precision lookup of a row at a slew index may need above it."""
+    high = low + 1
+    width = loads[high] - loads[low]
+    slowest_low = max(values_row[low] for values_row in rows)
+    slowest_high = max(values_row[high] for values_row in rows)
+    value = slowest_low + (load - loads[low]) / width * (slowest_high - slowest_low)
+
+    # first-order error of the lookup with its constants rounded up: every operand read once or twice,
+    # every step once, and the limit itself read in single precision
+    greatest = max(max(abs(values_row[low]), abs(values_row[high])) for values_row in rows)
+    step = max(abs(values_row[high] - values_row[low]) for values_row in rows)
+    spread = (abs(load) + abs(loads[low]) + abs(loads[high])) / width
+    room = LOOKUP_ROOM * (greatest + abs(limit) + step * (1 + spread))
+    return value, room
+
+
+def lookup_bound(rows, loads, load, limit):
+    """The pair of interval_bound that comes closest to limit over the intervals that hold load."""
+    return max((interval_bound(rows, loads, low, load, limit) for low in load_intervals(loads, load)), key=sum)
+
+
+def load_limit(tables, loads, last_slew, unit, where, ceiling=None):
+    """Largest 7-digit load up to which the slowest transition of the tables (rows by slew, columns by load),
+    linear between load columns and with its room for a single-precision lookup, stays within last_slew, and
+    which a load set to it in STA does not exceed (see reads_within)."""
     if not tables:
         raise LibertyError(f"{where}: no transition table to set max_capacitance from")
 
@@ -101,16 +164,40 @@ def load_limit(tables, loads, last_slew, where):
     if not all(math.isfinite(value) for values_row in rows for value in values_row):
         raise LibertyError(f"{where}: a transition is not a finite number")
 
-    # every row's interpolant lies below that of the column maxima, so the limit is conservative
-    slowest = [max(values_row[column] for values_row in rows) for column in range(len(loads))]
-    if slowest[0] > last_slew:
-        raise LibertyError(f"{where}: transition {number(slowest[0])} at the first load {number(loads[0])} "
-                           f"lies past the last slew index {number(last_slew)}")
-    if slowest[-1] <= last_slew:
-        return loads[-1]
-    column = max(index for index, value in enumerate(slowest) if value <= last_slew)
-    share = (last_slew - slowest[column]) / (slowest[column + 1] - slowest[column])
-    return loads[column] + share * (loads[column + 1] - loads[column])
+    def holds(load):
+        return sum(lookup_bound(rows, loads, load, last_slew)) <= last_slew
+
+    if not holds(loads[0]):
+        value, room = lookup_bound(rows, loads, loads[0], last_slew)
+        raise LibertyError(f"{where}: transition {number(value)} at the first load {number(loads[0])}, with "
+                           f"{room:.2g} of room for single-precision lookup, lies past the last slew index "
+                           f"{number(last_slew)}")
+
+    capacitance = loads[-1] if ceiling is None else min(ceiling, loads[-1])
+    for low in range(len(loads) - 1):
+        if holds(loads[low + 1]):
+            continue
+
+        # the bound is linear in load across one interval; where only the next interval's bound lies past
+        # the limit at its first load, the crossing is that load and the rounding below steps under it
+        start = sum(interval_bound(rows, loads, low, loads[low], last_slew))
+        end = sum(interval_bound(rows, loads, low, loads[low + 1], last_slew))
+        crossing = loads[low + 1]
+        if end > last_slew:
+            crossing = loads[low] + (last_slew - start) / (end - start) * (loads[low + 1] - loads[low])
+        capacitance = min(capacitance, crossing)
+        break
+
+    # a 7-digit ceiling is kept as it is, because rounding its binary value down would take a step off it
+    written = capacitance if printed(capacitance) == capacitance else float(number_down(capacitance))
+    while not (holds(written) and reads_within(written, unit)):
+        written = next_down(written)
+    return written
+
+
+def templates(slews, loads):
+    """Names of the delay, energy and input pin energy templates for the grid's size."""
+    return f"delay_{len(slews)}x{len(loads)}", f"energy_{len(slews)}x{len(loads)}", f"energy_{len(slews)}"
 
 
 def write_library(cell, corner, header, results, command, source="piqrit's own ngspice runs"):
@@ -141,13 +228,14 @@ def write_library(cell, corner, header, results, command, source="piqrit's own n
     out.line(f'default_operating_conditions : "{corner.name}";')
     for pin, level in (("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)):
         out.line(f'voltage_map ("{pin}", {number(level)});')
-    out.open('lu_table_template ("delay_7x7")')
+    delay, energy, pin_energy = templates(slews, loads)
+    out.open(f'lu_table_template ("{delay}")')
     out.line('variable_1 : "input_net_transition";')
     out.line('variable_2 : "total_output_net_capacitance";')
     out.line(f'index_1 ("{row(slews)}");')
     out.line(f'index_2 ("{row(loads)}");')
     out.close()
-    out.open('power_lut_template ("energy_7x7")')
+    out.open(f'power_lut_template ("{energy}")')
     out.line('variable_1 : "input_transition_time";')
     out.line('variable_2 : "total_output_net_capacitance";')
     out.line(f'index_1 ("{row(slews)}");')
@@ -165,7 +253,7 @@ def write_library(cell, corner, header, results, command, source="piqrit's own n
         out.line(f'index_1 ("{row(constraint_slews)}");')
         out.close()
     if cell.input_power:
-        out.open('power_lut_template ("energy_7")')
+        out.open(f'power_lut_template ("{pin_energy}")')
         out.line('variable_1 : "input_transition_time";')
         out.line(f'index_1 ("{row(slews)}");')
         out.close()
@@ -231,15 +319,17 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
             if arc.output == pin:
                 tables = results["arcs"][f"arc:{arc.related}:{arc.output}"]
                 for name in ("rise_transition", "fall_transition"):
-                    transitions.append([[value / units.time for value in values_row]
+                    transitions.append([[printed(value / units.time) for value in values_row]
                                         for values_row in check_table(name, tables[name])])
-        capacitance = load_limit(transitions, loads, slews[-1], f"{cell.name} at {corner.name}, pin {pin}")
+        # taken from the numbers as printed, since STA reads those; the ceiling keeps the last load as it was
+        # rounded down before
+        capacitance = load_limit(transitions, [printed(load) for load in loads], printed(slews[-1]),
+                                 units.capacitance, f"{cell.name} at {corner.name}, pin {pin}",
+                                 ceiling=float(number_down(loads[-1])))
         out.open(f'pin ("{pin}")')
         out.line('direction : "output";')
         out.line(f'function : "{function}";')
-        # rounded down, so that the written limit never lies past the load where the slowest transition
-        # reaches the last slew index
-        out.line(f"max_capacitance : {number_down(capacitance)};")
+        out.line(f"max_capacitance : {number(capacitance)};")
         out.line(f"max_transition : {number(slews[-1])};")
         out.line('related_power_pin : "VPWR";')
         out.line('related_ground_pin : "VGND";')
@@ -253,14 +343,14 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
             out.line(f'timing_type : "{"rising_edge" if arc.kind == "enable" else "combinational"}";')
             for name in ARC_TABLES:
                 values = check_table(name, tables[name])
-                out.table(name, "delay_7x7", slews, [[value / units.time for value in values_row]
+                out.table(name, templates(slews, loads)[0], slews, [[value / units.time for value in values_row]
                                                      for values_row in values], loads)
             out.close()
             out.open("internal_power ()")
             out.line(f'related_pin : "{arc.related}";')
             for name in ("rise_power", "fall_power"):
                 values = check_table(name, tables[name])
-                out.table(name, "energy_7x7", slews, [[value / units.energy for value in values_row]
+                out.table(name, templates(slews, loads)[1], slews, [[value / units.energy for value in values_row]
                                                       for values_row in values], loads)
             out.close()
         out.close()
@@ -278,7 +368,7 @@ def write_input_power(out, cell, pin, results, units, slews):
         out.line(f'when : "{entry.when}";')
         for name in ("rise_power", "fall_power"):
             values = check_table(name, tables[name])
-            out.table(name, "energy_7", slews, [value / units.energy for value in values])
+            out.table(name, f"energy_{len(slews)}", slews, [value / units.energy for value in values])
         out.close()
 
 

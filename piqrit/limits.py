@@ -6,8 +6,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-# libraries print 7 significant digits, so a value may lie this far (relative) past the one it stands for
-ROUNDING_SLACK = 1e-6
+from piqrit.liberty import LibertyError, lookup_bound, reads_within, unit_scale
+
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 OUTPUT_DIRECTIONS = ("output", "inout")
 DIRECTIONS = ("input", "internal") + OUTPUT_DIRECTIONS
@@ -101,12 +101,17 @@ def read_table(table, templates, where):
     return index_1, index_2, values
 
 
-def check_pin(pin, templates, where):
-    """Share of its limit that each row's transition takes at max_capacitance, and the misses as (share, text)."""
+def check_pin(pin, templates, unit, where):
+    """Share of its limit that the slowest transition at max_capacitance takes with its room for a
+    single-precision lookup, for each set of the pin's transition tables on one load index, and the misses as
+    (share, text)."""
     capacitance = positive(pin, "max_capacitance", where)
     max_transition = positive(pin, "max_transition", where)
     timings = pin.get_groups("timing")
-    shares, misses = [], []
+    by_index, misses = {}, []
+    if not reads_within(capacitance, unit):
+        misses.append((math.inf, f"{where}: a load of exactly max_capacitance {capacitance:.7g}, read in single "
+                                 f"precision, lies past the limit as read"))
     for timing in timings:
         related = " ".join(str(plain(value)) for value in timing.get_attributes("related_pin")) or "?"
         for name in TRANSITION_TABLES:
@@ -116,24 +121,34 @@ def check_pin(pin, templates, where):
                 if capacitance > index_2[-1]:
                     misses.append((math.inf, f"{table_where}: max_capacitance {capacitance:.7g} lies past the "
                                              f"last index_2 {index_2[-1]:.7g}"))
-                limit, limit_name = index_1[-1], "the last index_1"
-                if max_transition < limit:
-                    limit, limit_name = max_transition, "max_transition"
-                for slew in index_1:
+                limit = (index_1[-1], "the last index_1")
+                if max_transition < index_1[-1]:
+                    limit = (max_transition, "max_transition")
+                for slew, values_row in zip(index_1, values):
                     transition = bilinear(index_1, index_2, values, slew, capacitance)
-                    share = transition / limit
-                    shares.append(share)
-                    if share > 1 + ROUNDING_SLACK:
-                        misses.append((share, f"{table_where} at slew {slew:.7g}: transition {transition:.7g} "
-                                              f"at max_capacitance {capacitance:.7g} lies past {limit_name} "
-                                              f"{limit:.7g}"))
-    if timings and not shares:
+                    by_index.setdefault(tuple(index_2), []).append(
+                        (transition, values_row, f"{table_where} at slew {slew:.7g}", limit))
+    if timings and not by_index:
         raise LimitError(f"{where}: timing groups without a rise_transition or fall_transition table")
+
+    # the same bound as the writer's, over every row on one load index against the smallest limit among them
+    shares = []
+    for index_2, entries in by_index.items():
+        limit, limit_name = min(entry[3] for entry in entries)
+        value, room = lookup_bound([entry[1] for entry in entries], list(index_2), capacitance, limit)
+        share = (value + room) / limit
+        shares.append(share)
+        if share > 1:
+            slowest = max(entries, key=lambda entry: entry[0])
+            misses.append((share, f"{slowest[2]}: transition {value:.9g} at max_capacitance {capacitance:.7g}, "
+                                  f"with {room:.2g} of room for single-precision lookup, lies past {limit_name} "
+                                  f"{limit:.7g}"))
     return shares, misses
 
 
 def check_library(path):
-    """Greatest share of its limit that a transition takes at max_capacitance; LimitError names a miss."""
+    """Greatest share of its limit that a transition takes at max_capacitance with its room for a
+    single-precision lookup; LimitError names a miss."""
     try:
         library = parse_liberty(Path(path).read_text())
     except (OSError, UnicodeDecodeError) as error:
@@ -142,6 +157,13 @@ def check_library(path):
         raise LimitError(f"does not parse: {error}") from None
     if library.group_name != "library":
         raise LimitError(f"the top group is {library.group_name}, not library")
+    load_unit = single(library, "capacitive_load_unit", "library")
+    if not isinstance(load_unit, list) or len(load_unit) != 2:
+        raise LimitError(f"capacitive_load_unit {load_unit} is not a number and a unit")
+    try:
+        unit = unit_scale(f"{load_unit[0]}{plain(load_unit[1])}", "f")
+    except LibertyError as error:
+        raise LimitError(str(error)) from None
     templates = {plain(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
     cells = library.get_groups("cell")
     if not cells:
@@ -158,7 +180,7 @@ def check_library(path):
             if direction not in DIRECTIONS:
                 raise LimitError(f"{where}: direction {direction} is not one of {', '.join(DIRECTIONS)}")
             if direction in OUTPUT_DIRECTIONS:
-                pin_shares, pin_misses = check_pin(pin, templates, where)
+                pin_shares, pin_misses = check_pin(pin, templates, unit, where)
                 shares += pin_shares
                 misses += pin_misses
     if not shares:
@@ -187,8 +209,9 @@ def library_files(path):
 def limits_main(argv=None):
     parser = argparse.ArgumentParser(
         prog="piqrit limits",
-        description="check that every output's transition at its max_capacitance stays within the last slew "
-                    "index and its max_transition, in every .lib file under the given paths")
+        description="check that every output's transition at its max_capacitance, with room for a "
+                    "single-precision lookup, stays within the last slew index and its max_transition, in every "
+                    ".lib file under the given paths")
     parser.add_argument("paths", nargs="+", metavar="PATH", help="a .lib file or a folder searched for them")
     arguments = parser.parse_args(argv)
     libraries, failed, empty = 0, 0, 0
@@ -207,7 +230,8 @@ def limits_main(argv=None):
                 print(f"FAIL {file}: {error}")
                 failed += 1
                 continue
-            print(f"pass {file}: the slowest transition at max_capacitance is {100 * share:.4f} % of its limit")
+            print(f"pass {file}: the slowest transition at max_capacitance with its room for single-precision "
+                  f"lookup is {100 * share:.4f} % of its limit")
     if failed or empty:
         verdict = f"limits: FAIL, {failed} of {libraries} checked fail"
         print(verdict + (f", {empty} of the given paths hold no library" if empty else ""))

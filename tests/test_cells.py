@@ -1,5 +1,6 @@
 import dataclasses
 import re
+from pathlib import Path
 
 import pytest
 
@@ -145,6 +146,42 @@ def test_latch_leakage_that_cannot_hold_is_refused(tmp_path):
 def test_latch_state_not_a_pair_is_refused(tmp_path):
     refused(derived(tmp_path, 'state = ["IQ", "IQ_N"]', 'state = ["IQ"]', base=DLXTP),
             "latch state = ['IQ'] is not a pair of names")
+
+
+def test_latch_storage_pair_is_read():
+    cell = cells.load_cell(DLXTP)
+    assert cell.latch.storage == ("a_560_47", "a_713_21")
+    cells.check_netlist(cell)
+
+
+def test_latch_without_storage_pair_is_refused(tmp_path):
+    refused(derived(tmp_path, 'storage = ["a_560_47", "a_713_21"]\n', "", base=DLXTP), "latch has no storage")
+
+
+@pytest.mark.parametrize("storage, message", [
+    ('"a_560_47"', "latch storage = 'a_560_47' is not a pair of node names"),
+    ('["a_560_47"]', "latch storage = ['a_560_47'] is not a pair of node names"),
+    ('["a_560_47", "a_713_21", "a_27_47"]',
+     "latch storage = ['a_560_47', 'a_713_21', 'a_27_47'] is not a pair of node names"),
+    ('["a_560_47", 21]', "latch storage = ['a_560_47', 21] is not a pair of node names"),
+    ('["a_560_47", ""]', "latch storage = ['a_560_47', ''] is not a pair of node names"),
+    ('["a_560_47", "A_560_47"]', "latch storage names a_560_47 twice"),
+    ('["a_560_47", "a_999_21"]', "latch storage a_999_21 is not an internal node of sky130_fd_sc_hd__dlxtp_1"),
+    ('["Q", "a_713_21"]', "latch storage Q is not an internal node"),
+    ('["a_560_47", "X7"]', "latch storage X7 is not an internal node"),
+    ('["a_560_47", "sky130_fd_pr__nfet_01v8"]', "latch storage sky130_fd_pr__nfet_01v8 is not an internal node"),
+])
+def test_bad_latch_storage_is_refused(tmp_path, storage, message):
+    refused(derived(tmp_path, 'storage = ["a_560_47", "a_713_21"]', f"storage = {storage}", base=DLXTP), message)
+
+
+def test_netlist_without_the_storage_node_is_refused(tmp_path):
+    cell = cells.load_cell(DLXTP)
+    path = tmp_path / "dlxtp_1.spice"
+    text = Path(cell.netlist).read_text()
+    path.write_text(text.replace("a_713_21", "a_713_22"))
+    with pytest.raises(cells.CellError, match="latch storage a_713_21 is not an internal node"):
+        cells.check_netlist(dataclasses.replace(cell, netlist=str(path)))
 
 
 @pytest.mark.parametrize("ports, message", [

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -36,6 +37,11 @@ def flat(level):
     return wave([(0.0, level), (STOP, level)])
 
 
+def sensed(output):
+    """A storage pair that follows the output exactly, as ideal buffers would."""
+    return output, VDD - output
+
+
 # decision band
 
 @pytest.mark.parametrize("rail", [0.0, VDD])
@@ -68,6 +74,49 @@ def test_motion_before_the_last_half_tail_does_not_count():
     assert constraints.resolved_rail(time, output, VDD, TAIL) == 0.0
 
 
+# storage pair
+
+def split_pair(split):
+    """A pair centred on VDD / 2 whose first node lies split above the second."""
+    time, first = flat(VDD / 2 + split / 2)
+    return time, (first, flat(VDD / 2 - split / 2)[1])
+
+
+def open_pair(output):
+    return np.full_like(output, 0.55 * VDD), np.full_like(output, 0.45 * VDD)
+
+
+@pytest.mark.parametrize("sign, stored", [(1, VDD), (-1, 0.0)])
+def test_pair_resolution_limit(sign, stored):
+    limit = constraints.PAIR_RESOLVED * VDD
+    assert constraints.stored_rail(*split_pair(sign * limit * (1 + NEAR)), VDD) == stored
+    assert constraints.stored_rail(*split_pair(sign * limit * (1 - NEAR)), VDD) is None
+
+
+def test_pair_is_judged_at_the_end_of_the_run():
+    time, output = wave([(0.0, 0.0), (STOP - 10e-12, 0.0), (STOP, VDD)])
+    assert constraints.stored_rail(time, sensed(output), VDD) == VDD
+    assert constraints.stored_rail(time, sensed(output[::-1]), VDD) == 0.0
+
+
+@pytest.mark.parametrize("rail", [0.0, VDD])
+def test_pair_that_disagrees_with_the_output_is_undecided(rail):
+    time, output = flat(rail)
+    assert constraints.resolved_rail(time, output, VDD, TAIL) == rail
+    assert constraints.decided_rail(time, output, sensed(output), VDD, TAIL) == rail
+    assert constraints.decided_rail(time, output, sensed(VDD - output), VDD, TAIL) is None
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_settled_output_on_an_open_pair_is_undecided(edge):
+    # Q still at its old rail while the storage nodes sit near the middle, as in a latch closed near its hold
+    time, output, _ = glitch(edge, 0.0)
+    assert constraints.hold_verdict(time, output, open_pair(output), VDD, TAIL, edge) == UNDECIDED
+    time, output, _, start = arrival(edge, 150e-12)
+    pair = open_pair(output)
+    assert constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, 200e-12) == UNDECIDED
+
+
 # setup and min_pulse_width
 
 def arrival(edge, delay, end=None, start=1e-9, width=100e-12):
@@ -75,7 +124,8 @@ def arrival(edge, delay, end=None, start=1e-9, width=100e-12):
     crossed = start + delay
     end = new if end is None else end
     corners = [(0.0, old), (crossed - width / 2, old), (crossed + width / 2, new), (STOP - TAIL, end), (STOP, end)]
-    return wave(corners) + (start,)
+    time, output = wave(corners)
+    return time, output, sensed(output), start
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -83,21 +133,22 @@ def test_push_out_limit(edge):
     reference = 200e-12
     limit = (1 + constraints.PUSH_OUT) * reference
     for delay, expected in ((limit * (1 - NEAR), PASS), (limit * (1 + NEAR), FAIL)):
-        time, output, start = arrival(edge, delay)
-        assert constraints.arrival_verdict(time, output, VDD, TAIL, edge, VDD / 2, start, reference) == expected
+        time, output, pair, start = arrival(edge, delay)
+        verdict = constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, reference)
+        assert verdict == expected
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_arrival_that_falls_back_fails(edge):
     old, _ = constraints.rails(edge, VDD)
-    time, output, start = arrival(edge, 150e-12, end=old)
-    assert constraints.arrival_verdict(time, output, VDD, TAIL, edge, VDD / 2, start, 200e-12) == FAIL
+    time, output, pair, start = arrival(edge, 150e-12, end=old)
+    assert constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, 200e-12) == FAIL
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_arrival_still_moving_is_undecided(edge):
-    time, output, start = arrival(edge, 150e-12, end=VDD / 2)
-    assert constraints.arrival_verdict(time, output, VDD, TAIL, edge, VDD / 2, start, 200e-12) == UNDECIDED
+    time, output, pair, start = arrival(edge, 150e-12, end=VDD / 2)
+    assert constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, 200e-12) == UNDECIDED
 
 
 # hold
@@ -106,7 +157,8 @@ def glitch(edge, height, end=None):
     old, _ = constraints.rails(edge, VDD)
     peak = old + height if edge == "rise" else old - height
     end = old if end is None else end
-    return wave([(0.0, old), (1e-9, old), (1.2e-9, peak), (1.4e-9, old), (STOP - TAIL, end), (STOP, end)])
+    time, output = wave([(0.0, old), (1e-9, old), (1.2e-9, peak), (1.4e-9, old), (STOP - TAIL, end), (STOP, end)])
+    return time, output, sensed(output)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -192,10 +244,29 @@ GOOD_TIME, GOOD_OUTPUT = flat(0.0)
 def test_garbled_waveform_raises(time, output):
     with pytest.raises(BenchError):
         constraints.resolved_rail(time, output, VDD, TAIL)
+    pair = sensed(GOOD_OUTPUT)
     with pytest.raises(BenchError):
-        constraints.hold_verdict(time, output, VDD, TAIL, "rise")
+        constraints.hold_verdict(time, output, pair, VDD, TAIL, "rise")
     with pytest.raises(BenchError):
-        constraints.arrival_verdict(time, output, VDD, TAIL, "rise", VDD / 2, 1e-9, 200e-12)
+        constraints.arrival_verdict(time, output, pair, VDD, TAIL, "rise", VDD / 2, 1e-9, 200e-12)
+
+
+@pytest.mark.parametrize("pair", [
+    [GOOD_OUTPUT],
+    (GOOD_OUTPUT, GOOD_OUTPUT, GOOD_OUTPUT),
+    (GOOD_OUTPUT, GOOD_OUTPUT[:-1]),
+    (GOOD_OUTPUT, np.where(GOOD_TIME > 1e-9, math.nan, GOOD_OUTPUT)),
+    (np.stack([GOOD_OUTPUT, GOOD_OUTPUT]), np.stack([GOOD_OUTPUT, GOOD_OUTPUT])),
+    np.stack([GOOD_OUTPUT, VDD - GOOD_OUTPUT]),
+    None,
+], ids=["one node", "three nodes", "unequal", "nan", "two rows", "array", "none"])
+def test_garbled_pair_raises(pair):
+    with pytest.raises(BenchError):
+        constraints.stored_rail(GOOD_TIME, pair, VDD)
+    with pytest.raises(BenchError):
+        constraints.hold_verdict(GOOD_TIME, GOOD_OUTPUT, pair, VDD, TAIL, "rise")
+    with pytest.raises(BenchError):
+        constraints.arrival_verdict(GOOD_TIME, GOOD_OUTPUT, pair, VDD, TAIL, "rise", VDD / 2, 1e-9, 200e-12)
 
 
 @pytest.mark.parametrize("vdd", [0.0, -1.0, math.nan, math.inf, None, True])
@@ -219,14 +290,14 @@ def test_bad_tail_raises(tail):
     ("rise", VDD / 2, None, 200e-12),
 ])
 def test_bad_arrival_arguments_raise(edge, level, start, reference):
-    time, output, _ = arrival("rise", 150e-12)
+    time, output, pair, _ = arrival("rise", 150e-12)
     with pytest.raises(BenchError):
-        constraints.arrival_verdict(time, output, VDD, TAIL, edge, level, start, reference)
+        constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, level, start, reference)
 
 
 def test_bad_hold_edge_raises():
     with pytest.raises(BenchError):
-        constraints.hold_verdict(GOOD_TIME, GOOD_OUTPUT, VDD, TAIL, "up")
+        constraints.hold_verdict(GOOD_TIME, GOOD_OUTPUT, sensed(GOOD_OUTPUT), VDD, TAIL, "up")
 
 
 # probes on a scripted output
@@ -234,25 +305,30 @@ def test_bad_hold_edge_raises():
 class Scripted:
     """The parts of a Waves that a probe reads."""
 
-    def __init__(self, time, output):
+    def __init__(self, time, output, pair):
         self.time = time
         self.output = output
+        self.pair = dict(zip(("sense", "sense_n"), pair))
 
     def v(self, pin):
         assert pin == "Q"
         return self.output
 
+    def internal(self, node):
+        return self.pair[node]
+
 
 class ScriptedBench:
     """A bench whose output is a function of the data-to-close offset, so no simulator runs."""
 
-    def __init__(self, respond, wait=1e-9):
+    def __init__(self, respond, wait=1e-9, storage=sensed):
         self.cell = load_cell(CASES / "switch_latch.toml")
         self.vdd = VDD
         self.conditions = testbench.Conditions(
             corner="test", section="tt", vdd=VDD, temp=25, thresholds=THRESHOLDS, slews=(10e-12,),
             loads=(LOAD,), max_step=1e-12, wait=wait, models=str(CASES / "models_empty.lib"))
         self.respond = respond
+        self.storage = storage
         self.stops = []
 
     def ramp(self, slew, edge="rise"):
@@ -267,7 +343,8 @@ class ScriptedBench:
         change = sum(time for time, _ in waves["D"].points[-2:]) / 2
         rising = waves["D"].level > 0
         time = np.linspace(0.0, stop, 2001)
-        return Scripted(time, self.respond(time, change, change - close, rising))
+        output = self.respond(time, change, change - close, rising)
+        return Scripted(time, output, self.storage(output))
 
 
 def stuck(time, change, offset, rising):
@@ -298,12 +375,33 @@ def test_undecided_probe_fails_and_is_counted(rule):
     assert len(bench.stops) == RETRIES and np.allclose(tails[1:], 2 * tails[:-1])
 
 
-@pytest.mark.parametrize("respond", [stuck, ideal_latch(boundary=-1.0, window=0.0)],
-                         ids=["never resolves", "keeps the old value"])
-def test_relaxed_probe_that_misses_the_new_rail_stops_the_cell(respond):
-    probe = constraints.LatchProbe(ScriptedBench(respond), "rise", 10e-12, 10e-12)
+@pytest.mark.parametrize("rule", ["setup", "hold"])
+def test_settled_output_on_an_open_pair_fails_and_is_counted(rule):
+    # Q settles at the rail that passes the rule, but the storage nodes never leave the middle
+    bench = ScriptedBench(ideal_latch(boundary=0.0, window=0.0), storage=open_pair)
+    probe = constraints.LatchProbe(bench, "rise", 10e-12, 10e-12)
+    passed = probe.setup_passes(-1e-9, 100e-12) if rule == "setup" else probe.hold_passes(1e-9)
+    assert not passed
+    assert probe.undecided == 1
+    assert len(bench.stops) == RETRIES
+
+
+@pytest.mark.parametrize("respond, storage", [
+    (stuck, sensed),
+    (ideal_latch(boundary=-1.0, window=0.0), sensed),
+    (ideal_latch(boundary=0.0, window=0.0), open_pair),
+], ids=["never resolves", "keeps the old value", "storage never resolves"])
+def test_relaxed_probe_that_misses_the_new_rail_stops_the_cell(respond, storage):
+    probe = constraints.LatchProbe(ScriptedBench(respond, storage=storage), "rise", 10e-12, 10e-12)
     with pytest.raises(BenchError):
         probe.reference()
+
+
+def test_relaxed_pulse_on_an_open_pair_stops_the_cell():
+    bench = ScriptedBench(ideal_latch(boundary=0.0, window=0.0), storage=open_pair)
+    with pytest.raises(BenchError, match="relaxed enable pulse"):
+        constraints.pulse_width_table(bench)
+    assert len(bench.stops) == RETRIES
 
 
 def test_table_counts_undecided_probes():
@@ -368,12 +466,15 @@ def test_hand_values_reduce_to_the_steep_edge_forms():
     assert expected_width() == pytest.approx(TAU * math.log(2), abs=0.01 * TAU)
 
 
-@pytest.fixture(scope="module")
-def switch_bench(tmp_path_factory):
-    conditions = testbench.Conditions(
+def switch_conditions():
+    return testbench.Conditions(
         corner="test", section="tt", vdd=SWITCH_VDD, temp=25, thresholds=THRESHOLDS, slews=SLEWS,
         loads=(LOAD,), max_step=1e-12, wait=1e-9, models=str(CASES / "models_empty.lib"))
-    bench = testbench.Bench(load_cell(CASES / "switch_latch.toml"), conditions,
+
+
+@pytest.fixture(scope="module")
+def switch_bench(tmp_path_factory):
+    bench = testbench.Bench(load_cell(CASES / "switch_latch.toml"), switch_conditions(),
                             tmp_path_factory.mktemp("switch_latch"))
     yield bench
     bench.close()
@@ -404,8 +505,21 @@ def test_switch_latch_glitch_past_the_excursion_fails_hold(switch_bench):
     steep = SLEWS[0]
     probe = constraints.LatchProbe(switch_bench, "rise", steep, steep)
     offset = -TAU * math.log(1 / 0.8)
-    time, output, _ = probe.simulate(offset, switch_bench.conditions.wait)
+    time, output, _, _ = probe.simulate(offset, switch_bench.conditions.wait)
     assert constraints.resolved_rail(time, output, SWITCH_VDD, switch_bench.conditions.wait) == 0.0
     assert 0.15 * SWITCH_VDD < output.max() < 0.25 * SWITCH_VDD
     assert not probe.hold_passes(offset)
     assert probe.hold_passes(-TAU * math.log(1 / 0.95))
+
+
+def test_switch_latch_with_a_swapped_pair_stops_the_cell(tmp_path):
+    # named the wrong way round, the pair stores the opposite of Q, so no relaxed probe is ever decided
+    cell = load_cell(CASES / "switch_latch.toml")
+    swapped = dataclasses.replace(cell, latch=dataclasses.replace(cell.latch, storage=cell.latch.storage[::-1]))
+    bench = testbench.Bench(swapped, switch_conditions(), tmp_path)
+    try:
+        with pytest.raises(BenchError, match="storage pair settled at the new value"):
+            constraints.LatchProbe(bench, "rise", SLEWS[0], SLEWS[0]).reference()
+        assert bench.transients == RETRIES
+    finally:
+        bench.close()

@@ -116,6 +116,7 @@ def test_zero_time_step_is_rejected(project, headers):
     ("corner_vdd_zero.toml", "vdd = 0 is not positive"),
     ("corner_slew_nan.toml", "slew_ns[2] = nan is not a finite number"),
     ("corner_step_nan.toml", "max_step_ps = nan is not a finite number"),
+    ("corner_grid_short.toml", "slew_ns must hold 7 or more values"),
 ])
 def test_bad_corner_value_is_refused(headers, case, message):
     path = CASES / case
@@ -364,3 +365,8 @@ def test_header_in_millivolts_fails_and_writes_nothing(tmp_path, monkeypatch, ca
     assert corners.corners_main(["--out", str(out)]) == 1
     assert not out.exists()
     assert "voltage_unit other than 1V" in capsys.readouterr().err
+
+
+def test_grid_with_added_points_is_accepted(headers):
+    corner, = corners.load_corners(CASES / "corner_grid_nine.toml", headers)
+    assert corner.slews_ns[-2:] == (31.97, 86.55) and len(corner.slews_ns) == 9 and len(corner.loads_pf) == 7

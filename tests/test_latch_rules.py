@@ -34,6 +34,11 @@ def probe(bench, edge):
     return constraints.LatchProbe(bench, edge, steep, steep)
 
 
+def on_output_alone(time, output, vdd, tail, edge):
+    """The hold verdict with a pair that follows Q exactly, which reduces the rule to Q alone."""
+    return constraints.hold_verdict(time, output, (output, vdd - output), vdd, tail, edge)
+
+
 def test_data_taken_before_close_fails_hold(bench):
     # D falls 200 ps before GATE closes, so the latch stores the new 0 and the hold probe must fail
     assert not probe(bench, "fall").hold_passes(-200e-12)
@@ -54,8 +59,8 @@ def test_slow_resolution_at_sleep_fails_hold(sleep_bench):
     offset = -2287.7e-12
     latch = probe(sleep_bench, "rise")
     wait = sleep_bench.conditions.wait
-    time, output, _ = latch.simulate(offset, wait)
-    assert constraints.hold_verdict(time, output, sleep_bench.vdd, wait, "rise") == constraints.UNDECIDED
+    time, output, pair, _ = latch.simulate(offset, wait)
+    assert constraints.hold_verdict(time, output, pair, sleep_bench.vdd, wait, "rise") == constraints.UNDECIDED
     assert not latch.hold_passes(offset)
     assert latch.undecided == 0
 
@@ -65,9 +70,9 @@ def test_output_passing_through_the_band_fails_hold(sleep_bench):
     offset = -2263.7e-12
     latch = probe(sleep_bench, "rise")
     wait = sleep_bench.conditions.wait
-    time, output, _ = latch.simulate(offset, wait)
+    time, output, pair, _ = latch.simulate(offset, wait)
     assert abs(output[-1]) <= testbench.SETTLED * sleep_bench.vdd
-    assert constraints.hold_verdict(time, output, sleep_bench.vdd, wait, "rise") == constraints.UNDECIDED
+    assert constraints.hold_verdict(time, output, pair, sleep_bench.vdd, wait, "rise") == constraints.UNDECIDED
     assert not latch.hold_passes(offset)
 
 
@@ -76,7 +81,45 @@ def test_glitch_past_the_excursion_fails_hold(bench):
     offset = -195.5e-12
     latch = probe(bench, "rise")
     tail = 8 * bench.conditions.wait
-    time, output, _ = latch.simulate(offset, tail)
+    time, output, _, _ = latch.simulate(offset, tail)
     assert constraints.resolved_rail(time, output, bench.vdd, tail) == 0.0
     assert output.max() > constraints.HOLD_EXCURSION * bench.vdd
     assert not latch.hold_passes(offset)
+
+
+def passes_on_output_alone(latch, offset, vdd, wait):
+    """The first tail of a hold_fall probe: Q alone would pass it while the storage pair is still open."""
+    time, output, pair, _ = latch.simulate(offset, wait)
+    assert on_output_alone(time, output, vdd, wait, "fall") == constraints.PASS
+    assert constraints.stored_rail(time, pair, vdd) is None
+
+
+def test_hold_fall_on_a_flipping_pair_fails(sleep_bench):
+    # hold_fall at 11.81 ns by 11.81 ns was once written as 183.6 ps: at the end of the first tail Q lies
+    # inside the band and the rule on Q alone passes, but the storage pair is 31 mV apart, and a long run
+    # shows Q reaching the new 0 V
+    offset = 183.6e-12
+    vdd, wait = sleep_bench.vdd, sleep_bench.conditions.wait
+    slow = constraints.constraint_slews(sleep_bench.conditions)[-1]
+    latch = constraints.LatchProbe(sleep_bench, "fall", slow, slow)
+    passes_on_output_alone(latch, offset, vdd, wait)
+    assert not latch.hold_passes(offset)
+    assert latch.undecided == 0
+
+    tail = 16 * wait
+    time, output, pair, _ = latch.simulate(offset, tail)
+    assert abs(output[-1]) <= testbench.SETTLED * vdd
+    assert constraints.stored_rail(time, pair, vdd) == 0.0
+
+
+def test_hold_fall_on_a_metastable_pair_fails(sleep_bench):
+    # hold_fall at 0.03 ns by 0.5956 ns was once written as -359.4 ps: Q stays within 5 % of VDD, but the
+    # storage pair stays near the middle for 138 ns after the close and Q is still recovering at the end
+    # of the longest run, so no run of the probe is decided
+    offset = -359.4e-12
+    vdd, wait = sleep_bench.vdd, sleep_bench.conditions.wait
+    enable_slew, data_slew, _ = constraints.constraint_slews(sleep_bench.conditions)
+    latch = constraints.LatchProbe(sleep_bench, "fall", enable_slew, data_slew)
+    passes_on_output_alone(latch, offset, vdd, wait)
+    assert not latch.hold_passes(offset)
+    assert latch.undecided == 1

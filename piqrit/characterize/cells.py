@@ -9,6 +9,8 @@ SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 CELL_DIR = Path("cells/sky130")
 ARC_KINDS = ("combinational", "enable")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+NODE_COUNTS = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2, "i": 2, "j": 3, "l": 2, "m": 4, "q": 3,
+               "r": 2, "s": 4, "v": 2, "w": 2, "z": 3}
 
 
 class CellError(RuntimeError):
@@ -36,6 +38,7 @@ class Latch:
     data_in: str
     output: str
     state: tuple
+    storage: tuple
 
 
 @dataclass(frozen=True)
@@ -140,8 +143,14 @@ def load_cell(path):
         state = entry.get("state", ["IQ", "IQ_N"])
         if not isinstance(state, list) or len(state) != 2 or not all(isinstance(word, str) for word in state):
             raise CellError(f"{where}: latch state = {state!r} is not a pair of names")
+        storage = _require(entry, "storage", f"{where}: latch")
+        if not isinstance(storage, list) or len(storage) != 2 or not all(isinstance(node, str) and node
+                                                                          for node in storage):
+            raise CellError(f"{where}: latch storage = {storage!r} is not a pair of node names")
+        if storage[0].lower() == storage[1].lower():
+            raise CellError(f"{where}: latch storage names {storage[0]} twice")
         latch = Latch(enable=_text(entry, "enable", where), data_in=_text(entry, "data_in", where),
-                      output=_text(entry, "output", where), state=tuple(state))
+                      output=_text(entry, "output", where), state=tuple(state), storage=tuple(storage))
         if latch.enable not in inputs or latch.data_in not in inputs or latch.output not in outputs:
             raise CellError(f"{where}: the latch names an unknown pin")
 
@@ -168,6 +177,11 @@ def load_cell(path):
                 inputs=inputs, outputs=outputs, arcs=tuple(arcs), latch=latch, leakage=tuple(leakage),
                 input_power=input_power)
     _check_leakage(cell, where)
+    if latch is not None:
+        try:
+            _check_storage(cell)
+        except CellError as error:
+            raise CellError(f"{where}: {error}") from None
     for entry in cell.input_power:
         try:
             parse_when(entry, cell)
@@ -226,35 +240,70 @@ def _logical_lines(text):
     return lines
 
 
-def _subckt_ports(path, name):
-    """The ports of subcircuit name in the netlist at path, or None when it has no such subcircuit."""
+def _subckt(path, name):
+    """Ports and internal nodes of subcircuit name in the netlist at path, or None when it has no such
+    subcircuit."""
+    ports = None
+    nodes = set()
     for line in _logical_lines(Path(path).read_text(errors="replace")):
         tokens = re.sub(r"\s*=\s*", "=", line).split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name.lower():
-            ports = []
-            for token in tokens[2:]:
-                if "=" in token or token.lower() == "params:":
-                    break
-                ports.append(token)
-            return ports
-    return None
+        keyword = tokens[0].lower()
+        if ports is None:
+            if len(tokens) >= 2 and keyword == ".subckt" and tokens[1].lower() == name.lower():
+                ports = _positional(tokens[2:])
+            continue
+        if keyword == ".ends":
+            break
+        if keyword.startswith("."):
+            continue
+        positional = _positional(tokens[1:])
+        nodes.update(node.lower() for node in (positional[:-1] if keyword[0] == "x" else
+                                               positional[:NODE_COUNTS.get(keyword[0], 2)]))
+    if ports is None:
+        return None
+    return ports, nodes - {port.lower() for port in ports}
 
 
-def check_netlist(cell):
+def _positional(tokens):
+    names = []
+    for token in tokens:
+        if "=" in token or token.lower() == "params:":
+            break
+        names.append(token)
+    return names
+
+
+def _read_subckt(cell):
     path = Path(cell.netlist)
     if not path.is_file():
         raise CellError(f"the netlist {path} of {cell.name} is missing")
     try:
-        ports = _subckt_ports(path, cell.name)
+        found = _subckt(path, cell.name)
     except OSError as error:
         raise CellError(f"cannot read the netlist {path} of {cell.name}: {error}") from None
-    if ports is None:
+    if found is None:
         raise CellError(f"{path} has no subcircuit {cell.name}")
+    return found
+
+
+def _check_storage(cell):
+    # the bench reads the pair as xdut.NODE, which ngspice knows only for nodes inside the subcircuit
+    _, nodes = _read_subckt(cell)
+    unknown = [node for node in cell.latch.storage if node.lower() not in nodes]
+    if unknown:
+        raise CellError(f"latch storage {', '.join(unknown)} is not an internal node of {cell.name} in "
+                        f"{cell.netlist}")
+
+
+def check_netlist(cell):
+    ports, _ = _read_subckt(cell)
 
     # the deck connects the cell by position, so a swapped pair such as VPB and VNB biases the wrong well
     if [port.upper() for port in ports] != [port.upper() for port in cell.ports]:
-        raise CellError(f"{path}: subcircuit {cell.name} has the ports {' '.join(ports)}, but its description "
-                        f"lists {' '.join(cell.ports)}")
+        raise CellError(f"{Path(cell.netlist)}: subcircuit {cell.name} has the ports {' '.join(ports)}, but its "
+                        f"description lists {' '.join(cell.ports)}")
+    if cell.latch is not None:
+        _check_storage(cell)
 
 
 def find_cell(name, folder=CELL_DIR):

@@ -9,6 +9,7 @@ from piqrit.characterize.waveform import Pwl
 
 PUSH_OUT = 0.10
 HOLD_EXCURSION = 0.10
+PAIR_RESOLVED = 0.8
 DRIFT = SETTLED / 10
 MAX_HALVINGS = 16
 PASS, FAIL, UNDECIDED = "pass", "fail", "undecided"
@@ -64,14 +65,36 @@ def resolved_rail(time, value, vdd, tail):
     return None
 
 
-def arrival_verdict(time, value, vdd, tail, edge, level, start, reference_delay):
+def stored_rail(time, pair, vdd):
+    """The value that the storage pair holds at the end of the run, or None while it has not resolved.
+
+    The first node carries the value that the output shows and the second its complement. They must end more
+    than PAIR_RESOLVED of VDD apart, and the sign of the difference gives the value.
+    """
+    if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+        raise BenchError(f"a storage pair needs a waveform for each of its two nodes, not {pair!r:.60}")
+    first, second = (checked_wave(time, node, vdd)[1] for node in pair)
+    split = first[-1] - second[-1]
+    if abs(split) <= PAIR_RESOLVED * vdd:
+        return None
+    return vdd if split > 0 else 0.0
+
+
+def decided_rail(time, value, pair, vdd, tail):
+    """The rail at which a probe is decided, or None until the output has resolved and the pair stores it."""
+    rail = resolved_rail(time, value, vdd, tail)
+    stored = stored_rail(time, pair, vdd)
+    return rail if rail is not None and stored == rail else None
+
+
+def arrival_verdict(time, value, pair, vdd, tail, edge, level, start, reference_delay):
     """setup and min_pulse_width: the new value arrives within PUSH_OUT of the relaxed delay and stays."""
     _, new = rails(edge, vdd)
     start = checked_time("start", start)
     reference_delay = checked_time("reference delay", reference_delay)
     if reference_delay <= 0:
         raise BenchError(f"reference delay {reference_delay} is not positive")
-    rail = resolved_rail(time, value, vdd, tail)
+    rail = decided_rail(time, value, pair, vdd, tail)
     if rail is None:
         return UNDECIDED
     if rail != new:
@@ -82,22 +105,21 @@ def arrival_verdict(time, value, vdd, tail, edge, level, start, reference_delay)
     return PASS
 
 
-def hold_verdict(time, value, vdd, tail, edge):
+def hold_verdict(time, value, pair, vdd, tail, edge):
     """hold: the output ends at the old rail and never leaves it by more than HOLD_EXCURSION of VDD."""
     old, _ = rails(edge, vdd)
-    _, checked = checked_wave(time, value, vdd)
+    rail = decided_rail(time, value, pair, vdd, tail)
 
     # an excursion past the limit fails the probe whether or not the latch has resolved yet
-    if np.max(np.abs(checked - old)) > HOLD_EXCURSION * vdd:
+    if np.max(np.abs(np.asarray(value, dtype=float) - old)) > HOLD_EXCURSION * vdd:
         return FAIL
-    rail = resolved_rail(time, value, vdd, tail)
     if rail is None:
         return UNDECIDED
     return PASS if rail == old else FAIL
 
 
 def extended(run, wait, runs=RETRIES):
-    """Verdict of run(tail), with the tail after the last edge doubled while the output is unresolved."""
+    """Verdict of run(tail), with the tail after the last edge doubled while the probe is undecided."""
     tail = checked_time("wait", wait)
     if tail <= 0 or runs < 1:
         raise BenchError(f"a probe needs a positive wait and one or more runs, not {wait} and {runs}")
@@ -120,6 +142,10 @@ def resolution(reference_delay):
 
 def halvings(width, step):
     return min(MAX_HALVINGS, max(1, math.ceil(math.log2(width / step))))
+
+
+def storage_pair(waves, latch):
+    return tuple(waves.internal(node) for node in latch.storage)
 
 
 class LatchProbe:
@@ -149,7 +175,7 @@ class LatchProbe:
         stop = max(close, change) + span + tail
         waves = self.bench.run({self.latch.enable: enable, self.latch.data_in: data},
                                {self.latch.output: self.load}, stop)
-        return waves.time, waves.v(self.latch.output), change
+        return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), change
 
     def passes(self, offset, judge):
         verdict = extended(judge_run(self.simulate, offset, judge), self.wait)
@@ -165,14 +191,14 @@ class LatchProbe:
         return offset, delay
 
     def setup_passes(self, offset, reference_delay):
-        def judge(time, output, change, tail):
-            return arrival_verdict(time, output, self.vdd, tail, self.data_edge, self.level, change,
+        def judge(time, output, pair, change, tail):
+            return arrival_verdict(time, output, pair, self.vdd, tail, self.data_edge, self.level, change,
                                    reference_delay)
         return self.passes(offset, judge)
 
     def hold_passes(self, offset):
-        def judge(time, output, change, tail):
-            return hold_verdict(time, output, self.vdd, tail, self.data_edge)
+        def judge(time, output, pair, change, tail):
+            return hold_verdict(time, output, pair, self.vdd, tail, self.data_edge)
         return self.passes(offset, judge)
 
 
@@ -185,9 +211,9 @@ def relaxed_delay(simulate, value, wait, vdd, level, edge, what):
     _, new = rails(edge, vdd)
     last = {}
 
-    def judge(time, output, start, tail):
+    def judge(time, output, pair, start, tail):
         last.update(time=time, output=output, start=start)
-        rail = resolved_rail(time, output, vdd, tail)
+        rail = decided_rail(time, output, pair, vdd, tail)
         return UNDECIDED if rail is None else PASS if rail == new else FAIL
 
     verdict = extended(judge_run(simulate, value, judge), wait)
@@ -195,7 +221,8 @@ def relaxed_delay(simulate, value, wait, vdd, level, edge, what):
     if verdict == PASS:
         crossed = measure.crossing(last["time"], last["output"], level, edge, after=last["start"])
     if crossed is None:
-        raise BenchError(f"{what} does not leave the output settled at the new value ({verdict})")
+        raise BenchError(f"{what} does not leave the output and the storage pair settled at the new value "
+                         f"({verdict})")
     return crossed - last["start"]
 
 
@@ -251,15 +278,16 @@ def pulse_width_table(bench):
             enable.pulse(opening, width, ramp, bench.vdd, 0.0)
             stop = opening + max(width, 0.0) + ramp + tail
             waves = bench.run({latch.enable: enable, latch.data_in: data}, {latch.output: conditions.loads[0]}, stop)
-            return waves.time, waves.v(latch.output), opening
+            return waves.time, waves.v(latch.output), storage_pair(waves, latch), opening
 
         relaxed = ramp + 2 * wait
         reference_delay = relaxed_delay(simulate, relaxed, wait, bench.vdd, level, "rise",
                                         f"{bench.cell.name}: a relaxed enable pulse at slew {slew}")
         step = resolution(reference_delay)
 
-        def judge(time, output, opening, tail):
-            return arrival_verdict(time, output, bench.vdd, tail, "rise", level, opening, reference_delay)
+        def judge(time, output, pair, opening, tail):
+            return arrival_verdict(time, output, pair, bench.vdd, tail, "rise", level, opening,
+                                   reference_delay)
 
         def passes(width):
             nonlocal undecided

@@ -42,6 +42,10 @@ def load_name(pin):
     return f"cload_{pin.lower()}"
 
 
+def internal_vector(node):
+    return f"v(xdut.{node.lower()})"
+
+
 class Bench:
     def __init__(self, cell, conditions, folder):
         self.cell = cell
@@ -63,6 +67,8 @@ class Bench:
         self.session = spice.Session(deck, self.folder)
         self.vectors = ([f"v({pin.lower()})" for pin in cell.signal_ports] + ["i(vpwr)"] +
                         [f"i({source_name(pin)})" for pin in cell.inputs])
+        if cell.latch is not None:
+            self.vectors += [internal_vector(node) for node in cell.latch.storage]
 
     def close(self):
         self.session.close()
@@ -104,6 +110,9 @@ class Waves:
 
     def v(self, pin):
         return self.data[f"v({pin.lower()})"]
+
+    def internal(self, node):
+        return self.data[internal_vector(node)]
 
     def supply_current(self):
         return -self.data["i(vpwr)"]

@@ -16,6 +16,7 @@ enable = "GATE"
 data_in = "D"
 output = "Q"
 state = ["IQ", "IQ_N"]
+storage = ["sense", "sense_n"]
 
 [[arc]]
 kind = "combinational"

@@ -217,7 +217,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1536716;
+            max_capacitance : 0.1536705;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -146,9 +146,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.03, 0.5956, 11.81");
                     index_2 ("0.03, 0.5956, 11.81");
-                    values ("0.01418817, -0.3594497, -7.366536", \
+                    values ("0.01985081, -0.3532381, -7.366536", \
 "0.381072, 0.01344441, -6.991488", \
-"7.564281, 7.208014, 0.1836288");
+"7.564281, 7.208014, 0.2102784");
                 }
             }
             internal_power () {
@@ -217,7 +217,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.09603473;
+            max_capacitance : 0.09603408;
             max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

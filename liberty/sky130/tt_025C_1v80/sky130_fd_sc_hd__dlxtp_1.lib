@@ -217,7 +217,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1415658;
+            max_capacitance : 0.1415651;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -139,16 +139,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.223607, 5");
                     index_2 ("0.01, 0.223607, 5");
-                    values ("-1.307404, -1.420947, -3.357451", \
-"-1.126757, -1.245219, -3.176995", \
-"1.628928, 1.514397, -0.3772207");
+                    values ("-1.268772, -1.389539, -3.329541", \
+"-1.090521, -1.211725, -3.148389", \
+"1.66778, 1.554466, -0.3441058");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.223607, 5");
                     index_2 ("0.01, 0.223607, 5");
-                    values ("0.01565039, -0.1256205, -3.393011", \
-"0.1521316, 0.01542473, -3.255464", \
-"3.446842, 3.322661, 0.05810798");
+                    values ("0.02007458, -0.1207835, -3.393011", \
+"0.1521316, 0.02060946, -3.255464", \
+"3.449978, 3.322661, 0.05810798");
                 }
             }
             internal_power () {
@@ -217,7 +217,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.07410163;
+            max_capacitance : 0.07410123;
             max_transition : 5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

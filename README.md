@@ -32,7 +32,7 @@ the options of each.
 | `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR`, `--models combined\|older` | one Liberty library per cell and corner, OUT/run_summary.json, and a progress line for every finished table |
 | `piqrit pending` | `[FILE]` | signoff/pending, and a failure where an accuracy gate stands on it |
 | `piqrit report` | `--corner NAME`, `--reference CSV`, `--older CSV`, `--signoff-report JSON`, `--plots DIR`, `--out FILE` | error histograms of the anchors against the kit's tables, from the reference CSVs of the kit configurations, with each anchor's median against its bound and signoff's pooled median against the 10 % and 25 % lines |
-| `piqrit limits` | `PATH...` (libraries or folders) | one line per library and a verdict: each output's transition at its max_capacitance must lie within the last slew index and its max_transition |
+| `piqrit limits` | `PATH...` (libraries or folders) | one line per library and a verdict: each output's transition at its max_capacitance, with the writer's room for single-precision lookup, must lie within the last slew index and its max_transition |
 | `piqrit anchors` | `--kit-run DIR`, `--older-run DIR`, `--pending FILE`, `--written DIR`, `--left-out DIR` | each anchor's median against the kit at every shipped corner and model set, with its bound and verdict; a failure where a written anchor is past its bound or a left-out one is not listed |
 | `piqrit replay` | `--models combined\|older`, `--jobs N`, `--spec FILE`, `--cells DIR`, `--runs DIR`, `LIBRARY...` | one line per replayed table point and a verdict: the middle entry of every delay and transition table, run again in ngspice, within 5 % or 2 ps |
 | `piqrit drift` | see `piqrit drift --help` | reports/kit_drift_ss.md, the anchor's medians against each of the kit's ss_n40C files on both model sets |
