@@ -107,13 +107,23 @@ the bracket, and the cell goes on.
 
 Recovery and removal are not built yet, because they belong to the flip-flop anchor on the pending list.
 
-A probe is decided once Q ends the run within ``SETTLED`` of a rail and has moved by no more than
-``DRIFT`` (a tenth of that band) over the second half of the tail after the last edge. Until then the
-probe is run again with its tail doubled, in at most ``RETRIES`` runs, and a probe that is still undecided
-fails. The table result counts these probes under ``undecided``. The drift condition matters at low VDD,
-where a latch that closes near its hold boundary resolves over tens of nanoseconds. In one hold probe of
-dlxtp_1 at sensor_sleep, Q lay 10 mV above ground and was still rising one wait (5.25 ns) after the close,
-and it reached VDD within 21 ns of the close.
+A probe is decided once Q ends the run within ``SETTLED`` of a rail, has moved by no more than ``DRIFT``
+(a tenth of that band) over the second half of the tail after the last edge, and the latch's storage pair
+holds the same value. The pair is given by ``storage`` in the ``[latch]`` table of the cell description,
+first the internal node that has the polarity of Q and then its complement (a_560_47 and a_713_21 on
+dlxtp_1), and the bench saves both. The pair holds a value once its two nodes end the run more than
+``PAIR_RESOLVED`` of VDD apart, and the sign of the difference gives the value. A pair named the wrong way
+round disagrees with Q in every run, so the first relaxed probe stops the cell. Until the probe is decided
+it is run again with its tail doubled, in at most ``RETRIES`` runs, and a probe that is still undecided
+fails. The rule applies to the relaxed probes as well as to those of the bisection. The table result counts
+the undecided probes under ``undecided``.
+
+Both conditions matter at low VDD, where a latch that closes near its hold boundary resolves over tens of
+nanoseconds. In one hold probe of dlxtp_1 at sensor_sleep, Q lay 10 mV above ground and was still rising
+one wait (5.25 ns) after the close, and it reached VDD within 21 ns of the close. In the hold_fall probe at
+11.81 ns by 11.81 ns with D 183.6 ps after the close, Q stayed inside the band with little drift until the
+first tail ended 25 ns after the close, while the storage pair lay 31 mV apart. Q reached 0 V 73 ns after
+the close, and the longer runs that the pair condition asks for fail the probe.
 
 The setup rule measures push-out from the D edge. A latch that has been open for a long time before D
 arrives is not counted as late. Pulses narrower than their ramp are triangles whose 50 % width is the
@@ -121,7 +131,9 @@ probed width. The bisection stops at 0.5 % of the relaxed delay, and at least 1 
 its bracket is written.
 
 The rules are checked against a positive latch of ideal switches (tests/cases/switch_latch.spice) whose
-storage node is Q, charged through a pass switch with the time constant τ. With steep edges its setup and
+storage node is Q, charged through a pass switch with the time constant τ. Its storage pair is Q and its
+complement through ideal buffers, which hold a value whenever Q lies inside the band, so the known answers
+are those of the rule on Q alone. With steep edges its setup and
 min_pulse_width are τ ln 2 and its hold is −τ ln(1 / (1 − ``HOLD_EXCURSION``)). The test works out the
 exact values for the ramps, the bench load and the switches' hysteresis, and allows 2 % of τ plus the
 bisection step.
@@ -279,27 +291,50 @@ Slew range and max_capacitance
 
 Each corner's slew index must reach the slowest output transition that a cell produces at its
 max_capacitance. A transition past the last index makes STA extrapolate the delay and setup of the pin it
-drives. The corner grids are fixed, so the load is limited instead, as in the kit's own libraries. For each
-output pin the writer takes every rise_transition and fall_transition table of the arcs to that pin and
-forms, at each load, the greatest transition over all slews, arcs and both edges. It writes as
-max_capacitance the largest load at which that greatest transition, linear between loads, equals the last
-slew index, or the last load where it stays within the index. The value is rounded down to 7 significant
-digits. Each row's own interpolant lies below that of the greatest transitions, so the limit is
-conservative. Every output pin carries max_transition equal to the last slew index, as every input pin
-does. A cell-corner whose transition already lies past the last index at the first load is not written,
-and the run names the cell, corner, pin and transition.
+drives. The corner grids are fixed, so the load is limited instead, as in the kit's own libraries. Every
+output pin carries max_transition equal to the last slew index, as every input pin does.
+
+For each output pin the writer takes every rise_transition and fall_transition table of the arcs to that
+pin, with the values, slews and loads as printed at 7 significant digits, because STA reads those. At each
+load it forms the greatest transition over all slews, arcs and both edges, linear between loads. Each row's
+own interpolant lies below that of the greatest transitions. OpenSTA holds tables, loads and limits in
+single precision, so a lookup that lands exactly on the last slew index in exact arithmetic can come out
+one unit of the last place above it and be flagged. The greatest transition at a load C is therefore given
+a room, taken in the load interval from x_low to x_high that holds C::
+
+    room = 2**-20 * (Y + S + D * (1 + (C + x_low + x_high) / (x_high - x_low)))
+
+Here S is the last slew index, Y the largest transition of any row at x_low or x_high, and D the largest
+change of any row across the interval. Each operand and step of the lookup is rounded to within 2**-24 of
+its value, and a first-order count of those roundings at a slew index stays below 6 * 2**-24 times the sum
+in brackets. The written max_capacitance is the largest 7-digit load up to which the greatest transition
+plus its room stays within S, and at an inner load point both adjacent intervals must hold. Where that is
+so up to the last load, the last load rounded down to 7 digits is written. The value is then lowered one
+7-digit step at a time until a load of exactly that value, which OpenSTA holds in farads, does not read
+above the limit, which it holds in library units. On the tables of the committed libraries the rule takes
+5 to 9 ppm off max_capacitance where the slew index binds, and changes nothing where the last load binds. A
+cell-corner whose greatest transition and its room already lie past the last index at the first load is not
+written, and the run names the cell, corner, pin and transition.
 
 ``piqrit limits PATH ...`` checks every .lib file under the given files and folders, and ``make test`` runs
 it on every committed tree (liberty/sky130, liberty/left_out and liberty/older) and on the sample in
-build/liberty/sky130. For each output pin, every row of every
-rise_transition and fall_transition table is interpolated linearly in load at max_capacitance. The result
-must lie within the table's last index_1 and within the pin's max_transition, and max_capacitance must not
-exceed the last index_2. The only allowance is ROUNDING_SLACK in piqrit/limits.py, a relative slack for
-values printed at 7 significant digits. A library also fails when it does not parse, when an output pin
+build/liberty/sky130. For each output pin it computes the writer's bound at max_capacitance from every row
+of the rise_transition and fall_transition tables on one load index, and the bound must lie within the
+smaller of the last index_1 and the pin's max_transition. A load of exactly max_capacitance must also read
+within the limit, and max_capacitance must not exceed the last index_2. No other slack is allowed. A
+library also fails when it does not parse, when it lacks a readable capacitive_load_unit, when an output pin
 lacks max_capacitance or max_transition, when an index or a values row is missing or is not a list of
 numbers, or when its table template is not indexed by input transition and load. A given path that holds
 no .lib file fails as well. The command prints one line per library and a verdict, and exits with status 0
 only when every library passes.
+
+tests/test_sta_limits.py runs OpenSTA (sta/max_limits.tcl) on one instance of the cell of every committed
+library and of libraries written from fixed results. Every input is driven at the last slew index and every
+output loaded with exactly its max_capacitance. The test fails on any max_slew or max_capacitance check
+that report_check_types marks as violated, on any OpenSTA warning or error, and on any arc whose slew from
+report_dcalc lies past max_transition. The arcs are looked up on their own because OpenSTA takes no slew
+into its graph from a latch's D to Q arc. A load one part per million past the load where the greatest
+transition reaches the last slew index must be flagged.
 
 Corners and their libraries
 ---------------------------
@@ -307,11 +342,15 @@ Corners and their libraries
 Both cells are characterized at the six corners of the locked limits file. The low-voltage corners keep
 the geometric slew index of corners/sky130.toml. The shipped corners take the index of the kit's own
 sky130_fd_sc_hd__dlxtp_1 tables at that corner, so that every anchor entry can be compared with a kit
-entry. The output max_capacitance follows from the rule of the section above. The figures below come from
-``make library JOBS=8`` at commit 7fe3a5f (sensor_sleep, sensor_burst, sensor_coldstart and
+entry. The output max_capacitance follows from the rule of the section above. The transients and
+core-minutes below come from ``make library JOBS=8`` at commit 7fe3a5f (sensor_sleep, sensor_burst and
 tt_025C_1v80), from ``piqrit characterize`` of both cells at ff_n40C_1v95 with ``--jobs 5`` on the grid
-of commit 270ff96, and from ``piqrit characterize`` of both cells at ss_n40C_1v28 with ``--jobs 5`` at
-commit 85a7927 while other runs shared the machine, so its core-minutes read high.
+of commit 270ff96, from ``piqrit characterize`` of both cells at ss_n40C_1v28 with ``--jobs 5`` at
+commit 85a7927 while other runs shared the machine, so its core-minutes read high. At sensor_coldstart
+they come from the run that wrote the committed 9-slew libraries of commit 1cb3f33 (``make library
+JOBS=8`` on that tree) for dlxtp_1, and from ``piqrit characterize --cell clock_buffer --corner
+sensor_coldstart --jobs 6`` at that commit for clock_buffer, whose library came out identical. The
+max_capacitance column is that of the committed libraries of commit 1cb3f33.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +364,7 @@ commit 85a7927 while other runs shared the machine, so its core-minutes read hig
      - 4
      - 66 / 0.4
      - 861 / 14.7
-     - 0.09603
+     - 0.09603408
    * - sensor_burst
      - 2
      - 66 / 0.4
@@ -333,14 +372,14 @@ commit 85a7927 while other runs shared the machine, so its core-minutes read hig
      - 0.1602
    * - sensor_coldstart
      - 4
-     - 59 / 0.5
-     - 909 / 38.0
-     - 0.02525
+     - 93 / 2.1
+     - 1036 / 220.6
+     - 0.1602
    * - tt_025C_1v80
      - 1
      - 72 / 0.3
      - 798 / 6.8
-     - 0.1416
+     - 0.1415651
    * - ss_n40C_1v28
      - 2
      - 72 / 0.7
@@ -350,11 +389,14 @@ commit 85a7927 while other runs shared the machine, so its core-minutes read hig
      - 0.5
      - 72 / 0.4
      - 793 / 15.5
-     - 0.1537
+     - 0.1536705
 
-clock_buffer keeps the last load of the index as its max_capacitance everywhere. At sensor_coldstart the
-rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF against a last slew index of 11.81 ns, so Q is
-limited to 25 fF there.
+clock_buffer X keeps the last load of the index as its max_capacitance at every corner. At
+sensor_coldstart the rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF. The corner's slew index
+therefore carries two points past the geometric seven at the same ratio, to 86.55 ns, and Q keeps the last
+load there as well. On the 7-slew grid that ended at 11.81 ns, Q was limited to 25 fF. The 9-slew grid
+gives the corner's constraint index 0.03, 1.612 and 86.55 ns, and its sensor_coldstart tables take the
+templates delay_9x7 and energy_9x7.
 
 Anchors against the kit
 -----------------------
@@ -505,7 +547,8 @@ and no ngspice behind.
 Corner files and cell descriptions are checked when they are read, before any job starts. Every number
 in a corner file must be finite and of a numeric type, and VDD positive. A cell description must list
 its ports in the order of the netlist's ``.subckt`` line, name only existing input pins on an arc's side
-and at least one leakage state, and every state must set each input.
+and at least one leakage state, and every state must set each input. A latch must name its storage pair,
+two different internal nodes of its subcircuit in the netlist.
 
 CI budget
 ---------
