@@ -27,7 +27,7 @@ older_args := $(foreach cell,$(ANCHORS),--cell $(cell)) $(foreach corner,$(OLDER
 job_args := $(if $(JOBS),--jobs $(JOBS))
 drift_args := --spec $(DRIFT_SPEC) --cell sky130_fd_sc_hd__dlxtp_1 $(foreach corner,$(DRIFT_CORNERS),--corner $(corner))
 
-.PHONY: library test unit sample limits signoff older kit replay report corners drift extract clean
+.PHONY: library test unit sample limits signoff older kit replay report corners drift bench extract clean
 
 $(BIN)/piqrit: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -88,6 +88,10 @@ drift: $(BIN)/piqrit extract
 	signoff run $(DRIFT_CONFIG) --only reference || test $$? -eq 1
 	signoff run $(DRIFT_CONFIG) --only reference -D set=older || test $$? -eq 1
 	$(BIN)/piqrit drift
+
+# a benchmark, not a test: dlxtp_1 at sensor_sleep under the corner step and the edge step
+bench: $(BIN)/piqrit extract
+	$(BIN)/python scripts/step_bench.py $(job_args)
 
 test: unit sample limits signoff kit replay
 

@@ -4,8 +4,9 @@ Design review
 Rows DR1 to DR11 are the cases of the design review of the architecture, made before any design work.
 Cases 1 to 4 were filed later from a reading of the plan and the specification, with nothing simulated.
 Cases 5 to 11 came from running the ``piqrit`` command on bad input and interrupting its runs. Rows DR12 to
-DR18 are the cases of the review of the changed plan, and rows DR19 to DR25 those of the review of its
-changed section Kit and corners. Cases 12 to 16 came from running the first cells at
+DR18 are the cases of the review of the changed plan, rows DR19 to DR25 those of the review of its
+changed section Kit and corners, and rows DR26 to DR30 those of the review of the time step for each
+transient. Cases 12 to 16 came from running the first cells at
 the edges of their tables with the project's own benches, and cases 17 and 18 from driving the written
 libraries at their limits in OpenSTA. Each row gives the failing case, its severity,
 the fix taken into the plan, and the test or run that covers it. Where the part is not built yet, the row names its entry in
@@ -205,6 +206,54 @@ signoff/pending instead, and the rule stands in that entry's reason.
        study across the kit's ss_n40C files gives the measured reason, never a gate
      - reports/kit_drift_ss.md (``piqrit drift``) and the row
        ``piqrit_sky130:liberty:sky130_fd_sc_hd__dlxtp_1/ss_n40C_1v28/present`` in signoff/pending
+   * - DR26
+     - constraint and pulse-width points measure no output transition, so the second point of dlxtp_1's
+       setup_rise table at sensor_sleep has no neighbour to take its step from, and a fall back to the
+       corner step saves nothing on 5.18 M of dlxtp_1's 9.37 M steps; a neighbour's transition can also be
+       too long when a table is walked toward smaller loads
+     - high
+     - an arc point guesses its output edge from the points of its table already measured, and a run
+       whose measured edges ask for a shorter step is run once more at that step; constraint and
+       pulse-width probes keep the corner step, because the step study found the final bracket decided
+       another way at a tenth of the probe step at 7 of 90 points with steps set from the relaxed run's
+       output edge, and the sensor_coldstart pulse-width boundary 1.5 % off
+     - tests/test_step.py: ``test_switch_cell_guess_too_long_is_run_again``,
+       ``test_guess_that_was_too_long_is_run_again_at_the_measured_step``; the step study
+   * - DR27
+     - a bracket started from the neighbour's result on a 3 by 3 constraint table took 16 to 18 probes
+       against 12 cold (dlxtp_1 setup_rise at sensor_sleep, neighbouring results 99 to 241 resolutions
+       apart), and a wait inherited from a probe that needed a 168 ns tail doubles the hold_rise table's
+       simulated time
+     - high
+     - bisections start cold, and constraint and pulse probes start every tail from the corner's wait;
+       only arc and input-power points start from the neighbour's wait; the relaxed run is reused where
+       the bisection asks for the same transient
+     - tests/test_constraints.py: ``test_setup_passing_end_reuses_the_relaxed_run``,
+       ``test_pulse_passing_end_reuses_the_relaxed_run``; ``make bench`` transients per table kind
+   * - DR28
+     - the closing enable and the data edges at the fastest slew sit in 20 of 36 constraint points, every
+       pulse-width probe and every GATE to Q run, so a rule over all input ramps keeps the corner step
+       there and saves little
+     - medium
+     - the steep edges that only set the state of a GATE to Q run are carried by ngspice's breakpoints and
+       do not set its step; constraint probes keep the corner step (DR26), so no saving is taken there
+     - the step study's arc part and the CI sample's step count
+   * - DR29
+     - an input-power run switches no output, so its step follows the slow ramp alone: dlxtp_1, GATE when
+       D&Q, sensor_sleep, slew 11.81 ns gave rise_power 2.97516 fJ at 4 ps and 3.09915 fJ at 1.64 ns
+     - high
+     - input-power runs keep the corner step: on the same 11.81 ns ramp a step of 394 ps (the ramp over
+       30) put fall_power 2.0 % high, a step of 39 ps held it, and no ratio was studied over every
+       input-power table for a saving on 0.39 M of the 9.37 M steps; arc energies are held within 1 % of
+       a tenth of the step at the slowest slew and the largest load
+     - the step study's arc part at the slowest point of every arc
+   * - DR30
+     - a probe deck replayed alone has no neighbour, so it runs at the corner's step and wait and can reach
+       another verdict than the failing run
+     - low
+     - the probe deck repeats the last transient with the step and tail that the run used, and each job's
+       result.json records the step of every point and the wait of every arc and input-power point
+     - tests/test_step.py: ``test_replayed_probe_deck_gives_the_same_figures``
    * - 1
      - a latch hold probe in which D rises, Q follows, and D falls back before GATE closes passes a rule
        that only asks whether Q reached a new value, and a removal probe that correctly keeps Q reset

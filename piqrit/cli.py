@@ -4,8 +4,10 @@ import sys
 
 from piqrit import kit
 from piqrit.anchors import anchors_main
+from piqrit.characterize import testbench
 from piqrit.characterize.cells import CELL_DIR, CellError, find_cell
 from piqrit.characterize.run import RUNS_ROOT, SUMMARY, CharacterizeError, characterize
+from piqrit.compare import compare_main
 from piqrit.corners import CORNER_FILE, CornerError, corners_main, load_corners, temperature_flag
 from piqrit.drift import drift_main
 from piqrit.liberty import LIBERTY_ROOT
@@ -24,6 +26,7 @@ COMMANDS = {
     "anchors": "each anchor's median error against the kit at every shipped corner, held to its bound",
     "replay": "one point of every delay and transition table of written libraries, run again in ngspice",
     "drift": "the anchor's medians against the kit's ss_n40C files on both model sets (reports/kit_drift_ss.md)",
+    "compare": "compare two written libraries or folders of them, each table kind held to its bound",
 }
 
 
@@ -44,6 +47,9 @@ def characterize_main(argv):
                         help=f"folder that receives this run's own run folder (default: {RUNS_ROOT})")
     parser.add_argument("--models", default="combined", choices=sorted(kit.MODEL_SETS),
                         help="device model set (default: combined, the set that signoff re-simulates)")
+    parser.add_argument("--step-rule", default="edge", choices=testbench.STEP_RULES,
+                        help="largest ngspice step of each transient: set by its fastest measured edge (edge, the "
+                             "default) or the corner's max_step_ps for every transient (corner), for comparison")
     arguments = parser.parse_args(argv)
     try:
         workers = worker_count(arguments.jobs)
@@ -60,7 +66,7 @@ def characterize_main(argv):
             if flag:
                 print(f"corner {corner.name}: {flag}")
         outcome = characterize(cells, chosen, workers, arguments.out, arguments.spec, arguments.runs,
-                               model_set=arguments.models)
+                               model_set=arguments.models, step_rule=arguments.step_rule)
     except Interrupted as error:
         print(f"piqrit characterize: {error}; libraries finished before it were written whole, "
               f"see {arguments.out}/{SUMMARY}", file=sys.stderr)
@@ -93,7 +99,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     handlers = {"corners": corners_main, "characterize": characterize_main, "pending": pending_main,
                 "report": report_main, "limits": limits_main, "anchors": anchors_main, "replay": replay_main,
-                "drift": drift_main}
+                "drift": drift_main, "compare": compare_main}
     if argv and argv[0] in ("-h", "--help"):
         print(usage())
         return 0

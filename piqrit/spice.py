@@ -83,6 +83,7 @@ class Session:
         self.transcript = open(self.folder / "ngspice.log", "w")
         self.count = 0
         self.transients = 0
+        self.step_count = 0.0
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         self.process = subprocess.Popen(
             [ngspice_path(), "-p", self.deck.name],
@@ -123,6 +124,7 @@ class Session:
             step = max_step * STEP_SHRINK ** attempt
             run = lines + [f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"]
             self.probe_lines = run + [f"wrdata {PROBE_WAVE} {' '.join(vectors)}"]
+            self.step_count += stop / step
             try:
                 self.send(run + [f"wrdata {wave} {' '.join(vectors)}", "destroy all"])
                 break

@@ -337,7 +337,7 @@ class ScriptedBench:
     def level(self, kind, edge):
         return VDD * THRESHOLDS[f"{kind}_threshold_pct_{edge}"] / 100
 
-    def run(self, waves, loads, stop):
+    def run(self, waves, loads, stop, max_step=None):
         self.stops.append(stop)
         close = sum(time for time, _ in waves["GATE"].points[-2:]) / 2
         change = sum(time for time, _ in waves["D"].points[-2:]) / 2
@@ -521,5 +521,42 @@ def test_switch_latch_with_a_swapped_pair_stops_the_cell(tmp_path):
         with pytest.raises(BenchError, match="storage pair settled at the new value"):
             constraints.LatchProbe(bench, "rise", SLEWS[0], SLEWS[0]).reference()
         assert bench.transients == RETRIES
+    finally:
+        bench.close()
+
+
+# relaxed runs reused by the bisection
+
+def test_setup_passing_end_reuses_the_relaxed_run():
+    bench = ScriptedBench(ideal_latch(boundary=0.0, window=0.0))
+    probe = constraints.LatchProbe(bench, "rise", 10e-12, 10e-12)
+    relaxed, reference_delay = probe.reference()
+    runs = len(bench.stops)
+    assert probe.setup_passes(relaxed, reference_delay)
+    assert len(bench.stops) == runs
+    assert probe.setup_passes(relaxed / 2, reference_delay)
+    assert len(bench.stops) == runs + 1
+
+
+def test_probes_at_another_offset_run_again():
+    bench = ScriptedBench(ideal_latch(boundary=0.0, window=0.0))
+    probe = constraints.LatchProbe(bench, "rise", 10e-12, 10e-12)
+    relaxed, reference_delay = probe.reference()
+    runs = len(bench.stops)
+    probe.kept.runs = {(offset * 2, tail): result for (offset, tail), result in probe.kept.runs.items()}
+    assert probe.setup_passes(relaxed, reference_delay)
+    assert len(bench.stops) == runs + 1
+
+
+def test_pulse_passing_end_reuses_the_relaxed_run(tmp_path):
+    bench = testbench.Bench(load_cell(CASES / "switch_latch.toml"), switch_conditions(), tmp_path)
+    try:
+        probe = constraints.PulseProbe(bench, SLEWS[1])
+        relaxed, reference_delay = probe.reference()
+        runs = bench.transients
+        assert probe.passes(relaxed, reference_delay)
+        assert bench.transients == runs
+        assert not probe.passes(0.5 * expected_width(), reference_delay)
+        assert bench.transients == runs + 1
     finally:
         bench.close()

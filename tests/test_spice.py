@@ -67,6 +67,7 @@ class ScriptedSession(spice.Session):
         self.transients = 0
         self.errors = list(errors)
         self.steps = []
+        self.step_count = 0.0
 
     def send(self, lines):
         command = next((line for line in lines if line.startswith("tran ")), None)
@@ -87,6 +88,11 @@ def test_short_step_retry_recovers(tmp_path):
     session.transient({}, 1e-9, 1e-12, ["v(a)"])
     assert session.transients == 1
     assert session.steps[-1] == pytest.approx(1e-12 * spice.STEP_SHRINK ** spice.STEP_RETRIES)
+
+    # every attempt counts its steps, as its tran line in commands.cir does
+    assert session.step_count == pytest.approx(sum(1e-9 / step for step in session.steps))
+    assert session.step_count == pytest.approx(1000 * sum(spice.STEP_SHRINK ** -attempt
+                                                         for attempt in range(spice.STEP_RETRIES + 1)))
 
 
 def test_step_retries_end_after_their_count(tmp_path):

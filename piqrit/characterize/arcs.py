@@ -1,6 +1,7 @@
 from piqrit.characterize import measure
 from piqrit.characterize.energy import settled_energy, state_power
-from piqrit.characterize.testbench import LEAD, SETTLED, BenchError, empty_table, grid_points, run_settled
+from piqrit.characterize.testbench import (LEAD, SETTLED, BenchError, empty_table, grid_points, guessed_step,
+                                          run_settled, stepped)
 from piqrit.characterize.waveform import Pwl
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
@@ -45,6 +46,40 @@ def edge_figures(bench, waves, related, output, edge, load):
     return delay, slew, energy
 
 
+def output_edges_measured(bench, waves, output, edges):
+    """20 to 80 % times of the output's edges in a settled run, as the step rule counts them."""
+    times = []
+    for edge in edges:
+        lower, upper = bench.slew_levels(edge.out_edge)
+        times.append(measure.transition(waves.time, waves.v(output), lower, upper, edge.out_edge, after=edge.start,
+                                        what=f"{output} ({edge.out_edge})"))
+    return times
+
+
+def expected_edge(measured, i, j, loads):
+    """Fastest output edge expected at point (i, j) from the points of its table already measured, or None at
+    the first point.
+
+    The point one slew faster at the same load comes first, because a slower input seldom makes a faster
+    output. In the first row the edge is extrapolated along the load axis, never below the last point's.
+    """
+    def known(row, column):
+        value = measured[row][column]
+        if value is None:
+            raise BenchError(f"no output edge measured at point ({row}, {column}) to guess point ({i}, {j}) from")
+        return value
+
+    if i > 0:
+        return known(i - 1, j)
+    if j >= 2:
+        last, before = known(i, j - 1), known(i, j - 2)
+        slope = (last - before) / (loads[j - 1] - loads[j - 2])
+        return max(last, last + slope * (loads[j] - loads[j - 1]))
+    if j == 1:
+        return known(i, 0)
+    return None
+
+
 def unsettled(waves, output, edges, load):
     """Why the run is too short, or None: each output must reach its rail and each energy window close."""
     for edge in edges:
@@ -80,8 +115,10 @@ def combinational_table(bench, arc, leakage):
     low, high = (state_power(cell, leakage, levels[level]) for level in (0, 1))
 
     waits = [conditions.wait] * columns
+    measured, steps = empty_table(rows, columns), empty_table(rows, columns)
     for i, j, slew, load in grid_points(conditions):
         ramp_rise, ramp_fall = bench.ramp(slew, "rise"), bench.ramp(slew, "fall")
+        guess = guessed_step(conditions, [slew, expected_edge(measured, i, j, conditions.loads)])
 
         def point(wait):
             related = Pwl(0.0)
@@ -93,20 +130,28 @@ def combinational_table(bench, arc, leakage):
             waves_in = {arc.related: related}
             for pin, value in arc.side.items():
                 waves_in[pin] = Pwl(value * bench.vdd)
-            waves = bench.run(waves_in, {arc.output: load}, stop)
             rise_start, fall_start = middle_rise - ramp_rise / 2, middle_fall - ramp_fall / 2
             edges = (Edge("rise", first, rise_start, middle_rise, fall_start, low, high),
                      Edge("fall", second, fall_start, middle_fall, stop, high, low))
-            return (waves, edges, stop), unsettled(waves, arc.output, edges, load)
 
-        (waves, edges, stop), waits[j] = run_settled(
+            def run(step):
+                waves = bench.run(waves_in, {arc.output: load}, stop, step)
+                reason = unsettled(waves, arc.output, edges, load)
+                timed = None if reason else [slew] + output_edges_measured(bench, waves, arc.output, edges)
+                return (waves, reason, timed), timed
+
+            (waves, reason, timed), step = stepped(run, guess, conditions)
+            return (waves, edges, stop, step, timed), reason
+
+        (waves, edges, stop, steps[i][j], timed), waits[j] = run_settled(
             point, waits[j], f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F")
+        measured[i][j] = min(timed[1:])
         rise_start, fall_start = edges[0].start, edges[1].start
         store(tables, i, j, bench, waves, arc, edges, load)
         if i == rows // 2 and j == 0:
             capacitance = {"rise": waves.charge(arc.related, rise_start, fall_start) / bench.vdd,
                            "fall": -waves.charge(arc.related, fall_start, stop) / bench.vdd}
-    return {"tables": tables, "capacitance": {arc.related: capacitance}, "waits": waits}
+    return {"tables": tables, "capacitance": {arc.related: capacitance}, "waits": waits, "max_step": steps}
 
 
 def enable_table(bench, arc, leakage):
@@ -128,11 +173,14 @@ def enable_table(bench, arc, leakage):
 
     steep = bench.ramp(conditions.slews[0])
     waits = [conditions.wait] * columns
+    measured, steps = empty_table(rows, columns), empty_table(rows, columns)
     for i, j, slew, load in grid_points(conditions):
         ramp = bench.ramp(slew)
+        guess = guessed_step(conditions, [slew, expected_edge(measured, i, j, conditions.loads)])
 
         def point(wait):
-            # only the opening edges are measured, so the enable closes on the steepest slew
+            # only the opening edges are measured, so the enable closes on the steepest slew, and the steep
+            # edges that only set the state are left to ngspice's breakpoints and do not set the step
             enable, data = Pwl(bench.vdd), Pwl(0.0)
             close_first = LEAD + steep
             enable.ramp_at(close_first, steep, 0.0)
@@ -147,20 +195,27 @@ def enable_table(bench, arc, leakage):
             open_fall = data_fall + steep / 2 + wait + ramp / 2
             enable.ramp_at(open_fall, ramp, bench.vdd)
             stop = open_fall + ramp / 2 + wait
-            waves = bench.run({latch.enable: enable, latch.data_in: data}, {arc.output: load}, stop)
             edges = (Edge("rise", "rise", open_rise - ramp / 2, open_rise, close_second - steep / 2,
                           closed_rise, open_rise_state),
                      Edge("rise", "fall", open_fall - ramp / 2, open_fall, stop, closed_fall, open_fall_state))
-            reason = unsettled(waves, arc.output, edges, load)
-            if reason is None and not waves.settled(arc.output, data_rise - steep / 2, False):
-                reason = f"{arc.output} is not low before the data rises"
-            return (waves, edges, close_second, data_fall), reason
 
-        (waves, edges, close_second, data_fall), waits[j] = run_settled(
+            def run(step):
+                waves = bench.run({latch.enable: enable, latch.data_in: data}, {arc.output: load}, stop, step)
+                reason = unsettled(waves, arc.output, edges, load)
+                if reason is None and not waves.settled(arc.output, data_rise - steep / 2, False):
+                    reason = f"{arc.output} is not low before the data rises"
+                timed = None if reason else [slew] + output_edges_measured(bench, waves, arc.output, edges)
+                return (waves, reason, timed), timed
+
+            (waves, reason, timed), step = stepped(run, guess, conditions)
+            return (waves, edges, close_second, data_fall, step, timed), reason
+
+        (waves, edges, close_second, data_fall, steps[i][j], timed), waits[j] = run_settled(
             point, waits[j], f"{cell.name} {arc.related} to {arc.output} at slew {slew:.4g} s load {load:.4g} F")
+        measured[i][j] = min(timed[1:])
         store(tables, i, j, bench, waves, arc, edges, load)
         if i == rows // 2 and j == 0:
             close_start = close_second - steep / 2
             capacitance = {"rise": waves.charge(arc.related, edges[0].start, close_start) / bench.vdd,
                            "fall": -waves.charge(arc.related, close_start, data_fall - steep / 2) / bench.vdd}
-    return {"tables": tables, "capacitance": {arc.related: capacitance}, "waits": waits}
+    return {"tables": tables, "capacitance": {arc.related: capacitance}, "waits": waits, "max_step": steps}

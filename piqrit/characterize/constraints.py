@@ -162,10 +162,15 @@ class LatchProbe:
         self.load = bench.conditions.loads[0]
         self.wait = bench.conditions.wait
         self.level = bench.level("output", data_edge)
+        self.step = bench.conditions.max_step
+        self.kept = Kept()
         self.undecided = 0
 
     def simulate(self, offset, tail):
         """offset is the data midpoint after the enable's closing midpoint (negative before it)."""
+        return self.kept.get((offset, tail), lambda: self.run(offset, tail))
+
+    def run(self, offset, tail):
         span = (self.enable_ramp + self.data_ramp) / 2
         close = LEAD + span + max(-offset, 0.0)
         change = close + offset
@@ -174,7 +179,7 @@ class LatchProbe:
         data.ramp_at(change, self.data_ramp, self.new)
         stop = max(close, change) + span + tail
         waves = self.bench.run({self.latch.enable: enable, self.latch.data_in: data},
-                               {self.latch.output: self.load}, stop)
+                               {self.latch.output: self.load}, stop, self.step)
         return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), change
 
     def passes(self, offset, judge):
@@ -186,8 +191,9 @@ class LatchProbe:
     def reference(self):
         """Data to output delay with the latch transparent long enough."""
         offset = -(self.enable_ramp + self.data_ramp) - 2 * self.wait
-        delay = relaxed_delay(self.simulate, offset, self.wait, self.vdd, self.level, self.data_edge,
-                              f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge")
+        with self.kept:
+            delay = relaxed_delay(self.simulate, offset, self.wait, self.vdd, self.level, self.data_edge,
+                                  f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge")
         return offset, delay
 
     def setup_passes(self, offset, reference_delay):
@@ -200,6 +206,30 @@ class LatchProbe:
         def judge(time, output, pair, change, tail):
             return hold_verdict(time, output, pair, self.vdd, tail, self.data_edge)
         return self.passes(offset, judge)
+
+
+class Kept:
+    """Transients of a relaxed reference, which the bisection reuses where it asks for the same run."""
+
+    def __init__(self):
+        self.runs = {}
+        self.keeping = False
+
+    def __enter__(self):
+        self.keeping = True
+        return self
+
+    def __exit__(self, *exc):
+        self.keeping = False
+        return False
+
+    def get(self, key, run):
+        if key in self.runs:
+            return self.runs[key]
+        result = run()
+        if self.keeping:
+            self.runs[key] = result
+        return result
 
 
 def judge_run(simulate, value, judge):
@@ -230,7 +260,7 @@ def constraint_table(bench, kind, data_edge):
     """setup or hold of the data pin against the closing enable edge, by bisection on the offset."""
     conditions = bench.conditions
     slews = constraint_slews(conditions)
-    table = empty_table(3, 3)
+    table, steps = empty_table(3, 3), empty_table(3, 3)
     probes = undecided = 0
     for i, enable_slew in enumerate(slews):
         for j, data_slew in enumerate(slews):
@@ -253,53 +283,76 @@ def constraint_table(bench, kind, data_edge):
                                  f"data slew {data_slew}: {error}") from None
             probes += 1
             undecided += probe.undecided
-    return {"tables": {f"{kind}_{data_edge}": table}, "points": probes, "undecided": undecided}
+            steps[i][j] = probe.step
+    return {"tables": {f"{kind}_{data_edge}": table}, "points": probes, "undecided": undecided, "max_step": steps}
+
+
+class PulseProbe:
+    """A high pulse on the enable of a positive latch that holds new data at its input."""
+
+    def __init__(self, bench, slew):
+        self.bench = bench
+        self.latch = bench.cell.latch
+        self.vdd = bench.vdd
+        self.slew = slew
+        self.ramp = bench.ramp(slew)
+        self.steep = bench.ramp(bench.conditions.slews[0])
+        self.load = bench.conditions.loads[0]
+        self.wait = bench.conditions.wait
+        self.level = bench.level("output", "rise")
+        self.step = bench.conditions.max_step
+        self.kept = Kept()
+        self.undecided = 0
+
+    def simulate(self, width, tail):
+        return self.kept.get((width, tail), lambda: self.run(width, tail))
+
+    def run(self, width, tail):
+        enable, data = Pwl(self.vdd), Pwl(0.0)
+        close = LEAD + self.ramp
+        enable.ramp_at(close, self.ramp, 0.0)
+        change = close + self.ramp / 2 + self.wait + self.steep / 2
+        data.ramp_at(change, self.steep, self.vdd)
+        opening = change + self.steep / 2 + self.wait + self.ramp / 2
+        enable.pulse(opening, width, self.ramp, self.vdd, 0.0)
+        stop = opening + max(width, 0.0) + self.ramp + tail
+        waves = self.bench.run({self.latch.enable: enable, self.latch.data_in: data}, {self.latch.output: self.load},
+                               stop, self.step)
+        return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), opening
+
+    def reference(self):
+        """A pulse wide enough to load the data, and its enable-to-output delay."""
+        relaxed = self.ramp + 2 * self.wait
+        with self.kept:
+            delay = relaxed_delay(self.simulate, relaxed, self.wait, self.vdd, self.level, "rise",
+                                  f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew}")
+        return relaxed, delay
+
+    def passes(self, width, reference_delay):
+        def judge(time, output, pair, opening, tail):
+            return arrival_verdict(time, output, pair, self.vdd, tail, "rise", self.level, opening,
+                                   reference_delay)
+
+        verdict = extended(judge_run(self.simulate, width, judge), self.wait)
+        if verdict == UNDECIDED:
+            self.undecided += 1
+        return verdict == PASS
 
 
 def pulse_width_table(bench):
     """Shortest high pulse on the enable that still loads new data with at most the allowed push-out."""
-    conditions = bench.conditions
-    latch = bench.cell.latch
-    steep = bench.ramp(conditions.slews[0])
-    level = bench.level("output", "rise")
-    wait = conditions.wait
-    widths = []
+    widths, steps = [], []
     undecided = 0
-    for slew in constraint_slews(conditions):
-        ramp = bench.ramp(slew)
-
-        def simulate(width, tail):
-            enable, data = Pwl(bench.vdd), Pwl(0.0)
-            close = LEAD + ramp
-            enable.ramp_at(close, ramp, 0.0)
-            change = close + ramp / 2 + wait + steep / 2
-            data.ramp_at(change, steep, bench.vdd)
-            opening = change + steep / 2 + wait + ramp / 2
-            enable.pulse(opening, width, ramp, bench.vdd, 0.0)
-            stop = opening + max(width, 0.0) + ramp + tail
-            waves = bench.run({latch.enable: enable, latch.data_in: data}, {latch.output: conditions.loads[0]}, stop)
-            return waves.time, waves.v(latch.output), storage_pair(waves, latch), opening
-
-        relaxed = ramp + 2 * wait
-        reference_delay = relaxed_delay(simulate, relaxed, wait, bench.vdd, level, "rise",
-                                        f"{bench.cell.name}: a relaxed enable pulse at slew {slew}")
+    for slew in constraint_slews(bench.conditions):
+        probe = PulseProbe(bench, slew)
+        relaxed, reference_delay = probe.reference()
         step = resolution(reference_delay)
-
-        def judge(time, output, pair, opening, tail):
-            return arrival_verdict(time, output, pair, bench.vdd, tail, "rise", level, opening,
-                                   reference_delay)
-
-        def passes(width):
-            nonlocal undecided
-            verdict = extended(judge_run(simulate, width, judge), wait)
-            if verdict == UNDECIDED:
-                undecided += 1
-            return verdict == PASS
-
         try:
-            bracket = bisect(passes, passing=relaxed, failing=0.0, resolution=step,
-                             halvings=halvings(relaxed, step))
+            bracket = bisect(lambda width: probe.passes(width, reference_delay), passing=relaxed, failing=0.0,
+                             resolution=step, halvings=halvings(relaxed, step))
         except BisectionError as error:
             raise BenchError(f"{bench.cell.name} pulse width at slew {slew}: {error}") from None
         widths.append(bracket.passing)
-    return {"tables": {"min_pulse_width_high": widths}, "undecided": undecided}
+        steps.append(probe.step)
+        undecided += probe.undecided
+    return {"tables": {"min_pulse_width_high": widths}, "undecided": undecided, "max_step": steps}

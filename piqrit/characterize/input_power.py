@@ -41,6 +41,7 @@ def input_power_table(bench, entry, leakage):
     steep = bench.ramp(conditions.slews[0])
     tables = {"rise_power": [None] * len(conditions.slews), "fall_power": [None] * len(conditions.slews)}
     wait = conditions.wait
+    waits = []
     for index, slew in enumerate(conditions.slews):
 
         def point(wait):
@@ -64,7 +65,10 @@ def input_power_table(bench, entry, leakage):
                 windows.append((edge, start, middle))
                 start = middle + ramp / 2 + wait
             stop = start
-            waves = bench.run(waves_in, {}, stop)
+
+            # no output edge bounds the step here, and a slow ramp run at its own step read 4 % high, so these
+            # runs keep the corner's step
+            waves = bench.run(waves_in, {}, stop, bench.conditions.max_step)
 
             moved = still_outputs(bench, waves, windows[0][1])
             if moved is not None:
@@ -79,6 +83,8 @@ def input_power_table(bench, entry, leakage):
             return figures, None if closed else "an energy window had not closed"
 
         figures, wait = run_settled(point, wait, f"{cell.name}: {entry.pin} when {entry.when} at slew {slew:.4g} s")
+        waits.append(wait)
         for edge, energy in figures.items():
             tables[f"{edge}_power"][index] = energy
-    return {"input_power": {"pin": entry.pin, "when": entry.when, "tables": tables}}
+    return {"input_power": {"pin": entry.pin, "when": entry.when, "tables": tables}, "waits": waits,
+            "max_step": [conditions.max_step] * len(conditions.slews)}

@@ -54,13 +54,13 @@ def settle_wait(vdd):
     return 0.5e-9 * (1.8 / vdd) ** 4
 
 
-def conditions_for(corner, thresholds, model_set="combined"):
+def conditions_for(corner, thresholds, model_set="combined", step_rule="edge"):
     return testbench.Conditions(
         corner=corner.name, section=corner.process, vdd=corner.vdd, temp=corner.temp,
         thresholds=thresholds, slews=tuple(value * 1e-9 for value in corner.slews_ns),
         loads=tuple(value * 1e-12 for value in corner.loads_pf), max_step=corner.max_step_ps * 1e-12,
         wait=settle_wait(corner.vdd) if corner.first_wait_ns is None else corner.first_wait_ns * 1e-9,
-        models=str(kit.model_library(model_set)))
+        models=str(kit.model_library(model_set)), step_rule=step_rule)
 
 
 def tables_of(cell):
@@ -119,7 +119,9 @@ def run_job(job):
                                 f"ngspice {probe.name}") from None
     finally:
         bench.close()
+    result["table"] = job.table
     result["transients"] = bench.transients
+    result["steps"] = round(bench.steps)
     result["seconds"] = time.monotonic() - started
     (job.folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
@@ -127,9 +129,10 @@ def run_job(job):
 
 def merge(results):
     merged = {"arcs": {}, "constraints": {}, "capacitance": {}, "leakage": {}, "pulse": {}, "input_power": {},
-              "transients": 0, "seconds": 0.0, "undecided": 0}
+              "transients": 0, "steps": 0, "seconds": 0.0, "undecided": 0}
     for table, result in results.items():
         merged["transients"] += result["transients"]
+        merged["steps"] += result["steps"]
         merged["undecided"] += result.get("undecided", 0)
         merged["seconds"] += result["seconds"]
         kind = table.split(":")[0]
@@ -201,7 +204,7 @@ class Outcome:
 
 
 def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, stream=sys.stderr,
-                 model_set="combined"):
+                 model_set="combined", step_rule="edge"):
     """Characterize every cell at every corner, writing each cell-corner library once all its jobs succeed.
 
     A cell-corner with a failed job is not written, so its earlier library stays as it was.
@@ -220,7 +223,7 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
     # the energy benches subtract the leakage table, so every leakage job runs first
     first, later = [], []
     for corner in corners:
-        conditions = conditions_for(corner, thresholds, model_set)
+        conditions = conditions_for(corner, thresholds, model_set, step_rule)
         for cell in cells:
             for table in tables_of(cell):
                 folder = run_folder / cell.name / corner.name / job_folder_name(table)
@@ -251,6 +254,8 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
         command = f"piqrit characterize --cell {cell.name} --corner {corner.name} --spec {spec}"
         if model_set != "combined":
             command += f" --models {model_set}"
+        if step_rule != "edge":
+            command += f" --step-rule {step_rule}"
         try:
             text = write_library(cell, corner, header, merged, command)
         except LibertyError as error:
@@ -259,7 +264,7 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
         path = library_path(cell.name, corner.name, out_root)
         write_whole(text, path)
         outcome.written[key] = {"library": str(path), "transients": merged["transients"],
-                                "core_seconds": round(merged["seconds"], 1),
+                                "steps": merged["steps"], "core_seconds": round(merged["seconds"], 1),
                                 "undecided_probes": merged["undecided"]}
         print(f"wrote {path} ({merged['transients']} transients, {merged['seconds'] / 60:.1f} core-minutes)",
               file=stream, flush=True)

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,6 +8,12 @@ from piqrit.characterize import measure
 LEAD = 20e-12
 SETTLED = 0.02
 RETRIES = 6
+
+# an arc point's largest step is its fastest measured edge (20 to 80 % time) over this ratio, and never shorter
+# than the corner's max_step; constraint, pulse-width and input-power runs keep the corner's step (the step
+# study in the reference manual's chapter Characterization)
+STEP_RATIO = 48
+STEP_RULES = ("edge", "corner")
 
 
 class BenchError(RuntimeError):
@@ -25,6 +32,7 @@ class Conditions:
     max_step: float
     wait: float
     models: str
+    step_rule: str = "edge"
 
 
 def full_ramp(slew, thresholds, edge="rise"):
@@ -32,6 +40,47 @@ def full_ramp(slew, thresholds, edge="rise"):
     lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100
     upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100
     return slew * thresholds["slew_derate_from_library"] / (upper - lower)
+
+
+def edge_step(conditions, edges):
+    """Largest ngspice step of a transient whose measured edges have these 20 to 80 % times (s).
+
+    Under the corner rule every transient takes the corner's max_step, which serves as a floor otherwise.
+    """
+    edges = list(edges)
+    if not edges:
+        raise BenchError("a transient needs at least one measured edge to set its step")
+    for edge in edges:
+        if isinstance(edge, bool) or not isinstance(edge, (int, float)) or not 0 < edge < math.inf:
+            raise BenchError(f"a measured edge of {edge!r} s cannot set a step")
+    if conditions.step_rule not in STEP_RULES:
+        raise BenchError(f"unknown step rule {conditions.step_rule!r}, not one of {', '.join(STEP_RULES)}")
+    if conditions.step_rule == "corner":
+        return conditions.max_step
+    return max(conditions.max_step, min(edges) / STEP_RATIO)
+
+
+def guessed_step(conditions, edges):
+    """Step for known input edges and the output edges guessed so far; with no guess yet, the corner's step."""
+    edges = list(edges)
+    if not edges or None in edges:
+        return conditions.max_step
+    return edge_step(conditions, edges)
+
+
+def stepped(run, step, conditions):
+    """run(step) gives a result and the edges that the run measured, or None where it measured none.
+
+    A run whose measured edges ask for a shorter step than it had is run once more at that step, so a guess
+    that was too long costs one run and never accuracy.
+    """
+    result, edges = run(step)
+    if edges:
+        needed = edge_step(conditions, edges)
+        if needed < step:
+            result, _ = run(needed)
+            return result, needed
+    return result, step
 
 
 def source_name(pin):
@@ -77,6 +126,10 @@ class Bench:
     def transients(self):
         return self.session.transients
 
+    @property
+    def steps(self):
+        return self.session.step_count
+
     def ramp(self, slew, edge="rise"):
         return full_ramp(slew, self.thresholds, edge)
 
@@ -97,7 +150,7 @@ class Bench:
                 points += [stop * 1.01, points[-1]]
             sources[source_name(pin)] = points
         alters = [f"alter {load_name(pin)} = {loads.get(pin, 1e-18):.9g}" for pin in self.cell.outputs]
-        step = max_step or self.conditions.max_step
+        step = self.conditions.max_step if max_step is None else max_step
         wave = self.session.transient(sources, stop, step, self.vectors, alters)
         return Waves(wave, self.vdd)
 

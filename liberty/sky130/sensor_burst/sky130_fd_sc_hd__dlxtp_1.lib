@@ -230,44 +230,44 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("1.119773, 1.142456, 1.198984, 1.34318, 1.715746, 2.685529, 5.217281", \
 "1.136715, 1.159398, 1.215925, 1.36012, 1.732684, 2.702467, 5.234221", \
-"1.179061, 1.201744, 1.258271, 1.402466, 1.775025, 2.744807, 5.276566", \
-"1.289027, 1.311711, 1.368239, 1.512434, 1.88499, 2.854775, 5.386533", \
-"1.519358, 1.54204, 1.598568, 1.742763, 2.11532, 3.085104, 5.616862", \
-"1.981502, 2.004186, 2.060711, 2.204907, 2.577464, 3.547246, 6.079006", \
-"2.87922, 2.901899, 2.958431, 3.102626, 3.475183, 4.444963, 6.976723");
+"1.179061, 1.201744, 1.258271, 1.402471, 1.775051, 2.744831, 5.27659", \
+"1.289027, 1.311711, 1.368239, 1.512445, 1.885098, 2.85504, 5.386798", \
+"1.519358, 1.54204, 1.598568, 1.74277, 2.115406, 3.085706, 5.618352", \
+"1.981502, 2.004186, 2.060711, 2.204916, 2.577507, 3.547475, 6.079821", \
+"2.87922, 2.901899, 2.958431, 3.102629, 3.475221, 4.445221, 6.978518");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.6842865, 0.6962112, 0.7207796, 0.7696077, 0.8741848, 1.127748, 1.787838", \
 "0.7010688, 0.7129934, 0.7375625, 0.7863903, 0.8909575, 1.144521, 1.804614", \
-"0.7487428, 0.7606674, 0.7852351, 0.834063, 0.9386175, 1.192618, 1.85227", \
-"0.8778564, 0.889781, 0.9143498, 0.9631778, 1.067705, 1.321694, 1.98134", \
-"1.217093, 1.229018, 1.253587, 1.302415, 1.406884, 1.660847, 2.32048", \
-"1.99833, 2.010252, 2.034822, 2.084055, 2.188134, 2.442167, 3.101896", \
-"3.629081, 3.641005, 3.665577, 3.714429, 3.818532, 4.072684, 4.73261");
+"0.7487428, 0.7606674, 0.7852351, 0.8340537, 0.9386002, 1.1926, 1.852252", \
+"0.8778564, 0.889781, 0.9143498, 0.9631772, 1.067705, 1.321694, 1.981338", \
+"1.217093, 1.229018, 1.253587, 1.302421, 1.406948, 1.661242, 2.321442", \
+"1.99833, 2.010252, 2.034822, 2.084076, 2.188205, 2.442503, 3.104689", \
+"3.629081, 3.641005, 3.665577, 3.714449, 3.818604, 4.072908, 4.733813");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.07864223, 0.1057478, 0.178818, 0.3743357, 0.8890287, 2.238883, 5.770637", \
 "0.07863853, 0.1057438, 0.1788172, 0.3743348, 0.8890285, 2.238883, 5.770637", \
-"0.07863871, 0.105744, 0.1788172, 0.3743348, 0.8890288, 2.238883, 5.770637", \
-"0.0786439, 0.1057492, 0.1788178, 0.3743358, 0.8890283, 2.238883, 5.770637", \
-"0.07864493, 0.1057508, 0.1788167, 0.3743359, 0.8890288, 2.238883, 5.770637", \
-"0.07865153, 0.1057547, 0.1788234, 0.3743388, 0.8890296, 2.238883, 5.770637", \
-"0.078655, 0.1057545, 0.1788216, 0.3743389, 0.8890311, 2.238884, 5.770637");
+"0.07863871, 0.105744, 0.1788172, 0.3743362, 0.8890293, 2.238881, 5.770636", \
+"0.0786439, 0.1057492, 0.1788178, 0.3743365, 0.8890286, 2.238873, 5.770631", \
+"0.07864493, 0.1057508, 0.1788167, 0.3743374, 0.8890291, 2.238874, 5.77062", \
+"0.07865153, 0.1057547, 0.1788234, 0.3743401, 0.889029, 2.238875, 5.770616", \
+"0.078655, 0.1057545, 0.1788216, 0.3743409, 0.8890342, 2.238874, 5.770637");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.04624096, 0.05434015, 0.07334838, 0.1188389, 0.2376667, 0.5662338, 1.445432", \
 "0.04624706, 0.05434469, 0.07335319, 0.1188383, 0.2376668, 0.5662338, 1.445433", \
-"0.04623567, 0.05434203, 0.07334886, 0.118838, 0.2376668, 0.5662337, 1.445433", \
-"0.04624415, 0.05434063, 0.0733509, 0.1188388, 0.2376657, 0.5662333, 1.445433", \
-"0.04624845, 0.05434785, 0.07335443, 0.1188398, 0.2376671, 0.5662327, 1.445433", \
-"0.04627041, 0.05437375, 0.07337677, 0.1188515, 0.2376733, 0.5662343, 1.445433", \
-"0.04634045, 0.05444539, 0.07343572, 0.1189005, 0.2376954, 0.5662395, 1.445433");
+"0.04623567, 0.05434203, 0.07334886, 0.1188447, 0.2376746, 0.5662354, 1.445433", \
+"0.04624415, 0.05434063, 0.0733509, 0.11885, 0.2377016, 0.5662464, 1.44544", \
+"0.04624845, 0.05434785, 0.07335443, 0.1188542, 0.237704, 0.5662778, 1.445484", \
+"0.04627041, 0.05437375, 0.07337677, 0.118871, 0.2377212, 0.5662984, 1.445623", \
+"0.04634045, 0.05444539, 0.07343572, 0.118908, 0.2377247, 0.5663038, 1.445558");
                 }
             }
             internal_power () {
@@ -277,22 +277,22 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.009859826, 0.00988247, 0.009922502, 0.009983884, 0.01007287, 0.01013594, 0.01018311", \
 "0.009830492, 0.009853134, 0.009893161, 0.009954535, 0.01004338, 0.01010645, 0.01015371", \
-"0.009756701, 0.009779342, 0.009819367, 0.009880739, 0.009969419, 0.01004356, 0.01007981", \
-"0.009652484, 0.009675124, 0.009715151, 0.009776522, 0.009865092, 0.009939154, 0.009975384", \
-"0.009552281, 0.009574922, 0.009614945, 0.00967633, 0.00976439, 0.009838305, 0.009874447", \
-"0.009475222, 0.009497854, 0.009537825, 0.009609556, 0.009686048, 0.00975936, 0.00979528", \
-"0.009429951, 0.009452485, 0.009492573, 0.009553894, 0.009630383, 0.009702258, 0.009737464");
+"0.009756701, 0.009779342, 0.009819367, 0.009880497, 0.009969128, 0.01004314, 0.01007942", \
+"0.009652484, 0.009675124, 0.009715151, 0.009776475, 0.009865073, 0.009939565, 0.009975703", \
+"0.009552281, 0.009574922, 0.009614945, 0.009676286, 0.009764246, 0.009837482, 0.009872645", \
+"0.009475222, 0.009497854, 0.009537825, 0.009609488, 0.009685433, 0.009754441, 0.009756394", \
+"0.009429951, 0.009452485, 0.009492573, 0.00955387, 0.009630226, 0.009701656, 0.009735536");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.01243949, 0.01248312, 0.01255092, 0.01261206, 0.01266287, 0.01266423, 0.01270721", \
 "0.01237661, 0.01242024, 0.01248804, 0.01254919, 0.01259977, 0.01260116, 0.01264404", \
-"0.01230668, 0.01235031, 0.01241811, 0.01247925, 0.01252936, 0.01255426, 0.01257336", \
-"0.01224527, 0.0122889, 0.0123567, 0.01241783, 0.01246685, 0.01249126, 0.01251012", \
-"0.01218556, 0.01222919, 0.01229697, 0.01235809, 0.01240493, 0.01242828, 0.0124466", \
-"0.01212111, 0.01216444, 0.01223177, 0.01231276, 0.01233639, 0.01235799, 0.01237538", \
-"0.01207017, 0.01211279, 0.01217915, 0.01224073, 0.01226597, 0.01228456, 0.01229959");
+"0.01230668, 0.01235031, 0.01241811, 0.01247896, 0.01252886, 0.01255382, 0.01257295", \
+"0.01224527, 0.0122889, 0.0123567, 0.01241767, 0.01246538, 0.01248874, 0.01250789", \
+"0.01218556, 0.01222919, 0.01229697, 0.01235805, 0.01240502, 0.01243026, 0.01245211", \
+"0.01212111, 0.01216444, 0.01223177, 0.01231284, 0.01233608, 0.01235654, 0.01237022", \
+"0.01207017, 0.01211279, 0.01217915, 0.01224081, 0.01226581, 0.01228358, 0.01229732");
                 }
             }
             timing () {
@@ -304,44 +304,44 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("1.023069, 1.045865, 1.102464, 1.24667, 1.619262, 2.589469, 5.12139", \
 "1.040567, 1.063364, 1.119962, 1.264168, 1.63676, 2.606965, 5.138892", \
-"1.083454, 1.106249, 1.16285, 1.307055, 1.680002, 2.649835, 5.181743", \
-"1.195269, 1.218066, 1.27467, 1.418875, 1.791781, 2.761614, 5.293496", \
-"1.451506, 1.474302, 1.530903, 1.675108, 2.047998, 3.01797, 5.54971", \
-"1.981226, 2.004026, 2.060627, 2.205087, 2.57767, 3.547631, 6.079381", \
-"3.053048, 3.075851, 3.132458, 3.276645, 3.649211, 4.619135, 7.150905");
+"1.083454, 1.106249, 1.16285, 1.306986, 1.679894, 2.649727, 5.181632", \
+"1.195269, 1.218066, 1.27467, 1.41882, 1.791466, 2.760979, 5.292899", \
+"1.451506, 1.474302, 1.530903, 1.675087, 2.047511, 3.016364, 5.546658", \
+"1.981226, 2.004026, 2.060627, 2.205089, 2.577204, 3.545863, 6.071294", \
+"3.053048, 3.075851, 3.132458, 3.276596, 3.648917, 4.617691, 7.144417");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.812009, 0.8240693, 0.8487846, 0.8977245, 1.001851, 1.255517, 1.914906", \
 "0.8292069, 0.8412679, 0.8659852, 0.9149238, 1.019051, 1.272715, 1.932105", \
-"0.8729443, 0.8850052, 0.9097214, 0.9586613, 1.062876, 1.316447, 1.975837", \
-"0.9877425, 0.9998039, 1.024521, 1.073461, 1.177669, 1.431239, 2.090624", \
-"1.248148, 1.26021, 1.284926, 1.333867, 1.438051, 1.691685, 2.350988", \
-"1.778235, 1.790298, 1.815017, 1.863985, 1.968114, 2.221729, 2.881018", \
-"2.843014, 2.855079, 2.8798, 2.928744, 3.032876, 3.286457, 3.945725");
+"0.8729443, 0.8850052, 0.9097214, 0.9586424, 1.062847, 1.316416, 1.97581", \
+"0.9877425, 0.9998039, 1.024521, 1.073458, 1.177687, 1.43126, 2.090641", \
+"1.248148, 1.26021, 1.284926, 1.333875, 1.438118, 1.692157, 2.352302", \
+"1.778235, 1.790298, 1.815017, 1.864003, 1.968214, 2.222102, 2.883565", \
+"2.843014, 2.855079, 2.8798, 2.928745, 3.032938, 3.28682, 3.947974");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.07903719, 0.1061203, 0.1790029, 0.3743402, 0.8890238, 2.238883, 5.770637", \
 "0.07903314, 0.1061131, 0.1790028, 0.374339, 0.8890234, 2.238883, 5.770637", \
-"0.07903815, 0.1061194, 0.1790014, 0.3743399, 0.8890233, 2.238883, 5.770637", \
-"0.07903349, 0.1061165, 0.1790041, 0.3743397, 0.8890227, 2.238883, 5.770637", \
-"0.07904143, 0.1061246, 0.1790062, 0.3743408, 0.8890235, 2.238883, 5.770637", \
-"0.07906413, 0.1061416, 0.1790214, 0.3743466, 0.889025, 2.238883, 5.770637", \
-"0.07907065, 0.106161, 0.1790266, 0.3743384, 0.8890176, 2.238883, 5.770636");
+"0.07903815, 0.1061194, 0.1790014, 0.3743404, 0.8890238, 2.238881, 5.770636", \
+"0.07903349, 0.1061165, 0.1790041, 0.3743403, 0.8890243, 2.238872, 5.770631", \
+"0.07904143, 0.1061246, 0.1790062, 0.3743408, 0.8890254, 2.238874, 5.770619", \
+"0.07906413, 0.1061416, 0.1790214, 0.374347, 0.8890265, 2.238873, 5.770634", \
+"0.07907065, 0.106161, 0.1790266, 0.3743382, 0.8890135, 2.238875, 5.770624");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.04726537, 0.05516251, 0.07389405, 0.1191379, 0.2377733, 0.5662482, 1.445433", \
 "0.0472619, 0.05516304, 0.07390181, 0.1191366, 0.2377751, 0.5662483, 1.445432", \
-"0.04726888, 0.05516654, 0.07389873, 0.1191378, 0.2377788, 0.5662477, 1.445433", \
-"0.04727129, 0.05516916, 0.07390178, 0.1191378, 0.237779, 0.5662474, 1.445433", \
-"0.04727293, 0.05516786, 0.07389625, 0.1191403, 0.2377795, 0.5662491, 1.445433", \
-"0.04727542, 0.0551735, 0.07390795, 0.1191471, 0.2377787, 0.5662483, 1.445432", \
-"0.04730481, 0.05519534, 0.07391137, 0.1191475, 0.23778, 0.5662484, 1.445433");
+"0.04726888, 0.05516654, 0.07389873, 0.1191544, 0.2377867, 0.5662486, 1.445433", \
+"0.04727129, 0.05516916, 0.07390178, 0.1191551, 0.2378067, 0.5662675, 1.445441", \
+"0.04727293, 0.05516786, 0.07389625, 0.1191554, 0.2378275, 0.5663152, 1.4455", \
+"0.04727542, 0.0551735, 0.07390795, 0.1191625, 0.2378147, 0.5663193, 1.445568", \
+"0.04730481, 0.05519534, 0.07391137, 0.119167, 0.2378256, 0.5662895, 1.44561");
                 }
             }
             internal_power () {
@@ -351,22 +351,22 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.01311333, 0.01313605, 0.01317623, 0.01323805, 0.01331575, 0.01339288, 0.0134395", \
 "0.01309585, 0.01311856, 0.01315876, 0.01322058, 0.01329827, 0.01337524, 0.01342196", \
-"0.01302098, 0.01304369, 0.01308389, 0.01314571, 0.01323561, 0.01330026, 0.01334707", \
-"0.01285699, 0.0128797, 0.01291991, 0.01298174, 0.01307126, 0.01313593, 0.01318258", \
-"0.01268459, 0.01270727, 0.01274746, 0.01280927, 0.01289779, 0.01297295, 0.01300847", \
-"0.01253124, 0.01255385, 0.01259396, 0.01266392, 0.01274139, 0.01281524, 0.0128505", \
-"0.0124011, 0.01242361, 0.01246397, 0.01252501, 0.01260148, 0.0126722, 0.0127066");
+"0.01302098, 0.01304369, 0.01308389, 0.0131451, 0.01323467, 0.01329924, 0.01334606", \
+"0.01285699, 0.0128797, 0.01291991, 0.0129814, 0.01306909, 0.01313105, 0.0131778", \
+"0.01268459, 0.01270727, 0.01274746, 0.01280901, 0.01289489, 0.01296197, 0.01298587", \
+"0.01253124, 0.01255385, 0.01259396, 0.01266405, 0.01273895, 0.01280209, 0.01276836", \
+"0.0124011, 0.01242361, 0.01246397, 0.01252472, 0.01259999, 0.01266383, 0.0126659");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.01371615, 0.0137596, 0.01382694, 0.01388764, 0.01391112, 0.01393532, 0.01397158", \
 "0.01369502, 0.01373847, 0.0138058, 0.01386651, 0.01388997, 0.01391396, 0.01395017", \
-"0.01362332, 0.01366677, 0.0137341, 0.0137948, 0.01384096, 0.01384181, 0.01387782", \
-"0.01349402, 0.01353747, 0.01360479, 0.01366549, 0.01371097, 0.01371182, 0.01374729", \
-"0.01337068, 0.01341412, 0.01348146, 0.01354215, 0.01358616, 0.01360653, 0.01362151", \
-"0.013262, 0.01330546, 0.01337282, 0.0134513, 0.01347477, 0.01349364, 0.01350794", \
-"0.01315874, 0.01320216, 0.01326944, 0.01333025, 0.01335386, 0.01336945, 0.01338213");
+"0.01362332, 0.01366677, 0.0137341, 0.01379419, 0.01384005, 0.01384093, 0.01387704", \
+"0.01349402, 0.01353747, 0.01360479, 0.01366521, 0.01370972, 0.0137095, 0.01374534", \
+"0.01337068, 0.01341412, 0.01348146, 0.0135421, 0.01358516, 0.01360387, 0.01362016", \
+"0.013262, 0.01330546, 0.01337282, 0.01345117, 0.01347451, 0.01349099, 0.01350373", \
+"0.01315874, 0.01320216, 0.01326944, 0.01333002, 0.01335268, 0.01336695, 0.0133765");
                 }
             }
         }

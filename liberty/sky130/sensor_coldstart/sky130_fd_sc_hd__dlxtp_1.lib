@@ -109,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001739396;
-            rise_capacitance : 0.001739357;
-            fall_capacitance : 0.001739434;
+            capacitance : 0.001739474;
+            rise_capacitance : 0.001739386;
+            fall_capacitance : 0.001739562;
             max_transition : 86.55;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -177,9 +177,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001676407;
-            rise_capacitance : 0.001677593;
-            fall_capacitance : 0.001675222;
+            capacitance : 0.001673366;
+            rise_capacitance : 0.001677733;
+            fall_capacitance : 0.001669;
             max_transition : 86.55;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -230,52 +230,52 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("11.42501, 11.67794, 12.3349, 14.0439, 18.50087, 30.15435, 60.60375", \
 "11.46231, 11.71524, 12.3722, 14.0812, 18.53817, 30.19165, 60.64106", \
-"11.53968, 11.7926, 12.44956, 14.15856, 18.61553, 30.269, 60.71841", \
-"11.75189, 12.00483, 12.66178, 14.37077, 18.82775, 30.48122, 60.93063", \
-"12.37993, 12.63286, 13.28981, 14.99881, 19.45578, 31.10925, 61.55866", \
-"13.92596, 14.17889, 14.83585, 16.54484, 21.00181, 32.65528, 63.10468", \
-"17.60374, 17.85666, 18.51362, 20.22261, 24.67958, 36.33305, 66.78245", \
-"26.22551, 26.47843, 27.13537, 28.84436, 33.30132, 44.95478, 75.40419", \
-"46.0268, 46.27972, 46.93666, 48.64564, 53.10259, 64.75605, 95.20544");
+"11.53965, 11.79258, 12.4495, 14.15852, 18.6155, 30.26897, 60.71837", \
+"11.75236, 12.00521, 12.66214, 14.37127, 18.82828, 30.48175, 60.93115", \
+"12.38057, 12.63345, 13.29047, 14.99977, 19.45742, 31.11187, 61.56052", \
+"13.92666, 14.17956, 14.83656, 16.54592, 21.0035, 32.65794, 63.10701", \
+"17.60439, 17.85727, 18.51431, 20.22366, 24.68137, 36.33573, 66.78671", \
+"26.22645, 26.47944, 27.13684, 28.8463, 33.30429, 44.95845, 75.41039", \
+"46.02728, 46.28021, 46.93749, 48.64677, 53.1044, 64.75958, 95.21214");
                 }
                 cell_fall ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("5.956987, 6.023268, 6.147102, 6.353086, 6.66748, 7.197966, 8.368517", \
 "5.9795, 6.045782, 6.169615, 6.375594, 6.689989, 7.220471, 8.39102", \
-"6.059693, 6.125973, 6.249806, 6.455764, 6.770158, 7.300636, 8.471183", \
-"6.316354, 6.382635, 6.506468, 6.712377, 7.026771, 7.557226, 8.727762", \
-"7.053782, 7.12006, 7.243894, 7.449666, 7.764061, 8.294455, 9.464967", \
-"9.088067, 9.154347, 9.278181, 9.480949, 9.795345, 10.3256, 11.49849", \
-"14.61984, 14.68612, 14.80996, 15.01272, 15.32939, 15.85705, 17.02969", \
-"29.6267, 29.69297, 29.81679, 30.02145, 30.33584, 30.86573, 32.03605", \
-"67.32633, 67.39254, 67.51627, 67.719, 68.03341, 68.56101, 69.73343");
+"6.059625, 6.125899, 6.249726, 6.455676, 6.770058, 7.300547, 8.471088", \
+"6.315993, 6.382285, 6.506069, 6.71184, 7.026149, 7.556722, 8.727241", \
+"7.053547, 7.119884, 7.243743, 7.449514, 7.763735, 8.29355, 9.462952", \
+"9.087983, 9.154344, 9.27819, 9.481048, 9.795346, 10.32538, 11.49614", \
+"14.61971, 14.68606, 14.80998, 15.01286, 15.32959, 15.85738, 17.0287", \
+"29.62671, 29.69304, 29.81692, 30.0217, 30.33614, 30.86613, 32.03581", \
+"67.32622, 67.39239, 67.51604, 67.71887, 68.03337, 68.56141, 69.73513");
                 }
                 rise_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.9127501, 1.263363, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
 "0.9127506, 1.263363, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
-"0.9127494, 1.263363, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
-"0.9127504, 1.263362, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
-"0.9127495, 1.263363, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
-"0.9127506, 1.263363, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
-"0.912751, 1.263363, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
-"0.9127666, 1.263378, 2.188214, 4.618967, 10.99766, 27.7123, 71.4239", \
-"0.9127921, 1.263397, 2.188228, 4.618978, 10.99767, 27.7123, 71.4239");
+"0.9127546, 1.263365, 2.188201, 4.618958, 10.99766, 27.7123, 71.4239", \
+"0.9127693, 1.263378, 2.188196, 4.61894, 10.99766, 27.7123, 71.4239", \
+"0.9127742, 1.263375, 2.188195, 4.618939, 10.99765, 27.71229, 71.4239", \
+"0.912774, 1.263377, 2.188196, 4.618941, 10.99765, 27.71229, 71.42389", \
+"0.9127693, 1.263376, 2.188196, 4.61894, 10.99765, 27.71229, 71.42389", \
+"0.9127759, 1.263378, 2.188211, 4.61895, 10.99765, 27.71229, 71.42389", \
+"0.9128008, 1.263401, 2.188225, 4.61896, 10.99766, 27.71229, 71.42389");
                 }
                 fall_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.3637512, 0.3918717, 0.4450692, 0.5386451, 0.7136441, 1.168395, 2.612804", \
 "0.3637518, 0.3918721, 0.4450694, 0.5386448, 0.713644, 1.168395, 2.612804", \
-"0.3637526, 0.3918719, 0.4450686, 0.5386454, 0.7136438, 1.168396, 2.612804", \
-"0.3637511, 0.3918718, 0.4450692, 0.5386451, 0.7136441, 1.168395, 2.612804", \
-"0.3637551, 0.3918764, 0.4450685, 0.5386446, 0.7136422, 1.168396, 2.612804", \
-"0.3637545, 0.3918745, 0.4450701, 0.5386454, 0.713644, 1.168395, 2.612804", \
-"0.3637558, 0.3918772, 0.4450683, 0.5386429, 0.7136439, 1.168396, 2.612804", \
-"0.3637503, 0.3918731, 0.4450689, 0.5386528, 0.7136478, 1.168393, 2.612803", \
-"0.3638316, 0.3919685, 0.4451874, 0.5387149, 0.7136247, 1.168337, 2.612788");
+"0.3637456, 0.3918667, 0.4450626, 0.5386367, 0.7136282, 1.168412, 2.612804", \
+"0.3637336, 0.3918737, 0.4450629, 0.538768, 0.7137886, 1.168521, 2.612791", \
+"0.3637433, 0.3918582, 0.4450752, 0.53876, 0.7138791, 1.16892, 2.612839", \
+"0.3637396, 0.3918735, 0.4450768, 0.5387616, 0.7138486, 1.168893, 2.613024", \
+"0.3637418, 0.3918576, 0.4450671, 0.5387678, 0.7138937, 1.16885, 2.612895", \
+"0.363734, 0.3918627, 0.4450766, 0.5387578, 0.7138915, 1.16892, 2.612937", \
+"0.3638213, 0.3919494, 0.4451695, 0.5387981, 0.7137735, 1.16882, 2.612882");
                 }
             }
             internal_power () {
@@ -285,26 +285,26 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.007715867, 0.007725537, 0.007742081, 0.007777626, 0.007812022, 0.007865693, 0.007923775", \
 "0.00771801, 0.007727677, 0.007744228, 0.007779768, 0.00781416, 0.007867824, 0.007925913", \
-"0.007708879, 0.007718539, 0.007735085, 0.007770616, 0.007805008, 0.007858668, 0.007916752", \
-"0.007682654, 0.007692321, 0.007708864, 0.007744352, 0.007778758, 0.007832408, 0.00789048", \
-"0.007646795, 0.007656459, 0.007673006, 0.007708435, 0.007742828, 0.007796455, 0.007854517", \
-"0.007612055, 0.007621716, 0.007638274, 0.007663298, 0.007697695, 0.007751228, 0.007817384", \
-"0.007565722, 0.007575377, 0.007591936, 0.007616957, 0.007660168, 0.007704598, 0.007770559", \
-"0.007524214, 0.007533846, 0.007550377, 0.007583397, 0.007617785, 0.007670206, 0.00772758", \
-"0.007501992, 0.007511623, 0.007528148, 0.007553147, 0.007587521, 0.007631931, 0.007688733");
+"0.007708775, 0.007718425, 0.007734886, 0.007770427, 0.007804832, 0.007858498, 0.00791658", \
+"0.007682608, 0.007691701, 0.007707708, 0.007742561, 0.00777634, 0.007830033, 0.007888099", \
+"0.007647392, 0.007656606, 0.007672972, 0.007708484, 0.007742876, 0.007796887, 0.007856281", \
+"0.007612609, 0.007621838, 0.007638156, 0.007663297, 0.007697695, 0.007751403, 0.007817028", \
+"0.007566284, 0.00757551, 0.007591879, 0.007617032, 0.007660225, 0.007704695, 0.007770826", \
+"0.007524817, 0.007534244, 0.007551156, 0.007584278, 0.00761882, 0.007671379, 0.00772891", \
+"0.007502395, 0.007511809, 0.007528657, 0.007553672, 0.007588097, 0.00763295, 0.00769044");
                 }
                 fall_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.009693226, 0.009710426, 0.009739433, 0.009791431, 0.009798455, 0.0098063, 0.009812969", \
 "0.009667562, 0.009684761, 0.009713768, 0.009765726, 0.00977275, 0.009780578, 0.00978724", \
-"0.009629003, 0.009646205, 0.009675209, 0.009727057, 0.009734082, 0.009741867, 0.009748512", \
-"0.009592174, 0.009609372, 0.009638379, 0.009689928, 0.009696952, 0.009704616, 0.009711206", \
-"0.009563129, 0.009580324, 0.009609332, 0.009660115, 0.009667137, 0.009674467, 0.009680911", \
-"0.009555799, 0.009572997, 0.009602007, 0.009632481, 0.009639508, 0.009646037, 0.00966753", \
-"0.009525237, 0.009542431, 0.009571437, 0.009601907, 0.009625291, 0.009613883, 0.009634055", \
-"0.009493488, 0.009510653, 0.009539566, 0.009583943, 0.009590902, 0.009593958, 0.009597401", \
-"0.009464126, 0.009480953, 0.009509126, 0.009539407, 0.009548289, 0.00953761, 0.009538812");
+"0.009629024, 0.009646205, 0.0096752, 0.009727008, 0.009733979, 0.009741758, 0.009748381", \
+"0.009591431, 0.009608717, 0.009637787, 0.009689107, 0.00969605, 0.009704011, 0.009710554", \
+"0.009562653, 0.009580001, 0.009609111, 0.009659807, 0.00966664, 0.009673158, 0.009678509", \
+"0.009555304, 0.009572651, 0.009601809, 0.009632424, 0.009639535, 0.009645521, 0.009664392", \
+"0.00952475, 0.009542107, 0.009571291, 0.009601799, 0.009625189, 0.009613539, 0.009632024", \
+"0.009493219, 0.009510518, 0.009539587, 0.009584041, 0.009591025, 0.009593893, 0.009595445", \
+"0.009463708, 0.009480548, 0.009508756, 0.009539087, 0.009548133, 0.009537628, 0.009538994");
                 }
             }
             timing () {
@@ -316,52 +316,52 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("10.28292, 10.53587, 11.19286, 12.90778, 17.36491, 29.02212, 59.47422", \
 "10.32732, 10.58026, 11.23726, 12.95216, 17.4093, 29.0665, 59.5186", \
-"10.41553, 10.66847, 11.32546, 13.04021, 17.49735, 29.15446, 59.6065", \
-"10.62544, 10.87838, 11.53537, 13.24951, 17.70665, 29.36341, 59.81525", \
-"11.24652, 11.49947, 12.15645, 13.87014, 18.32727, 29.9838, 60.43551", \
-"12.84555, 13.09848, 13.75547, 15.46916, 19.9263, 31.58292, 62.03472", \
-"16.72843, 16.98137, 17.63836, 19.34744, 23.80769, 35.46148, 65.9135", \
-"25.97003, 26.22299, 26.88, 28.59259, 33.04971, 44.70582, 75.15726", \
-"47.66424, 47.91721, 48.57425, 50.28342, 54.74052, 66.39682, 96.84848");
+"10.41521, 10.66816, 11.32511, 13.03987, 17.49701, 29.15413, 59.60617", \
+"10.62355, 10.87606, 11.5322, 13.24488, 17.70117, 29.3579, 59.80976", \
+"11.24474, 11.49729, 12.15346, 13.86578, 18.31916, 29.95799, 60.39596", \
+"12.84412, 13.09668, 13.75284, 15.46515, 19.91854, 31.5575, 61.95243", \
+"16.72726, 16.97983, 17.63617, 19.34428, 23.80183, 35.43994, 65.83137", \
+"25.96888, 26.22141, 26.87786, 28.58954, 33.0436, 44.68316, 75.07645", \
+"47.66285, 47.91532, 48.57181, 50.27994, 54.73375, 66.3736, 96.77106");
                 }
                 cell_fall ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("6.779274, 6.847473, 6.976981, 7.187402, 7.505504, 8.035473, 9.204198", \
 "6.813116, 6.881315, 7.010825, 7.221248, 7.539352, 8.069321, 9.238046", \
-"6.89935, 6.967547, 7.097061, 7.307487, 7.625593, 8.155558, 9.324282", \
-"7.12636, 7.194562, 7.324075, 7.534511, 7.852617, 8.382578, 9.551297", \
-"7.780164, 7.848368, 7.977892, 8.188323, 8.506441, 9.036379, 10.20509", \
-"9.423129, 9.491344, 9.620884, 9.831273, 10.14941, 10.67928, 11.84794", \
-"13.36118, 13.42945, 13.55909, 13.76931, 14.08811, 14.61723, 15.78581", \
-"22.6866, 22.75478, 22.88435, 23.09492, 23.41324, 23.94296, 25.11146", \
-"44.5135, 44.58183, 44.7114, 44.92203, 45.24043, 45.76985, 46.93813");
+"6.899234, 6.96743, 7.096938, 7.307358, 7.62546, 8.155445, 9.324161", \
+"7.126082, 7.194368, 7.323827, 7.534147, 7.852221, 8.382297, 9.55099", \
+"7.779787, 7.848109, 7.977647, 8.18805, 8.506128, 9.035924, 10.20433", \
+"9.423481, 9.491869, 9.6215, 9.831311, 10.14925, 10.67927, 11.84808", \
+"13.36106, 13.42947, 13.55917, 13.76967, 14.08868, 14.61806, 15.78629", \
+"22.68612, 22.75445, 22.88407, 23.09481, 23.4133, 23.94352, 25.11253", \
+"44.51311, 44.58142, 44.71103, 44.92153, 45.24003, 45.76956, 46.93849");
                 }
                 rise_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.9140633, 1.263745, 2.188076, 4.618892, 10.99765, 27.7123, 71.4239", \
 "0.9140618, 1.263744, 2.188076, 4.618892, 10.99765, 27.7123, 71.4239", \
-"0.9140592, 1.263743, 2.188076, 4.618892, 10.99765, 27.7123, 71.4239", \
-"0.9140508, 1.26374, 2.188077, 4.618893, 10.99765, 27.7123, 71.4239", \
-"0.9140529, 1.263741, 2.188078, 4.618893, 10.99765, 27.7123, 71.4239", \
-"0.9140765, 1.263752, 2.188079, 4.618894, 10.99765, 27.7123, 71.4239", \
-"0.9143153, 1.263862, 2.188069, 4.618894, 10.99765, 27.7123, 71.4239", \
-"0.9144131, 1.263926, 2.188098, 4.618905, 10.99765, 27.7123, 71.4239", \
-"0.9144625, 1.263909, 2.188043, 4.618911, 10.99766, 27.7123, 71.4239");
+"0.9140632, 1.263744, 2.188075, 4.61889, 10.99765, 27.7123, 71.4239", \
+"0.914079, 1.263762, 2.188077, 4.618873, 10.99765, 27.7123, 71.4239", \
+"0.9140817, 1.263764, 2.188077, 4.618874, 10.99764, 27.71229, 71.42389", \
+"0.9141014, 1.263778, 2.18808, 4.618875, 10.99764, 27.7123, 71.42389", \
+"0.9143435, 1.263887, 2.188068, 4.618877, 10.99764, 27.7123, 71.42389", \
+"0.9143425, 1.263907, 2.188095, 4.618884, 10.99765, 27.71229, 71.42389", \
+"0.9143948, 1.263859, 2.188015, 4.618895, 10.99765, 27.71229, 71.42389");
                 }
                 fall_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.372072, 0.4038842, 0.4609812, 0.5538347, 0.7212917, 1.171237, 2.613208", \
 "0.372075, 0.403889, 0.4609881, 0.5538389, 0.721293, 1.171238, 2.613208", \
-"0.3720757, 0.403893, 0.4609997, 0.5538465, 0.721295, 1.171238, 2.613209", \
-"0.3720868, 0.4039046, 0.461022, 0.5538587, 0.7213046, 1.171239, 2.613208", \
-"0.372104, 0.4039307, 0.4610721, 0.5538874, 0.7213183, 1.171243, 2.613209", \
-"0.372138, 0.4039725, 0.4611623, 0.5539414, 0.7213523, 1.171248, 2.613209", \
-"0.3723498, 0.4042525, 0.4617324, 0.5540463, 0.7217139, 1.171259, 2.61321", \
-"0.3723828, 0.4042845, 0.461843, 0.5546513, 0.7217548, 1.171373, 2.613226", \
-"0.3726052, 0.4045451, 0.4623706, 0.5548385, 0.7218828, 1.171392, 2.613228");
+"0.3720706, 0.4038913, 0.4609972, 0.5538442, 0.7212849, 1.171257, 2.613208", \
+"0.3720523, 0.4039202, 0.4610834, 0.5539888, 0.7214681, 1.171371, 2.613196", \
+"0.3720715, 0.4039459, 0.4611523, 0.5540211, 0.7216119, 1.171739, 2.613237", \
+"0.372107, 0.4039987, 0.4612194, 0.5540526, 0.7215922, 1.171776, 2.613396", \
+"0.3723042, 0.4042531, 0.4617919, 0.5541654, 0.7220005, 1.171769, 2.613412", \
+"0.3723575, 0.4042796, 0.4618801, 0.554771, 0.7220453, 1.171848, 2.613477", \
+"0.3725801, 0.4045489, 0.4624145, 0.5549702, 0.7221036, 1.171845, 2.613432");
                 }
             }
             internal_power () {
@@ -371,26 +371,26 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.01062504, 0.01063477, 0.01065139, 0.01068717, 0.01072184, 0.01077651, 0.0108365", \
 "0.01062968, 0.01063941, 0.01065603, 0.01069178, 0.01072646, 0.01078112, 0.0108411", \
-"0.0106194, 0.01062912, 0.01064574, 0.01068149, 0.01071617, 0.01077084, 0.01083083", \
-"0.0105624, 0.01057212, 0.01058873, 0.01062446, 0.01065914, 0.01071382, 0.01077384", \
-"0.0104862, 0.01049593, 0.01051254, 0.01054804, 0.01058271, 0.0106373, 0.01069731", \
-"0.01040318, 0.01041289, 0.01042951, 0.01046431, 0.01049898, 0.01055328, 0.01061316", \
-"0.01032713, 0.01033685, 0.01035346, 0.01037864, 0.01042163, 0.01046675, 0.01052623", \
-"0.01024693, 0.01025678, 0.01027348, 0.01030517, 0.01033983, 0.01039231, 0.01045106", \
-"0.0101717, 0.01018142, 0.01019845, 0.01022373, 0.01025827, 0.01030825, 0.01036535");
+"0.01061908, 0.0106288, 0.01064535, 0.01068109, 0.01071578, 0.01077045, 0.01083045", \
+"0.01056118, 0.01057035, 0.01058621, 0.01062073, 0.01065468, 0.01070938, 0.01076942", \
+"0.01048583, 0.01049522, 0.01051154, 0.01054671, 0.01058029, 0.0106307, 0.01068918", \
+"0.01040314, 0.01041252, 0.01042867, 0.01046292, 0.010496, 0.01054357, 0.01058142", \
+"0.01032688, 0.01033619, 0.0103524, 0.01037727, 0.01041929, 0.01045848, 0.01049511", \
+"0.0102473, 0.01025676, 0.01027298, 0.01030429, 0.01033794, 0.01038424, 0.01042069", \
+"0.010172, 0.01018117, 0.01019769, 0.01022262, 0.010256, 0.01030003, 0.0103364");
                 }
                 fall_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.0109375, 0.01095455, 0.01098342, 0.01103253, 0.01104023, 0.01104576, 0.0110499", \
 "0.01093794, 0.01095499, 0.01098384, 0.01103292, 0.01104062, 0.01104613, 0.01105026", \
-"0.01092557, 0.0109426, 0.01097145, 0.01102044, 0.01102813, 0.0110336, 0.01103772", \
-"0.01087696, 0.01089401, 0.01092285, 0.0109716, 0.0109793, 0.01098467, 0.01098873", \
-"0.01082615, 0.01084319, 0.01087203, 0.01092024, 0.01092794, 0.01093303, 0.01093694", \
-"0.01078452, 0.01080156, 0.01083041, 0.0108774, 0.01088509, 0.01088953, 0.01089311", \
-"0.01075976, 0.01077681, 0.01080566, 0.01083622, 0.01085828, 0.01084714, 0.01085009", \
-"0.01070415, 0.01072103, 0.01074977, 0.01079213, 0.01079975, 0.01080106, 0.01080246", \
-"0.0106236, 0.01064057, 0.01066916, 0.0106994, 0.01070696, 0.01070554, 0.01070546");
+"0.01092526, 0.0109423, 0.01097115, 0.01102013, 0.01102781, 0.01103328, 0.01103737", \
+"0.01087615, 0.01089307, 0.0109214, 0.01096929, 0.01097667, 0.01098235, 0.01098637", \
+"0.01082538, 0.01084252, 0.0108713, 0.01091949, 0.01092763, 0.01093499, 0.01094235", \
+"0.01078545, 0.01080266, 0.01083151, 0.01087686, 0.01088404, 0.01088821, 0.0108898", \
+"0.01075974, 0.0107769, 0.01080575, 0.01083645, 0.01085864, 0.01084726, 0.01084766", \
+"0.01070353, 0.01072072, 0.01074935, 0.01079166, 0.01079944, 0.01080098, 0.01080128", \
+"0.01062326, 0.01064036, 0.01066887, 0.01069885, 0.01070641, 0.0107049, 0.01070399");
                 }
             }
         }

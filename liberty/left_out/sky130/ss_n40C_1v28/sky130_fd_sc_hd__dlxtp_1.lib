@@ -217,7 +217,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.07410123;
+            max_capacitance : 0.07410124;
             max_transition : 5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -231,10 +231,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("2.001641, 2.036728, 2.118738, 2.311352, 2.765644, 3.841948, 6.397876", \
 "2.013069, 2.048155, 2.130164, 2.32278, 2.777072, 3.853377, 6.409305", \
 "2.041789, 2.076876, 2.158885, 2.3515, 2.805792, 3.882096, 6.438025", \
-"2.120558, 2.155644, 2.237654, 2.430267, 2.884558, 3.960862, 6.51679", \
-"2.340885, 2.375971, 2.457978, 2.650592, 3.104884, 4.181188, 6.737116", \
-"2.856026, 2.891114, 2.973121, 3.165734, 3.620025, 4.696329, 7.252256", \
-"4.058262, 4.093351, 4.17536, 4.367971, 4.822264, 5.898564, 8.454491");
+"2.120558, 2.155644, 2.237654, 2.43026, 2.884542, 3.960822, 6.51675", \
+"2.340885, 2.375971, 2.457978, 2.650597, 3.104933, 4.181312, 6.737692", \
+"2.856026, 2.891114, 2.973121, 3.165742, 3.620076, 4.696444, 7.253053", \
+"4.058262, 4.093351, 4.17536, 4.368041, 4.822349, 5.898794, 8.455163");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -242,10 +242,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("1.167188, 1.180433, 1.205415, 1.249202, 1.326744, 1.48115, 1.829903", \
 "1.176108, 1.189357, 1.214337, 1.258124, 1.335666, 1.490073, 1.838825", \
 "1.205972, 1.219221, 1.2442, 1.287989, 1.366186, 1.519927, 1.868677", \
-"1.300778, 1.314027, 1.339008, 1.382796, 1.460981, 1.614721, 1.963461", \
-"1.579933, 1.59318, 1.618161, 1.661949, 1.740088, 1.893827, 2.242549", \
-"2.37636, 2.389609, 2.414588, 2.458377, 2.53641, 2.690149, 3.038821", \
-"4.577374, 4.59062, 4.6156, 4.659386, 4.736926, 4.891153, 5.239313");
+"1.300778, 1.314027, 1.339008, 1.382776, 1.460904, 1.614606, 1.963345", \
+"1.579933, 1.59318, 1.618161, 1.661938, 1.740061, 1.893753, 2.242317", \
+"2.37636, 2.389609, 2.414588, 2.458377, 2.536412, 2.690169, 3.038964", \
+"4.577374, 4.59062, 4.6156, 4.659426, 4.736986, 4.891258, 5.239539");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -253,10 +253,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("0.1400228, 0.1844512, 0.2915401, 0.5482885, 1.160998, 2.62268, 6.104364", \
 "0.140023, 0.1844519, 0.2915404, 0.5482887, 1.160997, 2.62268, 6.104364", \
 "0.1400229, 0.184452, 0.2915404, 0.5482887, 1.160997, 2.62268, 6.104364", \
-"0.1400213, 0.1844527, 0.2915403, 0.5482885, 1.160997, 2.62268, 6.104364", \
-"0.1400225, 0.1844525, 0.2915404, 0.5482887, 1.160997, 2.62268, 6.104364", \
-"0.1400222, 0.1844509, 0.2915397, 0.5482882, 1.160997, 2.62268, 6.104364", \
-"0.1400218, 0.1844529, 0.2915428, 0.5482924, 1.161, 2.622681, 6.104364");
+"0.1400213, 0.1844527, 0.2915403, 0.5482893, 1.160993, 2.622677, 6.104363", \
+"0.1400225, 0.1844525, 0.2915404, 0.5482893, 1.160993, 2.622673, 6.104356", \
+"0.1400222, 0.1844509, 0.2915397, 0.5482894, 1.160993, 2.622673, 6.104351", \
+"0.1400218, 0.1844529, 0.2915428, 0.5482944, 1.160995, 2.622673, 6.104352");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -264,10 +264,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("0.0654543, 0.07322017, 0.08882183, 0.1201689, 0.1898698, 0.3647869, 0.8111071", \
 "0.06545384, 0.07322025, 0.08882294, 0.1201694, 0.189871, 0.3647869, 0.8111069", \
 "0.06545499, 0.07321892, 0.08882337, 0.1201655, 0.1898715, 0.3647877, 0.8111073", \
-"0.0654535, 0.07321956, 0.08882171, 0.1201692, 0.189868, 0.3647874, 0.8111067", \
-"0.06545538, 0.07321978, 0.08882134, 0.1201683, 0.1898697, 0.364787, 0.8111071", \
-"0.06545679, 0.0732156, 0.08882211, 0.1201652, 0.1898712, 0.3647872, 0.8111073", \
-"0.06545595, 0.0732231, 0.08882605, 0.1201741, 0.1898726, 0.3647874, 0.8111072");
+"0.0654535, 0.07321956, 0.08882171, 0.1201833, 0.1899049, 0.3648128, 0.8111103", \
+"0.06545538, 0.07321978, 0.08882134, 0.1201818, 0.1899103, 0.364873, 0.8111418", \
+"0.06545679, 0.0732156, 0.08882211, 0.1201798, 0.1899094, 0.3648731, 0.8111856", \
+"0.06545595, 0.0732231, 0.08882605, 0.120189, 0.1899104, 0.3648738, 0.8111964");
                 }
             }
             internal_power () {
@@ -278,10 +278,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("0.0108442, 0.01085996, 0.01088735, 0.01093016, 0.01099112, 0.01107838, 0.01115729", \
 "0.01084259, 0.01085835, 0.01088573, 0.01092855, 0.01098951, 0.01107676, 0.01115567", \
 "0.01082346, 0.01083921, 0.0108666, 0.01090941, 0.01098257, 0.0110576, 0.0111365", \
-"0.01076434, 0.0107801, 0.01080747, 0.01085028, 0.01092338, 0.01099841, 0.01107728", \
-"0.01067996, 0.01069572, 0.01072309, 0.01076589, 0.01083883, 0.01091386, 0.01099266", \
-"0.01059304, 0.0106088, 0.01063617, 0.01067897, 0.01075134, 0.01082636, 0.01090491", \
-"0.01053259, 0.01054836, 0.01057571, 0.01061838, 0.01067936, 0.01076407, 0.01083214");
+"0.01076434, 0.0107801, 0.01080747, 0.01085009, 0.01092218, 0.01099562, 0.01107457", \
+"0.01067996, 0.01069572, 0.01072309, 0.01076584, 0.01083873, 0.01091314, 0.01099066", \
+"0.01059304, 0.0106088, 0.01063617, 0.01067897, 0.01075138, 0.01082606, 0.0109041", \
+"0.01053259, 0.01054836, 0.01057571, 0.01061913, 0.01067985, 0.01076448, 0.01083193");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -289,10 +289,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("0.0136308, 0.0136605, 0.01370826, 0.01375973, 0.01378507, 0.01380902, 0.01382375", \
 "0.01358847, 0.01361822, 0.01366595, 0.01371743, 0.01374277, 0.01376667, 0.01378137", \
 "0.01351891, 0.01354857, 0.01359637, 0.01364784, 0.0136991, 0.01369686, 0.01371148", \
-"0.01345131, 0.01348106, 0.01352882, 0.0135803, 0.01363105, 0.01362881, 0.01364319", \
-"0.01339992, 0.01342963, 0.0134774, 0.01352887, 0.01357827, 0.01357603, 0.01358981", \
-"0.01334841, 0.01337813, 0.01342586, 0.01347733, 0.01352403, 0.01352179, 0.01353413", \
-"0.01331184, 0.0133415, 0.01338909, 0.01344035, 0.01346574, 0.013483, 0.01347348");
+"0.01345131, 0.01348106, 0.01352882, 0.01358011, 0.01363012, 0.01362765, 0.01364215", \
+"0.01339992, 0.01342963, 0.0134774, 0.01352887, 0.0135778, 0.01357406, 0.013585", \
+"0.01334841, 0.01337813, 0.01342586, 0.01347732, 0.01352379, 0.0135207, 0.01353001", \
+"0.01331184, 0.0133415, 0.01338909, 0.01344077, 0.01346601, 0.01348257, 0.01347149");
                 }
             }
             timing () {
@@ -305,10 +305,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("1.816065, 1.851202, 1.933225, 2.125847, 2.580171, 3.657688, 6.214435", \
 "1.82817, 1.863309, 1.945332, 2.137954, 2.592278, 3.669795, 6.226544", \
 "1.858406, 1.893541, 1.975564, 2.168185, 2.622509, 3.700011, 6.25675", \
-"1.936924, 1.972062, 2.054085, 2.246705, 2.701028, 3.778414, 6.335086", \
-"2.163517, 2.198654, 2.280678, 2.473298, 2.928514, 4.004901, 6.561523", \
-"2.718623, 2.753761, 2.835783, 3.028404, 3.483576, 4.559963, 7.116582", \
-"4.030539, 4.065688, 4.147712, 4.340325, 4.794642, 5.871573, 8.42763");
+"1.936924, 1.972062, 2.054085, 2.246634, 2.700733, 3.777984, 6.334642", \
+"2.163517, 2.198654, 2.280678, 2.473238, 2.928227, 4.003867, 6.558558", \
+"2.718623, 2.753761, 2.835783, 3.028493, 3.483669, 4.559593, 7.112079", \
+"4.030539, 4.065688, 4.147712, 4.340304, 4.794688, 5.871326, 8.421694");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -316,10 +316,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("1.383088, 1.396814, 1.42255, 1.46693, 1.544787, 1.698727, 2.046978", \
 "1.393928, 1.407654, 1.433392, 1.477772, 1.55563, 1.709569, 2.057821", \
 "1.423282, 1.437009, 1.462748, 1.507129, 1.584986, 1.738926, 2.087178", \
-"1.503949, 1.517679, 1.543421, 1.587801, 1.665661, 1.819598, 2.167847", \
-"1.736456, 1.750185, 1.77593, 1.820313, 1.898259, 2.052098, 2.40034", \
-"2.300841, 2.314572, 2.340323, 2.384712, 2.462628, 2.616466, 2.964687", \
-"3.618135, 3.631864, 3.657643, 3.702059, 3.779934, 3.933804, 4.281959");
+"1.503949, 1.517679, 1.543421, 1.587792, 1.665623, 1.819553, 2.1678", \
+"1.736456, 1.750185, 1.77593, 1.820309, 1.898256, 2.052138, 2.400462", \
+"2.300841, 2.314572, 2.340323, 2.384696, 2.462575, 2.616485, 2.96514", \
+"3.618135, 3.631864, 3.657643, 3.702053, 3.780019, 3.934033, 4.282351");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -327,10 +327,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("0.1404731, 0.1847735, 0.2916422, 0.5482756, 1.16099, 2.622679, 6.104364", \
 "0.1404711, 0.1847732, 0.2916411, 0.5482752, 1.16099, 2.622679, 6.104364", \
 "0.1404713, 0.1847737, 0.2916418, 0.5482753, 1.160989, 2.622679, 6.104364", \
-"0.1404691, 0.1847721, 0.2916409, 0.5482754, 1.16099, 2.622679, 6.104364", \
-"0.1404699, 0.184773, 0.2916414, 0.5482756, 1.160989, 2.62268, 6.104364", \
-"0.1404794, 0.1847787, 0.2916447, 0.5482763, 1.160989, 2.62268, 6.104364", \
-"0.1405162, 0.1848161, 0.2916738, 0.5482841, 1.160995, 2.62268, 6.104364");
+"0.1404691, 0.1847721, 0.2916409, 0.5482764, 1.160984, 2.622676, 6.104363", \
+"0.1404699, 0.184773, 0.2916414, 0.548277, 1.160984, 2.622672, 6.104357", \
+"0.1404794, 0.1847787, 0.2916447, 0.5482768, 1.160984, 2.622672, 6.104354", \
+"0.1405162, 0.1848161, 0.2916738, 0.5482843, 1.160988, 2.622673, 6.104353");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -338,10 +338,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("0.06724695, 0.07530955, 0.09100859, 0.1217378, 0.1906283, 0.3650386, 0.8111391", \
 "0.06724957, 0.07530993, 0.0910081, 0.1217405, 0.1906298, 0.3650389, 0.8111392", \
 "0.06725023, 0.07531421, 0.09101079, 0.1217375, 0.1906285, 0.3650385, 0.8111388", \
-"0.06725326, 0.07531693, 0.09101401, 0.1217445, 0.1906308, 0.3650396, 0.811139", \
-"0.06725617, 0.07532286, 0.09102089, 0.1217504, 0.190661, 0.3650401, 0.811139", \
-"0.06726507, 0.07533045, 0.09103464, 0.1217647, 0.1906651, 0.3650409, 0.8111393", \
-"0.06729039, 0.07537874, 0.09109716, 0.1218189, 0.1906678, 0.3650483, 0.8111398");
+"0.06725326, 0.07531693, 0.09101401, 0.1217543, 0.1906807, 0.3650644, 0.8111411", \
+"0.06725617, 0.07532286, 0.09102089, 0.1217648, 0.1907173, 0.3651022, 0.811178", \
+"0.06726507, 0.07533045, 0.09103464, 0.1217806, 0.190717, 0.3651157, 0.8112", \
+"0.06729039, 0.07537874, 0.09109716, 0.1218292, 0.1907182, 0.3651283, 0.8112133");
                 }
             }
             internal_power () {
@@ -352,10 +352,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("0.01468423, 0.01470005, 0.01472756, 0.01477065, 0.01483225, 0.01492085, 0.01500241", \
 "0.01468734, 0.01470317, 0.01473066, 0.01477374, 0.01483534, 0.01492389, 0.01500542", \
 "0.01467424, 0.01469005, 0.01471754, 0.01476061, 0.01482221, 0.01491077, 0.0149923", \
-"0.01458455, 0.01460036, 0.01462786, 0.01467093, 0.01473252, 0.01482108, 0.01490268", \
-"0.01443934, 0.01445515, 0.01448266, 0.01452573, 0.01459894, 0.01467547, 0.01475697", \
-"0.01428648, 0.01430229, 0.01432978, 0.01437285, 0.01444479, 0.01452133, 0.01460226", \
-"0.01415685, 0.01417268, 0.01419991, 0.01424273, 0.01430417, 0.0143892, 0.0144597");
+"0.01458455, 0.01460036, 0.01462786, 0.01467055, 0.01473096, 0.01481861, 0.01490027", \
+"0.01443934, 0.01445515, 0.01448266, 0.0145255, 0.01459798, 0.01467216, 0.01474881", \
+"0.01428648, 0.01430229, 0.01432978, 0.01437342, 0.01444483, 0.01451914, 0.01458705", \
+"0.01415685, 0.01417268, 0.01419991, 0.01424234, 0.01430414, 0.01438794, 0.01444156");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
@@ -363,10 +363,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                     values ("0.01516433, 0.01519395, 0.01524126, 0.01529236, 0.01531767, 0.01533809, 0.01534971", \
 "0.01516336, 0.01519297, 0.01524027, 0.01529138, 0.01531669, 0.01533705, 0.01534864", \
 "0.0151457, 0.01517536, 0.01522269, 0.01527377, 0.01529907, 0.01531926, 0.01533076", \
-"0.01506561, 0.01509529, 0.01514262, 0.01519367, 0.01521899, 0.01523871, 0.01524997", \
-"0.01496369, 0.01499333, 0.01504063, 0.01509169, 0.01513766, 0.01513573, 0.01514649", \
-"0.01487274, 0.01490242, 0.01494976, 0.01500083, 0.01504474, 0.01504279, 0.01505243", \
-"0.01480584, 0.01483543, 0.01488276, 0.01493384, 0.01495923, 0.01497401, 0.01496473");
+"0.01506561, 0.01509529, 0.01514262, 0.01519345, 0.01521773, 0.01523721, 0.01524859", \
+"0.01496369, 0.01499333, 0.01504063, 0.01509143, 0.01513691, 0.01513431, 0.01514519", \
+"0.01487274, 0.01490242, 0.01494976, 0.0150007, 0.01504336, 0.01504051, 0.01504848", \
+"0.01480584, 0.01483543, 0.01488276, 0.01493365, 0.01495926, 0.01497369, 0.01496081");
                 }
             }
         }

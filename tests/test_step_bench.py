@@ -1,0 +1,55 @@
+import importlib.util
+import json
+
+import pytest
+
+from conftest import ROOT
+
+spec = importlib.util.spec_from_file_location("step_bench", ROOT / "scripts" / "step_bench.py")
+step_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(step_bench)
+
+CELL, CORNER = "latch", "sensor_sleep"
+
+
+def write_results(root, results):
+    for folder, result in results.items():
+        path = root / CELL / CORNER / folder
+        path.mkdir(parents=True)
+        (path / "result.json").write_text(result if isinstance(result, str) else json.dumps(result))
+
+
+def job(table, transients, steps, seconds):
+    return {"table": table, "transients": transients, "steps": steps, "seconds": seconds}
+
+
+def test_costs_add_up_by_table_kind(tmp_path):
+    write_results(tmp_path, {
+        "setup_rise": job("setup:rise", 100, 2_000_000, 50.0),
+        "hold_fall": job("hold:fall", 120, 3_000_000, 70.0),
+        "pulse": job("pulse", 30, 500_000, 10.0),
+        "arc_GATE_Q": job("arc:GATE:Q", 68, 2_700_000, 90.0),
+        "arc_D_Q": job("arc:D:Q", 69, 1_100_000, 40.0),
+        "power_GATE_D_Q": job("power:GATE:D&Q", 10, 100_000, 5.0),
+        "leakage": job("leakage", 4, 4000, 6.0),
+    })
+    costs = step_bench.job_costs(tmp_path, CELL, CORNER)
+    assert costs == {"constraints": [250, 5_500_000, 130.0], "GATE to Q": [68, 2_700_000, 90.0],
+                     "D to Q": [69, 1_100_000, 40.0], "input power": [10, 100_000, 5.0],
+                     "leakage": [4, 4000, 6.0]}
+
+
+@pytest.mark.parametrize("result", [
+    "{", json.dumps({"transients": 1, "steps": 1, "seconds": 1.0}), json.dumps(job("setup:rise", 1, -1, 1.0)),
+    json.dumps(job("setup:rise", 1, 1, float("nan"))), json.dumps(job("noise:A", 1, 1, 1.0)),
+    json.dumps(job(7, 1, 1, 1.0)),
+], ids=["garbled", "no table", "negative steps", "nan seconds", "unknown kind", "table not a name"])
+def test_garbled_job_result_fails(tmp_path, result):
+    write_results(tmp_path, {"job": result})
+    with pytest.raises(step_bench.BenchmarkError):
+        step_bench.job_costs(tmp_path, CELL, CORNER)
+
+
+def test_run_without_results_fails(tmp_path):
+    with pytest.raises(step_bench.BenchmarkError, match="no job results"):
+        step_bench.job_costs(tmp_path, CELL, CORNER)
