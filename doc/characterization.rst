@@ -88,7 +88,10 @@ Constraint probes
 Each constraint is found by bisection. A relaxed probe runs first (D far ahead of the closing edge, or an
 enable pulse much wider than the delay), and it must be decided at the new value, otherwise the cell stops
 with the deck named. Inside the bisection a probe that breaks the rule of its constraint fails and moves
-the bracket, and the cell goes on.
+the bracket, and the cell goes on. The bisection probes both ends of its bracket first. The relaxed offset
+is one of them (the passing end of setup and pulse width, the failing end of hold), and its transients are
+taken from the relaxed probe instead of being run again. Every bisection starts from the same two ends,
+and every probe's tail starts from the corner's wait, whatever its neighbours needed.
 
 .. list-table::
    :header-rows: 1
@@ -149,10 +152,73 @@ settled within 2 % of its rail (``SETTLED``), or an energy window has not closed
 with the wait doubled, in at most ``RETRIES`` runs. A load column keeps the longest wait it needed, so the
 following rows start from it.
 
-The largest ngspice step is set for each corner in corners/sky130.toml, at about a twelfth of the corner's
-fastest output transition. The deck integrates with Gear's method, because the trapezoidal rule rang on the
-supply current after long steps. A transient that stops with "timestep too small" at a PWL breakpoint is
-run again with a step 3 % shorter, at most three times.
+Each corner has a largest ngspice step in corners/sky130.toml, at about a twelfth of the corner's fastest
+output transition. Constraint, pulse-width, input-power and leakage runs use it (leakage with its own step,
+below). The deck integrates with Gear's method, because the trapezoidal rule rang on the supply current
+after long steps. A transient that stops with "timestep too small" at a PWL breakpoint is run again with a
+step 3 % shorter, at most three times.
+
+An arc point takes a step of its own. It is the fastest edge that the run measures, as a 20 to 80 % time,
+divided by ``STEP_RATIO`` (piqrit/characterize/testbench.py), and never shorter than the corner's step. The
+edges counted are the input ramps that the delays are timed from and both output transitions. The steep
+edges that only set the state of a GATE to Q run (the closing enable and the data edges) are left to
+ngspice's breakpoints. The output transitions are guessed before the run from the points of the table
+already measured. The point one slew faster at the same load is taken where there is one, and in the first
+row the last two points are extrapolated along the load axis. The first point of a table runs at the
+corner's step. A run whose measured edges ask for a shorter step than it had is run once more at that
+step, so a guess that was too long costs a run and never accuracy. Each job's result.json records the step
+of every point, and a probe deck repeats the last transient with the step that it used.
+
+Constraint and pulse-width probes keep the corner's step. In a first version of the step study (below),
+with a probe step taken from the output edge of the relaxed run over 12, the final bracket of 7 of 90
+studied constraint points was decided the other way at a tenth of that step, and the sensor_coldstart pulse
+width moved by 1.5 %. Input-power runs keep it too, because they switch no output and their ramp alone
+would set the step. On the 11.81 ns GATE ramp of dlxtp_1 at sensor_sleep, a step of 394 ps (the ramp over
+30) put fall_power 2.0 % above a run at a tenth of that step, in a probe run on an uncommitted tree over
+commit 4dd429e.
+
+The saving is therefore in the arc tables alone. ``make bench JOBS=8`` at commit b5f28ea characterizes
+dlxtp_1 at sensor_sleep under the corner rule (``--step-rule corner``) and then under the edge rule, and
+gives the figures below. Both halves reuse the relaxed probe at the bracket's end. Commit 4dd429e ran
+the relaxed offset again and had the corner rule only: in ``make library JOBS=8`` its dlxtp_1 at
+sensor_sleep took 911 transients and 9.98 M steps, against 879 and 8.34 M at commit b5f28ea.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table kind
+     - transients, corner / edge
+     - steps (M), corner / edge
+     - core-seconds, corner / edge
+   * - D to Q
+     - 69 / 73
+     - 1.10 / 0.74
+     - 90 / 64
+   * - GATE to Q
+     - 68 / 71
+     - 2.70 / 1.85
+     - 211 / 148
+   * - setup, hold and pulse width
+     - 691 / 691
+     - 5.36 / 5.36
+     - 437 / 450
+   * - input power
+     - 38 / 38
+     - 0.38 / 0.38
+     - 43 / 45
+   * - leakage
+     - 6 / 6
+     - 0.01 / 0.01
+     - 4 / 4
+   * - total
+     - 872 / 879
+     - 9.55 / 8.34
+     - 784 / 712
+
+The core-second ratio is 1.10 and the step ratio 1.15, short of the twofold saving set as the
+target. The largest change of the edge rule against the corner rule, by ``piqrit compare``, is -0.121 % on a
+delay (GATE to Q cell_rise [5][6]), +0.023 % on a transition (GATE to Q fall_transition [6][4]), -0.326 %
+on an energy (Q rise_power related to GATE [6][6]) and none on a constraint.
 
 The table below is the fastest point of clock_buffer (A to X, smallest slew, 0.5 fF) at several steps. It
 was made with ``.venv/bin/python scripts/step_study.py --corner CORNER --steps-ps 0.1,0.5,1,2,4,8`` at
@@ -278,6 +344,62 @@ within 0.2 % and the transitions within 0.7 % of the shortest step.
      - 8.831
      - 8.301
 
+The ratio comes from ``.venv/bin/python scripts/edge_step_study.py --jobs 8``. It runs the
+fastest, a middle and the slowest point of every arc of both cells at every corner on a 1 by 1 grid, at
+the rule's step S and at S/10, and holds each point to delays within 0.2 %, transitions within 0.7 % and,
+at the slowest point, energies within 1 % of the run at S/10. With a ratio of 12 the slowest points of
+dlxtp_1 failed at four corners, up to 0.94 % on a delay (GATE to Q cell_fall at tt_025C_1v80) and 3.8 % on
+an energy (D to Q fall_power at ff_n40C_1v95). The node inside the latch whose edges need the shorter
+step was not traced. The table gives the run with
+``STEP_RATIO`` at 48, ``.venv/bin/python scripts/edge_step_study.py --jobs 8 --out build/step_study_b5f28ea``
+at commit b5f28ea (489 s on eight cores), in which all 54 points lie within their bounds.
+Points whose step the corner's step sets compare the corner's step with its tenth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - longest step (ps)
+     - largest delay difference (%)
+     - largest transition difference (%)
+     - largest energy difference, slowest points (%)
+   * - sensor_sleep
+     - 60.8
+     - -0.153
+     - +0.116
+     - -0.034
+   * - sensor_burst
+     - 30.1
+     - -0.074
+     - +0.431
+     - -0.034
+   * - sensor_coldstart
+     - 56.3
+     - -0.153
+     - +0.038
+     - +0.023
+   * - tt_025C_1v80
+     - 14.3
+     - +0.162
+     - +0.630
+     - +0.098
+   * - ss_n40C_1v28
+     - 16.9
+     - -0.143
+     - +0.118
+     - +0.042
+   * - ff_n40C_1v95
+     - 13.4
+     - +0.199
+     - +0.247
+     - +0.295
+
+The largest transition differences and most of the largest delay differences lie at clock_buffer's fastest
+point, where the corner's step applies. The largest difference at a step that the rule sets is +0.199 % on
+dlxtp_1's GATE to Q cell_fall at the slowest point of ff_n40C_1v95. The figures at a ratio of 12 and the
+constraint figures quoted above come from a first version of the study with a constraint part, run on an
+uncommitted tree over commit 4dd429e; that constraint part was not committed.
+
 Leakage
 -------
 
@@ -342,54 +464,53 @@ Corners and their libraries
 Both cells are characterized at the six corners of the locked limits file. The low-voltage corners keep
 the geometric slew index of corners/sky130.toml. The shipped corners take the index of the kit's own
 sky130_fd_sc_hd__dlxtp_1 tables at that corner, so that every anchor entry can be compared with a kit
-entry. The output max_capacitance follows from the rule of the section above. The transients and
-core-minutes below come from ``make library JOBS=8`` at commit 7fe3a5f (sensor_sleep, sensor_burst and
-tt_025C_1v80), from ``piqrit characterize`` of both cells at ff_n40C_1v95 with ``--jobs 5`` on the grid
-of commit 270ff96, from ``piqrit characterize`` of both cells at ss_n40C_1v28 with ``--jobs 5`` at
-commit 85a7927 while other runs shared the machine, so its core-minutes read high. At sensor_coldstart
-they come from the run that wrote the committed 9-slew libraries of commit 1cb3f33 (``make library
-JOBS=8`` on that tree) for dlxtp_1, and from ``piqrit characterize --cell clock_buffer --corner
-sensor_coldstart --jobs 6`` at that commit for clock_buffer, whose library came out identical. The
-max_capacitance column is that of the committed libraries of commit 1cb3f33.
+entry. The output max_capacitance follows from the rule of the section above. The transients, ngspice
+steps (the sum of stop time over step of every transient) and core-minutes below come from ``make library
+JOBS=8`` on the tree of commit b5f28ea, which wrote its libraries, on eight cores with nothing else
+running. The whole command took 1692 s there, and 1919 s at commit 4dd429e run right after it on the same
+machine, where dlxtp_1 at sensor_coldstart took 1036 transients and 61.5 M steps against 1018 and 47.9 M.
+The max_capacitance column is that of the committed libraries of commit b5f28ea. dlxtp_1 at ss_n40C_1v28
+is written and then moved to liberty/left_out by the Makefile, because its anchor misses the kit (section
+Anchors against the kit).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - step (ps)
+     - corner step (ps)
      - clock_buffer transients / core-minutes
-     - dlxtp_1 transients / core-minutes
+     - dlxtp_1 transients / steps (M) / core-minutes
      - dlxtp_1 Q max_capacitance (pF)
    * - sensor_sleep
      - 4
-     - 66 / 0.4
-     - 861 / 14.7
-     - 0.09603408
+     - 66 / 0.3
+     - 879 / 8.34 / 13.6
+     - 0.09603409
    * - sensor_burst
      - 2
-     - 66 / 0.4
-     - 816 / 12.7
+     - 66 / 0.3
+     - 782 / 6.92 / 11.7
      - 0.1602
    * - sensor_coldstart
      - 4
-     - 93 / 2.1
-     - 1036 / 220.6
+     - 93 / 0.9
+     - 1018 / 47.92 / 69.9
      - 0.1602
    * - tt_025C_1v80
      - 1
      - 72 / 0.3
-     - 798 / 6.8
-     - 0.1415651
+     - 766 / 3.22 / 6.0
+     - 0.1415632
    * - ss_n40C_1v28
      - 2
-     - 72 / 0.7
-     - 954 / 33.3
+     - 72 / 0.3
+     - 1056 / 9.92 / 15.3
      - left out
    * - ff_n40C_1v95
      - 0.5
-     - 72 / 0.4
-     - 793 / 15.5
-     - 0.1536705
+     - 72 / 0.3
+     - 761 / 5.76 / 10.3
+     - 0.1536689
 
 clock_buffer X keeps the last load of the index as its max_capacitance at every corner. At
 sensor_coldstart the rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF. The corner's slew index
