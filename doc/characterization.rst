@@ -169,13 +169,15 @@ corner's step. A run whose measured edges ask for a shorter step than it had is 
 step, so a guess that was too long costs a run and never accuracy. Each job's result.json records the step
 of every point, and a probe deck repeats the last transient with the step that it used.
 
-Constraint and pulse-width probes keep the corner's step. In a first version of the step study (below),
-with a probe step taken from the output edge of the relaxed run over 12, the final bracket of 7 of 90
-studied constraint points was decided the other way at a tenth of that step, and the sensor_coldstart pulse
-width moved by 1.5 %. Input-power runs keep it too, because they switch no output and their ramp alone
-would set the step. On the 11.81 ns GATE ramp of dlxtp_1 at sensor_sleep, a step of 394 ps (the ramp over
-30) put fall_power 2.0 % above a run at a tenth of that step, in a probe run on an uncommitted tree over
-commit 4dd429e.
+Constraint and pulse-width probes keep the corner's step. In a first version of the step study (below), with a
+probe step taken from the output edge of the relaxed run over 12, the final bracket of 7 of 90 studied
+constraint points was decided the other way at a tenth of that step, and the sensor_coldstart pulse width
+moved by 1.5 %. At ``STEP_RATIO`` the probes would gain little: they load Q with the first load of the index,
+where dlxtp_1's Q rise transition at sensor_sleep and the first slew is 0.255 ns in the committed library, and
+that over 48 is 5.3 ps against the corner's 4 ps. Input-power runs keep it too, because they switch no output
+and their ramp alone would set the step. On the 11.81 ns GATE ramp of dlxtp_1 at sensor_sleep, a step of 394
+ps (the ramp over 30) put fall_power 2.0 % above a run at a tenth of that step, in a probe run on an
+uncommitted tree over commit 4dd429e.
 
 The saving is therefore in the arc tables alone. ``make bench JOBS=8`` at commit b5f28ea characterizes
 dlxtp_1 at sensor_sleep under the corner rule (``--step-rule corner``) and then under the edge rule, and
@@ -455,8 +457,12 @@ library and of libraries written from fixed results. Every input is driven at th
 output loaded with exactly its max_capacitance. The test fails on any max_slew or max_capacitance check
 that report_check_types marks as violated, on any OpenSTA warning or error, and on any arc whose slew from
 report_dcalc lies past max_transition. The arcs are looked up on their own because OpenSTA takes no slew
-into its graph from a latch's D to Q arc. A load one part per million past the load where the greatest
-transition reaches the last slew index must be flagged.
+into its graph from a latch's D to Q arc. A load one part per million past the smallest load at which a
+transition row reaches the last slew index must be flagged, by report_check_types or by the arc's own
+report_dcalc, with the inputs driven at that row's slew. Each row is taken on its own, because a line
+through the greatest value of each load column lies above every row between loads. In the sensor_sleep
+library of dlxtp_1 at commit b5f28ea the first row to cross is the first slew's, whose D to Q
+rise_transition at the last load is 1.5 ppm greater than the last slew's.
 
 Corners and their libraries
 ---------------------------

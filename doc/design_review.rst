@@ -1,16 +1,15 @@
 Design review
 =============
 
-Rows DR1 to DR11 are the cases of the design review of the architecture, made before any design work.
-Cases 1 to 4 were filed later from a reading of the plan and the specification, with nothing simulated.
-Cases 5 to 11 came from running the ``piqrit`` command on bad input and interrupting its runs. Rows DR12 to
-DR18 are the cases of the review of the changed plan, rows DR19 to DR25 those of the review of its
-changed section Kit and corners, and rows DR26 to DR30 those of the review of the time step for each
-transient. Cases 12 to 16 came from running the first cells at
-the edges of their tables with the project's own benches, and cases 17 and 18 from driving the written
-libraries at their limits in OpenSTA. Each row gives the failing case, its severity,
-the fix taken into the plan, and the test or run that covers it. Where the part is not built yet, the row names its entry in
-signoff/pending instead, and the rule stands in that entry's reason.
+Rows DR1 to DR11 are the cases of the design review of the architecture, made before any design work. Cases 1
+to 4 were filed later from a reading of the plan and the specification, with nothing simulated. Cases 5 to 11
+came from running the ``piqrit`` command on bad input and interrupting its runs. Rows DR12 to DR18 are the
+cases of the review of the changed plan, rows DR19 to DR25 those of the review of its changed section Kit and
+corners, and rows DR26 to DR30 those of the review of the time step for each transient. Cases 12 to 16 came
+from running the first cells at the edges of their tables with the project's own benches, and cases 17 and 18
+from driving the written libraries at their limits in OpenSTA. Each row gives the failing case, its severity,
+the fix taken into the plan, and the test or run that covers it. Where the part is not built yet, the row
+names its entry in signoff/pending instead, and the rule stands in that entry's reason.
 
 .. list-table::
    :header-rows: 1

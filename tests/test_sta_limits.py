@@ -59,15 +59,25 @@ class Library:
                         self.rows[name] += [floats(plain(item)) for item in table.get_attributes("values")[0]]
 
     def crossing(self, pin):
-        """Load at which the slowest transition, linear between loads, reaches the last slew index; None where
-        it stays within the index over the whole grid."""
+        """Smallest load at which a transition row, linear between loads as STA looks it up, reaches the last
+        slew index, with the input slew of that row; None where every row stays within the index over the
+        whole grid.
+
+        Each row crosses on its own: the greatest of several rows is not linear between loads, so a line
+        through the greatest value of each load column lies above every row and crosses at a smaller load.
+        The first row to cross need not be the last slew's: in the sensor_sleep library of dlxtp_1, the D to Q
+        rise_transition at the last load is 1.5 ppm greater at the first slew than at the last.
+        """
         loads, last = self.loads[pin], self.slews[-1]
-        slowest = [max(values_row[column] for values_row in self.rows[pin]) for column in range(len(loads))]
-        for low in range(len(loads) - 1):
-            if slowest[low + 1] > last:
-                share = (last - slowest[low]) / (slowest[low + 1] - slowest[low])
-                return loads[low] + share * (loads[low + 1] - loads[low])
-        return None
+        crossings = []
+        for position, values_row in enumerate(self.rows[pin]):
+            for low in range(len(loads) - 1):
+                if values_row[low + 1] > last:
+                    share = (last - values_row[low]) / (values_row[low + 1] - values_row[low])
+                    crossings.append((loads[low] + share * (loads[low + 1] - loads[low]),
+                                      self.slews[position % len(self.slews)]))
+                    break
+        return min(crossings, default=None)
 
 
 class Report:
@@ -91,9 +101,9 @@ class Report:
         return found
 
 
-def run_sta(folder, path, loads=None):
-    """OpenSTA's checks on one instance of the library's cell with every input at the last slew index and
-    every output at its max_capacitance, or at the given loads."""
+def run_sta(folder, path, loads=None, input_slew=None):
+    """OpenSTA's checks on one instance of the library's cell with every input at the last slew index, or at
+    the given slew, and every output at its max_capacitance, or at the given loads."""
     if shutil.which("sta") is None:
         pytest.fail("OpenSTA (sta) is not on PATH")
     if not path.is_file():
@@ -115,7 +125,7 @@ def run_sta(folder, path, loads=None):
         f"set netlist_file {{{netlist}}}\n"
         "set top top\n"
         f"set instance {INSTANCE}\n"
-        f"set input_slew {library.slews[-1]!r}\n"
+        f"set input_slew {library.slews[-1] if input_slew is None else input_slew!r}\n"
         f"set output_loads {{{' '.join(f'{pin} {load!r}' for pin, load in loads.items())}}}\n"
         f"set arcs {{{' '.join(f'{related} {pin}' for related, pin in library.arcs)}}}\n"
         f"source {{{SCRIPT}}}\n")
@@ -233,7 +243,7 @@ def test_written_library_meets_its_limits(tmp_path, case):
     if crossing is None:
         assert reach > 1
     else:
-        inner = crossing < library.loads[pin][-2]
+        inner = crossing[0] < library.loads[pin][-2]
         assert inner == (reach < 0.5)
     assert run_sta(tmp_path, path).violations() == []
 
@@ -253,8 +263,12 @@ def test_committed_library_just_past_the_crossing_is_flagged(tmp_path, path):
     for pin in library.outputs:
         crossing = library.crossing(pin)
         if crossing is not None:
-            report = run_sta(tmp_path, path, {pin: crossing * (1 + 1e-6)})
-            assert f"max slew at {pin}" in " ".join(report.violations())
+            load, slew = crossing
+            report = run_sta(tmp_path, path, {pin: load * (1 + 1e-6)}, input_slew=slew)
+            # the graph takes no slew from a latch's D to Q arc, so where that arc crosses first only its own
+            # lookup is past
+            flagged = " ".join(report.violations())
+            assert f"max slew at {pin}" in flagged or re.search(rf"arc \S+ to {pin}: slew", flagged)
 
 
 @pytest.mark.parametrize("case", [case for case in WRITTEN if case[2] < 1], ids=case_id)
@@ -262,7 +276,8 @@ def test_written_library_just_past_the_crossing_is_flagged(tmp_path, case):
     path = written(tmp_path, *case)
     library = Library(path)
     pin = next(iter(library.outputs))
-    report = run_sta(tmp_path, path, {pin: library.crossing(pin) * (1 + 1e-6)})
+    load, slew = library.crossing(pin)
+    report = run_sta(tmp_path, path, {pin: load * (1 + 1e-6)}, input_slew=slew)
     assert f"max slew at {pin}" in " ".join(report.violations())
 
 
