@@ -683,10 +683,11 @@ CI budget
 The CI sample is both cells at sensor_sleep and tt_025C_1v80, and ``[[rebuilt]]`` of the main configuration
 names exactly those four files. The older configuration's ``[[rebuilt]]`` names dlxtp_1's older-set library
 at ff_n40C_1v95, which CI rebuilds as well. The figures below come from ``bash .ci/run`` on a clean clone of
-commit e3c148c with an empty HOME, limited to two cores with ``taskset -c 0,1``, and are read from the
-seconds that .ci/run prints on every line. The whole run took 2779 s of the 60 minutes allowed. The same
-machine ran the sample of commit 2d22b2d in 607 s, and ran every transient about twice as slowly on this
-day (dlxtp_1 at sensor_sleep 28.5 core-minutes against 13.6).
+commit 0b81200 with an empty HOME, limited to two cores with ``taskset -c 0,1`` while nothing else ran, and
+are read from the seconds that .ci/run prints on every line. The whole run took 1278 s of the 60 minutes
+allowed; the same command at commit 4dd429e, before the edge rule, took 1335 s. The sample's four
+cell-corners ran 1783 transients holding 12.29 M steps, against 14.80 M at commit 4dd429e in ``make library
+JOBS=8``, and the older-set rebuild 744 transients holding 5.04 M steps, against 778 and 6.21 M.
 
 .. list-table::
    :header-rows: 1
@@ -694,21 +695,21 @@ day (dlxtp_1 at sensor_sleep 28.5 core-minutes against 13.6).
    * - CI step
      - time on 2 cores (s)
    * - system packages, tool check, Python set-up and extraction
-     - 74
-   * - unit tests (501)
-     - 553
+     - 35
+   * - unit tests (810)
+     - 316
    * - sample rebuild
-     - 1349
+     - 584
    * - ``piqrit limits`` and ``signoff run`` of the main configuration, whole, at six corners
-     - 30
+     - 18
    * - dlxtp_1 at ff_n40C_1v95 on the older model set
-     - 717
+     - 298
    * - reference runs of both kit configurations and ``piqrit anchors``
-     - 17
+     - 8
    * - ``piqrit replay`` of the older-set library
-     - 34
+     - 18
    * - pending list
-     - 2
+     - 1
 
 .. list-table::
    :header-rows: 1
@@ -716,27 +717,33 @@ day (dlxtp_1 at sensor_sleep 28.5 core-minutes against 13.6).
    * - cell
      - corner
      - transients
+     - steps (M)
      - core-minutes
    * - clock_buffer
      - sensor_sleep
      - 66
-     - 0.8
+     - 0.44
+     - 0.3
    * - clock_buffer
      - tt_025C_1v80
      - 72
-     - 0.6
+     - 0.30
+     - 0.3
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
-     - 861
-     - 28.5
+     - 879
+     - 8.34
+     - 12.9
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
-     - 798
-     - 14.8
+     - 766
+     - 3.22
+     - 5.9
    * - sky130_fd_sc_hd__dlxtp_1, older set
      - ff_n40C_1v95
-     - 778
-     - 23.0
+     - 744
+     - 5.04
+     - 9.5
 
 In that run ``piqrit anchors`` gave dlxtp_1 6.30 % at tt_025C_1v80 and 18.71 % at ff_n40C_1v95 on the
 combined set, 5.45 % at ff_n40C_1v95 on the older set, and 10.90 % at ss_n40C_1v28, where the anchor is
