@@ -328,11 +328,10 @@ def main(argv=None):
     points = run_arcs(cells, corners, conditions, run_folder, arguments.jobs)
     text = report(points, command, run_folder, time.monotonic() - started)
     print(text)
-    (out / "arcs.txt").write_text(text)
-    (out / "arcs.json").write_text(json.dumps(
+    (out / "study.txt").write_text(text)
+    (out / "study.json").write_text(json.dumps(
         [{"label": point.job.label, "result": point.result, "error": point.error, "past": point.past}
          for point in points], indent=1))
-    (out / "study.txt").write_text(text)
     return 1 if any(point.error is not None or point.past for point in points) else 0
 
 

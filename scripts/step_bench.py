@@ -63,15 +63,17 @@ def print_costs(by_rule, stream):
     print(f"{'table kind':<16} {'transients':>21} {'steps (M)':>21} {'core-seconds':>21}", file=stream)
     print(f"{'':<16} {'corner':>10} {'edge':>10} {'corner':>10} {'edge':>10} {'corner':>10} {'edge':>10}",
           file=stream)
+    def print_row(name, rows):
+        print(f"{name:<16} {rows['corner'][0]:>10} {rows['edge'][0]:>10} {rows['corner'][1] / 1e6:>10.2f} "
+              f"{rows['edge'][1] / 1e6:>10.2f} {rows['corner'][2]:>10.0f} {rows['edge'][2]:>10.0f}", file=stream)
+
     totals = {rule: [0, 0, 0.0] for rule in by_rule}
     for kind in kinds:
         rows = {rule: costs.get(kind, [0, 0, 0.0]) for rule, costs in by_rule.items()}
         for rule, row in rows.items():
             totals[rule] = [total + value for total, value in zip(totals[rule], row)]
-        print(f"{kind:<16} {rows['corner'][0]:>10} {rows['edge'][0]:>10} {rows['corner'][1] / 1e6:>10.2f} "
-              f"{rows['edge'][1] / 1e6:>10.2f} {rows['corner'][2]:>10.0f} {rows['edge'][2]:>10.0f}", file=stream)
-    print(f"{'total':<16} {totals['corner'][0]:>10} {totals['edge'][0]:>10} {totals['corner'][1] / 1e6:>10.2f} "
-          f"{totals['edge'][1] / 1e6:>10.2f} {totals['corner'][2]:>10.0f} {totals['edge'][2]:>10.0f}", file=stream)
+        print_row(kind, rows)
+    print_row("total", totals)
     return totals
 
 

@@ -10,14 +10,8 @@ from piqrit.characterize import arcs, leakage, measure, testbench
 from piqrit.characterize.cells import load_cell
 from piqrit.characterize.testbench import STEP_RATIO, BenchError, edge_step, guessed_step, stepped
 from conftest import CASES, ROOT
+from test_benches import THRESHOLDS
 
-THRESHOLDS = {
-    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-    "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
-    "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
-    "slew_derate_from_library": 1.0,
-}
 FLOOR = 1e-12
 
 

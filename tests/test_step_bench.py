@@ -53,3 +53,13 @@ def test_garbled_job_result_fails(tmp_path, result):
 def test_run_without_results_fails(tmp_path):
     with pytest.raises(step_bench.BenchmarkError, match="no job results"):
         step_bench.job_costs(tmp_path, CELL, CORNER)
+
+
+def test_printed_rows_and_totals_add_up(capsys):
+    by_rule = {"corner": {"D to Q": [69, 1_100_000, 90.0], "constraints": [691, 5_360_000, 437.0]},
+               "edge": {"D to Q": [73, 740_000, 64.0], "constraints": [691, 5_360_000, 450.0]}}
+    totals = step_bench.print_costs(by_rule, None)
+    assert totals == {"corner": [760, 6_460_000, 527.0], "edge": [764, 6_100_000, 514.0]}
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].split() == ["D", "to", "Q", "69", "73", "1.10", "0.74", "90", "64"]
+    assert lines[-1].split() == ["total", "760", "764", "6.46", "6.10", "527", "514"]
