@@ -212,12 +212,15 @@ names its entry in signoff/pending instead, and the rule stands in that entry's 
        too long when a table is walked toward smaller loads
      - high
      - an arc point guesses its output edge from the points of its table already measured, and a run
-       whose measured edges ask for a shorter step is run once more at that step; constraint and
-       pulse-width probes keep the corner step, because the step study found the final bracket decided
-       another way at a tenth of the probe step at 7 of 90 points with steps set from the relaxed run's
-       output edge, and the sensor_coldstart pulse-width boundary 1.5 % off
+       whose measured edges ask for a shorter step is run once more at that step; a constraint or
+       pulse-width point runs its relaxed reference at the step of the point before (a table's first point
+       at the corner's step) and again where its own output edge asks for a shorter step, or at a first
+       point for a longer one, and its probes take the reference's step
      - tests/test_step.py: ``test_switch_cell_guess_too_long_is_run_again``,
-       ``test_guess_that_was_too_long_is_run_again_at_the_measured_step``; the step study
+       ``test_guess_that_was_too_long_is_run_again_at_the_measured_step``,
+       ``test_first_probe_point_runs_its_reference_again_at_the_longer_step``,
+       ``test_probe_guess_that_was_too_long_is_run_again_shorter``; tests/test_constraints.py:
+       ``test_switch_latch_probe_step_follows_the_relaxed_output_edge``; the step study
    * - DR27
      - a bracket started from the neighbour's result on a 3 by 3 constraint table took 16 to 18 probes
        against 12 cold (dlxtp_1 setup_rise at sensor_sleep, neighbouring results 99 to 241 resolutions
@@ -234,18 +237,23 @@ names its entry in signoff/pending instead, and the rule stands in that entry's 
        pulse-width probe and every GATE to Q run, so a rule over all input ramps keeps the corner step
        there and saves little
      - medium
-     - the steep edges that only set the state of a GATE to Q run are carried by ngspice's breakpoints and
-       do not set its step; constraint probes keep the corner step (DR26), so no saving is taken there
-     - the step study's arc part and the CI sample's step count
+     - the steep edges that only set the state of a GATE to Q run, the closing enable of a constraint
+       probe and the steep data edge of a pulse-width probe are carried by ngspice's breakpoints and do not
+       set the step; the timed data or enable ramp and the relaxed run's output edge do
+     - the step study's constraint part, which runs both ends of every final bracket again at a tenth of
+       the corner's step and bisects a point decided otherwise again at both steps; the CI sample's step
+       count
    * - DR29
      - an input-power run switches no output, so its step follows the slow ramp alone: dlxtp_1, GATE when
        D&Q, sensor_sleep, slew 11.81 ns gave rise_power 2.97516 fJ at 4 ps and 3.09915 fJ at 1.64 ns
      - high
-     - input-power runs keep the corner step: on the same 11.81 ns ramp a step of 394 ps (the ramp over
-       30) put fall_power 2.0 % high, a step of 39 ps held it, and no ratio was studied over every
-       input-power table for a saving on 0.39 M of the 9.37 M steps; arc energies are held within 1 % of
-       a tenth of the step at the slowest slew and the largest load
-     - the step study's arc part at the slowest point of every arc
+     - the charge drawn from the supply and from each input is integrated inside ngspice
+       (``CHARGE_SCALE`` in piqrit/characterize/testbench.py) instead of by a trapezoid over the sampled
+       current, which read clock_buffer's rise_power at sensor_sleep and the slowest point 2.4 % low at a
+       716 ps step (a probe run on an uncommitted tree over commit 2720bfa); input-power runs then take the step of their ramp, and every energy is held within 1 %
+       of a tenth of the corner's step at the slowest slew
+     - tests/test_energy.py: ``test_integrated_supply_charge_starts_at_zero_and_agrees_with_the_sampled_current``,
+       ``test_integrated_supply_energy_holds_at_a_long_step``; the step study's arc and input-power parts
    * - DR30
      - a probe deck replayed alone has no neighbour, so it runs at the corner's step and wait and can reach
        another verdict than the failing run

@@ -10,6 +10,7 @@ from piqrit.pool import die_with_parent
 
 DECK_DIR = Path(__file__).parent / "decks"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+DATA_ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)\s*$")
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|failed!|singular matrix|timestep too small", re.IGNORECASE)
 
 
@@ -40,6 +41,15 @@ def check_output(lines, where):
     for line in lines:
         if ERROR_LINE.search(line):
             raise SpiceError(f"ngspice reported an error in {where}: {line.strip()}")
+
+
+def time_points(lines, where):
+    """The time points that ngspice computed in one transient, from the count that it prints at the end."""
+    counts = [int(match.group(1)) for match in map(DATA_ROWS.match, lines) if match]
+    if len(counts) != 1 or counts[0] < 2:
+        raise SpiceError(f"ngspice printed {len(counts)} counts of data rows for one transient in {where}, "
+                         f"not one of two or more: {counts}")
+    return counts[0]
 
 
 def read_waveforms(path, names):
@@ -84,6 +94,7 @@ class Session:
         self.count = 0
         self.transients = 0
         self.step_count = 0.0
+        self.point_count = 0
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         self.process = subprocess.Popen(
             [ngspice_path(), "-p", self.deck.name],
@@ -126,12 +137,13 @@ class Session:
             self.probe_lines = run + [f"wrdata {PROBE_WAVE} {' '.join(vectors)}"]
             self.step_count += stop / step
             try:
-                self.send(run + [f"wrdata {wave} {' '.join(vectors)}", "destroy all"])
+                output = self.send(run + [f"wrdata {wave} {' '.join(vectors)}", "destroy all"])
                 break
             except SpiceError as error:
                 if "timestep too small" not in str(error).lower() or attempt == STEP_RETRIES:
                     raise
         self.transients += 1
+        self.point_count += time_points(output, self.deck)
         return read_waveforms(self.folder / wave, vectors)
 
     def write_probe(self):

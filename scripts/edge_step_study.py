@@ -1,4 +1,6 @@
-"""Measure arc figures at the edge rule's step against a step ten times shorter."""
+"""Measure arc and input-power figures at the edge rule's step against a tenth of the corner's step, which is
+ten or more times shorter, and check that each constraint probe of the final brackets is decided the same way
+at that shorter step."""
 import argparse
 import json
 import math
@@ -8,7 +10,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from piqrit import kit
-from piqrit.characterize import arcs, leakage, testbench
+from piqrit.characterize import arcs, constraints, input_power, leakage, testbench
+from piqrit.characterize.bisect import BisectionError, bisect
 from piqrit.characterize.cells import check_netlist, find_cell
 from piqrit.characterize.run import conditions_for, kit_thresholds, new_run_folder
 from piqrit.corners import get_corner
@@ -75,6 +78,8 @@ class Job:
     arc: object = None
     leakage: dict | None = None
     energy_judged: bool = False
+    entry: object = None
+    table: str = ""
 
     @property
     def label(self):
@@ -90,6 +95,8 @@ class Point:
 
     @property
     def past(self):
+        if self.job.what == "constraints" and self.result is not None:
+            return [check["point"] for check in self.result["checks"] if not check["same"]]
         return [] if self.judgement is None else self.judgement.past
 
 
@@ -140,11 +147,149 @@ def arc_point(job):
     else:
         at_rule, count = arc_figures(job, replace(corner_rule, max_step=step), job.folder / "rule")
         transients += count
-    at_tenth, count = arc_figures(job, replace(corner_rule, max_step=step / SHORTER), job.folder / "tenth")
+    at_tenth, count = arc_figures(job, shorter(base), job.folder / "tenth")
     transients += count
     return write_result(job, {"step": step, "corner_step": base.max_step, "edges": edges, "at_rule": at_rule,
                               "at_tenth": at_tenth, "at_corner": measured, "transients": transients,
                               "seconds": time.monotonic() - started})
+
+
+def shorter(conditions):
+    """Every transient at a tenth of the corner's step, which the rule never undercuts."""
+    return replace(conditions, step_rule="corner", max_step=conditions.max_step / SHORTER)
+
+
+# input power at the slowest slew of each table
+
+def power_figures(job, conditions, folder):
+    bench = testbench.Bench(job.cell, conditions, folder)
+    try:
+        result = input_power.input_power_table(bench, job.entry, job.leakage)
+    finally:
+        bench.close()
+    tables = result["input_power"]["tables"]
+    return {name: tables[name][0] for name in ENERGIES}, result["max_step"][0], bench.transients
+
+
+def power_point(job):
+    started = time.monotonic()
+    at_rule, step, transients = power_figures(job, job.conditions, job.folder / "rule")
+    at_tenth, _, count = power_figures(job, shorter(job.conditions), job.folder / "tenth")
+    return write_result(job, {"step": step, "corner_step": job.conditions.max_step, "at_rule": at_rule,
+                              "at_tenth": at_tenth, "transients": transients + count,
+                              "seconds": time.monotonic() - started})
+
+
+def power_jobs(cells, corners, conditions, run_folder):
+    jobs = []
+    for corner in corners:
+        base = conditions[corner]
+        point = replace(base, slews=base.slews[-1:])
+        for cell in cells:
+            for entry in cell.input_power:
+                folder = run_folder / "power" / cell.name / corner / f"{entry.pin}_{entry.when}".replace("!", "n")
+                jobs.append(Job(cell, corner, f"{entry.pin} power", f"when {entry.when}", point,
+                                folder.parent / folder.name.replace("&", "_"), energy_judged=True, entry=entry))
+    return jobs
+
+
+# constraint probes at the final brackets
+
+TABLES = ("setup:rise", "setup:fall", "hold:rise", "hold:fall", "pulse")
+
+
+def probe_points(table, conditions):
+    """(label, i, j, probe arguments) of every point of a constraint or pulse-width table."""
+    slews = constraints.constraint_slews(conditions)
+    if table == "pulse":
+        return [(f"[{i}]", i, None, (slew,)) for i, slew in enumerate(slews)]
+    _, data_edge = table.split(":")
+    return [(f"[{i}][{j}]", i, j, (data_edge, enable_slew, data_slew))
+            for i, enable_slew in enumerate(slews) for j, data_slew in enumerate(slews)]
+
+
+# a point decided otherwise is bisected again at both steps to this fraction of its resolution
+FINER = 100
+
+
+def pass_test(table, bench, arguments):
+    """The probe's pass test on its argument, against the probe's own reference run, and its resolution."""
+    if table == "pulse":
+        probe = constraints.PulseProbe(bench, *arguments)
+        _, delay = probe.reference()
+        return (lambda width: probe.passes(width, delay)), constraints.resolution(delay)
+    probe = constraints.LatchProbe(bench, *arguments)
+    _, delay = probe.reference()
+    if table.startswith("setup"):
+        return (lambda offset: probe.setup_passes(offset, delay)), constraints.resolution(delay)
+    return probe.hold_passes, constraints.resolution(delay)
+
+
+def decided(table, bench, arguments, ends):
+    """Verdicts of the passing and the failing end of a final bracket, against a reference run at the bench's
+    step."""
+    passes, _ = pass_test(table, bench, arguments)
+    return [passes(end) for end in ends]
+
+
+def boundary(table, bench, arguments, ends):
+    """The boundary bisected again to a FINER part of the resolution, from the final bracket widened by its own
+    width on each side."""
+    passes, step = pass_test(table, bench, arguments)
+    passing, failing = ends
+    width = failing - passing
+    bracket = bisect(passes, passing=passing - width, failing=failing + width, resolution=step / FINER,
+                     halvings=constraints.MAX_HALVINGS)
+    return bracket.passing, step
+
+
+def shift(job, table, arguments, ends, step, folder):
+    """Boundary at a tenth of the corner's step less the boundary at the point's own step, in resolutions."""
+    at_step = testbench.Bench(job.cell, replace(job.conditions, step_rule="corner", max_step=step), folder / "at_step")
+    at_tenth = testbench.Bench(job.cell, shorter(job.conditions), folder / "at_tenth")
+    try:
+        rule, resolution = boundary(table, at_step, arguments, ends)
+        fine, _ = boundary(table, at_tenth, arguments, ends)
+    except BisectionError as error:
+        return {"error": str(error)}
+    finally:
+        at_step.close()
+        at_tenth.close()
+    return {"at_step": rule, "at_tenth": fine, "resolution": resolution, "shift": (fine - rule) / resolution}
+
+
+def constraint_point(job):
+    started = time.monotonic()
+    kind, *rest = job.table.split(":")
+    bench = testbench.Bench(job.cell, job.conditions, job.folder / "rule")
+    try:
+        result = (constraints.pulse_width_table(bench) if kind == "pulse"
+                  else constraints.constraint_table(bench, kind, rest[0]))
+    finally:
+        bench.close()
+    transients = bench.transients
+    fine = testbench.Bench(job.cell, shorter(job.conditions), job.folder / "tenth")
+    checks = []
+    try:
+        for label, i, j, arguments in probe_points(job.table, job.conditions):
+            ends = result["brackets"][i] if j is None else result["brackets"][i][j]
+            step = result["max_step"][i] if j is None else result["max_step"][i][j]
+            verdicts = decided(job.table, fine, arguments, ends)
+            check = {"point": label, "step": step, "passing": ends[0], "failing": ends[1], "verdicts": verdicts,
+                     "same": verdicts == [True, False]}
+            if not check["same"]:
+                check["boundary"] = shift(job, job.table, arguments, ends, step, job.folder / label.strip("[]"))
+            checks.append(check)
+    finally:
+        fine.close()
+    return write_result(job, {"checks": checks, "corner_step": job.conditions.max_step,
+                              "transients": transients + fine.transients, "seconds": time.monotonic() - started})
+
+
+def constraint_jobs(cells, corners, conditions, run_folder):
+    return [Job(cell, corner, "constraints", table, conditions[corner],
+                run_folder / "constraints" / cell.name / corner / table.replace(":", "_"), table=table)
+            for corner in corners for cell in cells if cell.latch is not None for table in TABLES]
 
 
 def leakage_job(job):
@@ -194,22 +339,36 @@ def judged(point):
 
 def settle(point, result, error):
     point.result, point.error = result, error
-    if error is None:
+    if error is None and point.job.what == "constraints":
+        if not isinstance(result.get("checks"), list) or not result["checks"]:
+            point.error = "unreadable result: no checks"
+    elif error is None:
         try:
             point.judgement = judge(*judged(point))
         except (KeyError, TypeError, ValueError) as problem:
             point.error = f"unreadable result: {problem}"
 
 
-def run_arcs(cells, corners, conditions, run_folder, workers):
-    jobs = arc_jobs(cells.values(), corners, conditions, run_folder)
+STUDIED = {"arcs": arc_point, "power": power_point, "constraints": constraint_point}
+
+
+def study_job(job):
+    kind = "constraints" if job.what == "constraints" else "power" if job.entry is not None else "arcs"
+    return STUDIED[kind](job)
+
+
+def run_study(cells, corners, conditions, run_folder, workers):
+    jobs = (arc_jobs(cells.values(), corners, conditions, run_folder)
+            + power_jobs(cells.values(), corners, conditions, run_folder)
+            + constraint_jobs(cells.values(), corners, conditions, run_folder))
     points = {job.label: Point(job) for job in jobs}
 
     def finished(job, result, error):
         settle(points[job.label], result, error)
         print(line(points[job.label]), file=sys.stderr, flush=True)
 
-    # the energy of an arc takes the leakage of its cell and corner, so every leakage run goes first
+    # the energy of an arc or an input edge takes the leakage of its cell and corner, so every leakage run goes
+    # first
     tables, failures = {}, {}
     keys = sorted({(job.cell.name, job.corner) for job in jobs}, key=lambda key: corners.index(key[1]))
     runs = [Job(cells[name], corner, "leakage", "", conditions[corner],
@@ -230,7 +389,7 @@ def run_arcs(cells, corners, conditions, run_folder, workers):
             settle(points[job.label], None, f"not run, because the leakage run failed: {failures[key]}")
         else:
             ready.append(replace(job, leakage=tables[key]))
-    run_all(arc_point, ready, workers, finished)
+    run_all(study_job, ready, workers, finished)
     return finish(points)
 
 
@@ -253,14 +412,32 @@ def line(point):
     if point.error is not None:
         return f"{head} error: {point.error}"
     result = point.result
+    if job.what == "constraints":
+        steps = [check["step"] for check in result["checks"]]
+        verdict = "same" if not point.past else "decided otherwise: " + ", ".join(
+            f"{check['point']} (boundary {moved(check.get('boundary'))})" for check in result["checks"]
+            if not check["same"])
+        return (f"{head} {min(steps) * 1e12:8.3f} to {max(steps) * 1e12:.3f} ps, {len(steps)} points  "
+                f"{verdict}")
     step = f"{result['step'] * 1e12:8.3f}{'*' if result['step'] == result['corner_step'] else ' '}"
     verdict = "within" if not point.past else f"past: {', '.join(point.past)}"
     figures = []
     for name in arcs.TABLES:
+        if name not in result["at_rule"]:
+            figures.append(f"{'':>10}")
+            continue
         difference = relative_difference(result["at_rule"][name], result["at_tenth"][name])
         shown = percent(difference) if name in point.judgement.differences else f"({percent(difference)})"
         figures.append(f"{shown:>10}")
     return f"{head} {step} {' '.join(figures)}  {verdict}"
+
+
+def moved(boundary):
+    if not isinstance(boundary, dict):
+        return "not bisected again"
+    if "shift" not in boundary:
+        return f"not bisected again: {boundary.get('error')}"
+    return f"{boundary['shift']:+.3f} resolutions at a tenth of the corner's step"
 
 
 def heading():
@@ -282,8 +459,12 @@ def summary(points):
             if kind not in largest or size(difference) > size(largest[kind][1]):
                 largest[kind] = (name, difference, point.job.label)
     kinds = ("delay", "transition", "energy")
-    text = (f"arcs: {len(points)} points, {len(errors)} errors; past: "
-            + ", ".join(f"{kind} {counts.get(kind, 0)}" for kind in kinds))
+    probes = [point for point in points if point.job.what == "constraints" and point.error is None]
+    checked = sum(len(point.result["checks"]) for point in probes)
+    other = sum(len(point.past) for point in probes)
+    text = (f"{len(points)} jobs, {len(errors)} errors; past: "
+            + ", ".join(f"{kind} {counts.get(kind, 0)}" for kind in kinds)
+            + f"; constraint points decided otherwise: {other} of {checked}")
     shown = [kind for kind in kinds if kind in largest]
     if shown:
         text += "; largest: " + ", ".join(f"{kind} {percent(largest[kind][1])} % ({largest[kind][0]}, "
@@ -292,9 +473,11 @@ def summary(points):
 
 
 def report(points, command, run_folder, seconds):
-    lines = [f"arcs: {command}", f"run folder {run_folder}, wall time {seconds:.0f} s",
+    lines = [f"study: {command}", f"run folder {run_folder}, wall time {seconds:.0f} s",
              "S is the edge rule's step (* where the corner's step floors it); each figure is its relative "
-             "difference in % at S from the run at S/10",
+             "difference in % at S from the run at a tenth of the corner's step; a constraint job gives the "
+             "range of its points' steps and whether both ends of every final bracket are decided the same "
+             "way at a tenth of the corner's step",
              "energies are judged at the slowest point of each table only; elsewhere they are shown in "
              "brackets and not judged",
              "bounds: delay 0.2 %, transition 0.7 %, energy 1 %",
@@ -325,7 +508,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
 
     started = time.monotonic()
-    points = run_arcs(cells, corners, conditions, run_folder, arguments.jobs)
+    points = run_study(cells, corners, conditions, run_folder, arguments.jobs)
     text = report(points, command, run_folder, time.monotonic() - started)
     print(text)
     (out / "study.txt").write_text(text)

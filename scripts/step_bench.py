@@ -35,7 +35,8 @@ def table_kind(cell, table):
 
 
 def job_costs(run_folder, cell, corner):
-    """Transients, ngspice steps and core-seconds of each table kind, from the result.json of every job."""
+    """Transients, ngspice steps (stop over largest step), time points that ngspice computed and core-seconds
+    of each table kind, from the result.json of every job."""
     folder = Path(run_folder) / cell / corner
     results = sorted(folder.glob("*/result.json"))
     if not results:
@@ -45,14 +46,15 @@ def job_costs(run_folder, cell, corner):
         try:
             result = json.loads(path.read_text())
             table = result["table"]
-            figures = [result[key] for key in ("transients", "steps", "seconds")]
+            figures = [result[key] for key in ("transients", "steps", "time_points", "seconds")]
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise BenchmarkError(f"{path}: unreadable job result ({error})") from None
         if not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in figures):
-            raise BenchmarkError(f"{path}: transients, steps and seconds must be finite and not negative")
+            raise BenchmarkError(f"{path}: transients, steps, time points and seconds must be finite and not "
+                                 "negative")
         if not isinstance(table, str):
             raise BenchmarkError(f"{path}: the table {table!r} is not a name")
-        row = costs.setdefault(table_kind(cell, table), [0, 0, 0.0])
+        row = costs.setdefault(table_kind(cell, table), [0, 0, 0, 0.0])
         for index, value in enumerate(figures):
             row[index] += value
     return costs
@@ -60,16 +62,18 @@ def job_costs(run_folder, cell, corner):
 
 def print_costs(by_rule, stream):
     kinds = sorted(set().union(*(costs.keys() for costs in by_rule.values())))
-    print(f"{'table kind':<16} {'transients':>21} {'steps (M)':>21} {'core-seconds':>21}", file=stream)
-    print(f"{'':<16} {'corner':>10} {'edge':>10} {'corner':>10} {'edge':>10} {'corner':>10} {'edge':>10}",
+    print(f"{'table kind':<16} {'transients':>21} {'steps (M)':>21} {'time points (M)':>21} {'core-seconds':>21}",
           file=stream)
+    print(f"{'':<16}" + f" {'corner':>10} {'edge':>10}" * 4, file=stream)
+
     def print_row(name, rows):
         print(f"{name:<16} {rows['corner'][0]:>10} {rows['edge'][0]:>10} {rows['corner'][1] / 1e6:>10.2f} "
-              f"{rows['edge'][1] / 1e6:>10.2f} {rows['corner'][2]:>10.0f} {rows['edge'][2]:>10.0f}", file=stream)
+              f"{rows['edge'][1] / 1e6:>10.2f} {rows['corner'][2] / 1e6:>10.2f} {rows['edge'][2] / 1e6:>10.2f} "
+              f"{rows['corner'][3]:>10.0f} {rows['edge'][3]:>10.0f}", file=stream)
 
-    totals = {rule: [0, 0, 0.0] for rule in by_rule}
+    totals = {rule: [0, 0, 0, 0.0] for rule in by_rule}
     for kind in kinds:
-        rows = {rule: costs.get(kind, [0, 0, 0.0]) for rule, costs in by_rule.items()}
+        rows = {rule: costs.get(kind, [0, 0, 0, 0.0]) for rule, costs in by_rule.items()}
         for rule, row in rows.items():
             totals[rule] = [total + value for total, value in zip(totals[rule], row)]
         print_row(kind, rows)
@@ -107,9 +111,11 @@ def main(argv=None):
 
     print(f"{cell.name} at {corner.name}, {workers} jobs")
     totals = print_costs(by_rule, sys.stdout)
-    ratio = totals["corner"][2] / totals["edge"][2]
+    ratio = totals["corner"][3] / totals["edge"][3]
     print(f"core-seconds ratio, corner over edge: {ratio:.2f}; steps ratio: "
-          f"{totals['corner'][1] / totals['edge'][1]:.2f}; wall time {walls['corner']:.0f} s and {walls['edge']:.0f} s")
+          f"{totals['corner'][1] / totals['edge'][1]:.2f}; time points ratio: "
+          f"{totals['corner'][2] / totals['edge'][2]:.2f}; wall time {walls['corner']:.0f} s and "
+          f"{walls['edge']:.0f} s")
     print()
     print("largest change of each table kind, edge rule against corner rule:")
     return compare_main([str(libraries["corner"]), str(libraries["edge"])])

@@ -337,6 +337,10 @@ class ScriptedBench:
     def level(self, kind, edge):
         return VDD * THRESHOLDS[f"{kind}_threshold_pct_{edge}"] / 100
 
+    def slew_levels(self, edge):
+        return (VDD * THRESHOLDS[f"slew_lower_threshold_pct_{edge}"] / 100,
+                VDD * THRESHOLDS[f"slew_upper_threshold_pct_{edge}"] / 100)
+
     def run(self, waves, loads, stop, max_step=None):
         self.stops.append(stop)
         close = sum(time for time, _ in waves["GATE"].points[-2:]) / 2
@@ -498,6 +502,35 @@ def test_switch_latch_pulse_width(switch_bench):
     assert result["undecided"] == 0
     for width in result["tables"]["min_pulse_width_high"]:
         assert width == pytest.approx(expected_width(), abs=TOLERANCE)
+
+
+# the probe step follows the relaxed run's output edge: Q charges through the pass switch, so its 20 to 80 %
+# time is tau ln 4 (200 ps ln 4 = 277 ps), and the step is the faster of that and the data slew over STEP_RATIO
+
+def test_switch_latch_probe_step_follows_the_relaxed_output_edge(switch_bench):
+    floor = switch_bench.conditions.max_step
+    for data_slew in SLEWS:
+        probe = constraints.LatchProbe(switch_bench, "rise", SLEWS[0], data_slew)
+        probe.reference()
+        assert probe.edge == pytest.approx(TAU * math.log(4), rel=0.02)
+        assert probe.step == pytest.approx(max(floor, min(data_slew, probe.edge) / testbench.STEP_RATIO),
+                                           rel=1e-9, abs=0)
+        assert probe.step > floor
+
+
+def test_switch_latch_table_steps_follow_the_data_slew(switch_bench):
+    result = constraints.constraint_table(switch_bench, "setup", "fall")
+    steps = result["max_step"]
+    for row in steps:
+        assert [step * testbench.STEP_RATIO for step in row] == pytest.approx([SLEWS[0], SLEWS[1], SLEWS[1]],
+                                                                              rel=1e-9, abs=0)
+
+
+def test_switch_latch_pulse_steps_follow_the_enable_slew(switch_bench):
+    result = constraints.pulse_width_table(switch_bench)
+    slews = constraints.constraint_slews(switch_bench.conditions)
+    assert [step * testbench.STEP_RATIO for step in result["max_step"]] == pytest.approx(list(slews), rel=1e-9,
+                                                                                         abs=0)
 
 
 def test_switch_latch_glitch_past_the_excursion_fails_hold(switch_bench):

@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from piqrit.characterize import arcs, energy, input_power, leakage, testbench
+from piqrit.characterize import arcs, energy, input_power, leakage, measure, testbench
 from piqrit.characterize.cells import CellError, InputPower, load_cell, parse_when
 from piqrit.characterize.run import conditions_for, kit_thresholds
+from piqrit.characterize.waveform import Pwl
 from piqrit.corners import get_corner
 from conftest import CASES
 from test_benches import THRESHOLDS
@@ -118,6 +119,35 @@ def test_slow_rc_tail_against_hand_calculation(tail_cell, tmp_path):
     assert result["tables"]["rise_power"][0][0] == pytest.approx(tail, rel=0.02)
     assert abs(result["tables"]["fall_power"][0][0]) <= 0.01 * tail
     assert result["waits"][0] >= 8e-9
+
+
+def tail_run(tail_cell, folder, step):
+    bench = testbench.Bench(tail_cell, switch_conditions(), folder)
+    try:
+        source = Pwl(0.0)
+        source.ramp_at(1e-9, 20e-12, VDD)
+        return bench.run({"A": source}, {"X": LOAD}, 10e-9, step)
+    finally:
+        bench.close()
+
+
+def test_integrated_supply_charge_starts_at_zero_and_agrees_with_the_sampled_current(tail_cell, tmp_path):
+    # the tail cell draws VDD / 1 M from the first instant, so an integrator that counted the operating
+    # point's current, or half of it, would start far from zero
+    waves = tail_run(tail_cell, tmp_path, 1e-12)
+    assert waves.drawn("vpwr", 0.0) == 0.0
+    for stop in (0.5e-9, 2e-9, 10e-9):
+        sampled = VDD * measure.integral(waves.time, waves.supply_current(), 0.0, stop)
+        assert waves.energy(0.0, stop) == pytest.approx(sampled, rel=1e-3)
+    # C V^2 of the 20f branch and of the load, and the leak's V^2 / R over 10 ns
+    assert waves.energy(0.0, 10e-9) == pytest.approx((20e-15 + LOAD) * VDD ** 2 + VDD ** 2 / 1e6 * 10e-9,
+                                                     rel=0.02)
+
+
+def test_integrated_supply_energy_holds_at_a_long_step(tail_cell, tmp_path):
+    short = tail_run(tail_cell, tmp_path / "short", 1e-12)
+    long = tail_run(tail_cell, tmp_path / "long", 200e-12)
+    assert long.energy(0.0, 10e-9) == pytest.approx(short.energy(0.0, 10e-9), rel=2e-3)
 
 
 def test_input_power_of_a_known_capacitor(tmp_path):

@@ -114,12 +114,17 @@ def test_hold_fall_on_a_flipping_pair_fails(sleep_bench):
 
 def test_hold_fall_on_a_metastable_pair_fails(sleep_bench):
     # hold_fall at 0.03 ns by 0.5956 ns was once written as -359.4 ps: Q stays within 5 % of VDD, but the
-    # storage pair stays near the middle for 138 ns after the close and Q is still recovering at the end
-    # of the longest run, so no run of the probe is decided
+    # storage pair stays near the middle for tens of nanoseconds after the close. Under the deck's truncation
+    # control the pair is still unresolved at the end of the fourth run (a tail of 8 waits), and Q leaves the
+    # band in a later run, which fails the probe; under ngspice's default tolerances no run was decided. How
+    # long the pair stays near the middle depends on the numerics, so only the first four runs are held
     offset = -359.4e-12
     vdd, wait = sleep_bench.vdd, sleep_bench.conditions.wait
     enable_slew, data_slew, _ = constraints.constraint_slews(sleep_bench.conditions)
     latch = constraints.LatchProbe(sleep_bench, "fall", enable_slew, data_slew)
     passes_on_output_alone(latch, offset, vdd, wait)
+    for doubling in range(4):
+        tail = wait * 2 ** doubling
+        time, output, pair, _ = latch.simulate(offset, tail)
+        assert constraints.hold_verdict(time, output, pair, vdd, tail, "fall") == constraints.UNDECIDED
     assert not latch.hold_passes(offset)
-    assert latch.undecided == 1

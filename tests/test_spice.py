@@ -64,10 +64,12 @@ class ScriptedSession(spice.Session):
 
     def __init__(self, folder, errors):
         self.folder = folder
+        self.deck = folder / "deck.sp"
         self.transients = 0
         self.errors = list(errors)
         self.steps = []
         self.step_count = 0.0
+        self.point_count = 0
 
     def send(self, lines):
         command = next((line for line in lines if line.startswith("tran ")), None)
@@ -77,7 +79,7 @@ class ScriptedSession(spice.Session):
         if self.errors:
             raise spice.SpiceError(self.errors.pop(0))
         (self.folder / "wave.txt").write_text("time v(a)\n0 0\n1e-9 1\n")
-        return []
+        return ["No. of Data Rows : 2"]
 
 
 TOO_SMALL = "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1.25e-24"

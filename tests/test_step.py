@@ -8,7 +8,8 @@ import pytest
 from piqrit import spice
 from piqrit.characterize import arcs, leakage, measure, testbench
 from piqrit.characterize.cells import load_cell
-from piqrit.characterize.testbench import STEP_RATIO, BenchError, edge_step, guessed_step, stepped
+from piqrit.characterize.waveform import Pwl
+from piqrit.characterize.testbench import STEP_RATIO, BenchError, edge_step, guessed_step, referenced, stepped
 from conftest import CASES, ROOT
 from test_benches import THRESHOLDS
 
@@ -102,6 +103,55 @@ def test_run_that_measured_nothing_is_not_run_again():
     assert calls == [20e-12]
 
 
+# a probe point's step from its relaxed reference run
+
+def recorder(edges):
+    calls = []
+
+    def run(step):
+        calls.append(step)
+        return len(calls), list(edges)
+    return run, calls
+
+
+def test_first_probe_point_runs_its_reference_again_at_the_longer_step():
+    run, calls = recorder([1e-9, 240e-12])
+    assert referenced(run, conditions(), [1e-9], None) == (2, near(240e-12 / STEP_RATIO))
+    assert calls == [FLOOR, near(240e-12 / STEP_RATIO)]
+
+
+def test_first_probe_point_at_the_floor_runs_once():
+    run, calls = recorder([1e-9, 0.5 * STEP_RATIO * FLOOR])
+    assert referenced(run, conditions(), [1e-9], None) == (1, FLOOR)
+    assert calls == [FLOOR]
+
+
+def test_probe_guess_that_was_too_long_is_run_again_shorter():
+    run, calls = recorder([1e-9, 120e-12])
+    assert referenced(run, conditions(), [1e-9], 240e-12) == (2, near(120e-12 / STEP_RATIO))
+    assert calls == [near(240e-12 / STEP_RATIO), near(120e-12 / STEP_RATIO)]
+
+
+def test_probe_guess_shorter_than_needed_runs_once_at_the_guess():
+    run, calls = recorder([1e-9, 240e-12])
+    assert referenced(run, conditions(), [1e-9], 200e-12) == (1, near(200e-12 / STEP_RATIO))
+    assert calls == [near(200e-12 / STEP_RATIO)]
+
+
+@pytest.mark.parametrize("known", [[100e-12], [1e-9]])
+def test_probe_step_takes_the_timed_input_ramp_where_it_is_faster(known):
+    run, calls = recorder(known + [240e-12])
+    _, step = referenced(run, conditions(), known, 240e-12)
+    assert step == near(min(known[0], 240e-12) / STEP_RATIO)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, None], [1e-9, math.nan], [1e-9, -1e-12], []])
+def test_probe_reference_with_a_missing_or_garbled_edge_fails(edges):
+    run, _ = recorder(edges)
+    with pytest.raises(BenchError):
+        referenced(run, conditions(), [1e-9], None)
+
+
 # expected output edge from the points already measured
 
 LOADS = (1e-15, 2e-15, 4e-15, 8e-15)
@@ -174,6 +224,39 @@ def test_switch_cell_guess_too_long_is_run_again(tmp_path):
     steps = result["max_step"][0]
     assert steps[1] == near(rc_edge(100e-15) / STEP_RATIO, rel=0.03)
     assert transients == 3
+
+
+# the deck's truncation control and the count of time points
+
+def test_deck_carries_the_truncation_options(tmp_path):
+    cell = load_cell(CASES / "energy_cell.toml")
+    bench = testbench.Bench(cell, conditions(), tmp_path)
+    bench.close()
+    option = next(line for line in (tmp_path / "deck.sp").read_text().splitlines() if line.startswith(".option"))
+    for name, value in testbench.TRUNCATION.items():
+        assert f" {name}={value}" in option
+
+
+def test_time_points_are_the_rows_that_ngspice_wrote(tmp_path):
+    # a second count of the same figure: the data rows of the waveform file
+    cell = load_cell(CASES / "energy_cell.toml")
+    bench = testbench.Bench(cell, conditions(), tmp_path)
+    try:
+        source = Pwl(0.0)
+        source.ramp_at(1e-9, 0.5e-9, 1.8)
+        bench.run({"A": source}, {"X": 100e-15}, 4e-9, 20e-12)
+        rows = len((tmp_path / "wave.txt").read_text().splitlines()) - 1
+    finally:
+        bench.close()
+    assert bench.points == rows
+    assert rows > 4e-9 / 20e-12
+
+
+@pytest.mark.parametrize("lines", [[], ["No. of Data Rows : 12", "No. of Data Rows : 12"],
+                                   ["No. of Data Rows : twelve"], ["No. of Data Rows : 1"]])
+def test_missing_or_garbled_count_of_time_points_fails(lines):
+    with pytest.raises(spice.SpiceError, match="counts of data rows"):
+        spice.time_points(lines, "deck.sp")
 
 
 # a probe deck replayed by ngspice alone runs at the step the bench used and gives the same figures

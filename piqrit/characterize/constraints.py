@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from piqrit.characterize import measure
-from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError, empty_table
+from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError, empty_table, referenced
 from piqrit.characterize.bisect import BisectionError, bisect
 from piqrit.characterize.waveform import Pwl
 
@@ -151,12 +151,15 @@ def storage_pair(waves, latch):
 class LatchProbe:
     """One data edge against the closing enable edge of a positive latch."""
 
-    def __init__(self, bench, data_edge, enable_slew, data_slew):
+    def __init__(self, bench, data_edge, enable_slew, data_slew, guess=None):
         self.bench = bench
         self.latch = bench.cell.latch
         self.vdd = bench.vdd
         self.old, self.new = rails(data_edge, bench.vdd)
         self.data_edge = data_edge
+        self.data_slew = data_slew
+        self.guess = guess
+        self.edge = None
         self.enable_ramp = bench.ramp(enable_slew, "fall")
         self.data_ramp = bench.ramp(data_slew, data_edge)
         self.load = bench.conditions.loads[0]
@@ -189,11 +192,23 @@ class LatchProbe:
         return verdict == PASS
 
     def reference(self):
-        """Data to output delay with the latch transparent long enough."""
+        """Data to output delay with the latch transparent long enough, at the step that its edges set.
+
+        The probes time the data edge, and the output's edge is guessed from the point before (guess), so
+        the step follows the data ramp and the relaxed run's output transition; the steep closing enable
+        only sets the state and is left to ngspice's breakpoints.
+        """
         offset = -(self.enable_ramp + self.data_ramp) - 2 * self.wait
-        with self.kept:
-            delay = relaxed_delay(self.simulate, offset, self.wait, self.vdd, self.level, self.data_edge,
-                                  f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge")
+
+        def run(step):
+            self.step, self.kept = step, Kept()
+            with self.kept:
+                delay, edge = relaxed_delay(self.simulate, offset, self.wait, self.vdd, self.level,
+                                            self.bench.slew_levels(self.data_edge), self.data_edge,
+                                            f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge")
+            return (delay, edge), [self.data_slew, edge]
+
+        (delay, self.edge), _ = referenced(run, self.bench.conditions, [self.data_slew], self.guess)
         return offset, delay
 
     def setup_passes(self, offset, reference_delay):
@@ -236,8 +251,9 @@ def judge_run(simulate, value, judge):
     return lambda tail: judge(*simulate(value, tail), tail)
 
 
-def relaxed_delay(simulate, value, wait, vdd, level, edge, what):
-    """Delay of a relaxed probe. It must be decided at the new rail, and anything else stops the cell."""
+def relaxed_delay(simulate, value, wait, vdd, level, levels, edge, what):
+    """Delay and output transition (20 to 80 % time, at the levels given) of a relaxed probe. It must be
+    decided at the new rail, and anything else stops the cell."""
     _, new = rails(edge, vdd)
     last = {}
 
@@ -253,19 +269,24 @@ def relaxed_delay(simulate, value, wait, vdd, level, edge, what):
     if crossed is None:
         raise BenchError(f"{what} does not leave the output and the storage pair settled at the new value "
                          f"({verdict})")
-    return crossed - last["start"]
+    lower, upper = levels
+    transition = measure.transition(last["time"], last["output"], lower, upper, edge, after=last["start"],
+                                    what=what)
+    return crossed - last["start"], transition
 
 
 def constraint_table(bench, kind, data_edge):
     """setup or hold of the data pin against the closing enable edge, by bisection on the offset."""
     conditions = bench.conditions
     slews = constraint_slews(conditions)
-    table, steps = empty_table(3, 3), empty_table(3, 3)
+    table, steps, brackets = empty_table(3, 3), empty_table(3, 3), empty_table(3, 3)
     probes = undecided = 0
+    edge = None
     for i, enable_slew in enumerate(slews):
         for j, data_slew in enumerate(slews):
-            probe = LatchProbe(bench, data_edge, enable_slew, data_slew)
+            probe = LatchProbe(bench, data_edge, enable_slew, data_slew, guess=edge)
             relaxed, reference_delay = probe.reference()
+            edge = probe.edge
             step = resolution(reference_delay)
             far = abs(relaxed) + reference_delay
             try:
@@ -274,27 +295,33 @@ def constraint_table(bench, kind, data_edge):
                                      passing=-relaxed, failing=-far, resolution=step,
                                      halvings=halvings(abs(relaxed) + far, step))
                     table[i][j] = bracket.passing
+                    brackets[i][j] = [-bracket.passing, -bracket.failing]
                 else:
                     bracket = bisect(probe.hold_passes, passing=far, failing=relaxed, resolution=step,
                                      halvings=halvings(far - relaxed, step))
                     table[i][j] = bracket.passing
+                    brackets[i][j] = [bracket.passing, bracket.failing]
             except BisectionError as error:
                 raise BenchError(f"{bench.cell.name} {kind} {data_edge} at enable slew {enable_slew} "
                                  f"data slew {data_slew}: {error}") from None
             probes += 1
             undecided += probe.undecided
             steps[i][j] = probe.step
-    return {"tables": {f"{kind}_{data_edge}": table}, "points": probes, "undecided": undecided, "max_step": steps}
+    # brackets holds each point's final passing and failing offset of the data after the closing enable
+    return {"tables": {f"{kind}_{data_edge}": table}, "points": probes, "undecided": undecided, "max_step": steps,
+            "brackets": brackets}
 
 
 class PulseProbe:
     """A high pulse on the enable of a positive latch that holds new data at its input."""
 
-    def __init__(self, bench, slew):
+    def __init__(self, bench, slew, guess=None):
         self.bench = bench
         self.latch = bench.cell.latch
         self.vdd = bench.vdd
         self.slew = slew
+        self.guess = guess
+        self.edge = None
         self.ramp = bench.ramp(slew)
         self.steep = bench.ramp(bench.conditions.slews[0])
         self.load = bench.conditions.loads[0]
@@ -321,11 +348,19 @@ class PulseProbe:
         return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), opening
 
     def reference(self):
-        """A pulse wide enough to load the data, and its enable-to-output delay."""
+        """A pulse wide enough to load the data, and its enable-to-output delay, at the step that the enable
+        ramp and the relaxed run's output transition set; the steep data edge only sets the state."""
         relaxed = self.ramp + 2 * self.wait
-        with self.kept:
-            delay = relaxed_delay(self.simulate, relaxed, self.wait, self.vdd, self.level, "rise",
-                                  f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew}")
+
+        def run(step):
+            self.step, self.kept = step, Kept()
+            with self.kept:
+                delay, edge = relaxed_delay(self.simulate, relaxed, self.wait, self.vdd, self.level,
+                                            self.bench.slew_levels("rise"), "rise",
+                                            f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew}")
+            return (delay, edge), [self.slew, edge]
+
+        (delay, self.edge), _ = referenced(run, self.bench.conditions, [self.slew], self.guess)
         return relaxed, delay
 
     def passes(self, width, reference_delay):
@@ -341,11 +376,13 @@ class PulseProbe:
 
 def pulse_width_table(bench):
     """Shortest high pulse on the enable that still loads new data with at most the allowed push-out."""
-    widths, steps = [], []
+    widths, steps, brackets = [], [], []
     undecided = 0
+    edge = None
     for slew in constraint_slews(bench.conditions):
-        probe = PulseProbe(bench, slew)
+        probe = PulseProbe(bench, slew, guess=edge)
         relaxed, reference_delay = probe.reference()
+        edge = probe.edge
         step = resolution(reference_delay)
         try:
             bracket = bisect(lambda width: probe.passes(width, reference_delay), passing=relaxed, failing=0.0,
@@ -353,6 +390,8 @@ def pulse_width_table(bench):
         except BisectionError as error:
             raise BenchError(f"{bench.cell.name} pulse width at slew {slew}: {error}") from None
         widths.append(bracket.passing)
+        brackets.append([bracket.passing, bracket.failing])
         steps.append(probe.step)
         undecided += probe.undecided
-    return {"tables": {"min_pulse_width_high": widths}, "undecided": undecided, "max_step": steps}
+    return {"tables": {"min_pulse_width_high": widths}, "undecided": undecided, "max_step": steps,
+            "brackets": brackets}

@@ -2,7 +2,7 @@ import numpy as np
 
 from piqrit.characterize.cells import parse_when
 from piqrit.characterize.energy import settled_energy, state_power
-from piqrit.characterize.testbench import LEAD, SETTLED, BenchError, run_settled
+from piqrit.characterize.testbench import LEAD, SETTLED, BenchError, edge_step, run_settled
 from piqrit.characterize.waveform import Pwl
 
 
@@ -41,8 +41,11 @@ def input_power_table(bench, entry, leakage):
     steep = bench.ramp(conditions.slews[0])
     tables = {"rise_power": [None] * len(conditions.slews), "fall_power": [None] * len(conditions.slews)}
     wait = conditions.wait
-    waits = []
+    waits, steps = [], []
     for index, slew in enumerate(conditions.slews):
+        # no output switches, so the measured ramp alone sets the step; a latch's steep closing enable only
+        # sets the state
+        step = edge_step(conditions, [slew])
 
         def point(wait):
             waves_in = {pin: Pwl(level * bench.vdd) for pin, level in levels.items() if pin in cell.inputs}
@@ -66,9 +69,7 @@ def input_power_table(bench, entry, leakage):
                 start = middle + ramp / 2 + wait
             stop = start
 
-            # no output edge bounds the step here, and a slow ramp run at its own step read 4 % high, so these
-            # runs keep the corner's step
-            waves = bench.run(waves_in, {}, stop, bench.conditions.max_step)
+            waves = bench.run(waves_in, {}, stop, step)
 
             moved = still_outputs(bench, waves, windows[0][1])
             if moved is not None:
@@ -84,7 +85,8 @@ def input_power_table(bench, entry, leakage):
 
         figures, wait = run_settled(point, wait, f"{cell.name}: {entry.pin} when {entry.when} at slew {slew:.4g} s")
         waits.append(wait)
+        steps.append(step)
         for edge, energy in figures.items():
             tables[f"{edge}_power"][index] = energy
     return {"input_power": {"pin": entry.pin, "when": entry.when, "tables": tables}, "waits": waits,
-            "max_step": [conditions.max_step] * len(conditions.slews)}
+            "max_step": steps}

@@ -122,6 +122,7 @@ def run_job(job):
     result["table"] = job.table
     result["transients"] = bench.transients
     result["steps"] = round(bench.steps)
+    result["time_points"] = bench.points
     result["seconds"] = time.monotonic() - started
     (job.folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
@@ -129,10 +130,11 @@ def run_job(job):
 
 def merge(results):
     merged = {"arcs": {}, "constraints": {}, "capacitance": {}, "leakage": {}, "pulse": {}, "input_power": {},
-              "transients": 0, "steps": 0, "seconds": 0.0, "undecided": 0}
+              "transients": 0, "steps": 0, "time_points": 0, "seconds": 0.0, "undecided": 0}
     for table, result in results.items():
         merged["transients"] += result["transients"]
         merged["steps"] += result["steps"]
+        merged["time_points"] += result["time_points"]
         merged["undecided"] += result.get("undecided", 0)
         merged["seconds"] += result["seconds"]
         kind = table.split(":")[0]
@@ -264,8 +266,8 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
         path = library_path(cell.name, corner.name, out_root)
         write_whole(text, path)
         outcome.written[key] = {"library": str(path), "transients": merged["transients"],
-                                "steps": merged["steps"], "core_seconds": round(merged["seconds"], 1),
-                                "undecided_probes": merged["undecided"]}
+                                "steps": merged["steps"], "time_points": merged["time_points"],
+                                "core_seconds": round(merged["seconds"], 1), "undecided_probes": merged["undecided"]}
         print(f"wrote {path} ({merged['transients']} transients, {merged['seconds'] / 60:.1f} core-minutes)",
               file=stream, flush=True)
 

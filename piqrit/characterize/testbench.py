@@ -9,11 +9,24 @@ LEAD = 20e-12
 SETTLED = 0.02
 RETRIES = 6
 
-# an arc point's largest step is its fastest measured edge (20 to 80 % time) over this ratio, and never shorter
-# than the corner's max_step; constraint, pulse-width and input-power runs keep the corner's step (the step
+# ngspice's truncation error control. Its default chgtol of 1e-14 C is ten times the charge of a 1 fF node at
+# 1 V, so on these cells the error estimate never cut a step and the largest step alone set the accuracy; with
+# these values ngspice shortens its step at the edges itself
+TRUNCATION = {"trtol": 1, "reltol": 1e-4, "chgtol": 1e-17}
+
+# a transient's largest step is its fastest measured edge (20 to 80 % time) over this ratio, and never shorter
+# than the corner's max_step; under TRUNCATION ngspice shortens the step at the edges below this cap (the step
 # study in the reference manual's chapter Characterization)
-STEP_RATIO = 48
+STEP_RATIO = 2
 STEP_RULES = ("edge", "corner")
+
+# the charge drawn from the supply and from each input is integrated inside ngspice, on a capacitor of this
+# size: its node's voltage is the charge over CHARGE_SCALE. Integrated by the deck's own method, the charge
+# agrees with the charges of the cell's capacitances at any step, where a trapezoid over the sampled current
+# of a long step does not. The current is let in after time zero, so the operating point holds
+# no charge, and a resistor of CHARGE_LEAK keeps the node from floating there
+CHARGE_SCALE = 1e-12
+CHARGE_LEAK = 1e12
 
 
 class BenchError(RuntimeError):
@@ -83,12 +96,45 @@ def stepped(run, step, conditions):
     return result, step
 
 
+def referenced(run, conditions, known, guess):
+    """A probe point's step, set by the edges of its relaxed reference run.
+
+    run(step) runs the reference and gives a result and the 20 to 80 % times of the edges that it measured.
+    known are the input edges that the probes time and guess the output edge of the point before, or None at
+    a table's first point, which runs at the corner's step. The reference runs again at the step its measured
+    edges set where that is shorter than the guess allowed, and at a first point where it is longer, so that
+    the probes of a point and its reference share one step.
+    """
+    known = list(known)
+    step = guessed_step(conditions, known + [guess])
+    result, edges = run(step)
+    needed = edge_step(conditions, edges)
+    if needed < step or (guess is None and needed > step):
+        result, _ = run(needed)
+        return result, needed
+    return result, step
+
+
 def source_name(pin):
     return f"v_{pin.lower()}"
 
 
 def load_name(pin):
     return f"cload_{pin.lower()}"
+
+
+def charge_node(source):
+    return f"q_{source}"
+
+
+def integrators(sources):
+    """Deck lines that integrate the current of each named voltage source from the first time point on."""
+    lines = []
+    for source in sources:
+        node = charge_node(source)
+        lines += [f"b{node} 0 {node} i=time > 0 ? i({source}) : 0", f"c{node} {node} 0 {CHARGE_SCALE:g}",
+                  f"r{node} {node} 0 {CHARGE_LEAK:g}"]
+    return "\n".join(lines)
 
 
 def internal_vector(node):
@@ -112,10 +158,14 @@ class Bench:
         deck = spice.render("cell.sp", {
             "cell": cell.name, "corner": conditions.corner, "models": conditions.models,
             "section": conditions.section, "netlist": netlist, "temp": conditions.temp,
-            "vdd": conditions.vdd, "sources": sources, "loads": loads, "ports": ports})
+            "vdd": conditions.vdd, "sources": sources, "loads": loads, "ports": ports,
+            "integrators": integrators(["vpwr"] + [source_name(pin) for pin in cell.inputs]),
+            **TRUNCATION})
         self.session = spice.Session(deck, self.folder)
+        supplies = ["vpwr"] + [source_name(pin) for pin in cell.inputs]
         self.vectors = ([f"v({pin.lower()})" for pin in cell.signal_ports] + ["i(vpwr)"] +
-                        [f"i({source_name(pin)})" for pin in cell.inputs])
+                        [f"i({source_name(pin)})" for pin in cell.inputs] +
+                        [f"v({charge_node(source)})" for source in supplies])
         if cell.latch is not None:
             self.vectors += [internal_vector(node) for node in cell.latch.storage]
 
@@ -129,6 +179,10 @@ class Bench:
     @property
     def steps(self):
         return self.session.step_count
+
+    @property
+    def points(self):
+        return self.session.point_count
 
     def ramp(self, slew, edge="rise"):
         return full_ramp(slew, self.thresholds, edge)
@@ -183,11 +237,15 @@ class Waves:
     def static_current(self, when):
         return measure.value_at(self.time, self.supply_current(), when)
 
+    def drawn(self, source, when):
+        """Charge drawn from a voltage source since the first time point, from its integrator."""
+        return -CHARGE_SCALE * measure.value_at(self.time, self.data[f"v({charge_node(source)})"], when)
+
     def energy(self, start, stop):
-        return self.vdd * measure.integral(self.time, self.supply_current(), start, stop)
+        return self.vdd * (self.drawn("vpwr", stop) - self.drawn("vpwr", start))
 
     def charge(self, pin, start, stop):
-        return measure.integral(self.time, self.input_current(pin), start, stop)
+        return self.drawn(source_name(pin), stop) - self.drawn(source_name(pin), start)
 
 
 def run_settled(run, wait, where):

@@ -47,11 +47,11 @@ library ("piqrit_clock_buffer_ff_n40C_1v95") {
         cell_leakage_power : 0.168004;
         leakage_power () {
             when : "!A";
-            value : 0.2488363;
+            value : 0.2488362;
         }
         leakage_power () {
             when : "A";
-            value : 0.08717171;
+            value : 0.08717169;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -75,9 +75,9 @@ library ("piqrit_clock_buffer_ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001636639;
-            rise_capacitance : 0.001636735;
-            fall_capacitance : 0.001636543;
+            capacitance : 0.001636689;
+            rise_capacitance : 0.001636689;
+            fall_capacitance : 0.00163669;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,46 +96,46 @@ library ("piqrit_clock_buffer_ff_n40C_1v95") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.03515366, 0.03801291, 0.04413998, 0.05789386, 0.09258767, 0.1860549, 0.4414809", \
-"0.03916428, 0.04202356, 0.04814641, 0.06187208, 0.09654583, 0.1900371, 0.4454808", \
-"0.0486932, 0.05155724, 0.0576342, 0.07123368, 0.1058079, 0.1993506, 0.4548692", \
-"0.06228093, 0.06584207, 0.07289621, 0.08703574, 0.1215559, 0.2150066, 0.4705741", \
-"0.07563459, 0.07993861, 0.0887981, 0.1049814, 0.1398082, 0.2331412, 0.4886923", \
-"0.08368853, 0.08865889, 0.09961113, 0.1202814, 0.1580764, 0.2512018, 0.5066877", \
-"0.07015718, 0.07584704, 0.08893079, 0.1158526, 0.1641233, 0.2611061, 0.5180116");
+                    values ("0.03515647, 0.03803007, 0.04417056, 0.05791633, 0.09260064, 0.1860594, 0.4414831", \
+"0.03916723, 0.04203712, 0.04817539, 0.06189384, 0.09657685, 0.1900623, 0.4454934", \
+"0.04869347, 0.05156538, 0.0576611, 0.07125524, 0.1058404, 0.1995097, 0.4549385", \
+"0.06228011, 0.06585401, 0.07292116, 0.08707638, 0.1215774, 0.2151451, 0.4708524", \
+"0.0756493, 0.07996336, 0.08883786, 0.1050462, 0.1398437, 0.2331695, 0.4891208", \
+"0.08370277, 0.08867086, 0.09963048, 0.1203284, 0.1581503, 0.2512666, 0.506735", \
+"0.07015827, 0.07583511, 0.08892526, 0.115848, 0.1642485, 0.2611548, 0.5183097");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.04475416, 0.04772103, 0.0538664, 0.06569625, 0.08995268, 0.1485669, 0.3065653", \
-"0.04916295, 0.05212254, 0.05825064, 0.07006136, 0.09432183, 0.1529464, 0.3109519", \
-"0.06020434, 0.0631487, 0.06923807, 0.08100399, 0.1052835, 0.1639515, 0.3219882", \
-"0.08286023, 0.0861124, 0.09280544, 0.1052689, 0.1299075, 0.1886826, 0.3467467", \
-"0.1153967, 0.1193104, 0.1275098, 0.1426716, 0.1697591, 0.2296948, 0.3877801", \
-"0.1633708, 0.1680223, 0.1778755, 0.1967615, 0.2292199, 0.2916775, 0.4500845", \
-"0.2435211, 0.2490255, 0.2609963, 0.2843953, 0.3262462, 0.3973428, 0.5567647");
+                    values ("0.04475636, 0.04772733, 0.05387234, 0.06571626, 0.08996922, 0.148572, 0.3065622", \
+"0.04916004, 0.05212622, 0.05824946, 0.07007602, 0.09432997, 0.1529425, 0.3109487", \
+"0.06020207, 0.06315339, 0.06924969, 0.08102748, 0.1053, 0.1639559, 0.3220234", \
+"0.08284883, 0.08610835, 0.0928036, 0.1052771, 0.129924, 0.1886751, 0.3468765", \
+"0.1153829, 0.1193124, 0.1275152, 0.1426863, 0.1698105, 0.2297247, 0.3877723", \
+"0.1633606, 0.1680246, 0.1778821, 0.1968009, 0.2292638, 0.2917302, 0.4500474", \
+"0.2434973, 0.2490149, 0.2610172, 0.2844066, 0.326235, 0.3974476, 0.556786");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.008770635, 0.01103686, 0.01686019, 0.03347501, 0.08225041, 0.2187998, 0.5938124", \
-"0.008775836, 0.01104058, 0.01686409, 0.03348232, 0.08225183, 0.2187998, 0.5938125", \
-"0.009169292, 0.01135121, 0.01708042, 0.03358784, 0.08226788, 0.2188012, 0.5938128", \
-"0.01214134, 0.01461537, 0.02000193, 0.03518245, 0.08264448, 0.2188125, 0.5938152", \
-"0.01613256, 0.01933349, 0.02569471, 0.03954975, 0.08403683, 0.219182, 0.5938562", \
-"0.02259385, 0.02636195, 0.03472096, 0.05005523, 0.08971046, 0.2203538, 0.5943401", \
-"0.0350997, 0.03889476, 0.0491332, 0.06994598, 0.1090612, 0.2292428, 0.5978033");
+                    values ("0.00877168, 0.01107, 0.01690426, 0.03350058, 0.08234372, 0.2188219, 0.593825", \
+"0.008781081, 0.01106944, 0.01690603, 0.03350823, 0.08235264, 0.2189815, 0.5938539", \
+"0.00917538, 0.01137365, 0.01712709, 0.0336104, 0.08235305, 0.2191616, 0.5941307", \
+"0.01215886, 0.014654, 0.02009062, 0.03524984, 0.08274544, 0.2190689, 0.5945682", \
+"0.01615801, 0.01937689, 0.02576586, 0.03969232, 0.08414058, 0.2193932, 0.5948266", \
+"0.02263286, 0.02641617, 0.03481295, 0.05017855, 0.08986784, 0.2206717, 0.5947731", \
+"0.03515555, 0.03897767, 0.04926749, 0.07014541, 0.1093791, 0.2296267, 0.5987925");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.008267266, 0.01034387, 0.01475379, 0.02445325, 0.04953849, 0.1214274, 0.3247533", \
-"0.008268306, 0.01034467, 0.0147607, 0.02446603, 0.04954353, 0.1214279, 0.3247533", \
-"0.008280824, 0.0103694, 0.01481309, 0.02453068, 0.04957717, 0.1214319, 0.3247544", \
-"0.01037009, 0.01247417, 0.0169027, 0.02613856, 0.05028345, 0.1215601, 0.3247618", \
-"0.01500483, 0.01734891, 0.02247149, 0.0322096, 0.05479772, 0.123485, 0.3249886", \
-"0.02197181, 0.02449644, 0.0303807, 0.04227733, 0.06437762, 0.1278907, 0.3265691", \
-"0.03423058, 0.03674747, 0.04331307, 0.05756471, 0.08377018, 0.1409325, 0.3295801");
+                    values ("0.00826468, 0.01035812, 0.01478947, 0.02450134, 0.0495807, 0.121467, 0.3247754", \
+"0.008274393, 0.01035808, 0.01479591, 0.02451478, 0.04958328, 0.1214804, 0.3248703", \
+"0.008288807, 0.01038548, 0.01484985, 0.02456558, 0.04960332, 0.1214638, 0.3249335", \
+"0.01038686, 0.01249104, 0.01695478, 0.0261778, 0.05031739, 0.1215935, 0.3249598", \
+"0.01502754, 0.01737864, 0.02252363, 0.03231351, 0.05488761, 0.1235018, 0.3251053", \
+"0.02200294, 0.02454309, 0.03043111, 0.04235234, 0.06451753, 0.1279797, 0.3266212", \
+"0.0342618, 0.03680852, 0.04339156, 0.0576913, 0.08399824, 0.14113, 0.3297416");
                 }
             }
             internal_power () {
@@ -143,24 +143,24 @@ library ("piqrit_clock_buffer_ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01139744, 0.01144973, 0.01164977, 0.01218951, 0.0129374, 0.01343405, 0.01365066", \
-"0.01123294, 0.0112848, 0.01147826, 0.01198156, 0.01270849, 0.01323647, 0.01347388", \
-"0.0111985, 0.01121036, 0.01130307, 0.01163363, 0.01226314, 0.01287182, 0.01320174", \
-"0.01163457, 0.01156702, 0.0115046, 0.01157932, 0.0119806, 0.01258517, 0.01302059", \
-"0.01316519, 0.0129898, 0.01275439, 0.01254203, 0.01258466, 0.01300093, 0.01348772", \
-"0.01813141, 0.01776224, 0.01727154, 0.01670939, 0.0162388, 0.01619349, 0.01652823", \
-"0.03194273, 0.03124147, 0.03020752, 0.0290635, 0.02783219, 0.02686715, 0.02658512");
+                    values ("0.01140558, 0.0114586, 0.0116577, 0.01219592, 0.01294159, 0.01343787, 0.01365475", \
+"0.01124101, 0.01129152, 0.01148378, 0.0119857, 0.01271087, 0.01323869, 0.01347655", \
+"0.01120849, 0.01121885, 0.01130984, 0.0116387, 0.01226535, 0.01287472, 0.01320504", \
+"0.01164572, 0.01157907, 0.01151658, 0.01158838, 0.01198376, 0.01258176, 0.01301971", \
+"0.01317979, 0.01300318, 0.01277079, 0.01255617, 0.01259343, 0.01300074, 0.0134751", \
+"0.01814919, 0.01777922, 0.01729142, 0.01673056, 0.01625548, 0.01620545, 0.01652817", \
+"0.03196178, 0.03126063, 0.03023733, 0.02910237, 0.02786999, 0.02689007, 0.02663687");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01609054, 0.01612713, 0.01650838, 0.01728158, 0.01801234, 0.01840149, 0.0185641", \
-"0.01592859, 0.01595923, 0.01631816, 0.01706, 0.01779937, 0.01820944, 0.01838429", \
-"0.0158297, 0.01583217, 0.01611671, 0.01676482, 0.0175302, 0.01803243, 0.01826873", \
-"0.01643184, 0.01623872, 0.01629445, 0.01675935, 0.01750426, 0.01814594, 0.01849828", \
-"0.01885158, 0.01832537, 0.01779381, 0.01791773, 0.01850371, 0.01920379, 0.01968416", \
-"0.02470544, 0.02389647, 0.02258246, 0.02185042, 0.02210463, 0.02272256, 0.02328929", \
-"0.03857738, 0.03752247, 0.03543963, 0.03294418, 0.03230606, 0.03260806, 0.03315098");
+                    values ("0.01609439, 0.01613575, 0.01651746, 0.01729215, 0.01802013, 0.01840697, 0.01856931", \
+"0.01593714, 0.01596734, 0.01632708, 0.01707058, 0.01780518, 0.01821436, 0.01838947", \
+"0.01583745, 0.01583986, 0.01612568, 0.01677316, 0.01753745, 0.01804, 0.01827529", \
+"0.01644203, 0.01625393, 0.01631051, 0.01677423, 0.01751967, 0.01815737, 0.01850836", \
+"0.01886016, 0.01833784, 0.01781281, 0.01793818, 0.01852675, 0.01922435, 0.01969379", \
+"0.02471399, 0.02390551, 0.02259612, 0.02187585, 0.02214121, 0.02275687, 0.0233137", \
+"0.03858605, 0.03752886, 0.03544636, 0.03296325, 0.03234436, 0.03267503, 0.03321423");
                 }
             }
         }

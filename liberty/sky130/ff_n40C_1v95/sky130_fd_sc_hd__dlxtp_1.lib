@@ -58,30 +58,30 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.05805419;
+        cell_leakage_power : 0.05805372;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.05733363;
+            value : 0.0573336;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
-            value : 0.05880501;
+            value : 0.05880504;
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.05872281;
+            value : 0.0587229;
         }
         leakage_power () {
             when : "D&!GATE&Q";
-            value : 0.05735654;
+            value : 0.05735644;
         }
         leakage_power () {
             when : "D&!GATE&!Q";
-            value : 0.06609255;
+            value : 0.06609104;
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.05001461;
+            value : 0.05001327;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -109,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.002079093;
-            rise_capacitance : 0.002079121;
-            fall_capacitance : 0.002079065;
+            capacitance : 0.002079079;
+            rise_capacitance : 0.002079081;
+            fall_capacitance : 0.002079077;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -121,16 +121,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("0.1368853, 0.1575083, 0.1079393", \
-"0.1012221, 0.1210263, 0.07279479", \
-"-0.01461652, 0.001458264, -0.0427902");
+                    values ("0.1368755, 0.1575005, 0.1079119", \
+"0.1012112, 0.1216289, 0.07276656", \
+"-0.01462981, 0.001448409, -0.04282092");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("0.01923094, 0.06274071, 0.3289935", \
-"-0.02640981, 0.01756842, 0.28244", \
-"-0.3151012, -0.2719574, -0.01352908");
+                    values ("0.01922573, 0.06273378, 0.3289916", \
+"-0.02641675, 0.01756017, 0.2824379", \
+"-0.3151099, -0.2711034, -0.01353237");
                 }
             }
             timing () {
@@ -139,47 +139,47 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.130957, -0.1512683, -0.1022383", \
-"-0.09504205, -0.1155224, -0.06591312", \
-"0.08660123, 0.06611152, 0.1180881");
+                    values ("-0.1309471, -0.1512605, -0.1022108", \
+"-0.09503109, -0.1155134, -0.06588483", \
+"0.08661482, 0.06612157, 0.1181192");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.01352512, -0.05814921, -0.3255976", \
-"0.03339738, -0.01275467, -0.278861", \
-"0.3248219, 0.2797097, 0.01643961");
+                    values ("-0.01351986, -0.05814225, -0.3255957", \
+"0.03340437, -0.01274638, -0.2788589", \
+"0.3248306, 0.279717, 0.0164429");
                 }
             }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.002566969, 0.00237703, 0.002144502, 0.002005866, 0.002203633, 0.003280374, 0.006619271");
+                    values ("0.002568869, 0.002379254, 0.002147107, 0.0020092, 0.00220692, 0.003284409, 0.006633366");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.009993307, 0.009730652, 0.00956367, 0.009566249, 0.009851603, 0.01090885, 0.0139505");
+                    values ("0.009996574, 0.009733213, 0.009565335, 0.009568569, 0.009858171, 0.0109202, 0.01397029");
                 }
             }
             internal_power () {
                 when : "!GATE&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.002746387, 0.002556089, 0.00232605, 0.002187043, 0.002379087, 0.003451362, 0.006782441");
+                    values ("0.002748613, 0.002558626, 0.002328831, 0.002189982, 0.00238089, 0.003453879, 0.006794991");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.009673719, 0.009410674, 0.009248082, 0.00925457, 0.009567934, 0.01063142, 0.01368675");
+                    values ("0.009676036, 0.009413691, 0.00925065, 0.009257839, 0.009574031, 0.01064352, 0.01370672");
                 }
             }
         }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.002017185;
-            rise_capacitance : 0.002017464;
-            fall_capacitance : 0.002016906;
+            capacitance : 0.002017369;
+            rise_capacitance : 0.002017362;
+            fall_capacitance : 0.002017377;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -195,29 +195,29 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01221082, 0.01204555, 0.01170424, 0.01138593, 0.0113899, 0.01224992, 0.01533654");
+                    values ("0.01221204, 0.01204654, 0.0117084, 0.01139116, 0.01139606, 0.012258, 0.01534955");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.02139901, 0.0211341, 0.02087953, 0.02068012, 0.02080675, 0.02175993, 0.02472616");
+                    values ("0.02140274, 0.02113722, 0.02088278, 0.02068524, 0.02081558, 0.02177317, 0.02474259");
                 }
             }
             internal_power () {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01244465, 0.01229443, 0.01196278, 0.01165458, 0.01165045, 0.01247969, 0.01551563");
+                    values ("0.01244777, 0.01229776, 0.01196812, 0.01165993, 0.01165676, 0.01248616, 0.01552884");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.02109685, 0.02082662, 0.02059377, 0.02039258, 0.02052259, 0.0214866, 0.02447634");
+                    values ("0.02110131, 0.02083074, 0.02059761, 0.02039784, 0.02053012, 0.02149847, 0.02449115");
                 }
             }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1536689;
+            max_capacitance : 0.1534948;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -228,46 +228,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.2157389, 0.222495, 0.2395562, 0.2851174, 0.4086548, 0.7451924, 1.666697", \
-"0.219414, 0.22617, 0.2432315, 0.2887922, 0.4123295, 0.748867, 1.670371", \
-"0.2270497, 0.2338059, 0.2508671, 0.296434, 0.4199768, 0.7565138, 1.678018", \
-"0.2361766, 0.2429322, 0.2599938, 0.3055609, 0.4291392, 0.7657137, 1.687217", \
-"0.2423839, 0.2491403, 0.2662026, 0.3117648, 0.4353233, 0.7719026, 1.693399", \
-"0.234895, 0.2416516, 0.2587133, 0.3042749, 0.4278381, 0.7645406, 1.68687", \
-"0.1864512, 0.1932099, 0.2102713, 0.25583, 0.3793857, 0.7160603, 1.63836");
+                    values ("0.2157332, 0.2225226, 0.2395766, 0.2851364, 0.4086719, 0.7452068, 1.666709", \
+"0.2194406, 0.2261982, 0.243252, 0.2888271, 0.4123466, 0.7488899, 1.670385", \
+"0.2270732, 0.2338282, 0.250883, 0.2964546, 0.4199977, 0.7565689, 1.678022", \
+"0.2361972, 0.2429532, 0.2600087, 0.3055772, 0.4291218, 0.7658455, 1.687251", \
+"0.2423977, 0.249155, 0.2662114, 0.3117951, 0.4353104, 0.7720415, 1.693746", \
+"0.2349135, 0.2416732, 0.2587257, 0.3042975, 0.4278169, 0.7645052, 1.687942", \
+"0.1865061, 0.1932691, 0.2103278, 0.2559007, 0.3794395, 0.7160657, 1.638137");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1498984, 0.1543356, 0.1637269, 0.1830381, 0.2264118, 0.3390764, 0.6473501", \
-"0.1545587, 0.1589963, 0.1683872, 0.187616, 0.2309888, 0.3436531, 0.6519267", \
-"0.1669308, 0.171368, 0.1807594, 0.1999962, 0.2433731, 0.3560351, 0.6643081", \
-"0.1952446, 0.199682, 0.2090733, 0.2283111, 0.2717216, 0.3844137, 0.6926871", \
-"0.2438564, 0.2482951, 0.257689, 0.2769298, 0.3203446, 0.4332276, 0.7415968", \
-"0.3243938, 0.3288356, 0.3382342, 0.3574815, 0.4008977, 0.513766, 0.8230508", \
-"0.4683296, 0.4727804, 0.4821943, 0.5014626, 0.5448293, 0.657675, 0.9668652");
+                    values ("0.1498987, 0.1543542, 0.1637488, 0.1830851, 0.226452, 0.3391061, 0.6473784", \
+"0.1544934, 0.1589305, 0.1684099, 0.1876617, 0.2310288, 0.3436945, 0.6519606", \
+"0.1669593, 0.171393, 0.1807983, 0.2000487, 0.2434095, 0.3560636, 0.6643573", \
+"0.1952619, 0.1996982, 0.2091023, 0.2283498, 0.2717121, 0.3843733, 0.6928185", \
+"0.2438719, 0.2483147, 0.257716, 0.2769711, 0.3203392, 0.4330281, 0.741456", \
+"0.3244057, 0.3288545, 0.33827, 0.357535, 0.4009127, 0.513609, 0.8220287", \
+"0.4683388, 0.4727816, 0.4822175, 0.5015216, 0.5448572, 0.6575632, 0.9659967");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.02178111, 0.02890686, 0.05037656, 0.113085, 0.2871283, 0.7652112, 2.077371", \
-"0.02178135, 0.02890632, 0.05037737, 0.1130852, 0.2871283, 0.7652112, 2.077371", \
-"0.02178171, 0.02890699, 0.05037737, 0.1130849, 0.2871293, 0.7652117, 2.07737", \
-"0.02177986, 0.02890526, 0.05037727, 0.1130856, 0.2871315, 0.7652136, 2.07737", \
-"0.02178708, 0.02890979, 0.05037969, 0.1130867, 0.2871319, 0.7652211, 2.077373", \
-"0.02178694, 0.02891025, 0.05037955, 0.1130859, 0.2871317, 0.7652168, 2.077379", \
-"0.02180319, 0.02892334, 0.05038425, 0.1130875, 0.28713, 0.7652215, 2.077392");
+                    values ("0.02178082, 0.02894352, 0.05043481, 0.113171, 0.2871504, 0.7652234, 2.077375", \
+"0.02183434, 0.02894473, 0.05041696, 0.1131625, 0.2872588, 0.7652565, 2.077386", \
+"0.02182879, 0.02894951, 0.05041703, 0.1132124, 0.2873856, 0.7655238, 2.077468", \
+"0.02183409, 0.02894511, 0.05043495, 0.1132132, 0.2873758, 0.7658367, 2.078007", \
+"0.02182683, 0.02894431, 0.05043102, 0.1131961, 0.2873301, 0.7658518, 2.078964", \
+"0.02183974, 0.02895338, 0.05043617, 0.1132133, 0.2873203, 0.7659027, 2.079063", \
+"0.02185548, 0.02896821, 0.05043398, 0.1132142, 0.2873867, 0.7659328, 2.079674");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.014194, 0.01719039, 0.02432043, 0.04225707, 0.09232868, 0.2374948, 0.6420344", \
-"0.01419358, 0.01718953, 0.02431981, 0.04225696, 0.09232837, 0.2374949, 0.6420344", \
-"0.01419277, 0.01719085, 0.02432105, 0.04226299, 0.09233419, 0.2374957, 0.642035", \
-"0.01419391, 0.01719191, 0.02432172, 0.04226828, 0.09234952, 0.2375045, 0.642039", \
-"0.01420646, 0.01720431, 0.02433452, 0.04227744, 0.09235293, 0.2375139, 0.6420584", \
-"0.01423566, 0.01723427, 0.02435909, 0.04229282, 0.09235983, 0.2375267, 0.642117", \
-"0.01431123, 0.01730915, 0.02442873, 0.04233613, 0.09237878, 0.2375356, 0.6421206");
+                    values ("0.01419298, 0.01721939, 0.02436003, 0.04231373, 0.0923866, 0.2375385, 0.6420528", \
+"0.01421757, 0.01722765, 0.0243654, 0.04231345, 0.09237934, 0.2377007, 0.6421204", \
+"0.01421026, 0.01722911, 0.02437831, 0.04231375, 0.09238284, 0.23767, 0.6423367", \
+"0.01421223, 0.01722412, 0.02437747, 0.04231965, 0.09238397, 0.2376829, 0.6424894", \
+"0.01422234, 0.01724202, 0.02438076, 0.04233022, 0.09239077, 0.237701, 0.6424652", \
+"0.01425278, 0.01727039, 0.02441343, 0.04234669, 0.09239803, 0.2376334, 0.6424863", \
+"0.0143342, 0.01734517, 0.02446679, 0.04239375, 0.09241088, 0.2377126, 0.6423365");
                 }
             }
             internal_power () {
@@ -275,24 +275,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.0269492, 0.02700608, 0.02714424, 0.02742851, 0.02778738, 0.02805869, 0.02819046", \
-"0.02674198, 0.02679882, 0.02693702, 0.02720233, 0.02756112, 0.0278324, 0.02796416", \
-"0.02643365, 0.02649054, 0.02662868, 0.02689402, 0.02725279, 0.02752393, 0.02765541", \
-"0.02622212, 0.02627887, 0.02641708, 0.0266823, 0.02704136, 0.0273136, 0.02744469", \
-"0.02636193, 0.02641859, 0.02655672, 0.02682115, 0.02717538, 0.02740299, 0.02750784", \
-"0.02738802, 0.02744475, 0.02758281, 0.02784763, 0.02820387, 0.02848095, 0.02865014", \
-"0.03067589, 0.0307325, 0.03087015, 0.03113429, 0.0314785, 0.03175336, 0.0319209");
+                    values ("0.02695072, 0.02701311, 0.02715063, 0.02743264, 0.0277907, 0.0280625, 0.02819467", \
+"0.02672959, 0.02678647, 0.02694334, 0.02720644, 0.02756438, 0.02783602, 0.02796809", \
+"0.02644104, 0.02649827, 0.02663585, 0.02689946, 0.02725709, 0.02752888, 0.02766091", \
+"0.02622905, 0.02628589, 0.02642393, 0.02668734, 0.02704439, 0.02731579, 0.02744786", \
+"0.02636827, 0.0264253, 0.02656309, 0.02682641, 0.02718269, 0.02745387, 0.0275858", \
+"0.02739385, 0.02745086, 0.02758889, 0.02785222, 0.02820627, 0.02847635, 0.02860869", \
+"0.03068086, 0.03073847, 0.03087776, 0.03114211, 0.03148461, 0.03175354, 0.03188528");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.0341408, 0.03427528, 0.03452646, 0.03484292, 0.03504749, 0.03515294, 0.03521331", \
-"0.03391294, 0.03404746, 0.03429866, 0.03457508, 0.03477929, 0.0348846, 0.03494494", \
-"0.03372552, 0.03386002, 0.03411124, 0.03438741, 0.0345908, 0.03469541, 0.03475574", \
-"0.03366978, 0.03380421, 0.03405521, 0.03433166, 0.03453319, 0.03463696, 0.03469711", \
-"0.03390151, 0.03403521, 0.03428539, 0.03456212, 0.03476232, 0.03487299, 0.03493474", \
-"0.0348781, 0.03500993, 0.03525755, 0.03553515, 0.03573426, 0.03584792, 0.03598157", \
-"0.03787752, 0.03800547, 0.03824847, 0.03852783, 0.03870825, 0.03882068, 0.03893553");
+                    values ("0.0341432, 0.03428028, 0.03453109, 0.03484704, 0.03505108, 0.03515666, 0.03521696", \
+"0.03387957, 0.03401382, 0.0343037, 0.03457948, 0.03478285, 0.03488821, 0.03494843", \
+"0.03373093, 0.03386539, 0.03411621, 0.03439203, 0.03459505, 0.03469981, 0.03476027", \
+"0.03367605, 0.03381026, 0.03406147, 0.03433722, 0.03453822, 0.03464294, 0.03470281", \
+"0.03391158, 0.03404508, 0.0342945, 0.03457032, 0.03476944, 0.03487344, 0.03493256", \
+"0.03488498, 0.0350187, 0.03526982, 0.03554836, 0.03574508, 0.03584716, 0.03590665", \
+"0.03788229, 0.03801035, 0.03825542, 0.03854068, 0.0387281, 0.03882926, 0.03888468");
                 }
             }
             timing () {
@@ -302,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1930766, 0.1998502, 0.216936, 0.2625657, 0.3861159, 0.7226385, 1.644066", \
-"0.1970183, 0.2037918, 0.2208776, 0.2665056, 0.3900558, 0.7265762, 1.648003", \
-"0.205817, 0.2125903, 0.2296762, 0.2752925, 0.3988335, 0.7353511, 1.656779", \
-"0.2207684, 0.2275417, 0.2446278, 0.2902356, 0.4137544, 0.7502568, 1.6717", \
-"0.2378435, 0.2446194, 0.2617065, 0.3072811, 0.4307905, 0.7670678, 1.688216", \
-"0.2492446, 0.2560217, 0.2731069, 0.3186831, 0.4422071, 0.7785615, 1.698926", \
-"0.2349128, 0.2417001, 0.2587804, 0.3042757, 0.4277858, 0.7641185, 1.684162");
+                    values ("0.1930749, 0.1998755, 0.2169541, 0.2625873, 0.3861265, 0.7226392, 1.644065", \
+"0.1970338, 0.2038123, 0.2208934, 0.2665382, 0.3900724, 0.7265839, 1.648", \
+"0.2058299, 0.2126059, 0.229688, 0.2753261, 0.3988638, 0.7353837, 1.656784", \
+"0.2207834, 0.2275616, 0.2446419, 0.290253, 0.4138034, 0.7504878, 1.671784", \
+"0.237871, 0.244652, 0.2617346, 0.3073299, 0.4308592, 0.7675022, 1.68896", \
+"0.2492834, 0.2560687, 0.2731506, 0.3187169, 0.4422684, 0.778958, 1.701749", \
+"0.2349089, 0.2416973, 0.2587684, 0.3043283, 0.4278419, 0.7644801, 1.686472");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1796783, 0.1841498, 0.1935781, 0.2128468, 0.2561685, 0.3687931, 0.6770192", \
-"0.1836518, 0.1881232, 0.1975515, 0.2168199, 0.2601417, 0.3727657, 0.6809914", \
-"0.1927333, 0.1972048, 0.2066333, 0.2259085, 0.2692363, 0.3818582, 0.6900834", \
-"0.2075213, 0.2119928, 0.2214214, 0.2406957, 0.2840718, 0.3967332, 0.7049566", \
-"0.2231975, 0.2276699, 0.2370994, 0.2563688, 0.2997481, 0.4126633, 0.7210095", \
-"0.2309336, 0.2354057, 0.2448345, 0.2641124, 0.3074876, 0.4203801, 0.7300347", \
-"0.2037916, 0.208266, 0.2176982, 0.2369577, 0.2803468, 0.3931848, 0.70261");
+                    values ("0.1796753, 0.184167, 0.1936041, 0.2129014, 0.2562173, 0.3688298, 0.6770558", \
+"0.1836665, 0.1881354, 0.1975749, 0.2168704, 0.2601859, 0.3728053, 0.681026", \
+"0.1927466, 0.1972245, 0.2066536, 0.2259481, 0.2692665, 0.3818981, 0.6901358", \
+"0.2075379, 0.2120144, 0.2214452, 0.2407377, 0.2840534, 0.396666, 0.7050512", \
+"0.2232322, 0.2277053, 0.2371411, 0.2564146, 0.299734, 0.4123681, 0.7206154", \
+"0.2309679, 0.2354368, 0.244874, 0.2641641, 0.3074843, 0.4201023, 0.7284003", \
+"0.2038133, 0.2082902, 0.2177259, 0.2370131, 0.2803382, 0.3929489, 0.7012483");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.02172813, 0.02890283, 0.05038899, 0.1130821, 0.287126, 0.765211, 2.077371", \
-"0.02172756, 0.02890282, 0.05038864, 0.1130823, 0.2871261, 0.765211, 2.077371", \
-"0.02172544, 0.0288998, 0.05038898, 0.1130829, 0.2871269, 0.7652114, 2.07737", \
-"0.02172386, 0.02889939, 0.05038826, 0.1130819, 0.2871289, 0.7652134, 2.07737", \
-"0.02173838, 0.02891179, 0.05039555, 0.1130843, 0.2871301, 0.7652209, 2.077373", \
-"0.02175317, 0.02892283, 0.05039643, 0.1130843, 0.2871288, 0.7652163, 2.077376", \
-"0.02185609, 0.02900228, 0.05043147, 0.1130908, 0.2871304, 0.765217, 2.077378");
+                    values ("0.02172798, 0.02893499, 0.05043893, 0.1131655, 0.287152, 0.7652203, 2.077375", \
+"0.02177053, 0.02893783, 0.05043856, 0.1132058, 0.2872404, 0.7652782, 2.077391", \
+"0.02176883, 0.02893821, 0.0504412, 0.1132057, 0.2873502, 0.765538, 2.077479", \
+"0.02176655, 0.02893697, 0.05044068, 0.1131868, 0.2872993, 0.7659915, 2.077887", \
+"0.02177589, 0.02894353, 0.05044589, 0.1131855, 0.2873101, 0.7659807, 2.078793", \
+"0.0217895, 0.02895734, 0.05044929, 0.1132094, 0.2873189, 0.7659976, 2.079796", \
+"0.02189418, 0.02904072, 0.05047251, 0.1132194, 0.2872736, 0.7659518, 2.079403");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01444706, 0.01738833, 0.02444829, 0.04232467, 0.09234886, 0.2374965, 0.6420343", \
-"0.01444591, 0.01738886, 0.02444971, 0.042325, 0.09234906, 0.2374965, 0.6420344", \
-"0.01444572, 0.01738891, 0.02444944, 0.04233232, 0.09235393, 0.2374981, 0.6420349", \
-"0.01444649, 0.01738929, 0.02445081, 0.04233561, 0.0923623, 0.2375059, 0.6420387", \
-"0.01445201, 0.01739218, 0.02445402, 0.04233379, 0.09237115, 0.2375243, 0.6420535", \
-"0.01445489, 0.01739408, 0.02445393, 0.04233747, 0.09236404, 0.2375191, 0.6421234", \
-"0.01447239, 0.01741105, 0.02446799, 0.04234487, 0.09237534, 0.2375195, 0.6421229");
+                    values ("0.01444429, 0.01741325, 0.02449484, 0.04239004, 0.09240879, 0.2375381, 0.6420507", \
+"0.01445918, 0.01741152, 0.02449425, 0.04239006, 0.09240034, 0.2376441, 0.6421285", \
+"0.01445927, 0.0174134, 0.0244921, 0.04239201, 0.09240148, 0.2377068, 0.6424688", \
+"0.01445972, 0.01741465, 0.0244951, 0.04239103, 0.09240162, 0.237666, 0.6425506", \
+"0.0144664, 0.01741216, 0.02448412, 0.04237646, 0.09241052, 0.2377013, 0.6426355", \
+"0.0144682, 0.01741604, 0.02450065, 0.0423855, 0.09240282, 0.237612, 0.6426396", \
+"0.01448532, 0.01743732, 0.02451709, 0.04239412, 0.09240792, 0.2376843, 0.64248");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.03447711, 0.03453568, 0.03467714, 0.03496445, 0.03531235, 0.03558688, 0.03570684", \
-"0.03431688, 0.03437545, 0.03451692, 0.03480403, 0.03515193, 0.0354265, 0.03554655", \
-"0.03393228, 0.03399088, 0.03413242, 0.03441918, 0.03476613, 0.03504123, 0.03516157", \
-"0.03353471, 0.03359335, 0.03373492, 0.03402087, 0.03436703, 0.03464222, 0.03476377", \
-"0.03348923, 0.03354761, 0.03368875, 0.03395963, 0.03430402, 0.03454219, 0.03463", \
-"0.03431412, 0.03437223, 0.03451349, 0.03478259, 0.0351358, 0.03539087, 0.03544712", \
-"0.03744407, 0.03750037, 0.03763776, 0.0378965, 0.03824118, 0.03849628, 0.03854528");
+                    values ("0.03447949, 0.03454423, 0.03468517, 0.03497076, 0.03531835, 0.03559294, 0.03571314", \
+"0.03432444, 0.03438308, 0.03452453, 0.03481022, 0.03515701, 0.03543195, 0.03555219", \
+"0.03394177, 0.03400046, 0.03414176, 0.03442683, 0.03477418, 0.03504964, 0.03516979", \
+"0.03354514, 0.0336037, 0.03374512, 0.03402892, 0.0343764, 0.03465059, 0.03477146", \
+"0.03350133, 0.03355956, 0.03370074, 0.0339693, 0.03431586, 0.03458945, 0.03471135", \
+"0.03432761, 0.03438563, 0.03452634, 0.03479364, 0.03514728, 0.03540953, 0.03553239", \
+"0.03745534, 0.03751254, 0.03765111, 0.03791483, 0.0382578, 0.03852359, 0.03865076");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.03643638, 0.03656905, 0.03681851, 0.03712577, 0.03729743, 0.03742428, 0.03747652", \
-"0.03627136, 0.03640402, 0.03665348, 0.0369602, 0.03713187, 0.03725826, 0.03731034", \
-"0.03593418, 0.03606683, 0.03631629, 0.03662139, 0.03679289, 0.03691852, 0.03697059", \
-"0.03561503, 0.03574768, 0.03599714, 0.03630165, 0.03647451, 0.03660066, 0.03665281", \
-"0.03562926, 0.03576161, 0.03601098, 0.03628874, 0.03646263, 0.03659799, 0.03665812", \
-"0.03643717, 0.03656959, 0.03681846, 0.03709671, 0.03729199, 0.03740193, 0.03753116", \
-"0.03945328, 0.03958505, 0.0398333, 0.04011072, 0.0403023, 0.04041009, 0.04056232");
+                    values ("0.03643863, 0.03657647, 0.03682556, 0.03713176, 0.03730263, 0.03742964, 0.03748195", \
+"0.03627892, 0.03641107, 0.03665999, 0.03696582, 0.03713654, 0.03726322, 0.03731532", \
+"0.03594336, 0.03607598, 0.03632458, 0.03662932, 0.03680035, 0.03692625, 0.03697809", \
+"0.03562415, 0.03575643, 0.03600508, 0.03630795, 0.03647933, 0.03660362, 0.0366554", \
+"0.03563813, 0.03577062, 0.03601974, 0.03629587, 0.03646674, 0.03658955, 0.03664133", \
+"0.03644756, 0.03658045, 0.03682877, 0.03710542, 0.03729759, 0.03739452, 0.03744653", \
+"0.03946416, 0.03959642, 0.0398465, 0.04012483, 0.04031313, 0.04040775, 0.04045908");
                 }
             }
         }

@@ -44,10 +44,10 @@ library ("piqrit_clock_buffer_sensor_burst") {
     }
     cell ("clock_buffer") {
         area : 7.5072;
-        cell_leakage_power : 0.08636498;
+        cell_leakage_power : 0.08636496;
         leakage_power () {
             when : "!A";
-            value : 0.1054246;
+            value : 0.1054245;
         }
         leakage_power () {
             when : "A";
@@ -75,9 +75,9 @@ library ("piqrit_clock_buffer_sensor_burst") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001450552;
-            rise_capacitance : 0.001450826;
-            fall_capacitance : 0.001450278;
+            capacitance : 0.001450406;
+            rise_capacitance : 0.001450407;
+            fall_capacitance : 0.001450405;
             max_transition : 5.976;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,46 +96,46 @@ library ("piqrit_clock_buffer_sensor_burst") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.1137778, 0.1214043, 0.1373416, 0.1717946, 0.2546424, 0.4678212, 1.023912", \
-"0.1309295, 0.1385538, 0.1544801, 0.1888999, 0.2717899, 0.4850397, 1.041119", \
-"0.1757463, 0.1833393, 0.1991721, 0.2334333, 0.3162759, 0.5297135, 1.085932", \
-"0.2919518, 0.299625, 0.3155041, 0.3497046, 0.4324632, 0.6460357, 1.202493", \
-"0.538363, 0.5486327, 0.5681417, 0.6054394, 0.6889424, 0.9022514, 1.458786", \
-"1.020772, 1.037344, 1.067295, 1.116443, 1.20562, 1.418333, 1.974464", \
-"1.941186, 1.970938, 2.023569, 2.105803, 2.22846, 2.448362, 3.00071");
+                    values ("0.1138407, 0.1215033, 0.1374611, 0.1719184, 0.2547405, 0.4679101, 1.023994", \
+"0.1309247, 0.1385618, 0.1545191, 0.188955, 0.2719189, 0.4850976, 1.041121", \
+"0.1757058, 0.1833164, 0.199176, 0.2334565, 0.3163964, 0.5298637, 1.085952", \
+"0.2918768, 0.2995644, 0.3154611, 0.3496773, 0.4325358, 0.6464124, 1.203403", \
+"0.5383046, 0.548562, 0.5680695, 0.6054613, 0.6889884, 0.9024565, 1.459105", \
+"1.0207, 1.037273, 1.067161, 1.11636, 1.205619, 1.418366, 1.974163", \
+"1.94093, 1.970632, 2.023235, 2.10529, 2.228312, 2.448284, 3.001212");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.14961, 0.1565222, 0.1702955, 0.1964284, 0.2490859, 0.3709492, 0.682413", \
-"0.1660159, 0.1729219, 0.1866827, 0.2128311, 0.2655246, 0.3873934, 0.6988491", \
-"0.2092407, 0.2160897, 0.2297495, 0.2558444, 0.3086304, 0.4305723, 0.7420633", \
-"0.3234084, 0.3302089, 0.3437953, 0.369919, 0.4229231, 0.5451073, 0.8567204", \
-"0.5794942, 0.588474, 0.6053928, 0.6356857, 0.6928387, 0.8170653, 1.12848", \
-"1.046158, 1.061441, 1.088704, 1.132585, 1.203641, 1.337851, 1.651805", \
-"1.845829, 1.875234, 1.92616, 2.003622, 2.116223, 2.287606, 2.614144");
+                    values ("0.1496707, 0.1565892, 0.1703731, 0.1965414, 0.2492092, 0.3710328, 0.682473", \
+"0.1659862, 0.172899, 0.1866705, 0.2128487, 0.2655469, 0.3873752, 0.698813", \
+"0.2091299, 0.2159987, 0.2296693, 0.2557961, 0.3085969, 0.430521, 0.7420474", \
+"0.3232916, 0.3300856, 0.3436886, 0.3698683, 0.4228486, 0.5450197, 0.8569904", \
+"0.5794045, 0.5883773, 0.605242, 0.6355148, 0.6927905, 0.816931, 1.128502", \
+"1.046049, 1.061353, 1.088603, 1.132434, 1.203385, 1.337759, 1.651639", \
+"1.845575, 1.874971, 1.92579, 2.003352, 2.115701, 2.287219, 2.613909");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.02459267, 0.03065335, 0.04642572, 0.08882651, 0.2050645, 0.5145691, 1.32502", \
-"0.02457276, 0.03066563, 0.04643588, 0.0888272, 0.2050636, 0.5145682, 1.32502", \
-"0.02457345, 0.03070064, 0.04648613, 0.08888096, 0.2050748, 0.5145691, 1.32502", \
-"0.02636416, 0.03214345, 0.0473969, 0.08925287, 0.2051282, 0.5145738, 1.32503", \
-"0.04162488, 0.04667015, 0.05989121, 0.09729668, 0.2080595, 0.5150621, 1.32506", \
-"0.07947245, 0.08489038, 0.09704664, 0.126795, 0.2219257, 0.5188557, 1.326505", \
-"0.1694346, 0.1762929, 0.1910409, 0.2206831, 0.2903193, 0.541321, 1.331191");
+                    values ("0.02456209, 0.03069738, 0.04653627, 0.08897598, 0.205198, 0.5146079, 1.325037", \
+"0.02456001, 0.03069877, 0.04654292, 0.08893712, 0.2054235, 0.5148204, 1.325111", \
+"0.02458681, 0.03072667, 0.04657698, 0.08906298, 0.2054836, 0.5154067, 1.32579", \
+"0.0263783, 0.0321477, 0.04750676, 0.08944536, 0.2055227, 0.5154348, 1.327384", \
+"0.04170241, 0.04678799, 0.06012588, 0.09762924, 0.2084248, 0.5160678, 1.326201", \
+"0.07963916, 0.08509944, 0.09747894, 0.1275415, 0.222397, 0.5193826, 1.328657", \
+"0.1697485, 0.1767553, 0.1916654, 0.2216652, 0.2921075, 0.5426502, 1.332617");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0252549, 0.02952627, 0.03940267, 0.06243233, 0.1193313, 0.2719559, 0.6826523", \
-"0.02525476, 0.02952821, 0.03941056, 0.06243738, 0.1193272, 0.2719546, 0.6826522", \
-"0.02525964, 0.02954011, 0.03948975, 0.06252672, 0.1193691, 0.2719582, 0.6826533", \
-"0.0254952, 0.02982242, 0.03981586, 0.0628279, 0.1194967, 0.2719938, 0.6826673", \
-"0.03995612, 0.04402649, 0.05329085, 0.07491275, 0.1285704, 0.2754158, 0.6828798", \
-"0.07896684, 0.08416833, 0.09445441, 0.1149521, 0.1629197, 0.297873, 0.692298", \
-"0.1701213, 0.1785084, 0.1933832, 0.2193178, 0.2671857, 0.3771809, 0.7269975");
+                    values ("0.02524415, 0.02955091, 0.03946689, 0.06255243, 0.1195054, 0.2720591, 0.6826852", \
+"0.02526317, 0.02955264, 0.03947565, 0.06258003, 0.1194976, 0.2722698, 0.6828822", \
+"0.02527226, 0.02957848, 0.03954929, 0.06267285, 0.1195343, 0.2722835, 0.6836179", \
+"0.02550213, 0.02985875, 0.03989971, 0.06296538, 0.1196641, 0.272302, 0.6838779", \
+"0.04004569, 0.04410158, 0.05347854, 0.07515782, 0.1288354, 0.275747, 0.6839516", \
+"0.07912074, 0.08431265, 0.09475532, 0.1154926, 0.163664, 0.2985258, 0.6928991", \
+"0.1704243, 0.178887, 0.1939638, 0.2202239, 0.268122, 0.3786353, 0.7282065");
                 }
             }
             internal_power () {
@@ -143,24 +143,24 @@ library ("piqrit_clock_buffer_sensor_burst") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.004092164, 0.004173754, 0.004299179, 0.004466159, 0.004608619, 0.004670613, 0.004687451", \
-"0.004056931, 0.004138341, 0.004261977, 0.00442306, 0.004572616, 0.004645187, 0.004660312", \
-"0.003986585, 0.004062204, 0.004169468, 0.004304709, 0.004450373, 0.004553881, 0.004590171", \
-"0.003861856, 0.003920846, 0.004007888, 0.004122255, 0.004260061, 0.004387304, 0.004462569", \
-"0.003754079, 0.003798467, 0.003868429, 0.003963183, 0.004083672, 0.004219833, 0.004335836", \
-"0.003691673, 0.003721959, 0.003774755, 0.003850283, 0.003949809, 0.004072207, 0.004203296", \
-"0.003723458, 0.003738281, 0.003769281, 0.003821053, 0.003896106, 0.003995888, 0.004118234");
+                    values ("0.004096744, 0.004178174, 0.004303118, 0.004469861, 0.004612846, 0.00467537, 0.00469209", \
+"0.004059402, 0.004140499, 0.004263533, 0.004424391, 0.004574272, 0.004647358, 0.004662597", \
+"0.003988215, 0.00406363, 0.004170578, 0.004305716, 0.004452035, 0.004555941, 0.004591945", \
+"0.003862637, 0.00392154, 0.004008585, 0.004123205, 0.004261608, 0.004393753, 0.004473062", \
+"0.003754668, 0.003798943, 0.003868864, 0.003964018, 0.004084733, 0.004220938, 0.004336764", \
+"0.003692919, 0.003722948, 0.003775357, 0.003851348, 0.003950926, 0.004073638, 0.004204371", \
+"0.003724318, 0.003738756, 0.00376949, 0.003821803, 0.003897495, 0.003998034, 0.004120478");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.005587688, 0.005694249, 0.005886703, 0.006118067, 0.006270073, 0.006333989, 0.006356204", \
-"0.005558188, 0.005663946, 0.005852749, 0.006084737, 0.006244623, 0.006309801, 0.006329906", \
-"0.00550953, 0.005608118, 0.00577552, 0.005986372, 0.00616193, 0.006249108, 0.006278926", \
-"0.005400467, 0.005477322, 0.005609592, 0.005794948, 0.005995748, 0.006138815, 0.006204554", \
-"0.00528459, 0.005344088, 0.00545027, 0.005608095, 0.005806045, 0.005996626, 0.006119927", \
-"0.005214084, 0.005257154, 0.005338708, 0.005466926, 0.00563929, 0.005839957, 0.006017077", \
-"0.005257011, 0.005281012, 0.005334416, 0.005429368, 0.005567375, 0.005746683, 0.005945825");
+                    values ("0.005591286, 0.005698089, 0.005890165, 0.006122065, 0.006276187, 0.006339036, 0.00636095", \
+"0.005559561, 0.005665429, 0.005854467, 0.006086828, 0.006248262, 0.006312546, 0.006332525", \
+"0.005510212, 0.005608887, 0.005776144, 0.005986497, 0.006162623, 0.006250533, 0.006280272", \
+"0.00540073, 0.005477564, 0.005610086, 0.005796366, 0.005996659, 0.006140593, 0.006207927", \
+"0.00528517, 0.005344564, 0.005450679, 0.005608687, 0.005808103, 0.005998216, 0.006121957", \
+"0.005214742, 0.005257845, 0.005339452, 0.005467671, 0.005641586, 0.005842828, 0.006020531", \
+"0.005256278, 0.005280433, 0.005333951, 0.0054289, 0.005568832, 0.00574999, 0.005951278");
                 }
             }
         }

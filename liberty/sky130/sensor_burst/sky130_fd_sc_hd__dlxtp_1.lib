@@ -58,10 +58,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.01220553;
+        cell_leakage_power : 0.01220503;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.0122814;
+            value : 0.01228115;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
@@ -69,19 +69,19 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.01212426;
+            value : 0.01212435;
         }
         leakage_power () {
             when : "D&!GATE&Q";
-            value : 0.01227557;
+            value : 0.01227559;
         }
         leakage_power () {
             when : "D&!GATE&!Q";
-            value : 0.01211254;
+            value : 0.01211177;
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.01230109;
+            value : 0.01229901;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -109,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001892466;
-            rise_capacitance : 0.001892453;
-            fall_capacitance : 0.001892479;
+            capacitance : 0.00189238;
+            rise_capacitance : 0.001892383;
+            fall_capacitance : 0.001892377;
             max_transition : 5.976;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -121,16 +121,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.02, 0.3457, 5.976");
                     index_2 ("0.02, 0.3457, 5.976");
-                    values ("0.8068197, 0.9716256, 2.547326", \
-"0.5964206, 0.7621884, 2.33743", \
-"-0.6628221, -0.5652012, 0.676223");
+                    values ("0.8067761, 0.9716132, 2.539349", \
+"0.5963773, 0.7621755, 2.337501", \
+"-0.6628781, -0.5652173, 0.6763194");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.02, 0.3457, 5.976");
                     index_2 ("0.02, 0.3457, 5.976");
-                    values ("0.07509556, 0.2631927, 2.976836", \
-"-0.1212487, 0.072242, 2.790919", \
-"-2.978294, -2.790865, -0.07801381");
+                    values ("0.07509737, 0.2632983, 2.976886", \
+"-0.1212475, 0.07235462, 2.790966", \
+"-2.978289, -2.790725, -0.07795121");
                 }
             }
             timing () {
@@ -139,47 +139,47 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.02, 0.3457, 5.976");
                     index_2 ("0.02, 0.3457, 5.976");
-                    values ("-0.7123725, -0.8790986, -2.466782", \
-"-0.5112191, -0.6818054, -2.270874", \
-"1.326185, 1.160044, -0.3923918");
+                    values ("-0.7123279, -0.8790859, -2.46686", \
+"-0.511175, -0.6817924, -2.270946", \
+"1.326244, 1.160061, -0.3924893");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.02, 0.3457, 5.976");
                     index_2 ("0.02, 0.3457, 5.976");
-                    values ("-0.0323324, -0.2243878, -2.943879", \
-"0.165315, -0.02999138, -2.756901", \
-"3.025292, 2.833941, 0.1172731");
+                    values ("-0.03233422, -0.2244941, -2.943929", \
+"0.1653138, -0.03010477, -2.756948", \
+"3.025287, 2.833801, 0.1172104");
                 }
             }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.0009929963, 0.0009659786, 0.0009111692, 0.0008326882, 0.0007575126, 0.0006999983, 0.0006626891");
+                    values ("0.0009961624, 0.0009674789, 0.0009119927, 0.000832628, 0.0007574362, 0.0007002811, 0.0006631861");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.003675136, 0.003611665, 0.003541643, 0.003486256, 0.003445896, 0.003412014, 0.003390733");
+                    values ("0.003677019, 0.00361249, 0.003541492, 0.003485843, 0.003445729, 0.0034121, 0.003391142");
                 }
             }
             internal_power () {
                 when : "!GATE&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.001062355, 0.001035443, 0.0009809877, 0.0009031116, 0.0008229943, 0.0007621652, 0.0007269136");
+                    values ("0.00106549, 0.001036831, 0.0009816682, 0.0009028921, 0.0008229314, 0.0007622898, 0.000727373");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.003567826, 0.00350439, 0.003435414, 0.003382151, 0.003341304, 0.003310248, 0.003291734");
+                    values ("0.003569729, 0.003505219, 0.003435292, 0.003381826, 0.003341256, 0.003310424, 0.00329225");
                 }
             }
         }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001830158;
-            rise_capacitance : 0.001830756;
-            fall_capacitance : 0.001829559;
+            capacitance : 0.001830668;
+            rise_capacitance : 0.001830664;
+            fall_capacitance : 0.001830671;
             max_transition : 5.976;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -195,22 +195,22 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.004789126, 0.004770069, 0.004703044, 0.004570613, 0.004425022, 0.004305679, 0.004211841");
+                    values ("0.004791936, 0.004770891, 0.004703203, 0.004570359, 0.004424655, 0.004306455, 0.004212342");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.007900674, 0.007852934, 0.007784367, 0.007708079, 0.007612643, 0.007504579, 0.00742318");
+                    values ("0.007901932, 0.00785327, 0.007783803, 0.007707183, 0.007612532, 0.0075045, 0.007423678");
                 }
             }
             internal_power () {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.004884518, 0.004866304, 0.004805949, 0.004679388, 0.004543389, 0.004417322, 0.004319672");
+                    values ("0.004887576, 0.004867351, 0.004806303, 0.004679057, 0.004542418, 0.004416808, 0.004319845");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.007811002, 0.007762017, 0.00769244, 0.007613495, 0.007502848, 0.007409864, 0.007332229");
+                    values ("0.00781225, 0.007762023, 0.007691563, 0.007612599, 0.007502907, 0.007409994, 0.007332797");
                 }
             }
         }
@@ -228,46 +228,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("1.119773, 1.142456, 1.198984, 1.34318, 1.715746, 2.685529, 5.217281", \
-"1.136715, 1.159398, 1.215925, 1.36012, 1.732684, 2.702467, 5.234221", \
-"1.179061, 1.201744, 1.258271, 1.402471, 1.775051, 2.744831, 5.27659", \
-"1.289027, 1.311711, 1.368239, 1.512445, 1.885098, 2.85504, 5.386798", \
-"1.519358, 1.54204, 1.598568, 1.74277, 2.115406, 3.085706, 5.618352", \
-"1.981502, 2.004186, 2.060711, 2.204916, 2.577507, 3.547475, 6.079821", \
-"2.87922, 2.901899, 2.958431, 3.102629, 3.475221, 4.445221, 6.978518");
+                    values ("1.119833, 1.142565, 1.199103, 1.343281, 1.715844, 2.685623, 5.217372", \
+"1.136721, 1.159399, 1.215949, 1.360196, 1.73271, 2.702479, 5.234222", \
+"1.179133, 1.201815, 1.25836, 1.402627, 1.775201, 2.744977, 5.276662", \
+"1.289061, 1.311734, 1.368251, 1.512555, 1.885101, 2.854889, 5.386819", \
+"1.519303, 1.541992, 1.598526, 1.742791, 2.115342, 3.085846, 5.617479", \
+"1.98129, 2.003984, 2.060467, 2.204757, 2.577241, 3.547542, 6.083029", \
+"2.879142, 2.901782, 2.958256, 3.102345, 3.474806, 4.445473, 6.980721");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.6842865, 0.6962112, 0.7207796, 0.7696077, 0.8741848, 1.127748, 1.787838", \
-"0.7010688, 0.7129934, 0.7375625, 0.7863903, 0.8909575, 1.144521, 1.804614", \
-"0.7487428, 0.7606674, 0.7852351, 0.8340537, 0.9386002, 1.1926, 1.852252", \
-"0.8778564, 0.889781, 0.9143498, 0.9631772, 1.067705, 1.321694, 1.981338", \
-"1.217093, 1.229018, 1.253587, 1.302421, 1.406948, 1.661242, 2.321442", \
-"1.99833, 2.010252, 2.034822, 2.084076, 2.188205, 2.442503, 3.104689", \
-"3.629081, 3.641005, 3.665577, 3.714449, 3.818604, 4.072908, 4.733813");
+                    values ("0.6842989, 0.6962369, 0.7208662, 0.7697839, 0.874344, 1.127875, 1.787967", \
+"0.700984, 0.7129075, 0.7375234, 0.7864674, 0.8910202, 1.144538, 1.804627", \
+"0.7485564, 0.7605081, 0.7851383, 0.8340623, 0.9385945, 1.192619, 1.852289", \
+"0.8776534, 0.889592, 0.914221, 0.9631479, 1.067653, 1.321671, 1.981353", \
+"1.216941, 1.228869, 1.253491, 1.302424, 1.406887, 1.660874, 2.321053", \
+"1.998224, 2.010117, 2.034604, 2.083892, 2.187985, 2.442051, 3.103375", \
+"3.628973, 3.640899, 3.665428, 3.714092, 3.817784, 4.071981, 4.733987");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.07864223, 0.1057478, 0.178818, 0.3743357, 0.8890287, 2.238883, 5.770637", \
-"0.07863853, 0.1057438, 0.1788172, 0.3743348, 0.8890285, 2.238883, 5.770637", \
-"0.07863871, 0.105744, 0.1788172, 0.3743362, 0.8890293, 2.238881, 5.770636", \
-"0.0786439, 0.1057492, 0.1788178, 0.3743365, 0.8890286, 2.238873, 5.770631", \
-"0.07864493, 0.1057508, 0.1788167, 0.3743374, 0.8890291, 2.238874, 5.77062", \
-"0.07865153, 0.1057547, 0.1788234, 0.3743401, 0.889029, 2.238875, 5.770616", \
-"0.078655, 0.1057545, 0.1788216, 0.3743409, 0.8890342, 2.238874, 5.770637");
+                    values ("0.07864222, 0.1058968, 0.1789792, 0.3744123, 0.8890621, 2.238893, 5.770639", \
+"0.07878175, 0.1058889, 0.1789857, 0.374753, 0.8891427, 2.238938, 5.770652", \
+"0.07878498, 0.10586, 0.1790851, 0.3746558, 0.8897096, 2.23943, 5.77084", \
+"0.07878445, 0.1058618, 0.179092, 0.3746576, 0.8896627, 2.240284, 5.771685", \
+"0.07879303, 0.1058643, 0.179091, 0.3746031, 0.8896469, 2.241213, 5.774381", \
+"0.07881856, 0.1058852, 0.1790576, 0.3747581, 0.8894846, 2.241743, 5.775391", \
+"0.07879917, 0.1058746, 0.1790912, 0.3747153, 0.8895508, 2.240041, 5.776626");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.04624096, 0.05434015, 0.07334838, 0.1188389, 0.2376667, 0.5662338, 1.445432", \
-"0.04624706, 0.05434469, 0.07335319, 0.1188383, 0.2376668, 0.5662338, 1.445433", \
-"0.04623567, 0.05434203, 0.07334886, 0.1188447, 0.2376746, 0.5662354, 1.445433", \
-"0.04624415, 0.05434063, 0.0733509, 0.11885, 0.2377016, 0.5662464, 1.44544", \
-"0.04624845, 0.05434785, 0.07335443, 0.1188542, 0.237704, 0.5662778, 1.445484", \
-"0.04627041, 0.05437375, 0.07337677, 0.118871, 0.2377212, 0.5662984, 1.445623", \
-"0.04634045, 0.05444539, 0.07343572, 0.118908, 0.2377247, 0.5663038, 1.445558");
+                    values ("0.0462472, 0.0545014, 0.07356402, 0.1191529, 0.2378188, 0.5662693, 1.445448", \
+"0.04637666, 0.0545038, 0.073552, 0.1191546, 0.2380084, 0.5666428, 1.44558", \
+"0.04635358, 0.054496, 0.07356358, 0.1192254, 0.2379224, 0.5672022, 1.446441", \
+"0.04637639, 0.05448734, 0.07356118, 0.1191532, 0.2379585, 0.5671493, 1.448632", \
+"0.04637726, 0.0544918, 0.07357939, 0.1191549, 0.2380029, 0.5671866, 1.448229", \
+"0.04639455, 0.05451566, 0.0735983, 0.1191972, 0.2380063, 0.567285, 1.448705", \
+"0.04646523, 0.05460052, 0.07362185, 0.1192615, 0.2380452, 0.5670136, 1.446969");
                 }
             }
             internal_power () {
@@ -275,24 +275,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.009859826, 0.00988247, 0.009922502, 0.009983884, 0.01007287, 0.01013594, 0.01018311", \
-"0.009830492, 0.009853134, 0.009893161, 0.009954535, 0.01004338, 0.01010645, 0.01015371", \
-"0.009756701, 0.009779342, 0.009819367, 0.009880497, 0.009969128, 0.01004314, 0.01007942", \
-"0.009652484, 0.009675124, 0.009715151, 0.009776475, 0.009865073, 0.009939565, 0.009975703", \
-"0.009552281, 0.009574922, 0.009614945, 0.009676286, 0.009764246, 0.009837482, 0.009872645", \
-"0.009475222, 0.009497854, 0.009537825, 0.009609488, 0.009685433, 0.009754441, 0.009756394", \
-"0.009429951, 0.009452485, 0.009492573, 0.00955387, 0.009630226, 0.009701656, 0.009735536");
+                    values ("0.009863207, 0.009885684, 0.009925809, 0.009987239, 0.01007616, 0.01013929, 0.0101865", \
+"0.009831646, 0.009854348, 0.009894458, 0.009955823, 0.01004497, 0.01010806, 0.01015522", \
+"0.009757578, 0.009780253, 0.009820429, 0.009881905, 0.009970975, 0.0100452, 0.01008122", \
+"0.009652426, 0.009675076, 0.009715132, 0.009776752, 0.009865597, 0.009939662, 0.009975663", \
+"0.009552088, 0.009574702, 0.009614792, 0.009676218, 0.009764616, 0.009838621, 0.009874546", \
+"0.009474813, 0.009497717, 0.009537868, 0.009609513, 0.009686469, 0.009759796, 0.009795663", \
+"0.009429354, 0.009451998, 0.009492045, 0.009553569, 0.00963039, 0.009702466, 0.009737532");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01243949, 0.01248312, 0.01255092, 0.01261206, 0.01266287, 0.01266423, 0.01270721", \
-"0.01237661, 0.01242024, 0.01248804, 0.01254919, 0.01259977, 0.01260116, 0.01264404", \
-"0.01230668, 0.01235031, 0.01241811, 0.01247896, 0.01252886, 0.01255382, 0.01257295", \
-"0.01224527, 0.0122889, 0.0123567, 0.01241767, 0.01246538, 0.01248874, 0.01250789", \
-"0.01218556, 0.01222919, 0.01229697, 0.01235805, 0.01240502, 0.01243026, 0.01245211", \
-"0.01212111, 0.01216444, 0.01223177, 0.01231284, 0.01233608, 0.01235654, 0.01237022", \
-"0.01207017, 0.01211279, 0.01217915, 0.01224081, 0.01226581, 0.01228358, 0.01229732");
+                    values ("0.01244127, 0.01248398, 0.01255178, 0.01261297, 0.01266363, 0.01266508, 0.01270832", \
+"0.01237645, 0.01242008, 0.01248787, 0.01254905, 0.01259954, 0.01260099, 0.01264416", \
+"0.01230546, 0.0123491, 0.01241694, 0.01247813, 0.01252816, 0.01255316, 0.0125725", \
+"0.01224392, 0.01228766, 0.01235544, 0.01241664, 0.01246556, 0.01249003, 0.01250914", \
+"0.01218506, 0.01222857, 0.01229641, 0.01235761, 0.01240439, 0.01242779, 0.01244633", \
+"0.01212055, 0.01216406, 0.01223149, 0.01231241, 0.01233619, 0.01235779, 0.01237536", \
+"0.01206947, 0.01211215, 0.01217846, 0.01224024, 0.01226548, 0.01228457, 0.01229984");
                 }
             }
             timing () {
@@ -302,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("1.023069, 1.045865, 1.102464, 1.24667, 1.619262, 2.589469, 5.12139", \
-"1.040567, 1.063364, 1.119962, 1.264168, 1.63676, 2.606965, 5.138892", \
-"1.083454, 1.106249, 1.16285, 1.306986, 1.679894, 2.649727, 5.181632", \
-"1.195269, 1.218066, 1.27467, 1.41882, 1.791466, 2.760979, 5.292899", \
-"1.451506, 1.474302, 1.530903, 1.675087, 2.047511, 3.016364, 5.546658", \
-"1.981226, 2.004026, 2.060627, 2.205089, 2.577204, 3.545863, 6.071294", \
-"3.053048, 3.075851, 3.132458, 3.276596, 3.648917, 4.617691, 7.144417");
+                    values ("1.023048, 1.045837, 1.102447, 1.246657, 1.619235, 2.589425, 5.12135", \
+"1.040423, 1.063225, 1.119839, 1.26409, 1.636658, 2.606834, 5.138755", \
+"1.083246, 1.106059, 1.162664, 1.306968, 1.679875, 2.649711, 5.181544", \
+"1.195071, 1.217873, 1.274494, 1.418744, 1.791634, 2.761485, 5.293561", \
+"1.45106, 1.473849, 1.530471, 1.674743, 2.047579, 3.018393, 5.549439", \
+"1.98077, 2.003555, 2.060136, 2.204629, 2.577279, 3.547794, 6.081267", \
+"3.052835, 3.07562, 3.132221, 3.276327, 3.648795, 4.619524, 7.153653");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.812009, 0.8240693, 0.8487846, 0.8977245, 1.001851, 1.255517, 1.914906", \
-"0.8292069, 0.8412679, 0.8659852, 0.9149238, 1.019051, 1.272715, 1.932105", \
-"0.8729443, 0.8850052, 0.9097214, 0.9586424, 1.062847, 1.316416, 1.97581", \
-"0.9877425, 0.9998039, 1.024521, 1.073458, 1.177687, 1.43126, 2.090641", \
-"1.248148, 1.26021, 1.284926, 1.333875, 1.438118, 1.692157, 2.352302", \
-"1.778235, 1.790298, 1.815017, 1.864003, 1.968214, 2.222102, 2.883565", \
-"2.843014, 2.855079, 2.8798, 2.928745, 3.032938, 3.28682, 3.947974");
+                    values ("0.8120665, 0.8241018, 0.8488704, 0.8979038, 1.002017, 1.255644, 1.915023", \
+"0.8291554, 0.8412006, 0.8659726, 0.9150221, 1.019151, 1.272766, 1.932145", \
+"0.8728585, 0.8849113, 0.9096861, 0.958742, 1.062929, 1.3165, 1.975943", \
+"0.9876429, 0.9996948, 1.024455, 1.073517, 1.177715, 1.431272, 2.09114", \
+"1.248013, 1.260058, 1.284827, 1.33388, 1.438058, 1.691677, 2.352308", \
+"1.778125, 1.790173, 1.814893, 1.863977, 1.968075, 2.22168, 2.881222", \
+"2.843031, 2.855075, 2.879808, 2.928702, 3.032748, 3.286349, 3.945893");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.07903719, 0.1061203, 0.1790029, 0.3743402, 0.8890238, 2.238883, 5.770637", \
-"0.07903314, 0.1061131, 0.1790028, 0.374339, 0.8890234, 2.238883, 5.770637", \
-"0.07903815, 0.1061194, 0.1790014, 0.3743404, 0.8890238, 2.238881, 5.770636", \
-"0.07903349, 0.1061165, 0.1790041, 0.3743403, 0.8890243, 2.238872, 5.770631", \
-"0.07904143, 0.1061246, 0.1790062, 0.3743408, 0.8890254, 2.238874, 5.770619", \
-"0.07906413, 0.1061416, 0.1790214, 0.374347, 0.8890265, 2.238873, 5.770634", \
-"0.07907065, 0.106161, 0.1790266, 0.3743382, 0.8890135, 2.238875, 5.770624");
+                    values ("0.07903367, 0.1062421, 0.179125, 0.3744106, 0.8890563, 2.238894, 5.770638", \
+"0.07913128, 0.1062365, 0.1791664, 0.3747696, 0.8892029, 2.238956, 5.770665", \
+"0.07913915, 0.1062211, 0.1792496, 0.3747706, 0.8895191, 2.239421, 5.77084", \
+"0.07914233, 0.1062689, 0.1791768, 0.3747319, 0.8894791, 2.240274, 5.771557", \
+"0.07914689, 0.1062596, 0.1792574, 0.3746033, 0.8894881, 2.24165, 5.774619", \
+"0.07916525, 0.1063029, 0.1792861, 0.3746848, 0.8898818, 2.241355, 5.777821", \
+"0.0791597, 0.1063247, 0.1792942, 0.3747272, 0.8898549, 2.240366, 5.776441");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.04726537, 0.05516251, 0.07389405, 0.1191379, 0.2377733, 0.5662482, 1.445433", \
-"0.0472619, 0.05516304, 0.07390181, 0.1191366, 0.2377751, 0.5662483, 1.445432", \
-"0.04726888, 0.05516654, 0.07389873, 0.1191544, 0.2377867, 0.5662486, 1.445433", \
-"0.04727129, 0.05516916, 0.07390178, 0.1191551, 0.2378067, 0.5662675, 1.445441", \
-"0.04727293, 0.05516786, 0.07389625, 0.1191554, 0.2378275, 0.5663152, 1.4455", \
-"0.04727542, 0.0551735, 0.07390795, 0.1191625, 0.2378147, 0.5663193, 1.445568", \
-"0.04730481, 0.05519534, 0.07391137, 0.119167, 0.2378256, 0.5662895, 1.44561");
+                    values ("0.04725531, 0.05526756, 0.07408092, 0.1195056, 0.2379336, 0.5662896, 1.445459", \
+"0.04733316, 0.05526678, 0.0740849, 0.1195179, 0.2380351, 0.566583, 1.445607", \
+"0.0473314, 0.05526802, 0.07408082, 0.1194931, 0.2380729, 0.5672652, 1.446272", \
+"0.0473362, 0.05526992, 0.07408214, 0.1194751, 0.2380342, 0.5672661, 1.448422", \
+"0.04733936, 0.05527295, 0.07408222, 0.1194659, 0.2380417, 0.5672668, 1.448504", \
+"0.0473457, 0.05527588, 0.07408149, 0.1194679, 0.2381396, 0.567352, 1.448241", \
+"0.04737941, 0.0553, 0.07409086, 0.119487, 0.2380856, 0.5670236, 1.44825");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01311333, 0.01313605, 0.01317623, 0.01323805, 0.01331575, 0.01339288, 0.0134395", \
-"0.01309585, 0.01311856, 0.01315876, 0.01322058, 0.01329827, 0.01337524, 0.01342196", \
-"0.01302098, 0.01304369, 0.01308389, 0.0131451, 0.01323467, 0.01329924, 0.01334606", \
-"0.01285699, 0.0128797, 0.01291991, 0.0129814, 0.01306909, 0.01313105, 0.0131778", \
-"0.01268459, 0.01270727, 0.01274746, 0.01280901, 0.01289489, 0.01296197, 0.01298587", \
-"0.01253124, 0.01255385, 0.01259396, 0.01266405, 0.01273895, 0.01280209, 0.01276836", \
-"0.0124011, 0.01242361, 0.01246397, 0.01252472, 0.01259999, 0.01266383, 0.0126659");
+                    values ("0.01311645, 0.01313849, 0.01317875, 0.01324078, 0.01331854, 0.01339555, 0.01344219", \
+"0.01309611, 0.01311888, 0.01315917, 0.01322111, 0.01329899, 0.01337589, 0.01342247", \
+"0.01302033, 0.01304313, 0.01308345, 0.01314537, 0.01323553, 0.01330016, 0.0133467", \
+"0.01285586, 0.0128786, 0.01291892, 0.01298084, 0.01307052, 0.01313515, 0.01318168", \
+"0.01268187, 0.01270458, 0.01274494, 0.01280684, 0.01289555, 0.01297067, 0.01300605", \
+"0.01252915, 0.01255191, 0.01259213, 0.01266219, 0.01273997, 0.01281384, 0.01284879", \
+"0.01239999, 0.01242258, 0.01246271, 0.01252427, 0.01260127, 0.01267204, 0.0127062");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01371615, 0.0137596, 0.01382694, 0.01388764, 0.01391112, 0.01393532, 0.01397158", \
-"0.01369502, 0.01373847, 0.0138058, 0.01386651, 0.01388997, 0.01391396, 0.01395017", \
-"0.01362332, 0.01366677, 0.0137341, 0.01379419, 0.01384005, 0.01384093, 0.01387704", \
-"0.01349402, 0.01353747, 0.01360479, 0.01366521, 0.01370972, 0.0137095, 0.01374534", \
-"0.01337068, 0.01341412, 0.01348146, 0.0135421, 0.01358516, 0.01360387, 0.01362016", \
-"0.013262, 0.01330546, 0.01337282, 0.01345117, 0.01347451, 0.01349099, 0.01350373", \
-"0.01315874, 0.01320216, 0.01326944, 0.01333002, 0.01335268, 0.01336695, 0.0133765");
+                    values ("0.01371929, 0.01376204, 0.01382943, 0.01388999, 0.0139133, 0.01393749, 0.01397426", \
+"0.01369546, 0.01373893, 0.01380626, 0.01386695, 0.01389047, 0.01391434, 0.01395072", \
+"0.01362304, 0.01366634, 0.01373385, 0.01379455, 0.0138405, 0.01384149, 0.01387778", \
+"0.01349298, 0.01353626, 0.0136035, 0.01366436, 0.01370978, 0.01371071, 0.01374637", \
+"0.0133691, 0.01341248, 0.01347983, 0.0135406, 0.01358458, 0.01360502, 0.01362025", \
+"0.01326035, 0.01330383, 0.01337112, 0.01344948, 0.01347308, 0.01349203, 0.01350643", \
+"0.01315742, 0.01320064, 0.01326794, 0.01332876, 0.01335228, 0.01336825, 0.01338114");
                 }
             }
         }

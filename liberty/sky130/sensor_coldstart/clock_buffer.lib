@@ -44,14 +44,14 @@ library ("piqrit_clock_buffer_sensor_coldstart") {
     }
     cell ("clock_buffer") {
         area : 7.5072;
-        cell_leakage_power : 0.002445191;
+        cell_leakage_power : 0.002445185;
         leakage_power () {
             when : "!A";
-            value : 0.002444559;
+            value : 0.002444544;
         }
         leakage_power () {
             when : "A";
-            value : 0.002445823;
+            value : 0.002445826;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -75,9 +75,9 @@ library ("piqrit_clock_buffer_sensor_coldstart") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001268686;
-            rise_capacitance : 0.001268757;
-            fall_capacitance : 0.001268615;
+            capacitance : 0.001268678;
+            rise_capacitance : 0.001268678;
+            fall_capacitance : 0.001268677;
             max_transition : 86.55;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,54 +96,54 @@ library ("piqrit_clock_buffer_sensor_coldstart") {
                 cell_rise ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2926539, 0.3158429, 0.3703623, 0.5043057, 0.8460055, 1.732532, 4.046883", \
-"0.3266643, 0.3498509, 0.4043721, 0.5382799, 0.8801517, 1.766966, 4.081254", \
-"0.4183528, 0.4415267, 0.4959618, 0.6295842, 0.9712682, 1.858556, 4.173265", \
-"0.6672131, 0.6902097, 0.744287, 0.8774258, 1.218826, 2.106375, 4.421919", \
-"1.339599, 1.362768, 1.416712, 1.549362, 1.890322, 2.777921, 5.094297", \
-"2.963053, 2.989914, 3.048253, 3.182345, 3.521762, 4.406594, 6.721761", \
-"6.763321, 6.805265, 6.884376, 7.033452, 7.371872, 8.252038, 10.56128", \
-"15.53053, 15.62088, 15.77869, 16.02429, 16.41804, 17.2847, 19.57601", \
-"35.3524, 35.57163, 35.93689, 36.46374, 37.18347, 38.23662, 40.47688");
+                    values ("0.2930917, 0.3163711, 0.3708632, 0.5047603, 0.8464411, 1.732973, 4.047322", \
+"0.3267851, 0.3500155, 0.4044425, 0.5384151, 0.8802164, 1.767056, 4.081347", \
+"0.4183136, 0.4415191, 0.4959725, 0.6295885, 0.9715462, 1.857984, 4.173136", \
+"0.6671248, 0.6901058, 0.7441826, 0.8773254, 1.218726, 2.106948, 4.420829", \
+"1.339439, 1.362664, 1.4166, 1.549182, 1.890232, 2.777208, 5.091991", \
+"2.962856, 2.989749, 3.048268, 3.182286, 3.521849, 4.406534, 6.722826", \
+"6.763527, 6.805548, 6.884911, 7.034562, 7.372643, 8.25134, 10.55989", \
+"15.53052, 15.62118, 15.77913, 16.02524, 16.42063, 17.28713, 19.57845", \
+"35.35203, 35.57108, 35.93671, 36.4651, 37.18509, 38.24209, 40.48402");
                 }
                 cell_fall ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.5008978, 0.5156066, 0.5439136, 0.5954813, 0.6932384, 0.9034636, 1.423403", \
-"0.5349478, 0.549673, 0.5780395, 0.6296921, 0.7274463, 0.9376296, 1.45754", \
-"0.6273982, 0.6420789, 0.6704146, 0.7221553, 0.819989, 1.030169, 1.550043", \
-"0.8799328, 0.8945009, 0.9227796, 0.9746668, 1.072724, 1.282915, 1.802673", \
-"1.571657, 1.586232, 1.614569, 1.666781, 1.765228, 1.975773, 2.495554", \
-"3.436482, 3.455125, 3.489823, 3.548665, 3.651906, 3.863435, 4.382893", \
-"7.875326, 7.913362, 7.981727, 8.088656, 8.246064, 8.496686, 9.02203", \
-"18.18216, 18.27053, 18.42515, 18.65552, 18.96803, 19.39106, 20.02138", \
-"41.56097, 41.77968, 42.15498, 42.69979, 43.40624, 44.29001, 45.43551");
+                    values ("0.5013812, 0.5159773, 0.5443225, 0.5959357, 0.6937997, 0.9039293, 1.423768", \
+"0.5349306, 0.5496178, 0.5780028, 0.6297098, 0.7276632, 0.9377403, 1.457535", \
+"0.6271066, 0.6417883, 0.6701312, 0.7219415, 0.8199711, 1.030045, 1.549826", \
+"0.8793736, 0.8938872, 0.9222072, 0.9741315, 1.072468, 1.282709, 1.802591", \
+"1.571039, 1.585622, 1.61419, 1.666429, 1.764978, 1.975495, 2.49567", \
+"3.436189, 3.454762, 3.489394, 3.548432, 3.651792, 3.863246, 4.382572", \
+"7.874905, 7.91306, 7.981461, 8.088585, 8.245826, 8.496653, 9.021922", \
+"18.18165, 18.26997, 18.42465, 18.65534, 18.96743, 19.39051, 20.02094", \
+"41.55987, 41.77851, 42.15405, 42.69911, 43.40547, 44.28739, 45.43341");
                 }
                 rise_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.08410026, 0.1116867, 0.1859663, 0.3853826, 0.9126344, 2.294586, 5.908831", \
-"0.0840913, 0.1116925, 0.1859663, 0.38538, 0.9126346, 2.294586, 5.908831", \
-"0.0840919, 0.1116942, 0.185973, 0.3853843, 0.9126342, 2.294585, 5.908831", \
-"0.08415915, 0.1117836, 0.1860409, 0.3854073, 0.9126332, 2.294583, 5.908826", \
-"0.08783758, 0.1144158, 0.1872794, 0.3856101, 0.9126366, 2.294578, 5.908811", \
-"0.1245962, 0.1475459, 0.2127757, 0.3997611, 0.917432, 2.295465, 5.908818", \
-"0.2513774, 0.2682599, 0.3160013, 0.4672286, 0.9486127, 2.309517, 5.913061", \
-"0.6305025, 0.6511407, 0.6961779, 0.7974889, 1.140816, 2.377653, 5.942123", \
-"1.635905, 1.67193, 1.740368, 1.860805, 2.101979, 2.919528, 6.107513");
+                    values ("0.08411723, 0.1116573, 0.1858284, 0.3852761, 0.9125848, 2.294573, 5.908826", \
+"0.08408359, 0.1117023, 0.1858841, 0.3851208, 0.9123964, 2.29447, 5.908787", \
+"0.08408635, 0.1116996, 0.1858141, 0.3849482, 0.9117624, 2.293489, 5.908601", \
+"0.08419005, 0.1117851, 0.1858857, 0.3848792, 0.9114461, 2.291393, 5.906577", \
+"0.08789439, 0.1144768, 0.1872768, 0.3852284, 0.9116509, 2.291913, 5.901821", \
+"0.1249093, 0.1478751, 0.2130141, 0.3996947, 0.9171239, 2.293686, 5.903526", \
+"0.2519554, 0.2688875, 0.3171309, 0.4683679, 0.9486482, 2.308161, 5.906008", \
+"0.6317662, 0.6524196, 0.6984126, 0.8008112, 1.144382, 2.37807, 5.938309", \
+"1.638692, 1.675251, 1.745023, 1.866291, 2.108837, 2.927585, 6.106843");
                 }
                 fall_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.08343698, 0.0904417, 0.1070057, 0.1450688, 0.2368376, 0.4824667, 1.16007", \
-"0.08344397, 0.09043691, 0.1069833, 0.1450062, 0.2367982, 0.482457, 1.16007", \
-"0.08343709, 0.09045513, 0.1070289, 0.1450152, 0.2367698, 0.4824459, 1.16007", \
-"0.08350288, 0.09059889, 0.1072985, 0.1452577, 0.2368415, 0.4824713, 1.160075", \
-"0.08386003, 0.09115327, 0.1079767, 0.1457741, 0.2370526, 0.4825145, 1.16008", \
-"0.1172607, 0.1235571, 0.1376905, 0.1693285, 0.2507099, 0.4868299, 1.160437", \
-"0.2734043, 0.2838313, 0.3033472, 0.3368979, 0.4020823, 0.5865427, 1.197864", \
-"0.6864857, 0.7084236, 0.7448693, 0.7959479, 0.8731391, 1.020049, 1.448638", \
-"1.816944, 1.865439, 1.944279, 2.045389, 2.165819, 2.347589, 2.704333");
+                    values ("0.08343095, 0.09059849, 0.1072511, 0.1453339, 0.237177, 0.482515, 1.16008", \
+"0.08355135, 0.09059581, 0.107193, 0.1453643, 0.2372543, 0.4828183, 1.160193", \
+"0.0835552, 0.09062307, 0.1072317, 0.1453769, 0.2371435, 0.4827018, 1.160983", \
+"0.08361473, 0.09074669, 0.1075527, 0.1456231, 0.2372072, 0.4827209, 1.161328", \
+"0.0839951, 0.09131878, 0.1081864, 0.146154, 0.2374772, 0.4827523, 1.161285", \
+"0.1175139, 0.1239231, 0.1381461, 0.1699672, 0.2514436, 0.4871778, 1.161652", \
+"0.2739434, 0.2844814, 0.3039325, 0.3381984, 0.4041016, 0.588581, 1.199429", \
+"0.6876405, 0.7098404, 0.7465338, 0.7982341, 0.8765479, 1.024517, 1.453016", \
+"1.819671, 1.867808, 1.947835, 2.049131, 2.17278, 2.356943, 2.713209");
                 }
             }
             internal_power () {
@@ -151,28 +151,28 @@ library ("piqrit_clock_buffer_sensor_coldstart") {
                 rise_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.003142719, 0.003179687, 0.003239095, 0.003327052, 0.003412103, 0.003450416, 0.003458399", \
-"0.003139284, 0.003176222, 0.003235334, 0.00332201, 0.003412734, 0.003460441, 0.003466259", \
-"0.003126426, 0.00316288, 0.003218771, 0.003295588, 0.00338083, 0.003444619, 0.003464212", \
-"0.003080287, 0.003109862, 0.003154186, 0.003216374, 0.003293801, 0.003369732, 0.003419069", \
-"0.003005626, 0.003030783, 0.003068776, 0.003120709, 0.003187339, 0.003263521, 0.003321247", \
-"0.002933913, 0.002955999, 0.002987983, 0.003031623, 0.003087677, 0.003155797, 0.003231025", \
-"0.002870938, 0.002890086, 0.002918003, 0.002955446, 0.003002035, 0.003060293, 0.00312877", \
-"0.002818246, 0.002835317, 0.00285992, 0.002891903, 0.002931596, 0.002979196, 0.00303846", \
-"0.002773788, 0.002788739, 0.002810709, 0.002838978, 0.002872983, 0.002913782, 0.002962153");
+                    values ("0.003147751, 0.00318404, 0.003243388, 0.003330987, 0.003416372, 0.003455361, 0.003463456", \
+"0.003140938, 0.003177851, 0.003237015, 0.00332366, 0.003414557, 0.003462816, 0.003468871", \
+"0.0031265, 0.00316283, 0.003218781, 0.003295633, 0.00338146, 0.003445224, 0.003465017", \
+"0.003079737, 0.003108968, 0.003153559, 0.003215972, 0.003294102, 0.003372183, 0.003422796", \
+"0.003004659, 0.003029814, 0.003067431, 0.003119207, 0.003185673, 0.003263911, 0.003335732", \
+"0.00293319, 0.002955042, 0.002987339, 0.00303092, 0.00308641, 0.003153972, 0.003230092", \
+"0.002871016, 0.002890268, 0.002918474, 0.002955808, 0.003002347, 0.003059399, 0.003127384", \
+"0.002817754, 0.002834764, 0.002859603, 0.002892052, 0.002931848, 0.002979802, 0.003037646", \
+"0.002773523, 0.002788362, 0.002810267, 0.002838671, 0.002873097, 0.002914053, 0.002962778");
                 }
                 fall_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.004426125, 0.00448521, 0.004569463, 0.004644801, 0.004677269, 0.004684584, 0.004685267", \
-"0.004416604, 0.004475996, 0.00456261, 0.004645552, 0.004680766, 0.004684211, 0.004680977", \
-"0.004397478, 0.004455717, 0.004539404, 0.00462519, 0.004671182, 0.004675615, 0.004668083", \
-"0.004365212, 0.004415409, 0.004485068, 0.004564941, 0.004627923, 0.004650419, 0.004645909", \
-"0.004298196, 0.004337598, 0.004394663, 0.004470401, 0.004548963, 0.004603683, 0.004620519", \
-"0.004221345, 0.004256341, 0.004307964, 0.004375374, 0.004455028, 0.004530551, 0.004580401", \
-"0.004150084, 0.004179891, 0.004224914, 0.004285608, 0.004358957, 0.004438055, 0.004510327", \
-"0.004082998, 0.004109043, 0.004148858, 0.004202496, 0.00426786, 0.004341677, 0.004419064", \
-"0.004023394, 0.00404544, 0.004080201, 0.004127593, 0.00418542, 0.00425187, 0.004325169");
+                    values ("0.004429226, 0.004487045, 0.004572289, 0.004649071, 0.004682506, 0.004689152, 0.004689533", \
+"0.00441661, 0.004475922, 0.004562902, 0.004646678, 0.004683007, 0.004686208, 0.004682852", \
+"0.004396506, 0.004454418, 0.00453834, 0.004624855, 0.004671541, 0.004676213, 0.004668641", \
+"0.004363381, 0.004413521, 0.004483252, 0.004563164, 0.004626463, 0.004650288, 0.004646818", \
+"0.004295652, 0.00433508, 0.004393846, 0.004469747, 0.004547415, 0.004602183, 0.004620725", \
+"0.004220183, 0.00425443, 0.004305955, 0.004374842, 0.004454398, 0.004529173, 0.004578404", \
+"0.004148896, 0.004178932, 0.004224022, 0.004284648, 0.00435809, 0.004437519, 0.004509001", \
+"0.00408189, 0.004107915, 0.004147631, 0.004201235, 0.004266594, 0.004340762, 0.004418483", \
+"0.004022497, 0.00404451, 0.004079205, 0.004126479, 0.004184279, 0.004250688, 0.004324173");
                 }
             }
         }

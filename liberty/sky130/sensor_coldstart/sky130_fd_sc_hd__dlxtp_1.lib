@@ -58,30 +58,30 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.009604975;
+        cell_leakage_power : 0.009604586;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.009699833;
+            value : 0.009699809;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
-            value : 0.009514625;
+            value : 0.009514618;
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.00950576;
+            value : 0.00950584;
         }
         leakage_power () {
             when : "D&!GATE&Q";
-            value : 0.009704936;
+            value : 0.009705049;
         }
         leakage_power () {
             when : "D&!GATE&!Q";
-            value : 0.009506466;
+            value : 0.009505435;
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.009698229;
+            value : 0.009696764;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -109,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001739474;
-            rise_capacitance : 0.001739386;
-            fall_capacitance : 0.001739562;
+            capacitance : 0.001739447;
+            rise_capacitance : 0.001739449;
+            fall_capacitance : 0.001739446;
             max_transition : 86.55;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -121,16 +121,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.03, 1.612, 86.55");
                     index_2 ("0.03, 1.612, 86.55");
-                    values ("8.799522, 9.717066, 43.16488", \
-"7.006865, 7.934074, 41.47651", \
-"-37.30696, -36.42671, -5.066167");
+                    values ("8.799071, 9.717199, 43.16487", \
+"7.006378, 7.934242, 41.47649", \
+"-37.30785, -36.42655, -5.066188");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.03, 1.612, 86.55");
                     index_2 ("0.03, 1.612, 86.55");
-                    values ("-0.06034311, 1.059046, 60.85266", \
-"-1.148107, -0.08252622, 59.75572", \
-"-61.88551, -60.8515, -1.166315");
+                    values ("-0.06026656, 1.060263, 60.85291", \
+"-1.148023, -0.0812184, 59.75596", \
+"-61.88543, -60.84961, -1.165903");
                 }
             }
             timing () {
@@ -139,47 +139,47 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.03, 1.612, 86.55");
                     index_2 ("0.03, 1.612, 86.55");
-                    values ("-7.248619, -8.198304, -41.80238", \
-"-5.624325, -6.572721, -40.096", \
-"41.484, 40.53963, 7.414403");
+                    values ("-7.248138, -8.198445, -41.80237", \
+"-5.623814, -6.572897, -40.09598", \
+"41.48491, 40.53947, 7.414425");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.03, 1.612, 86.55");
                     index_2 ("0.03, 1.612, 86.55");
-                    values ("0.454423, -0.6665768, -60.44254", \
-"1.553377, 0.4820554, -59.34045", \
-"62.367, 61.27472, 1.512192");
+                    values ("0.4543455, -0.6491196, -60.44279", \
+"1.553292, 0.4807336, -59.3407", \
+"62.36692, 61.27283, 1.51178");
                 }
             }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.0007702342, 0.000770813, 0.000768357, 0.0007594552, 0.0007399347, 0.0007083862, 0.0006733839, 0.0006418579, 0.0006132754");
+                    values ("0.0007744272, 0.0007729548, 0.0007691414, 0.0007597048, 0.0007398326, 0.0007080358, 0.0006727694, 0.0006409894, 0.0006121879");
                 }
                 fall_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.002918105, 0.002892881, 0.002854185, 0.002816238, 0.002785696, 0.002761363, 0.002737435, 0.002717767, 0.002698928");
+                    values ("0.002919677, 0.00289301, 0.002853948, 0.002815742, 0.002785199, 0.002760766, 0.002736872, 0.002717012, 0.002697658");
                 }
             }
             internal_power () {
                 when : "!GATE&!Q";
                 rise_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.0008068713, 0.0008074825, 0.0008051457, 0.0007966024, 0.000778, 0.0007485974, 0.0007110186, 0.0006772995, 0.0006436897");
+                    values ("0.0008109909, 0.0008095558, 0.0008058254, 0.0007967554, 0.0007776744, 0.0007480803, 0.0007103023, 0.0006764722, 0.0006424442");
                 }
                 fall_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.002853443, 0.002828239, 0.002789682, 0.002753191, 0.002724021, 0.002700274, 0.002678559, 0.002659717, 0.002642357");
+                    values ("0.002855087, 0.002828439, 0.002789584, 0.002752777, 0.002723627, 0.002699797, 0.002678117, 0.002659115, 0.002641224");
                 }
             }
         }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001673366;
-            rise_capacitance : 0.001677733;
-            fall_capacitance : 0.001669;
+            capacitance : 0.001677731;
+            rise_capacitance : 0.00167773;
+            fall_capacitance : 0.001677732;
             max_transition : 86.55;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -195,22 +195,22 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 when : "D&Q";
                 rise_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.00393631, 0.003937444, 0.003927841, 0.00388603, 0.003831479, 0.003764055, 0.003697153, 0.003630713, 0.003568207");
+                    values ("0.003940116, 0.003939216, 0.003928208, 0.003886042, 0.003831248, 0.003763109, 0.003696015, 0.003629121, 0.003566164");
                 }
                 fall_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.006358243, 0.006341723, 0.006309693, 0.006271142, 0.006237707, 0.006215498, 0.006164958, 0.006111348, 0.006065505");
+                    values ("0.006359627, 0.006341373, 0.006308144, 0.006269261, 0.006235844, 0.006213498, 0.006163743, 0.006109239, 0.006064059");
                 }
             }
             internal_power () {
                 when : "!D&!Q";
                 rise_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.004066441, 0.004066579, 0.004057466, 0.004016496, 0.003962744, 0.00389339, 0.003827392, 0.003759323, 0.003693839");
+                    values ("0.004069915, 0.004068078, 0.004057458, 0.004016339, 0.003961775, 0.003892074, 0.003825952, 0.003757501, 0.003691932");
                 }
                 fall_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.006284783, 0.006267586, 0.006235025, 0.006196818, 0.006163756, 0.006145759, 0.006092499, 0.006043141, 0.00600433");
+                    values ("0.006286228, 0.006267341, 0.006233621, 0.006195015, 0.006161937, 0.006143881, 0.006091288, 0.006041236, 0.006002518");
                 }
             }
         }
@@ -228,54 +228,54 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 cell_rise ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("11.42501, 11.67794, 12.3349, 14.0439, 18.50087, 30.15435, 60.60375", \
-"11.46231, 11.71524, 12.3722, 14.0812, 18.53817, 30.19165, 60.64106", \
-"11.53965, 11.79258, 12.4495, 14.15852, 18.6155, 30.26897, 60.71837", \
-"11.75236, 12.00521, 12.66214, 14.37127, 18.82828, 30.48175, 60.93115", \
-"12.38057, 12.63345, 13.29047, 14.99977, 19.45742, 31.11187, 61.56052", \
-"13.92666, 14.17956, 14.83656, 16.54592, 21.0035, 32.65794, 63.10701", \
-"17.60439, 17.85727, 18.51431, 20.22366, 24.68137, 36.33573, 66.78671", \
-"26.22645, 26.47944, 27.13684, 28.8463, 33.30429, 44.95845, 75.41039", \
-"46.02728, 46.28021, 46.93749, 48.64677, 53.1044, 64.75958, 95.21214");
+                    values ("11.42547, 11.6794, 12.33638, 14.0454, 18.50238, 30.15589, 60.6053", \
+"11.46141, 11.71429, 12.37121, 14.08029, 18.53718, 30.19072, 60.64006", \
+"11.53855, 11.79096, 12.44818, 14.15704, 18.61407, 30.26761, 60.71706", \
+"11.75144, 12.00428, 12.66116, 14.37007, 18.82743, 30.48077, 60.93016", \
+"12.37916, 12.63237, 13.28931, 14.99819, 19.45495, 31.10876, 61.55807", \
+"13.92478, 14.17738, 14.8347, 16.54342, 21.00091, 32.65431, 63.10325", \
+"17.60213, 17.85513, 18.51218, 20.22114, 24.67848, 36.33181, 66.78118", \
+"26.22478, 26.47819, 27.13458, 28.84375, 33.30002, 44.95331, 75.40314", \
+"46.02567, 46.2788, 46.93613, 48.64468, 53.10248, 64.75617, 95.20366");
                 }
                 cell_fall ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("5.956987, 6.023268, 6.147102, 6.353086, 6.66748, 7.197966, 8.368517", \
-"5.9795, 6.045782, 6.169615, 6.375594, 6.689989, 7.220471, 8.39102", \
-"6.059625, 6.125899, 6.249726, 6.455676, 6.770058, 7.300547, 8.471088", \
-"6.315993, 6.382285, 6.506069, 6.71184, 7.026149, 7.556722, 8.727241", \
-"7.053547, 7.119884, 7.243743, 7.449514, 7.763735, 8.29355, 9.462952", \
-"9.087983, 9.154344, 9.27819, 9.481048, 9.795346, 10.32538, 11.49614", \
-"14.61971, 14.68606, 14.80998, 15.01286, 15.32959, 15.85738, 17.0287", \
-"29.62671, 29.69304, 29.81692, 30.0217, 30.33614, 30.86613, 32.03581", \
-"67.32622, 67.39239, 67.51604, 67.71887, 68.03337, 68.56141, 69.73513");
+                    values ("5.956895, 6.023185, 6.146992, 6.353077, 6.667588, 7.198188, 8.368729", \
+"5.978755, 6.044883, 6.168936, 6.374942, 6.689457, 7.220341, 8.390847", \
+"6.05835, 6.124579, 6.248409, 6.45424, 6.769337, 7.301555, 8.471648", \
+"6.31427, 6.380624, 6.504295, 6.710557, 7.025745, 7.55732, 8.727327", \
+"7.051078, 7.117167, 7.241021, 7.446991, 7.762087, 8.293969, 9.463915", \
+"9.08502, 9.151326, 9.274945, 9.478269, 9.793018, 10.32465, 11.49714", \
+"14.61729, 14.6835, 14.80674, 15.00984, 15.32693, 15.85587, 17.02789", \
+"29.62543, 29.69159, 29.81489, 30.01902, 30.33392, 30.86474, 32.03395", \
+"67.32551, 67.39157, 67.51509, 67.71745, 68.03194, 68.55881, 69.72669");
                 }
                 rise_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.9127501, 1.263363, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
-"0.9127506, 1.263363, 2.188201, 4.618959, 10.99766, 27.7123, 71.4239", \
-"0.9127546, 1.263365, 2.188201, 4.618958, 10.99766, 27.7123, 71.4239", \
-"0.9127693, 1.263378, 2.188196, 4.61894, 10.99766, 27.7123, 71.4239", \
-"0.9127742, 1.263375, 2.188195, 4.618939, 10.99765, 27.71229, 71.4239", \
-"0.912774, 1.263377, 2.188196, 4.618941, 10.99765, 27.71229, 71.42389", \
-"0.9127693, 1.263376, 2.188196, 4.61894, 10.99765, 27.71229, 71.42389", \
-"0.9127759, 1.263378, 2.188211, 4.61895, 10.99765, 27.71229, 71.42389", \
-"0.9128008, 1.263401, 2.188225, 4.61896, 10.99766, 27.71229, 71.42389");
+                    values ("0.9127793, 1.263369, 2.188214, 4.618958, 10.99765, 27.7123, 71.4239", \
+"0.9128713, 1.263402, 2.188234, 4.618972, 10.99764, 27.71228, 71.42389", \
+"0.9130382, 1.2639, 2.188363, 4.618934, 10.9976, 27.71225, 71.42386", \
+"0.9127911, 1.264195, 2.188516, 4.619303, 10.99768, 27.71211, 71.42378", \
+"0.9130175, 1.264125, 2.18807, 4.618725, 10.99745, 27.71112, 71.423", \
+"0.9127446, 1.264244, 2.187946, 4.619315, 10.99791, 27.71118, 71.42343", \
+"0.9138783, 1.264235, 2.187918, 4.619463, 10.99791, 27.71112, 71.42343", \
+"0.9128966, 1.263804, 2.188776, 4.619149, 10.99717, 27.71204, 71.42288", \
+"0.9139248, 1.263912, 2.188, 4.619347, 10.99789, 27.71148, 71.42333");
                 }
                 fall_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.3637512, 0.3918717, 0.4450692, 0.5386451, 0.7136441, 1.168395, 2.612804", \
-"0.3637518, 0.3918721, 0.4450694, 0.5386448, 0.713644, 1.168395, 2.612804", \
-"0.3637456, 0.3918667, 0.4450626, 0.5386367, 0.7136282, 1.168412, 2.612804", \
-"0.3637336, 0.3918737, 0.4450629, 0.538768, 0.7137886, 1.168521, 2.612791", \
-"0.3637433, 0.3918582, 0.4450752, 0.53876, 0.7138791, 1.16892, 2.612839", \
-"0.3637396, 0.3918735, 0.4450768, 0.5387616, 0.7138486, 1.168893, 2.613024", \
-"0.3637418, 0.3918576, 0.4450671, 0.5387678, 0.7138937, 1.16885, 2.612895", \
-"0.363734, 0.3918627, 0.4450766, 0.5387578, 0.7138915, 1.16892, 2.612937", \
-"0.3638213, 0.3919494, 0.4451695, 0.5387981, 0.7137735, 1.16882, 2.612882");
+                    values ("0.3638295, 0.3921489, 0.4453124, 0.5388835, 0.713982, 1.168651, 2.612842", \
+"0.3649808, 0.392953, 0.4462517, 0.5398621, 0.7150715, 1.169534, 2.613", \
+"0.3651492, 0.3931657, 0.446234, 0.540934, 0.7163317, 1.172083, 2.613957", \
+"0.3649913, 0.393225, 0.4462379, 0.5408162, 0.7167551, 1.171848, 2.61574", \
+"0.3649388, 0.3930993, 0.4464208, 0.5408408, 0.7167565, 1.172042, 2.615429", \
+"0.3649303, 0.3932114, 0.4463075, 0.5407579, 0.7167748, 1.172092, 2.615649", \
+"0.3650033, 0.3932103, 0.4463463, 0.5408427, 0.716736, 1.171717, 2.615788", \
+"0.3650342, 0.3932026, 0.4462811, 0.5409195, 0.7167909, 1.171874, 2.615783", \
+"0.3651858, 0.3932282, 0.446365, 0.540907, 0.7163181, 1.1721, 2.615155");
                 }
             }
             internal_power () {
@@ -283,28 +283,28 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 rise_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.007715867, 0.007725537, 0.007742081, 0.007777626, 0.007812022, 0.007865693, 0.007923775", \
-"0.00771801, 0.007727677, 0.007744228, 0.007779768, 0.00781416, 0.007867824, 0.007925913", \
-"0.007708775, 0.007718425, 0.007734886, 0.007770427, 0.007804832, 0.007858498, 0.00791658", \
-"0.007682608, 0.007691701, 0.007707708, 0.007742561, 0.00777634, 0.007830033, 0.007888099", \
-"0.007647392, 0.007656606, 0.007672972, 0.007708484, 0.007742876, 0.007796887, 0.007856281", \
-"0.007612609, 0.007621838, 0.007638156, 0.007663297, 0.007697695, 0.007751403, 0.007817028", \
-"0.007566284, 0.00757551, 0.007591879, 0.007617032, 0.007660225, 0.007704695, 0.007770826", \
-"0.007524817, 0.007534244, 0.007551156, 0.007584278, 0.00761882, 0.007671379, 0.00772891", \
-"0.007502395, 0.007511809, 0.007528657, 0.007553672, 0.007588097, 0.00763295, 0.00769044");
+                    values ("0.007720032, 0.007729526, 0.007746415, 0.007782051, 0.007816447, 0.007870104, 0.007928118", \
+"0.007719128, 0.007728923, 0.00774585, 0.007781547, 0.007815924, 0.00786962, 0.007927673", \
+"0.007708224, 0.00771798, 0.007734907, 0.007770624, 0.007805103, 0.007858881, 0.007917103", \
+"0.007681495, 0.007691185, 0.007708066, 0.007743594, 0.007778115, 0.007831844, 0.007890056", \
+"0.00764511, 0.007654837, 0.007671653, 0.007707121, 0.007741589, 0.007795346, 0.007853569", \
+"0.007610049, 0.007619728, 0.007636619, 0.00766168, 0.007696165, 0.007749772, 0.007816107", \
+"0.007563982, 0.007573686, 0.007590489, 0.007615595, 0.007658762, 0.007702986, 0.007769075", \
+"0.007522718, 0.00753244, 0.007549316, 0.007582475, 0.007616846, 0.007669353, 0.00772637", \
+"0.007500637, 0.007510356, 0.007527197, 0.007552288, 0.007586709, 0.007631285, 0.007688058");
                 }
                 fall_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.009693226, 0.009710426, 0.009739433, 0.009791431, 0.009798455, 0.0098063, 0.009812969", \
-"0.009667562, 0.009684761, 0.009713768, 0.009765726, 0.00977275, 0.009780578, 0.00978724", \
-"0.009629024, 0.009646205, 0.0096752, 0.009727008, 0.009733979, 0.009741758, 0.009748381", \
-"0.009591431, 0.009608717, 0.009637787, 0.009689107, 0.00969605, 0.009704011, 0.009710554", \
-"0.009562653, 0.009580001, 0.009609111, 0.009659807, 0.00966664, 0.009673158, 0.009678509", \
-"0.009555304, 0.009572651, 0.009601809, 0.009632424, 0.009639535, 0.009645521, 0.009664392", \
-"0.00952475, 0.009542107, 0.009571291, 0.009601799, 0.009625189, 0.009613539, 0.009632024", \
-"0.009493219, 0.009510518, 0.009539587, 0.009584041, 0.009591025, 0.009593893, 0.009595445", \
-"0.009463708, 0.009480548, 0.009508756, 0.009539087, 0.009548133, 0.009537628, 0.009538994");
+                    values ("0.009694292, 0.009711523, 0.009740719, 0.009792869, 0.009800054, 0.009808059, 0.009814834", \
+"0.00966666, 0.009684015, 0.009713197, 0.009765508, 0.009772693, 0.009780761, 0.009787477", \
+"0.009627278, 0.009644628, 0.009673955, 0.00972619, 0.009733453, 0.0097415, 0.00974833", \
+"0.009590139, 0.009607523, 0.00963684, 0.009688772, 0.009696053, 0.009703953, 0.009710562", \
+"0.009560982, 0.009578301, 0.009607619, 0.009658822, 0.009666167, 0.009673689, 0.009680255", \
+"0.00955377, 0.009571109, 0.009600352, 0.009631276, 0.009638586, 0.009645345, 0.009666818", \
+"0.009523857, 0.009541181, 0.009570453, 0.009601252, 0.009624772, 0.00961339, 0.009633532", \
+"0.00949227, 0.009509584, 0.009538806, 0.009583471, 0.009590685, 0.009593801, 0.009596809", \
+"0.009462905, 0.009479943, 0.009508323, 0.009538918, 0.009548051, 0.009537559, 0.009538625");
                 }
             }
             timing () {
@@ -314,54 +314,54 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 cell_rise ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("10.28292, 10.53587, 11.19286, 12.90778, 17.36491, 29.02212, 59.47422", \
-"10.32732, 10.58026, 11.23726, 12.95216, 17.4093, 29.0665, 59.5186", \
-"10.41521, 10.66816, 11.32511, 13.03987, 17.49701, 29.15413, 59.60617", \
-"10.62355, 10.87606, 11.5322, 13.24488, 17.70117, 29.3579, 59.80976", \
-"11.24474, 11.49729, 12.15346, 13.86578, 18.31916, 29.95799, 60.39596", \
-"12.84412, 13.09668, 13.75284, 15.46515, 19.91854, 31.5575, 61.95243", \
-"16.72726, 16.97983, 17.63617, 19.34428, 23.80183, 35.43994, 65.83137", \
-"25.96888, 26.22141, 26.87786, 28.58954, 33.0436, 44.68316, 75.07645", \
-"47.66285, 47.91532, 48.57181, 50.27994, 54.73375, 66.3736, 96.77106");
+                    values ("10.28389, 10.53624, 11.19325, 12.90823, 17.36533, 29.02254, 59.47464", \
+"10.32658, 10.57942, 11.23644, 12.95142, 17.40849, 29.06574, 59.51784", \
+"10.4141, 10.66726, 11.32387, 13.03884, 17.49586, 29.15297, 59.60505", \
+"10.62408, 10.87732, 11.53434, 13.24857, 17.70555, 29.362, 59.81394", \
+"11.24498, 11.49817, 12.15518, 13.86918, 18.32582, 29.98257, 60.43391", \
+"12.84438, 13.09716, 13.75415, 15.46808, 19.92539, 31.58126, 62.03309", \
+"16.72608, 16.97931, 17.63596, 19.34554, 23.80556, 35.45871, 65.91124", \
+"25.96856, 26.22188, 26.87851, 28.59104, 33.04798, 44.70345, 75.15552", \
+"47.66342, 47.91653, 48.57342, 50.28271, 54.73994, 66.3954, 96.84662");
                 }
                 cell_fall ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("6.779274, 6.847473, 6.976981, 7.187402, 7.505504, 8.035473, 9.204198", \
-"6.813116, 6.881315, 7.010825, 7.221248, 7.539352, 8.069321, 9.238046", \
-"6.899234, 6.96743, 7.096938, 7.307358, 7.62546, 8.155445, 9.324161", \
-"7.126082, 7.194368, 7.323827, 7.534147, 7.852221, 8.382297, 9.55099", \
-"7.779787, 7.848109, 7.977647, 8.18805, 8.506128, 9.035924, 10.20433", \
-"9.423481, 9.491869, 9.6215, 9.831311, 10.14925, 10.67927, 11.84808", \
-"13.36106, 13.42947, 13.55917, 13.76967, 14.08868, 14.61806, 15.78629", \
-"22.68612, 22.75445, 22.88407, 23.09481, 23.4133, 23.94352, 25.11253", \
-"44.51311, 44.58142, 44.71103, 44.92153, 45.24003, 45.76956, 46.93849");
+                    values ("6.779694, 6.84744, 6.976976, 7.187499, 7.505672, 8.035785, 9.204501", \
+"6.812641, 6.880903, 7.01023, 7.220616, 7.538873, 8.069283, 9.237983", \
+"6.898584, 6.966901, 7.096191, 7.306535, 7.6252, 8.156763, 9.324882", \
+"7.125665, 7.193909, 7.323341, 7.533461, 7.852236, 8.383896, 9.551966", \
+"7.779199, 7.847501, 7.976868, 8.187052, 8.505859, 9.037449, 10.20565", \
+"9.421937, 9.490268, 9.619627, 9.829789, 10.1488, 10.68009, 11.84812", \
+"13.36026, 13.42851, 13.55804, 13.76801, 14.08718, 14.61816, 15.78617", \
+"22.68604, 22.75439, 22.88373, 23.09395, 23.41247, 23.94403, 25.11182", \
+"44.51385, 44.58227, 44.71186, 44.92242, 45.24118, 45.77166, 46.93849");
                 }
                 rise_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.9140633, 1.263745, 2.188076, 4.618892, 10.99765, 27.7123, 71.4239", \
-"0.9140618, 1.263744, 2.188076, 4.618892, 10.99765, 27.7123, 71.4239", \
-"0.9140632, 1.263744, 2.188075, 4.61889, 10.99765, 27.7123, 71.4239", \
-"0.914079, 1.263762, 2.188077, 4.618873, 10.99765, 27.7123, 71.4239", \
-"0.9140817, 1.263764, 2.188077, 4.618874, 10.99764, 27.71229, 71.42389", \
-"0.9141014, 1.263778, 2.18808, 4.618875, 10.99764, 27.7123, 71.42389", \
-"0.9143435, 1.263887, 2.188068, 4.618877, 10.99764, 27.7123, 71.42389", \
-"0.9143425, 1.263907, 2.188095, 4.618884, 10.99765, 27.71229, 71.42389", \
-"0.9143948, 1.263859, 2.188015, 4.618895, 10.99765, 27.71229, 71.42389");
+                    values ("0.9141039, 1.263766, 2.188097, 4.618892, 10.99764, 27.7123, 71.4239", \
+"0.9141591, 1.263827, 2.188113, 4.6189, 10.99763, 27.71228, 71.42389", \
+"0.9150626, 1.263828, 2.188067, 4.61885, 10.99758, 27.71225, 71.42388", \
+"0.9145334, 1.263725, 2.188355, 4.619409, 10.99737, 27.71206, 71.42378", \
+"0.9146538, 1.264717, 2.188705, 4.619432, 10.99723, 27.71125, 71.42332", \
+"0.9149659, 1.264671, 2.188683, 4.619723, 10.99777, 27.71208, 71.42372", \
+"0.9148485, 1.264791, 2.188535, 4.619503, 10.99768, 27.71208, 71.42354", \
+"0.9152206, 1.264244, 2.188099, 4.619139, 10.99773, 27.71206, 71.42132", \
+"0.9154141, 1.264351, 2.188545, 4.618926, 10.99768, 27.71224, 71.42291");
                 }
                 fall_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.372072, 0.4038842, 0.4609812, 0.5538347, 0.7212917, 1.171237, 2.613208", \
-"0.372075, 0.403889, 0.4609881, 0.5538389, 0.721293, 1.171238, 2.613208", \
-"0.3720706, 0.4038913, 0.4609972, 0.5538442, 0.7212849, 1.171257, 2.613208", \
-"0.3720523, 0.4039202, 0.4610834, 0.5539888, 0.7214681, 1.171371, 2.613196", \
-"0.3720715, 0.4039459, 0.4611523, 0.5540211, 0.7216119, 1.171739, 2.613237", \
-"0.372107, 0.4039987, 0.4612194, 0.5540526, 0.7215922, 1.171776, 2.613396", \
-"0.3723042, 0.4042531, 0.4617919, 0.5541654, 0.7220005, 1.171769, 2.613412", \
-"0.3723575, 0.4042796, 0.4618801, 0.554771, 0.7220453, 1.171848, 2.613477", \
-"0.3725801, 0.4045489, 0.4624145, 0.5549702, 0.7221036, 1.171845, 2.613432");
+                    values ("0.3721232, 0.4040873, 0.4611809, 0.5540228, 0.7215982, 1.171464, 2.613249", \
+"0.3730582, 0.4045704, 0.4618282, 0.5546597, 0.7226175, 1.172292, 2.613398", \
+"0.3728602, 0.4049024, 0.4624437, 0.5547748, 0.7236946, 1.174428, 2.614345", \
+"0.3732338, 0.4046032, 0.4624354, 0.5548822, 0.7236419, 1.174405, 2.616203", \
+"0.3732527, 0.4047832, 0.462407, 0.5548717, 0.7236807, 1.174577, 2.616118", \
+"0.3733066, 0.405094, 0.4625097, 0.5549912, 0.7236438, 1.174513, 2.616229", \
+"0.3732934, 0.4051291, 0.4631865, 0.5550454, 0.7239775, 1.174537, 2.616192", \
+"0.3735937, 0.4052244, 0.4632624, 0.5555827, 0.7240238, 1.174666, 2.616207", \
+"0.3738344, 0.4057123, 0.4637691, 0.5557751, 0.724178, 1.175208, 2.616077");
                 }
             }
             internal_power () {
@@ -369,28 +369,28 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 rise_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01062504, 0.01063477, 0.01065139, 0.01068717, 0.01072184, 0.01077651, 0.0108365", \
-"0.01062968, 0.01063941, 0.01065603, 0.01069178, 0.01072646, 0.01078112, 0.0108411", \
-"0.01061908, 0.0106288, 0.01064535, 0.01068109, 0.01071578, 0.01077045, 0.01083045", \
-"0.01056118, 0.01057035, 0.01058621, 0.01062073, 0.01065468, 0.01070938, 0.01076942", \
-"0.01048583, 0.01049522, 0.01051154, 0.01054671, 0.01058029, 0.0106307, 0.01068918", \
-"0.01040314, 0.01041252, 0.01042867, 0.01046292, 0.010496, 0.01054357, 0.01058142", \
-"0.01032688, 0.01033619, 0.0103524, 0.01037727, 0.01041929, 0.01045848, 0.01049511", \
-"0.0102473, 0.01025676, 0.01027298, 0.01030429, 0.01033794, 0.01038424, 0.01042069", \
-"0.010172, 0.01018117, 0.01019769, 0.01022262, 0.010256, 0.01030003, 0.0103364");
+                    values ("0.01062925, 0.01063768, 0.01065464, 0.01069048, 0.01072513, 0.01077981, 0.01083973", \
+"0.01063004, 0.01063989, 0.01065689, 0.01069278, 0.01072738, 0.01078217, 0.01084204", \
+"0.01061795, 0.01062775, 0.01064474, 0.01068069, 0.0107154, 0.01077017, 0.01083039", \
+"0.01056085, 0.01057059, 0.01058762, 0.01062354, 0.01065827, 0.01071304, 0.01077324", \
+"0.01048395, 0.01049374, 0.01051069, 0.01054643, 0.01058116, 0.01063592, 0.01069602", \
+"0.01040102, 0.01041065, 0.01042766, 0.0104626, 0.0104974, 0.01055188, 0.01061192", \
+"0.01032486, 0.01033469, 0.01035161, 0.01037695, 0.01041976, 0.01046472, 0.01052436", \
+"0.01024547, 0.01025532, 0.01027228, 0.010304, 0.01033861, 0.01039121, 0.01044961", \
+"0.01017117, 0.01018092, 0.0101978, 0.01022299, 0.0102573, 0.01030734, 0.01036447");
                 }
                 fall_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0109375, 0.01095455, 0.01098342, 0.01103253, 0.01104023, 0.01104576, 0.0110499", \
-"0.01093794, 0.01095499, 0.01098384, 0.01103292, 0.01104062, 0.01104613, 0.01105026", \
-"0.01092526, 0.0109423, 0.01097115, 0.01102013, 0.01102781, 0.01103328, 0.01103737", \
-"0.01087615, 0.01089307, 0.0109214, 0.01096929, 0.01097667, 0.01098235, 0.01098637", \
-"0.01082538, 0.01084252, 0.0108713, 0.01091949, 0.01092763, 0.01093499, 0.01094235", \
-"0.01078545, 0.01080266, 0.01083151, 0.01087686, 0.01088404, 0.01088821, 0.0108898", \
-"0.01075974, 0.0107769, 0.01080575, 0.01083645, 0.01085864, 0.01084726, 0.01084766", \
-"0.01070353, 0.01072072, 0.01074935, 0.01079166, 0.01079944, 0.01080098, 0.01080128", \
-"0.01062326, 0.01064036, 0.01066887, 0.01069885, 0.01070641, 0.0107049, 0.01070399");
+                    values ("0.01094133, 0.01095761, 0.01098653, 0.01103568, 0.01104341, 0.01104913, 0.01105334", \
+"0.01093877, 0.01095601, 0.0109849, 0.01103396, 0.01104167, 0.01104732, 0.01105157", \
+"0.01092475, 0.01094207, 0.01097104, 0.01102005, 0.01102793, 0.01103345, 0.0110378", \
+"0.01087599, 0.01089315, 0.01092227, 0.01097097, 0.01097888, 0.01098447, 0.01098853", \
+"0.01082394, 0.01084107, 0.01087015, 0.01091837, 0.01092633, 0.01093157, 0.01093558", \
+"0.01078191, 0.01079908, 0.01082805, 0.01087523, 0.01088302, 0.01088768, 0.01089134", \
+"0.01075773, 0.01077478, 0.01080395, 0.01083457, 0.01085667, 0.01084525, 0.01084839", \
+"0.01070136, 0.01071859, 0.01074764, 0.01079014, 0.01079792, 0.01079929, 0.01080026", \
+"0.01062161, 0.01063878, 0.01066764, 0.01069799, 0.01070555, 0.01070427, 0.01070407");
                 }
             }
         }

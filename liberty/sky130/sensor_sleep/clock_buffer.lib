@@ -44,10 +44,10 @@ library ("piqrit_clock_buffer_sensor_sleep") {
     }
     cell ("clock_buffer") {
         area : 7.5072;
-        cell_leakage_power : 0.04186055;
+        cell_leakage_power : 0.04186056;
         leakage_power () {
             when : "!A";
-            value : 0.04929248;
+            value : 0.04929249;
         }
         leakage_power () {
             when : "A";
@@ -75,9 +75,9 @@ library ("piqrit_clock_buffer_sensor_sleep") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00136488;
-            rise_capacitance : 0.001364937;
-            fall_capacitance : 0.001364823;
+            capacitance : 0.00136485;
+            rise_capacitance : 0.001364851;
+            fall_capacitance : 0.001364849;
             max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,46 +96,46 @@ library ("piqrit_clock_buffer_sensor_sleep") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2310922, 0.2460765, 0.2782401, 0.3508173, 0.5305377, 0.9959097, 2.211036", \
-"0.2632133, 0.278188, 0.3103366, 0.3828928, 0.5627567, 1.028256, 2.24332", \
-"0.3501983, 0.3651374, 0.3971651, 0.469488, 0.6493133, 1.115165, 2.330428", \
-"0.5879774, 0.6027607, 0.6345625, 0.7066273, 0.8863536, 1.352537, 2.568319", \
-"1.201379, 1.218359, 1.252862, 1.326354, 1.50541, 1.971131, 3.187462", \
-"2.565705, 2.593783, 2.644416, 2.732401, 2.915156, 3.378786, 4.592542", \
-"5.505741, 5.563809, 5.6635, 5.814754, 6.043936, 6.508493, 7.715142");
+                    values ("0.2314548, 0.2464931, 0.2787168, 0.351215, 0.5309284, 0.9962754, 2.2114", \
+"0.2632193, 0.2782494, 0.3104876, 0.3830149, 0.5630151, 1.028314, 2.243375", \
+"0.3500815, 0.3650483, 0.3971624, 0.4694809, 0.6493954, 1.115466, 2.330271", \
+"0.5878388, 0.6026511, 0.6344958, 0.7066315, 0.8864704, 1.352361, 2.568647", \
+"1.201244, 1.218199, 1.25271, 1.326283, 1.505275, 1.970628, 3.187638", \
+"2.565567, 2.593687, 2.6444, 2.732544, 2.915308, 3.379123, 4.594092", \
+"5.505408, 5.563492, 5.663263, 5.81445, 6.044125, 6.508692, 7.716273");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.3113521, 0.3244538, 0.3502317, 0.3993134, 0.4997403, 0.7346747, 1.336202", \
-"0.3413391, 0.3544326, 0.3802334, 0.4293954, 0.5298657, 0.7647636, 1.366259", \
-"0.4229541, 0.4359708, 0.4616216, 0.5108239, 0.6114905, 0.8465006, 1.448005", \
-"0.6471315, 0.6599987, 0.6855701, 0.7349389, 0.8360184, 1.071215, 1.672833", \
-"1.246932, 1.261702, 1.290154, 1.34281, 1.445809, 1.681611, 2.283488", \
-"2.541387, 2.567977, 2.614858, 2.690222, 2.816305, 3.066253, 3.66988", \
-"5.122968, 5.181867, 5.282114, 5.429986, 5.635727, 5.945867, 6.56553");
+                    values ("0.3116336, 0.3246936, 0.3504782, 0.3996277, 0.5000725, 0.7349136, 1.336404", \
+"0.3412829, 0.3543593, 0.3801621, 0.4293989, 0.5298731, 0.7647212, 1.366146", \
+"0.4227071, 0.4357426, 0.4613895, 0.5106556, 0.6113386, 0.8462571, 1.447977", \
+"0.6468171, 0.6596851, 0.6852625, 0.7346962, 0.8357503, 1.07105, 1.673159", \
+"1.246744, 1.261489, 1.289902, 1.342587, 1.445586, 1.681386, 2.283289", \
+"2.541149, 2.567704, 2.61463, 2.689943, 2.816087, 3.066124, 3.669397", \
+"5.122481, 5.181397, 5.281734, 5.429211, 5.634867, 5.945112, 6.565241");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.05247873, 0.06585224, 0.1015154, 0.1991136, 0.4644139, 1.165805, 3.001052", \
-"0.05253225, 0.06581918, 0.1015091, 0.1991242, 0.4644117, 1.165806, 3.001052", \
-"0.0525196, 0.06585928, 0.1015576, 0.1991624, 0.4644153, 1.165806, 3.001052", \
-"0.05273212, 0.06608739, 0.1017857, 0.1992767, 0.4644288, 1.165813, 3.001051", \
-"0.07009945, 0.08143213, 0.1132389, 0.2047512, 0.4654157, 1.165817, 3.001041", \
-"0.1424073, 0.1516458, 0.1757873, 0.2478682, 0.4833552, 1.170443, 3.001993", \
-"0.3428078, 0.3540722, 0.3786104, 0.4314681, 0.5952572, 1.205164, 3.012687");
+                    values ("0.05251342, 0.06587569, 0.1016285, 0.1992774, 0.4644239, 1.165801, 3.001056", \
+"0.05253347, 0.06589446, 0.1015905, 0.1992502, 0.4644737, 1.165836, 3.001089", \
+"0.05251788, 0.06591539, 0.1016591, 0.1992703, 0.46467, 1.166708, 3.001374", \
+"0.0527325, 0.06616177, 0.1019044, 0.1993869, 0.4646714, 1.166155, 3.001675", \
+"0.07019498, 0.08164081, 0.1135365, 0.2051004, 0.4657305, 1.166268, 3.001228", \
+"0.1427198, 0.1520818, 0.1765692, 0.2487694, 0.4841606, 1.171467, 3.001261", \
+"0.3435407, 0.3551124, 0.3803623, 0.4333237, 0.5976912, 1.206495, 3.011935");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0552962, 0.06348217, 0.08275136, 0.1279959, 0.2403847, 0.5422038, 1.351463", \
-"0.05530218, 0.06346911, 0.08275324, 0.1279676, 0.2403638, 0.5422009, 1.351463", \
-"0.05533562, 0.06352553, 0.08287265, 0.1280904, 0.2403848, 0.5421991, 1.351464", \
-"0.05550163, 0.06383296, 0.08331111, 0.1284631, 0.2405229, 0.5422023, 1.351472", \
-"0.07041188, 0.07788105, 0.09575186, 0.1375911, 0.2448051, 0.5430076, 1.351557", \
-"0.1495535, 0.1576377, 0.1744334, 0.2112382, 0.3060805, 0.5791234, 1.362421", \
-"0.3643246, 0.3782202, 0.4024483, 0.4421758, 0.5169416, 0.7279407, 1.433239");
+                    values ("0.05530237, 0.06355899, 0.08290135, 0.1282053, 0.240571, 0.5422427, 1.351489", \
+"0.05535171, 0.0635419, 0.0828897, 0.1282138, 0.2405953, 0.5428248, 1.351699", \
+"0.0553693, 0.06359822, 0.08301064, 0.1283215, 0.2406038, 0.5426437, 1.353121", \
+"0.05555184, 0.06388839, 0.08343574, 0.1286787, 0.2407121, 0.5427532, 1.353563", \
+"0.07050923, 0.07804183, 0.09603098, 0.1378684, 0.2451043, 0.5437059, 1.353492", \
+"0.1498885, 0.1580983, 0.1750384, 0.2119543, 0.307094, 0.5799059, 1.363909", \
+"0.3650936, 0.3791229, 0.4034362, 0.4435722, 0.5196367, 0.7304335, 1.434995");
                 }
             }
             internal_power () {
@@ -143,24 +143,24 @@ library ("piqrit_clock_buffer_sensor_sleep") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.002761118, 0.002808368, 0.002875807, 0.002961961, 0.00302689, 0.003048112, 0.003050186", \
-"0.002747775, 0.002794996, 0.002861495, 0.002946063, 0.003018556, 0.00304602, 0.003044846", \
-"0.00271614, 0.002761241, 0.002820518, 0.002892526, 0.002964668, 0.00301059, 0.003019441", \
-"0.002643876, 0.002679731, 0.002727445, 0.00278806, 0.002858113, 0.002924889, 0.002961698", \
-"0.002560263, 0.002590501, 0.002631891, 0.002684162, 0.00274695, 0.00281476, 0.002866886", \
-"0.002493304, 0.002517837, 0.002553137, 0.002598148, 0.002652835, 0.00271664, 0.002781984", \
-"0.0024565, 0.002474463, 0.00250302, 0.00254059, 0.00258649, 0.002641421, 0.00270377");
+                    values ("0.002765492, 0.002812266, 0.002879295, 0.002965129, 0.003030536, 0.00305225, 0.0030544", \
+"0.002749579, 0.002796346, 0.002862594, 0.002947179, 0.003019762, 0.003047807, 0.003046797", \
+"0.002716486, 0.002761203, 0.002820429, 0.002892308, 0.002964695, 0.003010807, 0.003019906", \
+"0.002643914, 0.002679392, 0.002726714, 0.002787165, 0.002857714, 0.002922073, 0.002957604", \
+"0.002560349, 0.002590227, 0.002631371, 0.002683492, 0.002746188, 0.002814709, 0.002872069", \
+"0.002494079, 0.002518404, 0.002553863, 0.002599038, 0.002653414, 0.002716441, 0.002781945", \
+"0.002456618, 0.002474389, 0.002502941, 0.00254101, 0.002587256, 0.00264194, 0.002704268");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.003761348, 0.003832371, 0.003942075, 0.004051046, 0.004109824, 0.00413051, 0.004136513", \
-"0.003750308, 0.003820577, 0.003930303, 0.004044486, 0.004107904, 0.004126667, 0.00412977", \
-"0.003727652, 0.003793849, 0.003892745, 0.004002161, 0.004078809, 0.004106784, 0.004110887", \
-"0.003669451, 0.003720814, 0.003799509, 0.003899735, 0.003997139, 0.004055695, 0.004076106", \
-"0.00358115, 0.003623561, 0.003690445, 0.0037814, 0.003885789, 0.003977278, 0.004030827", \
-"0.003504104, 0.003538351, 0.003594749, 0.00367362, 0.003770667, 0.003873913, 0.003959858", \
-"0.003454795, 0.003479928, 0.003524977, 0.0035915, 0.003675778, 0.003773147, 0.00387409");
+                    values ("0.003764026, 0.003833648, 0.003943631, 0.00405416, 0.004114341, 0.004134566, 0.004140535", \
+"0.003750397, 0.003820277, 0.00392985, 0.004045169, 0.00410977, 0.004128367, 0.004131551", \
+"0.003727103, 0.003792921, 0.003891624, 0.00400082, 0.004078121, 0.004106554, 0.00411096", \
+"0.003668974, 0.003720262, 0.003798693, 0.003898912, 0.003996243, 0.004056079, 0.0040769", \
+"0.003580923, 0.003623094, 0.003690059, 0.003781232, 0.003885179, 0.003976523, 0.004029677", \
+"0.003504126, 0.003538155, 0.003594502, 0.00367374, 0.00377053, 0.003873554, 0.003960021", \
+"0.003453928, 0.003479099, 0.003524142, 0.003590605, 0.003675283, 0.003773081, 0.003874665");
                 }
             }
         }

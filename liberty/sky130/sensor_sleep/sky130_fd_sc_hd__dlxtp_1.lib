@@ -58,30 +58,30 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.008393297;
+        cell_leakage_power : 0.008392985;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.008451119;
+            value : 0.00845128;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
-            value : 0.008341459;
+            value : 0.008341451;
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.008332486;
+            value : 0.008332671;
         }
         leakage_power () {
             when : "D&!GATE&Q";
-            value : 0.00844656;
+            value : 0.008446504;
         }
         leakage_power () {
             when : "D&!GATE&!Q";
-            value : 0.00832129;
+            value : 0.008320777;
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.008466868;
+            value : 0.008465229;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -109,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001811476;
-            rise_capacitance : 0.001811446;
-            fall_capacitance : 0.001811505;
+            capacitance : 0.0018115;
+            rise_capacitance : 0.001811503;
+            fall_capacitance : 0.001811497;
             max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -121,16 +121,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.03, 0.5956, 11.81");
                     index_2 ("0.03, 0.5956, 11.81");
-                    values ("2.539918, 2.87079, 7.625004", \
-"2.063279, 2.391082, 7.153925", \
-"-2.026479, -1.740845, 2.47251");
+                    values ("2.539871, 2.870846, 7.625314", \
+"2.063222, 2.391129, 7.154226", \
+"-2.026549, -1.74077, 2.472965");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.03, 0.5956, 11.81");
                     index_2 ("0.03, 0.5956, 11.81");
-                    values ("0.1273778, 0.4774694, 7.468914", \
-"-0.2463676, 0.1133208, 7.096628", \
-"-7.434662, -7.089528, -0.1036801");
+                    values ("0.1273875, 0.4778259, 7.469051", \
+"-0.2463574, 0.1137232, 7.096777", \
+"-7.434644, -7.08901, -0.1034876");
                 }
             }
             timing () {
@@ -139,47 +139,47 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.03, 0.5956, 11.81");
                     index_2 ("0.03, 0.5956, 11.81");
-                    values ("-2.167655, -2.517201, -7.288105", \
-"-1.714195, -2.054687, -6.842431", \
-"3.164609, 2.821859, -1.864584");
+                    values ("-2.167606, -2.51726, -7.288419", \
+"-1.714136, -2.068752, -6.842736", \
+"3.164681, 2.821781, -1.865046");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.03, 0.5956, 11.81");
                     index_2 ("0.03, 0.5956, 11.81");
-                    values ("0.01985081, -0.3532381, -7.366536", \
-"0.381072, 0.01344441, -6.991488", \
-"7.564281, 7.208014, 0.2102784");
+                    values ("0.01984102, -0.3535986, -7.366674", \
+"0.3810616, 0.01303787, -6.991638", \
+"7.564262, 7.207494, 0.2100854");
                 }
             }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
-                    values ("0.0006688991, 0.0006624315, 0.0006440798, 0.0006082407, 0.0005616115, 0.0005188224, 0.0004839252");
+                    values ("0.0006726427, 0.0006641831, 0.0006447747, 0.0006083022, 0.0005614454, 0.0005186632, 0.0004839152");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
-                    values ("0.002481665, 0.002453634, 0.002414473, 0.002378189, 0.00234989, 0.002323761, 0.002302621");
+                    values ("0.002483054, 0.002453991, 0.00241443, 0.00237778, 0.002349618, 0.002323491, 0.002302471");
                 }
             }
             internal_power () {
                 when : "!GATE&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
-                    values ("0.0007157371, 0.0007093928, 0.0006913333, 0.0006563551, 0.0006063563, 0.0005606062, 0.0005232758");
+                    values ("0.0007193965, 0.0007110365, 0.0006919137, 0.000656308, 0.0006059183, 0.0005602792, 0.0005232303");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
-                    values ("0.002408326, 0.002380325, 0.002341304, 0.002306391, 0.002277248, 0.002253541, 0.002233531");
+                    values ("0.002409776, 0.002380719, 0.002341344, 0.002306082, 0.002277039, 0.002253298, 0.002233471");
                 }
             }
         }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001748955;
+            capacitance : 0.001749789;
             rise_capacitance : 0.001749785;
-            fall_capacitance : 0.001748125;
+            fall_capacitance : 0.001749792;
             max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -195,29 +195,29 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
-                    values ("0.00330932, 0.003305946, 0.003283834, 0.003219015, 0.003129985, 0.003048639, 0.002975163");
+                    values ("0.003312913, 0.00330735, 0.00328409, 0.003218917, 0.003130316, 0.003048577, 0.002974945");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
-                    values ("0.005371939, 0.005353481, 0.005320115, 0.005279815, 0.005240692, 0.005168768, 0.005105801");
+                    values ("0.005372903, 0.005352511, 0.005318572, 0.005278054, 0.005239476, 0.00516798, 0.005105198");
                 }
             }
             internal_power () {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
-                    values ("0.003393341, 0.003389419, 0.003369199, 0.003307171, 0.00321894, 0.003138663, 0.003057823");
+                    values ("0.003396242, 0.003390263, 0.00336909, 0.003306943, 0.003217967, 0.003137575, 0.003057254");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
-                    values ("0.005314189, 0.005295308, 0.005261653, 0.005220939, 0.005184253, 0.005110288, 0.005061012");
+                    values ("0.005315193, 0.00529431, 0.005260218, 0.005219273, 0.005183018, 0.005109655, 0.005060584");
                 }
             }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.09603409;
+            max_capacitance : 0.09601565;
             max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -228,46 +228,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("3.398143, 3.470367, 3.655106, 4.131676, 5.369658, 8.600853, 17.03937", \
-"3.430405, 3.502623, 3.687362, 4.16393, 5.401911, 8.633106, 17.07162", \
-"3.511783, 3.584, 3.768735, 4.245298, 5.483278, 8.714473, 17.15299", \
-"3.739842, 3.81206, 3.996799, 4.47338, 5.71125, 8.942371, 17.3809", \
-"4.323721, 4.395938, 4.580673, 5.057287, 6.295351, 9.52731, 17.96688", \
-"5.639482, 5.711699, 5.896437, 6.373062, 7.611105, 10.84283, 19.28551", \
-"8.535068, 8.607271, 8.792001, 9.268755, 10.50685, 13.73867, 22.17933");
+                    values ("3.398419, 3.470465, 3.65521, 4.131719, 5.369704, 8.600894, 17.03941", \
+"3.430172, 3.502424, 3.68714, 4.16364, 5.401657, 8.632885, 17.07139", \
+"3.511614, 3.583925, 3.768917, 4.245337, 5.483209, 8.714482, 17.15288", \
+"3.73972, 3.812011, 3.996954, 4.473233, 5.711754, 8.942489, 17.38101", \
+"4.323461, 4.395689, 4.580718, 5.057114, 6.295474, 9.527939, 17.96566", \
+"5.638871, 5.711087, 5.896092, 6.372282, 7.610804, 10.84344, 19.28391", \
+"8.534411, 8.606601, 8.791489, 9.267711, 10.50566, 13.73755, 22.17652");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("1.984831, 2.014681, 2.073332, 2.183528, 2.399273, 2.904546, 4.207166", \
-"2.014206, 2.044053, 2.102707, 2.212892, 2.428641, 2.933903, 4.23653", \
-"2.100731, 2.130577, 2.189232, 2.299359, 2.515105, 3.020359, 4.322978", \
-"2.348068, 2.377918, 2.43657, 2.546624, 2.762247, 3.267372, 4.56997", \
-"3.031621, 3.061472, 3.121354, 3.230051, 3.445787, 3.950938, 5.253506", \
-"4.897097, 4.926947, 4.985597, 5.094317, 5.3112, 5.815189, 7.117066", \
-"9.409884, 9.439717, 9.498351, 9.608435, 9.82428, 10.33019, 11.63292");
+                    values ("1.984937, 2.014749, 2.073446, 2.183695, 2.399458, 2.904666, 4.207264", \
+"2.013811, 2.04376, 2.102495, 2.213049, 2.428884, 2.934025, 4.236585", \
+"2.100139, 2.130054, 2.188847, 2.299293, 2.515134, 3.020378, 4.322889", \
+"2.34728, 2.3772, 2.435984, 2.546368, 2.762171, 3.267462, 4.570676", \
+"3.030839, 3.060703, 3.120706, 3.229751, 3.445558, 3.950673, 5.257396", \
+"4.896509, 4.926401, 4.985094, 5.094028, 5.310873, 5.814804, 7.12135", \
+"9.409524, 9.43934, 9.497903, 9.607687, 9.822985, 10.32852, 11.6313");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2552485, 0.3496662, 0.6014114, 1.267042, 3.01513, 7.597136, 19.58121", \
-"0.2552482, 0.3496631, 0.6014134, 1.267042, 3.01513, 7.597136, 19.58121", \
-"0.2552477, 0.3496664, 0.6014126, 1.267039, 3.015129, 7.597136, 19.58121", \
-"0.2552449, 0.3496655, 0.6014134, 1.267035, 3.015113, 7.597127, 19.58121", \
-"0.2552474, 0.3496664, 0.6014127, 1.267036, 3.015113, 7.59711, 19.58119", \
-"0.255248, 0.3496636, 0.6014136, 1.267035, 3.015112, 7.597115, 19.58117", \
-"0.2552529, 0.3496698, 0.6014173, 1.267043, 3.015115, 7.597109, 19.58118");
+                    values ("0.2552464, 0.349761, 0.6014398, 1.26707, 3.015131, 7.59713, 19.5812", \
+"0.2554639, 0.3499574, 0.6016643, 1.267173, 3.015162, 7.597137, 19.5812", \
+"0.2553974, 0.3499486, 0.6015299, 1.267369, 3.015422, 7.59718, 19.58121", \
+"0.2555463, 0.3499474, 0.6015377, 1.267431, 3.015273, 7.597163, 19.58147", \
+"0.2554485, 0.3499528, 0.6016484, 1.267363, 3.015751, 7.599041, 19.58099", \
+"0.2555523, 0.3499312, 0.6015363, 1.267447, 3.015567, 7.598505, 19.58246", \
+"0.2555623, 0.3499493, 0.6016066, 1.267072, 3.01603, 7.598726, 19.58405");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.1349194, 0.1518069, 0.1894524, 0.2770731, 0.5066951, 1.156029, 2.92038", \
-"0.1349119, 0.1518039, 0.1894461, 0.2770689, 0.5066939, 1.156029, 2.920379", \
-"0.1349124, 0.1517907, 0.1894472, 0.2770836, 0.506698, 1.156028, 2.920379", \
-"0.1349183, 0.1518072, 0.1894522, 0.2771151, 0.506791, 1.156019, 2.920365", \
-"0.1349197, 0.1518046, 0.1894478, 0.2771242, 0.5068022, 1.156096, 2.920291", \
-"0.1349197, 0.1518041, 0.1894536, 0.2771099, 0.5067974, 1.156082, 2.920335", \
-"0.1349485, 0.1518478, 0.1894996, 0.2771568, 0.5068158, 1.156092, 2.920348");
+                    values ("0.1349215, 0.1521589, 0.1899466, 0.2774826, 0.5068505, 1.156051, 2.920391", \
+"0.1353003, 0.152423, 0.1900394, 0.2780867, 0.5074524, 1.156211, 2.920453", \
+"0.1352352, 0.1524183, 0.1902045, 0.2780868, 0.5073077, 1.157016, 2.921224", \
+"0.1352371, 0.1524273, 0.1901995, 0.2780167, 0.5074267, 1.157567, 2.924079", \
+"0.1353245, 0.1524108, 0.190187, 0.2781336, 0.5074438, 1.157455, 2.925507", \
+"0.1352359, 0.152418, 0.1902219, 0.2778776, 0.5073895, 1.157458, 2.925173", \
+"0.1354301, 0.1524537, 0.1902469, 0.2780519, 0.5074679, 1.157201, 2.924939");
                 }
             }
             internal_power () {
@@ -275,24 +275,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.006631536, 0.006643927, 0.006665118, 0.006706998, 0.006746956, 0.006796477, 0.006828282", \
-"0.00662505, 0.00663741, 0.006658596, 0.006700464, 0.006740421, 0.006789938, 0.006821741", \
-"0.006597424, 0.006609784, 0.006630962, 0.006672632, 0.006712568, 0.006762082, 0.006793882", \
-"0.006544907, 0.006557266, 0.006578452, 0.006619849, 0.006657377, 0.006705309, 0.006737157", \
-"0.006483071, 0.006495431, 0.006526879, 0.006558158, 0.006597991, 0.006647194, 0.00667877", \
-"0.006437081, 0.00644944, 0.006470622, 0.006501868, 0.006550582, 0.006590263, 0.006621148", \
-"0.006390834, 0.006403114, 0.006424241, 0.006463962, 0.006503825, 0.006551977, 0.006573894");
+                    values ("0.006635367, 0.006647489, 0.006668741, 0.006710606, 0.006750683, 0.006800153, 0.006831954", \
+"0.00662621, 0.006638572, 0.006659784, 0.006701712, 0.006741951, 0.006791466, 0.006823171", \
+"0.006597557, 0.006609987, 0.006631126, 0.006673119, 0.006713294, 0.006762881, 0.006794515", \
+"0.006544437, 0.006556832, 0.006577943, 0.006619863, 0.006660036, 0.006709532, 0.006741191", \
+"0.006482348, 0.006494565, 0.006525872, 0.006557282, 0.006597417, 0.006646859, 0.006678429", \
+"0.006436432, 0.006448788, 0.006469905, 0.006501112, 0.006550068, 0.006590307, 0.006621712", \
+"0.006390323, 0.006402604, 0.006423773, 0.006463208, 0.006503362, 0.006551549, 0.006574417");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.008356654, 0.008380049, 0.008416533, 0.00847128, 0.008479119, 0.008492788, 0.008504758", \
-"0.008328995, 0.008352396, 0.00838888, 0.008443511, 0.008451362, 0.008464964, 0.008476936", \
-"0.0082909, 0.008314297, 0.00835078, 0.008404949, 0.008412807, 0.008426298, 0.008438167", \
-"0.008254945, 0.008278345, 0.00831483, 0.008368046, 0.008374999, 0.008388175, 0.008399655", \
-"0.008220166, 0.008243562, 0.008299341, 0.00833152, 0.008339064, 0.008349854, 0.008359909", \
-"0.008201797, 0.008225181, 0.008261625, 0.0082938, 0.008317832, 0.008309888, 0.008302393", \
-"0.00815191, 0.008175002, 0.008210909, 0.008256718, 0.008264835, 0.008273263, 0.008267696");
+                    values ("0.008357983, 0.008380914, 0.008417427, 0.008472141, 0.008479843, 0.0084936, 0.008505686", \
+"0.008328326, 0.008351774, 0.008388319, 0.008443051, 0.008450848, 0.00846459, 0.008476664", \
+"0.008289769, 0.008313229, 0.008349809, 0.008404157, 0.008411985, 0.008425597, 0.008437594", \
+"0.008253521, 0.008276947, 0.008313519, 0.00836703, 0.008374853, 0.008388078, 0.008399937", \
+"0.008219417, 0.008242787, 0.008298557, 0.008331027, 0.008338803, 0.008351205, 0.008362628", \
+"0.00820112, 0.008224513, 0.008260952, 0.008293215, 0.008317446, 0.008311593, 0.008322173", \
+"0.008151254, 0.008174372, 0.008210319, 0.008256216, 0.008264506, 0.00827328, 0.008267793");
                 }
             }
             timing () {
@@ -302,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("3.09784, 3.170197, 3.354962, 3.831565, 5.07101, 8.303092, 16.74198", \
-"3.131527, 3.203875, 3.388639, 3.865238, 5.104658, 8.33675, 16.77563", \
-"3.215486, 3.287831, 3.472596, 3.949112, 5.188487, 8.42056, 16.85942", \
-"3.439145, 3.511494, 3.696259, 4.173788, 5.410863, 8.642427, 17.08123", \
-"4.048382, 4.120732, 4.305496, 4.782998, 6.020222, 9.246686, 17.6816", \
-"5.477029, 5.549389, 5.734164, 6.210836, 7.4483, 10.67362, 19.09651", \
-"8.702862, 8.775226, 8.95999, 9.437167, 10.67474, 13.89948, 22.32204");
+                    values ("3.098193, 3.170322, 3.355082, 3.831648, 5.07104, 8.303143, 16.74204", \
+"3.13118, 3.20355, 3.388302, 3.864921, 5.104302, 8.336373, 16.77523", \
+"3.214954, 3.28735, 3.472266, 3.948702, 5.188165, 8.420098, 16.85892", \
+"3.43867, 3.511059, 3.695949, 4.173662, 5.412124, 8.644016, 17.0824", \
+"4.047745, 4.120107, 4.304993, 4.782654, 6.021127, 9.253132, 17.69246", \
+"5.475634, 5.547995, 5.732832, 6.209301, 7.447857, 10.681, 19.12123", \
+"8.701888, 8.774204, 8.958931, 9.435755, 10.67389, 13.90469, 22.34537");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("2.282139, 2.31242, 2.371554, 2.480608, 2.696918, 3.201263, 4.503012", \
-"2.314379, 2.34466, 2.403793, 2.512849, 2.729158, 3.233502, 4.535252", \
-"2.39955, 2.429835, 2.488969, 2.597982, 2.814285, 3.318625, 4.620373", \
-"2.630381, 2.660661, 2.719797, 2.829177, 3.045018, 3.549284, 4.851015", \
-"3.251729, 3.282019, 3.341159, 3.450448, 3.666457, 4.171184, 5.473371", \
-"4.696553, 4.726872, 4.78604, 4.895188, 5.111252, 5.615904, 6.921213", \
-"7.934, 7.964318, 8.02349, 8.132747, 8.348842, 8.85324, 10.15766");
+                    values ("2.282439, 2.312329, 2.371564, 2.480718, 2.697048, 3.201338, 4.503063", \
+"2.313921, 2.344257, 2.403506, 2.51294, 2.729336, 3.233537, 4.535239", \
+"2.398989, 2.429315, 2.488594, 2.597989, 2.814395, 3.318644, 4.620327", \
+"2.629933, 2.660233, 2.719505, 2.829318, 3.045317, 3.549628, 4.852095", \
+"3.251084, 3.28135, 3.340699, 3.450386, 3.666403, 4.170661, 5.472909", \
+"4.695926, 4.726319, 4.785671, 4.895024, 5.110968, 5.615177, 6.920732", \
+"7.933764, 7.964042, 8.023336, 8.132624, 8.348557, 8.85248, 10.1542");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2562877, 0.3503802, 0.60156, 1.267011, 3.015123, 7.597136, 19.58121", \
-"0.256284, 0.3503808, 0.6015615, 1.26701, 3.015123, 7.597136, 19.58121", \
-"0.2562864, 0.3503815, 0.6015614, 1.267007, 3.015121, 7.597136, 19.58121", \
-"0.2562905, 0.3503799, 0.6015625, 1.267002, 3.015104, 7.597128, 19.58121", \
-"0.2563021, 0.3503907, 0.6015632, 1.267001, 3.015106, 7.597114, 19.58119", \
-"0.2563936, 0.3504775, 0.6015913, 1.267005, 3.015107, 7.597115, 19.58116", \
-"0.2563826, 0.3504726, 0.6015624, 1.267009, 3.015109, 7.597111, 19.58118");
+                    values ("0.2562892, 0.3504751, 0.6016044, 1.267055, 3.015124, 7.597128, 19.5812", \
+"0.2565507, 0.350581, 0.6017548, 1.267146, 3.015169, 7.597139, 19.5812", \
+"0.2564938, 0.3506557, 0.6018502, 1.267404, 3.015428, 7.597177, 19.58122", \
+"0.2565458, 0.3506445, 0.6018775, 1.267292, 3.015776, 7.597832, 19.58132", \
+"0.2564466, 0.350664, 0.601891, 1.267358, 3.015814, 7.597166, 19.58006", \
+"0.2566043, 0.3506228, 0.6019154, 1.267435, 3.015807, 7.597993, 19.58043", \
+"0.256689, 0.3507888, 0.6019229, 1.26741, 3.015653, 7.598355, 19.58392");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.1384103, 0.1545991, 0.1913172, 0.2780779, 0.5070976, 1.156099, 2.92038", \
-"0.1384176, 0.1545956, 0.191313, 0.2780802, 0.5070947, 1.156101, 2.92038", \
-"0.1384166, 0.154603, 0.1913166, 0.2780945, 0.5071038, 1.156099, 2.92038", \
-"0.1384346, 0.1546186, 0.1913291, 0.2781831, 0.507213, 1.156102, 2.920363", \
-"0.1384538, 0.154632, 0.1913373, 0.2781812, 0.5071717, 1.156147, 2.920329", \
-"0.1386582, 0.1547932, 0.191437, 0.278195, 0.5072106, 1.15617, 2.920388", \
-"0.1386868, 0.1548162, 0.1914569, 0.2782428, 0.5072385, 1.156174, 2.920334");
+                    values ("0.1384179, 0.15493, 0.1916957, 0.2785129, 0.5073091, 1.156127, 2.920386", \
+"0.1387097, 0.1549641, 0.1917909, 0.279112, 0.5078134, 1.156366, 2.920466", \
+"0.1387013, 0.1549787, 0.1918729, 0.2791193, 0.5077739, 1.157646, 2.921348", \
+"0.1387334, 0.1549641, 0.1918425, 0.2789452, 0.507844, 1.157646, 2.923807", \
+"0.1387495, 0.1549962, 0.1918912, 0.2791451, 0.5078454, 1.157229, 2.92487", \
+"0.1389352, 0.1551312, 0.1919932, 0.2789511, 0.5078427, 1.157507, 2.924885", \
+"0.1389759, 0.155196, 0.1920126, 0.2790275, 0.5077052, 1.157149, 2.92342");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_sleep") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.008960996, 0.008973449, 0.00899477, 0.009026321, 0.009077693, 0.009128745, 0.009161845", \
-"0.008958879, 0.008971293, 0.008992605, 0.009024141, 0.009075446, 0.009126494, 0.009159581", \
-"0.00893361, 0.008946015, 0.008967324, 0.008998584, 0.009049791, 0.009100825, 0.009133911", \
-"0.008850079, 0.008862493, 0.008883808, 0.008925221, 0.008963663, 0.009013472, 0.009046563", \
-"0.008745872, 0.008758286, 0.008779597, 0.008820456, 0.00886007, 0.008904184, 0.008932736", \
-"0.008652707, 0.008665082, 0.008686423, 0.008718202, 0.00875794, 0.008800273, 0.008814656", \
-"0.008558479, 0.008570885, 0.008592025, 0.008629528, 0.008669268, 0.008702943, 0.008713883");
+                    values ("0.008964763, 0.00897613, 0.008997495, 0.009028979, 0.009080388, 0.009131389, 0.009164477", \
+"0.008959099, 0.008971516, 0.008992895, 0.009024535, 0.009076038, 0.009127095, 0.009160035", \
+"0.008932848, 0.008945279, 0.008966654, 0.008998189, 0.009049681, 0.00910074, 0.009133679", \
+"0.008849283, 0.008861732, 0.00888311, 0.008925041, 0.00896592, 0.009016857, 0.009049761", \
+"0.008744544, 0.008756849, 0.008778044, 0.008819267, 0.008860176, 0.008910813, 0.008943651", \
+"0.008651046, 0.008663472, 0.008684789, 0.008716318, 0.00875679, 0.008806713, 0.00883906", \
+"0.008557173, 0.008569412, 0.008590631, 0.008628351, 0.00866893, 0.008709994, 0.008741202");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.009346765, 0.009370041, 0.009406226, 0.009438274, 0.009465226, 0.009476085, 0.009485305", \
-"0.00934209, 0.009365353, 0.009401526, 0.00943356, 0.009460428, 0.009471245, 0.009480449", \
-"0.00931633, 0.009339594, 0.009375762, 0.00940749, 0.009434135, 0.009444841, 0.00945398", \
-"0.009246965, 0.009270225, 0.009306389, 0.009356108, 0.0093625, 0.009372664, 0.009381414", \
-"0.009178818, 0.009202083, 0.009238255, 0.00928663, 0.009294144, 0.009303003, 0.009311746", \
-"0.009131092, 0.009154357, 0.009190543, 0.009222615, 0.009230321, 0.009238021, 0.009243152", \
-"0.009055043, 0.009078299, 0.009114472, 0.009158532, 0.009166282, 0.009159513, 0.009164201");
+                    values ("0.009350242, 0.009372105, 0.009408169, 0.009440321, 0.009467173, 0.009478113, 0.009487355", \
+"0.009341881, 0.009365188, 0.009401394, 0.009433552, 0.009460368, 0.009471348, 0.009480652", \
+"0.009315068, 0.009338342, 0.009374673, 0.009406628, 0.009433372, 0.009444164, 0.009453339", \
+"0.009245963, 0.009269185, 0.009305418, 0.009355706, 0.009363634, 0.009374177, 0.009383321", \
+"0.009176632, 0.009199879, 0.009235952, 0.009285197, 0.009293078, 0.009303086, 0.009312024", \
+"0.009129489, 0.009152974, 0.009189074, 0.009221154, 0.009228798, 0.009237876, 0.009246159", \
+"0.009053705, 0.009076838, 0.009113093, 0.009157237, 0.009165125, 0.009159245, 0.009166373");
                 }
             }
         }

@@ -44,14 +44,14 @@ library ("piqrit_clock_buffer_ss_n40C_1v28") {
     }
     cell ("clock_buffer") {
         area : 7.5072;
-        cell_leakage_power : 0.003320447;
+        cell_leakage_power : 0.003320457;
         leakage_power () {
             when : "!A";
-            value : 0.003319789;
+            value : 0.003319753;
         }
         leakage_power () {
             when : "A";
-            value : 0.003321106;
+            value : 0.00332116;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -75,9 +75,9 @@ library ("piqrit_clock_buffer_ss_n40C_1v28") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001353065;
-            rise_capacitance : 0.001353209;
-            fall_capacitance : 0.001352922;
+            capacitance : 0.001353044;
+            rise_capacitance : 0.001353045;
+            fall_capacitance : 0.001353042;
             max_transition : 5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,46 +96,46 @@ library ("piqrit_clock_buffer_ss_n40C_1v28") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.1325217, 0.1407086, 0.1573455, 0.192351, 0.2709871, 0.4546427, 0.8894588", \
-"0.1431782, 0.1513654, 0.1680037, 0.2030076, 0.2816925, 0.4654291, 0.9002398", \
-"0.1729718, 0.1811574, 0.1977902, 0.2327398, 0.3113615, 0.4952104, 0.9301492", \
-"0.2575598, 0.2656792, 0.2821898, 0.3169407, 0.3953643, 0.5792524, 1.014512", \
-"0.4905976, 0.499131, 0.5161421, 0.5511171, 0.6292791, 0.8130128, 1.248491", \
-"1.032716, 1.043709, 1.064136, 1.102301, 1.181553, 1.364989, 1.799779", \
-"2.273354, 2.291426, 2.323153, 2.374616, 2.46194, 2.645011, 3.078213");
+                    values ("0.1327352, 0.1409572, 0.1576047, 0.1925964, 0.2712231, 0.4548838, 0.8897035", \
+"0.1432214, 0.1514347, 0.1680949, 0.2031309, 0.2818081, 0.4655091, 0.9003092", \
+"0.1729431, 0.1811534, 0.1978115, 0.2327778, 0.3113648, 0.4952883, 0.9301553", \
+"0.2575053, 0.2656445, 0.2821704, 0.3169408, 0.3953419, 0.5794419, 1.014889", \
+"0.4904844, 0.499039, 0.5160845, 0.5510502, 0.6292013, 0.8129152, 1.2484", \
+"1.032604, 1.043603, 1.064051, 1.102306, 1.181511, 1.365199, 1.80046", \
+"2.273294, 2.291392, 2.323138, 2.374706, 2.462238, 2.644985, 3.078129");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.1956301, 0.2019748, 0.2137331, 0.2345021, 0.2718803, 0.3450552, 0.5057361", \
-"0.2064929, 0.2128427, 0.2246153, 0.2454155, 0.2828145, 0.3559828, 0.5166511", \
-"0.2372271, 0.2435685, 0.2553267, 0.2761336, 0.3135763, 0.3867629, 0.5474219", \
-"0.3252785, 0.3315823, 0.3432522, 0.3639968, 0.4015056, 0.4747253, 0.6354002", \
-"0.5775109, 0.583735, 0.5953691, 0.6161449, 0.6537762, 0.7272772, 0.8881185", \
-"1.234962, 1.243792, 1.259454, 1.285552, 1.328612, 1.406296, 1.568392", \
-"2.739063, 2.755306, 2.7833, 2.827193, 2.893189, 2.993174, 3.167048");
+                    values ("0.1958587, 0.2022004, 0.2139645, 0.2347519, 0.2721472, 0.3453142, 0.5059618", \
+"0.2065428, 0.2128909, 0.2246623, 0.2454895, 0.2829672, 0.3561302, 0.5167575", \
+"0.2371646, 0.2435084, 0.25526, 0.2761078, 0.3136193, 0.3867932, 0.5474155", \
+"0.3250651, 0.3313718, 0.343059, 0.3638142, 0.4013907, 0.4746708, 0.6353476", \
+"0.5773274, 0.5835497, 0.5951978, 0.6159731, 0.6536709, 0.7271426, 0.8879739", \
+"1.234767, 1.243604, 1.259283, 1.285361, 1.328417, 1.406241, 1.568173", \
+"2.73886, 2.755033, 2.783068, 2.826922, 2.892891, 2.992867, 3.16684");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.03074583, 0.03837737, 0.05667466, 0.1012602, 0.2106342, 0.4740987, 1.101963", \
-"0.03075261, 0.03838914, 0.05666992, 0.1012592, 0.2106342, 0.4740985, 1.101963", \
-"0.03073989, 0.038387, 0.05667795, 0.1012644, 0.2106338, 0.4740985, 1.101962", \
-"0.03078437, 0.03844552, 0.05674368, 0.1013145, 0.2106466, 0.4741017, 1.101965", \
-"0.03446078, 0.04172521, 0.05923192, 0.1025578, 0.2108886, 0.4741055, 1.101973", \
-"0.05356452, 0.05983002, 0.07523457, 0.1143004, 0.2169826, 0.4764404, 1.102641", \
-"0.1084142, 0.1147664, 0.1286031, 0.1593417, 0.24374, 0.4865865, 1.107351");
+                    values ("0.03074829, 0.03842427, 0.05673778, 0.1012852, 0.2106309, 0.4741013, 1.101963", \
+"0.03076703, 0.03842603, 0.05671339, 0.1013334, 0.2107494, 0.4741596, 1.101993", \
+"0.03076693, 0.03842088, 0.05673591, 0.1013553, 0.2107209, 0.4742553, 1.102142", \
+"0.03079668, 0.03847825, 0.05680439, 0.101399, 0.2107384, 0.4744356, 1.102354", \
+"0.03451441, 0.04178916, 0.05931648, 0.102645, 0.2110045, 0.4744189, 1.102409", \
+"0.05370227, 0.06001008, 0.07549507, 0.1146124, 0.2172527, 0.4766674, 1.102931", \
+"0.1086585, 0.1151091, 0.1291211, 0.1599986, 0.2444083, 0.4869932, 1.10813");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.03129087, 0.03467731, 0.04216535, 0.05826899, 0.09317802, 0.1744879, 0.3758845", \
-"0.03129044, 0.03467717, 0.04215855, 0.05825519, 0.09315891, 0.1744805, 0.3758831", \
-"0.03129, 0.0346789, 0.04216698, 0.05826211, 0.09314934, 0.1744723, 0.375882", \
-"0.03130361, 0.0347096, 0.04224595, 0.05838224, 0.09321718, 0.1744948, 0.3758905", \
-"0.03151094, 0.03498792, 0.04261076, 0.05872692, 0.0934307, 0.1745646, 0.3759006", \
-"0.05411599, 0.05744541, 0.06453609, 0.07892133, 0.110018, 0.1853592, 0.3795758", \
-"0.1191484, 0.1237829, 0.1329746, 0.1500973, 0.180949, 0.2436705, 0.412709");
+                    values ("0.03129089, 0.03472105, 0.04225226, 0.05838736, 0.09325807, 0.1745146, 0.3758873", \
+"0.0313271, 0.03473601, 0.04225081, 0.05839269, 0.09335803, 0.1746478, 0.3760052", \
+"0.03133006, 0.03473822, 0.04225938, 0.05840184, 0.09333114, 0.174672, 0.3762585", \
+"0.03133896, 0.03477217, 0.04232391, 0.05852409, 0.09342336, 0.17462, 0.3762184", \
+"0.03154396, 0.03504166, 0.04270603, 0.0588668, 0.09362292, 0.1747241, 0.3762812", \
+"0.05423658, 0.05759134, 0.06471929, 0.07921101, 0.1104348, 0.1857204, 0.3799263", \
+"0.119355, 0.1240765, 0.1332798, 0.1505978, 0.1816911, 0.2447438, 0.4135683");
                 }
             }
             internal_power () {
@@ -143,24 +143,24 @@ library ("piqrit_clock_buffer_ss_n40C_1v28") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.004449131, 0.00450766, 0.004591096, 0.00471433, 0.004858206, 0.004957355, 0.00500124", \
-"0.00444142, 0.004499886, 0.004583074, 0.004706021, 0.004855503, 0.004964101, 0.005007092", \
-"0.004412938, 0.004471227, 0.004553224, 0.004669277, 0.004811185, 0.004933304, 0.00499125", \
-"0.004339779, 0.004389014, 0.00445559, 0.004547833, 0.004668332, 0.00479867, 0.00489616", \
-"0.004216183, 0.004256999, 0.004312069, 0.00438702, 0.004487029, 0.004609063, 0.004729151", \
-"0.004106169, 0.004140709, 0.004186764, 0.004247436, 0.004327376, 0.004430961, 0.004551103", \
-"0.004014613, 0.004043776, 0.004083142, 0.004133014, 0.004197146, 0.004279986, 0.004382303");
+                    values ("0.004457724, 0.004515265, 0.004598375, 0.004721202, 0.004865322, 0.004965375, 0.005009601", \
+"0.004444425, 0.004502376, 0.004585249, 0.004708324, 0.004857985, 0.004967459, 0.005010934", \
+"0.004414146, 0.004471862, 0.004553711, 0.00466961, 0.004811635, 0.00493407, 0.004992482", \
+"0.004339785, 0.004388676, 0.004455391, 0.004547878, 0.004668932, 0.004800514, 0.004899419", \
+"0.004214533, 0.004255099, 0.004310134, 0.004384895, 0.004484848, 0.004608591, 0.004732795", \
+"0.004105281, 0.004139752, 0.00418567, 0.004246538, 0.004326487, 0.004428532, 0.004550156", \
+"0.00401502, 0.004044037, 0.004083267, 0.004133891, 0.00419807, 0.004279189, 0.004380492");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.006194734, 0.006278943, 0.006413294, 0.006578265, 0.006703382, 0.006764268, 0.006788783", \
-"0.006179807, 0.006264625, 0.006401272, 0.006571504, 0.006702137, 0.006761823, 0.006782271", \
-"0.0061465, 0.006230476, 0.006363856, 0.006533829, 0.00667448, 0.006740063, 0.006757622", \
-"0.006095669, 0.006172665, 0.00628822, 0.006435805, 0.006581636, 0.006673114, 0.006706226", \
-"0.005988252, 0.006046595, 0.006136602, 0.00626113, 0.006410441, 0.006547468, 0.006628157", \
-"0.005877134, 0.005925338, 0.005998185, 0.006101306, 0.006234414, 0.006384554, 0.006515485", \
-"0.005778972, 0.005818577, 0.005879508, 0.005963498, 0.006073614, 0.00620851, 0.00635546");
+                    values ("0.006202126, 0.006285587, 0.006420657, 0.006586903, 0.006713232, 0.006773427, 0.006796982", \
+"0.006181626, 0.006266312, 0.006402316, 0.006573684, 0.006707072, 0.006767345, 0.006786513", \
+"0.006146249, 0.006229913, 0.006363308, 0.006534003, 0.006676885, 0.006743013, 0.006759688", \
+"0.006094125, 0.006170531, 0.006285931, 0.006433577, 0.006580306, 0.006674079, 0.006707821", \
+"0.005986971, 0.006045386, 0.006134941, 0.006260038, 0.006409995, 0.006547153, 0.006629149", \
+"0.005875927, 0.005923596, 0.005997252, 0.006100605, 0.006234637, 0.00638445, 0.006514037", \
+"0.005777979, 0.005817257, 0.005877595, 0.005962136, 0.006073299, 0.006209021, 0.006354968");
                 }
             }
         }

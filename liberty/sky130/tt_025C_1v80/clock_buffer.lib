@@ -47,11 +47,11 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
         cell_leakage_power : 0.5782149;
         leakage_power () {
             when : "!A";
-            value : 0.7691558;
+            value : 0.7691559;
         }
         leakage_power () {
             when : "A";
-            value : 0.387274;
+            value : 0.3872738;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -75,9 +75,9 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001608297;
-            rise_capacitance : 0.001608492;
-            fall_capacitance : 0.001608102;
+            capacitance : 0.001608292;
+            rise_capacitance : 0.001608293;
+            fall_capacitance : 0.001608292;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,46 +96,46 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0486309, 0.0520387, 0.0590106, 0.07335104, 0.105926, 0.1881333, 0.401931", \
-"0.05321564, 0.05662323, 0.06359237, 0.07791946, 0.1104895, 0.1927114, 0.4065152", \
-"0.064249, 0.06764906, 0.07459031, 0.08884679, 0.1213644, 0.2036325, 0.4174917", \
-"0.08722791, 0.09101129, 0.09838548, 0.1128812, 0.1453335, 0.227605, 0.4415539", \
-"0.1186055, 0.1235172, 0.1328545, 0.1493049, 0.1826096, 0.264946, 0.4788683", \
-"0.1578329, 0.1639472, 0.1761118, 0.1970891, 0.2333728, 0.315743, 0.5297891", \
-"0.2033867, 0.2107001, 0.2260767, 0.254134, 0.2996657, 0.3851938, 0.5992466");
+                    values ("0.04865255, 0.0520696, 0.05905367, 0.07339464, 0.1059716, 0.1881652, 0.4019565", \
+"0.05322133, 0.0566376, 0.06361945, 0.07794766, 0.1105145, 0.1927676, 0.4065408", \
+"0.06424772, 0.06765471, 0.07461006, 0.08886926, 0.1213877, 0.2037491, 0.4176056", \
+"0.08721702, 0.0910088, 0.09839839, 0.1128996, 0.1453568, 0.2277208, 0.4419386", \
+"0.1185902, 0.1234976, 0.1328476, 0.1493398, 0.1826426, 0.2649502, 0.4789838", \
+"0.157861, 0.1639723, 0.176133, 0.197145, 0.2334694, 0.3157627, 0.5298514", \
+"0.2033817, 0.2106849, 0.2260675, 0.2541512, 0.2997563, 0.385255, 0.5995008");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.05612343, 0.05953096, 0.06645096, 0.07968567, 0.1060014, 0.166295, 0.3202489", \
-"0.06095722, 0.06435895, 0.07126774, 0.08449114, 0.1108144, 0.1711181, 0.3250763", \
-"0.07267811, 0.07606672, 0.08293732, 0.09610669, 0.1224392, 0.1827884, 0.3367777", \
-"0.09932559, 0.1028655, 0.1098938, 0.1231565, 0.1496069, 0.2100843, 0.3641547", \
-"0.1400015, 0.1444296, 0.1531437, 0.1686528, 0.1971703, 0.2588192, 0.4128728", \
-"0.1935641, 0.1991095, 0.2102498, 0.2301553, 0.2633944, 0.3276675, 0.482578", \
-"0.2643706, 0.2711623, 0.2850426, 0.3105506, 0.3530107, 0.4243772, 0.5803597");
+                    values ("0.05614615, 0.05955417, 0.06648232, 0.07972993, 0.1060491, 0.1663245, 0.3202611", \
+"0.06095785, 0.0643639, 0.07127854, 0.08452127, 0.1108402, 0.1711275, 0.3250779", \
+"0.07267895, 0.076074, 0.08294834, 0.09614405, 0.1224728, 0.1828052, 0.3368381", \
+"0.09932197, 0.1028661, 0.1098857, 0.1231734, 0.1496281, 0.2100849, 0.364238", \
+"0.139986, 0.1444223, 0.1531302, 0.168652, 0.1972148, 0.2588211, 0.4128553", \
+"0.1935065, 0.1990735, 0.2102333, 0.2301223, 0.2634268, 0.3277071, 0.4825607", \
+"0.2643271, 0.2711125, 0.28501, 0.3105019, 0.3530271, 0.4244537, 0.5803475");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01160611, 0.01416401, 0.02027951, 0.03616997, 0.08027466, 0.2000032, 0.5147477", \
-"0.01161155, 0.0141469, 0.02028462, 0.03617033, 0.08027712, 0.2000028, 0.5147478", \
-"0.01161458, 0.01415624, 0.02031038, 0.03620584, 0.08029049, 0.200004, 0.5147477", \
-"0.0139595, 0.01640481, 0.02210621, 0.03719828, 0.08052696, 0.2000177, 0.5147509", \
-"0.01924, 0.02231419, 0.02826793, 0.04192485, 0.08265781, 0.2004985, 0.5147678", \
-"0.02678792, 0.03086426, 0.03868911, 0.0525323, 0.08849079, 0.2019782, 0.5154199", \
-"0.0390622, 0.04396638, 0.0545408, 0.07267196, 0.1060516, 0.2088852, 0.5173474");
+                    values ("0.0115664, 0.01415571, 0.02031926, 0.03622346, 0.08032636, 0.2000371, 0.5147546", \
+"0.01157164, 0.01415865, 0.02032466, 0.03622467, 0.0803473, 0.2002197, 0.5147863", \
+"0.01158159, 0.01416923, 0.02035271, 0.03624354, 0.08038676, 0.2003245, 0.5151468", \
+"0.01393982, 0.01640675, 0.02215198, 0.03726695, 0.08062154, 0.2003424, 0.5156489", \
+"0.01924221, 0.02234436, 0.02835267, 0.0420685, 0.08279822, 0.2007894, 0.5153936", \
+"0.02681624, 0.03091107, 0.03875895, 0.05279339, 0.08869846, 0.2022261, 0.5161073", \
+"0.03910033, 0.04404646, 0.05467719, 0.07290605, 0.1064979, 0.2091398, 0.5182583");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0104064, 0.01278101, 0.01777184, 0.02877801, 0.05603333, 0.1298574, 0.3290083", \
-"0.01040493, 0.01278379, 0.01777522, 0.0287867, 0.05603674, 0.1298579, 0.3290083", \
-"0.01040964, 0.01279785, 0.01781466, 0.02884078, 0.0560624, 0.1298621, 0.3290084", \
-"0.01158181, 0.01391843, 0.01875285, 0.02945235, 0.05634257, 0.1299342, 0.3290176", \
-"0.01653286, 0.01925053, 0.02458734, 0.03506005, 0.06053847, 0.1316996, 0.3291644", \
-"0.02469574, 0.02792304, 0.03454903, 0.04637926, 0.07009285, 0.1369433, 0.3313614", \
-"0.03724096, 0.04083053, 0.04876535, 0.06383246, 0.08936902, 0.1494042, 0.3351635");
+                    values ("0.01038781, 0.01278033, 0.01780719, 0.02884496, 0.05609954, 0.1299081, 0.3290425", \
+"0.01039212, 0.0127828, 0.01781329, 0.02885051, 0.05609683, 0.1299123, 0.3291762", \
+"0.01039543, 0.01279245, 0.01783865, 0.02888864, 0.05613003, 0.1299238, 0.3292639", \
+"0.01157502, 0.01391399, 0.01878049, 0.02952738, 0.05640258, 0.1299821, 0.3292879", \
+"0.01653596, 0.01927203, 0.02463974, 0.03515578, 0.06067227, 0.1317494, 0.329378", \
+"0.02472663, 0.02797222, 0.03462609, 0.04650828, 0.07025998, 0.1370793, 0.3314438", \
+"0.03730098, 0.04092439, 0.04887934, 0.06399308, 0.089706, 0.1496195, 0.3355245");
                 }
             }
             internal_power () {
@@ -143,24 +143,24 @@ library ("piqrit_clock_buffer_tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.009823713, 0.009891565, 0.01008828, 0.01053325, 0.011112, 0.01150064, 0.01167469", \
-"0.00969153, 0.009759081, 0.009953961, 0.01038694, 0.01096134, 0.01136367, 0.01154256", \
-"0.009515659, 0.009576681, 0.009746014, 0.01011326, 0.01064415, 0.01109276, 0.01132112", \
-"0.009553182, 0.009560071, 0.009618414, 0.00983131, 0.01025471, 0.01073866, 0.01106512", \
-"0.01006753, 0.01000946, 0.009953212, 0.009980132, 0.010216, 0.01064391, 0.0110445", \
-"0.01180511, 0.01164469, 0.01144094, 0.01125001, 0.01121236, 0.01144221, 0.01182089", \
-"0.01694118, 0.01659336, 0.01613558, 0.0156479, 0.01521702, 0.0150571, 0.01522558");
+                    values ("0.009834264, 0.009902287, 0.0100982, 0.01054157, 0.0111202, 0.01150835, 0.01168239", \
+"0.009698363, 0.00976544, 0.009959649, 0.01039101, 0.01096527, 0.01136743, 0.01154678", \
+"0.009521101, 0.009581529, 0.009749387, 0.01011493, 0.01064512, 0.01109398, 0.01132303", \
+"0.009558892, 0.00956595, 0.009625465, 0.009835666, 0.01025768, 0.01074564, 0.01107292", \
+"0.01007475, 0.01001694, 0.009961865, 0.009987613, 0.01022028, 0.01064464, 0.01103935", \
+"0.01181624, 0.01165544, 0.01145356, 0.01126489, 0.01122301, 0.01144819, 0.01181877", \
+"0.01695421, 0.01660656, 0.01614972, 0.01566432, 0.01523657, 0.01507074, 0.01523805");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01352944, 0.01366007, 0.01402267, 0.01468589, 0.01533145, 0.01569432, 0.01585037", \
-"0.01341068, 0.01353896, 0.01389297, 0.01454186, 0.01519247, 0.01556611, 0.01572666", \
-"0.01328264, 0.01339696, 0.01370701, 0.01428808, 0.01494261, 0.01537154, 0.01557025", \
-"0.01327689, 0.01332975, 0.01352992, 0.01398359, 0.01463249, 0.01518351, 0.01548583", \
-"0.01400329, 0.01390299, 0.01391342, 0.01417424, 0.01471532, 0.01533368, 0.01576309", \
-"0.0163543, 0.01601806, 0.01565703, 0.01560511, 0.01592607, 0.01649002, 0.01700697", \
-"0.02212069, 0.02155396, 0.02066487, 0.01997925, 0.01991006, 0.02026395, 0.02077189");
+                    values ("0.01353696, 0.01366896, 0.01403286, 0.01469754, 0.01534363, 0.01570409, 0.01585864", \
+"0.01341714, 0.0135456, 0.01389973, 0.0145488, 0.0151998, 0.01557152, 0.01573095", \
+"0.01328733, 0.01340214, 0.01371154, 0.01429306, 0.01494657, 0.0153749, 0.01557273", \
+"0.01328246, 0.01333568, 0.01353568, 0.01399047, 0.01463844, 0.01518762, 0.01548997", \
+"0.01400971, 0.01390935, 0.01392115, 0.01418183, 0.0147227, 0.01533922, 0.01576465", \
+"0.01635843, 0.01602452, 0.01566637, 0.01561621, 0.01593695, 0.01649936, 0.01701145", \
+"0.02212792, 0.02155996, 0.02067323, 0.01999378, 0.01992616, 0.02028232, 0.02078601");
                 }
             }
         }

@@ -58,30 +58,30 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.05795212;
+        cell_leakage_power : 0.05795156;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.0519218;
+            value : 0.05192234;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
-            value : 0.06414122;
+            value : 0.06414118;
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.06362759;
+            value : 0.06362761;
         }
         leakage_power () {
             when : "D&!GATE&Q";
-            value : 0.05194239;
+            value : 0.05194256;
         }
         leakage_power () {
             when : "D&!GATE&!Q";
-            value : 0.07099039;
+            value : 0.07098918;
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.04508934;
+            value : 0.04508646;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -109,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.002132307;
-            rise_capacitance : 0.002132287;
-            fall_capacitance : 0.002132327;
+            capacitance : 0.002132288;
+            rise_capacitance : 0.002132291;
+            fall_capacitance : 0.002132285;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -121,16 +121,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("0.1087804, 0.1248597, 0.0408403", \
-"0.0754346, 0.09183785, 0.00958911", \
-"-0.04242487, -0.03096973, -0.08986534");
+                    values ("0.1087746, 0.1248525, 0.04081001", \
+"0.07542812, 0.09183041, 0.009558592", \
+"-0.04243206, -0.03097917, -0.08919101");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("0.02018994, 0.06301134, 0.3307188", \
-"-0.02613053, 0.01776397, 0.2839135", \
-"-0.3044026, -0.262414, -0.004241953");
+                    values ("0.02018609, 0.06300735, 0.3307199", \
+"-0.02613467, 0.01775972, 0.2839153", \
+"-0.3044069, -0.2624197, -0.004240574");
                 }
             }
             timing () {
@@ -139,47 +139,47 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.1038205, -0.1207879, -0.03440442", \
-"-0.06937603, -0.08643308, 0.0006140298", \
-"0.1220936, 0.1049961, 0.1942622");
+                    values ("-0.1038146, -0.1207806, -0.03437407", \
+"-0.06987439, -0.08642559, -0.0002056303", \
+"0.122101, 0.1050057, 0.1935884");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.01537973, -0.05948804, -0.3273367", \
-"0.03105457, -0.01359979, -0.2803483", \
-"0.3132764, 0.2692776, 0.00714556");
+                    values ("-0.01537586, -0.05948403, -0.3273378", \
+"0.03105872, -0.01359552, -0.2803501", \
+"0.3132807, 0.2692833, 0.007144179");
                 }
             }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.002567058, 0.002360344, 0.002144674, 0.002094272, 0.002545504, 0.004371277, 0.009679058");
+                    values ("0.002566496, 0.002361707, 0.002146911, 0.002097678, 0.002548028, 0.004376209, 0.009700103");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01014196, 0.009891911, 0.009771845, 0.009874333, 0.01043483, 0.01219678, 0.01712275");
+                    values ("0.01014326, 0.009894116, 0.009773551, 0.009877795, 0.01044215, 0.01221004, 0.01714795");
                 }
             }
             internal_power () {
                 when : "!GATE&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.002756623, 0.002549582, 0.002334968, 0.002285032, 0.002729883, 0.004548225, 0.009843942");
+                    values ("0.002756114, 0.002550909, 0.002337618, 0.002286803, 0.002731418, 0.004552538, 0.009863734");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.009822725, 0.00957232, 0.009456465, 0.00956303, 0.0101369, 0.0119064, 0.0168609");
+                    values ("0.009823576, 0.009574647, 0.009459279, 0.0095675, 0.01014451, 0.01191946, 0.01688638");
                 }
             }
         }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.002070686;
-            rise_capacitance : 0.002070609;
-            fall_capacitance : 0.002070762;
+            capacitance : 0.002070579;
+            rise_capacitance : 0.002070573;
+            fall_capacitance : 0.002070584;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -195,22 +195,22 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01230391, 0.01211791, 0.01176888, 0.01154389, 0.01181173, 0.01338473, 0.01843");
+                    values ("0.01230258, 0.01211854, 0.01177353, 0.01154925, 0.01181686, 0.01339397, 0.01845141");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.02170722, 0.0214331, 0.02122126, 0.02111234, 0.02152348, 0.02319746, 0.02803722");
+                    values ("0.02170818, 0.0214353, 0.02122316, 0.0211181, 0.02153422, 0.02321356, 0.02805709");
                 }
             }
             internal_power () {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01249376, 0.01232461, 0.01201193, 0.01177764, 0.01202931, 0.01356264, 0.01855382");
+                    values ("0.01249381, 0.01232614, 0.01201683, 0.01178283, 0.01203502, 0.01357064, 0.0185733");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.02142566, 0.02114783, 0.02091121, 0.02082961, 0.02124785, 0.02294442, 0.02782683");
+                    values ("0.02142748, 0.02115055, 0.02091317, 0.02083479, 0.02125712, 0.02295764, 0.02784491");
                 }
             }
         }
@@ -228,46 +228,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1742738, 0.1790867, 0.1910694, 0.2231829, 0.3104917, 0.5484165, 1.199634", \
-"0.1776814, 0.1824943, 0.1944771, 0.2265905, 0.3138993, 0.551824, 1.203042", \
-"0.1844463, 0.1892591, 0.201242, 0.2333628, 0.320685, 0.5586088, 1.209826", \
-"0.1910552, 0.1958681, 0.2078508, 0.2399697, 0.3273148, 0.5652948, 1.216511", \
-"0.1917555, 0.1965688, 0.2085513, 0.2406697, 0.3280085, 0.5661133, 1.217486", \
-"0.1737817, 0.1785953, 0.1905785, 0.2226959, 0.3100288, 0.5481071, 1.200089", \
-"0.10496, 0.1097807, 0.1217652, 0.1538776, 0.2412016, 0.4792569, 1.131133");
+                    values ("0.1742711, 0.1791025, 0.1910806, 0.2232048, 0.3105, 0.5484226, 1.199636", \
+"0.177699, 0.1825137, 0.194491, 0.2266119, 0.3139139, 0.5518408, 1.203053", \
+"0.1844588, 0.189272, 0.2012497, 0.233371, 0.3206732, 0.5586129, 1.209818", \
+"0.1910732, 0.1958865, 0.2078636, 0.2399846, 0.3272883, 0.5652957, 1.216603", \
+"0.1917761, 0.1965909, 0.2085646, 0.2406757, 0.3279919, 0.5659625, 1.217918", \
+"0.1737967, 0.1786187, 0.190599, 0.2227167, 0.3100223, 0.5479513, 1.200101", \
+"0.1050215, 0.1098419, 0.1218241, 0.1539542, 0.2412448, 0.4792202, 1.130529");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1225842, 0.1261504, 0.1338206, 0.1499359, 0.1873595, 0.2861191, 0.5565439", \
-"0.127417, 0.1309836, 0.1386536, 0.1547689, 0.1921904, 0.2909496, 0.5613808", \
-"0.1401034, 0.1436698, 0.1513407, 0.1674626, 0.2048908, 0.303647, 0.5740925", \
-"0.1673175, 0.1708841, 0.1785544, 0.1946757, 0.2321267, 0.330935, 0.6014136", \
-"0.2129076, 0.2164758, 0.2241496, 0.2402737, 0.2777223, 0.3766788, 0.6473608", \
-"0.2914219, 0.2949952, 0.3026753, 0.3188088, 0.3562065, 0.4551438, 0.7266205", \
-"0.4401615, 0.4437498, 0.4514557, 0.4676201, 0.5050354, 0.6038934, 0.8751685");
+                    values ("0.1225839, 0.1261683, 0.1338456, 0.1499693, 0.1873851, 0.2861412, 0.5565645", \
+"0.1274302, 0.1309979, 0.1386778, 0.1548013, 0.192216, 0.2909812, 0.5614045", \
+"0.1401189, 0.1436902, 0.1513675, 0.167492, 0.2049003, 0.3036565, 0.5741273", \
+"0.1673295, 0.170897, 0.1785778, 0.1947022, 0.2321082, 0.3308667, 0.6014547", \
+"0.2129266, 0.216498, 0.22418, 0.2403053, 0.2777124, 0.3764914, 0.6471553", \
+"0.2914238, 0.2950012, 0.302704, 0.3188409, 0.3562043, 0.4549707, 0.7255816", \
+"0.4401648, 0.4437504, 0.4514636, 0.4676532, 0.5050391, 0.6037679, 0.8744839");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01607332, 0.02082209, 0.03556758, 0.07952649, 0.2017201, 0.5373728, 1.45867", \
-"0.01607354, 0.0208219, 0.03556767, 0.07952648, 0.2017201, 0.5373728, 1.45867", \
-"0.01607041, 0.0208232, 0.03556656, 0.07952763, 0.2017215, 0.5373731, 1.45867", \
-"0.01607389, 0.02082218, 0.03556778, 0.07952733, 0.2017239, 0.537374, 1.45867", \
-"0.01607944, 0.02082623, 0.03556973, 0.07952804, 0.201724, 0.5373804, 1.458673", \
-"0.01608153, 0.02082758, 0.03557042, 0.07952812, 0.2017239, 0.5373772, 1.45869", \
-"0.01612547, 0.02086278, 0.0355854, 0.0795306, 0.2017249, 0.5373832, 1.458691");
+                    values ("0.01607262, 0.02085364, 0.03561051, 0.07961184, 0.2017673, 0.5373898, 1.458675", \
+"0.01611003, 0.02084741, 0.03561027, 0.07959643, 0.2018424, 0.5374281, 1.458703", \
+"0.0161101, 0.0208569, 0.0356034, 0.07959886, 0.2018953, 0.5378574, 1.458835", \
+"0.01610421, 0.02085374, 0.03559832, 0.07959427, 0.2018911, 0.5380239, 1.459425", \
+"0.01611591, 0.02085817, 0.035604, 0.07961153, 0.2018885, 0.5379427, 1.460787", \
+"0.01611432, 0.02085546, 0.03560564, 0.07960072, 0.2018967, 0.5378276, 1.46085", \
+"0.01615908, 0.02089877, 0.03561496, 0.07959838, 0.2019003, 0.5379884, 1.460141");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01123979, 0.01376231, 0.01981021, 0.03529017, 0.07919024, 0.2059928, 0.5577419", \
-"0.01124028, 0.01376259, 0.01981, 0.03529033, 0.07919023, 0.2059928, 0.5577419", \
-"0.01124032, 0.01376243, 0.01981022, 0.03529431, 0.07919262, 0.2059931, 0.5577421", \
-"0.01124178, 0.01376421, 0.01981174, 0.03529403, 0.07919655, 0.2059953, 0.5577435", \
-"0.01125723, 0.01377953, 0.01982446, 0.03530176, 0.07919976, 0.2059997, 0.5577519", \
-"0.01129379, 0.01381581, 0.01985705, 0.03532249, 0.07920505, 0.206, 0.5577831", \
-"0.01140336, 0.01392487, 0.01995409, 0.03538678, 0.07922851, 0.2060021, 0.5577744");
+                    values ("0.01123963, 0.01378254, 0.01983936, 0.03532474, 0.07921515, 0.2060109, 0.5577492", \
+"0.01125109, 0.01378353, 0.01983961, 0.03532641, 0.07921581, 0.2060819, 0.5577807", \
+"0.01125354, 0.01378247, 0.01983951, 0.03532793, 0.07921568, 0.2060888, 0.5579391", \
+"0.01125424, 0.01378702, 0.01984101, 0.0353273, 0.07921645, 0.2060872, 0.5581511", \
+"0.01127137, 0.01379842, 0.01985548, 0.03533411, 0.07921792, 0.206061, 0.5580676", \
+"0.01130773, 0.01383122, 0.01988862, 0.03535604, 0.0792254, 0.2060236, 0.5579887", \
+"0.01141615, 0.01394365, 0.01998931, 0.03541727, 0.0792504, 0.2060994, 0.5580075");
                 }
             }
             internal_power () {
@@ -275,24 +275,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.02748904, 0.02753036, 0.02764075, 0.02787439, 0.02824058, 0.02857308, 0.02875755", \
-"0.02724492, 0.02728624, 0.02739663, 0.02763027, 0.02799625, 0.02832867, 0.02851314", \
-"0.02696174, 0.02700306, 0.02711345, 0.02734758, 0.02771429, 0.02804639, 0.02823069", \
-"0.02685016, 0.02689147, 0.02700185, 0.02723576, 0.02760198, 0.02793673, 0.02812049", \
-"0.02725362, 0.02729469, 0.02740479, 0.02763871, 0.02800264, 0.02834593, 0.02854054", \
-"0.02904078, 0.02908181, 0.029192, 0.02942582, 0.02977596, 0.03011571, 0.03035944", \
-"0.03429738, 0.0343378, 0.0344468, 0.03467881, 0.03502733, 0.03535604, 0.03559954");
+                    values ("0.02748926, 0.02753486, 0.02764514, 0.02787684, 0.02824177, 0.02857416, 0.02875939", \
+"0.02725136, 0.02729289, 0.02740313, 0.02763501, 0.02799933, 0.02833169, 0.02851694", \
+"0.02696937, 0.02701112, 0.02712104, 0.0273534, 0.02771732, 0.02804934, 0.02823444", \
+"0.02685687, 0.02689816, 0.02700862, 0.02724053, 0.02760357, 0.02793556, 0.02812015", \
+"0.02725918, 0.02730111, 0.02741119, 0.02764314, 0.02800369, 0.02833431, 0.02851925", \
+"0.02904646, 0.0290888, 0.02919905, 0.02943104, 0.02977791, 0.03010633, 0.03029122", \
+"0.03430264, 0.03434434, 0.03445473, 0.03468686, 0.0350328, 0.03535162, 0.03553738");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.03460623, 0.0347244, 0.03495004, 0.03520874, 0.03541799, 0.03553334, 0.03563874", \
-"0.0343491, 0.03446728, 0.03469291, 0.03495162, 0.03515992, 0.03527502, 0.03538452", \
-"0.03420051, 0.03431867, 0.03454439, 0.03480446, 0.03500965, 0.03512391, 0.03524226", \
-"0.03424023, 0.03435826, 0.03458362, 0.03484267, 0.03504735, 0.03516209, 0.03529467", \
-"0.03474549, 0.03486239, 0.03508645, 0.03534595, 0.03554748, 0.03567623, 0.03583851", \
-"0.03647889, 0.03659373, 0.036815, 0.037075, 0.03724789, 0.03736907, 0.03758976", \
-"0.04141564, 0.04152513, 0.0417406, 0.04200282, 0.04218423, 0.04227973, 0.04242001");
+                    values ("0.03460707, 0.03472842, 0.03495399, 0.03521208, 0.03542117, 0.03553658, 0.03564198", \
+"0.03435426, 0.03447193, 0.03469741, 0.03495565, 0.03516361, 0.03527861, 0.035388", \
+"0.03420633, 0.03432441, 0.03454967, 0.03480802, 0.03501413, 0.03512815, 0.03524599", \
+"0.03424867, 0.03436611, 0.03459144, 0.03484985, 0.03505223, 0.03516495, 0.03529613", \
+"0.03475595, 0.0348741, 0.03509857, 0.0353566, 0.0355553, 0.03566447, 0.03580135", \
+"0.03648449, 0.03660069, 0.0368262, 0.03709108, 0.03726098, 0.03736676, 0.03748384", \
+"0.04142027, 0.0415302, 0.04174624, 0.04201496, 0.04220745, 0.04229073, 0.04236655");
                 }
             }
             timing () {
@@ -302,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1567305, 0.1615471, 0.1735444, 0.2056712, 0.2930353, 0.530975, 1.182172", \
-"0.1603086, 0.1651253, 0.1771226, 0.2092494, 0.2966122, 0.5345508, 1.185747", \
-"0.1683367, 0.1731531, 0.1851504, 0.2172756, 0.3046273, 0.5425633, 1.193759", \
-"0.1808057, 0.1856213, 0.1976186, 0.2297447, 0.3170886, 0.5550106, 1.206213", \
-"0.1920287, 0.1968467, 0.2088434, 0.2409668, 0.3283017, 0.5661686, 1.217131", \
-"0.1917259, 0.1965486, 0.2085464, 0.2406635, 0.3279988, 0.5658381, 1.216548", \
-"0.1533037, 0.1581698, 0.1701738, 0.2022243, 0.2894665, 0.527289, 1.177521");
+                    values ("0.1567309, 0.1615666, 0.1735608, 0.2056927, 0.2930423, 0.5309813, 1.182173", \
+"0.1603214, 0.1651408, 0.1771358, 0.209269, 0.2966236, 0.5345659, 1.185748", \
+"0.1683464, 0.1731663, 0.1851602, 0.2172911, 0.3046485, 0.5426288, 1.193796", \
+"0.1808241, 0.1856436, 0.1976384, 0.2297685, 0.3171205, 0.5550702, 1.206339", \
+"0.1920543, 0.1968785, 0.2088724, 0.2409936, 0.3283363, 0.5663305, 1.217927", \
+"0.191756, 0.1965847, 0.2085901, 0.2407104, 0.3280455, 0.5659687, 1.217433", \
+"0.1533, 0.1581729, 0.1701696, 0.2022813, 0.2895518, 0.5275189, 1.178757");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1487673, 0.1523849, 0.1601083, 0.1762565, 0.2136291, 0.3123356, 0.5828741", \
-"0.1524185, 0.1560363, 0.1637591, 0.1799075, 0.2172796, 0.3159858, 0.586524", \
-"0.160783, 0.1644012, 0.1721243, 0.1882791, 0.2256621, 0.3243665, 0.5949041", \
-"0.173193, 0.1768115, 0.1845343, 0.2006889, 0.2381101, 0.33689, 0.6074265", \
-"0.1833257, 0.186944, 0.1946668, 0.210826, 0.2482505, 0.3472536, 0.6180591", \
-"0.1791185, 0.1827365, 0.1904607, 0.2066267, 0.2440382, 0.3429976, 0.6147732", \
-"0.1278845, 0.1315077, 0.1392393, 0.1553956, 0.1928235, 0.2917474, 0.563308");
+                    values ("0.1487662, 0.1524036, 0.1601313, 0.1762915, 0.2136635, 0.3123633, 0.5828988", \
+"0.1524357, 0.1560516, 0.1637794, 0.1799407, 0.2173109, 0.3160267, 0.5865531", \
+"0.1608028, 0.1644184, 0.1721466, 0.188307, 0.2256772, 0.3244016, 0.5949467", \
+"0.1732181, 0.1768358, 0.1845619, 0.2007236, 0.2380927, 0.3368136, 0.6074712", \
+"0.1833667, 0.1869831, 0.1947121, 0.2108755, 0.2482377, 0.3469479, 0.6177451", \
+"0.1791548, 0.1827779, 0.1905084, 0.2066683, 0.2440397, 0.3427691, 0.6132955", \
+"0.1279208, 0.1315433, 0.1392814, 0.1554495, 0.1928225, 0.2915558, 0.5621408");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01599331, 0.02078737, 0.03556451, 0.07952276, 0.2017176, 0.5373725, 1.45867", \
-"0.01599149, 0.02078677, 0.03556398, 0.0795224, 0.2017178, 0.5373725, 1.45867", \
-"0.01598974, 0.02078409, 0.03556345, 0.07952286, 0.2017182, 0.537373, 1.45867", \
-"0.01598105, 0.02078261, 0.0355609, 0.07952342, 0.2017211, 0.537374, 1.45867", \
-"0.01599802, 0.02079408, 0.03556586, 0.0795235, 0.2017217, 0.53738, 1.458672", \
-"0.01603356, 0.02081834, 0.03557831, 0.07952385, 0.2017214, 0.5373797, 1.458682", \
-"0.0163118, 0.02103989, 0.03567236, 0.07954264, 0.2017254, 0.5373842, 1.458693");
+                    values ("0.01599084, 0.0208135, 0.03558766, 0.07962551, 0.2017652, 0.5373903, 1.458677", \
+"0.01601554, 0.02081102, 0.03559905, 0.0796224, 0.2018346, 0.5374694, 1.458701", \
+"0.01601317, 0.02081251, 0.03560414, 0.07962268, 0.2019078, 0.5378823, 1.458843", \
+"0.01600905, 0.02080949, 0.03558887, 0.07962248, 0.2018841, 0.537845, 1.459689", \
+"0.01602416, 0.0208169, 0.03559375, 0.07956441, 0.2019208, 0.5379708, 1.460866", \
+"0.01605407, 0.02084382, 0.03561867, 0.07960602, 0.201864, 0.537925, 1.460964", \
+"0.01633344, 0.02106176, 0.03571773, 0.07961733, 0.2019119, 0.5378419, 1.459923");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01149622, 0.01399459, 0.01995973, 0.0353632, 0.07921026, 0.205994, 0.5577419", \
-"0.01150059, 0.01399205, 0.01996118, 0.03536265, 0.0792103, 0.2059939, 0.5577419", \
-"0.01149867, 0.01399419, 0.0199593, 0.03536761, 0.07921276, 0.2059944, 0.5577421", \
-"0.01150085, 0.01399307, 0.019961, 0.03536559, 0.07921617, 0.2059945, 0.5577436", \
-"0.01150124, 0.0139945, 0.01996123, 0.03536834, 0.07921772, 0.2059993, 0.5577519", \
-"0.01150476, 0.01400077, 0.01996553, 0.03537103, 0.07921726, 0.2059962, 0.5577652", \
-"0.01153287, 0.01402978, 0.01998994, 0.03538744, 0.07922591, 0.205997, 0.5577737");
+                    values ("0.01149901, 0.01399944, 0.01998771, 0.03539445, 0.07922499, 0.2060127, 0.5577497", \
+"0.01149887, 0.0140011, 0.01998231, 0.0353966, 0.07923137, 0.2060638, 0.5577739", \
+"0.01150192, 0.01400059, 0.01998606, 0.03539563, 0.07923161, 0.2060517, 0.5579284", \
+"0.01149972, 0.01400166, 0.01998168, 0.0353998, 0.07923187, 0.2060899, 0.5581036", \
+"0.01150057, 0.01400001, 0.01998797, 0.03539519, 0.07923541, 0.2060821, 0.558169", \
+"0.01150604, 0.01400728, 0.01999136, 0.03540076, 0.079237, 0.2060606, 0.5580501", \
+"0.01153593, 0.01403404, 0.02001736, 0.03541405, 0.07924558, 0.2060897, 0.557966");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.0350922, 0.03513529, 0.03524906, 0.03548801, 0.03585918, 0.03618785, 0.03636261", \
-"0.03490757, 0.03495067, 0.03506446, 0.03530345, 0.03567442, 0.03600304, 0.03617785", \
-"0.03451541, 0.03455856, 0.03467244, 0.03491152, 0.03528167, 0.0356102, 0.03578524", \
-"0.03420865, 0.03425186, 0.03436586, 0.03460546, 0.03497623, 0.03530687, 0.03548244", \
-"0.03441652, 0.03445921, 0.03457291, 0.03481187, 0.03517726, 0.0355057, 0.03566484", \
-"0.03597209, 0.03601405, 0.03612651, 0.03636259, 0.0367205, 0.03704303, 0.03720602", \
-"0.04121416, 0.04125178, 0.04135517, 0.04157591, 0.04191276, 0.04223474, 0.04238792");
+                    values ("0.0350917, 0.03514045, 0.03525414, 0.03549156, 0.03586147, 0.03619076, 0.03636587", \
+"0.03491337, 0.03495699, 0.03507029, 0.0353077, 0.03567773, 0.03600622, 0.03618131", \
+"0.03452503, 0.03456841, 0.03468239, 0.03491964, 0.03528938, 0.03561838, 0.03579342", \
+"0.03421907, 0.03426135, 0.03437506, 0.03461352, 0.03498183, 0.03530989, 0.03548535", \
+"0.03442668, 0.03447074, 0.03458361, 0.03482156, 0.03518527, 0.03551189, 0.03568848", \
+"0.03598496, 0.03602815, 0.03613987, 0.03637583, 0.03673108, 0.03705543, 0.03723414", \
+"0.04122482, 0.04126366, 0.04136901, 0.04159253, 0.04193137, 0.04225741, 0.04244814");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.0368309, 0.03694739, 0.03717131, 0.03742973, 0.03763005, 0.03773528, 0.0377947", \
-"0.03664673, 0.03676323, 0.03698716, 0.03724557, 0.0374453, 0.03755026, 0.03760945", \
-"0.03631507, 0.03643158, 0.0366555, 0.03691414, 0.03711256, 0.03721697, 0.037276", \
-"0.03607933, 0.03619582, 0.03641975, 0.03667837, 0.03687847, 0.0369862, 0.03704528", \
-"0.03630643, 0.03642282, 0.03664661, 0.03690587, 0.03710316, 0.0372246, 0.03730193", \
-"0.03781264, 0.03792877, 0.03815232, 0.03841201, 0.03860309, 0.03871989, 0.03885757", \
-"0.04282266, 0.04293802, 0.04316069, 0.04341991, 0.0435922, 0.04370443, 0.04384921");
+                    values ("0.03683094, 0.03695289, 0.03717625, 0.03743473, 0.03763409, 0.03773919, 0.03779828", \
+"0.03665361, 0.03677013, 0.03699355, 0.0372514, 0.03745019, 0.03755506, 0.03761435", \
+"0.0363246, 0.03644102, 0.03666438, 0.036922, 0.0371207, 0.03722529, 0.03728377", \
+"0.03608832, 0.03620512, 0.03642828, 0.03668621, 0.03688325, 0.036986, 0.03704585", \
+"0.03631667, 0.03643265, 0.0366562, 0.03691416, 0.03710719, 0.03720986, 0.03726903", \
+"0.03782411, 0.03794103, 0.03816344, 0.03842162, 0.03860979, 0.03870972, 0.03876821", \
+"0.0428346, 0.04295054, 0.04317488, 0.04343733, 0.04360561, 0.04370154, 0.04376164");
                 }
             }
         }

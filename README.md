@@ -21,8 +21,9 @@ scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
 in build/report, and `make corners` writes reports/corners.md. `make drift` characterizes dlxtp_1 at the
 kit's ss_n40C corners on both model sets and writes reports/kit_drift_ss.md, a study that no test gates.
 `make bench` characterizes dlxtp_1 at sensor_sleep under the corner's step and under the edge rule, one
-after the other, and prints the transients, steps and core-seconds of each table kind with the largest
-change of each. `scripts/edge_step_study.py` is the study that sets the edge rule's ratio.
+after the other, and prints the transients, steps, time points and core-seconds of each table kind with the
+largest change of each. `scripts/edge_step_study.py` is the study that sets the edge rule's ratio; it also
+runs every constraint point's final bracket again at a tenth of the corner's step.
 The method, its rules and the measured cost of the CI sample are described in the reference manual (doc),
 chapter Characterization.
 
@@ -32,7 +33,7 @@ the options of each.
 | subcommand | options | output |
 |---|---|---|
 | `piqrit corners` | `--spec FILE`, `--out FILE` | the shipped and project corners, their thresholds, units, pulse constants and Qcrit windows, temperatures outside -40 to 125 C flagged, and the lowest shipped supply as read, printed and written to reports/corners.md |
-| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR`, `--models combined\|older`, `--step-rule edge\|corner` | one Liberty library per cell and corner, OUT/run_summary.json with the transients, ngspice steps and core-seconds of each, and a progress line for every finished table |
+| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR`, `--models combined\|older`, `--step-rule edge\|corner` | one Liberty library per cell and corner, OUT/run_summary.json with the transients, ngspice steps, time points and core-seconds of each, and a progress line for every finished table |
 | `piqrit pending` | `[FILE]` | signoff/pending, and a failure where an accuracy gate stands on it |
 | `piqrit report` | `--corner NAME`, `--reference CSV`, `--older CSV`, `--signoff-report JSON`, `--plots DIR`, `--out FILE` | error histograms of the anchors against the kit's tables, from the reference CSVs of the kit configurations, with each anchor's median against its bound and signoff's pooled median against the 10 % and 25 % lines |
 | `piqrit limits` | `PATH...` (libraries or folders) | one line per library and a verdict: each output's transition at its max_capacitance, with the writer's room for single-precision lookup, must lie within the last slew index and its max_transition |
