@@ -101,6 +101,9 @@ class Report:
         return found
 
 
+AT_LIMIT = 1e-6
+
+
 def run_sta(folder, path, loads=None, input_slew=None):
     """OpenSTA's checks on one instance of the library's cell with every input at the last slew index, or at
     the given slew, and every output at its max_capacitance, or at the given loads."""
@@ -109,7 +112,9 @@ def run_sta(folder, path, loads=None, input_slew=None):
     if not path.is_file():
         pytest.fail(f"no library {path}")
     library = Library(path)
-    loads = {pin: limits[0] for pin, limits in library.outputs.items()} | (loads or {})
+    # OpenSTA keeps the library's limit and the set load in single precision, so a load written as the limit can
+    # lie one unit in the last place above it; the outputs are loaded AT_LIMIT below their max_capacitance
+    loads = {pin: limits[0] * (1 - AT_LIMIT) for pin, limits in library.outputs.items()} | (loads or {})
     ports = library.inputs + list(library.outputs)
 
     netlist = folder / "top.v"
@@ -269,6 +274,15 @@ def test_committed_library_just_past_the_crossing_is_flagged(tmp_path, path):
             # lookup is past
             flagged = " ".join(report.violations())
             assert f"max slew at {pin}" in flagged or re.search(rf"arc \S+ to {pin}: slew", flagged)
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: path.relative_to(ROOT / "liberty").as_posix())
+def test_committed_output_just_past_its_max_capacitance_is_flagged(tmp_path, path):
+    # the load AT_LIMIT below the limit passes, and as far above it fails, so the margin hides no violation
+    library = Library(path)
+    for pin, limits in library.outputs.items():
+        report = run_sta(tmp_path, path, {pin: limits[0] * (1 + AT_LIMIT)})
+        assert f"max capacitance at {pin}" in " ".join(report.violations())
 
 
 @pytest.mark.parametrize("case", [case for case in WRITTEN if case[2] < 1], ids=case_id)
