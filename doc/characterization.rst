@@ -51,8 +51,9 @@ Energy
 ------
 
 The internal energy of an edge is the energy drawn from VPWR over the edge's window, less leakage, and on
-a rising output less the load's share. A window runs from the start of the input ramp to the start of the
-next edge, or to the end of the run.
+a rising output less the load's share. The energy drawn is VDD times the charge drawn, which ngspice
+integrates in the deck itself (section Settling and time step). A window runs from the start of the input
+ramp to the start of the next edge, or to the end of the run.
 
 .. list-table::
    :header-rows: 1
@@ -152,38 +153,57 @@ settled within 2 % of its rail (``SETTLED``), or an energy window has not closed
 with the wait doubled, in at most ``RETRIES`` runs. A load column keeps the longest wait it needed, so the
 following rows start from it.
 
-Each corner has a largest ngspice step in corners/sky130.toml, at about a twelfth of the corner's fastest
-output transition. Constraint, pulse-width, input-power and leakage runs use it (leakage with its own step,
-below). The deck integrates with Gear's method, because the trapezoidal rule rang on the supply current
-after long steps. A transient that stops with "timestep too small" at a PWL breakpoint is run again with a
-step 3 % shorter, at most three times.
+The deck integrates with Gear's method, because the trapezoidal rule rang on the supply current after long
+steps. It also tightens ngspice's truncation error control with ``TRUNCATION``
+(piqrit/characterize/testbench.py). ngspice's default chgtol of 1e-14 C is ten times the charge of a 1 fF node at 1 V, so under
+the defaults the error estimate never cut a step on these cells, and the largest step alone set the
+accuracy. Take the last setup_rise probe of dlxtp_1 at sensor_sleep, at 11.81 ns by 11.81 ns, over 47 ns.
+Under the defaults, a largest step of 100 ps put Q's 50 % crossing 28.5 ps later than a run at 0.4 ps. With
+trtol 1, reltol 1e-4 and chgtol 1e-16 C, a largest step of 1 ns put it 0.98 ps late and Q's transition
+0.6 % long, in 286 time points against 117789 (a probe run on an uncommitted tree over commit 2720bfa). The
+deck takes chgtol 1e-17 C.
 
-An arc point takes a step of its own. It is the fastest edge that the run measures, as a 20 to 80 % time,
-divided by ``STEP_RATIO`` (piqrit/characterize/testbench.py), and never shorter than the corner's step. The
-edges counted are the input ramps that the delays are timed from and both output transitions. The steep
-edges that only set the state of a GATE to Q run (the closing enable and the data edges) are left to
-ngspice's breakpoints. The output transitions are guessed before the run from the points of the table
-already measured. The point one slew faster at the same load is taken where there is one, and in the first
-row the last two points are extrapolated along the load axis. The first point of a table runs at the
-corner's step. A run whose measured edges ask for a shorter step than it had is run once more at that
-step, so a guess that was too long costs a run and never accuracy. Each job's result.json records the step
-of every point, and a probe deck repeats the last transient with the step that it used.
+The charge drawn from the supply and from each input is integrated inside ngspice. A behavioural current
+source copies the source's current into a capacitor of ``CHARGE_SCALE`` after time zero, so the operating
+point holds no charge, and that node's voltage is the charge over the capacitance. The deck's own method
+integrates it, so the charge agrees with the charges on the cell's capacitances at any step. A trapezoid
+over the sampled current does not: at clock_buffer's slowest point at sensor_sleep, with a largest step of
+716 ps, it put rise_power 2.4 % below a run at 0.4 ps, where the integrator gave +0.02 % (the same probe
+run). Energies and input capacitances are read from the integrators. The leakage bench still averages the
+sampled current over its settled end.
 
-Constraint and pulse-width probes keep the corner's step. In a first version of the step study (below), with a
-probe step taken from the output edge of the relaxed run over 12, the final bracket of 7 of 90 studied
-constraint points was decided the other way at a tenth of that step, and the sensor_coldstart pulse width
-moved by 1.5 %. At ``STEP_RATIO`` the probes would gain little: they load Q with the first load of the index,
-where dlxtp_1's Q rise transition at sensor_sleep and the first slew is 0.255 ns in the committed library, and
-that over 48 is 5.3 ps against the corner's 4 ps. Input-power runs keep it too, because they switch no output
-and their ramp alone would set the step. On the 11.81 ns GATE ramp of dlxtp_1 at sensor_sleep, a step of 394
-ps (the ramp over 30) put fall_power 2.0 % above a run at a tenth of that step, in a probe run on an
-uncommitted tree over commit 4dd429e.
+Every transient takes a largest step of its own: its fastest measured edge, as a 20 to 80 % time, divided
+by ``STEP_RATIO``, and never shorter than the corner's ``max_step_ps``. Under the truncation control,
+ngspice shortens its steps at the edges itself, so the ratio only keeps each edge sampled. The edges counted
+are these:
 
-The saving is therefore in the arc tables alone. ``make bench JOBS=8`` at commit b5f28ea characterizes
-dlxtp_1 at sensor_sleep under the corner rule (``--step-rule corner``) and then under the edge rule, and
-gives the figures below. Both halves reuse the relaxed probe at the bracket's end. Commit 4dd429e ran
-the relaxed offset again and had the corner rule only: in ``make library JOBS=8`` its dlxtp_1 at
-sensor_sleep took 911 transients and 9.98 M steps, against 879 and 8.34 M at commit b5f28ea.
+- An arc point counts its timed input ramp and both output transitions. The steep closing enable and data
+  edges that only set the state of a GATE to Q run are left to ngspice's breakpoints. The output
+  transitions are guessed before the run from the points of the table already measured: the point one slew
+  faster at the same load where there is one, and in the first row the last two points extrapolated along
+  the load axis. The first point of a table runs at the corner's step.
+- A constraint point counts the data ramp, from which setup's push-out is timed, and the output transition
+  of its relaxed reference run. The closing enable is left to the breakpoints. The reference runs at the
+  step of the point before, and a table's first point at the corner's step. It runs again where its own
+  output edge asks for a shorter step, and at a first point where it allows a longer one, so that the
+  probes of a point and its reference share one step.
+- A pulse-width point counts the enable ramp and its relaxed run's output transition. The steep data edge
+  only sets the state.
+- An input-power run counts its ramp, because no output switches.
+- Leakage keeps a step of its own (below).
+
+A run whose measured edges ask for a shorter step than it had is run once more at that step, so a guess that
+was too long costs a run and never accuracy. Each job's result.json records the step of every point, the
+steps of its transients (stop time over largest step) and the time points that ngspice reports for them. A
+probe deck repeats the last transient with the step that it used. A transient that stops with "timestep too
+small" at a PWL breakpoint is run again with a step 3 % shorter, at most three times.
+
+``make bench JOBS=3`` at commit 1930099 characterizes dlxtp_1 at sensor_sleep under the corner rule
+(``--step-rule corner``, every transient at the corner's 4 ps) and then under the edge rule, on the same
+deck, and gives the figures below. It ran on three of the cores 2 to 7 while the step study held the other
+three, so its core-seconds are longer than on an idle machine, but both halves ran under the same load. At
+commit b5f28ea, under ngspice's default tolerances and ``STEP_RATIO`` 48, the same cell-corner took 9.55 M
+steps and 784 core-seconds under the corner rule and 8.34 M steps and 712 core-seconds under the edge rule.
 
 .. list-table::
    :header-rows: 1
@@ -191,38 +211,49 @@ sensor_sleep took 911 transients and 9.98 M steps, against 879 and 8.34 M at com
    * - table kind
      - transients, corner / edge
      - steps (M), corner / edge
+     - time points (M), corner / edge
      - core-seconds, corner / edge
    * - D to Q
-     - 69 / 73
-     - 1.10 / 0.74
-     - 90 / 64
+     - 69 / 87
+     - 1.10 / 0.09
+     - 1.11 / 0.13
+     - 119 / 20
    * - GATE to Q
-     - 68 / 71
-     - 2.70 / 1.85
-     - 211 / 148
+     - 68 / 80
+     - 2.70 / 0.24
+     - 2.72 / 0.32
+     - 272 / 41
    * - setup, hold and pulse width
-     - 691 / 691
-     - 5.36 / 5.36
-     - 437 / 450
+     - 690 / 701
+     - 5.36 / 0.59
+     - 5.42 / 0.77
+     - 565 / 130
    * - input power
      - 38 / 38
-     - 0.38 / 0.38
-     - 43 / 45
+     - 0.38 / 0.01
+     - 0.38 / 0.02
+     - 59 / 22
    * - leakage
      - 6 / 6
      - 0.01 / 0.01
-     - 4 / 4
+     - 0.01 / 0.01
+     - 6 / 6
    * - total
-     - 872 / 879
-     - 9.55 / 8.34
-     - 784 / 712
+     - 871 / 912
+     - 9.55 / 0.93
+     - 9.63 / 1.25
+     - 1021 / 218
 
-The core-second ratio is 1.10 and the step ratio 1.15, short of the twofold saving set as the
-target. The largest change of the edge rule against the corner rule, by ``piqrit compare``, is -0.121 % on a
-delay (GATE to Q cell_rise [5][6]), +0.023 % on a transition (GATE to Q fall_transition [6][4]), -0.326 %
-on an energy (Q rise_power related to GATE [6][6]) and none on a constraint.
+The core-second ratio is 4.67, the step ratio 10.3 and the ratio of time points 7.7. The edge rule takes more
+transients, because each constraint point's first reference runs again at its own step and more arc points
+run again at a shorter one. The largest change of the edge rule against the corner rule, by ``piqrit
+compare``, is +0.074 % on a delay (D to Q cell_fall), +0.410 % on a transition (D to Q fall_transition),
+-0.088 % on an energy (D rise_power when !GATE&!Q) and -0.75 bisection resolutions on a constraint
+(hold_falling).
 
-The table below is the fastest point of clock_buffer (A to X, smallest slew, 0.5 fF) at several steps. It
+The corner's step, the rule's floor, was chosen under ngspice's default tolerances, before the truncation
+control. The table below is the fastest point of clock_buffer (A to X, smallest slew, 0.5 fF) at several
+steps. It
 was made with ``.venv/bin/python scripts/step_study.py --corner CORNER --steps-ps 0.1,0.5,1,2,4,8`` at
 commit 0a77d95 for sensor_sleep and tt_025C_1v80, and at commit 6b6d1ea for the other corners (with
 ``--steps-ps 0.05,0.1,0.25,0.5,1,2`` at ff_n40C_1v95). The chosen step is the longest that keeps the delays
@@ -346,61 +377,87 @@ within 0.2 % and the transitions within 0.7 % of the shortest step.
      - 8.831
      - 8.301
 
-The ratio comes from ``.venv/bin/python scripts/edge_step_study.py --jobs 8``. It runs the
-fastest, a middle and the slowest point of every arc of both cells at every corner on a 1 by 1 grid, at
-the rule's step S and at S/10, and holds each point to delays within 0.2 %, transitions within 0.7 % and,
-at the slowest point, energies within 1 % of the run at S/10. With a ratio of 12 the slowest points of
-dlxtp_1 failed at four corners, up to 0.94 % on a delay (GATE to Q cell_fall at tt_025C_1v80) and 3.8 % on
-an energy (D to Q fall_power at ff_n40C_1v95). The node inside the latch whose edges need the shorter
-step was not traced. The table gives the run with
-``STEP_RATIO`` at 48, ``.venv/bin/python scripts/edge_step_study.py --jobs 8 --out build/step_study_b5f28ea``
-at commit b5f28ea (489 s on eight cores), in which all 54 points lie within their bounds.
-Points whose step the corner's step sets compare the corner's step with its tenth.
+The ratio comes from ``.venv/bin/python scripts/edge_step_study.py --jobs 7 --out build/step_study_new``,
+run from the tree of commit 025f3b1. It runs the fastest, a middle and the slowest point of every arc of both
+cells at every corner on a 1 by 1 grid, at the rule's step S and at a tenth of the corner's step, which is
+ten or more times shorter than S. It holds each point to delays within 0.2 % and transitions within 0.7 %,
+and energies at the slowest point within 1 %, of that shorter run. It runs each input-power table at its
+slowest slew the same way, with the energy bound. It characterizes every constraint and pulse-width table of
+dlxtp_1 at the rule and runs both ends of every final bracket again at a tenth of the corner's step, each
+against a reference run at that step, and asks for the same verdicts. A point decided otherwise is bisected
+again at both steps to a hundredth of its resolution, from its bracket widened by its own width on each side,
+and the study gives the move of the boundary in resolutions. The table gives that run. At the time of writing
+117 of its 120 jobs had ended; the hold_rise and hold_fall tables of sensor_coldstart and the hold_rise table
+of ss_n40C_1v28, whose runs at a tenth of the corner's step last up to 144 ns ramps and their tails, had not,
+so those 27 points are not in the table, and the run's report, study.txt, was not yet written. The figures
+are read from the result.json of each ended job.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - longest step (ps)
+     - longest arc step (ps)
      - largest delay difference (%)
      - largest transition difference (%)
-     - largest energy difference, slowest points (%)
+     - largest energy difference, slowest arc points (%)
+     - largest input-power difference (%)
+     - constraint points decided otherwise / checked, largest boundary move (resolutions)
    * - sensor_sleep
-     - 60.8
-     - -0.153
-     - +0.116
-     - -0.034
+     - 1460.2
+     - -0.040
+     - +0.402
+     - +0.021
+     - -0.029
+     - 2 / 39, +0.070
    * - sensor_burst
-     - 30.1
-     - -0.074
-     - +0.431
-     - -0.034
+     - 722.7
+     - +0.028
+     - +0.378
+     - +0.101
+     - +0.047
+     - 2 / 39, -0.020
    * - sensor_coldstart
-     - 56.3
-     - -0.153
-     - +0.038
-     - +0.023
+     - 1352.3
+     - -0.037
+     - +0.541
+     - -0.017
+     - -0.225
+     - 0 / 21
    * - tt_025C_1v80
-     - 14.3
-     - +0.162
-     - +0.630
-     - +0.098
+     - 342.0
+     - +0.051
+     - +0.309
+     - +0.116
+     - +0.163
+     - 1 / 39, +0.034
    * - ss_n40C_1v28
-     - 16.9
-     - -0.143
-     - +0.118
-     - +0.042
+     - 405.6
+     - -0.038
+     - +0.424
+     - -0.017
+     - -0.075
+     - 0 / 30
    * - ff_n40C_1v95
-     - 13.4
-     - +0.199
-     - +0.247
-     - +0.295
+     - 321.0
+     - +0.046
+     - +0.320
+     - +0.242
+     - +0.202
+     - 2 / 39, +0.042
 
-The largest transition differences and most of the largest delay differences lie at clock_buffer's fastest
-point, where the corner's step applies. The largest difference at a step that the rule sets is +0.199 % on
-dlxtp_1's GATE to Q cell_fall at the slowest point of ff_n40C_1v95. The figures at a ratio of 12 and the
-constraint figures quoted above come from a first version of the study with a constraint part, run on an
-uncommitted tree over commit 4dd429e; that constraint part was not committed.
+Every arc and input-power point lies within its bound. Seven of the 207 constraint points checked are decided
+the other way at the shorter step, against the requirement that none is. At each of them the bracket's end
+lies within a tenth of a resolution of the boundary, and the boundary moves by at most 0.070 resolutions
+between the two steps (hold_rise [1][1] at sensor_sleep), so the written constraint moves by at most one
+resolution. At sensor_burst, setup_fall [1][0] was bisected the same way on an uncommitted tree over commit
+2720bfa, before the charge integrators: the boundary lay at 121.250 ps at the rule's 10 ps, 121.211 ps at
+5 ps, 121.328 ps at the corner's 2 ps and 121.211 ps at 0.2 ps, against a resolution of 3.45 ps. The
+corner's step moved it further than the rule's step there, so a check of exact verdicts at the final bracket
+finds such points under any two steps.
+
+In the study of commit b5f28ea, under ngspice's default tolerances, ``STEP_RATIO`` had to be 48: at 12 the
+slowest points of dlxtp_1 failed at four corners, up to 0.94 % on a delay and 3.8 % on an energy, and
+constraint and pulse-width probes kept the corner's step.
 
 Leakage
 -------
@@ -471,13 +528,14 @@ Both cells are characterized at the six corners of the locked limits file. The l
 the geometric slew index of corners/sky130.toml. The shipped corners take the index of the kit's own
 sky130_fd_sc_hd__dlxtp_1 tables at that corner, so that every anchor entry can be compared with a kit
 entry. The output max_capacitance follows from the rule of the section above. The transients, ngspice
-steps (the sum of stop time over step of every transient) and core-minutes below come from ``make library
-JOBS=8`` on the tree of commit b5f28ea, which wrote its libraries, on eight cores with nothing else
-running. The whole command took 1692 s there, and 1919 s at commit 4dd429e run right after it on the same
-machine, where dlxtp_1 at sensor_coldstart took 1036 transients and 61.5 M steps against 1018 and 47.9 M.
-The max_capacitance column is that of the committed libraries of commit b5f28ea. dlxtp_1 at ss_n40C_1v28
-is written and then moved to liberty/left_out by the Makefile, because its anchor misses the kit (section
-Anchors against the kit).
+steps (the sum of stop time over largest step of every transient), time points (as ngspice counts them)
+and core-minutes below come from ``make library JOBS=8`` on the tree of commit 025f3b1, which wrote its
+libraries. The step study ran on six of the eight cores at the same time, so the core-minutes and the wall
+time of 566 s are longer than on an idle machine; the counts do not depend on it. At commit b5f28ea the same
+command took 1692 s on an idle machine, where dlxtp_1 took 8.34 M steps at sensor_sleep and 47.92 M at
+sensor_coldstart. The older tree was not run again here. The max_capacitance column is that of the
+committed libraries of commit 025f3b1. dlxtp_1 at ss_n40C_1v28 is written and then moved to
+liberty/left_out by the Makefile, because its anchor misses the kit (section Anchors against the kit).
 
 .. list-table::
    :header-rows: 1
@@ -485,38 +543,38 @@ Anchors against the kit).
    * - corner
      - corner step (ps)
      - clock_buffer transients / core-minutes
-     - dlxtp_1 transients / steps (M) / core-minutes
+     - dlxtp_1 transients / steps (M) / time points (M) / core-minutes
      - dlxtp_1 Q max_capacitance (pF)
    * - sensor_sleep
      - 4
-     - 66 / 0.3
-     - 879 / 8.34 / 13.6
-     - 0.09603409
+     - 69 / 0.4
+     - 912 / 0.93 / 1.25 / 7.0
+     - 0.09601565
    * - sensor_burst
      - 2
-     - 66 / 0.3
-     - 782 / 6.92 / 11.7
+     - 69 / 0.4
+     - 820 / 0.69 / 1.02 / 6.3
      - 0.1602
    * - sensor_coldstart
      - 4
-     - 93 / 0.9
-     - 1018 / 47.92 / 69.9
+     - 94 / 0.5
+     - 1032 / 3.72 / 4.10 / 18.9
      - 0.1602
    * - tt_025C_1v80
      - 1
-     - 72 / 0.3
-     - 766 / 3.22 / 6.0
-     - 0.1415632
+     - 73 / 0.5
+     - 796 / 0.36 / 0.75 / 6.6
+     - 0.1413788
    * - ss_n40C_1v28
      - 2
-     - 72 / 0.3
-     - 1056 / 9.92 / 15.3
+     - 75 / 0.5
+     - 1086 / 1.43 / 1.83 / 11.4
      - left out
    * - ff_n40C_1v95
      - 0.5
-     - 72 / 0.3
-     - 761 / 5.76 / 10.3
-     - 0.1536689
+     - 73 / 0.4
+     - 783 / 0.40 / 0.79 / 7.2
+     - 0.1534948
 
 clock_buffer X keeps the last load of the index as its max_capacitance at every corner. At
 sensor_coldstart the rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF. The corner's slew index
@@ -683,11 +741,13 @@ CI budget
 The CI sample is both cells at sensor_sleep and tt_025C_1v80, and ``[[rebuilt]]`` of the main configuration
 names exactly those four files. The older configuration's ``[[rebuilt]]`` names dlxtp_1's older-set library
 at ff_n40C_1v95, which CI rebuilds as well. The figures below come from ``bash .ci/run`` on a clean clone of
-commit 0b81200 with an empty HOME, limited to two cores with ``taskset -c 0,1`` while nothing else ran, and
-are read from the seconds that .ci/run prints on every line. The whole run took 1278 s of the 60 minutes
-allowed; the same command at commit 4dd429e, before the edge rule, took 1335 s. The sample's four
-cell-corners ran 1783 transients holding 12.29 M steps, against 14.80 M at commit 4dd429e in ``make library
-JOBS=8``, and the older-set rebuild 744 transients holding 5.04 M steps, against 778 and 6.21 M.
+commit 1930099 with an empty HOME, limited to two cores with ``taskset -c 0,1``, and are read from the seconds
+that .ci/run prints on every line. The step study and ``make bench`` ran on the other six cores at the same
+time. The whole run took 815 s of the 60 minutes allowed; at commit 0b81200, under ngspice's default
+tolerances and ``STEP_RATIO`` 48, it took 1278 s. The sample's four cell-corners ran 1850 transients holding
+1.36 M steps and 2.12 M time points, against 14.2 M steps at commit 9bdfd6b and 12.29 M at commit 0b81200.
+The older-set rebuild ran 771 transients holding 0.40 M steps and 0.75 M time points, against 5.04 M steps
+at commit 0b81200.
 
 .. list-table::
    :header-rows: 1
@@ -695,19 +755,19 @@ JOBS=8``, and the older-set rebuild 744 transients holding 5.04 M steps, against
    * - CI step
      - time on 2 cores (s)
    * - system packages, tool check, Python set-up and extraction
-     - 35
-   * - unit tests (810)
-     - 316
+     - 43
+   * - unit tests (847)
+     - 331
    * - sample rebuild
-     - 584
+     - 225
    * - ``piqrit limits`` and ``signoff run`` of the main configuration, whole, at six corners
-     - 18
+     - 14
    * - dlxtp_1 at ff_n40C_1v95 on the older model set
-     - 298
+     - 169
    * - reference runs of both kit configurations and ``piqrit anchors``
      - 8
    * - ``piqrit replay`` of the older-set library
-     - 18
+     - 22
    * - pending list
      - 1
 
@@ -718,33 +778,39 @@ JOBS=8``, and the older-set rebuild 744 transients holding 5.04 M steps, against
      - corner
      - transients
      - steps (M)
+     - time points (M)
      - core-minutes
    * - clock_buffer
      - sensor_sleep
-     - 66
-     - 0.44
-     - 0.3
+     - 69
+     - 0.04
+     - 0.06
+     - 0.2
    * - clock_buffer
      - tt_025C_1v80
-     - 72
-     - 0.30
-     - 0.3
+     - 73
+     - 0.03
+     - 0.05
+     - 0.2
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
-     - 879
-     - 8.34
-     - 12.9
+     - 912
+     - 0.93
+     - 1.25
+     - 3.9
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
-     - 766
-     - 3.22
-     - 5.9
+     - 796
+     - 0.36
+     - 0.75
+     - 3.1
    * - sky130_fd_sc_hd__dlxtp_1, older set
      - ff_n40C_1v95
-     - 744
-     - 5.04
-     - 9.5
+     - 771
+     - 0.40
+     - 0.75
+     - 5.1
 
-In that run ``piqrit anchors`` gave dlxtp_1 6.30 % at tt_025C_1v80 and 18.71 % at ff_n40C_1v95 on the
-combined set, 5.45 % at ff_n40C_1v95 on the older set, and 10.90 % at ss_n40C_1v28, where the anchor is
+In that run ``piqrit anchors`` gave dlxtp_1 6.31 % at tt_025C_1v80 and 18.81 % at ff_n40C_1v95 on the
+combined set, 5.44 % at ff_n40C_1v95 on the older set, and 10.89 % at ss_n40C_1v28, where the anchor is
 left out. ``piqrit replay`` found the 8 table points of the older-set library within 5 % or 2 ps.
