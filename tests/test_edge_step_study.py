@@ -84,3 +84,30 @@ def test_unknown_figure_stops():
     with pytest.raises(ValueError, match="unknown figure"):
         judge({"cell_rse": 1e-10}, {"cell_rse": 1e-10})
 
+
+
+# constraint points at the final brackets
+
+def constraint_point(checks):
+    job = study.Job(cell=None, corner="sensor_sleep", what="constraints", point="hold:rise", conditions=None,
+                    folder=None, table="hold:rise")
+    point = study.Point(job)
+    study.settle(point, {"checks": checks}, None)
+    return point
+
+
+def check(label, verdicts):
+    return {"point": label, "step": 1e-12, "passing": 0.0, "failing": 1e-12, "verdicts": verdicts,
+            "same": verdicts == [True, False]}
+
+
+def test_point_decided_otherwise_is_past():
+    point = constraint_point([check("[0][0]", [True, False]), check("[0][1]", [False, False]),
+                              check("[0][2]", [True, True])])
+    assert point.error is None
+    assert point.past == ["[0][1]", "[0][2]"]
+
+
+def test_constraint_job_without_checks_is_an_error():
+    assert constraint_point([]).error is not None
+    assert constraint_point(None).error is not None
