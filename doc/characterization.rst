@@ -387,10 +387,10 @@ dlxtp_1 at the rule and runs both ends of every final bracket again at a tenth o
 against a reference run at that step, and asks for the same verdicts. A point decided otherwise is bisected
 again at both steps to a hundredth of its resolution, from its bracket widened by its own width on each side,
 and the study gives the move of the boundary in resolutions. The table gives that run. At the time of writing
-117 of its 120 jobs had ended; the hold_rise and hold_fall tables of sensor_coldstart and the hold_rise table
-of ss_n40C_1v28, whose runs at a tenth of the corner's step last up to 144 ns ramps and their tails, had not,
-so those 27 points are not in the table, and the run's report, study.txt, was not yet written. The figures
-are read from the result.json of each ended job.
+119 of its 120 jobs had ended after 140 minutes. The hold_rise table of sensor_coldstart, whose runs at a
+tenth of the corner's step last through 144 ns ramps and their tails, had not, so its 9 points are not in
+the table, and the run's report, study.txt, was not yet written. The figures are read from the result.json
+of each ended job.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +422,7 @@ are read from the result.json of each ended job.
      - +0.541
      - -0.017
      - -0.225
-     - 0 / 21
+     - 1 / 30, -0.062
    * - tt_025C_1v80
      - 342.0
      - +0.051
@@ -436,7 +436,7 @@ are read from the result.json of each ended job.
      - +0.424
      - -0.017
      - -0.075
-     - 0 / 30
+     - 2 / 39, +0.066
    * - ff_n40C_1v95
      - 321.0
      - +0.046
@@ -445,7 +445,7 @@ are read from the result.json of each ended job.
      - +0.202
      - 2 / 39, +0.042
 
-Every arc and input-power point lies within its bound. Seven of the 207 constraint points checked are decided
+Every arc and input-power point lies within its bound. Ten of the 225 constraint points checked are decided
 the other way at the shorter step, against the requirement that none is. At each of them the bracket's end
 lies within a tenth of a resolution of the boundary, and the boundary moves by at most 0.070 resolutions
 between the two steps (hold_rise [1][1] at sensor_sleep), so the written constraint moves by at most one
@@ -531,9 +531,12 @@ entry. The output max_capacitance follows from the rule of the section above. Th
 steps (the sum of stop time over largest step of every transient), time points (as ngspice counts them)
 and core-minutes below come from ``make library JOBS=8`` on the tree of commit 025f3b1, which wrote its
 libraries. The step study ran on six of the eight cores at the same time, so the core-minutes and the wall
-time of 566 s are longer than on an idle machine; the counts do not depend on it. At commit b5f28ea the same
-command took 1692 s on an idle machine, where dlxtp_1 took 8.34 M steps at sensor_sleep and 47.92 M at
-sensor_coldstart. The older tree was not run again here. The max_capacitance column is that of the
+time of 566 s are longer than on an idle machine; the counts do not depend on it. The two characterize
+commands of ``make library``, with ``--jobs 8`` and their output in a folder of their own, then took 2037 s
+at commit 2720bfa and 281 s at commit 5d254d6, run one after the other while the study's last one to three
+jobs held as many cores. The second wrote the same libraries as those committed. At commit b5f28ea ``make
+library JOBS=8`` took 1692 s on an idle machine, where dlxtp_1 took 8.34 M steps at sensor_sleep and 47.92 M
+at sensor_coldstart. The max_capacitance column is that of the
 committed libraries of commit 025f3b1. dlxtp_1 at ss_n40C_1v28 is written and then moved to
 liberty/left_out by the Makefile, because its anchor misses the kit (section Anchors against the kit).
 
