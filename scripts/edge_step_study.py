@@ -13,7 +13,7 @@ from piqrit import kit
 from piqrit.characterize import arcs, constraints, input_power, leakage, testbench
 from piqrit.characterize.bisect import BisectionError, bisect
 from piqrit.characterize.cells import check_netlist, find_cell
-from piqrit.characterize.run import conditions_for, kit_thresholds, new_run_folder
+from piqrit.characterize.run import conditions_for, job_folder_name, kit_thresholds, new_run_folder
 from piqrit.corners import get_corner
 from piqrit.pool import Interrupted, run_jobs
 
@@ -187,9 +187,9 @@ def power_jobs(cells, corners, conditions, run_folder):
         point = replace(base, slews=base.slews[-1:])
         for cell in cells:
             for entry in cell.input_power:
-                folder = run_folder / "power" / cell.name / corner / f"{entry.pin}_{entry.when}".replace("!", "n")
-                jobs.append(Job(cell, corner, f"{entry.pin} power", f"when {entry.when}", point,
-                                folder.parent / folder.name.replace("&", "_"), energy_judged=True, entry=entry))
+                folder = run_folder / "power" / cell.name / corner / job_folder_name(f"{entry.pin}:{entry.when}")
+                jobs.append(Job(cell, corner, f"{entry.pin} power", f"when {entry.when}", point, folder,
+                                energy_judged=True, entry=entry))
     return jobs
 
 
@@ -278,7 +278,8 @@ def constraint_point(job):
             check = {"point": label, "step": step, "passing": ends[0], "failing": ends[1], "verdicts": verdicts,
                      "same": verdicts == [True, False]}
             if not check["same"]:
-                check["boundary"] = shift(job, job.table, arguments, ends, step, job.folder / label.strip("[]"))
+                point = "_".join(str(index) for index in (i, j) if index is not None)
+                check["boundary"] = shift(job, job.table, arguments, ends, step, job.folder / f"point_{point}")
             checks.append(check)
     finally:
         fine.close()
@@ -288,7 +289,7 @@ def constraint_point(job):
 
 def constraint_jobs(cells, corners, conditions, run_folder):
     return [Job(cell, corner, "constraints", table, conditions[corner],
-                run_folder / "constraints" / cell.name / corner / table.replace(":", "_"), table=table)
+                run_folder / "constraints" / cell.name / corner / job_folder_name(table), table=table)
             for corner in corners for cell in cells if cell.latch is not None for table in TABLES]
 
 

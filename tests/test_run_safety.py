@@ -151,7 +151,7 @@ def test_stopped_cell_corner_keeps_its_earlier_library(tmp_path):
     replay = subprocess.run(["ngspice", spice.PROBE_DECK], cwd=probe_folder, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=120)
     assert replay.returncode == 0, replay.stdout
-    vectors = ["v(a)", "v(x)", "i(vpwr)", "i(v_a)", "v(q_vpwr)", "v(q_v_a)"]
+    vectors = ["v(a)", "v(x)", "i(vpwr)", "v(q_vpwr)", "v(q_v_a)"]
     judged = spice.read_waveforms(probe_folder / "wave.txt", vectors)
     replayed = spice.read_waveforms(probe_folder / spice.PROBE_WAVE, vectors)
     assert replayed["time"] == pytest.approx(judged["time"], rel=1e-9)

@@ -199,16 +199,8 @@ class LatchProbe:
         only sets the state and is left to ngspice's breakpoints.
         """
         offset = -(self.enable_ramp + self.data_ramp) - 2 * self.wait
-
-        def run(step):
-            self.step, self.kept = step, Kept()
-            with self.kept:
-                delay, edge = relaxed_delay(self.simulate, offset, self.wait, self.vdd, self.level,
-                                            self.bench.slew_levels(self.data_edge), self.data_edge,
-                                            f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge")
-            return (delay, edge), [self.data_slew, edge]
-
-        (delay, self.edge), _ = referenced(run, self.bench.conditions, [self.data_slew], self.guess)
+        delay = stepped_reference(self, offset, self.data_edge, self.data_slew,
+                                  f"{self.bench.cell.name}: the relaxed {self.data_edge} data edge")
         return offset, delay
 
     def setup_passes(self, offset, reference_delay):
@@ -273,6 +265,21 @@ def relaxed_delay(simulate, value, wait, vdd, level, levels, edge, what):
     transition = measure.transition(last["time"], last["output"], lower, upper, edge, after=last["start"],
                                     what=what)
     return crossed - last["start"], transition
+
+
+def stepped_reference(probe, value, edge, timed, what):
+    """Delay of a probe's relaxed run at the step that the timed input slew and the run's own output edge
+    set. The probe keeps that step, its output edge and the reference's transients for the bisection."""
+
+    def run(step):
+        probe.step, probe.kept = step, Kept()
+        with probe.kept:
+            delay, output_edge = relaxed_delay(probe.simulate, value, probe.wait, probe.vdd, probe.level,
+                                               probe.bench.slew_levels(edge), edge, what)
+        return (delay, output_edge), [timed, output_edge]
+
+    (delay, probe.edge), _ = referenced(run, probe.bench.conditions, [timed], probe.guess)
+    return delay
 
 
 def constraint_table(bench, kind, data_edge):
@@ -351,16 +358,8 @@ class PulseProbe:
         """A pulse wide enough to load the data, and its enable-to-output delay, at the step that the enable
         ramp and the relaxed run's output transition set; the steep data edge only sets the state."""
         relaxed = self.ramp + 2 * self.wait
-
-        def run(step):
-            self.step, self.kept = step, Kept()
-            with self.kept:
-                delay, edge = relaxed_delay(self.simulate, relaxed, self.wait, self.vdd, self.level,
-                                            self.bench.slew_levels("rise"), "rise",
-                                            f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew}")
-            return (delay, edge), [self.slew, edge]
-
-        (delay, self.edge), _ = referenced(run, self.bench.conditions, [self.slew], self.guess)
+        delay = stepped_reference(self, relaxed, "rise", self.slew,
+                                  f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew}")
         return relaxed, delay
 
     def passes(self, width, reference_delay):

@@ -128,7 +128,7 @@ def charge_node(source):
 
 
 def integrators(sources):
-    """Deck lines that integrate the current of each named voltage source from the first time point on."""
+    """Deck lines that integrate the current of each named voltage source after time zero."""
     lines = []
     for source in sources:
         node = charge_node(source)
@@ -155,16 +155,14 @@ class Bench:
         sources = "\n".join(f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs)
         loads = "\n".join(f"{load_name(pin)} {pin.lower()} 0 1e-15" for pin in cell.outputs)
         ports = " ".join(nets.get(port, port.lower()) for port in cell.ports)
+        supplies = ["vpwr"] + [source_name(pin) for pin in cell.inputs]
         deck = spice.render("cell.sp", {
             "cell": cell.name, "corner": conditions.corner, "models": conditions.models,
             "section": conditions.section, "netlist": netlist, "temp": conditions.temp,
             "vdd": conditions.vdd, "sources": sources, "loads": loads, "ports": ports,
-            "integrators": integrators(["vpwr"] + [source_name(pin) for pin in cell.inputs]),
-            **TRUNCATION})
+            "integrators": integrators(supplies), **TRUNCATION})
         self.session = spice.Session(deck, self.folder)
-        supplies = ["vpwr"] + [source_name(pin) for pin in cell.inputs]
         self.vectors = ([f"v({pin.lower()})" for pin in cell.signal_ports] + ["i(vpwr)"] +
-                        [f"i({source_name(pin)})" for pin in cell.inputs] +
                         [f"v({charge_node(source)})" for source in supplies])
         if cell.latch is not None:
             self.vectors += [internal_vector(node) for node in cell.latch.storage]
@@ -223,9 +221,6 @@ class Waves:
 
     def supply_current(self):
         return -self.data["i(vpwr)"]
-
-    def input_current(self, pin):
-        return -self.data[f"i({source_name(pin)})"]
 
     def at(self, pin, when):
         return measure.value_at(self.time, self.v(pin), when)
