@@ -1,8 +1,10 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-CELLS := clock_buffer sky130_fd_sc_hd__dlxtp_1
+CELLS := clock_buffer tg_latch keeper_latch sky130_fd_sc_hd__dlxtp_1
 CORNERS := sensor_sleep sensor_burst sensor_coldstart tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95
+# the CI sample: every cell at sensor_sleep, and those of SAMPLE_CELLS at tt_025C_1v80 as well
+SAMPLE_CELLS := clock_buffer sky130_fd_sc_hd__dlxtp_1
 SAMPLE_CORNERS := sensor_sleep tt_025C_1v80
 ANCHORS := sky130_fd_sc_hd__dlxtp_1
 # anchors that miss their kit median at a shipped corner (signoff/pending); their libraries go to a tree of
@@ -21,7 +23,8 @@ SHIPPED := tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95
 
 cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
-sample_args := $(foreach corner,$(SAMPLE_CORNERS),--corner $(corner))
+sample_args := $(foreach cell,$(SAMPLE_CELLS),--cell $(cell)) $(foreach corner,$(SAMPLE_CORNERS),--corner $(corner))
+sample_sleep_args := $(foreach cell,$(filter-out $(SAMPLE_CELLS),$(CELLS)),--cell $(cell)) --corner sensor_sleep
 older_args := $(foreach cell,$(ANCHORS),--cell $(cell)) $(foreach corner,$(OLDER_CORNERS),--corner $(corner)) \
 	--models older
 job_args := $(if $(JOBS),--jobs $(JOBS))
@@ -51,7 +54,8 @@ unit: $(BIN)/piqrit extract
 	$(BIN)/python -m pytest -q tests
 
 sample: $(BIN)/piqrit extract
-	$(BIN)/piqrit characterize $(cell_args) $(sample_args) $(job_args) --out build/liberty/sky130
+	$(BIN)/piqrit characterize $(sample_args) $(job_args) --out build/liberty/sky130
+	$(BIN)/piqrit characterize $(sample_sleep_args) $(job_args) --out build/liberty/sky130
 
 limits: $(BIN)/piqrit sample
 	$(BIN)/piqrit limits liberty/sky130 liberty/left_out/sky130 liberty/older/sky130 build/liberty/sky130

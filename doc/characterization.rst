@@ -3,11 +3,67 @@ Characterization
 
 Every cell is simulated in ngspice on the PDK's own device models (libs.tech/combined, section from the
 corner's process) and on the netlist that signoff re-simulates: the schematic for own cells, and for the
-anchors the C-only extraction that ``signoff extract`` writes to build/extracted. One job holds one table
+anchors the C-only extraction that ``signoff extract`` writes to build/extracted. ngspice runs with the
+PDK's own settings, the set commands of libs.tech/ngspice/spinit (``ngbehavior=hsa`` and
+``ng_nomodcheck``), which each job folder's .spiceinit carries, because ngspice reads them before the deck.
+Without them the combined set gives pfet_01v8 its tt parameters at ff. A pfet of W/L 1/0.15 at 1.95 V and
+25 C then drives 221.0 uA, its tt current, where the ff section gives 233.0 uA, and keeper_latch's S to Q
+delay at ff_n40C_1v95 (282.3 ps slew, 77.75 fF) came out at 492.3 ps against 466.8 ps in signoff's
+re-simulation. At 25 C the pfet of the ss section moves by 0.2 %, and the tt section and the older set
+do not move. One job holds one table
 of one cell at one corner. It runs in its own job folder with one ngspice process in pipe mode, so the
 models are loaded once per job, and every probe of the job is a transient with ``alter``\ ed sources. Input edges are straight ramps whose 20 to 80 % time is the table index, so the full ramp is the
 index over 0.6. Thresholds, slew derate and units are those of the shipped sky130_fd_sc_hd headers, which
 the run reads and checks for agreement before it starts.
+
+Cells
+-----
+
+The own cells are drawn from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 with L = 0.15 um, one
+subcircuit to a file in cells/sky130, with a TOML description of the same name that gives the pins, the
+Liberty function, the arcs, the leakage states and the ``when`` states of input pin power. Ports follow the
+kit's order: inputs, then VGND VNB VPB VPWR, then outputs. No instance carries ``m=``, because ngspice can
+drop it on a subcircuit. Widths are in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 44 20
+
+   * - cell
+     - ports
+     - structure
+     - Liberty model
+   * - clock_buffer
+     - A, X
+     - two inverters, n 0.42 and p 0.84, then n 1.26 and p 2.52
+     - combinational, X = A
+   * - tg_latch
+     - D, GATE, Q
+     - GATE inverter to gate_n (n 0.42, p 0.64), D inverter to d_n (n 0.42, p 0.64), transmission gate
+       from d_n to iq_n while GATE is high (n 0.42, p 0.42), storage inverter from iq_n to iq (n 0.42,
+       p 0.64), clocked feedback inverter from iq onto iq_n while GATE is low (stacks of n 0.42 and p 0.42),
+       output inverter from iq_n to Q (n 0.65, p 1.0)
+     - latch, enable GATE, data_in D
+   * - keeper_latch
+     - S, R, Q, Q_N
+     - cross-coupled inverters on iq and iq_n (each n 0.42, p 0.42), set pull-down on iq_n gated by S and
+       reset pull-down on iq gated by R (each n 0.84), output inverters from iq_n to Q and from iq to Q_N
+       (each n 0.65, p 1.0)
+     - latch with preset S and clear R, S and R never both high
+   * - sky130_fd_sc_hd__dlxtp_1
+     - D, GATE, Q
+     - the kit's layout, extracted with capacitance by ``signoff extract``
+     - latch, enable GATE, data_in D
+
+The storage pair of each latch is named in its description, first the node with the polarity of Q: iq and
+iq_n on both own latches, a_560_47 and a_713_21 on dlxtp_1. ngspice folds the case of node names, so an
+internal node q would be the port Q itself. The own latches therefore name their storage nodes after the
+Liberty state, IQ and IQ_N. The output inverters of both own latches have the sizes of dlxtp_1's output
+stage. The areas of the own cells are the footprints of whole hd placement sites
+(six, eleven and eight), because no layout is drawn. The description is refused when its netlist's ports
+differ in order from its ports, when a storage node is not an internal node of the subcircuit, and, for a
+latch with preset and clear, when a leakage or ``when`` state has both high, or sets the pin that writes one
+value beside a stored Q of the other.
 
 Benches
 -------
@@ -31,8 +87,17 @@ Benches
      - a D edge against the closing GATE edge on a 3 by 3 grid of the first, middle and last slews
      - the offset found by bisection, against the falling edge of GATE
    * - min_pulse_width
-     - a high pulse on GATE that loads new data, at the same three slews
-     - the shortest width that still loads the data, by bisection
+     - a high pulse on GATE that loads new data, at the same three slews, once loading a 1 and once
+       loading a 0
+     - the shortest width that still loads the data, by bisection, the greater of the two
+   * - preset and clear arc (S or R to Q and Q_N)
+     - the other pin of the pair starts high and falls on the steepest slew, so that the latch holds the
+       opposite value, and the pin then rises and falls at the table slew at each of the 7 by 7 points
+     - cell_rise, rise_transition and rise_power of a preset arc, or the falling three of a clear arc,
+       and the pin's capacitance on its arc to Q
+   * - preset or clear pulse width
+     - a high pulse on S or R with the latch holding the opposite value, at the three constraint slews
+     - the shortest width that writes the latch, by bisection
    * - input pin power
      - for each ``[[input_power]]`` entry of the cell description, a rising and a falling edge of the pin at
        each slew of the index, with the other inputs (and a latch's stored value) held at the entry's
@@ -44,6 +109,15 @@ Benches
 
 The closing GATE edges that precede a measured opening edge use the steepest slew of the corner. Only the
 opening edge is measured, and a slow closing edge would lengthen the run at every slew.
+
+The preset and clear bench (piqrit/characterize/preset_clear.py) serves any latch with ``preset`` and
+``clear`` in its ``[latch]`` table. A preset arc drives its output to 1 and a clear arc drives it to 0, so
+S to Q is a positive_unate preset arc and S to Q_N a negative_unate clear arc, and R the reverse. An arc has
+one output edge, and the falling pin edge that follows it switches no output, so its energy is booked on
+the pin under ``when`` states that already hold the pin's value (S when !R&Q). In those input pin power
+runs the measured pin starts high, writing the stored value. In a leakage run with S and R both low, the
+pin that writes the stored value starts high and falls. A cross-coupled pair whose pins are all low at time
+zero could otherwise come up at its balanced point.
 
 Pin capacitance is the input source's charge over the swing.
 
@@ -78,10 +152,22 @@ about 100 us to reach their static current at sensor_sleep. Every leakage job of
 before any arc or input pin job starts, and those jobs subtract the values of the leakage table that the
 library carries. A state of the edge that matches no leakage state of the description stops the cell.
 
+An edge of S or R switches both outputs of keeper_latch, and STA adds up the internal energy of every
+output arc that the edge fires. Each arc's energy is measured with its own output loaded and the other
+output unloaded. The arc carries half of the energy at the first load index, and all of what its own load
+adds beyond that, so the two arcs together give the edge's energy at any pair of loads where the energy
+grows linearly with each load. signoff simulates no preset or clear energy on this cell, because no input
+sequence that it allows shows the arc's energy alone. The rule is checked on the ideal-switch case below
+and on a table of energies linear in both loads.
+
 Input pin edges that switch no output, such as GATE closing on dlxtp_1 or D moving while the latch is
 closed, are booked on the input pin. Each ``[[input_power]]`` entry names the pin and a ``when`` state that
-holds every output still. The bench stops the cell when an output moves further than 2 % of VDD from its
-rail during such a run, because the condition then does not hold the output.
+holds every output still. The bench stops the cell when an output lies further than ``HOLD_EXCURSION``
+(10 % of VDD) from its rail at any time of such a run, or ends it further than ``SETTLED`` (2 %), because
+the condition then does not hold the output. These are the limits of a hold probe. A band of 2 % over the
+whole run is too narrow, because a 10 ps edge of GATE, S or R couples 2.0 to 2.4 % of VDD onto the outputs of
+tg_latch and keeper_latch at tt_025C_1v80 and ss_n40C_1v28 (``make library JOBS=8`` on a tree over commit
+0a59779 that held the own latches, which stopped those cell-corners under the earlier band).
 
 Constraint probes
 -----------------
@@ -107,7 +193,12 @@ and every probe's tail starts from the corner's wait, whatever its neighbours ne
      - Q ends at the old value, and at no time of the run does it lie further than ``HOLD_EXCURSION``
        (10 % of VDD) from that value
    * - min_pulse_width
-     - Q ends at the new value, and the GATE to Q delay is at most ``PUSH_OUT`` over the relaxed pulse's
+     - Q ends at the new value, and the GATE to Q delay is at most ``PUSH_OUT`` over the relaxed pulse's,
+       both when the pulse loads a 1 and when it loads a 0, and the table takes the greater width and the
+       run records which value set it
+   * - min_pulse_width of a preset or clear pin
+     - Q ends at the value that the pin writes, and the pin to Q delay is at most ``PUSH_OUT`` over the
+       relaxed pulse's
 
 Recovery and removal are not built yet, because they belong to the flip-flop anchor on the pending list.
 
@@ -131,8 +222,14 @@ the close, and the longer runs that the pair condition asks for fail the probe.
 
 The setup rule measures push-out from the D edge. A latch that has been open for a long time before D
 arrives is not counted as late. Pulses narrower than their ramp are triangles whose 50 % width is the
-probed width. The bisection stops at 0.5 % of the relaxed delay, and at least 1 ps, and the passing end of
-its bracket is written.
+probed width. A pulse that loads a 0 can need more width than one that loads a 1. In signoff's
+re-simulation tg_latch at sensor_coldstart still held its 1 through a GATE pulse of 402.7 ps, where the
+table, then measured loading a 1 only, gave 358 ps. A pulse of zero width is a triangle that just reaches
+VDD/2. Where even that one writes the latch in time, no narrower pulse of the slew exists, so the entry is 0
+and its bracket has no failing end. dlxtp_1 on the older set at ff_n40C_1v95 loads a 0 with a pulse of zero
+width at the 1.5 ns slew. The bisection stops at 0.5 % of the relaxed delay, and at least 1 ps, and the passing end of
+its bracket is written. It takes at most ``MAX_HALVINGS`` (20) halvings. tg_latch at sensor_coldstart needs
+18 on its widest bracket, 353 ns at 2.48 ps, where the closing GATE ramp alone is 144 ns long.
 
 The rules are checked against a positive latch of ideal switches (tests/cases/switch_latch.spice) whose
 storage node is Q, charged through a pass switch with the time constant τ. Its storage pair is Q and its
@@ -141,6 +238,16 @@ are those of the rule on Q alone. With steep edges its setup and
 min_pulse_width are τ ln 2 and its hold is −τ ln(1 / (1 − ``HOLD_EXCURSION``)). The test works out the
 exact values for the ramps, the bench load and the switches' hysteresis, and allows 2 % of τ plus the
 bisection step.
+
+The preset and clear bench is checked in the same way against a set-reset latch of ideal switches
+(tests/cases/switch_set_reset.spice). S and R close switches of 5 kohm from Q to VPWR and VGND, and a keeper
+of switches holds Q while both are low. Q_N and the storage pair copy Q and its complement through ideal
+buffers. The set and reset delays are τ ln 2 after the pin passes VDD/2 by the switches' hysteresis h, the
+transitions are τ ln 4, and the shortest pulse is τ ln(1 / (0.5 − h / VDD)), because Q must pass VDD/2 by h
+before the switch opens or the keeper pulls it back. S sees 1 fF to VGND and 1 fF to VPWR, so its
+capacitance is 2 fF, a rising S hands C VDD\ :sup:`2` of the second back to VPWR and a falling S draws it.
+The set's energy is therefore (20 fF − 1 fF) VDD\ :sup:`2` at every load, and each of its arcs carries half.
+The test allows the same 2 % of τ plus the bisection step on the times, and 2 % on the energies.
 
 Settling and time step
 ----------------------
@@ -524,7 +631,7 @@ rise_transition at the last load is 1.5 ppm greater than the last slew's.
 Corners and their libraries
 ---------------------------
 
-Both cells are characterized at the six corners of the locked limits file. The low-voltage corners keep
+Every cell is characterized at the six corners of the locked limits file. The low-voltage corners keep
 the geometric slew index of corners/sky130.toml. The shipped corners take the index of the kit's own
 sky130_fd_sc_hd__dlxtp_1 tables at that corner, so that every anchor entry can be compared with a kit
 entry. The output max_capacitance follows from the rule of the section above. The transients, ngspice

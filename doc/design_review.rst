@@ -46,8 +46,8 @@ names its entry in signoff/pending instead, and the rule stands in that entry's 
      - inside a bisection a missing crossing or more than 10 % push-out is a failing probe; only the
        relaxed reference probe without a crossing stops the cell
      - the CI sample writes sky130_fd_sc_hd__dlxtp_1 with setup, hold and min_pulse_width tables at
-       sensor_sleep and tt_025C_1v80; tg_latch, keeper_latch and storage_6t are pending
-       (``piqrit:cell:*``)
+       sensor_sleep and tt_025C_1v80, and tg_latch with the same tables and keeper_latch with the
+       min_pulse_width of S and of R at sensor_sleep; storage_6t is pending (``piqrit:cell:storage_6t``)
    * - DR5
      - every shipped header gives ``process : 1.0``, so the model section cannot come from it
      - medium

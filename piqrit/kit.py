@@ -44,6 +44,24 @@ def model_library(model_set="combined"):
     return path
 
 
+# the PDK's own ngspice settings, which both model sets are written for. Without ngbehavior=hsa the combined
+# set's pfet_01v8 takes the tt parameters at ff (221.0 uA against 233.0 uA at W/L 1/0.15, 1.95 V, 25 C)
+NGSPICE_INIT = "libs.tech/ngspice/spinit"
+
+
+def ngspice_init():
+    """The set commands of the PDK's ngspice start-up file, which a run's .spiceinit must carry."""
+    path = pdk_root() / NGSPICE_INIT
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read the PDK's ngspice start-up file {path}: {error}") from None
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if not lines or not all(line.split()[0] == "set" for line in lines):
+        raise KitError(f"{path} holds {lines!r:.100}, not only set commands")
+    return tuple(lines)
+
+
 def liberty_dir():
     return pdk_root() / "libs.ref/sky130_fd_sc_hd/lib"
 

@@ -6,6 +6,7 @@ from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from piqrit import kit
+from piqrit.characterize.cells import arc_tables
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 LIBERTY_ROOT = Path("liberty/sky130")
@@ -16,6 +17,7 @@ PG_PINS = (
     ("VPWR", "primary_power", 'related_bias_pin : "VPB";'),
 )
 ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING_TYPES = {"combinational": "combinational", "enable": "rising_edge", "preset": "preset", "clear": "clear"}
 
 
 class LibertyError(RuntimeError):
@@ -89,6 +91,8 @@ class Writer:
 
 
 def check_table(name, values):
+    if values is None:
+        raise LibertyError(f"table {name} was not measured")
     flat = [value for values_row in values for value in (values_row if isinstance(values_row, list) else [values_row])]
     if not flat or any(value is None for value in flat):
         raise LibertyError(f"table {name} has a missing value")
@@ -241,13 +245,14 @@ def write_library(cell, corner, header, results, command, source="piqrit's own n
     out.line(f'index_1 ("{row(slews)}");')
     out.line(f'index_2 ("{row(loads)}");')
     out.close()
-    if cell.latch is not None:
+    if cell.latch is not None and cell.latch.gated:
         out.open('lu_table_template ("constraint_3x3")')
         out.line('variable_1 : "related_pin_transition";')
         out.line('variable_2 : "constrained_pin_transition";')
         out.line(f'index_1 ("{row(constraint_slews)}");')
         out.line(f'index_2 ("{row(constraint_slews)}");')
         out.close()
+    if cell.latch is not None:
         out.open('lu_table_template ("pulse_3")')
         out.line('variable_1 : "related_pin_transition";')
         out.line(f'index_1 ("{row(constraint_slews)}");')
@@ -282,9 +287,14 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
         out.line(f'voltage_name : "{pin}";')
         out.close()
     if cell.latch is not None:
-        out.open(f'latch ("{cell.latch.state[0]}", "{cell.latch.state[1]}")')
-        out.line(f'enable : "{cell.latch.enable}";')
-        out.line(f'data_in : "{cell.latch.data_in}";')
+        latch = cell.latch
+        out.open(f'latch ("{latch.state[0]}", "{latch.state[1]}")')
+        if latch.gated:
+            out.line(f'enable : "{latch.enable}";')
+            out.line(f'data_in : "{latch.data_in}";')
+        else:
+            out.line(f'clear : "{latch.clear}";')
+            out.line(f'preset : "{latch.preset}";')
         out.close()
     for pin in cell.inputs:
         capacitance = results["capacitance"].get(pin)
@@ -304,8 +314,8 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
         out.line('related_ground_pin : "VGND";')
         if cell.latch is not None and pin == cell.latch.data_in:
             write_constraints(out, cell, results, units, constraint_slews)
-        if cell.latch is not None and pin == cell.latch.enable:
-            widths = check_table("min_pulse_width", results["pulse"]["min_pulse_width_high"])
+        widths = pulse_widths(cell, pin, results)
+        if widths is not None:
             out.open("timing ()")
             out.line(f'related_pin : "{pin}";')
             out.line('timing_type : "min_pulse_width";')
@@ -318,7 +328,7 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
         for arc in cell.arcs:
             if arc.output == pin:
                 tables = results["arcs"][f"arc:{arc.related}:{arc.output}"]
-                for name in ("rise_transition", "fall_transition"):
+                for name in [name for name in arc_tables(arc) if name.endswith("_transition")]:
                     transitions.append([[printed(value / units.time) for value in values_row]
                                         for values_row in check_table(name, tables[name])])
         # taken from the numbers as printed, since STA reads those; the ceiling keeps the last load as it was
@@ -340,21 +350,30 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
             out.open("timing ()")
             out.line(f'related_pin : "{arc.related}";')
             out.line(f'timing_sense : "{arc.sense}";')
-            out.line(f'timing_type : "{"rising_edge" if arc.kind == "enable" else "combinational"}";')
-            for name in ARC_TABLES:
-                values = check_table(name, tables[name])
+            out.line(f'timing_type : "{TIMING_TYPES[arc.kind]}";')
+            for name in [name for name in arc_tables(arc) if not name.endswith("_power")]:
+                values = check_table(name, tables.get(name))
                 out.table(name, templates(slews, loads)[0], slews, [[value / units.time for value in values_row]
                                                      for values_row in values], loads)
             out.close()
             out.open("internal_power ()")
             out.line(f'related_pin : "{arc.related}";')
-            for name in ("rise_power", "fall_power"):
-                values = check_table(name, tables[name])
+            for name in [name for name in arc_tables(arc) if name.endswith("_power")]:
+                values = check_table(name, tables.get(name))
                 out.table(name, templates(slews, loads)[1], slews, [[value / units.energy for value in values_row]
                                                       for values_row in values], loads)
             out.close()
         out.close()
     out.close()
+
+
+def pulse_widths(cell, pin, results):
+    """The min_pulse_width table of a latch's enable, preset or clear pin, or None for any other pin."""
+    latch = cell.latch
+    if latch is None or pin not in (latch.enable, latch.preset, latch.clear):
+        return None
+    name = "min_pulse_width_high" if pin == latch.enable else f"min_pulse_width_high:{pin}"
+    return check_table(f"min_pulse_width of {pin}", results["pulse"].get(name))
 
 
 def write_input_power(out, cell, pin, results, units, slews):

@@ -12,7 +12,7 @@ from piqrit.characterize.cells import CELL_DIR, CellError, check_netlist, find_c
 from piqrit.characterize.run import (RUNS_ROOT, CharacterizeError, Job, conditions_for, job_folder_name,
                                      new_run_folder, run_job)
 from piqrit.corners import CORNER_FILE, CornerError, load_corners
-from piqrit.liberty import ARC_TABLES, LibertyError, unit_scale
+from piqrit.liberty import ARC_TABLES, TIMING_TYPES, LibertyError, unit_scale
 from piqrit.limits import LimitError, plain, positive, read_table, single
 from piqrit.pool import Interrupted, JobError, run_jobs, worker_count
 
@@ -22,9 +22,6 @@ TOLERANCE_FLOOR = 2e-12
 
 # libraries print 7 significant digits, so their voltage and temperature match the corner's this closely
 STATED_SLACK = 1e-6
-
-ARC_TIMING_TYPES = {"combinational": "combinational", "enable": "rising_edge"}
-
 
 class ReplayError(RuntimeError):
     pass
@@ -197,7 +194,7 @@ def check_against(library, corner, cell):
         if key in seen:
             raise ReplayError(f"it has more than one timing group from {timing.related} to {timing.output}")
         seen.add(key)
-        if timing.timing_type != ARC_TIMING_TYPES[arc.kind]:
+        if timing.timing_type != TIMING_TYPES[arc.kind]:
             raise ReplayError(f"its timing from {timing.related} to {timing.output} is {timing.timing_type}, "
                               f"but the cell description makes it a {arc.kind} arc")
     missing = [f"{related} to {output}" for related, output in arcs if (related, output) not in seen]

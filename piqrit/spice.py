@@ -82,9 +82,14 @@ def ngspice_path():
 class Session:
     """ngspice in pipe mode, so that one model load serves every probe of a job."""
 
-    def __init__(self, deck_text, folder):
+    def __init__(self, deck_text, folder, init=()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+
+        # ngspice reads .spiceinit from its working folder before it parses the deck, so settings that change
+        # how models are read go there, and a probe deck replayed in the folder gets them too
+        if init:
+            (self.folder / ".spiceinit").write_text("\n".join(init) + "\n")
         self.deck = self.folder / "deck.sp"
         self.deck_text = deck_text
         self.deck.write_text(deck_text)

@@ -272,12 +272,18 @@ def constraint_point(job):
     checks = []
     try:
         for label, i, j, arguments in probe_points(job.table, job.conditions):
+            if kind == "pulse":
+                arguments += (result["set_by"][i],)
             ends = result["brackets"][i] if j is None else result["brackets"][i][j]
             step = result["max_step"][i] if j is None else result["max_step"][i][j]
-            verdicts = decided(job.table, fine, arguments, ends)
+            # a pulse width of zero has no failing end, so only its passing end is judged again
+            judged = [end for end in ends if end is not None]
+            verdicts = decided(job.table, fine, arguments, judged)
             check = {"point": label, "step": step, "passing": ends[0], "failing": ends[1], "verdicts": verdicts,
-                     "same": verdicts == [True, False]}
-            if not check["same"]:
+                     "same": verdicts == [True, False][:len(judged)]}
+            if not check["same"] and ends[1] is None:
+                check["boundary"] = {"error": "a zero width passes at the rule's step and fails at the shorter one"}
+            elif not check["same"]:
                 point = "_".join(str(index) for index in (i, j) if index is not None)
                 check["boundary"] = shift(job, job.table, arguments, ends, step, job.folder / f"point_{point}")
             checks.append(check)

@@ -216,3 +216,118 @@ def test_binary_description_is_refused(tmp_path):
     path.write_bytes(b"\xff\xfe\x00name")
     with pytest.raises(cells.CellError, match=re.escape(f"cannot read cell description {path}")):
         cells.load_cell(path)
+
+
+# own latches
+
+KEEPER = ROOT / "cells/sky130/keeper_latch.toml"
+TG_LATCH = ROOT / "cells/sky130/tg_latch.toml"
+
+
+def test_keeper_latch_reads_as_a_set_reset_latch():
+    cell = cells.load_cell(KEEPER.relative_to(ROOT))
+    assert (cell.latch.preset, cell.latch.clear, cell.latch.gated) == ("S", "R", False)
+    assert {(arc.related, arc.output): (arc.kind, arc.sense) for arc in cell.arcs} == {
+        ("S", "Q"): ("preset", "positive_unate"), ("R", "Q"): ("clear", "negative_unate"),
+        ("S", "Q_N"): ("clear", "negative_unate"), ("R", "Q_N"): ("preset", "positive_unate")}
+
+
+@pytest.mark.parametrize("state", ["S&R&Q", "S&R&!Q"])
+def test_keeper_leakage_with_set_and_reset_high_is_refused(tmp_path, state):
+    path = derived(tmp_path, '"S&!R&Q"', f'"{state}"', base=KEEPER)
+    refused(path, f"leakage state {state} has S and R both high, which the cell never sees")
+
+
+@pytest.mark.parametrize("pin, when", [("S", "R&!Q"), ("R", "S&Q")])
+def test_keeper_when_with_set_and_reset_high_is_refused(tmp_path, pin, when):
+    old = f'pin = "{pin}"\nwhen = "{"!R&Q" if pin == "S" else "!S&!Q"}"'
+    path = derived(tmp_path, old, f'pin = "{pin}"\nwhen = "{when}"', base=KEEPER)
+    with pytest.raises(cells.CellError, match="has S and R both high, which the cell never sees"):
+        cells.load_cell(path)
+
+
+@pytest.mark.parametrize("related, output", [("S", "Q_N"), ("R", "Q")])
+def test_keeper_without_every_preset_and_clear_arc_is_refused(tmp_path, related, output):
+    text = KEEPER.read_text()
+    block = next(block for block in text.split("[[arc]]")[1:]
+                 if f'related = "{related}"\noutput = "{output}"\n' in block)
+    path = tmp_path / KEEPER.name
+    path.write_text(text.replace("[[arc]]" + block, ""))
+    with pytest.raises(cells.CellError, match=re.escape(f"lacks {related} to {output}")):
+        cells.load_cell(path)
+
+
+@pytest.mark.parametrize("pin, when, message", [
+    ("S", "!R&!Q", "S high drives Q to 1"),
+    ("R", "!S&Q", "R high drives Q to 0"),
+])
+def test_keeper_when_whose_edge_would_switch_q_is_refused(tmp_path, pin, when, message):
+    old = f'pin = "{pin}"\nwhen = "{"!R&Q" if pin == "S" else "!S&!Q"}"'
+    path = derived(tmp_path, old, f'pin = "{pin}"\nwhen = "{when}"', base=KEEPER)
+    with pytest.raises(cells.CellError, match=message):
+        cells.load_cell(path)
+
+
+@pytest.mark.parametrize("state, message", [
+    ("S&!R&!Q", "cannot hold, since S high drives Q to 1"),
+    ("!S&R&Q", "cannot hold, since R high drives Q to 0"),
+    ("!S&!R&Q&Q_N", "gives Q_N=1, which its function IQ_N does not allow beside Q=1"),
+])
+def test_keeper_leakage_that_cannot_hold_is_refused(tmp_path, state, message):
+    path = derived(tmp_path, '"S&!R&Q"', f'"{state}"', base=KEEPER)
+    with pytest.raises(cells.CellError, match=re.escape(message)):
+        cells.load_cell(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('kind = "preset"\nrelated = "S"\noutput = "Q"\nsense = "positive_unate"',
+     'kind = "preset"\nrelated = "S"\noutput = "Q"\nsense = "negative_unate"',
+     "must be preset and positive_unate, not preset and negative_unate"),
+    ('kind = "clear"\nrelated = "S"\noutput = "Q_N"',
+     'kind = "preset"\nrelated = "S"\noutput = "Q_N"',
+     "must be clear and negative_unate, not preset and negative_unate"),
+    ('kind = "preset"\nrelated = "R"',
+     'kind = "enable"\nrelated = "R"',
+     "is an enable arc, but R is not the enable of a latch"),
+    ('preset = "S"\nclear = "R"', 'preset = "S"', "a latch names enable with data_in, and preset with clear"),
+    ('preset = "S"', 'preset = "S"\nreset = "R"', "latch has unknown keys ['reset']"),
+    ('preset = "S"', 'preset = "S"\nenable = "R"\ndata_in = "S"', "not both or neither"),
+])
+def test_keeper_description_faults_are_refused(tmp_path, old, new, message):
+    path = derived(tmp_path, old, new, base=KEEPER)
+    with pytest.raises(cells.CellError, match=re.escape(message)):
+        cells.load_cell(path)
+
+
+def test_gated_latch_with_preset_and_clear_is_refused(tmp_path):
+    path = derived(tmp_path, 'data_in = "D"', 'data_in = "D"\npreset = "D"\nclear = "GATE"', base=TG_LATCH)
+    with pytest.raises(cells.CellError, match="not both or neither"):
+        cells.load_cell(path)
+
+
+def test_preset_arc_on_a_gated_latch_is_refused(tmp_path):
+    path = derived(tmp_path, 'kind = "enable"', 'kind = "preset"', base=TG_LATCH)
+    with pytest.raises(cells.CellError, match="is a preset arc, but GATE is not the preset or clear of a latch"):
+        cells.load_cell(path)
+
+
+@pytest.mark.parametrize("ports", ["GATE D VGND VNB VPB VPWR Q", "D GATE VGND VNB VPB VPWR",
+                                   "D GATE VGND VNB VPWR VPB Q"])
+def test_tg_latch_netlist_with_ports_out_of_order_is_refused(tmp_path, ports):
+    cell = cells.load_cell(TG_LATCH.relative_to(ROOT))
+    text = Path(cell.netlist).read_text()
+    header = ".subckt tg_latch D GATE VGND VNB VPB VPWR Q"
+    assert header in text
+    path = tmp_path / "tg_latch.spice"
+    path.write_text(text.replace(header, f".subckt tg_latch {ports}"))
+    with pytest.raises(cells.CellError, match=re.escape(f"subcircuit tg_latch has the ports {ports}, but its "
+                                                        "description lists D GATE VGND VNB VPB VPWR Q")):
+        cells.check_netlist(dataclasses.replace(cell, netlist=str(path)))
+
+
+@pytest.mark.parametrize("name", ["tg_latch", "keeper_latch"])
+def test_own_latch_storage_nodes_are_internal(name):
+    cell = cells.find_cell(name)
+    _, nodes = cells._subckt(cell.netlist, name)
+    assert set(cell.latch.storage) <= nodes
+    assert not {node.lower() for node in cell.latch.storage} & {port.lower() for port in cell.ports}

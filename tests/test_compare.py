@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -105,7 +106,8 @@ def test_sample_against_itself_passes_with_no_difference(capsys):
 
 def test_committed_tree_against_itself_through_the_command_line(capsys):
     assert cli.main(["compare", "liberty/sky130", "liberty/sky130"]) == 0
-    assert "over 11 libraries" in capsys.readouterr().out
+    count = len(list(Path("liberty/sky130").glob("*/*.lib")))
+    assert count > 1 and f"over {count} libraries" in capsys.readouterr().out
 
 
 # one entry on either side of each bound

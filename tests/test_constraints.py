@@ -593,3 +593,80 @@ def test_pulse_passing_end_reuses_the_relaxed_run(tmp_path):
         assert bench.transients == runs + 1
     finally:
         bench.close()
+
+
+def test_halvings_reach_the_longest_constraint_bracket():
+    # tg_latch setup at sensor_coldstart: the relaxed data edge lies a closing enable ramp (86.55 ns / 0.6) and
+    # two waits of 16 ns ahead, so the bracket spans 353 ns at a resolution of 2.484 ps, where 16 halvings left
+    # 5.39 ps
+    assert constraints.halvings(353e-9, 2.484e-12) == 18 <= constraints.MAX_HALVINGS
+
+
+def test_halvings_stop_at_their_count():
+    below = 2 ** (constraints.MAX_HALVINGS - 1) * (1 + 1e-9)
+    past = 2 ** constraints.MAX_HALVINGS * (1 + 1e-9)
+    assert constraints.halvings(below * 1e-12, 1e-12) == constraints.MAX_HALVINGS
+    assert constraints.halvings(past * 1e-12, 1e-12) == constraints.MAX_HALVINGS
+    assert constraints.halvings(3e-12, 1e-12) == 2
+    assert constraints.halvings(0.5e-12, 1e-12) == 1
+
+
+# the pulse width is the greater of loading a 1 and loading a 0
+
+@pytest.mark.parametrize("widths, expected", [
+    ({"rise": 300e-12, "fall": 410e-12}, (410e-12, "fall")),
+    ({"rise": 410e-12, "fall": 300e-12}, (410e-12, "rise")),
+    ({"fall": 300e-12, "rise": 410e-12}, (410e-12, "rise")),
+])
+def test_widest_takes_the_greater_width_in_either_order(widths, expected):
+    assert constraints.widest(widths) == expected
+
+
+@pytest.mark.parametrize("widths", [{"rise": 300e-12}, {"rise": 300e-12, "fall": None},
+                                    {"rise": 300e-12, "fall": math.nan}, {"rise": 1e-10, "high": 2e-10}, {}])
+def test_widest_refuses_a_missing_or_garbled_width(widths):
+    with pytest.raises(BenchError):
+        constraints.widest(widths)
+
+
+def test_switch_latch_pulse_width_records_the_edge_that_set_it(switch_bench):
+    result = constraints.pulse_width_table(switch_bench)
+    assert len(result["set_by"]) == 3 and set(result["set_by"]) <= {"rise", "fall"}
+    for slew, edge, width in zip(constraints.constraint_slews(switch_bench.conditions), result["set_by"],
+                                 result["tables"]["min_pulse_width_high"]):
+        other = "fall" if edge == "rise" else "rise"
+        probe = constraints.PulseProbe(switch_bench, slew, other)
+        _, delay = probe.reference()
+        assert probe.passes(width, delay)
+
+
+def test_narrowest_bisects_down_to_the_resolution():
+    bracket = constraints.narrowest(lambda width: width >= 130e-12, 1e-9, 1e-12, "test")
+    assert bracket[1] < 130e-12 <= bracket[0] and bracket[0] - bracket[1] <= 1e-12
+
+
+def test_narrowest_gives_zero_where_a_zero_width_pulse_passes():
+    asked = []
+
+    def passes(width):
+        asked.append(width)
+        return True
+
+    assert constraints.narrowest(passes, 1e-9, 1e-12, "test") == [0.0, None]
+    assert asked == [1e-9, 0.0]
+
+
+def test_narrowest_stops_when_the_relaxed_width_fails():
+    with pytest.raises(BenchError, match="test: the relaxed width 1e-09 fails"):
+        constraints.narrowest(lambda width: False, 1e-9, 1e-12, "test")
+
+
+def test_narrowest_asks_each_width_once():
+    asked = []
+
+    def passes(width):
+        asked.append(width)
+        return width >= 0.3e-9
+
+    constraints.narrowest(passes, 1e-9, 1e-12, "test")
+    assert len(asked) == len(set(asked))

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from piqrit.characterize import arcs, energy, input_power, leakage, measure, testbench
+from piqrit.characterize import arcs, constraints, energy, input_power, leakage, measure, testbench
 from piqrit.characterize.cells import CellError, InputPower, load_cell, parse_when
 from piqrit.characterize.run import conditions_for, kit_thresholds
 from piqrit.characterize.waveform import Pwl
@@ -241,21 +241,72 @@ def test_heavy_load_energy_matches_a_long_window(cell_name, corner_name, arc_ind
         assert value == pytest.approx(long[f"{edge}_power"][0][0], rel=0.02)
 
 
-def energy_values(path):
+def energy_tables(path, direction):
+    """Each internal_power group's rise_power and fall_power values, flattened, on pins of the direction."""
     from liberty.parser import parse_liberty
     library = parse_liberty(path.read_text())
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') != direction:
+                continue
             for group in pin.get_groups("internal_power"):
+                tables = {}
                 for name in ("rise_power", "fall_power"):
                     for table in group.get_groups(name):
-                        for values_row in table["values"]:
-                            yield from (float(value) for value in str(values_row).strip('"').split(","))
+                        tables[name] = [float(value) for values_row in table["values"]
+                                        for value in str(values_row).strip('"').split(",")]
+                yield tables
 
 
 def test_committed_libraries_have_no_negative_energy():
+    # an input edge can return charge to VPWR through a p device's gate, so only its rise and fall together
+    # must not fall below zero by more than ENERGY_FLOOR
     libraries = sorted(Path("liberty/sky130").glob("*/*.lib"))
     assert libraries
     for path in libraries:
-        values = list(energy_values(path))
-        assert values and min(values) >= 0, path
+        # energies are in pF times V squared, that is pJ
+        assert 'capacitive_load_unit (1, "pf");' in path.read_text(), path
+        values = [value for tables in energy_tables(path, "output") for table in tables.values() for value in table]
+        assert values and min(values) > 0, path
+        for tables in energy_tables(path, "input"):
+            cycle = [rise + fall for rise, fall in zip(tables["rise_power"], tables["fall_power"], strict=True)]
+            assert min(cycle) * 1e-12 >= -energy.ENERGY_FLOOR, path
+
+
+class HeldWaves:
+    def __init__(self, time, value):
+        self.time = np.asarray(time, dtype=float)
+        self.value = np.asarray(value, dtype=float)
+
+    def v(self, pin):
+        return self.value
+
+    def at(self, pin, when):
+        return float(np.interp(when, self.time, self.value))
+
+
+class HeldBench:
+    vdd = VDD
+    cell = dataclasses.make_dataclass("OneOutput", ["outputs"])(outputs={"X": "A"})
+
+
+@pytest.mark.parametrize("rail", [0.0, VDD])
+@pytest.mark.parametrize("scale, held", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_held_output_may_glitch_up_to_the_hold_excursion(rail, scale, held):
+    glitch = rail + (1 if rail == 0 else -1) * constraints.HOLD_EXCURSION * VDD * scale
+    waves = HeldWaves([0.0, 1e-9, 2e-9, 3e-9], [rail, rail, glitch, rail])
+    reason = input_power.still_outputs(HeldBench(), waves, 0.5e-9)
+    assert (reason is None) == held
+    if not held:
+        assert reason.startswith("X moves")
+
+
+@pytest.mark.parametrize("rail", [0.0, VDD])
+@pytest.mark.parametrize("scale, held", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_held_output_must_end_within_the_settled_band(rail, scale, held):
+    end = rail + (1 if rail == 0 else -1) * testbench.SETTLED * VDD * scale
+    waves = HeldWaves([0.0, 1e-9, 2e-9], [rail, rail, end])
+    reason = input_power.still_outputs(HeldBench(), waves, 0.5e-9)
+    assert (reason is None) == held
+    if not held:
+        assert reason.startswith("X ends the run")

@@ -60,3 +60,42 @@ def test_model_sets_name_existing_libraries():
 def test_unknown_model_set_fails():
     with pytest.raises(kit.KitError, match="unknown model set 'nokit'"):
         kit.model_library("nokit")
+
+
+def test_ngspice_init_is_the_pdks_set_commands():
+    lines = kit.ngspice_init()
+    assert "set ngbehavior=hsa" in lines
+    assert all(line.startswith("set ") for line in lines)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("", "not only set commands"),
+    ("set ngbehavior=hsa\noption scale=1e-6\n", "not only set commands"),
+])
+def test_missing_or_garbled_ngspice_init_fails(tmp_path, monkeypatch, text, message):
+    folder = tmp_path / "sky130A" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "spinit").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    with pytest.raises(kit.KitError, match=message):
+        kit.ngspice_init()
+
+
+def pfet_current(tmp_path, section):
+    from piqrit import spice
+    deck = (f'* pfet drive\n.lib "{kit.model_library()}" {section}\n.temp 25\nvs s 0 1.95\nvg g 0 0\nvd d 0 0\n'
+            "xp d g s s sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.end\n")
+    with spice.Session(deck, tmp_path / section, init=kit.ngspice_init()) as session:
+        output = session.send(["op", "print i(vd)"])
+    return float(next(line for line in output if line.startswith("i(vd) =")).split("=")[1])
+
+
+def test_pfet_takes_the_ff_corner_under_the_pdks_settings(tmp_path):
+    # without ngbehavior=hsa the combined set gives pfet_01v8 its tt drive at ff (221.0 uA against 233.0 uA)
+    typical, fast = pfet_current(tmp_path, "tt"), pfet_current(tmp_path, "ff")
+    assert typical == pytest.approx(221.0e-6, rel=2e-3)
+    assert fast == pytest.approx(233.0e-6, rel=2e-3)
+    assert (tmp_path / "ff" / ".spiceinit").read_text().splitlines() == list(kit.ngspice_init())

@@ -1,14 +1,16 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 from piqrit import kit
 from piqrit.characterize.cells import load_cell
 from piqrit.corners import get_corner
-from piqrit.liberty import write_library
+from piqrit.liberty import LibertyError, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
-GOLDEN = ROOT / "tests" / "cases" / "golden_dlxtp_1.lib"
-CELL = ROOT / "cells" / "sky130" / "sky130_fd_sc_hd__dlxtp_1.toml"
+GOLDENS = {"sky130_fd_sc_hd__dlxtp_1": ROOT / "tests" / "cases" / "golden_dlxtp_1.lib",
+           "keeper_latch": ROOT / "tests" / "cases" / "golden_keeper_latch.lib"}
 COMMAND = "tests/test_liberty_golden.py --write"
 
 
@@ -40,23 +42,44 @@ def fixed_results(cell):
         "capacitance": {pin: {"rise": 1.7e-15 + 0.1e-15 * number, "fall": 1.6e-15 + 0.1e-15 * number}
                         for number, pin in enumerate(cell.inputs)},
         "leakage": {state: 1e-12 * (number + 1) for number, state in enumerate(cell.leakage)},
-        "pulse": {"min_pulse_width_high": [300e-12, 320e-12, 410e-12]},
+        "pulse": {"min_pulse_width_high": [300e-12, 320e-12, 410e-12],
+                  "min_pulse_width_high:S": [200e-12, 230e-12, 510e-12],
+                  "min_pulse_width_high:R": [210e-12, 250e-12, 530e-12]},
         "input_power": input_power}
 
 
-def written():
+def written(name, results=None):
     headers = kit.shipped_headers()
     header = next(item for item in headers if item.corner == "tt_025C_1v80")
-    cell = load_cell(CELL)
+    cell = load_cell(ROOT / "cells" / "sky130" / f"{name}.toml")
     corner = get_corner("tt_025C_1v80", headers=headers)
-    return write_library(cell, corner, header, fixed_results(cell), COMMAND,
+    return write_library(cell, corner, header, results or fixed_results(cell), COMMAND,
                          source="the fixed results of that file, not from a simulation")
 
 
-def test_writer_matches_the_committed_library():
+@pytest.mark.parametrize("name", sorted(GOLDENS))
+def test_writer_matches_the_committed_library(name):
     # a change of the writer shows as a diff of this file; write it again with --write once the change is meant
-    assert written() == GOLDEN.read_text()
+    assert written(name) == GOLDENS[name].read_text()
+
+
+def test_preset_and_clear_arcs_carry_their_one_edge():
+    text = written("keeper_latch")
+    assert 'clear : "R";' in text and 'preset : "S";' in text and "enable" not in text
+    assert text.count('timing_type : "preset";') == 2 and text.count('timing_type : "clear";') == 2
+    assert text.count("cell_rise (") == 2 and text.count("cell_fall (") == 2
+    assert text.count('timing_type : "min_pulse_width";') == 2 and "setup_falling" not in text
+
+
+@pytest.mark.parametrize("pin", ["S", "R"])
+def test_missing_pulse_width_of_a_preset_or_clear_pin_stops_the_writer(pin):
+    cell = load_cell(ROOT / "cells" / "sky130" / "keeper_latch.toml")
+    results = fixed_results(cell)
+    del results["pulse"][f"min_pulse_width_high:{pin}"]
+    with pytest.raises(LibertyError, match=f"min_pulse_width of {pin} was not measured"):
+        written("keeper_latch", results)
 
 
 if __name__ == "__main__" and sys.argv[1:] == ["--write"]:
-    GOLDEN.write_text(written())
+    for name, path in GOLDENS.items():
+        path.write_text(written(name))

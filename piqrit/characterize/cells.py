@@ -7,8 +7,9 @@ from pathlib import Path
 
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 CELL_DIR = Path("cells/sky130")
-ARC_KINDS = ("combinational", "enable")
+ARC_KINDS = ("combinational", "enable", "preset", "clear")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+LATCH_KEYS = ("enable", "data_in", "preset", "clear", "output", "state", "storage")
 NODE_COUNTS = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2, "i": 2, "j": 3, "l": 2, "m": 4, "q": 3,
                "r": 2, "s": 4, "v": 2, "w": 2, "z": 3}
 
@@ -34,11 +35,21 @@ class InputPower:
 
 @dataclass(frozen=True)
 class Latch:
-    enable: str
-    data_in: str
     output: str
     state: tuple
     storage: tuple
+    enable: str | None = None
+    data_in: str | None = None
+    preset: str | None = None
+    clear: str | None = None
+
+    @property
+    def gated(self):
+        return self.enable is not None
+
+    @property
+    def set_reset(self):
+        return self.preset is not None
 
 
 @dataclass(frozen=True)
@@ -118,6 +129,28 @@ def load_cell(path):
     if any(function is None for function in outputs.values()):
         raise CellError(f"{where}: every output needs a function")
 
+    latch = None
+    if "latch" in data:
+        entry = data["latch"]
+        if not isinstance(entry, dict):
+            raise CellError(f"{where}: latch = {entry!r} is not a table")
+        state = entry.get("state", ["IQ", "IQ_N"])
+        if not isinstance(state, list) or len(state) != 2 or not all(isinstance(word, str) for word in state):
+            raise CellError(f"{where}: latch state = {state!r} is not a pair of names")
+        unknown = sorted(set(entry) - set(LATCH_KEYS))
+        if unknown:
+            raise CellError(f"{where}: latch has unknown keys {unknown}")
+        storage = _require(entry, "storage", f"{where}: latch")
+        if not isinstance(storage, list) or len(storage) != 2 or not all(isinstance(node, str) and node
+                                                                          for node in storage):
+            raise CellError(f"{where}: latch storage = {storage!r} is not a pair of node names")
+        if storage[0].lower() == storage[1].lower():
+            raise CellError(f"{where}: latch storage names {storage[0]} twice")
+        latch = Latch(output=_text(entry, "output", where), state=tuple(state), storage=tuple(storage),
+                      **{key: _text(entry, key, where) for key in ("enable", "data_in", "preset", "clear")
+                         if key in entry})
+        _check_latch(latch, inputs, outputs, where)
+
     arcs = []
     entries = data.get("arc", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
@@ -131,28 +164,19 @@ def load_cell(path):
         if arc.related not in inputs or arc.output not in outputs:
             raise CellError(f"{where}: arc {arc.related} to {arc.output} names an unknown pin")
         _check_side(arc, inputs, where)
+        _check_arc_kind(arc, latch, outputs, where)
         arcs.append(arc)
     if not arcs:
         raise CellError(f"{where} lists no timing arc")
 
-    latch = None
-    if "latch" in data:
-        entry = data["latch"]
-        if not isinstance(entry, dict):
-            raise CellError(f"{where}: latch = {entry!r} is not a table")
-        state = entry.get("state", ["IQ", "IQ_N"])
-        if not isinstance(state, list) or len(state) != 2 or not all(isinstance(word, str) for word in state):
-            raise CellError(f"{where}: latch state = {state!r} is not a pair of names")
-        storage = _require(entry, "storage", f"{where}: latch")
-        if not isinstance(storage, list) or len(storage) != 2 or not all(isinstance(node, str) and node
-                                                                          for node in storage):
-            raise CellError(f"{where}: latch storage = {storage!r} is not a pair of node names")
-        if storage[0].lower() == storage[1].lower():
-            raise CellError(f"{where}: latch storage names {storage[0]} twice")
-        latch = Latch(enable=_text(entry, "enable", where), data_in=_text(entry, "data_in", where),
-                      output=_text(entry, "output", where), state=tuple(state), storage=tuple(storage))
-        if latch.enable not in inputs or latch.data_in not in inputs or latch.output not in outputs:
-            raise CellError(f"{where}: the latch names an unknown pin")
+    # an edge of preset or clear switches every output, and each output's arc carries a share of its energy
+    if latch is not None and latch.set_reset:
+        listed = {(arc.related, arc.output) for arc in arcs}
+        missing = [f"{pin} to {output}" for pin in (latch.preset, latch.clear) for output in outputs
+                   if (pin, output) not in listed]
+        if missing:
+            raise CellError(f"{where}: a set-reset latch needs an arc from {latch.preset} and from {latch.clear} "
+                            f"to every output, and lacks {', '.join(missing)}")
 
     if "area" in data:
         area, area_source = data["area"], _require(data, "area_source", where)
@@ -190,6 +214,56 @@ def load_cell(path):
     return cell
 
 
+def _check_latch(latch, inputs, outputs, where):
+    if (latch.enable is None) != (latch.data_in is None) or (latch.preset is None) != (latch.clear is None):
+        raise CellError(f"{where}: a latch names enable with data_in, and preset with clear")
+    if latch.gated == latch.set_reset:
+        raise CellError(f"{where}: the benches know a latch with enable and data_in, or one with preset and "
+                        "clear, not both or neither")
+    pins = [pin for pin in (latch.enable, latch.data_in, latch.preset, latch.clear) if pin is not None]
+    if any(pin not in inputs for pin in pins) or len(set(pins)) != len(pins) or latch.output not in outputs:
+        raise CellError(f"{where}: the latch names an unknown or repeated pin")
+    if outputs[latch.output] != latch.state[0]:
+        raise CellError(f"{where}: the latch output {latch.output} has the function {outputs[latch.output]}, "
+                        f"not {latch.state[0]}")
+    for pin, function in outputs.items():
+        if function not in latch.state:
+            raise CellError(f"{where}: output {pin} of a latch must give {latch.state[0]} or {latch.state[1]}, "
+                            f"not {function}")
+
+
+def arc_effect(latch, outputs, related, output):
+    """Kind and sense of the arc from a preset or clear pin to an output, as Liberty names them: a preset
+    arc drives its output to 1 and a clear arc drives it to 0."""
+    drives_high = (related == latch.preset) == (outputs[output] == latch.state[0])
+    return ("preset", "positive_unate") if drives_high else ("clear", "negative_unate")
+
+
+def arc_tables(arc):
+    """The delay, transition and energy tables of an arc; a preset or clear arc has its one output edge."""
+    if arc.kind == "preset":
+        return ("cell_rise", "rise_transition", "rise_power")
+    if arc.kind == "clear":
+        return ("cell_fall", "fall_transition", "fall_power")
+    return ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def _check_arc_kind(arc, latch, outputs, where):
+    what = f"{where}: arc {arc.related} to {arc.output}"
+    if arc.kind == "enable" and (latch is None or not latch.gated or arc.related != latch.enable):
+        raise CellError(f"{what} is an enable arc, but {arc.related} is not the enable of a latch")
+    if arc.kind in ("preset", "clear"):
+        if latch is None or not latch.set_reset or arc.related not in (latch.preset, latch.clear):
+            raise CellError(f"{what} is a {arc.kind} arc, but {arc.related} is not the preset or clear of a latch")
+        expected = arc_effect(latch, outputs, arc.related, arc.output)
+        if (arc.kind, arc.sense) != expected:
+            raise CellError(f"{what} must be {expected[0]} and {expected[1]}, not {arc.kind} and {arc.sense}")
+        if arc.side:
+            raise CellError(f"{what}: a {arc.kind} arc holds the other of preset and clear low, so it takes no side")
+    if latch is not None and latch.set_reset and arc.kind not in ("preset", "clear"):
+        raise CellError(f"{what}: a set-reset latch has only preset and clear arcs")
+
+
 def _side_table(side, where):
     if not isinstance(side, dict):
         raise CellError(f"{where}: side = {side!r} is not a table of pin levels")
@@ -215,16 +289,35 @@ def _check_leakage(cell, where):
             levels = parse_state(state, cell)
         except CellError as error:
             raise CellError(f"{where}: {error}") from None
-        latch = cell.latch
-        if latch is not None and latch.output not in levels:
-            raise CellError(f"{where}: leakage state {state} does not give the stored level of {latch.output}")
-        if latch is not None and levels[latch.enable] == 1 and levels[latch.data_in] != levels[latch.output]:
-            raise CellError(f"{where}: leakage state {state} cannot hold, since the open latch passes "
-                            f"{latch.data_in} to {latch.output}")
+        if cell.latch is not None:
+            try:
+                _check_latch_state(cell, levels, f"leakage state {state}")
+            except CellError as error:
+                raise CellError(f"{where}: {error}") from None
         key = tuple(sorted(levels.items()))
         if key in seen:
             raise CellError(f"{where}: leakage state {state} repeats {seen[key]}")
         seen[key] = state
+
+
+def _check_latch_state(cell, levels, what):
+    """A latch state must give the stored value and be one that the latch can hold."""
+    latch = cell.latch
+    if latch.output not in levels:
+        raise CellError(f"{what} does not give the stored level of {latch.output}")
+    stored = levels[latch.output]
+    for pin, function in cell.outputs.items():
+        if pin in levels and levels[pin] != (stored if function == latch.state[0] else 1 - stored):
+            raise CellError(f"{what} gives {pin}={levels[pin]}, which its function {function} does not allow "
+                            f"beside {latch.output}={stored}")
+    if latch.gated and levels[latch.enable] == 1 and levels[latch.data_in] != stored:
+        raise CellError(f"{what} cannot hold, since the open latch passes {latch.data_in} to {latch.output}")
+    if latch.set_reset:
+        if levels[latch.preset] == 1 and levels[latch.clear] == 1:
+            raise CellError(f"{what} has {latch.preset} and {latch.clear} both high, which the cell never sees")
+        for pin, value in ((latch.preset, 1), (latch.clear, 0)):
+            if levels[pin] == 1 and stored != value:
+                raise CellError(f"{what} cannot hold, since {pin} high drives {latch.output} to {value}")
 
 
 def _logical_lines(text):
@@ -330,12 +423,20 @@ def parse_when(entry, cell):
         return levels
     if set(levels) - others != {latch.output}:
         raise CellError(f"{what}: a latch's condition names the other inputs and the stored {latch.output}")
-    if entry.pin == latch.enable and levels[latch.data_in] != levels[latch.output]:
-        raise CellError(f"{what}: opening the latch would pass {latch.data_in} to {latch.output}")
-    if entry.pin == latch.data_in and levels[latch.enable] != 0:
-        raise CellError(f"{what}: {entry.pin} reaches {latch.output} while {latch.enable} is high")
-    if entry.pin not in (latch.enable, latch.data_in):
-        raise CellError(f"{what}: the latch bench knows only {latch.enable} and {latch.data_in}")
+    if latch.gated:
+        if entry.pin == latch.enable and levels[latch.data_in] != levels[latch.output]:
+            raise CellError(f"{what}: opening the latch would pass {latch.data_in} to {latch.output}")
+        if entry.pin == latch.data_in and levels[latch.enable] != 0:
+            raise CellError(f"{what}: {entry.pin} reaches {latch.output} while {latch.enable} is high")
+        if entry.pin not in (latch.enable, latch.data_in):
+            raise CellError(f"{what}: the latch bench knows only {latch.enable} and {latch.data_in}")
+        return levels
+
+    # both levels of the pin must be states the latch holds, so its edges only confirm the stored value
+    if entry.pin not in (latch.preset, latch.clear):
+        raise CellError(f"{what}: the latch bench knows only {latch.preset} and {latch.clear}")
+    for level in (0, 1):
+        _check_latch_state(cell, dict(levels, **{entry.pin: level}), what)
     return levels
 
 

@@ -11,7 +11,7 @@ PUSH_OUT = 0.10
 HOLD_EXCURSION = 0.10
 PAIR_RESOLVED = 0.8
 DRIFT = SETTLED / 10
-MAX_HALVINGS = 16
+MAX_HALVINGS = 20
 PASS, FAIL, UNDECIDED = "pass", "fail", "undecided"
 
 
@@ -320,12 +320,14 @@ def constraint_table(bench, kind, data_edge):
 
 
 class PulseProbe:
-    """A high pulse on the enable of a positive latch that holds new data at its input."""
+    """A high pulse on the enable of a positive latch that holds the other value than its data input."""
 
-    def __init__(self, bench, slew, guess=None):
+    def __init__(self, bench, slew, data_edge="rise", guess=None):
         self.bench = bench
         self.latch = bench.cell.latch
         self.vdd = bench.vdd
+        self.old, self.new = rails(data_edge, bench.vdd)
+        self.data_edge = data_edge
         self.slew = slew
         self.guess = guess
         self.edge = None
@@ -333,7 +335,7 @@ class PulseProbe:
         self.steep = bench.ramp(bench.conditions.slews[0])
         self.load = bench.conditions.loads[0]
         self.wait = bench.conditions.wait
-        self.level = bench.level("output", "rise")
+        self.level = bench.level("output", data_edge)
         self.step = bench.conditions.max_step
         self.kept = Kept()
         self.undecided = 0
@@ -342,11 +344,11 @@ class PulseProbe:
         return self.kept.get((width, tail), lambda: self.run(width, tail))
 
     def run(self, width, tail):
-        enable, data = Pwl(self.vdd), Pwl(0.0)
+        enable, data = Pwl(self.vdd), Pwl(self.old)
         close = LEAD + self.ramp
         enable.ramp_at(close, self.ramp, 0.0)
         change = close + self.ramp / 2 + self.wait + self.steep / 2
-        data.ramp_at(change, self.steep, self.vdd)
+        data.ramp_at(change, self.steep, self.new)
         opening = change + self.steep / 2 + self.wait + self.ramp / 2
         enable.pulse(opening, width, self.ramp, self.vdd, 0.0)
         stop = opening + max(width, 0.0) + self.ramp + tail
@@ -358,13 +360,14 @@ class PulseProbe:
         """A pulse wide enough to load the data, and its enable-to-output delay, at the step that the enable
         ramp and the relaxed run's output transition set; the steep data edge only sets the state."""
         relaxed = self.ramp + 2 * self.wait
-        delay = stepped_reference(self, relaxed, "rise", self.slew,
-                                  f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew}")
+        delay = stepped_reference(self, relaxed, self.data_edge, self.slew,
+                                  f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew} loading "
+                                  f"{'1' if self.data_edge == 'rise' else '0'}")
         return relaxed, delay
 
     def passes(self, width, reference_delay):
         def judge(time, output, pair, opening, tail):
-            return arrival_verdict(time, output, pair, self.vdd, tail, "rise", self.level, opening,
+            return arrival_verdict(time, output, pair, self.vdd, tail, self.data_edge, self.level, opening,
                                    reference_delay)
 
         verdict = extended(judge_run(self.simulate, width, judge), self.wait)
@@ -373,24 +376,64 @@ class PulseProbe:
         return verdict == PASS
 
 
+def narrowest(passes, relaxed, step, what):
+    """The final bracket [passing, failing] of a pulse-width bisection from the relaxed width down to zero.
+
+    A pulse of zero width is a triangle that just reaches VDD/2. Where even that one passes, no narrower
+    pulse of the slew exists, so the width is 0 and the bracket has no failing end (None).
+    """
+    verdicts = {}
+
+    def probe(width):
+        if width not in verdicts:
+            verdicts[width] = passes(width)
+        return verdicts[width]
+
+    if not probe(relaxed):
+        raise BenchError(f"{what}: the relaxed width {relaxed:.6g} fails")
+    if probe(0.0):
+        return [0.0, None]
+    try:
+        bracket = bisect(probe, passing=relaxed, failing=0.0, resolution=step, halvings=halvings(relaxed, step))
+    except BisectionError as error:
+        raise BenchError(f"{what}: {error}") from None
+    return [bracket.passing, bracket.failing]
+
+
+def widest(widths):
+    """The greater of the widths that load a 1 and a 0 (by data edge), and the edge that set it."""
+    if sorted(widths) != ["fall", "rise"]:
+        raise BenchError(f"a pulse width needs a width for each data edge, not {sorted(widths)}")
+    for edge, width in widths.items():
+        checked_time(f"the {edge} pulse width", width)
+    edge = max(("rise", "fall"), key=lambda name: widths[name])
+    return widths[edge], edge
+
+
 def pulse_width_table(bench):
-    """Shortest high pulse on the enable that still loads new data with at most the allowed push-out."""
-    widths, steps, brackets = [], [], []
+    """Shortest high pulse on the enable that still loads new data with at most the allowed push-out, the
+    greater of loading a 1 and loading a 0, since the latch must take either."""
+    widths, steps, brackets, set_by = [], [], [], []
     undecided = 0
-    edge = None
+    guesses = {"rise": None, "fall": None}
     for slew in constraint_slews(bench.conditions):
-        probe = PulseProbe(bench, slew, guess=edge)
-        relaxed, reference_delay = probe.reference()
-        edge = probe.edge
-        step = resolution(reference_delay)
-        try:
-            bracket = bisect(lambda width: probe.passes(width, reference_delay), passing=relaxed, failing=0.0,
-                             resolution=step, halvings=halvings(relaxed, step))
-        except BisectionError as error:
-            raise BenchError(f"{bench.cell.name} pulse width at slew {slew}: {error}") from None
-        widths.append(bracket.passing)
-        brackets.append([bracket.passing, bracket.failing])
-        steps.append(probe.step)
-        undecided += probe.undecided
+        found = {}
+        for data_edge in ("rise", "fall"):
+            probe = PulseProbe(bench, slew, data_edge, guess=guesses[data_edge])
+            relaxed, reference_delay = probe.reference()
+            guesses[data_edge] = probe.edge
+            bracket = narrowest(lambda width: probe.passes(width, reference_delay), relaxed,
+                                resolution(reference_delay),
+                                f"{bench.cell.name} pulse width loading {data_edge} data at slew {slew}")
+            found[data_edge] = (bracket, probe.step)
+            undecided += probe.undecided
+        width, edge = widest({name: bracket[0] for name, (bracket, _) in found.items()})
+        bracket, step = found[edge]
+        widths.append(width)
+        brackets.append(bracket)
+        steps.append(step)
+        set_by.append(edge)
+
+    # brackets, max_step and set_by are those of the data edge that set each width
     return {"tables": {"min_pulse_width_high": widths}, "undecided": undecided, "max_step": steps,
-            "brackets": brackets}
+            "brackets": brackets, "set_by": set_by}

@@ -1,15 +1,17 @@
 import numpy as np
 
 from piqrit.characterize.cells import parse_when
+from piqrit.characterize.constraints import HOLD_EXCURSION
 from piqrit.characterize.energy import settled_energy, state_power
 from piqrit.characterize.testbench import LEAD, SETTLED, BenchError, edge_step, run_settled
 from piqrit.characterize.waveform import Pwl
 
 
 def first_level(cell, pin, levels):
-    """The level the measured pin starts from: a latch's enable starts open, its data at the stored value."""
+    """The level the measured pin starts from: a latch's enable starts open, its data at the stored value, and
+    its preset or clear high, writing the value that it then confirms."""
     latch = cell.latch
-    if latch is not None and pin == latch.enable:
+    if latch is not None and pin in (latch.enable, latch.preset, latch.clear):
         return 1
     if latch is not None and pin == latch.data_in:
         return levels[latch.output]
@@ -17,14 +19,22 @@ def first_level(cell, pin, levels):
 
 
 def still_outputs(bench, waves, start):
-    """The outputs must stay within SETTLED of the rail they hold at start for the rest of the run."""
+    """Why an output leaves the rail that it holds at start, or None.
+
+    It may lie at most HOLD_EXCURSION of VDD from the rail, as in a hold probe, and must end within SETTLED of
+    it. A 10 ps input edge couples 2.0 to 2.4 % of VDD onto the outputs of tg_latch and keeper_latch at
+    tt_025C_1v80 and ss_n40C_1v28.
+    """
     after = waves.time >= start
     for pin in bench.cell.outputs:
         value = waves.v(pin)
         rail = bench.vdd if waves.at(pin, start) > bench.vdd / 2 else 0.0
         moved = float(np.max(np.abs(value[after] - rail)))
-        if moved > SETTLED * bench.vdd:
+        if moved > HOLD_EXCURSION * bench.vdd:
             return f"{pin} moves {moved:.4g} V from its rail"
+        left = abs(float(value[-1]) - rail)
+        if left > SETTLED * bench.vdd:
+            return f"{pin} ends the run {left:.4g} V from its rail"
     return None
 
 
@@ -52,7 +62,7 @@ def input_power_table(bench, entry, leakage):
             ready = LEAD
 
             # a latch loads its stored value first, through the open enable
-            if latch is not None:
+            if latch is not None and latch.gated:
                 waves_in[latch.data_in] = Pwl(levels[latch.output] * bench.vdd)
                 waves_in[latch.enable] = Pwl(bench.vdd)
                 if entry.pin == latch.data_in:

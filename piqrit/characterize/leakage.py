@@ -12,6 +12,18 @@ def leakage_settled(early, late):
     return abs(late - early) <= LEAKAGE_DRIFT * abs(late)
 
 
+def set_reset_prelude(bench, levels, steep, settle):
+    """With preset and clear low, the pin that writes the stored value starts high, so that the operating
+    point is not the cross-coupled pair's balanced one, and falls steeply."""
+    latch = bench.cell.latch
+    if levels[latch.preset] or levels[latch.clear]:
+        return {}, LEAD
+    writer = latch.preset if levels[latch.output] else latch.clear
+    wave = Pwl(bench.vdd)
+    wave.ramp_at(LEAD + steep / 2, steep, 0.0)
+    return {writer: wave}, LEAD + steep + settle
+
+
 def leakage_states(bench):
     """Supply power in each state, held until the slow subthreshold tails of the internal nodes have died."""
     cell = bench.cell
@@ -21,7 +33,9 @@ def leakage_states(bench):
     for state in cell.leakage:
         levels = parse_state(state, cell)
         waves_in = {}
-        if cell.latch is not None:
+        if cell.latch is not None and cell.latch.set_reset:
+            waves_in, start = set_reset_prelude(bench, levels, steep, settle)
+        elif cell.latch is not None:
             latch = cell.latch
             stored = levels[latch.output]
             enable, data = Pwl(bench.vdd), Pwl(stored * bench.vdd)

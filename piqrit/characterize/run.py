@@ -8,7 +8,7 @@ from datetime import datetime
 from pathlib import Path
 
 from piqrit import kit
-from piqrit.characterize import arcs, constraints, input_power, leakage, testbench
+from piqrit.characterize import arcs, constraints, input_power, leakage, preset_clear, testbench
 from piqrit.characterize.cells import Cell, check_netlist
 from piqrit.liberty import LibertyError, library_path, write_library
 from piqrit.pool import run_jobs
@@ -65,8 +65,10 @@ def conditions_for(corner, thresholds, model_set="combined", step_rule="edge"):
 
 def tables_of(cell):
     tables = [f"arc:{arc.related}:{arc.output}" for arc in cell.arcs]
-    if cell.latch is not None:
+    if cell.latch is not None and cell.latch.gated:
         tables += ["setup:rise", "setup:fall", "hold:rise", "hold:fall", "pulse"]
+    if cell.latch is not None and cell.latch.set_reset:
+        tables += [f"pulse:{cell.latch.preset}", f"pulse:{cell.latch.clear}"]
     tables += [f"power:{entry.pin}:{entry.when}" for entry in cell.input_power]
     tables.append("leakage")
     return tables
@@ -91,10 +93,13 @@ def run_table(bench, cell, table, leakage_table):
     kind, *rest = table.split(":")
     if kind == "arc":
         arc = next(arc for arc in cell.arcs if [arc.related, arc.output] == rest)
-        measure_table = arcs.enable_table if arc.kind == "enable" else arcs.combinational_table
+        measure_table = {"enable": arcs.enable_table, "preset": preset_clear.preset_clear_table,
+                         "clear": preset_clear.preset_clear_table}.get(arc.kind, arcs.combinational_table)
         return measure_table(bench, arc, leakage_table)
     if kind in ("setup", "hold"):
         return constraints.constraint_table(bench, kind, rest[0])
+    if kind == "pulse" and rest:
+        return preset_clear.pulse_width_table(bench, rest[0])
     if kind == "pulse":
         return constraints.pulse_width_table(bench)
     if kind == "power":

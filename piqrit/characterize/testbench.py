@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from piqrit import spice
+from piqrit import kit, spice
 from piqrit.characterize import measure
 
 LEAD = 20e-12
@@ -161,7 +161,7 @@ class Bench:
             "section": conditions.section, "netlist": netlist, "temp": conditions.temp,
             "vdd": conditions.vdd, "sources": sources, "loads": loads, "ports": ports,
             "integrators": integrators(supplies), **TRUNCATION})
-        self.session = spice.Session(deck, self.folder)
+        self.session = spice.Session(deck, self.folder, init=kit.ngspice_init())
         self.vectors = ([f"v({pin.lower()})" for pin in cell.signal_ports] + ["i(vpwr)"] +
                         [f"v({charge_node(source)})" for source in supplies])
         if cell.latch is not None:

@@ -44,14 +44,14 @@ library ("piqrit_clock_buffer_ff_n40C_1v95") {
     }
     cell ("clock_buffer") {
         area : 7.5072;
-        cell_leakage_power : 0.168004;
+        cell_leakage_power : 0.1657141;
         leakage_power () {
             when : "!A";
-            value : 0.2488362;
+            value : 0.2450181;
         }
         leakage_power () {
             when : "A";
-            value : 0.08717169;
+            value : 0.08641009;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -76,8 +76,8 @@ library ("piqrit_clock_buffer_ff_n40C_1v95") {
         pin ("A") {
             direction : "input";
             capacitance : 0.001636689;
-            rise_capacitance : 0.001636689;
-            fall_capacitance : 0.00163669;
+            rise_capacitance : 0.00163669;
+            fall_capacitance : 0.001636688;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,46 +96,46 @@ library ("piqrit_clock_buffer_ff_n40C_1v95") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.03515647, 0.03803007, 0.04417056, 0.05791633, 0.09260064, 0.1860594, 0.4414831", \
-"0.03916723, 0.04203712, 0.04817539, 0.06189384, 0.09657685, 0.1900623, 0.4454934", \
-"0.04869347, 0.05156538, 0.0576611, 0.07125524, 0.1058404, 0.1995097, 0.4549385", \
-"0.06228011, 0.06585401, 0.07292116, 0.08707638, 0.1215774, 0.2151451, 0.4708524", \
-"0.0756493, 0.07996336, 0.08883786, 0.1050462, 0.1398437, 0.2331695, 0.4891208", \
-"0.08370277, 0.08867086, 0.09963048, 0.1203284, 0.1581503, 0.2512666, 0.506735", \
-"0.07015827, 0.07583511, 0.08892526, 0.115848, 0.1642485, 0.2611548, 0.5183097");
+                    values ("0.03516392, 0.03802313, 0.0441209, 0.05775463, 0.09209939, 0.1846324, 0.4375037", \
+"0.03917492, 0.04202946, 0.04812773, 0.0617326, 0.09605596, 0.188613, 0.441508", \
+"0.04870378, 0.05156141, 0.05761795, 0.07110145, 0.1053497, 0.1980675, 0.4509617", \
+"0.06231848, 0.06587322, 0.07290855, 0.0869548, 0.1211362, 0.2136924, 0.4668793", \
+"0.07570343, 0.0800198, 0.08885057, 0.1049665, 0.1394581, 0.2318459, 0.485244", \
+"0.08372474, 0.08870554, 0.09964534, 0.1202597, 0.1578035, 0.2500101, 0.5029932", \
+"0.070027, 0.07571846, 0.08882779, 0.1157277, 0.1638421, 0.2599006, 0.5143769");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.04475636, 0.04772733, 0.05387234, 0.06571626, 0.08996922, 0.148572, 0.3065622", \
-"0.04916004, 0.05212622, 0.05824946, 0.07007602, 0.09432997, 0.1529425, 0.3109487", \
-"0.06020207, 0.06315339, 0.06924969, 0.08102748, 0.1053, 0.1639559, 0.3220234", \
-"0.08284883, 0.08610835, 0.0928036, 0.1052771, 0.129924, 0.1886751, 0.3468765", \
-"0.1153829, 0.1193124, 0.1275152, 0.1426863, 0.1698105, 0.2297247, 0.3877723", \
-"0.1633606, 0.1680246, 0.1778821, 0.1968009, 0.2292638, 0.2917302, 0.4500474", \
-"0.2434973, 0.2490149, 0.2610172, 0.2844066, 0.326235, 0.3974476, 0.556786");
+                    values ("0.04467267, 0.04764216, 0.05378804, 0.06562822, 0.08987603, 0.1484786, 0.3064689", \
+"0.0491015, 0.05206651, 0.05819244, 0.07001104, 0.09426365, 0.1528728, 0.3108771", \
+"0.06019113, 0.0631399, 0.06923078, 0.08101062, 0.1052817, 0.1639393, 0.3220024", \
+"0.08293332, 0.08619318, 0.09288064, 0.1053474, 0.1299901, 0.1887416, 0.3468673", \
+"0.1156383, 0.119577, 0.1277814, 0.1429441, 0.1700526, 0.2299583, 0.3879958", \
+"0.1638774, 0.1685479, 0.1784253, 0.197349, 0.2297984, 0.2922412, 0.4505598", \
+"0.2444603, 0.2499994, 0.2619986, 0.2854334, 0.3272359, 0.398406, 0.5577134");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.00877168, 0.01107, 0.01690426, 0.03350058, 0.08234372, 0.2188219, 0.593825", \
-"0.008781081, 0.01106944, 0.01690603, 0.03350823, 0.08235264, 0.2189815, 0.5938539", \
-"0.00917538, 0.01137365, 0.01712709, 0.0336104, 0.08235305, 0.2191616, 0.5941307", \
-"0.01215886, 0.014654, 0.02009062, 0.03524984, 0.08274544, 0.2190689, 0.5945682", \
-"0.01615801, 0.01937689, 0.02576586, 0.03969232, 0.08414058, 0.2193932, 0.5948266", \
-"0.02263286, 0.02641617, 0.03481295, 0.05017855, 0.08986784, 0.2206717, 0.5947731", \
-"0.03515555, 0.03897767, 0.04926749, 0.07014541, 0.1093791, 0.2296267, 0.5987925");
+                    values ("0.008744151, 0.01103012, 0.0168344, 0.03333686, 0.08188198, 0.2175752, 0.5903962", \
+"0.008753962, 0.01102606, 0.01683958, 0.03334386, 0.08186587, 0.217673, 0.5904497", \
+"0.009142682, 0.0113323, 0.01706034, 0.03345064, 0.08190297, 0.2177898, 0.590574", \
+"0.01213787, 0.01460633, 0.01999541, 0.03507609, 0.08227818, 0.2178305, 0.5910019", \
+"0.01613183, 0.01934117, 0.0256712, 0.03951213, 0.08369334, 0.2182275, 0.5913598", \
+"0.02260649, 0.0263985, 0.03472172, 0.05001928, 0.08942807, 0.2194132, 0.5914689", \
+"0.03507975, 0.03892106, 0.04920684, 0.06995173, 0.1089073, 0.2283784, 0.5952635");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.00826468, 0.01035812, 0.01478947, 0.02450134, 0.0495807, 0.121467, 0.3247754", \
-"0.008274393, 0.01035808, 0.01479591, 0.02451478, 0.04958328, 0.1214804, 0.3248703", \
-"0.008288807, 0.01038548, 0.01484985, 0.02456558, 0.04960332, 0.1214638, 0.3249335", \
-"0.01038686, 0.01249104, 0.01695478, 0.0261778, 0.05031739, 0.1215935, 0.3249598", \
-"0.01502754, 0.01737864, 0.02252363, 0.03231351, 0.05488761, 0.1235018, 0.3251053", \
-"0.02200294, 0.02454309, 0.03043111, 0.04235234, 0.06451753, 0.1279797, 0.3266212", \
-"0.0342618, 0.03680852, 0.04339156, 0.0576913, 0.08399824, 0.14113, 0.3297416");
+                    values ("0.008254898, 0.01034672, 0.01477958, 0.0244955, 0.04956929, 0.1214733, 0.3247729", \
+"0.008263661, 0.01034929, 0.01478642, 0.02449986, 0.04957019, 0.1214788, 0.3248875", \
+"0.008278228, 0.01037038, 0.01484046, 0.02457194, 0.04960019, 0.1214713, 0.3249332", \
+"0.01036949, 0.01247589, 0.01693021, 0.02616291, 0.05030646, 0.1215795, 0.3249519", \
+"0.01500033, 0.01736586, 0.02251102, 0.032285, 0.05486361, 0.1234973, 0.3251092", \
+"0.02197465, 0.02453016, 0.03043481, 0.04235294, 0.06448091, 0.1279502, 0.3266112", \
+"0.03420102, 0.03675583, 0.04336049, 0.05769179, 0.08388868, 0.141042, 0.3297083");
                 }
             }
             internal_power () {
@@ -143,24 +143,24 @@ library ("piqrit_clock_buffer_ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01140558, 0.0114586, 0.0116577, 0.01219592, 0.01294159, 0.01343787, 0.01365475", \
-"0.01124101, 0.01129152, 0.01148378, 0.0119857, 0.01271087, 0.01323869, 0.01347655", \
-"0.01120849, 0.01121885, 0.01130984, 0.0116387, 0.01226535, 0.01287472, 0.01320504", \
-"0.01164572, 0.01157907, 0.01151658, 0.01158838, 0.01198376, 0.01258176, 0.01301971", \
-"0.01317979, 0.01300318, 0.01277079, 0.01255617, 0.01259343, 0.01300074, 0.0134751", \
-"0.01814919, 0.01777922, 0.01729142, 0.01673056, 0.01625548, 0.01620545, 0.01652817", \
-"0.03196178, 0.03126063, 0.03023733, 0.02910237, 0.02786999, 0.02689007, 0.02663687");
+                    values ("0.01139872, 0.0114524, 0.01165324, 0.01219343, 0.01294054, 0.01343746, 0.01365457", \
+"0.01123434, 0.01128552, 0.01147911, 0.01198328, 0.01270976, 0.0132382, 0.01347631", \
+"0.01119994, 0.01121109, 0.01130377, 0.01163506, 0.0122636, 0.01287396, 0.01320469", \
+"0.01163183, 0.01156668, 0.01150631, 0.01158132, 0.01197998, 0.01257994, 0.01301883", \
+"0.0131549, 0.01298073, 0.01275127, 0.01254067, 0.01258302, 0.01299438, 0.01347068", \
+"0.01808925, 0.01772288, 0.01724005, 0.01668604, 0.0162184, 0.01617674, 0.01650444", \
+"0.03181, 0.03111193, 0.03009796, 0.02897466, 0.02775638, 0.02679234, 0.02655154");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01609439, 0.01613575, 0.01651746, 0.01729215, 0.01802013, 0.01840697, 0.01856931", \
-"0.01593714, 0.01596734, 0.01632708, 0.01707058, 0.01780518, 0.01821436, 0.01838947", \
-"0.01583745, 0.01583986, 0.01612568, 0.01677316, 0.01753745, 0.01804, 0.01827529", \
-"0.01644203, 0.01625393, 0.01631051, 0.01677423, 0.01751967, 0.01815737, 0.01850836", \
-"0.01886016, 0.01833784, 0.01781281, 0.01793818, 0.01852675, 0.01922435, 0.01969379", \
-"0.02471399, 0.02390551, 0.02259612, 0.02187585, 0.02214121, 0.02275687, 0.0233137", \
-"0.03858605, 0.03752886, 0.03544636, 0.03296325, 0.03234436, 0.03267503, 0.03321423");
+                    values ("0.0160909, 0.01613412, 0.01651806, 0.01729378, 0.01802096, 0.01840733, 0.01856923", \
+"0.01593231, 0.01596592, 0.01632744, 0.01707112, 0.0178063, 0.01821482, 0.01838902", \
+"0.01583272, 0.01583806, 0.01612417, 0.01677356, 0.01753699, 0.01803908, 0.01827371", \
+"0.01642927, 0.01624419, 0.01630434, 0.01677031, 0.01751506, 0.01815274, 0.01850355", \
+"0.01882894, 0.018312, 0.01779585, 0.0179241, 0.01851275, 0.01920848, 0.01968037", \
+"0.02464954, 0.02384649, 0.02254902, 0.02183871, 0.02210382, 0.02272058, 0.02327717", \
+"0.03843849, 0.03738666, 0.0353178, 0.0328601, 0.03224902, 0.03257998, 0.03312566");
                 }
             }
         }

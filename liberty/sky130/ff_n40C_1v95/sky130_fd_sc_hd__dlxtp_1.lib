@@ -58,30 +58,30 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.05805372;
+        cell_leakage_power : 0.05762102;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.0573336;
+            value : 0.056901;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
-            value : 0.05880504;
+            value : 0.05837221;
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.0587229;
+            value : 0.05829007;
         }
         leakage_power () {
             when : "D&!GATE&Q";
-            value : 0.05735644;
+            value : 0.05692387;
         }
         leakage_power () {
             when : "D&!GATE&!Q";
-            value : 0.06609104;
+            value : 0.06565823;
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.05001327;
+            value : 0.0495807;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -121,16 +121,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("0.1368755, 0.1575005, 0.1079119", \
-"0.1012112, 0.1216289, 0.07276656", \
-"-0.01462981, 0.001448409, -0.04282092");
+                    values ("0.1369293, 0.1575565, 0.107981", \
+"0.1012711, 0.12169, 0.07283825", \
+"-0.01455607, 0.001521445, -0.04274688");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("0.01922573, 0.06273378, 0.3289916", \
-"-0.02641675, 0.01756017, 0.2824379", \
-"-0.3151099, -0.2711034, -0.01353237");
+                    values ("0.01965342, 0.06263386, 0.3293703", \
+"-0.02695464, 0.01739752, 0.2828265", \
+"-0.3145903, -0.2714577, -0.0130954");
                 }
             }
             timing () {
@@ -139,45 +139,45 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.1309471, -0.1512605, -0.1022108", \
-"-0.09503109, -0.1155134, -0.06588483", \
-"0.08661482, 0.06612157, 0.1181192");
+                    values ("-0.1310014, -0.151317, -0.10228", \
+"-0.09509137, -0.1155749, -0.06595666", \
+"0.08653944, 0.06604709, 0.1180442");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.01351986, -0.05814225, -0.3255957", \
-"0.03340437, -0.01274638, -0.2788589", \
-"0.3248306, 0.279717, 0.0164429");
+                    values ("-0.0131362, -0.05804446, -0.3259748", \
+"0.03294119, -0.01258563, -0.279248", \
+"0.3243097, 0.279209, 0.01746086");
                 }
             }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.002568869, 0.002379254, 0.002147107, 0.0020092, 0.00220692, 0.003284409, 0.006633366");
+                    values ("0.002568863, 0.002379294, 0.002147104, 0.002009398, 0.002206981, 0.003284368, 0.006633083");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.009996574, 0.009733213, 0.009565335, 0.009568569, 0.009858171, 0.0109202, 0.01397029");
+                    values ("0.009996604, 0.009733136, 0.009565428, 0.009568701, 0.009857603, 0.01092057, 0.01397109");
                 }
             }
             internal_power () {
                 when : "!GATE&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.002748613, 0.002558626, 0.002328831, 0.002189982, 0.00238089, 0.003453879, 0.006794991");
+                    values ("0.002748432, 0.002558749, 0.002328853, 0.002189961, 0.002380987, 0.003454188, 0.006795116");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.009676036, 0.009413691, 0.00925065, 0.009257839, 0.009574031, 0.01064352, 0.01370672");
+                    values ("0.009676133, 0.009413673, 0.009250555, 0.009257838, 0.009574326, 0.0106434, 0.01370788");
                 }
             }
         }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-            capacitance : 0.002017369;
+            capacitance : 0.00201737;
             rise_capacitance : 0.002017362;
             fall_capacitance : 0.002017377;
             max_transition : 1.5;
@@ -195,29 +195,29 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01221204, 0.01204654, 0.0117084, 0.01139116, 0.01139606, 0.012258, 0.01534955");
+                    values ("0.01221207, 0.01204696, 0.01170838, 0.01139134, 0.01139604, 0.012258, 0.01534955");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.02140274, 0.02113722, 0.02088278, 0.02068524, 0.02081558, 0.02177317, 0.02474259");
+                    values ("0.02140257, 0.0211372, 0.02088301, 0.02068523, 0.02081558, 0.02177317, 0.0247426");
                 }
             }
             internal_power () {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01244777, 0.01229776, 0.01196812, 0.01165993, 0.01165676, 0.01248616, 0.01552884");
+                    values ("0.0124481, 0.01229753, 0.01196807, 0.01165978, 0.01165671, 0.01248602, 0.01552886");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.02110131, 0.02083074, 0.02059761, 0.02039784, 0.02053012, 0.02149847, 0.02449115");
+                    values ("0.02110139, 0.02083073, 0.02059762, 0.02039785, 0.02053012, 0.02149847, 0.02449115");
                 }
             }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1534948;
+            max_capacitance : 0.1577663;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -228,46 +228,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.2157332, 0.2225226, 0.2395766, 0.2851364, 0.4086719, 0.7452068, 1.666709", \
-"0.2194406, 0.2261982, 0.243252, 0.2888271, 0.4123466, 0.7488899, 1.670385", \
-"0.2270732, 0.2338282, 0.250883, 0.2964546, 0.4199977, 0.7565689, 1.678022", \
-"0.2361972, 0.2429532, 0.2600087, 0.3055772, 0.4291218, 0.7658455, 1.687251", \
-"0.2423977, 0.249155, 0.2662114, 0.3117951, 0.4353104, 0.7720415, 1.693746", \
-"0.2349135, 0.2416732, 0.2587257, 0.3042975, 0.4278169, 0.7645052, 1.687942", \
-"0.1865061, 0.1932691, 0.2103278, 0.2559007, 0.3794395, 0.7160657, 1.638137");
+                    values ("0.2155825, 0.2222241, 0.2388453, 0.2831564, 0.4032455, 0.730362, 1.626075", \
+"0.2192924, 0.2259005, 0.2425245, 0.2868232, 0.4069395, 0.7340474, 1.629753", \
+"0.2269216, 0.233532, 0.2501544, 0.2944776, 0.4145623, 0.7416986, 1.637401", \
+"0.2360454, 0.2426553, 0.25928, 0.3035904, 0.4236888, 0.750891, 1.646564", \
+"0.2422491, 0.2488612, 0.2654846, 0.3098102, 0.4298897, 0.7570956, 1.653088", \
+"0.2347623, 0.2413742, 0.2579981, 0.3023055, 0.4224075, 0.7495858, 1.64652", \
+"0.1863543, 0.1929691, 0.209606, 0.2539242, 0.3739983, 0.7012575, 1.597095");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1498987, 0.1543542, 0.1637488, 0.1830851, 0.226452, 0.3391061, 0.6473784", \
-"0.1544934, 0.1589305, 0.1684099, 0.1876617, 0.2310288, 0.3436945, 0.6519606", \
-"0.1669593, 0.171393, 0.1807983, 0.2000487, 0.2434095, 0.3560636, 0.6643573", \
-"0.1952619, 0.1996982, 0.2091023, 0.2283498, 0.2717121, 0.3843733, 0.6928185", \
-"0.2438719, 0.2483147, 0.257716, 0.2769711, 0.3203392, 0.4330281, 0.741456", \
-"0.3244057, 0.3288545, 0.33827, 0.357535, 0.4009127, 0.513609, 0.8220287", \
-"0.4683388, 0.4727816, 0.4822175, 0.5015216, 0.5448572, 0.6575632, 0.9659967");
+                    values ("0.148938, 0.1533325, 0.1626459, 0.1818661, 0.2251041, 0.3378204, 0.6460958", \
+"0.1536161, 0.1579129, 0.1673033, 0.1864471, 0.2296826, 0.3424085, 0.6506755", \
+"0.1659989, 0.1703786, 0.17969, 0.1988283, 0.242128, 0.3547878, 0.6630797", \
+"0.1943041, 0.1986787, 0.2079869, 0.2271309, 0.2704288, 0.3830788, 0.6914647", \
+"0.2429199, 0.2473054, 0.256614, 0.2757626, 0.3190681, 0.4317475, 0.7402046", \
+"0.3234672, 0.327864, 0.3371871, 0.3563441, 0.3996566, 0.5123427, 0.8207877", \
+"0.4674403, 0.4718272, 0.4811735, 0.5003699, 0.5436371, 0.6563403, 0.9648062");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.02178082, 0.02894352, 0.05043481, 0.113171, 0.2871504, 0.7652234, 2.077375", \
-"0.02183434, 0.02894473, 0.05041696, 0.1131625, 0.2872588, 0.7652565, 2.077386", \
-"0.02182879, 0.02894951, 0.05041703, 0.1132124, 0.2873856, 0.7655238, 2.077468", \
-"0.02183409, 0.02894511, 0.05043495, 0.1132132, 0.2873758, 0.7658367, 2.078007", \
-"0.02182683, 0.02894431, 0.05043102, 0.1131961, 0.2873301, 0.7658518, 2.078964", \
-"0.02183974, 0.02895338, 0.05043617, 0.1132133, 0.2873203, 0.7659027, 2.079063", \
-"0.02185548, 0.02896821, 0.05043398, 0.1132142, 0.2873867, 0.7659328, 2.079674");
+                    values ("0.02133181, 0.02830516, 0.04916957, 0.1101742, 0.2794465, 0.744588, 2.021282", \
+"0.0213815, 0.02830512, 0.04916375, 0.1102375, 0.2795976, 0.7446368, 2.021293", \
+"0.02138681, 0.02830487, 0.04916501, 0.1102204, 0.2796845, 0.7448751, 2.021367", \
+"0.02138285, 0.02830528, 0.04916385, 0.1102015, 0.2796989, 0.7454049, 2.021974", \
+"0.02137964, 0.02829665, 0.04916792, 0.1102149, 0.2796976, 0.7454136, 2.023624", \
+"0.02138757, 0.02830999, 0.04916962, 0.1102236, 0.2795117, 0.745429, 2.023944", \
+"0.02140089, 0.02831828, 0.04917233, 0.1102136, 0.2796221, 0.7452238, 2.023553");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01419298, 0.01721939, 0.02436003, 0.04231373, 0.0923866, 0.2375385, 0.6420528", \
-"0.01421757, 0.01722765, 0.0243654, 0.04231345, 0.09237934, 0.2377007, 0.6421204", \
-"0.01421026, 0.01722911, 0.02437831, 0.04231375, 0.09238284, 0.23767, 0.6423367", \
-"0.01421223, 0.01722412, 0.02437747, 0.04231965, 0.09238397, 0.2376829, 0.6424894", \
-"0.01422234, 0.01724202, 0.02438076, 0.04233022, 0.09239077, 0.237701, 0.6424652", \
-"0.01425278, 0.01727039, 0.02441343, 0.04234669, 0.09239803, 0.2376334, 0.6424863", \
-"0.0143342, 0.01734517, 0.02446679, 0.04239375, 0.09241088, 0.2377126, 0.6423365");
+                    values ("0.01397211, 0.01698333, 0.02412355, 0.04211664, 0.09226812, 0.2375115, 0.6420405", \
+"0.01398976, 0.01698291, 0.02412182, 0.04211636, 0.09227932, 0.2376828, 0.6421171", \
+"0.01398797, 0.01697781, 0.02412336, 0.0421167, 0.09227522, 0.2376616, 0.6423672", \
+"0.01399096, 0.01698324, 0.02412512, 0.0421171, 0.09228301, 0.2376502, 0.6424917", \
+"0.01399784, 0.0169854, 0.02413669, 0.0421221, 0.09228515, 0.2376832, 0.6425005", \
+"0.01403592, 0.01701863, 0.02415398, 0.04213476, 0.09228856, 0.2376333, 0.6425058", \
+"0.01410718, 0.01709877, 0.02423212, 0.0421819, 0.09231344, 0.2376773, 0.6422989");
                 }
             }
             internal_power () {
@@ -275,24 +275,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.02695072, 0.02701311, 0.02715063, 0.02743264, 0.0277907, 0.0280625, 0.02819467", \
-"0.02672959, 0.02678647, 0.02694334, 0.02720644, 0.02756438, 0.02783602, 0.02796809", \
-"0.02644104, 0.02649827, 0.02663585, 0.02689946, 0.02725709, 0.02752888, 0.02766091", \
-"0.02622905, 0.02628589, 0.02642393, 0.02668734, 0.02704439, 0.02731579, 0.02744786", \
-"0.02636827, 0.0264253, 0.02656309, 0.02682641, 0.02718269, 0.02745387, 0.0275858", \
-"0.02739385, 0.02745086, 0.02758889, 0.02785222, 0.02820627, 0.02847635, 0.02860869", \
-"0.03068086, 0.03073847, 0.03087776, 0.03114211, 0.03148461, 0.03175354, 0.03188528");
+                    values ("0.0269567, 0.02702044, 0.02715963, 0.02744316, 0.02778639, 0.02807331, 0.02820556", \
+"0.02675427, 0.02679406, 0.02695264, 0.02721689, 0.02756006, 0.02784685, 0.02797902", \
+"0.02644753, 0.02650581, 0.02664553, 0.02690984, 0.02726785, 0.02753969, 0.0276719", \
+"0.02623485, 0.0262937, 0.02643314, 0.02669787, 0.0270552, 0.02732668, 0.02745884", \
+"0.02637436, 0.02643283, 0.0265726, 0.02683716, 0.02719371, 0.02746482, 0.02759683", \
+"0.02739988, 0.02745837, 0.02759812, 0.02786271, 0.02821715, 0.02848739, 0.02861986", \
+"0.03068735, 0.03074636, 0.03088773, 0.03115292, 0.031496, 0.03176496, 0.03189679");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.0341432, 0.03428028, 0.03453109, 0.03484704, 0.03505108, 0.03515666, 0.03521696", \
-"0.03387957, 0.03401382, 0.0343037, 0.03457948, 0.03478285, 0.03488821, 0.03494843", \
-"0.03373093, 0.03386539, 0.03411621, 0.03439203, 0.03459505, 0.03469981, 0.03476027", \
-"0.03367605, 0.03381026, 0.03406147, 0.03433722, 0.03453822, 0.03464294, 0.03470281", \
-"0.03391158, 0.03404508, 0.0342945, 0.03457032, 0.03476944, 0.03487344, 0.03493256", \
-"0.03488498, 0.0350187, 0.03526982, 0.03554836, 0.03574508, 0.03584716, 0.03590665", \
-"0.03788229, 0.03801035, 0.03825542, 0.03854068, 0.0387281, 0.03882926, 0.03888468");
+                    values ("0.03415782, 0.03429592, 0.03454817, 0.03486387, 0.03503558, 0.03517148, 0.03523147", \
+"0.03393294, 0.03402963, 0.03432074, 0.03459632, 0.03476785, 0.03490279, 0.03496253", \
+"0.03374523, 0.03388099, 0.03413338, 0.03440889, 0.03461066, 0.03471464, 0.03477428", \
+"0.03369077, 0.03382609, 0.03407849, 0.03435377, 0.03455374, 0.03465712, 0.03471672", \
+"0.03392512, 0.03406022, 0.03431167, 0.03458722, 0.03478554, 0.03488792, 0.03494705", \
+"0.03489838, 0.03503329, 0.03528567, 0.03556457, 0.03576059, 0.0358609, 0.0359191", \
+"0.03789432, 0.03802363, 0.03826976, 0.0385551, 0.03874145, 0.03884174, 0.03889691");
                 }
             }
             timing () {
@@ -302,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1930749, 0.1998755, 0.2169541, 0.2625873, 0.3861265, 0.7226392, 1.644065", \
-"0.1970338, 0.2038123, 0.2208934, 0.2665382, 0.3900724, 0.7265839, 1.648", \
-"0.2058299, 0.2126059, 0.229688, 0.2753261, 0.3988638, 0.7353837, 1.656784", \
-"0.2207834, 0.2275616, 0.2446419, 0.290253, 0.4138034, 0.7504878, 1.671784", \
-"0.237871, 0.244652, 0.2617346, 0.3073299, 0.4308592, 0.7675022, 1.68896", \
-"0.2492834, 0.2560687, 0.2731506, 0.3187169, 0.4422684, 0.778958, 1.701749", \
-"0.2349089, 0.2416973, 0.2587684, 0.3043283, 0.4278419, 0.7644801, 1.686472");
+                    values ("0.192918, 0.1995699, 0.2162192, 0.2605991, 0.3806893, 0.7078066, 1.603421", \
+"0.1968775, 0.2035086, 0.220155, 0.2645471, 0.3846299, 0.7117324, 1.607357", \
+"0.2056732, 0.2123027, 0.228951, 0.2733215, 0.3934261, 0.7205501, 1.616159", \
+"0.2206286, 0.2272584, 0.2439049, 0.2882652, 0.4083731, 0.735556, 1.631148", \
+"0.2377154, 0.2443483, 0.2610002, 0.3053266, 0.4254263, 0.752699, 1.648621", \
+"0.2491274, 0.2557676, 0.2724143, 0.3167508, 0.4368414, 0.7641018, 1.660637", \
+"0.2347599, 0.2414037, 0.2580428, 0.3023577, 0.4224321, 0.7495442, 1.645921");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.1796753, 0.184167, 0.1936041, 0.2129014, 0.2562173, 0.3688298, 0.6770558", \
-"0.1836665, 0.1881354, 0.1975749, 0.2168704, 0.2601859, 0.3728053, 0.681026", \
-"0.1927466, 0.1972245, 0.2066536, 0.2259481, 0.2692665, 0.3818981, 0.6901358", \
-"0.2075379, 0.2120144, 0.2214452, 0.2407377, 0.2840534, 0.396666, 0.7050512", \
-"0.2232322, 0.2277053, 0.2371411, 0.2564146, 0.299734, 0.4123681, 0.7206154", \
-"0.2309679, 0.2354368, 0.244874, 0.2641641, 0.3074843, 0.4201023, 0.7284003", \
-"0.2038133, 0.2082902, 0.2177259, 0.2370131, 0.2803382, 0.3929489, 0.7012483");
+                    values ("0.1787046, 0.1831437, 0.1924786, 0.2116684, 0.2549232, 0.3675229, 0.6757566", \
+"0.1826954, 0.1871116, 0.1964523, 0.2156386, 0.2588894, 0.3715057, 0.6797269", \
+"0.191779, 0.1961941, 0.2055378, 0.2247186, 0.2679698, 0.3805932, 0.6888367", \
+"0.206567, 0.2109813, 0.2203291, 0.2395057, 0.2827563, 0.3953717, 0.7037534", \
+"0.2222603, 0.2266774, 0.2360207, 0.2551873, 0.298438, 0.4110654, 0.7194914", \
+"0.2299957, 0.2344179, 0.2437612, 0.2629337, 0.3061872, 0.4188064, 0.7271198", \
+"0.2028488, 0.2072673, 0.2166135, 0.2357896, 0.2790444, 0.3916718, 0.699911");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.02172798, 0.02893499, 0.05043893, 0.1131655, 0.287152, 0.7652203, 2.077375", \
-"0.02177053, 0.02893783, 0.05043856, 0.1132058, 0.2872404, 0.7652782, 2.077391", \
-"0.02176883, 0.02893821, 0.0504412, 0.1132057, 0.2873502, 0.765538, 2.077479", \
-"0.02176655, 0.02893697, 0.05044068, 0.1131868, 0.2872993, 0.7659915, 2.077887", \
-"0.02177589, 0.02894353, 0.05044589, 0.1131855, 0.2873101, 0.7659807, 2.078793", \
-"0.0217895, 0.02895734, 0.05044929, 0.1132094, 0.2873189, 0.7659976, 2.079796", \
-"0.02189418, 0.02904072, 0.05047251, 0.1132194, 0.2872736, 0.7659518, 2.079403");
+                    values ("0.02128011, 0.02829744, 0.04916015, 0.1101636, 0.2794543, 0.7445885, 2.021282", \
+"0.02132066, 0.02829754, 0.04916596, 0.1102131, 0.2795451, 0.7446453, 2.021301", \
+"0.02132052, 0.02829621, 0.04918436, 0.1102198, 0.2796755, 0.744809, 2.02139", \
+"0.02131938, 0.02829402, 0.04918007, 0.1102202, 0.2796831, 0.7453201, 2.021945", \
+"0.02132344, 0.02830548, 0.04918176, 0.110224, 0.279671, 0.7453761, 2.023563", \
+"0.02134413, 0.02832048, 0.04919072, 0.1102201, 0.2796014, 0.7453678, 2.023936", \
+"0.02144701, 0.02839758, 0.04920966, 0.1101978, 0.2796351, 0.7453525, 2.023618");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.01444429, 0.01741325, 0.02449484, 0.04239004, 0.09240879, 0.2375381, 0.6420507", \
-"0.01445918, 0.01741152, 0.02449425, 0.04239006, 0.09240034, 0.2376441, 0.6421285", \
-"0.01445927, 0.0174134, 0.0244921, 0.04239201, 0.09240148, 0.2377068, 0.6424688", \
-"0.01445972, 0.01741465, 0.0244951, 0.04239103, 0.09240162, 0.237666, 0.6425506", \
-"0.0144664, 0.01741216, 0.02448412, 0.04237646, 0.09241052, 0.2377013, 0.6426355", \
-"0.0144682, 0.01741604, 0.02450065, 0.0423855, 0.09240282, 0.237612, 0.6426396", \
-"0.01448532, 0.01743732, 0.02451709, 0.04239412, 0.09240792, 0.2376843, 0.64248");
+                    values ("0.01421684, 0.01716398, 0.02423478, 0.04218109, 0.09229881, 0.2375114, 0.6420395", \
+"0.01422973, 0.01716164, 0.02423839, 0.04218425, 0.0923035, 0.2376243, 0.6421161", \
+"0.01422884, 0.01716252, 0.02424401, 0.04218007, 0.09229873, 0.2376662, 0.642451", \
+"0.01423055, 0.01716359, 0.02424431, 0.04218432, 0.09229847, 0.2376102, 0.6425407", \
+"0.01423472, 0.01716716, 0.02422943, 0.04217763, 0.09230447, 0.2376835, 0.6425387", \
+"0.01423925, 0.01717056, 0.02424964, 0.0421826, 0.09230433, 0.2376122, 0.6426409", \
+"0.01425576, 0.01718795, 0.02426614, 0.04219768, 0.09230654, 0.2376856, 0.6424736");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.03447949, 0.03454423, 0.03468517, 0.03497076, 0.03531835, 0.03559294, 0.03571314", \
-"0.03432444, 0.03438308, 0.03452453, 0.03481022, 0.03515701, 0.03543195, 0.03555219", \
-"0.03394177, 0.03400046, 0.03414176, 0.03442683, 0.03477418, 0.03504964, 0.03516979", \
-"0.03354514, 0.0336037, 0.03374512, 0.03402892, 0.0343764, 0.03465059, 0.03477146", \
-"0.03350133, 0.03355956, 0.03370074, 0.0339693, 0.03431586, 0.03458945, 0.03471135", \
-"0.03432761, 0.03438563, 0.03452634, 0.03479364, 0.03514728, 0.03540953, 0.03553239", \
-"0.03745534, 0.03751254, 0.03765111, 0.03791483, 0.0382578, 0.03852359, 0.03865076");
+                    values ("0.03448403, 0.03455014, 0.03469297, 0.03497995, 0.03532738, 0.03559023, 0.03572241", \
+"0.03432909, 0.03438903, 0.03453197, 0.03481829, 0.03516624, 0.03544102, 0.03556128", \
+"0.03394666, 0.0340068, 0.03414971, 0.03443578, 0.03478329, 0.03505928, 0.03517927", \
+"0.03355015, 0.03361023, 0.03375306, 0.03403836, 0.03438593, 0.03466014, 0.03478089", \
+"0.03350618, 0.03356653, 0.03370932, 0.03397879, 0.03432581, 0.0345997, 0.0347212", \
+"0.03433314, 0.03439269, 0.03453551, 0.0348038, 0.03514932, 0.03542012, 0.03554279", \
+"0.03746217, 0.03752087, 0.03766109, 0.03792484, 0.03826728, 0.03853496, 0.03866274");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
-                    values ("0.03643863, 0.03657647, 0.03682556, 0.03713176, 0.03730263, 0.03742964, 0.03748195", \
-"0.03627892, 0.03641107, 0.03665999, 0.03696582, 0.03713654, 0.03726322, 0.03731532", \
-"0.03594336, 0.03607598, 0.03632458, 0.03662932, 0.03680035, 0.03692625, 0.03697809", \
-"0.03562415, 0.03575643, 0.03600508, 0.03630795, 0.03647933, 0.03660362, 0.0366554", \
-"0.03563813, 0.03577062, 0.03601974, 0.03629587, 0.03646674, 0.03658955, 0.03664133", \
-"0.03644756, 0.03658045, 0.03682877, 0.03710542, 0.03729759, 0.03739452, 0.03744653", \
-"0.03946416, 0.03959642, 0.0398465, 0.04012483, 0.04031313, 0.04040775, 0.04045908");
+                    values ("0.03645278, 0.03659208, 0.03684237, 0.03714833, 0.03731796, 0.03741781, 0.03749588", \
+"0.0362926, 0.03642642, 0.03667676, 0.03698218, 0.03715178, 0.03727735, 0.03732911", \
+"0.0359573, 0.03609115, 0.03634148, 0.0366458, 0.03681546, 0.03694039, 0.03699207", \
+"0.03563774, 0.035772, 0.03602208, 0.03632436, 0.03649442, 0.03661808, 0.03666981", \
+"0.0356522, 0.0357861, 0.03603656, 0.0363123, 0.036482, 0.03660382, 0.03665519", \
+"0.03646151, 0.03659508, 0.03684535, 0.03712161, 0.03729155, 0.03740908, 0.03746044", \
+"0.03947758, 0.03961107, 0.03986276, 0.04014117, 0.04031257, 0.04042136, 0.0404729");
                 }
             }
         }

@@ -58,7 +58,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.01220503;
+        cell_leakage_power : 0.01220502;
         leakage_power () {
             when : "D&GATE&Q";
             value : 0.01228115;
@@ -69,7 +69,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.01212435;
+            value : 0.01212429;
         }
         leakage_power () {
             when : "D&!GATE&Q";
@@ -123,7 +123,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                     index_2 ("0.02, 0.3457, 5.976");
                     values ("0.8067761, 0.9716132, 2.539349", \
 "0.5963773, 0.7621755, 2.337501", \
-"-0.6628781, -0.5652173, 0.6763194");
+"-0.6628781, -0.5652175, 0.6763195");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.02, 0.3457, 5.976");
@@ -141,7 +141,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                     index_2 ("0.02, 0.3457, 5.976");
                     values ("-0.7123279, -0.8790859, -2.46686", \
 "-0.511175, -0.6817924, -2.270946", \
-"1.326244, 1.160061, -0.3924893");
+"1.326244, 1.160061, -0.3924894");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.02, 0.3457, 5.976");
@@ -166,7 +166,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 when : "!GATE&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.00106549, 0.001036831, 0.0009816682, 0.0009028921, 0.0008229314, 0.0007622898, 0.000727373");
+                    values ("0.00106549, 0.001036831, 0.0009816682, 0.0009028921, 0.0008229314, 0.0007622898, 0.0007273729");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
@@ -195,7 +195,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
-                    values ("0.004791936, 0.004770891, 0.004703203, 0.004570359, 0.004424655, 0.004306455, 0.004212342");
+                    values ("0.004791936, 0.004770891, 0.004703203, 0.004570359, 0.004424655, 0.004306455, 0.004212341");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
@@ -230,44 +230,44 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("1.119833, 1.142565, 1.199103, 1.343281, 1.715844, 2.685623, 5.217372", \
 "1.136721, 1.159399, 1.215949, 1.360196, 1.73271, 2.702479, 5.234222", \
-"1.179133, 1.201815, 1.25836, 1.402627, 1.775201, 2.744977, 5.276662", \
-"1.289061, 1.311734, 1.368251, 1.512555, 1.885101, 2.854889, 5.386819", \
-"1.519303, 1.541992, 1.598526, 1.742791, 2.115342, 3.085846, 5.617479", \
-"1.98129, 2.003984, 2.060467, 2.204757, 2.577241, 3.547542, 6.083029", \
-"2.879142, 2.901782, 2.958256, 3.102345, 3.474806, 4.445473, 6.980721");
+"1.179129, 1.201804, 1.25836, 1.402627, 1.775201, 2.744977, 5.276662", \
+"1.289061, 1.311732, 1.368256, 1.512497, 1.885101, 2.854889, 5.386819", \
+"1.519302, 1.541986, 1.598526, 1.742791, 2.115351, 3.085696, 5.617479", \
+"1.98129, 2.003978, 2.060463, 2.204756, 2.577242, 3.547515, 6.083034", \
+"2.879129, 2.901774, 2.958278, 3.102419, 3.474857, 4.445471, 6.979308");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.6842989, 0.6962369, 0.7208662, 0.7697839, 0.874344, 1.127875, 1.787967", \
-"0.700984, 0.7129075, 0.7375234, 0.7864674, 0.8910202, 1.144538, 1.804627", \
-"0.7485564, 0.7605081, 0.7851383, 0.8340623, 0.9385945, 1.192619, 1.852289", \
-"0.8776534, 0.889592, 0.914221, 0.9631479, 1.067653, 1.321671, 1.981353", \
-"1.216941, 1.228869, 1.253491, 1.302424, 1.406887, 1.660874, 2.321053", \
-"1.998224, 2.010117, 2.034604, 2.083892, 2.187985, 2.442051, 3.103375", \
-"3.628973, 3.640899, 3.665428, 3.714092, 3.817784, 4.071981, 4.733987");
+                    values ("0.6842989, 0.6962369, 0.7208604, 0.7697838, 0.8743377, 1.127874, 1.787968", \
+"0.7009861, 0.7129076, 0.7375234, 0.7864709, 0.8910134, 1.144539, 1.804623", \
+"0.7485644, 0.7605069, 0.7851274, 0.834064, 0.9385961, 1.192608, 1.852328", \
+"0.8776658, 0.8895809, 0.9142163, 0.9631431, 1.067654, 1.321671, 1.981354", \
+"1.216941, 1.228854, 1.253491, 1.302427, 1.406881, 1.66087, 2.322263", \
+"1.998227, 2.010118, 2.034605, 2.083882, 2.187985, 2.442048, 3.10338", \
+"3.628967, 3.640893, 3.665421, 3.714096, 3.81776, 4.07196, 4.732006");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.07864222, 0.1058968, 0.1789792, 0.3744123, 0.8890621, 2.238893, 5.770639", \
-"0.07878175, 0.1058889, 0.1789857, 0.374753, 0.8891427, 2.238938, 5.770652", \
-"0.07878498, 0.10586, 0.1790851, 0.3746558, 0.8897096, 2.23943, 5.77084", \
-"0.07878445, 0.1058618, 0.179092, 0.3746576, 0.8896627, 2.240284, 5.771685", \
-"0.07879303, 0.1058643, 0.179091, 0.3746031, 0.8896469, 2.241213, 5.774381", \
-"0.07881856, 0.1058852, 0.1790576, 0.3747581, 0.8894846, 2.241743, 5.775391", \
-"0.07879917, 0.1058746, 0.1790912, 0.3747153, 0.8895508, 2.240041, 5.776626");
+                    values ("0.07864222, 0.1058969, 0.1789792, 0.3744123, 0.8890621, 2.238893, 5.770639", \
+"0.07878173, 0.105889, 0.1789859, 0.3747528, 0.8891426, 2.238938, 5.770652", \
+"0.07879267, 0.105895, 0.1790851, 0.3746541, 0.8897095, 2.23943, 5.77084", \
+"0.07879311, 0.1059021, 0.1790995, 0.3747059, 0.8896598, 2.240283, 5.771685", \
+"0.0787938, 0.1059101, 0.179091, 0.3746046, 0.8896999, 2.241395, 5.774381", \
+"0.0788134, 0.1059313, 0.1790603, 0.3747612, 0.8894975, 2.24174, 5.775407", \
+"0.07879409, 0.1059263, 0.1790775, 0.3747265, 0.8898605, 2.239942, 5.776753");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0462472, 0.0545014, 0.07356402, 0.1191529, 0.2378188, 0.5662693, 1.445448", \
-"0.04637666, 0.0545038, 0.073552, 0.1191546, 0.2380084, 0.5666428, 1.44558", \
-"0.04635358, 0.054496, 0.07356358, 0.1192254, 0.2379224, 0.5672022, 1.446441", \
-"0.04637639, 0.05448734, 0.07356118, 0.1191532, 0.2379585, 0.5671493, 1.448632", \
-"0.04637726, 0.0544918, 0.07357939, 0.1191549, 0.2380029, 0.5671866, 1.448229", \
-"0.04639455, 0.05451566, 0.0735983, 0.1191972, 0.2380063, 0.567285, 1.448705", \
-"0.04646523, 0.05460052, 0.07362185, 0.1192615, 0.2380452, 0.5670136, 1.446969");
+                    values ("0.0462472, 0.05450158, 0.07357413, 0.1191536, 0.2378155, 0.5662639, 1.445454", \
+"0.04637921, 0.0545075, 0.073552, 0.1191455, 0.2379226, 0.5666433, 1.445567", \
+"0.04635263, 0.05449521, 0.07357151, 0.1191684, 0.2379256, 0.5672424, 1.446221", \
+"0.04637781, 0.05450437, 0.07355738, 0.1191873, 0.2380175, 0.567146, 1.448632", \
+"0.04637815, 0.05448076, 0.07356827, 0.1191951, 0.2380185, 0.5671872, 1.44878", \
+"0.04639939, 0.05451653, 0.07359644, 0.119189, 0.2380087, 0.5672918, 1.448707", \
+"0.04645938, 0.05460769, 0.07367032, 0.1192622, 0.2380343, 0.5672545, 1.447454");
                 }
             }
             internal_power () {
@@ -277,22 +277,22 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.009863207, 0.009885684, 0.009925809, 0.009987239, 0.01007616, 0.01013929, 0.0101865", \
 "0.009831646, 0.009854348, 0.009894458, 0.009955823, 0.01004497, 0.01010806, 0.01015522", \
-"0.009757578, 0.009780253, 0.009820429, 0.009881905, 0.009970975, 0.0100452, 0.01008122", \
-"0.009652426, 0.009675076, 0.009715132, 0.009776752, 0.009865597, 0.009939662, 0.009975663", \
-"0.009552088, 0.009574702, 0.009614792, 0.009676218, 0.009764616, 0.009838621, 0.009874546", \
-"0.009474813, 0.009497717, 0.009537868, 0.009609513, 0.009686469, 0.009759796, 0.009795663", \
-"0.009429354, 0.009451998, 0.009492045, 0.009553569, 0.00963039, 0.009702466, 0.009737532");
+"0.009757553, 0.009780207, 0.009820429, 0.009881902, 0.009970975, 0.0100452, 0.01008122", \
+"0.009652425, 0.009675079, 0.009715134, 0.009776635, 0.009865597, 0.009939662, 0.009975663", \
+"0.009552069, 0.009574711, 0.009614792, 0.009676218, 0.009764634, 0.00983862, 0.009874546", \
+"0.009474796, 0.00949767, 0.009537818, 0.009609531, 0.009686532, 0.00975977, 0.009795659", \
+"0.009429336, 0.009451991, 0.009491996, 0.00955357, 0.009630363, 0.009702467, 0.009737523");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01244127, 0.01248398, 0.01255178, 0.01261297, 0.01266363, 0.01266508, 0.01270832", \
-"0.01237645, 0.01242008, 0.01248787, 0.01254905, 0.01259954, 0.01260099, 0.01264416", \
-"0.01230546, 0.0123491, 0.01241694, 0.01247813, 0.01252816, 0.01255316, 0.0125725", \
-"0.01224392, 0.01228766, 0.01235544, 0.01241664, 0.01246556, 0.01249003, 0.01250914", \
-"0.01218506, 0.01222857, 0.01229641, 0.01235761, 0.01240439, 0.01242779, 0.01244633", \
-"0.01212055, 0.01216406, 0.01223149, 0.01231241, 0.01233619, 0.01235779, 0.01237536", \
-"0.01206947, 0.01211215, 0.01217846, 0.01224024, 0.01226548, 0.01228457, 0.01229984");
+                    values ("0.01244127, 0.01248398, 0.0125518, 0.01261297, 0.01266362, 0.01266508, 0.01270832", \
+"0.01237645, 0.01242008, 0.01248787, 0.0125491, 0.01259957, 0.01260099, 0.01264415", \
+"0.01230555, 0.01234916, 0.01241698, 0.01247815, 0.01252816, 0.01255315, 0.01257249", \
+"0.01224403, 0.01228757, 0.01235543, 0.01241663, 0.01246555, 0.01249003, 0.01250914", \
+"0.01218504, 0.01222858, 0.01229642, 0.01235763, 0.01240438, 0.01242781, 0.01244632", \
+"0.0121205, 0.01216406, 0.0122315, 0.01231241, 0.01233619, 0.0123578, 0.01237541", \
+"0.01206949, 0.01211212, 0.01217859, 0.0122402, 0.0122655, 0.01228457, 0.01229981");
                 }
             }
             timing () {
@@ -302,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("1.023048, 1.045837, 1.102447, 1.246657, 1.619235, 2.589425, 5.12135", \
-"1.040423, 1.063225, 1.119839, 1.26409, 1.636658, 2.606834, 5.138755", \
-"1.083246, 1.106059, 1.162664, 1.306968, 1.679875, 2.649711, 5.181544", \
-"1.195071, 1.217873, 1.274494, 1.418744, 1.791634, 2.761485, 5.293561", \
-"1.45106, 1.473849, 1.530471, 1.674743, 2.047579, 3.018393, 5.549439", \
-"1.98077, 2.003555, 2.060136, 2.204629, 2.577279, 3.547794, 6.081267", \
-"3.052835, 3.07562, 3.132221, 3.276327, 3.648795, 4.619524, 7.153653");
+                    values ("1.023048, 1.045837, 1.102449, 1.246658, 1.619235, 2.58943, 5.12135", \
+"1.040422, 1.063222, 1.119841, 1.26409, 1.636658, 2.606834, 5.138755", \
+"1.083251, 1.106063, 1.162661, 1.306968, 1.679875, 2.649711, 5.181544", \
+"1.195067, 1.217867, 1.274481, 1.418778, 1.791699, 2.761812, 5.293562", \
+"1.451024, 1.473846, 1.530469, 1.674677, 2.047613, 3.018393, 5.549439", \
+"1.980774, 2.003557, 2.060139, 2.204617, 2.577255, 3.547826, 6.081686", \
+"3.052841, 3.075623, 3.132222, 3.276295, 3.648789, 4.619468, 7.152283");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.8120665, 0.8241018, 0.8488704, 0.8979038, 1.002017, 1.255644, 1.915023", \
-"0.8291554, 0.8412006, 0.8659726, 0.9150221, 1.019151, 1.272766, 1.932145", \
-"0.8728585, 0.8849113, 0.9096861, 0.958742, 1.062929, 1.3165, 1.975943", \
-"0.9876429, 0.9996948, 1.024455, 1.073517, 1.177715, 1.431272, 2.09114", \
-"1.248013, 1.260058, 1.284827, 1.33388, 1.438058, 1.691677, 2.352308", \
-"1.778125, 1.790173, 1.814893, 1.863977, 1.968075, 2.22168, 2.881222", \
-"2.843031, 2.855075, 2.879808, 2.928702, 3.032748, 3.286349, 3.945893");
+                    values ("0.8120668, 0.8240875, 0.8488706, 0.8979137, 1.002017, 1.255638, 1.915027", \
+"0.8291541, 0.8412046, 0.8659971, 0.915022, 1.019131, 1.272775, 1.932151", \
+"0.8728511, 0.8849193, 0.9096815, 0.958737, 1.062927, 1.316493, 1.975955", \
+"0.9876364, 0.9996904, 1.024463, 1.073517, 1.177711, 1.431269, 2.091151", \
+"1.247982, 1.260065, 1.28483, 1.333884, 1.438047, 1.691651, 2.353074", \
+"1.778126, 1.790171, 1.814891, 1.863968, 1.968084, 2.221696, 2.881335", \
+"2.843036, 2.855078, 2.8798, 2.928681, 3.032751, 3.286317, 3.945919");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.07903367, 0.1062421, 0.179125, 0.3744106, 0.8890563, 2.238894, 5.770638", \
-"0.07913128, 0.1062365, 0.1791664, 0.3747696, 0.8892029, 2.238956, 5.770665", \
-"0.07913915, 0.1062211, 0.1792496, 0.3747706, 0.8895191, 2.239421, 5.77084", \
-"0.07914233, 0.1062689, 0.1791768, 0.3747319, 0.8894791, 2.240274, 5.771557", \
-"0.07914689, 0.1062596, 0.1792574, 0.3746033, 0.8894881, 2.24165, 5.774619", \
-"0.07916525, 0.1063029, 0.1792861, 0.3746848, 0.8898818, 2.241355, 5.777821", \
-"0.0791597, 0.1063247, 0.1792942, 0.3747272, 0.8898549, 2.240366, 5.776441");
+                    values ("0.07903367, 0.1062421, 0.1791294, 0.3744083, 0.8890563, 2.238893, 5.770638", \
+"0.07914212, 0.1062326, 0.1792544, 0.3747695, 0.8892029, 2.238959, 5.770664", \
+"0.07914485, 0.1062107, 0.1792473, 0.3747716, 0.8895191, 2.239421, 5.77084", \
+"0.07914084, 0.1062774, 0.1791841, 0.3747699, 0.8897762, 2.240606, 5.77155", \
+"0.07914652, 0.1062567, 0.1792634, 0.374661, 0.8895078, 2.24165, 5.774619", \
+"0.07918638, 0.1062594, 0.1792871, 0.374686, 0.8897773, 2.241324, 5.776831", \
+"0.07917311, 0.1063245, 0.1792986, 0.374735, 0.8898444, 2.24068, 5.777215");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.04725531, 0.05526756, 0.07408092, 0.1195056, 0.2379336, 0.5662896, 1.445459", \
-"0.04733316, 0.05526678, 0.0740849, 0.1195179, 0.2380351, 0.566583, 1.445607", \
-"0.0473314, 0.05526802, 0.07408082, 0.1194931, 0.2380729, 0.5672652, 1.446272", \
-"0.0473362, 0.05526992, 0.07408214, 0.1194751, 0.2380342, 0.5672661, 1.448422", \
-"0.04733936, 0.05527295, 0.07408222, 0.1194659, 0.2380417, 0.5672668, 1.448504", \
-"0.0473457, 0.05527588, 0.07408149, 0.1194679, 0.2381396, 0.567352, 1.448241", \
-"0.04737941, 0.0553, 0.07409086, 0.119487, 0.2380856, 0.5670236, 1.44825");
+                    values ("0.04725545, 0.05526306, 0.07408092, 0.119469, 0.2379339, 0.5662897, 1.445458", \
+"0.04733045, 0.05526595, 0.07408352, 0.1195179, 0.2380588, 0.5665841, 1.445607", \
+"0.04733339, 0.05526803, 0.07407827, 0.1195179, 0.2381284, 0.5672649, 1.446264", \
+"0.04733593, 0.05527135, 0.07408484, 0.1194908, 0.2380342, 0.5672662, 1.448421", \
+"0.04734185, 0.05527443, 0.07408586, 0.1195064, 0.238134, 0.5673466, 1.448934", \
+"0.04734518, 0.05527596, 0.07407146, 0.1195074, 0.2380092, 0.5672864, 1.448243", \
+"0.04737977, 0.0553004, 0.07410996, 0.1194893, 0.2381108, 0.5673188, 1.44825");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01311645, 0.01313849, 0.01317875, 0.01324078, 0.01331854, 0.01339555, 0.01344219", \
-"0.01309611, 0.01311888, 0.01315917, 0.01322111, 0.01329899, 0.01337589, 0.01342247", \
-"0.01302033, 0.01304313, 0.01308345, 0.01314537, 0.01323553, 0.01330016, 0.0133467", \
-"0.01285586, 0.0128786, 0.01291892, 0.01298084, 0.01307052, 0.01313515, 0.01318168", \
-"0.01268187, 0.01270458, 0.01274494, 0.01280684, 0.01289555, 0.01297067, 0.01300605", \
-"0.01252915, 0.01255191, 0.01259213, 0.01266219, 0.01273997, 0.01281384, 0.01284879", \
-"0.01239999, 0.01242258, 0.01246271, 0.01252427, 0.01260127, 0.01267204, 0.0127062");
+                    values ("0.01311645, 0.01313849, 0.01317877, 0.01324078, 0.01331854, 0.01339557, 0.01344219", \
+"0.01309614, 0.01311888, 0.01315919, 0.01322111, 0.01329899, 0.01337589, 0.01342247", \
+"0.01302034, 0.01304322, 0.01308341, 0.01314536, 0.01323553, 0.01330016, 0.0133467", \
+"0.01285583, 0.01287852, 0.01291886, 0.01298083, 0.01307052, 0.01313518, 0.01318169", \
+"0.01268179, 0.01270458, 0.01274482, 0.01280681, 0.01289549, 0.01297067, 0.01300605", \
+"0.01252918, 0.01255179, 0.01259214, 0.01266216, 0.01273996, 0.01281392, 0.01284878", \
+"0.0124, 0.01242259, 0.01246274, 0.01252419, 0.01260131, 0.01267205, 0.01270625");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01371929, 0.01376204, 0.01382943, 0.01388999, 0.0139133, 0.01393749, 0.01397426", \
-"0.01369546, 0.01373893, 0.01380626, 0.01386695, 0.01389047, 0.01391434, 0.01395072", \
-"0.01362304, 0.01366634, 0.01373385, 0.01379455, 0.0138405, 0.01384149, 0.01387778", \
-"0.01349298, 0.01353626, 0.0136035, 0.01366436, 0.01370978, 0.01371071, 0.01374637", \
-"0.0133691, 0.01341248, 0.01347983, 0.0135406, 0.01358458, 0.01360502, 0.01362025", \
-"0.01326035, 0.01330383, 0.01337112, 0.01344948, 0.01347308, 0.01349203, 0.01350643", \
-"0.01315742, 0.01320064, 0.01326794, 0.01332876, 0.01335228, 0.01336825, 0.01338114");
+                    values ("0.01371931, 0.01376161, 0.01382944, 0.01389017, 0.01391329, 0.0139374, 0.01397426", \
+"0.01369546, 0.01373877, 0.01380622, 0.01386695, 0.0138904, 0.01391436, 0.01395094", \
+"0.0136229, 0.01366617, 0.01373365, 0.01379449, 0.01384043, 0.01384138, 0.01387776", \
+"0.01349272, 0.01353629, 0.0136036, 0.01366426, 0.01370976, 0.01371075, 0.01374643", \
+"0.013369, 0.01341249, 0.01347983, 0.01354059, 0.01358458, 0.01360496, 0.01362025", \
+"0.01326034, 0.01330383, 0.01337113, 0.01344956, 0.01347304, 0.01349188, 0.0135066", \
+"0.01315741, 0.01320064, 0.01326796, 0.01332874, 0.01335224, 0.01336822, 0.01338115");
                 }
             }
         }

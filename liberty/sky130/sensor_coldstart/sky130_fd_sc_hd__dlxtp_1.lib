@@ -58,30 +58,30 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.009604586;
+        cell_leakage_power : 0.009604638;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.009699809;
+            value : 0.009699926;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
-            value : 0.009514618;
+            value : 0.009514601;
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.00950584;
+            value : 0.009505845;
         }
         leakage_power () {
             when : "D&!GATE&Q";
-            value : 0.009705049;
+            value : 0.009705172;
         }
         leakage_power () {
             when : "D&!GATE&!Q";
-            value : 0.009505435;
+            value : 0.00950544;
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.009696764;
+            value : 0.009696842;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -109,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001739447;
+            capacitance : 0.001739445;
             rise_capacitance : 0.001739449;
-            fall_capacitance : 0.001739446;
+            fall_capacitance : 0.001739442;
             max_transition : 86.55;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -121,16 +121,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.03, 1.612, 86.55");
                     index_2 ("0.03, 1.612, 86.55");
-                    values ("8.799071, 9.717199, 43.16487", \
-"7.006378, 7.934242, 41.47649", \
-"-37.30785, -36.42655, -5.066188");
+                    values ("8.795011, 9.713264, 43.16065", \
+"7.001848, 7.929923, 41.47218", \
+"-37.31558, -36.43389, -5.07219");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.03, 1.612, 86.55");
                     index_2 ("0.03, 1.612, 86.55");
-                    values ("-0.06026656, 1.060263, 60.85291", \
-"-1.148023, -0.0812184, 59.75596", \
-"-61.88543, -60.84961, -1.165903");
+                    values ("-0.04626343, 1.059489, 60.84082", \
+"-1.150643, -0.06152903, 59.74365", \
+"-61.89295, -60.83417, -1.185861");
                 }
             }
             timing () {
@@ -139,38 +139,38 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.03, 1.612, 86.55");
                     index_2 ("0.03, 1.612, 86.55");
-                    values ("-7.248138, -8.198445, -41.80237", \
-"-5.623814, -6.572897, -40.09598", \
-"41.48491, 40.53947, 7.414425");
+                    values ("-7.243807, -8.194271, -41.79811", \
+"-5.619058, -6.568378, -40.09161", \
+"41.49279, 40.54695, 7.42047");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.03, 1.612, 86.55");
                     index_2 ("0.03, 1.612, 86.55");
-                    values ("0.4543455, -0.6491196, -60.44279", \
-"1.553292, 0.4807336, -59.3407", \
-"62.36692, 61.27283, 1.51178");
+                    values ("0.4577356, -0.6668063, -60.43067", \
+"1.556149, 0.4812472, -59.32834", \
+"62.3745, 61.27972, 1.53176");
                 }
             }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.0007744272, 0.0007729548, 0.0007691414, 0.0007597048, 0.0007398326, 0.0007080358, 0.0006727694, 0.0006409894, 0.0006121879");
+                    values ("0.0007744245, 0.000772953, 0.0007691244, 0.0007597368, 0.0007398225, 0.0007080495, 0.0006727653, 0.0006410569, 0.0006120728");
                 }
                 fall_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.002919677, 0.00289301, 0.002853948, 0.002815742, 0.002785199, 0.002760766, 0.002736872, 0.002717012, 0.002697658");
+                    values ("0.002919661, 0.002893001, 0.002854008, 0.002815751, 0.002785199, 0.002760764, 0.002736875, 0.002717021, 0.002697666");
                 }
             }
             internal_power () {
                 when : "!GATE&!Q";
                 rise_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.0008109909, 0.0008095558, 0.0008058254, 0.0007967554, 0.0007776744, 0.0007480803, 0.0007103023, 0.0006764722, 0.0006424442");
+                    values ("0.0008109949, 0.0008095534, 0.0008058239, 0.0007967571, 0.0007776736, 0.0007480932, 0.0007103024, 0.0006764762, 0.0006424597");
                 }
                 fall_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.002855087, 0.002828439, 0.002789584, 0.002752777, 0.002723627, 0.002699797, 0.002678117, 0.002659115, 0.002641224");
+                    values ("0.002855083, 0.002828437, 0.002789581, 0.002752816, 0.002723617, 0.002699772, 0.002678117, 0.002659103, 0.00264123");
                 }
             }
         }
@@ -178,8 +178,8 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
             direction : "input";
             clock : "true";
             capacitance : 0.001677731;
-            rise_capacitance : 0.00167773;
-            fall_capacitance : 0.001677732;
+            rise_capacitance : 0.001677729;
+            fall_capacitance : 0.001677733;
             max_transition : 86.55;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -195,22 +195,22 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 when : "D&Q";
                 rise_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.003940116, 0.003939216, 0.003928208, 0.003886042, 0.003831248, 0.003763109, 0.003696015, 0.003629121, 0.003566164");
+                    values ("0.003940126, 0.003939224, 0.003928208, 0.003886043, 0.003831243, 0.00376311, 0.003696087, 0.003629121, 0.003566165");
                 }
                 fall_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.006359627, 0.006341373, 0.006308144, 0.006269261, 0.006235844, 0.006213498, 0.006163743, 0.006109239, 0.006064059");
+                    values ("0.006359627, 0.006341374, 0.006308144, 0.006269262, 0.006235844, 0.006213498, 0.006163743, 0.006109239, 0.006064059");
                 }
             }
             internal_power () {
                 when : "!D&!Q";
                 rise_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.004069915, 0.004068078, 0.004057458, 0.004016339, 0.003961775, 0.003892074, 0.003825952, 0.003757501, 0.003691932");
+                    values ("0.004069907, 0.004068073, 0.004057457, 0.004016341, 0.003961771, 0.003892072, 0.003825955, 0.003757501, 0.003691889");
                 }
                 fall_power ("energy_9") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
-                    values ("0.006286228, 0.006267341, 0.006233621, 0.006195015, 0.006161937, 0.006143881, 0.006091288, 0.006041236, 0.006002518");
+                    values ("0.006286227, 0.00626734, 0.00623362, 0.006195014, 0.006161936, 0.00614388, 0.006091287, 0.006041236, 0.006002519");
                 }
             }
         }
@@ -228,54 +228,54 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 cell_rise ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("11.42547, 11.6794, 12.33638, 14.0454, 18.50238, 30.15589, 60.6053", \
-"11.46141, 11.71429, 12.37121, 14.08029, 18.53718, 30.19072, 60.64006", \
-"11.53855, 11.79096, 12.44818, 14.15704, 18.61407, 30.26761, 60.71706", \
-"11.75144, 12.00428, 12.66116, 14.37007, 18.82743, 30.48077, 60.93016", \
-"12.37916, 12.63237, 13.28931, 14.99819, 19.45495, 31.10876, 61.55807", \
-"13.92478, 14.17738, 14.8347, 16.54342, 21.00091, 32.65431, 63.10325", \
-"17.60213, 17.85513, 18.51218, 20.22114, 24.67848, 36.33181, 66.78118", \
-"26.22478, 26.47819, 27.13458, 28.84375, 33.30002, 44.95331, 75.40314", \
-"46.02567, 46.2788, 46.93613, 48.64468, 53.10248, 64.75617, 95.20366");
+                    values ("11.43864, 11.69716, 12.3661, 14.10623, 18.64448, 30.51009, 61.51369", \
+"11.47451, 11.7319, 12.40083, 14.14111, 18.67922, 30.54491, 61.54844", \
+"11.55175, 11.80906, 12.47769, 14.21793, 18.75614, 30.62182, 61.62552", \
+"11.7643, 12.02163, 12.69105, 14.43104, 18.96951, 30.83483, 61.83853", \
+"12.392, 12.64976, 13.31879, 15.05908, 19.59744, 31.46282, 62.46641", \
+"13.93789, 14.19584, 14.86441, 16.60458, 21.14302, 33.00839, 64.01179", \
+"17.61554, 17.87335, 18.54203, 20.28178, 24.82045, 36.68591, 67.68923", \
+"26.23746, 26.49589, 27.16461, 28.90438, 33.44253, 45.30798, 76.31142", \
+"46.0388, 46.29715, 46.96569, 48.70584, 53.24419, 65.11023, 96.11284");
                 }
                 cell_fall ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("5.956895, 6.023185, 6.146992, 6.353077, 6.667588, 7.198188, 8.368729", \
-"5.978755, 6.044883, 6.168936, 6.374942, 6.689457, 7.220341, 8.390847", \
-"6.05835, 6.124579, 6.248409, 6.45424, 6.769337, 7.301555, 8.471648", \
-"6.31427, 6.380624, 6.504295, 6.710557, 7.025745, 7.55732, 8.727327", \
-"7.051078, 7.117167, 7.241021, 7.446991, 7.762087, 8.293969, 9.463915", \
-"9.08502, 9.151326, 9.274945, 9.478269, 9.793018, 10.32465, 11.49714", \
-"14.61729, 14.6835, 14.80674, 15.00984, 15.32693, 15.85587, 17.02789", \
-"29.62543, 29.69159, 29.81489, 30.01902, 30.33392, 30.86474, 32.03395", \
-"67.32551, 67.39157, 67.51509, 67.71745, 68.03194, 68.55881, 69.72669");
+                    values ("6.001127, 6.068401, 6.194018, 6.402702, 6.720713, 7.254545, 8.428164", \
+"6.022961, 6.090305, 6.215778, 6.424528, 6.742592, 7.276679, 8.450331", \
+"6.102592, 6.169948, 6.295339, 6.503946, 6.822598, 7.358212, 8.531033", \
+"6.358515, 6.425718, 6.551155, 6.760077, 7.078434, 7.613927, 8.786926", \
+"7.095247, 7.162557, 7.287896, 7.496747, 7.814863, 8.350265, 9.523497", \
+"9.129218, 9.196469, 9.321913, 9.527621, 9.845927, 10.38115, 11.55422", \
+"14.66126, 14.72857, 14.85376, 15.05943, 15.37981, 15.91223, 17.08475", \
+"29.66962, 29.7367, 29.86194, 30.06865, 30.38711, 30.92111, 32.09099", \
+"67.36946, 67.43647, 67.56169, 67.76698, 68.08464, 68.61486, 69.78331");
                 }
                 rise_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.9127793, 1.263369, 2.188214, 4.618958, 10.99765, 27.7123, 71.4239", \
-"0.9128713, 1.263402, 2.188234, 4.618972, 10.99764, 27.71228, 71.42389", \
-"0.9130382, 1.2639, 2.188363, 4.618934, 10.9976, 27.71225, 71.42386", \
-"0.9127911, 1.264195, 2.188516, 4.619303, 10.99768, 27.71211, 71.42378", \
-"0.9130175, 1.264125, 2.18807, 4.618725, 10.99745, 27.71112, 71.423", \
-"0.9127446, 1.264244, 2.187946, 4.619315, 10.99791, 27.71118, 71.42343", \
-"0.9138783, 1.264235, 2.187918, 4.619463, 10.99791, 27.71112, 71.42343", \
-"0.9128966, 1.263804, 2.188776, 4.619149, 10.99717, 27.71204, 71.42288", \
-"0.9139248, 1.263912, 2.188, 4.619347, 10.99789, 27.71148, 71.42333");
+                    values ("0.9286825, 1.286017, 2.228317, 4.704672, 11.20274, 28.22952, 72.75711", \
+"0.9287721, 1.286077, 2.228322, 4.704675, 11.20273, 28.22951, 72.7571", \
+"0.9289274, 1.286469, 2.228357, 4.704652, 11.20267, 28.22948, 72.75708", \
+"0.9298281, 1.286583, 2.22837, 4.705251, 11.20285, 28.22934, 72.75693", \
+"0.9298297, 1.286859, 2.22873, 4.703952, 11.20224, 28.22902, 72.75627", \
+"0.9296605, 1.285907, 2.228731, 4.704892, 11.20224, 28.22882, 72.7555", \
+"0.9287496, 1.286808, 2.228752, 4.704804, 11.20224, 28.22891, 72.75581", \
+"0.9287352, 1.286108, 2.228396, 4.704979, 11.20255, 28.22879, 72.75562", \
+"0.9298847, 1.286136, 2.228347, 4.705387, 11.20301, 28.22954, 72.75597");
                 }
                 fall_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.3638295, 0.3921489, 0.4453124, 0.5388835, 0.713982, 1.168651, 2.612842", \
-"0.3649808, 0.392953, 0.4462517, 0.5398621, 0.7150715, 1.169534, 2.613", \
-"0.3651492, 0.3931657, 0.446234, 0.540934, 0.7163317, 1.172083, 2.613957", \
-"0.3649913, 0.393225, 0.4462379, 0.5408162, 0.7167551, 1.171848, 2.61574", \
-"0.3649388, 0.3930993, 0.4464208, 0.5408408, 0.7167565, 1.172042, 2.615429", \
-"0.3649303, 0.3932114, 0.4463075, 0.5407579, 0.7167748, 1.172092, 2.615649", \
-"0.3650033, 0.3932103, 0.4463463, 0.5408427, 0.716736, 1.171717, 2.615788", \
-"0.3650342, 0.3932026, 0.4462811, 0.5409195, 0.7167909, 1.171874, 2.615783", \
-"0.3651858, 0.3932282, 0.446365, 0.540907, 0.7163181, 1.1721, 2.615155");
+                    values ("0.3699101, 0.3985169, 0.4522759, 0.5466169, 0.7222148, 1.174589, 2.614808", \
+"0.3710558, 0.3995549, 0.4532905, 0.5476492, 0.7231494, 1.175596, 2.614973", \
+"0.3710171, 0.3996832, 0.4532602, 0.5486082, 0.7248387, 1.178558, 2.615758", \
+"0.3710863, 0.3996339, 0.4532628, 0.5485877, 0.7246845, 1.178237, 2.617715", \
+"0.371085, 0.3996365, 0.4532325, 0.5485637, 0.7247139, 1.177496, 2.617295", \
+"0.3711338, 0.3996364, 0.4533404, 0.548569, 0.7247474, 1.177331, 2.61729", \
+"0.3709605, 0.3996186, 0.4533564, 0.5485988, 0.7250008, 1.177542, 2.618202", \
+"0.3711021, 0.3996245, 0.453533, 0.5486169, 0.725038, 1.177841, 2.617262", \
+"0.3712745, 0.399709, 0.4534022, 0.5486676, 0.7249763, 1.177466, 2.617244");
                 }
             }
             internal_power () {
@@ -283,28 +283,28 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 rise_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.007720032, 0.007729526, 0.007746415, 0.007782051, 0.007816447, 0.007870104, 0.007928118", \
-"0.007719128, 0.007728923, 0.00774585, 0.007781547, 0.007815924, 0.00786962, 0.007927673", \
-"0.007708224, 0.00771798, 0.007734907, 0.007770624, 0.007805103, 0.007858881, 0.007917103", \
-"0.007681495, 0.007691185, 0.007708066, 0.007743594, 0.007778115, 0.007831844, 0.007890056", \
-"0.00764511, 0.007654837, 0.007671653, 0.007707121, 0.007741589, 0.007795346, 0.007853569", \
-"0.007610049, 0.007619728, 0.007636619, 0.00766168, 0.007696165, 0.007749772, 0.007816107", \
-"0.007563982, 0.007573686, 0.007590489, 0.007615595, 0.007658762, 0.007702986, 0.007769075", \
-"0.007522718, 0.00753244, 0.007549316, 0.007582475, 0.007616846, 0.007669353, 0.00772637", \
-"0.007500637, 0.007510356, 0.007527197, 0.007552288, 0.007586709, 0.007631285, 0.007688058");
+                    values ("0.007720562, 0.007730047, 0.007746951, 0.007782593, 0.007817003, 0.007870627, 0.007936773", \
+"0.007719641, 0.007729434, 0.007746345, 0.007782075, 0.007816454, 0.007870157, 0.007936333", \
+"0.00770875, 0.007718507, 0.007735434, 0.007771152, 0.007805632, 0.007859437, 0.00792577", \
+"0.007681989, 0.007691713, 0.007708548, 0.007744117, 0.00777863, 0.007832377, 0.007898701", \
+"0.007645676, 0.007655346, 0.007672155, 0.007707721, 0.00774221, 0.007795987, 0.007862193", \
+"0.007610555, 0.007620241, 0.007637087, 0.007662196, 0.007696816, 0.007750306, 0.007816636", \
+"0.007564407, 0.007574169, 0.007591043, 0.007616067, 0.007659262, 0.007703539, 0.007769651", \
+"0.007523208, 0.007532949, 0.007549815, 0.007582926, 0.007617444, 0.007669816, 0.007726932", \
+"0.007501138, 0.007510839, 0.007527644, 0.007552758, 0.007587168, 0.007631781, 0.007688593");
                 }
                 fall_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.009694292, 0.009711523, 0.009740719, 0.009792869, 0.009800054, 0.009808059, 0.009814834", \
-"0.00966666, 0.009684015, 0.009713197, 0.009765508, 0.009772693, 0.009780761, 0.009787477", \
-"0.009627278, 0.009644628, 0.009673955, 0.00972619, 0.009733453, 0.0097415, 0.00974833", \
-"0.009590139, 0.009607523, 0.00963684, 0.009688772, 0.009696053, 0.009703953, 0.009710562", \
-"0.009560982, 0.009578301, 0.009607619, 0.009658822, 0.009666167, 0.009673689, 0.009680255", \
-"0.00955377, 0.009571109, 0.009600352, 0.009631276, 0.009638586, 0.009645345, 0.009666818", \
-"0.009523857, 0.009541181, 0.009570453, 0.009601252, 0.009624772, 0.00961339, 0.009633532", \
-"0.00949227, 0.009509584, 0.009538806, 0.009583471, 0.009590685, 0.009593801, 0.009596809", \
-"0.009462905, 0.009479943, 0.009508323, 0.009538918, 0.009548051, 0.009537559, 0.009538625");
+                    values ("0.009693751, 0.009710943, 0.009740043, 0.009792126, 0.009799268, 0.009807315, 0.009829767", \
+"0.009666108, 0.009683466, 0.009712598, 0.009764773, 0.009771931, 0.009779986, 0.00980248", \
+"0.0096268, 0.009644048, 0.009673289, 0.009725385, 0.00973274, 0.009740733, 0.009763138", \
+"0.009589653, 0.00960694, 0.009636163, 0.009688013, 0.009695346, 0.009703162, 0.009725561", \
+"0.009560418, 0.009577762, 0.009606968, 0.009658012, 0.009665394, 0.009672833, 0.009695034", \
+"0.009553222, 0.009570474, 0.009599638, 0.009630494, 0.009637847, 0.009644589, 0.009666145", \
+"0.00952329, 0.009540602, 0.009569812, 0.009600491, 0.00962401, 0.009612517, 0.00963277", \
+"0.009491782, 0.009509008, 0.009538126, 0.00958275, 0.009589915, 0.009593044, 0.009596089", \
+"0.00946243, 0.009479367, 0.00950771, 0.009538235, 0.009547291, 0.00953671, 0.009537921");
                 }
             }
             timing () {
@@ -314,54 +314,54 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 cell_rise ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("10.28389, 10.53624, 11.19325, 12.90823, 17.36533, 29.02254, 59.47464", \
-"10.32658, 10.57942, 11.23644, 12.95142, 17.40849, 29.06574, 59.51784", \
-"10.4141, 10.66726, 11.32387, 13.03884, 17.49586, 29.15297, 59.60505", \
-"10.62408, 10.87732, 11.53434, 13.24857, 17.70555, 29.362, 59.81394", \
-"11.24498, 11.49817, 12.15518, 13.86918, 18.32582, 29.98257, 60.43391", \
-"12.84438, 13.09716, 13.75415, 15.46808, 19.92539, 31.58126, 62.03309", \
-"16.72608, 16.97931, 17.63596, 19.34554, 23.80556, 35.45871, 65.91124", \
-"25.96856, 26.22188, 26.87851, 28.59104, 33.04798, 44.70345, 75.15552", \
-"47.66342, 47.91653, 48.57342, 50.28271, 54.73994, 66.3954, 96.84662");
+                    values ("10.29707, 10.55402, 11.22297, 12.96905, 17.50737, 29.37674, 60.38306", \
+"10.33974, 10.59725, 11.26619, 13.01228, 17.55056, 29.41991, 60.42622", \
+"10.42738, 10.68469, 11.35382, 13.09959, 17.6379, 29.50723, 60.51353", \
+"10.63734, 10.89503, 11.56384, 13.30921, 17.84754, 29.71623, 60.72227", \
+"11.25825, 11.51639, 12.18511, 13.92979, 18.46829, 30.33663, 61.34258", \
+"12.85736, 13.11545, 13.78364, 15.52861, 20.06738, 31.93584, 62.94159", \
+"16.73921, 16.99696, 17.66606, 19.40608, 23.94781, 35.81351, 66.82045", \
+"25.98186, 26.23934, 26.90794, 28.65185, 33.18997, 45.05798, 76.06295", \
+"47.67666, 47.93462, 48.60306, 50.34328, 54.8846, 66.74981, 97.75389");
                 }
                 cell_fall ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("6.779694, 6.84744, 6.976976, 7.187499, 7.505672, 8.035785, 9.204501", \
-"6.812641, 6.880903, 7.01023, 7.220616, 7.538873, 8.069283, 9.237983", \
-"6.898584, 6.966901, 7.096191, 7.306535, 7.6252, 8.156763, 9.324882", \
-"7.125665, 7.193909, 7.323341, 7.533461, 7.852236, 8.383896, 9.551966", \
-"7.779199, 7.847501, 7.976868, 8.187052, 8.505859, 9.037449, 10.20565", \
-"9.421937, 9.490268, 9.619627, 9.829789, 10.1488, 10.68009, 11.84812", \
-"13.36026, 13.42851, 13.55804, 13.76801, 14.08718, 14.61816, 15.78617", \
-"22.68604, 22.75439, 22.88373, 23.09395, 23.41247, 23.94403, 25.11182", \
-"44.51385, 44.58227, 44.71186, 44.92242, 45.24118, 45.77166, 46.93849");
+                    values ("6.823823, 6.892593, 7.023922, 7.237295, 7.558983, 8.092472, 9.261811", \
+"6.85672, 6.926028, 7.05719, 7.270436, 7.592301, 8.125976, 9.2953", \
+"6.94276, 7.012029, 7.143135, 7.356384, 7.678477, 8.213614, 9.382347", \
+"7.169739, 7.239128, 7.370225, 7.583301, 7.90568, 8.440719, 9.609512", \
+"7.823263, 7.892639, 8.023803, 8.236798, 8.558951, 9.09426, 10.26311", \
+"9.465996, 9.535456, 9.666608, 9.879566, 10.20175, 10.73693, 11.90565", \
+"13.40437, 13.47367, 13.60498, 13.81783, 14.14055, 14.675, 15.84445", \
+"22.73023, 22.79957, 22.93066, 23.14378, 23.46583, 24.00077, 25.16913", \
+"44.55792, 44.62746, 44.7588, 44.97221, 45.29485, 45.82824, 46.99586");
                 }
                 rise_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.9141039, 1.263766, 2.188097, 4.618892, 10.99764, 27.7123, 71.4239", \
-"0.9141591, 1.263827, 2.188113, 4.6189, 10.99763, 27.71228, 71.42389", \
-"0.9150626, 1.263828, 2.188067, 4.61885, 10.99758, 27.71225, 71.42388", \
-"0.9145334, 1.263725, 2.188355, 4.619409, 10.99737, 27.71206, 71.42378", \
-"0.9146538, 1.264717, 2.188705, 4.619432, 10.99723, 27.71125, 71.42332", \
-"0.9149659, 1.264671, 2.188683, 4.619723, 10.99777, 27.71208, 71.42372", \
-"0.9148485, 1.264791, 2.188535, 4.619503, 10.99768, 27.71208, 71.42354", \
-"0.9152206, 1.264244, 2.188099, 4.619139, 10.99773, 27.71206, 71.42132", \
-"0.9154141, 1.264351, 2.188545, 4.618926, 10.99768, 27.71224, 71.42291");
+                    values ("0.9299254, 1.286358, 2.228186, 4.704608, 11.20273, 28.22952, 72.75711", \
+"0.9299908, 1.286441, 2.228193, 4.704623, 11.20272, 28.22951, 72.7571", \
+"0.9306857, 1.286957, 2.228459, 4.704641, 11.20265, 28.22948, 72.75708", \
+"0.930917, 1.286109, 2.228136, 4.705339, 11.20286, 28.22935, 72.75694", \
+"0.9304121, 1.286738, 2.228174, 4.705316, 11.20292, 28.22911, 72.75636", \
+"0.9309562, 1.286823, 2.228627, 4.704797, 11.20265, 28.22915, 72.75489", \
+"0.9302948, 1.286513, 2.227985, 4.704022, 11.20292, 28.2284, 72.75504", \
+"0.9312924, 1.286919, 2.228922, 4.704603, 11.20286, 28.22854, 72.75511", \
+"0.9311443, 1.287127, 2.228604, 4.70421, 11.20283, 28.22856, 72.75489");
                 }
                 fall_transition ("delay_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.3721232, 0.4040873, 0.4611809, 0.5540228, 0.7215982, 1.171464, 2.613249", \
-"0.3730582, 0.4045704, 0.4618282, 0.5546597, 0.7226175, 1.172292, 2.613398", \
-"0.3728602, 0.4049024, 0.4624437, 0.5547748, 0.7236946, 1.174428, 2.614345", \
-"0.3732338, 0.4046032, 0.4624354, 0.5548822, 0.7236419, 1.174405, 2.616203", \
-"0.3732527, 0.4047832, 0.462407, 0.5548717, 0.7236807, 1.174577, 2.616118", \
-"0.3733066, 0.405094, 0.4625097, 0.5549912, 0.7236438, 1.174513, 2.616229", \
-"0.3732934, 0.4051291, 0.4631865, 0.5550454, 0.7239775, 1.174537, 2.616192", \
-"0.3735937, 0.4052244, 0.4632624, 0.5555827, 0.7240238, 1.174666, 2.616207", \
-"0.3738344, 0.4057123, 0.4637691, 0.5557751, 0.724178, 1.175208, 2.616077");
+                    values ("0.3783476, 0.4107035, 0.4684366, 0.5620787, 0.7300232, 1.177513, 2.615231", \
+"0.3793943, 0.411047, 0.4689431, 0.5626692, 0.7309614, 1.178468, 2.615411", \
+"0.379186, 0.4116345, 0.4696774, 0.5628318, 0.7320596, 1.181177, 2.616103", \
+"0.3793152, 0.4115971, 0.4694753, 0.5628571, 0.7321636, 1.181292, 2.618603", \
+"0.379496, 0.4116491, 0.4695265, 0.5628843, 0.7320464, 1.181294, 2.618449", \
+"0.3794459, 0.411686, 0.4698744, 0.5629405, 0.7320792, 1.181313, 2.617773", \
+"0.37958, 0.4120398, 0.4701897, 0.5630328, 0.732441, 1.181319, 2.618641", \
+"0.3796262, 0.412118, 0.4705505, 0.5636498, 0.7325411, 1.180556, 2.617737", \
+"0.3801083, 0.411858, 0.4711011, 0.5639072, 0.7328191, 1.180569, 2.618346");
                 }
             }
             internal_power () {
@@ -369,28 +369,28 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
                 rise_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01062925, 0.01063768, 0.01065464, 0.01069048, 0.01072513, 0.01077981, 0.01083973", \
-"0.01063004, 0.01063989, 0.01065689, 0.01069278, 0.01072738, 0.01078217, 0.01084204", \
-"0.01061795, 0.01062775, 0.01064474, 0.01068069, 0.0107154, 0.01077017, 0.01083039", \
-"0.01056085, 0.01057059, 0.01058762, 0.01062354, 0.01065827, 0.01071304, 0.01077324", \
-"0.01048395, 0.01049374, 0.01051069, 0.01054643, 0.01058116, 0.01063592, 0.01069602", \
-"0.01040102, 0.01041065, 0.01042766, 0.0104626, 0.0104974, 0.01055188, 0.01061192", \
-"0.01032486, 0.01033469, 0.01035161, 0.01037695, 0.01041976, 0.01046472, 0.01052436", \
-"0.01024547, 0.01025532, 0.01027228, 0.010304, 0.01033861, 0.01039121, 0.01044961", \
-"0.01017117, 0.01018092, 0.0101978, 0.01022299, 0.0102573, 0.01030734, 0.01036447");
+                    values ("0.01063004, 0.0106384, 0.01065547, 0.01069126, 0.01072596, 0.01078063, 0.01084052", \
+"0.01063076, 0.01064074, 0.01065766, 0.0106935, 0.01072817, 0.01078297, 0.01084284", \
+"0.0106188, 0.0106286, 0.01064555, 0.01068148, 0.01071625, 0.010771, 0.01083126", \
+"0.01056162, 0.01057134, 0.01058837, 0.0106243, 0.01065904, 0.01071381, 0.01077399", \
+"0.01048473, 0.01049451, 0.01051147, 0.0105471, 0.01058195, 0.01063661, 0.01069689", \
+"0.01040175, 0.01041144, 0.01042833, 0.01046346, 0.01049826, 0.01055266, 0.01061269", \
+"0.01032558, 0.01033535, 0.01035235, 0.01037768, 0.01042061, 0.01046548, 0.01053334", \
+"0.01024614, 0.01025598, 0.01027289, 0.0103047, 0.01033933, 0.01039179, 0.0104503", \
+"0.01017173, 0.01018148, 0.01019835, 0.01022353, 0.01026299, 0.01030791, 0.01036509");
                 }
                 fall_power ("energy_9x7") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 11.81, 31.97, 86.55");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01094133, 0.01095761, 0.01098653, 0.01103568, 0.01104341, 0.01104913, 0.01105334", \
-"0.01093877, 0.01095601, 0.0109849, 0.01103396, 0.01104167, 0.01104732, 0.01105157", \
-"0.01092475, 0.01094207, 0.01097104, 0.01102005, 0.01102793, 0.01103345, 0.0110378", \
-"0.01087599, 0.01089315, 0.01092227, 0.01097097, 0.01097888, 0.01098447, 0.01098853", \
-"0.01082394, 0.01084107, 0.01087015, 0.01091837, 0.01092633, 0.01093157, 0.01093558", \
-"0.01078191, 0.01079908, 0.01082805, 0.01087523, 0.01088302, 0.01088768, 0.01089134", \
-"0.01075773, 0.01077478, 0.01080395, 0.01083457, 0.01085667, 0.01084525, 0.01084839", \
-"0.01070136, 0.01071859, 0.01074764, 0.01079014, 0.01079792, 0.01079929, 0.01080026", \
-"0.01062161, 0.01063878, 0.01066764, 0.01069799, 0.01070555, 0.01070427, 0.01070407");
+                    values ("0.01094079, 0.01095706, 0.01098583, 0.01103497, 0.01104249, 0.01104834, 0.01105257", \
+"0.01093817, 0.01095541, 0.01098421, 0.0110332, 0.01104091, 0.01104657, 0.01105081", \
+"0.01092426, 0.01094154, 0.01097032, 0.01101932, 0.01102713, 0.01103277, 0.01103702", \
+"0.01087544, 0.01089264, 0.01092149, 0.01097035, 0.01097808, 0.01098366, 0.01098777", \
+"0.01082325, 0.01084047, 0.01086951, 0.01091756, 0.01092536, 0.01093083, 0.01093483", \
+"0.01078127, 0.01079851, 0.01082745, 0.01087446, 0.0108823, 0.01088692, 0.01089064", \
+"0.01075713, 0.01077432, 0.01080315, 0.01083368, 0.01085575, 0.01084455, 0.01086041", \
+"0.01070079, 0.01071803, 0.01074691, 0.01078943, 0.01079711, 0.01079858, 0.01079949", \
+"0.01062102, 0.01063822, 0.01066697, 0.01069724, 0.01071438, 0.01070342, 0.01070331");
                 }
             }
         }

@@ -58,10 +58,10 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.03650618;
+        cell_leakage_power : 0.03650617;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.0359091;
+            value : 0.03590911;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
@@ -81,7 +81,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.03341675;
+            value : 0.03341672;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -109,9 +109,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.002044492;
-            rise_capacitance : 0.002044495;
-            fall_capacitance : 0.00204449;
+            capacitance : 0.002044491;
+            rise_capacitance : 0.002044493;
+            fall_capacitance : 0.002044489;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -121,14 +121,14 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("0.2034019, 0.2360616, 0.2932455", \
-"0.1618801, 0.1937673, 0.2495139", \
-"0.03657663, 0.06364226, 0.1068657");
+                    values ("0.2034019, 0.2360616, 0.2932462", \
+"0.1618801, 0.1937663, 0.2495142", \
+"0.03657655, 0.0636436, 0.1068653");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("0.03290079, 0.08096962, 0.4067764", \
+                    values ("0.03290078, 0.08096962, 0.4067764", \
 "-0.01548843, 0.03294511, 0.3573728", \
 "-0.3750889, -0.3265819, -0.009648473");
                 }
@@ -139,14 +139,14 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.194116, -0.2279005, -0.2841706", \
-"-0.1511293, -0.1845076, -0.2418878", \
-"0.05665607, 0.02341993, -0.03269067");
+                    values ("-0.194116, -0.2279005, -0.2841713", \
+"-0.1511293, -0.1845066, -0.2418881", \
+"0.05665616, 0.02341855, -0.03269018");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.1225, 1.5");
                     index_2 ("0.01, 0.1225, 1.5");
-                    values ("-0.02455458, -0.07304931, -0.4011898", \
+                    values ("-0.02455457, -0.07304931, -0.4011898", \
 "0.02520794, -0.02467775, -0.3515115", \
 "0.3874718, 0.3387537, 0.01579802");
                 }
@@ -155,7 +155,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 when : "!GATE&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.00230606, 0.002166017, 0.001965697, 0.001773614, 0.001709925, 0.001944391, 0.002898304");
+                    values ("0.00230606, 0.002166037, 0.001965711, 0.001773614, 0.001709925, 0.001944391, 0.002898305");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
@@ -166,11 +166,11 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 when : "!GATE&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.002469937, 0.002329492, 0.002129233, 0.001937023, 0.001863916, 0.002092828, 0.003042443");
+                    values ("0.002469937, 0.002329182, 0.002129233, 0.001937023, 0.001863916, 0.002092828, 0.003042443");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.008401884, 0.008185164, 0.007992041, 0.007887703, 0.007912367, 0.00819021, 0.009089206");
+                    values ("0.008401897, 0.008185114, 0.007992041, 0.007887703, 0.007912367, 0.00819021, 0.009089206");
                 }
             }
         }
@@ -195,7 +195,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01064907, 0.01054268, 0.01032076, 0.009977793, 0.009738827, 0.00980938, 0.01060873");
+                    values ("0.01064907, 0.01054268, 0.01032079, 0.009977793, 0.009738827, 0.009809376, 0.01060873");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
@@ -206,7 +206,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.01079399, 0.01069373, 0.01047207, 0.01014324, 0.009908567, 0.009967024, 0.01074566");
+                    values ("0.01079399, 0.01069373, 0.01047207, 0.01014318, 0.009908567, 0.009967024, 0.01074563");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
@@ -217,7 +217,7 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1413788;
+            max_capacitance : 0.1413798;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -229,45 +229,45 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.3104975, 0.3177553, 0.3347692, 0.3767738, 0.4844885, 0.7637948, 1.492309", \
-"0.3149552, 0.3221723, 0.339184, 0.3811969, 0.488926, 0.7682277, 1.49673", \
-"0.3252145, 0.3324322, 0.3494471, 0.3914598, 0.4991938, 0.7785396, 1.507024", \
-"0.3439842, 0.3512035, 0.368217, 0.4102296, 0.5179555, 0.7973455, 1.525844", \
-"0.3683598, 0.3755788, 0.3925885, 0.4345988, 0.5423227, 0.821717, 1.550475", \
-"0.3929813, 0.400209, 0.4172184, 0.4592224, 0.5669489, 0.8463311, 1.575817", \
-"0.4008758, 0.4080852, 0.4251032, 0.4671234, 0.5748434, 0.8542337, 1.583947");
+"0.3149537, 0.3221732, 0.339184, 0.381197, 0.488926, 0.7682277, 1.49673", \
+"0.3252165, 0.3324331, 0.3494493, 0.3914625, 0.4991938, 0.7785396, 1.507024", \
+"0.3439843, 0.3512023, 0.368217, 0.4102338, 0.5179559, 0.7973455, 1.525844", \
+"0.3683572, 0.3755791, 0.392588, 0.4345916, 0.5423338, 0.82167, 1.550476", \
+"0.3929813, 0.400207, 0.4172227, 0.4592319, 0.566948, 0.8463192, 1.575817", \
+"0.4008728, 0.408089, 0.4251027, 0.4671175, 0.5748461, 0.8542383, 1.583719");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2110225, 0.216209, 0.2271133, 0.2495453, 0.2985992, 0.4206936, 0.7385359", \
-"0.2157994, 0.2209677, 0.2318617, 0.2542976, 0.303349, 0.4254594, 0.7432986", \
-"0.2288448, 0.2340141, 0.2449088, 0.2671807, 0.3162353, 0.4383521, 0.7562098", \
-"0.2606073, 0.2657756, 0.2766716, 0.2989449, 0.3480027, 0.4701072, 0.788099", \
-"0.3231286, 0.3282897, 0.3391975, 0.3614662, 0.4105227, 0.5326334, 0.8506191", \
-"0.4251177, 0.4302938, 0.4411995, 0.4634842, 0.5125437, 0.634643, 0.9527558", \
-"0.5924303, 0.5976007, 0.6085206, 0.6308442, 0.6799311, 0.8019192, 1.12005");
+                    values ("0.2110235, 0.2162079, 0.2271106, 0.2495465, 0.298597, 0.4206928, 0.7385356", \
+"0.2158016, 0.2209639, 0.2318657, 0.2542967, 0.303349, 0.4254493, 0.7432973", \
+"0.2288443, 0.2340068, 0.2449124, 0.2671799, 0.316234, 0.4383535, 0.7561987", \
+"0.2606112, 0.265772, 0.2766775, 0.2989458, 0.3480019, 0.4701072, 0.788117", \
+"0.3231287, 0.3282917, 0.3391981, 0.3614658, 0.4105213, 0.5326329, 0.85067", \
+"0.4251208, 0.4302887, 0.4412041, 0.4634837, 0.5125447, 0.6346478, 0.9527332", \
+"0.5924345, 0.597598, 0.6085214, 0.6308442, 0.6799282, 0.801933, 1.119966");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.02569657, 0.03314735, 0.05356858, 0.1101662, 0.2612088, 0.6577175, 1.695427", \
-"0.02574332, 0.03316227, 0.05355465, 0.110218, 0.2613235, 0.65775, 1.695449", \
-"0.0257561, 0.03316401, 0.05356946, 0.1102179, 0.2613866, 0.6580867, 1.695582", \
-"0.02575481, 0.03315506, 0.05355823, 0.1102227, 0.261449, 0.6581664, 1.696271", \
-"0.02573698, 0.03316555, 0.05356506, 0.1102183, 0.2614491, 0.6581414, 1.697269", \
-"0.02575775, 0.03316879, 0.0535575, 0.1102249, 0.2614186, 0.6581986, 1.697662", \
-"0.02574923, 0.033174, 0.0535697, 0.1102247, 0.2614471, 0.6582133, 1.697538");
+                    values ("0.02569657, 0.03314885, 0.05356854, 0.1101662, 0.2612087, 0.6577175, 1.695427", \
+"0.02575635, 0.03316407, 0.05355465, 0.110218, 0.2613235, 0.6577499, 1.695449", \
+"0.02575569, 0.03315467, 0.05355875, 0.1102214, 0.2613904, 0.6580867, 1.695582", \
+"0.02573374, 0.03315066, 0.05357147, 0.1102176, 0.2614487, 0.6581663, 1.696271", \
+"0.02573737, 0.03316403, 0.05357263, 0.1102238, 0.2613764, 0.658261, 1.697268", \
+"0.02575783, 0.0331707, 0.0535735, 0.1102217, 0.2614073, 0.6581895, 1.697663", \
+"0.0257645, 0.0331705, 0.05357534, 0.1102253, 0.2614499, 0.6581852, 1.696872");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.01750847, 0.02125108, 0.03009672, 0.05179488, 0.1092364, 0.2664983, 0.6840798", \
-"0.01753603, 0.02125988, 0.0300945, 0.0517912, 0.1092348, 0.2666197, 0.6841452", \
-"0.0175365, 0.02125612, 0.03009566, 0.05177675, 0.1092257, 0.2667654, 0.6845898", \
-"0.01753519, 0.02124114, 0.03009868, 0.05178382, 0.1092206, 0.2667685, 0.685105", \
-"0.01754325, 0.02125083, 0.03010513, 0.05178753, 0.1092098, 0.2667589, 0.6851027", \
-"0.01755371, 0.02128983, 0.03012753, 0.05181309, 0.1092254, 0.2667648, 0.6851126", \
-"0.01763347, 0.02135719, 0.03018579, 0.05186494, 0.109252, 0.2667791, 0.6846121");
+                    values ("0.01751262, 0.02124945, 0.03009061, 0.05179071, 0.1092348, 0.2664923, 0.6840785", \
+"0.0175364, 0.02125003, 0.03010217, 0.05178384, 0.1092348, 0.2666978, 0.6841471", \
+"0.01753574, 0.02125096, 0.03009204, 0.0517981, 0.1092384, 0.2667539, 0.6844659", \
+"0.01753696, 0.02125203, 0.03009862, 0.05179852, 0.1092208, 0.2667685, 0.6850969", \
+"0.01754323, 0.02124862, 0.03010701, 0.05179949, 0.1092213, 0.2667628, 0.6849703", \
+"0.01757022, 0.02128435, 0.03012912, 0.05180571, 0.1092242, 0.2667285, 0.6850212", \
+"0.01763418, 0.02133493, 0.03018126, 0.05186478, 0.1092695, 0.2667645, 0.6846503");
                 }
             }
             internal_power () {
@@ -276,23 +276,23 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
                     values ("0.02319723, 0.02326298, 0.02338974, 0.0236228, 0.02387921, 0.02409317, 0.02420352", \
-"0.02305003, 0.02311199, 0.02323892, 0.02347174, 0.02372815, 0.02394198, 0.02405231", \
-"0.02282577, 0.02288776, 0.02301423, 0.02322526, 0.0234816, 0.02369543, 0.02380576", \
-"0.02257163, 0.02263361, 0.02276039, 0.02297158, 0.02322765, 0.02344137, 0.02355148", \
-"0.02245158, 0.02251341, 0.02264037, 0.02285132, 0.02310771, 0.02332043, 0.0234305", \
-"0.02263944, 0.02270135, 0.02282836, 0.02303951, 0.02329597, 0.02350706, 0.02361654", \
-"0.02356192, 0.02362386, 0.0237515, 0.02396342, 0.02422006, 0.02441637, 0.02452442");
+"0.0230501, 0.0231121, 0.02323892, 0.02347174, 0.02372815, 0.02394198, 0.02405231", \
+"0.02282565, 0.02288774, 0.02301429, 0.02322527, 0.0234816, 0.02369543, 0.02380576", \
+"0.02257159, 0.02263363, 0.02276051, 0.02297127, 0.02322765, 0.02344137, 0.02355148", \
+"0.02245155, 0.02251347, 0.0226403, 0.02285121, 0.02310775, 0.02332041, 0.0234305", \
+"0.02263944, 0.02270136, 0.02282844, 0.02303962, 0.02329593, 0.02350707, 0.02361654", \
+"0.02356183, 0.0236239, 0.02375159, 0.02396348, 0.02422002, 0.02441637, 0.02452439");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.02927165, 0.02938965, 0.0295979, 0.02987793, 0.03002801, 0.03013406, 0.03020401", \
-"0.02905593, 0.02917199, 0.02937989, 0.02965961, 0.02980942, 0.02991548, 0.02998578", \
-"0.02889602, 0.02901214, 0.02922038, 0.0294547, 0.02960444, 0.02970983, 0.02978118", \
-"0.02875122, 0.02886735, 0.02907533, 0.02930976, 0.02945965, 0.02956364, 0.02963642", \
-"0.02871134, 0.02882758, 0.02903538, 0.02926961, 0.02941991, 0.02952135, 0.02959492", \
-"0.02891161, 0.02902769, 0.02923641, 0.02947161, 0.0296234, 0.0297208, 0.02978885", \
-"0.02974743, 0.02986063, 0.03006679, 0.03030576, 0.03046388, 0.0305331, 0.0305912");
+                    values ("0.02927165, 0.02938959, 0.02959786, 0.0298779, 0.03002784, 0.03013405, 0.03020399", \
+"0.02905584, 0.02917172, 0.02937995, 0.02965956, 0.02980942, 0.02991548, 0.02998583", \
+"0.02889597, 0.02901229, 0.02922012, 0.02945474, 0.02960443, 0.02970977, 0.02978125", \
+"0.02875112, 0.02886723, 0.02907522, 0.02930976, 0.02945978, 0.02956364, 0.02963643", \
+"0.02871181, 0.0288278, 0.02903537, 0.02926948, 0.02941993, 0.0295214, 0.02959492", \
+"0.0289116, 0.02902772, 0.02923649, 0.02947146, 0.02962304, 0.02972074, 0.02978885", \
+"0.02974754, 0.02986064, 0.03006694, 0.03030575, 0.0304643, 0.03053315, 0.03059115");
                 }
             }
             timing () {
@@ -302,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2839691, 0.2912529, 0.3083129, 0.3503418, 0.4581535, 0.7375052, 1.466011", \
-"0.2886352, 0.2958889, 0.3129487, 0.3550682, 0.4628132, 0.7421543, 1.470651", \
-"0.2991772, 0.3064309, 0.3234926, 0.3656173, 0.4733436, 0.7527416, 1.481198", \
-"0.3219492, 0.3292039, 0.3462662, 0.388369, 0.496108, 0.7755202, 1.504097", \
-"0.3581392, 0.3653934, 0.3824586, 0.4244971, 0.5322183, 0.8116374, 1.540578", \
-"0.4048405, 0.4120989, 0.4291644, 0.4711932, 0.5789149, 0.8582717, 1.588392", \
-"0.4534404, 0.4606923, 0.4777479, 0.5197713, 0.627491, 0.9068942, 1.636485");
+                    values ("0.2839691, 0.2912536, 0.3083136, 0.3503418, 0.458153, 0.7375044, 1.466011", \
+"0.2886366, 0.2958915, 0.3129521, 0.3550697, 0.4628132, 0.7421468, 1.470651", \
+"0.2991751, 0.3064308, 0.3234899, 0.3656032, 0.4733487, 0.7527418, 1.481198", \
+"0.3219498, 0.3292028, 0.3462657, 0.3883702, 0.496104, 0.7755013, 1.504013", \
+"0.3581376, 0.365394, 0.3824588, 0.4244862, 0.5322193, 0.8116372, 1.540864", \
+"0.4048408, 0.4120976, 0.4291643, 0.4711996, 0.5789142, 0.8582917, 1.588392", \
+"0.4534398, 0.4606922, 0.4777463, 0.5197725, 0.6274919, 0.9068988, 1.636456");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.2593068, 0.2645516, 0.2754938, 0.2978091, 0.3469006, 0.4688774, 0.7866522", \
-"0.263959, 0.2691717, 0.280124, 0.3024459, 0.3515251, 0.4735114, 0.7912838", \
-"0.2747368, 0.2799515, 0.2909027, 0.3132222, 0.3623015, 0.4842901, 0.8020721", \
-"0.2980819, 0.3032957, 0.314247, 0.3365651, 0.3856407, 0.5076159, 0.8255722", \
-"0.3336442, 0.3388573, 0.3498071, 0.3721264, 0.4212028, 0.5431725, 0.8611655", \
-"0.3781195, 0.3833313, 0.3942845, 0.416599, 0.4656774, 0.5876464, 0.9056384", \
-"0.4188257, 0.4240257, 0.4349654, 0.4572856, 0.5063634, 0.6283509, 0.9462512");
+                    values ("0.2593076, 0.2645464, 0.2754996, 0.297811, 0.3469007, 0.4688781, 0.7866539", \
+"0.2639596, 0.269175, 0.2801182, 0.3024475, 0.3515243, 0.4735131, 0.7912804", \
+"0.2747374, 0.2799474, 0.2908944, 0.3132201, 0.3623011, 0.4842761, 0.8020833", \
+"0.2980821, 0.3032936, 0.31424, 0.3365658, 0.38564, 0.5076352, 0.82555", \
+"0.3336453, 0.3388624, 0.3498113, 0.3721252, 0.421201, 0.543181, 0.8611533", \
+"0.3781191, 0.3833337, 0.3942814, 0.4165997, 0.4656756, 0.587648, 0.9056379", \
+"0.4188251, 0.4240257, 0.4349709, 0.4572857, 0.5063634, 0.6283356, 0.946218");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.02572657, 0.03321836, 0.05363875, 0.1101848, 0.2612111, 0.6577168, 1.695427", \
-"0.0257842, 0.0332169, 0.05363744, 0.1102425, 0.2613493, 0.6577771, 1.695439", \
-"0.02578431, 0.03321428, 0.05363337, 0.1102365, 0.2613836, 0.6580968, 1.695531", \
-"0.02578048, 0.03321338, 0.0536382, 0.1102424, 0.2613526, 0.6584165, 1.696204", \
-"0.02577474, 0.03322121, 0.05364553, 0.1102093, 0.261396, 0.6583761, 1.697665", \
-"0.02578945, 0.03323907, 0.05365016, 0.1102454, 0.2614072, 0.6583742, 1.697658", \
-"0.02581312, 0.03326318, 0.05367459, 0.1102455, 0.2613722, 0.6580905, 1.697395");
+                    values ("0.02572657, 0.03321265, 0.05363932, 0.1101848, 0.2612112, 0.6577155, 1.695428", \
+"0.02578261, 0.03321643, 0.05363938, 0.1102427, 0.2613496, 0.6577733, 1.695439", \
+"0.02578146, 0.03321653, 0.05362602, 0.1102426, 0.2613353, 0.6580935, 1.695531", \
+"0.0257829, 0.03321112, 0.05363884, 0.1102423, 0.2613899, 0.6583136, 1.69627", \
+"0.02576415, 0.03322267, 0.05364562, 0.1102427, 0.2613708, 0.6583772, 1.697142", \
+"0.02578178, 0.03322839, 0.05365028, 0.1102373, 0.2614179, 0.6582444, 1.697657", \
+"0.02581905, 0.03326108, 0.05365331, 0.1102455, 0.261367, 0.6580927, 1.697514");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.0178245, 0.02148698, 0.03024883, 0.05188963, 0.109267, 0.2664983, 0.6840827", \
-"0.01782785, 0.02148238, 0.03025589, 0.05189282, 0.1092641, 0.2666987, 0.6841544", \
-"0.01782954, 0.02148725, 0.03025612, 0.0518771, 0.109253, 0.2667191, 0.6844824", \
-"0.01782874, 0.02148747, 0.03025634, 0.05189213, 0.1092696, 0.2667674, 0.6849365", \
-"0.01784142, 0.02148983, 0.03025824, 0.05189068, 0.1092611, 0.2667672, 0.6851276", \
-"0.01784287, 0.02149035, 0.03026047, 0.05189089, 0.1092703, 0.2667655, 0.6851246", \
-"0.01784898, 0.02149721, 0.03026591, 0.05189409, 0.1092706, 0.2667657, 0.68457");
+                    values ("0.01782385, 0.02148376, 0.03025608, 0.05187779, 0.1092671, 0.2664988, 0.6840814", \
+"0.01782966, 0.02148673, 0.03025106, 0.05188838, 0.1092541, 0.2666626, 0.6841662", \
+"0.0178296, 0.02148342, 0.03024611, 0.0518819, 0.1092564, 0.2667558, 0.6845965", \
+"0.01783, 0.02148699, 0.0302501, 0.05189126, 0.1092698, 0.2667735, 0.6849338", \
+"0.01784135, 0.02149555, 0.03026093, 0.05189293, 0.1092696, 0.2666864, 0.6851228", \
+"0.01784306, 0.02149591, 0.03025849, 0.05189302, 0.1092704, 0.2667675, 0.6851244", \
+"0.01784954, 0.02149815, 0.03026791, 0.05189413, 0.1092702, 0.266772, 0.6845281");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.02989664, 0.0299638, 0.03009173, 0.03030531, 0.0305843, 0.03079641, 0.03090213", \
-"0.02979974, 0.02986224, 0.02998976, 0.03022355, 0.03048272, 0.0306945, 0.03079999", \
-"0.02956688, 0.02962933, 0.0297571, 0.02999036, 0.03024934, 0.03046109, 0.03056658", \
-"0.02915017, 0.02921223, 0.02934041, 0.02957239, 0.02983147, 0.0300429, 0.03014859", \
-"0.028848, 0.02891043, 0.02903829, 0.02925126, 0.02950979, 0.0297202, 0.02982577", \
-"0.02884749, 0.02891009, 0.02903726, 0.02925016, 0.02950775, 0.02971642, 0.02982205", \
-"0.02957547, 0.0296378, 0.0297658, 0.02997822, 0.03023507, 0.03043941, 0.03054453");
+                    values ("0.02989664, 0.02996385, 0.03009168, 0.03030531, 0.03058431, 0.03079665, 0.030902", \
+"0.02980025, 0.0298628, 0.02999001, 0.03022357, 0.03048274, 0.03069449, 0.03079999", \
+"0.02956688, 0.02962933, 0.02975711, 0.02999032, 0.03024922, 0.03046098, 0.03056658", \
+"0.02914991, 0.0292122, 0.02934064, 0.02957279, 0.02983124, 0.03004296, 0.03014852", \
+"0.02884768, 0.02891041, 0.02903817, 0.02925133, 0.02950994, 0.02972031, 0.02982586", \
+"0.02884754, 0.02890966, 0.02903733, 0.02924979, 0.02950775, 0.02971611, 0.02982205", \
+"0.02957544, 0.02963792, 0.02976585, 0.02997794, 0.03023502, 0.03043953, 0.03054493");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
-                    values ("0.03136398, 0.03148333, 0.03169032, 0.03192454, 0.03211143, 0.03220949, 0.03226362", \
-"0.03126053, 0.03137591, 0.03158296, 0.03185271, 0.0320035, 0.0321015, 0.03215506", \
-"0.03103936, 0.03115467, 0.03136183, 0.03163057, 0.03178148, 0.03187903, 0.03193251", \
-"0.03069966, 0.03081521, 0.03102204, 0.03128932, 0.03144016, 0.03153676, 0.03159013", \
-"0.0304883, 0.03060386, 0.03081109, 0.03104541, 0.03119626, 0.0312916, 0.0313445", \
-"0.03053059, 0.03064617, 0.03085339, 0.03108769, 0.03123902, 0.03133172, 0.03138319", \
-"0.03125536, 0.03137077, 0.03157856, 0.03181431, 0.03196607, 0.03205322, 0.03210279");
+                    values ("0.03136377, 0.03148332, 0.03169045, 0.03192466, 0.03211147, 0.03220955, 0.03226349", \
+"0.03126034, 0.03137555, 0.03158285, 0.03185256, 0.03200361, 0.03210152, 0.03215521", \
+"0.03103939, 0.0311546, 0.03136211, 0.03163072, 0.03178149, 0.03187887, 0.03193253", \
+"0.03069956, 0.0308151, 0.03102203, 0.03128933, 0.03144027, 0.03153681, 0.03159028", \
+"0.03048835, 0.03060382, 0.03081119, 0.03104533, 0.03119641, 0.03129175, 0.03134445", \
+"0.03053052, 0.0306462, 0.03085327, 0.03108784, 0.03123901, 0.03133155, 0.03138318", \
+"0.03125532, 0.03137092, 0.03157908, 0.03181447, 0.03196579, 0.03205311, 0.03210306");
                 }
             }
         }

@@ -58,30 +58,30 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
     }
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
-        cell_leakage_power : 0.01322293;
+        cell_leakage_power : 0.0132224;
         leakage_power () {
             when : "D&GATE&Q";
-            value : 0.01333124;
+            value : 0.01333074;
         }
         leakage_power () {
             when : "!D&!GATE&!Q";
-            value : 0.01312265;
+            value : 0.01312206;
         }
         leakage_power () {
             when : "!D&GATE&!Q";
-            value : 0.01310912;
+            value : 0.01310857;
         }
         leakage_power () {
             when : "D&!GATE&Q";
-            value : 0.01333949;
+            value : 0.01333899;
         }
         leakage_power () {
             when : "D&!GATE&!Q";
-            value : 0.01312468;
+            value : 0.01312409;
         }
         leakage_power () {
             when : "!D&!GATE&Q";
-            value : 0.01331042;
+            value : 0.01330996;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -121,16 +121,16 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.223607, 5");
                     index_2 ("0.01, 0.223607, 5");
-                    values ("1.500492, 1.61986, 3.525001", \
-"1.307859, 1.423858, 3.348716", \
-"-1.383006, -1.267296, 0.5650095");
+                    values ("1.500221, 1.619587, 3.524672", \
+"1.30755, 1.423544, 3.348382", \
+"-1.383568, -1.267858, 0.5645268");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.223607, 5");
                     index_2 ("0.01, 0.223607, 5");
-                    values ("0.05950578, 0.1886757, 3.435702", \
-"-0.08538399, 0.05215446, 3.313758", \
-"-3.384191, -3.257616, 0.008976291");
+                    values ("0.06242437, 0.1920549, 3.434638", \
+"-0.08218836, 0.05063345, 3.312662", \
+"-3.386333, -3.259718, 0.007396174");
                 }
             }
             timing () {
@@ -139,38 +139,38 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.223607, 5");
                     index_2 ("0.01, 0.223607, 5");
-                    values ("-1.268697, -1.389535, -3.329635", \
-"-1.095614, -1.21173, -3.148483", \
-"1.667923, 1.54778, -0.3442449");
+                    values ("-1.2684, -1.389238, -3.329298", \
+"-1.095282, -1.211395, -3.148141", \
+"1.668498, 1.548354, -0.3437568");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.223607, 5");
                     index_2 ("0.01, 0.223607, 5");
-                    values ("0.02013065, -0.1209596, -3.393069", \
-"0.1521908, 0.02042897, -3.255524", \
-"3.450057, 3.322409, 0.0580216");
+                    values ("0.01724297, -0.1243148, -3.392", \
+"0.1537928, 0.01678771, -3.254421", \
+"3.449071, 3.31804, 0.05960686");
                 }
             }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
-                    values ("0.0010959, 0.001089654, 0.001073675, 0.00103787, 0.0009766928, 0.0009128287, 0.0008598189");
+                    values ("0.001095901, 0.001089662, 0.001073723, 0.001037869, 0.000976669, 0.0009128271, 0.0008597665");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
-                    values ("0.004111073, 0.004064525, 0.003993261, 0.003923839, 0.003862, 0.003825618, 0.00378872");
+                    values ("0.004111066, 0.004064543, 0.003993261, 0.003923824, 0.003862021, 0.003825621, 0.00378872");
                 }
             }
             internal_power () {
                 when : "!GATE&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
-                    values ("0.001153418, 0.001147311, 0.001131879, 0.001097398, 0.001033315, 0.0009721659, 0.0009123931");
+                    values ("0.001153419, 0.001147311, 0.001131879, 0.001097398, 0.001033315, 0.0009721659, 0.0009123933");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
-                    values ("0.004008931, 0.003962388, 0.003891084, 0.003823109, 0.003772928, 0.003736901, 0.003704966");
+                    values ("0.004008904, 0.003962388, 0.003891082, 0.003823109, 0.00377292, 0.003736901, 0.003704965");
                 }
             }
         }
@@ -195,29 +195,29 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
-                    values ("0.005374444, 0.005372243, 0.005356017, 0.005283901, 0.005171376, 0.005043932, 0.004932565");
+                    values ("0.00537445, 0.005372245, 0.005355997, 0.005283971, 0.005171377, 0.005043888, 0.004932541");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
-                    values ("0.008824282, 0.008793832, 0.008736186, 0.008663942, 0.008598636, 0.008524077, 0.008435528");
+                    values ("0.008824282, 0.008793833, 0.008736187, 0.008663942, 0.008598637, 0.008524078, 0.008435529");
                 }
             }
             internal_power () {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
-                    values ("0.00552543, 0.005521769, 0.005505856, 0.005437606, 0.005326305, 0.005197238, 0.005083887");
+                    values ("0.005525412, 0.005521807, 0.005505868, 0.005437627, 0.005326304, 0.005197123, 0.005083887");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
-                    values ("0.008712716, 0.008681058, 0.008621912, 0.008550134, 0.00848396, 0.008411052, 0.00832692");
+                    values ("0.008712716, 0.008681052, 0.008621922, 0.008550136, 0.008483959, 0.008411052, 0.00832692");
                 }
             }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.07407216;
+            max_capacitance : 0.07343296;
             max_transition : 5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -228,46 +228,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("2.001895, 2.036999, 2.119008, 2.311618, 2.76591, 3.842215, 6.398144", \
-"2.013127, 2.048217, 2.130231, 2.32283, 2.777128, 3.853434, 6.409357", \
-"2.041721, 2.07682, 2.158881, 2.351528, 2.805785, 3.882053, 6.437977", \
-"2.120548, 2.155653, 2.237719, 2.430349, 2.884621, 3.961082, 6.516849", \
-"2.34086, 2.37596, 2.458062, 2.650616, 3.104909, 4.181712, 6.737574", \
-"2.855924, 2.891018, 2.97313, 3.165703, 3.619964, 4.696636, 7.25258", \
-"4.058125, 4.093233, 4.175156, 4.367723, 4.821955, 5.898725, 8.45494");
+                    values ("2.002991, 2.038384, 2.121088, 2.315348, 2.773531, 3.859087, 6.436986", \
+"2.014229, 2.049615, 2.132311, 2.326568, 2.784746, 3.870298, 6.448201", \
+"2.042834, 2.078209, 2.160993, 2.355221, 2.813403, 3.898925, 6.476823", \
+"2.121644, 2.157035, 2.239833, 2.434031, 2.892271, 3.97792, 6.555709", \
+"2.341966, 2.377362, 2.460153, 2.654387, 3.112569, 4.198564, 6.776617", \
+"2.856999, 2.892427, 2.975195, 3.169379, 3.627603, 4.713533, 7.291189", \
+"4.059208, 4.094624, 4.177223, 4.371495, 4.829634, 5.915589, 8.493816");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("1.167319, 1.180571, 1.205565, 1.249365, 1.326918, 1.481326, 1.83007", \
-"1.176001, 1.189252, 1.214253, 1.258135, 1.335845, 1.490251, 1.838943", \
-"1.205678, 1.21896, 1.243978, 1.287813, 1.366208, 1.519964, 1.868675", \
-"1.300425, 1.313635, 1.338665, 1.382484, 1.460914, 1.614629, 1.963394", \
-"1.579421, 1.592646, 1.617654, 1.661521, 1.739855, 1.893623, 2.242328", \
-"2.375963, 2.389175, 2.414191, 2.458014, 2.536231, 2.689993, 3.038646", \
-"4.577213, 4.590401, 4.615307, 4.659081, 4.736671, 4.890862, 5.239036");
+                    values ("1.170831, 1.184153, 1.209249, 1.253209, 1.330924, 1.485431, 1.834195", \
+"1.179512, 1.192839, 1.217946, 1.261975, 1.340508, 1.494359, 1.84308", \
+"1.209198, 1.22253, 1.247626, 1.291677, 1.370243, 1.524077, 1.872808", \
+"1.303901, 1.317244, 1.342353, 1.386332, 1.464895, 1.618773, 1.967519", \
+"1.582918, 1.596248, 1.621364, 1.665359, 1.743865, 1.897726, 2.246499", \
+"2.379466, 2.39276, 2.417879, 2.461863, 2.540238, 2.694105, 3.042826", \
+"4.580723, 4.593984, 4.618976, 4.662902, 4.740733, 4.894973, 5.243197");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.1400222, 0.1844677, 0.2915432, 0.5482994, 1.161, 2.622678, 6.104362", \
-"0.1401296, 0.1845864, 0.2916334, 0.5483246, 1.161012, 2.622686, 6.104361", \
-"0.1401552, 0.1846069, 0.2917852, 0.5485911, 1.161177, 2.622744, 6.104386", \
-"0.1401739, 0.1846069, 0.2917869, 0.5484618, 1.161422, 2.623242, 6.104553", \
-"0.1401256, 0.1846069, 0.2917968, 0.548592, 1.161532, 2.623657, 6.106182", \
-"0.140141, 0.1846036, 0.2917965, 0.5484889, 1.161412, 2.623483, 6.106692", \
-"0.1401225, 0.1845453, 0.2917933, 0.548505, 1.161508, 2.623538, 6.106409");
+                    values ("0.1411109, 0.1859509, 0.2939765, 0.5529358, 1.170872, 2.645043, 6.15644", \
+"0.1412682, 0.1861123, 0.294032, 0.5529772, 1.170889, 2.645048, 6.15644", \
+"0.1411977, 0.1861027, 0.2942219, 0.5530924, 1.171022, 2.64511, 6.156455", \
+"0.1412096, 0.1860959, 0.2942219, 0.5532138, 1.171249, 2.645639, 6.15661", \
+"0.1412522, 0.186096, 0.2942442, 0.5532214, 1.171358, 2.64586, 6.15753", \
+"0.1412004, 0.1860964, 0.2942442, 0.5532192, 1.171367, 2.645824, 6.158774", \
+"0.141284, 0.186018, 0.2941907, 0.5531101, 1.171311, 2.645863, 6.158413");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.06546219, 0.0733294, 0.08893842, 0.1202546, 0.1899322, 0.3648102, 0.8111157", \
-"0.06563521, 0.07342755, 0.08908234, 0.1206534, 0.1903633, 0.3649656, 0.8111726", \
-"0.06563669, 0.07341614, 0.08907017, 0.1206404, 0.1904538, 0.36521, 0.8114829", \
-"0.06565145, 0.07341611, 0.08905211, 0.1206507, 0.1904516, 0.3652194, 0.8122649", \
-"0.06564355, 0.0734161, 0.08908885, 0.1206405, 0.1904073, 0.3652254, 0.8122685", \
-"0.06564394, 0.0734161, 0.08905785, 0.1206434, 0.190426, 0.3652302, 0.8122676", \
-"0.06564501, 0.07342749, 0.0890761, 0.1206455, 0.1903881, 0.3652387, 0.8122319");
+                    values ("0.06585111, 0.07373593, 0.08936425, 0.1207228, 0.1903175, 0.365045, 0.8111965", \
+"0.06603252, 0.07384339, 0.0895399, 0.1210571, 0.1908215, 0.3652159, 0.8112222", \
+"0.06603212, 0.07383914, 0.08952739, 0.1209712, 0.1907913, 0.365382, 0.8116836", \
+"0.06603512, 0.07383936, 0.08949607, 0.1210973, 0.190849, 0.3653995, 0.8122889", \
+"0.06603896, 0.0738394, 0.0894994, 0.121095, 0.1908504, 0.3653794, 0.8121929", \
+"0.06603462, 0.07383931, 0.0895361, 0.1210363, 0.1908279, 0.3654042, 0.812187", \
+"0.06605076, 0.07384262, 0.08953704, 0.1211024, 0.1908421, 0.3654219, 0.8121754");
                 }
             }
             internal_power () {
@@ -275,24 +275,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.01084912, 0.01086493, 0.01089235, 0.01093516, 0.01099614, 0.01108349, 0.01116239", \
-"0.01084493, 0.01086074, 0.01088822, 0.01093122, 0.01099232, 0.0110797, 0.01115853", \
-"0.01082377, 0.01083951, 0.01086688, 0.01090987, 0.01098312, 0.0110584, 0.01113728", \
-"0.01076415, 0.01077997, 0.01080729, 0.01085014, 0.01092339, 0.01099895, 0.01107779", \
-"0.01067896, 0.01069472, 0.01072197, 0.01076497, 0.01083794, 0.01091355, 0.01099233", \
-"0.01059237, 0.01060813, 0.01063549, 0.01067817, 0.01075054, 0.01082598, 0.01090444", \
-"0.01053211, 0.01054792, 0.01057521, 0.01061806, 0.01067897, 0.01076383, 0.01083194");
+                    values ("0.01084962, 0.01086543, 0.01089284, 0.01093566, 0.01099663, 0.011084, 0.01116293", \
+"0.01084543, 0.01086124, 0.01088871, 0.01093171, 0.01100504, 0.01108017, 0.01115907", \
+"0.0108243, 0.01084002, 0.01086737, 0.01091038, 0.01098362, 0.01105889, 0.01113782", \
+"0.01076465, 0.01078042, 0.01080774, 0.01085068, 0.01092388, 0.01099945, 0.01107834", \
+"0.01067946, 0.01069522, 0.01072247, 0.01076543, 0.01083845, 0.01091408, 0.01099285", \
+"0.01059286, 0.01060859, 0.01063597, 0.01067867, 0.01075102, 0.01082648, 0.01090497", \
+"0.01053259, 0.01054839, 0.01057567, 0.01061856, 0.01067936, 0.01076432, 0.01083244");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.013636, 0.01366549, 0.01371327, 0.01376484, 0.0137901, 0.01381388, 0.01382867", \
-"0.01358841, 0.01361835, 0.01366606, 0.01371783, 0.01374318, 0.01376691, 0.01378165", \
-"0.01351781, 0.01354788, 0.01359581, 0.01364729, 0.01369871, 0.0136963, 0.01371104", \
-"0.01344985, 0.01347979, 0.01352768, 0.01357919, 0.0136301, 0.01362762, 0.01364206", \
-"0.013398, 0.01342786, 0.01347565, 0.0135275, 0.01357679, 0.01357452, 0.01358832", \
-"0.01334742, 0.01337723, 0.01342498, 0.01347647, 0.01352298, 0.01352067, 0.01353297", \
-"0.01331109, 0.01334096, 0.0133887, 0.01344014, 0.01346542, 0.01348207, 0.01347268");
+                    values ("0.01363549, 0.01366495, 0.01371259, 0.01376407, 0.01378923, 0.01381293, 0.0138277", \
+"0.01358788, 0.0136177, 0.01366547, 0.01371687, 0.01376841, 0.0137659, 0.01378077", \
+"0.0135175, 0.01354727, 0.01359496, 0.01364664, 0.01369779, 0.0136953, 0.01371003", \
+"0.01344924, 0.01347907, 0.013527, 0.01357843, 0.01362921, 0.01362666, 0.01364123", \
+"0.01339734, 0.01342711, 0.0134751, 0.0135266, 0.01357586, 0.01357349, 0.01358737", \
+"0.0133469, 0.0133766, 0.01342427, 0.01347558, 0.01352205, 0.01351971, 0.01353214", \
+"0.01331064, 0.01334041, 0.013388, 0.01343936, 0.01346445, 0.01348107, 0.01347173");
                 }
             }
             timing () {
@@ -302,46 +302,46 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("1.816318, 1.851456, 1.933473, 2.126088, 2.580415, 3.657933, 6.214674", \
-"1.828145, 1.863309, 1.945335, 2.137956, 2.592268, 3.669766, 6.22647", \
-"1.858244, 1.893385, 1.975437, 2.168073, 2.622392, 3.69986, 6.256579", \
-"1.936752, 1.971897, 2.053949, 2.246577, 2.700934, 3.778388, 6.334969", \
-"2.163315, 2.198456, 2.280522, 2.473163, 2.928335, 4.005215, 6.56141", \
-"2.718063, 2.753181, 2.835246, 3.027854, 3.483074, 4.559649, 7.116795", \
-"4.029952, 4.06505, 4.147067, 4.339661, 4.793979, 5.871211, 8.427909");
+                    values ("1.817411, 1.852843, 1.935557, 2.129821, 2.58804, 3.674805, 6.253524", \
+"1.829243, 1.864705, 1.947425, 2.141685, 2.599879, 3.686643, 6.265342", \
+"1.859349, 1.894786, 1.977529, 2.171796, 2.630015, 3.716739, 6.295424", \
+"1.937853, 1.97329, 2.056037, 2.250317, 2.708529, 3.79517, 6.37382", \
+"2.164416, 2.199861, 2.282607, 2.476887, 2.936031, 4.021629, 6.600797", \
+"2.719179, 2.754598, 2.837324, 3.031598, 3.490688, 4.576687, 7.155838", \
+"4.031047, 4.066455, 4.149156, 4.343318, 4.801504, 5.887768, 8.466341");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("1.383293, 1.396989, 1.422724, 1.46712, 1.544991, 1.698933, 2.047163", \
-"1.393881, 1.407599, 1.433345, 1.477713, 1.555752, 1.709694, 2.057864", \
-"1.423156, 1.436871, 1.462611, 1.506964, 1.585073, 1.73899, 2.087187", \
-"1.503835, 1.517551, 1.543284, 1.587651, 1.665751, 1.819664, 2.167929", \
-"1.736294, 1.750007, 1.775746, 1.820114, 1.898301, 2.052116, 2.40033", \
-"2.300574, 2.314281, 2.340043, 2.384399, 2.462556, 2.616375, 2.964561", \
-"3.618002, 3.631704, 3.657425, 3.701776, 3.779851, 3.93368, 4.281771");
+                    values ("1.3868, 1.400565, 1.426412, 1.470967, 1.549014, 1.703061, 2.05131", \
+"1.397407, 1.411191, 1.437023, 1.481576, 1.559792, 1.713822, 2.062004", \
+"1.426666, 1.440452, 1.466302, 1.510821, 1.589092, 1.743121, 2.091325", \
+"1.50735, 1.521128, 1.546982, 1.5915, 1.669758, 1.823795, 2.172069", \
+"1.739803, 1.753584, 1.779441, 1.82398, 1.902307, 2.05625, 2.404504", \
+"2.304094, 2.317881, 2.34373, 2.388284, 2.466579, 2.620509, 2.968733", \
+"3.621517, 3.635278, 3.661107, 3.705609, 3.783869, 3.937792, 4.285908");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.1404728, 0.1847837, 0.2916489, 0.5482841, 1.160991, 2.622677, 6.104363", \
-"0.1406128, 0.1848398, 0.2917445, 0.5483292, 1.161004, 2.62268, 6.104362", \
-"0.140599, 0.184948, 0.2918476, 0.548491, 1.161115, 2.622743, 6.104378", \
-"0.1405543, 0.1848778, 0.2918254, 0.5485068, 1.16131, 2.62329, 6.104443", \
-"0.1405931, 0.1849305, 0.2918318, 0.5485771, 1.1615, 2.623733, 6.106382", \
-"0.1406051, 0.1849193, 0.29188, 0.5485631, 1.161286, 2.623663, 6.106291", \
-"0.1406442, 0.1849862, 0.2918059, 0.5484688, 1.161299, 2.623509, 6.105847");
+                    values ("0.1415587, 0.1862776, 0.2940772, 0.5529193, 1.170864, 2.645042, 6.15644", \
+"0.1417036, 0.1863667, 0.2941724, 0.5529369, 1.170888, 2.645045, 6.156439", \
+"0.1416839, 0.1863766, 0.2943023, 0.5530713, 1.171021, 2.645087, 6.156454", \
+"0.1416732, 0.1863518, 0.2942997, 0.5530982, 1.171378, 2.64554, 6.156629", \
+"0.1416838, 0.1864094, 0.294301, 0.5531178, 1.171246, 2.645746, 6.157888", \
+"0.1416763, 0.1863698, 0.2943025, 0.5531266, 1.171246, 2.646134, 6.15799", \
+"0.1417483, 0.1864091, 0.2942189, 0.5532092, 1.171348, 2.645619, 6.158712");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.06725466, 0.07536722, 0.09109402, 0.1218371, 0.1907133, 0.3650716, 0.8111473", \
-"0.06735253, 0.075388, 0.09115347, 0.1220431, 0.1910815, 0.3652877, 0.8112011", \
-"0.06735225, 0.07546736, 0.0911493, 0.1220315, 0.1911522, 0.3656017, 0.811558", \
-"0.06735846, 0.07547013, 0.09114555, 0.1220342, 0.191152, 0.3655799, 0.8122114", \
-"0.06740316, 0.07542332, 0.09115774, 0.1220442, 0.191149, 0.3655913, 0.8122969", \
-"0.06740962, 0.07544167, 0.09115856, 0.1220545, 0.1911928, 0.3656004, 0.8122909", \
-"0.0674353, 0.07545655, 0.09123167, 0.1221019, 0.1911304, 0.3655166, 0.8123366");
+                    values ("0.06766197, 0.07580072, 0.09154457, 0.1223055, 0.1911106, 0.3653007, 0.8112285", \
+"0.06773859, 0.07585113, 0.09161176, 0.1224865, 0.1914802, 0.3654934, 0.8112853", \
+"0.06778193, 0.07589546, 0.09160154, 0.1225172, 0.1915434, 0.3657672, 0.811682", \
+"0.06775772, 0.07589807, 0.09161244, 0.1225176, 0.1915591, 0.365776, 0.8122707", \
+"0.06776909, 0.07590392, 0.09161568, 0.1224963, 0.1915672, 0.3658315, 0.812327", \
+"0.06777506, 0.07591123, 0.09163895, 0.122504, 0.191542, 0.3658434, 0.8123198", \
+"0.06782148, 0.07593096, 0.09168252, 0.1225823, 0.191575, 0.3658209, 0.8124359");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
                 rise_power ("energy_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.01468911, 0.01470424, 0.01473172, 0.01477481, 0.01483647, 0.01492517, 0.01500669", \
-"0.01468889, 0.01470472, 0.01473234, 0.01477565, 0.01483737, 0.01492604, 0.01500745", \
-"0.01467389, 0.01468975, 0.0147173, 0.01476063, 0.01482235, 0.0149111, 0.01499255", \
-"0.01458418, 0.01460008, 0.01462768, 0.0146709, 0.01473262, 0.01482146, 0.01490293", \
-"0.0144376, 0.01445338, 0.01448106, 0.01452426, 0.01459758, 0.01467437, 0.01475578", \
-"0.01428415, 0.01429994, 0.0143275, 0.0143703, 0.01444231, 0.01451918, 0.01459984", \
-"0.01415412, 0.01416996, 0.01419753, 0.0142406, 0.0143022, 0.01438676, 0.01445742");
+                    values ("0.01468992, 0.01470503, 0.01473255, 0.01477563, 0.01483728, 0.01492601, 0.01500757", \
+"0.01468959, 0.01470555, 0.01473319, 0.01477648, 0.0148382, 0.01492689, 0.01500839", \
+"0.01467474, 0.0146906, 0.01471817, 0.01476144, 0.01482318, 0.01491195, 0.01499342", \
+"0.01458502, 0.0146009, 0.0146285, 0.01467168, 0.01473346, 0.01482231, 0.01490383", \
+"0.01443832, 0.01445425, 0.01448188, 0.01452509, 0.01459844, 0.01467521, 0.01475664", \
+"0.01428492, 0.01430074, 0.01432823, 0.01437123, 0.01444315, 0.01452006, 0.0146007", \
+"0.01415485, 0.01417072, 0.01419825, 0.01424132, 0.01430281, 0.01438766, 0.0144581");
                 }
                 fall_power ("energy_7x7") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
                     index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
-                    values ("0.01516862, 0.01519785, 0.01524532, 0.01529646, 0.01532168, 0.01534195, 0.01535344", \
-"0.01516449, 0.0151941, 0.01524186, 0.01529308, 0.01531821, 0.01533847, 0.01535016", \
-"0.01514508, 0.01517489, 0.01522246, 0.0152736, 0.01529908, 0.01531908, 0.01533068", \
-"0.01506486, 0.01509461, 0.01514213, 0.0151934, 0.01521876, 0.01523825, 0.01524965", \
-"0.01496153, 0.01499118, 0.01503885, 0.0150901, 0.01513601, 0.01513387, 0.0151447", \
-"0.01486958, 0.01489933, 0.01494671, 0.01499783, 0.01504158, 0.0150396, 0.01504919", \
-"0.01480302, 0.01483278, 0.01488012, 0.01493138, 0.01495659, 0.01497076, 0.01496161");
+                    values ("0.01516809, 0.01519728, 0.01524463, 0.01529566, 0.01532081, 0.01534098, 0.01535246", \
+"0.01516407, 0.01519374, 0.015241, 0.01529225, 0.01531754, 0.01533761, 0.01534912", \
+"0.01514452, 0.01517435, 0.0152218, 0.01527288, 0.0152981, 0.01531816, 0.01532961", \
+"0.01506439, 0.015094, 0.0151414, 0.0151925, 0.01521796, 0.01523735, 0.01524865", \
+"0.01496099, 0.01499064, 0.01503816, 0.01508918, 0.0151351, 0.01513292, 0.01514376", \
+"0.01486909, 0.01489872, 0.01494603, 0.01499698, 0.0150407, 0.01503862, 0.01504826", \
+"0.01480247, 0.01483207, 0.01487946, 0.01493073, 0.01495565, 0.01496987, 0.0149607");
                 }
             }
         }

@@ -68,7 +68,7 @@ Liberty and signoff's re-simulation use the same netlist.
 |---|---|
 | piqrit/kit.py, piqrit/corners.py | the shipped Liberty headers and the corner specification |
 | piqrit/spice.py, piqrit/pool.py | deck rendering, ngspice in pipe mode, one run folder and one thread a job |
-| piqrit/characterize/ | cell descriptions, one module a bench (arcs, constraints, input pin power, leakage), the energy window, measurements and the bisection |
+| piqrit/characterize/ | cell descriptions, one module a bench (arcs, constraints, preset and clear, input pin power, leakage), the energy window, measurements and the bisection |
 | piqrit/limits.py | the check of max_capacitance against the slew index |
 | piqrit/anchors.py, piqrit/replay.py, piqrit/report.py, piqrit/drift.py | each anchor's kit median, the one-point replay, the kit error reports and the ss_n40C drift study |
 | piqrit/liberty.py | the Liberty writer |
