@@ -765,9 +765,10 @@ The kit's ss_n40C_1v28 tables match neither model set. The kit's whole ss_n40C f
 sets as the supply falls, led by rise_transition, which the study The kit's drift across its ss_n40C
 corners measures. It explains a missed figure and is never a gate.
 
-The medians below come from the runs of ``make kit`` at commit 7fa30fc, except the older set's at
+The medians below come from the runs of ``make kit`` at commit ecfb6d0, except the older set's at
 ss_n40C_1v28, which comes from the drift study (``make drift``, libraries characterized from the tree of
-the same commit).
+the same commit). At commit 7fa30fc, before ngspice ran with the PDK's settings and under the earlier time
+step, they were 6.30, 18.71 and 5.45, and 10.90 and 17.18 %.
 
 .. list-table::
    :header-rows: 1
@@ -777,16 +778,16 @@ the same commit).
      - dlxtp_1, older set (%)
      - outcome
    * - tt_025C_1v80
-     - 6.30
+     - 6.31
      - not run
      - written
    * - ff_n40C_1v95
-     - 18.71
-     - 5.45
+     - 17.87
+     - 5.44
      - written, within the widened figure
    * - ss_n40C_1v28
-     - 10.90
-     - 17.18
+     - 10.85
+     - 17.57
      - left out, listed in signoff/pending
 
 reports/kit_error_CORNER.md gives the histograms, medians and 90th percentiles of each shipped corner, from
