@@ -634,57 +634,106 @@ Corners and their libraries
 Every cell is characterized at the six corners of the locked limits file. The low-voltage corners keep
 the geometric slew index of corners/sky130.toml. The shipped corners take the index of the kit's own
 sky130_fd_sc_hd__dlxtp_1 tables at that corner, so that every anchor entry can be compared with a kit
-entry. The output max_capacitance follows from the rule of the section above. The transients, ngspice
-steps (the sum of stop time over largest step of every transient), time points (as ngspice counts them)
-and core-minutes below come from ``make library JOBS=8`` on the tree of commit 025f3b1, which wrote its
-libraries. The step study ran on six of the eight cores at the same time, so the core-minutes and the wall
-time of 566 s are longer than on an idle machine; the counts do not depend on it. The two characterize
-commands of ``make library``, with ``--jobs 8`` and their output in a folder of their own, then took 2037 s
-at commit 2720bfa and 281 s at commit 5d254d6, run one after the other while the study's last one to three
-jobs held as many cores. The second wrote the same libraries as those committed. At commit b5f28ea ``make
-library JOBS=8`` took 1692 s on an idle machine, where dlxtp_1 took 8.34 M steps at sensor_sleep and 47.92 M
-at sensor_coldstart. The max_capacitance column is that of the
-committed libraries of commit 025f3b1. dlxtp_1 at ss_n40C_1v28 is written and then moved to
-liberty/left_out by the Makefile, because its anchor misses the kit (section Anchors against the kit).
+entry. The output max_capacitance follows from the rule of the section above. dlxtp_1 at ss_n40C_1v28 is
+written and then moved to liberty/left_out by the Makefile, because its anchor misses the kit (section
+Anchors against the kit).
+
+The transients, ngspice steps (the sum of stop time over largest step of every transient), time points (as
+ngspice counts them) and core-minutes below, each given in that order, come from ``make library JOBS=8`` on
+a clean clone of commit 7ed25cf on an idle machine. It took 460 s and wrote the same libraries as those
+committed, 13 725 transients in 47.6 core-minutes, and the older-set library of dlxtp_1 at ff_n40C_1v95 in
+another 796 transients and 4.9 core-minutes. At commit b5f28ea ``make library JOBS=8`` took 1692 s for two
+cells, where dlxtp_1 took 8.34 M steps at sensor_sleep and 47.92 M at sensor_coldstart. At commit 2720bfa
+its two characterize commands took 2037 s and at commit 5d254d6 281 s, with the step study on the same
+cores.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - corner step (ps)
-     - clock_buffer transients / core-minutes
-     - dlxtp_1 transients / steps (M) / time points (M) / core-minutes
-     - dlxtp_1 Q max_capacitance (pF)
+     - clock_buffer
+     - tg_latch
+     - keeper_latch
+     - dlxtp_1
    * - sensor_sleep
      - 4
-     - 69 / 0.4
-     - 912 / 0.93 / 1.25 / 7.0
-     - 0.09601565
+     - 69 / 0.04 / 0.06 / 0.2
+     - 860 / 0.85 / 1.11 / 2.3
+     - 404 / 0.32 / 0.45 / 1.0
+     - 949 / 0.97 / 1.31 / 3.2
    * - sensor_burst
      - 2
-     - 69 / 0.4
-     - 820 / 0.69 / 1.02 / 6.3
-     - 0.1602
+     - 69 / 0.04 / 0.06 / 0.1
+     - 844 / 0.66 / 0.93 / 2.0
+     - 390 / 0.27 / 0.41 / 1.0
+     - 858 / 0.73 / 1.08 / 3.0
    * - sensor_coldstart
      - 4
-     - 94 / 0.5
-     - 1032 / 3.72 / 4.10 / 18.9
-     - 0.1602
+     - 94 / 0.11 / 0.14 / 0.2
+     - 958 / 3.43 / 3.73 / 5.8
+     - 502 / 0.99 / 1.16 / 1.9
+     - 1073 / 3.97 / 4.36 / 7.9
    * - tt_025C_1v80
      - 1
-     - 73 / 0.5
-     - 796 / 0.36 / 0.75 / 6.6
-     - 0.1413788
+     - 73 / 0.03 / 0.05 / 0.2
+     - 809 / 0.37 / 0.68 / 2.0
+     - 362 / 0.14 / 0.28 / 1.0
+     - 831 / 0.39 / 0.80 / 2.4
    * - ss_n40C_1v28
      - 2
-     - 75 / 0.5
-     - 1086 / 1.43 / 1.83 / 11.4
-     - left out
+     - 75 / 0.05 / 0.07 / 0.2
+     - 921 / 0.91 / 1.22 / 2.6
+     - 411 / 0.31 / 0.45 / 1.1
+     - 1123 / 1.46 / 1.87 / 4.2
    * - ff_n40C_1v95
      - 0.5
-     - 73 / 0.4
-     - 783 / 0.40 / 0.79 / 7.2
-     - 0.1534948
+     - 72 / 0.03 / 0.05 / 0.2
+     - 798 / 0.41 / 0.72 / 1.8
+     - 356 / 0.14 / 0.28 / 0.9
+     - 824 / 0.42 / 0.84 / 2.5
+
+The max_capacitance in pF of each output, from the same run, is below. keeper_latch's Q and Q_N share one
+value at every corner, because the cell is symmetric.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clock_buffer X
+     - tg_latch Q
+     - keeper_latch Q and Q_N
+     - dlxtp_1 Q
+   * - sensor_sleep
+     - 0.1602
+     - 0.1602
+     - 0.1602
+     - 0.09601353
+   * - sensor_burst
+     - 0.1602
+     - 0.1602
+     - 0.1602
+     - 0.1602
+   * - sensor_coldstart
+     - 0.1602
+     - 0.1602
+     - 0.1602
+     - 0.1602
+   * - tt_025C_1v80
+     - 0.1602
+     - 0.1602
+     - 0.1602
+     - 0.1413798
+   * - ss_n40C_1v28
+     - 0.09079979
+     - 0.09079979
+     - 0.09079979
+     - left out
+   * - ff_n40C_1v95
+     - 0.2133279
+     - 0.2023893
+     - 0.2026277
+     - 0.1577663
 
 clock_buffer X keeps the last load of the index as its max_capacitance at every corner. At
 sensor_coldstart the rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF. The corner's slew index
@@ -806,6 +855,8 @@ holds one job folder for each table, RUN/CELL/CORNER/TABLE.
 
    * - file
      - contents
+   * - .spiceinit
+     - the set commands of the PDK's libs.tech/ngspice/spinit, which ngspice reads before the deck
    * - deck.sp
      - the cell, its sources and loads, the model section and the temperature, as ngspice loads them
    * - commands.cir
@@ -823,7 +874,7 @@ holds one job folder for each table, RUN/CELL/CORNER/TABLE.
      - written by ngspice when probe.sp is replayed
 
 A job that stops names its job folder in the error. The stopping probe is replayed there with
-``ngspice probe.sp`` alone. It writes probe_wave.txt with the same columns as wave.txt and, in a
+``ngspice probe.sp`` alone, which reads the folder's .spiceinit as the job's ngspice did. It writes probe_wave.txt with the same columns as wave.txt and, in a
 terminal, leaves the ngspice prompt open for ``plot``.
 
 Each cell-corner library is written to a hidden temporary file in its corner folder and renamed over the
@@ -849,16 +900,15 @@ two different internal nodes of its subcircuit in the netlist.
 CI budget
 ---------
 
-The CI sample is both cells at sensor_sleep and tt_025C_1v80, and ``[[rebuilt]]`` of the main configuration
-names exactly those four files. The older configuration's ``[[rebuilt]]`` names dlxtp_1's older-set library
-at ff_n40C_1v95, which CI rebuilds as well. The figures below come from ``bash .ci/run`` on a clean clone of
-commit 1930099 with an empty HOME, limited to two cores with ``taskset -c 0,1``, and are read from the seconds
-that .ci/run prints on every line. The step study and ``make bench`` ran on the other six cores at the same
-time. The whole run took 815 s of the 60 minutes allowed; at commit 0b81200, under ngspice's default
-tolerances and ``STEP_RATIO`` 48, it took 1278 s. The sample's four cell-corners ran 1850 transients holding
-1.36 M steps and 2.12 M time points, against 14.2 M steps at commit 9bdfd6b and 12.29 M at commit 0b81200.
-The older-set rebuild ran 771 transients holding 0.40 M steps and 0.75 M time points, against 5.04 M steps
-at commit 0b81200.
+The CI sample is every cell at sensor_sleep, and clock_buffer and dlxtp_1 at tt_025C_1v80 as well.
+``[[rebuilt]]`` of the main configuration names exactly those six files: the sensor_sleep folder as a whole
+and the two tt_025C_1v80 libraries by name. The older configuration's ``[[rebuilt]]`` names dlxtp_1's
+older-set library at ff_n40C_1v95, which CI rebuilds as well. The figures below come from ``bash .ci/run``
+on a clean clone of commit ecfb6d0 with an empty HOME, limited to two cores with ``taskset -c 0,1``, and are
+read from the seconds that .ci/run prints on every line. ``make drift``, ``make report`` and a
+characterization under the corner step ran on the other six cores at the same time. The whole run took
+875 s of the 60 minutes allowed, against 815 s at commit 1930099 with the two cells alone. The sample's six
+cell-corners ran 3186 transients holding 2.60 M steps and 3.78 M time points.
 
 .. list-table::
    :header-rows: 1
@@ -866,19 +916,21 @@ at commit 0b81200.
    * - CI step
      - time on 2 cores (s)
    * - system packages, tool check, Python set-up and extraction
-     - 43
-   * - unit tests (847)
-     - 331
-   * - sample rebuild
-     - 225
+     - 36
+   * - unit tests (959)
+     - 349
+   * - sample rebuild of clock_buffer and dlxtp_1 at sensor_sleep and tt_025C_1v80
+     - 183
+   * - sample rebuild of tg_latch and keeper_latch at sensor_sleep
+     - 108
    * - ``piqrit limits`` and ``signoff run`` of the main configuration, whole, at six corners
-     - 14
+     - 24
    * - dlxtp_1 at ff_n40C_1v95 on the older model set
-     - 169
+     - 151
    * - reference runs of both kit configurations and ``piqrit anchors``
-     - 8
+     - 7
    * - ``piqrit replay`` of the older-set library
-     - 22
+     - 16
    * - pending list
      - 1
 
@@ -903,25 +955,37 @@ at commit 0b81200.
      - 0.03
      - 0.05
      - 0.2
+   * - tg_latch
+     - sensor_sleep
+     - 860
+     - 0.85
+     - 1.11
+     - 2.4
+   * - keeper_latch
+     - sensor_sleep
+     - 404
+     - 0.32
+     - 0.45
+     - 1.1
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
-     - 912
-     - 0.93
-     - 1.25
-     - 3.9
+     - 949
+     - 0.97
+     - 1.31
+     - 3.1
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
-     - 796
-     - 0.36
-     - 0.75
-     - 3.1
+     - 831
+     - 0.39
+     - 0.80
+     - 2.6
    * - sky130_fd_sc_hd__dlxtp_1, older set
      - ff_n40C_1v95
-     - 771
-     - 0.40
-     - 0.75
-     - 5.1
+     - 796
+     - 0.41
+     - 0.78
+     - 4.6
 
-In that run ``piqrit anchors`` gave dlxtp_1 6.31 % at tt_025C_1v80 and 18.81 % at ff_n40C_1v95 on the
-combined set, 5.44 % at ff_n40C_1v95 on the older set, and 10.89 % at ss_n40C_1v28, where the anchor is
+In that run ``piqrit anchors`` gave dlxtp_1 6.31 % at tt_025C_1v80 and 17.87 % at ff_n40C_1v95 on the
+combined set, 5.44 % at ff_n40C_1v95 on the older set, and 10.85 % at ss_n40C_1v28, where the anchor is
 left out. ``piqrit replay`` found the 8 table points of the older-set library within 5 % or 2 ps.

@@ -319,29 +319,55 @@ def constraint_table(bench, kind, data_edge):
             "brackets": brackets}
 
 
-class PulseProbe:
-    """A high pulse on the enable of a positive latch that holds the other value than its data input."""
+class Pulse:
+    """A high pulse on a latch pin, judged on Q by the arrival rule against a relaxed pulse. A subclass sets up
+    the state and the pulse in run(width, tail)."""
 
-    def __init__(self, bench, slew, data_edge="rise", guess=None):
+    def __init__(self, bench, slew, output_edge, guess=None):
         self.bench = bench
         self.latch = bench.cell.latch
         self.vdd = bench.vdd
-        self.old, self.new = rails(data_edge, bench.vdd)
-        self.data_edge = data_edge
         self.slew = slew
+        self.output_edge = output_edge
         self.guess = guess
         self.edge = None
         self.ramp = bench.ramp(slew)
-        self.steep = bench.ramp(bench.conditions.slews[0])
         self.load = bench.conditions.loads[0]
         self.wait = bench.conditions.wait
-        self.level = bench.level("output", data_edge)
+        self.level = bench.level("output", output_edge)
         self.step = bench.conditions.max_step
         self.kept = Kept()
         self.undecided = 0
 
     def simulate(self, width, tail):
         return self.kept.get((width, tail), lambda: self.run(width, tail))
+
+    def relaxed(self, what):
+        """A pulse wide enough to write the latch, and its delay to Q, at the step that the pulse's ramp and
+        the relaxed run's output transition set; steep edges that only set the state are left to ngspice's
+        breakpoints."""
+        relaxed = self.ramp + 2 * self.wait
+        return relaxed, stepped_reference(self, relaxed, self.output_edge, self.slew, what)
+
+    def passes(self, width, reference_delay):
+        def judge(time, output, pair, opening, tail):
+            return arrival_verdict(time, output, pair, self.vdd, tail, self.output_edge, self.level, opening,
+                                   reference_delay)
+
+        verdict = extended(judge_run(self.simulate, width, judge), self.wait)
+        if verdict == UNDECIDED:
+            self.undecided += 1
+        return verdict == PASS
+
+
+class PulseProbe(Pulse):
+    """A high pulse on the enable of a positive latch that holds the other value than its data input."""
+
+    def __init__(self, bench, slew, data_edge="rise", guess=None):
+        super().__init__(bench, slew, data_edge, guess)
+        self.old, self.new = rails(data_edge, bench.vdd)
+        self.data_edge = data_edge
+        self.steep = bench.ramp(bench.conditions.slews[0])
 
     def run(self, width, tail):
         enable, data = Pwl(self.vdd), Pwl(self.old)
@@ -357,23 +383,8 @@ class PulseProbe:
         return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), opening
 
     def reference(self):
-        """A pulse wide enough to load the data, and its enable-to-output delay, at the step that the enable
-        ramp and the relaxed run's output transition set; the steep data edge only sets the state."""
-        relaxed = self.ramp + 2 * self.wait
-        delay = stepped_reference(self, relaxed, self.data_edge, self.slew,
-                                  f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew} loading "
-                                  f"{'1' if self.data_edge == 'rise' else '0'}")
-        return relaxed, delay
-
-    def passes(self, width, reference_delay):
-        def judge(time, output, pair, opening, tail):
-            return arrival_verdict(time, output, pair, self.vdd, tail, self.data_edge, self.level, opening,
-                                   reference_delay)
-
-        verdict = extended(judge_run(self.simulate, width, judge), self.wait)
-        if verdict == UNDECIDED:
-            self.undecided += 1
-        return verdict == PASS
+        loading = "1" if self.data_edge == "rise" else "0"
+        return self.relaxed(f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew} loading {loading}")
 
 
 def narrowest(passes, relaxed, step, what):

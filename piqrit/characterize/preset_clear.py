@@ -1,7 +1,6 @@
 from piqrit.characterize.arcs import Edge, edge_figures, expected_edge, output_edges_measured, unsettled
 from piqrit.characterize.cells import arc_tables
-from piqrit.characterize.constraints import (PASS, UNDECIDED, Kept, arrival_verdict, constraint_slews, extended,
-                                             judge_run, narrowest, resolution, stepped_reference, storage_pair)
+from piqrit.characterize.constraints import Pulse, constraint_slews, narrowest, resolution, storage_pair
 from piqrit.characterize.energy import state_power
 from piqrit.characterize.testbench import (LEAD, BenchError, empty_table, grid_points, guessed_step, run_settled,
                                           stepped)
@@ -108,29 +107,14 @@ def preset_clear_table(bench, arc, leakage):
     return {"tables": tables, "capacitance": capacitance, "waits": waits, "max_step": steps}
 
 
-class SetResetPulse:
+class SetResetPulse(Pulse):
     """A high pulse on the preset or clear pin of a latch that holds the other value."""
 
     def __init__(self, bench, pin, slew, guess=None):
-        self.bench = bench
-        self.latch = set_reset_latch(bench.cell, pin)
+        latch = set_reset_latch(bench.cell, pin)
+        super().__init__(bench, slew, "rise" if written(latch, pin) else "fall", guess)
         self.pin = pin
-        self.other = other_pin(self.latch, pin)
-        self.vdd = bench.vdd
-        self.slew = slew
-        self.guess = guess
-        self.edge = None
-        self.output_edge = "rise" if written(self.latch, pin) else "fall"
-        self.ramp = bench.ramp(slew)
-        self.load = bench.conditions.loads[0]
-        self.wait = bench.conditions.wait
-        self.level = bench.level("output", self.output_edge)
-        self.step = bench.conditions.max_step
-        self.kept = Kept()
-        self.undecided = 0
-
-    def simulate(self, width, tail):
-        return self.kept.get((width, tail), lambda: self.run(width, tail))
+        self.other = other_pin(latch, pin)
 
     def run(self, width, tail):
         release, ready = released(self.bench)
@@ -143,22 +127,7 @@ class SetResetPulse:
         return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), opening
 
     def reference(self):
-        """A pulse wide enough to write the latch, and its pin-to-output delay, at the step that the pulse's
-        ramp and the relaxed run's output transition set."""
-        relaxed = self.ramp + 2 * self.wait
-        delay = stepped_reference(self, relaxed, self.output_edge, self.slew,
-                                  f"{self.bench.cell.name}: a relaxed {self.pin} pulse at slew {self.slew}")
-        return relaxed, delay
-
-    def passes(self, width, reference_delay):
-        def judge(time, output, pair, opening, tail):
-            return arrival_verdict(time, output, pair, self.vdd, tail, self.output_edge, self.level, opening,
-                                   reference_delay)
-
-        verdict = extended(judge_run(self.simulate, width, judge), self.wait)
-        if verdict == UNDECIDED:
-            self.undecided += 1
-        return verdict == PASS
+        return self.relaxed(f"{self.bench.cell.name}: a relaxed {self.pin} pulse at slew {self.slew}")
 
 
 def pulse_width_table(bench, pin):

@@ -58,9 +58,10 @@ The project needs these tools on PATH, and a missing one stops the run with its 
   Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on
   signoff/pending, which CI prints.
 
-The PDK is found through `$PDK_ROOT` (and `$PDK`, default sky130A). The anchor cells are characterized on
-the netlist that `signoff extract signoff/piqrit_sky130.toml CELL` writes to build/extracted, so the
-Liberty and signoff's re-simulation use the same netlist.
+The PDK is found through `$PDK_ROOT` (and `$PDK`, default sky130A). ngspice runs with the set commands of
+the PDK's libs.tech/ngspice/spinit, which piqrit writes into each job folder's .spiceinit. The anchor cells
+are characterized on the netlist that `signoff extract signoff/piqrit_sky130.toml CELL` writes to
+build/extracted, so the Liberty and signoff's re-simulation use the same netlist.
 
 ## Layout
 
