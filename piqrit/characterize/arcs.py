@@ -92,6 +92,25 @@ def unsettled(waves, output, edges, load):
     return None
 
 
+def stepped_point(bench, waves_in, output, load, stop, slew, edges, guess, checks=()):
+    """One run of an arc point at the step that its input slew and measured output edges set, as (waves, why
+    the run is too short or None, the edges it measured).
+
+    checks are further tests of the waves, each giving a reason or None, judged after the output has settled
+    and its energy windows closed.
+    """
+    def run(step):
+        waves = bench.run(waves_in, {output: load}, stop, step)
+        reason = unsettled(waves, output, edges, load)
+        for check in checks:
+            reason = reason or check(waves)
+        timed = None if reason else [slew] + output_edges_measured(bench, waves, output, edges)
+        return (waves, reason, timed), timed
+
+    (waves, reason, timed), step = stepped(run, guess, bench.conditions)
+    return waves, reason, timed, step
+
+
 def store(tables, row, column, bench, waves, arc, edges, load):
     for edge in edges:
         delay, transition, energy = edge_figures(bench, waves, arc.related, arc.output, edge, load)
@@ -134,13 +153,7 @@ def combinational_table(bench, arc, leakage):
             edges = (Edge("rise", first, rise_start, middle_rise, fall_start, low, high),
                      Edge("fall", second, fall_start, middle_fall, stop, high, low))
 
-            def run(step):
-                waves = bench.run(waves_in, {arc.output: load}, stop, step)
-                reason = unsettled(waves, arc.output, edges, load)
-                timed = None if reason else [slew] + output_edges_measured(bench, waves, arc.output, edges)
-                return (waves, reason, timed), timed
-
-            (waves, reason, timed), step = stepped(run, guess, conditions)
+            waves, reason, timed, step = stepped_point(bench, waves_in, arc.output, load, stop, slew, edges, guess)
             return (waves, edges, stop, step, timed), reason
 
         (waves, edges, stop, steps[i][j], timed), waits[j] = run_settled(
@@ -199,15 +212,14 @@ def enable_table(bench, arc, leakage):
                           closed_rise, open_rise_state),
                      Edge("rise", "fall", open_fall - ramp / 2, open_fall, stop, closed_fall, open_fall_state))
 
-            def run(step):
-                waves = bench.run({latch.enable: enable, latch.data_in: data}, {arc.output: load}, stop, step)
-                reason = unsettled(waves, arc.output, edges, load)
-                if reason is None and not waves.settled(arc.output, data_rise - steep / 2, False):
-                    reason = f"{arc.output} is not low before the data rises"
-                timed = None if reason else [slew] + output_edges_measured(bench, waves, arc.output, edges)
-                return (waves, reason, timed), timed
+            def low_before_data(waves):
+                if not waves.settled(arc.output, data_rise - steep / 2, False):
+                    return f"{arc.output} is not low before the data rises"
+                return None
 
-            (waves, reason, timed), step = stepped(run, guess, conditions)
+            waves, reason, timed, step = stepped_point(bench, {latch.enable: enable, latch.data_in: data},
+                                                       arc.output, load, stop, slew, edges, guess,
+                                                       [low_before_data])
             return (waves, edges, close_second, data_fall, step, timed), reason
 
         (waves, edges, close_second, data_fall, steps[i][j], timed), waits[j] = run_settled(

@@ -359,6 +359,12 @@ class Pulse:
             self.undecided += 1
         return verdict == PASS
 
+    def bracket(self, what):
+        """The final bracket of the width, from the relaxed pulse of reference() down to zero."""
+        relaxed, reference_delay = self.reference()
+        return narrowest(lambda width: self.passes(width, reference_delay), relaxed, resolution(reference_delay),
+                         what)
+
 
 class PulseProbe(Pulse):
     """A high pulse on the enable of a positive latch that holds the other value than its data input."""
@@ -431,11 +437,8 @@ def pulse_width_table(bench):
         found = {}
         for data_edge in ("rise", "fall"):
             probe = PulseProbe(bench, slew, data_edge, guess=guesses[data_edge])
-            relaxed, reference_delay = probe.reference()
+            bracket = probe.bracket(f"{bench.cell.name} pulse width loading {data_edge} data at slew {slew}")
             guesses[data_edge] = probe.edge
-            bracket = narrowest(lambda width: probe.passes(width, reference_delay), relaxed,
-                                resolution(reference_delay),
-                                f"{bench.cell.name} pulse width loading {data_edge} data at slew {slew}")
             found[data_edge] = (bracket, probe.step)
             undecided += probe.undecided
         width, edge = widest({name: bracket[0] for name, (bracket, _) in found.items()})

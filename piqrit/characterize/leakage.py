@@ -1,6 +1,7 @@
 from piqrit.characterize import measure
 from piqrit.characterize.testbench import LEAD, BenchError
 from piqrit.characterize.cells import parse_state
+from piqrit.characterize.preset_clear import released
 from piqrit.characterize.waveform import Pwl
 
 LEAKAGE_HOLD = 100e-6
@@ -12,16 +13,14 @@ def leakage_settled(early, late):
     return abs(late - early) <= LEAKAGE_DRIFT * abs(late)
 
 
-def set_reset_prelude(bench, levels, steep, settle):
+def set_reset_prelude(bench, levels, settle):
     """With preset and clear low, the pin that writes the stored value starts high, so that the operating
     point is not the cross-coupled pair's balanced one, and falls steeply."""
     latch = bench.cell.latch
     if levels[latch.preset] or levels[latch.clear]:
         return {}, LEAD
-    writer = latch.preset if levels[latch.output] else latch.clear
-    wave = Pwl(bench.vdd)
-    wave.ramp_at(LEAD + steep / 2, steep, 0.0)
-    return {writer: wave}, LEAD + steep + settle
+    wave, ready = released(bench)
+    return {latch.preset if levels[latch.output] else latch.clear: wave}, ready + settle
 
 
 def leakage_states(bench):
@@ -34,7 +33,7 @@ def leakage_states(bench):
         levels = parse_state(state, cell)
         waves_in = {}
         if cell.latch is not None and cell.latch.set_reset:
-            waves_in, start = set_reset_prelude(bench, levels, steep, settle)
+            waves_in, start = set_reset_prelude(bench, levels, settle)
         elif cell.latch is not None:
             latch = cell.latch
             stored = levels[latch.output]

@@ -1,9 +1,8 @@
-from piqrit.characterize.arcs import Edge, edge_figures, expected_edge, output_edges_measured, unsettled
+from piqrit.characterize.arcs import Edge, edge_figures, expected_edge, stepped_point
 from piqrit.characterize.cells import arc_tables
-from piqrit.characterize.constraints import Pulse, constraint_slews, narrowest, resolution, storage_pair
+from piqrit.characterize.constraints import Pulse, constraint_slews, storage_pair
 from piqrit.characterize.energy import state_power
-from piqrit.characterize.testbench import (LEAD, BenchError, empty_table, grid_points, guessed_step, run_settled,
-                                          stepped)
+from piqrit.characterize.testbench import LEAD, BenchError, empty_table, grid_points, guessed_step, run_settled
 from piqrit.characterize.waveform import Pwl
 
 
@@ -77,18 +76,18 @@ def preset_clear_table(bench, arc, leakage):
             rise_start, fall_start = middle_rise - ramp_rise / 2, middle_fall - ramp_fall / 2
             edge = Edge("rise", out_edge, rise_start, middle_rise, fall_start, before, after)
 
-            def run(step):
-                waves = bench.run({arc.related: related, other: release}, {arc.output: load}, stop, step)
-                reason = None
+            def started(waves):
                 if not waves.settled(arc.output, rise_start, out_edge == "fall"):
-                    reason = f"{arc.output} has not settled at its old rail when {arc.related} rises"
-                reason = reason or unsettled(waves, arc.output, [edge], load)
-                if reason is None and not waves.settled(arc.output, stop, out_edge == "rise"):
-                    reason = f"{arc.output} does not hold its new value once {arc.related} falls"
-                timed = None if reason else [slew] + output_edges_measured(bench, waves, arc.output, [edge])
-                return (waves, reason, timed), timed
+                    return f"{arc.output} has not settled at its old rail when {arc.related} rises"
+                return None
 
-            (waves, reason, timed), step = stepped(run, guess, conditions)
+            def held(waves):
+                if not waves.settled(arc.output, stop, out_edge == "rise"):
+                    return f"{arc.output} does not hold its new value once {arc.related} falls"
+                return None
+
+            waves, reason, timed, step = stepped_point(bench, {arc.related: related, other: release}, arc.output,
+                                                       load, stop, slew, [edge], guess, [started, held])
             return (waves, edge, stop, step, timed), reason
 
         (waves, edge, stop, steps[i][j], timed), waits[j] = run_settled(
@@ -138,10 +137,8 @@ def pulse_width_table(bench, pin):
     edge = None
     for slew in constraint_slews(bench.conditions):
         probe = SetResetPulse(bench, pin, slew, guess=edge)
-        relaxed, reference_delay = probe.reference()
+        bracket = probe.bracket(f"{bench.cell.name} {pin} pulse width at slew {slew}")
         edge = probe.edge
-        bracket = narrowest(lambda width: probe.passes(width, reference_delay), relaxed, resolution(reference_delay),
-                            f"{bench.cell.name} {pin} pulse width at slew {slew}")
         widths.append(bracket[0])
         brackets.append(bracket)
         steps.append(probe.step)
