@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-CELLS := clock_buffer tg_latch keeper_latch sky130_fd_sc_hd__dlxtp_1
+CELLS := clock_buffer tg_latch keeper_latch storage_6t sky130_fd_sc_hd__dlxtp_1
 CORNERS := sensor_sleep sensor_burst sensor_coldstart tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95
 # the CI sample: every cell at sensor_sleep, and those of SAMPLE_CELLS at tt_025C_1v80 as well
 SAMPLE_CELLS := clock_buffer sky130_fd_sc_hd__dlxtp_1

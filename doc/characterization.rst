@@ -50,6 +50,11 @@ drop it on a subcircuit. Widths are in um.
        reset pull-down on iq gated by R (each n 0.84), output inverters from iq_n to Q and from iq to Q_N
        (each n 0.65, p 1.0)
      - latch with preset S and clear R, S and R never both high
+   * - storage_6t
+     - WL, BL, BL_N, Q, Q_N
+     - cross-coupled inverters on Q and Q_N (pull-downs n 0.64 of length ``pull_down_length``, 0.15 um,
+       pull-ups p 0.42), pass gates from BL to Q and from BL_N to Q_N gated by WL (n 0.42), cell ratio 1.52
+     - latch, enable WL, data_in BL, BL_N the complement of BL
    * - sky130_fd_sc_hd__dlxtp_1
      - D, GATE, Q
      - the kit's layout, extracted with capacitance by ``signoff extract``
@@ -64,6 +69,20 @@ stage. The areas of the own cells are the footprints of whole hd placement sites
 differ in order from its ports, when a storage node is not an internal node of the subcircuit, and, for a
 latch with preset and clear, when a leakage or ``when`` state has both high, or sets the pin that writes one
 value beside a stored Q of the other.
+
+storage_6t has no output stage, so its storage nodes are its outputs Q and Q_N, which ngspice knows inside
+the cell as q and q_n, and its description names them as the storage pair. The pull-down length is the one
+parameter ``pull_down_length`` of the subcircuit, so that a change of the pull-downs changes one number. The
+description marks BL_N with ``complement = "BL"``: the two bit lines always carry opposite levels and switch
+together, and a bench that drives one of them drives the other with the complementary ramp. Because the
+outputs are the storage nodes, the description gives its own load index (``load_pf``), which replaces the
+corner's and must stop at ``SENSE_LOAD_PF``, the capacitance of a sense stage (10 fF). It runs from the
+corners' first load, 0.5 fF, to 10 fF in seven geometric steps, so the slew axis and every other index of
+the corner stay as they are. The bit lines rest high while WL is low, which ``rest = {BL = 1, BL_N = 1}``
+states. A leakage state may leave open an input that has a rest level, and the bench then holds that input
+there. The description is refused when its load index passes ``SENSE_LOAD_PF``, when a leakage or ``when``
+state gives BL and BL_N one level, when a ``when`` state of a bit line names its complement, and when a
+complement pairs anything but the data pin of a latch with an enable.
 
 Benches
 -------
@@ -121,6 +140,56 @@ zero could otherwise come up at its balanced point.
 
 Pin capacitance is the input source's charge over the swing.
 
+The write port of storage_6t is characterized as a latch with enable WL and data_in BL. Its arcs and
+constraints are those of the other latches, with the rules below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - table
+     - rule
+   * - BL and BL_N to Q and Q_N
+     - WL held high, both bit lines switching together, and both storage nodes carrying the table's load,
+       as a differential sense stage loads them alike, which is also the slower write
+   * - WL to Q and Q_N
+     - the bit lines settled at the new value before WL opens
+   * - setup and hold of BL and BL_N
+     - setup with ``SENSE_LOAD_PF`` on Q and on Q_N, because a loaded node is slowest to write, and hold
+       with both unloaded, because an unloaded node flips soonest; BL_N's rise_constraint is BL's
+       fall_constraint, since the pair switches together
+   * - min_pulse_width of WL
+     - ``SENSE_LOAD_PF`` on both nodes, the greater of loading a 1 and loading a 0
+   * - BL and BL_N capacitance
+     - from the bit line's first input pin power run, with WL low. With WL high the charge drawn from a
+       bit line includes the current through the pass gate, which grows with the ramp and is no
+       capacitance: a trial library over commit 81624d0 took 6.93 fF on the arc's middle slew at
+       sensor_sleep, outside signoff's own 0.177 to 3.17 fF, against 0.177 fF with WL low
+   * - leakage
+     - both stored values with WL low and both bit lines high (``!WL&Q``, ``!WL&!Q``), and both written
+       values with WL high, which the energy benches need
+   * - max_capacitance
+     - ``SENSE_LOAD_PF`` on Q and on Q_N at every corner
+
+The bit lines are driven as a pair, so every arc and constraint of BL_N describes the same write as the
+corresponding one of BL, and a late BL_N is timed by its own arcs and checked by its own setup and hold.
+Each arc is timed with the pair switching together, not with the other bit line settled first. signoff
+drives a ``legal = "BL ^ BL_N"`` pair together, and a write with BL_N already low lifts Q from a point
+where both nodes have sunk towards ground: at sensor_sleep, on the steepest slew with 10 fF on both nodes,
+BL to Q rises in 646 ps after BL_N settled first against 1080 ps with the pair together
+(tests/test_storage_write.py, ``test_bit_line_settled_first_gives_a_faster_write``). Tables timed that way
+would lie far outside signoff's 5 % on delay. The joint write is the slower of the two, so the tables bound
+a skewed pair from above.
+
+Writing a 1 into Q is the slower edge at every entry of every corner: in the libraries of commit COMMIT,
+BL to Q cell_rise exceeds cell_fall by a factor of 1.06 to 5.71, most at sensor_coldstart on the steepest
+slew and the lightest load (tests/test_storage_write.py holds the order at every entry). An
+n-channel pass gate passes a 0 strongly and a 1 only to VDD less its threshold, so on a write of a 1, Q_N
+falls through its pass gate first and Q then rises through its pull-up. At sensor_sleep with 10 fF on both
+nodes, Q lies below VDD/2 when Q_N has fallen to 10 % of VDD, and VPWR gives more than twice the charge that
+BL gives over the write (tests/test_storage_write.py). The pull-up is weakest at ss and -40 C, where the
+ratio is largest.
+
 Energy
 ------
 
@@ -159,6 +228,22 @@ adds beyond that, so the two arcs together give the edge's energy at any pair of
 grows linearly with each load. signoff simulates no preset or clear energy on this cell, because no input
 sequence that it allows shows the arc's energy alone. The rule is checked on the ideal-switch case below
 and on a table of energies linear in both loads.
+
+A write of storage_6t switches both storage nodes, and both carry the load in the arc runs. The write's
+energy drawn from VPWR, less leakage and less the load's share on the node that rises, is booked half on
+the arc of each node. OpenSTA weighs the arcs of one output from BL and from BL_N by their activity, so it
+takes this share once per write. Through its pass gate the bit line itself charges part of the rising
+node's load, so at the largest load VPWR can give less than the load's share and an arc's energy lies below
+zero. It can never lie below half the load's C VDD\ :sup:`2`, because VPWR gives no energy back over a
+write. In the libraries of commit COMMIT the arcs lie below zero only at the last load, at every
+corner but sensor_sleep, and lowest at ff_n40C_1v95 with −1.656 fJ, 8.7 % of that floor.
+tests/test_energy.py holds every arc of the cell above the floor, and those of every other cell above zero. signoff's comparison takes the same supply energy. At sensor_sleep on the steepest slew and the first load,
+its supplies give 3.102 fJ for a write of each value, and the rise_power plus fall_power of the Q arc and
+of the Q_N arc are 1.557 fJ each (report.json of ``signoff run signoff/piqrit_sky130.toml`` at commit
+COMMIT).
+
+The bit lines of a pair switch together on every edge, and a power tool counts the toggles of each pin, so
+each of BL and BL_N books half of the pair's input pin energy.
 
 Input pin edges that switch no output, such as GATE closing on dlxtp_1 or D moving while the latch is
 closed, are booked on the input pin. Each ``[[input_power]]`` entry names the pin and a ``when`` state that
@@ -248,6 +333,27 @@ before the switch opens or the keeper pulls it back. S sees 1 fF to VGND and 1 f
 capacitance is 2 fF, a rising S hands C VDD\ :sup:`2` of the second back to VPWR and a falling S draws it.
 The set's energy is therefore (20 fF − 1 fF) VDD\ :sup:`2` at every load, and each of its arcs carries half.
 The test allows the same 2 % of τ plus the bisection step on the times, and 2 % on the energies.
+
+The write port is checked against a 6T cell of ideal switches (tests/cases/switch_6t.spice). WL closes
+switches of 10 kohm from BL into Q and from BL_N into Q_N, a keeper of switches holds the pair while WL is
+low, and a capacitor between Q and Q_N stands for the gates of the cross-coupled pair, so that the load on
+one node slows the other. Driven apart, each node charges with τ = 10 kohm (2 fF + 2 × 4 fF + C), and the
+bit line's ramp through that RC gives the arc delays and transitions in closed form. Setup and the WL pulse
+width are taken with τ at the last load and hold with τ at none, so a bench that loaded the wrong nodes
+misses the answers. The pass switches draw nothing from VPWR, so each arc's energy is minus half the load's
+C VDD\ :sup:`2` apart from the 1 fF that BL_N sees to VPWR, and each bit line books half of that 1 fF's
+C VDD\ :sup:`2` as input pin energy. The test allows the same 2 % of τ plus the bisection step on the times,
+and 2 % on the energies and capacitances.
+
+signoff compares constraints only roughly, and it probes storage_6t's setup and WL pulse width with the
+first load index (0.5 fF) on Q and Q_N. At that load the write still works 30 % short of the tables, which
+are taken at ``SENSE_LOAD_PF``, so signoff reports them as too large at some corners. Its ``differs`` key
+holds for every cell of a configuration, so these items stand on the pending list as ``tool:`` rows. The
+project's own check, tests/test_sense_load.py, runs decks of its own (not the benches) at one point of the
+sensor_sleep library: setup and the WL pulse width with 10 fF on both nodes must pass at the table value
+and fail 10 % short of it, and hold with both nodes unloaded must pass at the table value and fail a
+quarter of its size earlier. The margins catch a table off by a factor of 2 or with its rise and fall
+swapped.
 
 Settling and time step
 ----------------------
@@ -646,6 +752,8 @@ another 796 transients and 4.9 core-minutes. At commit b5f28ea ``make library JO
 cells, where dlxtp_1 took 8.34 M steps at sensor_sleep and 47.92 M at sensor_coldstart. At commit 2720bfa
 its two characterize commands took 2037 s and at commit 5d254d6 281 s, with the step study on the same
 cores.
+storage_6t's column comes from ``make library JOBS=6`` on the tree of commit COMMIT, with other jobs on the
+machine. That run wrote every other library unchanged and took 967 s for its main characterize command.
 
 .. list-table::
    :header-rows: 1
@@ -655,46 +763,54 @@ cores.
      - clock_buffer
      - tg_latch
      - keeper_latch
+     - storage_6t
      - dlxtp_1
    * - sensor_sleep
      - 4
      - 69 / 0.04 / 0.06 / 0.2
      - 860 / 0.85 / 1.11 / 2.3
      - 404 / 0.32 / 0.45 / 1.0
+     - 1305 / 1.01 / 1.29 / 3.4
      - 949 / 0.97 / 1.31 / 3.2
    * - sensor_burst
      - 2
      - 69 / 0.04 / 0.06 / 0.1
      - 844 / 0.66 / 0.93 / 2.0
      - 390 / 0.27 / 0.41 / 1.0
+     - 1232 / 0.66 / 0.94 / 2.7
      - 858 / 0.73 / 1.08 / 3.0
    * - sensor_coldstart
      - 4
      - 94 / 0.11 / 0.14 / 0.2
      - 958 / 3.43 / 3.73 / 5.8
      - 502 / 0.99 / 1.16 / 1.9
+     - 1474 / 4.10 / 4.44 / 6.3
      - 1073 / 3.97 / 4.36 / 7.9
    * - tt_025C_1v80
      - 1
      - 73 / 0.03 / 0.05 / 0.2
      - 809 / 0.37 / 0.68 / 2.0
      - 362 / 0.14 / 0.28 / 1.0
+     - 1207 / 0.31 / 0.63 / 2.9
      - 831 / 0.39 / 0.80 / 2.4
    * - ss_n40C_1v28
      - 2
      - 75 / 0.05 / 0.07 / 0.2
      - 921 / 0.91 / 1.22 / 2.6
      - 411 / 0.31 / 0.45 / 1.1
+     - 1425 / 1.28 / 1.62 / 3.8
      - 1123 / 1.46 / 1.87 / 4.2
    * - ff_n40C_1v95
      - 0.5
      - 72 / 0.03 / 0.05 / 0.2
      - 798 / 0.41 / 0.72 / 1.8
      - 356 / 0.14 / 0.28 / 0.9
+     - 1191 / 0.29 / 0.62 / 3.1
      - 824 / 0.42 / 0.84 / 2.5
 
-The max_capacitance in pF of each output, from the same run, is below. keeper_latch's Q and Q_N share one
-value at every corner, because the cell is symmetric.
+The max_capacitance in pF of each output, from the same runs, is below. keeper_latch's Q and Q_N share one
+value at every corner, because the cell is symmetric. storage_6t's Q and Q_N keep ``SENSE_LOAD_PF``, the
+last load of the cell's own index, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -703,36 +819,43 @@ value at every corner, because the cell is symmetric.
      - clock_buffer X
      - tg_latch Q
      - keeper_latch Q and Q_N
+     - storage_6t Q and Q_N
      - dlxtp_1 Q
    * - sensor_sleep
      - 0.1602
      - 0.1602
      - 0.1602
+     - 0.01
      - 0.09601353
    * - sensor_burst
      - 0.1602
      - 0.1602
      - 0.1602
+     - 0.01
      - 0.1602
    * - sensor_coldstart
      - 0.1602
      - 0.1602
      - 0.1602
+     - 0.01
      - 0.1602
    * - tt_025C_1v80
      - 0.1602
      - 0.1602
      - 0.1602
+     - 0.01
      - 0.1413798
    * - ss_n40C_1v28
      - 0.09079979
      - 0.09079979
      - 0.09079979
+     - 0.01
      - left out
    * - ff_n40C_1v95
      - 0.2133279
      - 0.2023893
      - 0.2026277
+     - 0.01
      - 0.1577663
 
 clock_buffer X keeps the last load of the index as its max_capacitance at every corner. At

@@ -46,8 +46,8 @@ names its entry in signoff/pending instead, and the rule stands in that entry's 
      - inside a bisection a missing crossing or more than 10 % push-out is a failing probe; only the
        relaxed reference probe without a crossing stops the cell
      - the CI sample writes sky130_fd_sc_hd__dlxtp_1 with setup, hold and min_pulse_width tables at
-       sensor_sleep and tt_025C_1v80, and tg_latch with the same tables and keeper_latch with the
-       min_pulse_width of S and of R at sensor_sleep; storage_6t is pending (``piqrit:cell:storage_6t``)
+       sensor_sleep and tt_025C_1v80, tg_latch and storage_6t with the same tables and keeper_latch with
+       the min_pulse_width of S and of R at sensor_sleep
    * - DR5
      - every shipped header gives ``process : 1.0``, so the model section cannot come from it
      - medium
@@ -288,13 +288,22 @@ names its entry in signoff/pending instead, and the rule stands in that entry's 
      - storage_6t setup and WL pulse width measured with light outputs fail a write into the permitted
        10 fF sense load
      - medium
-     - setup and minimum WL width with 10 fF on Q and Q_N, hold unloaded, max_capacitance 10 fF
-     - not built: ``piqrit:cell:storage_6t``
+     - setup and minimum WL width with ``SENSE_LOAD_PF`` (10 fF) on Q and Q_N, hold unloaded,
+       max_capacitance ``SENSE_LOAD_PF``, and a load index that stops there
+     - tests/test_storage_cell.py (the ideal-switch 6T case), tests/test_sense_load.py (a second
+       simulation of setup, hold and the WL pulse width at these loads), tests/test_storage_write.py
+       (``test_storage_probes_take_the_sense_load_or_none``) and tests/test_cells.py (a load index past
+       10 fF is refused); signoff probes these constraints at 0.5 fF, so its findings stand on the
+       pending list as ``tool:`` rows
    * - 4
      - the storage_6t view times BL only, so a late BL_N passes OpenSTA while the write fails
      - medium
-     - setup, hold and delay arcs for BL_N as well as BL, each with the other bit line settled
-     - not built: ``piqrit:cell:storage_6t``
+     - setup, hold and delay arcs for BL_N as well as BL, each timed with the pair switching together as
+       signoff drives a legal pair; the other bit line settled first gives a write about 40 % faster,
+       outside signoff's 5 %, so the joint write bounds a skewed pair from above
+     - signoff's arcs check on every BL_N arc at every corner, tests/test_liberty_golden.py
+       (``test_storage_cell_writes_its_own_load_index_and_both_bit_lines``) and
+       tests/test_storage_write.py (``test_bit_line_settled_first_gives_a_faster_write``)
    * - 5
      - two runs of clock_buffer at sensor_burst started together shared build/runs/CELL/CORNER/TABLE
        whatever ``--out`` said, and one exited 0 with a wrong library (cell_rise 0.1615 ns instead of

@@ -207,7 +207,7 @@ def templates(slews, loads):
 def write_library(cell, corner, header, results, command, source="piqrit's own ngspice runs"):
     units = Units(header)
     slews = [value * 1e-9 / units.time for value in corner.slews_ns]
-    loads = [value * 1e-12 / units.capacitance for value in corner.loads_pf]
+    loads = [value * 1e-12 / units.capacitance for value in (cell.loads_pf or corner.loads_pf)]
     constraint_slews = [slews[0], slews[len(slews) // 2], slews[-1]]
     attributes = header.attributes
     out = Writer()
@@ -312,8 +312,8 @@ def write_cell(out, cell, corner, results, units, slews, loads, constraint_slews
         out.line(f"max_transition : {number(slews[-1])};")
         out.line('related_power_pin : "VPWR";')
         out.line('related_ground_pin : "VGND";')
-        if cell.latch is not None and pin == cell.latch.data_in:
-            write_constraints(out, cell, results, units, constraint_slews)
+        if cell.latch is not None and cell.latch.gated and pin in cell.partners(cell.latch.data_in):
+            write_constraints(out, cell, results, units, constraint_slews, inverted=pin != cell.latch.data_in)
         widths = pulse_widths(cell, pin, results)
         if widths is not None:
             out.open("timing ()")
@@ -391,14 +391,17 @@ def write_input_power(out, cell, pin, results, units, slews):
         out.close()
 
 
-def write_constraints(out, cell, results, units, constraint_slews):
+def write_constraints(out, cell, results, units, constraint_slews, inverted=False):
+    """setup and hold of a data pin against the closing enable; the complement of data_in switches with it,
+    so its rising edge is the data's falling one."""
     constraints = results["constraints"]
     for kind in ("setup", "hold"):
         out.open("timing ()")
         out.line(f'related_pin : "{cell.latch.enable}";')
         out.line(f'timing_type : "{kind}_falling";')
         for edge in ("rise", "fall"):
-            values = check_table(f"{kind}_{edge}", constraints.get(f"{kind}_{edge}"))
+            data_edge = {"rise": "fall", "fall": "rise"}[edge] if inverted else edge
+            values = check_table(f"{kind}_{data_edge}", constraints.get(f"{kind}_{data_edge}"))
             out.table(f"{edge}_constraint", "constraint_3x3", constraint_slews,
                       [[value / units.time for value in values_row] for values_row in values], constraint_slews)
         out.close()

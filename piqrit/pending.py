@@ -6,6 +6,9 @@ from pathlib import Path
 PENDING = Path("signoff/pending")
 # signoff's reference check is the kit median, its arcs check the unseen points
 GATE_CHECKS = ("reference", "arcs")
+# the kinds of arcs items that signoff compares only roughly and does not mark as gates; an item of another
+# kind, or a pattern that reaches one, stands for the unseen points
+ROUGH_KINDS = ("setup", "hold", "recovery", "removal", "pulse", "capacitance", "leakage", "energy")
 GATE_WORDS = re.compile(r"kit_median|median_error|held_out|heldout|timed_path|paths", re.IGNORECASE)
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
@@ -30,11 +33,19 @@ def read_pending(path=PENDING):
     return rows
 
 
+def rough_item(parts):
+    """Whether a key's item names an arcs item of a kind that is compared only roughly (CELL/CORNER/KIND/...)."""
+    if len(parts) < 3 or parts[1] != "arcs":
+        return False
+    fields = ":".join(parts[2:]).split("/")
+    return len(fields) >= 4 and fields[2] in ROUGH_KINDS
+
+
 def accuracy_gates(rows):
     gates = []
     for key, reason in rows:
         parts = key.split(":")
-        if parts[1] in GATE_CHECKS or GATE_WORDS.search(key):
+        if (parts[1] in GATE_CHECKS and not rough_item(parts)) or GATE_WORDS.search(key):
             gates.append(key)
     return gates
 

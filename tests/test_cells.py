@@ -331,3 +331,109 @@ def test_own_latch_storage_nodes_are_internal(name):
     _, nodes = cells._subckt(cell.netlist, name)
     assert set(cell.latch.storage) <= nodes
     assert not {node.lower() for node in cell.latch.storage} & {port.lower() for port in cell.ports}
+
+
+# storage cell
+
+STORAGE = ROOT / "cells/sky130/storage_6t.toml"
+LOADS = "load_pf = [0.0005, 0.0008237, 0.001357, 0.002236, 0.003684, 0.006070, 0.010]"
+
+
+def test_storage_6t_reads_as_a_latch_on_its_own_outputs():
+    cell = cells.load_cell(STORAGE.relative_to(ROOT))
+    cells.check_netlist(cell)
+    assert cell.storage_outputs and cell.latch.storage == ("Q", "Q_N")
+    assert cell.complements == {"BL": "BL_N", "BL_N": "BL"}
+    assert cell.partners("BL_N") == ("BL_N", "BL") and cell.partners("WL") == ("WL",)
+    assert cell.loads_pf[-1] == cells.SENSE_LOAD_PF
+    assert cells.state_levels("!WL&Q", cell) == {"WL": 0, "BL": 1, "BL_N": 1, "Q": 1}
+
+
+def test_storage_6t_pull_down_length_is_one_parameter():
+    text = Path(cells.load_cell(STORAGE.relative_to(ROOT)).netlist).read_text()
+    assert text.count(".param pull_down_length=0.15") == 1
+    pull_downs = [line for line in text.splitlines() if line.startswith(("xn1 ", "xn2 "))]
+    assert len(pull_downs) == 2 and all(line.endswith("l={pull_down_length}") for line in pull_downs)
+
+
+@pytest.mark.parametrize("last, accepted", [(0.010, True), (0.0100001, False)])
+def test_storage_load_index_stops_at_a_sense_stage(tmp_path, last, accepted):
+    path = derived(tmp_path, LOADS, LOADS.replace("0.010]", f"{last}]"), base=STORAGE)
+    if accepted:
+        assert cells.load_cell(path).loads_pf[-1] == last
+    else:
+        refused(path, f"load_pf reaches {last} pF, past the {cells.SENSE_LOAD_PF} pF of a sense stage that the "
+                      "storage nodes Q and Q_N may drive")
+
+
+@pytest.mark.parametrize("loads, message", [
+    ("", "the outputs are the storage nodes, so the description must give load_pf"),
+    ("load_pf = [0.001, 0.0005, 0.01]", "load_pf = [0.001, 0.0005, 0.01] is not positive and increasing"),
+    ("load_pf = [0.0, 0.01]", "load_pf = [0.0, 0.01] is not positive and increasing"),
+    ("load_pf = [0.01]", "load_pf = [0.01] is not a list of two or more numbers"),
+    ('load_pf = ["0.01", 0.02]', "load_pf = ['0.01', 0.02] is not a list of two or more numbers"),
+])
+def test_bad_storage_load_index_is_refused(tmp_path, loads, message):
+    refused(derived(tmp_path, LOADS, loads, base=STORAGE), message)
+
+
+@pytest.mark.parametrize("state", ["!WL&BL&BL_N&Q", "WL&!BL&!BL_N&!Q"])
+def test_storage_leakage_with_equal_bit_lines_is_refused(tmp_path, state):
+    path = derived(tmp_path, '"!WL&Q"', f'"{state}"', base=STORAGE)
+    refused(path, f"leakage state {state} of storage_6t gives BL and BL_N one level, but they are a complement pair")
+
+
+@pytest.mark.parametrize("pin, when", [("WL", "BL&BL_N&Q"), ("WL", "!BL&!BL_N&!Q")])
+def test_storage_when_with_equal_bit_lines_is_refused(tmp_path, pin, when):
+    old = 'pin = "WL"\nwhen = "BL&!BL_N&Q"'
+    path = derived(tmp_path, old, f'pin = "{pin}"\nwhen = "{when}"', base=STORAGE)
+    refused(path, f"input_power of {pin} when {when} of storage_6t gives BL and BL_N one level")
+
+
+@pytest.mark.parametrize("when", ["!WL&BL_N&Q", "!WL&!BL_N&Q"])
+def test_storage_when_that_holds_the_measured_pin_complement_is_refused(tmp_path, when):
+    old = 'pin = "BL"\nwhen = "!WL&Q"'
+    path = derived(tmp_path, old, f'pin = "BL"\nwhen = "{when}"', base=STORAGE)
+    refused(path, f"input_power of BL when {when}: the condition must set every other input and not BL or its "
+                  "complement BL_N")
+
+
+def test_storage_leakage_without_a_rest_level_is_refused(tmp_path):
+    path = derived(tmp_path, "rest = {BL = 1, BL_N = 1}", "rest = {BL = 1}", base=STORAGE)
+    refused(path, "leakage state !WL&Q of storage_6t leaves an input open")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('BL_N = {direction = "input", complement = "BL"}', 'BL_N = {direction = "input", complement = "BL_N"}',
+     "pin BL_N has complement = 'BL_N', but a complement pairs two inputs"),
+    ('BL_N = {direction = "input", complement = "BL"}', 'BL_N = {direction = "input", complement = "Q"}',
+     "pin BL_N has complement = 'Q', but a complement pairs two inputs"),
+    ('BL = {direction = "input"}', 'BL = {direction = "input", complement = "BL_N"}',
+     "pin BL_N and BL pair more than once"),
+    ('WL = {direction = "input"}', 'WL = {direction = "input", complement = "BL_N"}',
+     "pin BL_N and BL pair more than once"),
+    ('BL_N = {direction = "input", complement = "BL"}', 'BL_N = {direction = "input", complement = "WL"}',
+     "the latch's WL has a complement pin"),
+    ("rest = {BL = 1, BL_N = 1}", "rest = {BL = 1, BL_N = 2}", "rest gives BL_N = 2, which is not 0 or 1"),
+    ("rest = {BL = 1, BL_N = 1}", "rest = {BL = 1, BL_N = 1, Q = 1}", "rest names Q, which is not an input"),
+    ("rest = {BL = 1, BL_N = 1}", 'rest = "high"', "rest = 'high' is not a table of pin levels"),
+    ("side = {WL = 1}", "side = {WL = 1, BL_N = 0}", "arc BL to Q holds BL_N in side"),
+])
+def test_storage_description_faults_are_refused(tmp_path, old, new, message):
+    path = derived(tmp_path, old, new, base=STORAGE)
+    with pytest.raises(cells.CellError, match=re.escape(message)):
+        cells.load_cell(path)
+
+
+def test_complement_on_a_cell_without_an_enable_is_refused(tmp_path):
+    path = derived(tmp_path, 'R = {direction = "input"}', 'R = {direction = "input", complement = "S"}', base=KEEPER)
+    with pytest.raises(cells.CellError, match="the latch's S has a complement pin"):
+        cells.load_cell(path)
+
+
+def test_implied_levels_give_the_complement_and_the_stored_value():
+    cell = cells.load_cell(STORAGE.relative_to(ROOT))
+    assert cells.implied(cell, {"BL_N": 1, "Q_N": 1}) == {"BL_N": 1, "BL": 0, "Q_N": 1, "Q": 0}
+    assert cells.implied(cell, {"BL": 1, "Q": 1, "BL_N": 0}) == {"BL": 1, "Q": 1, "BL_N": 0}
+    assert cells.other_output(cell, "Q") == "Q_N" and cells.other_output(cell, "Q_N") == "Q"
+    assert cells.other_output(cells.load_cell(TG_LATCH.relative_to(ROOT)), "Q") is None

@@ -314,8 +314,8 @@ class Scripted:
         assert pin == "Q"
         return self.output
 
-    def internal(self, node):
-        return self.pair[node]
+    def storage_pair(self):
+        return self.pair["sense"], self.pair["sense_n"]
 
 
 class ScriptedBench:

@@ -1,11 +1,12 @@
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from piqrit.characterize import arcs, constraints, energy, input_power, leakage, measure, testbench
-from piqrit.characterize.cells import CellError, InputPower, load_cell, parse_when
+from piqrit.characterize.cells import CellError, InputPower, find_cell, load_cell, parse_when
 from piqrit.characterize.run import conditions_for, kit_thresholds
 from piqrit.characterize.waveform import Pwl
 from piqrit.corners import get_corner
@@ -258,19 +259,43 @@ def energy_tables(path, direction):
                 yield tables
 
 
+def output_energy_floors(path, count):
+    """The least energy that each of count flattened entries of an output table may hold: zero, or on a cell
+    whose outputs are its storage nodes minus half of the entry's load times VDD squared."""
+    if not find_cell(path.stem).storage_outputs:
+        return [0.0] * count
+    text = path.read_text()
+    vdd = float(re.search(r"nom_voltage : ([^;]+);", text).group(1))
+    template = re.search(r'power_lut_template \("energy_\d+x\d+"\) \{(.*?)\}', text, re.S).group(1)
+    loads = [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', template).group(1).split(",")]
+    return [-loads[number % len(loads)] * vdd ** 2 / 2 for number in range(count)]
+
+
 def test_committed_libraries_have_no_negative_energy():
     # an input edge can return charge to VPWR through a p device's gate, so only its rise and fall together
-    # must not fall below zero by more than ENERGY_FLOOR
+    # must not fall below zero by more than ENERGY_FLOOR. A storage cell's bit line charges part of the
+    # rising node's load through the pass gate, so its arcs can lie below zero, but never below half the
+    # load's C VDD^2 (each node carries half of the write), because VPWR gives no energy back over a write
     libraries = sorted(Path("liberty/sky130").glob("*/*.lib"))
     assert libraries
     for path in libraries:
         # energies are in pF times V squared, that is pJ
         assert 'capacitive_load_unit (1, "pf");' in path.read_text(), path
-        values = [value for tables in energy_tables(path, "output") for table in tables.values() for value in table]
-        assert values and min(values) > 0, path
+        for tables in energy_tables(path, "output"):
+            for table in tables.values():
+                floors = output_energy_floors(path, len(table))
+                assert table and all(value > floor for value, floor in zip(table, floors, strict=True)), path
         for tables in energy_tables(path, "input"):
             cycle = [rise + fall for rise, fall in zip(tables["rise_power"], tables["fall_power"], strict=True)]
             assert min(cycle) * 1e-12 >= -energy.ENERGY_FLOOR, path
+
+
+def test_storage_energy_floor_is_half_the_load_times_vdd_squared():
+    path = Path("liberty/sky130/sensor_burst/storage_6t.lib")
+    floors = output_energy_floors(path, 14)
+    loads = find_cell("storage_6t").loads_pf
+    assert floors[6] == pytest.approx(-loads[-1] * 1.2 ** 2 / 2) and floors[7] == pytest.approx(-loads[0] * 0.72)
+    assert output_energy_floors(Path("liberty/sky130/sensor_burst/tg_latch.lib"), 3) == [0.0, 0.0, 0.0]
 
 
 class HeldWaves:

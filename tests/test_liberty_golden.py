@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,8 @@ from piqrit.liberty import LibertyError, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
 GOLDENS = {"sky130_fd_sc_hd__dlxtp_1": ROOT / "tests" / "cases" / "golden_dlxtp_1.lib",
-           "keeper_latch": ROOT / "tests" / "cases" / "golden_keeper_latch.lib"}
+           "keeper_latch": ROOT / "tests" / "cases" / "golden_keeper_latch.lib",
+           "storage_6t": ROOT / "tests" / "cases" / "golden_storage_6t.lib"}
 COMMAND = "tests/test_liberty_golden.py --write"
 
 
@@ -78,6 +80,41 @@ def test_missing_pulse_width_of_a_preset_or_clear_pin_stops_the_writer(pin):
     del results["pulse"][f"min_pulse_width_high:{pin}"]
     with pytest.raises(LibertyError, match=f"min_pulse_width of {pin} was not measured"):
         written("keeper_latch", results)
+
+
+def table_rows(text, pin, timing_type, table):
+    """The value rows of one table of a pin's timing group, as written."""
+    block = text.split(f'pin ("{pin}")')[1].split("pin (")[0]
+    group = block.split(f'timing_type : "{timing_type}";')[1]
+    values = group.split(f"{table} (")[1].split("values (")[1].split(");")[0]
+    return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+
+
+def test_storage_cell_writes_its_own_load_index_and_both_bit_lines():
+    text = written("storage_6t")
+    cell = load_cell(ROOT / "cells" / "sky130" / "storage_6t.toml")
+    index = ", ".join(f"{value:.7g}" for value in cell.loads_pf)
+    assert f'index_2 ("{index}");' in text and "0.1602" not in text
+    limits = [float(value) for value in re.findall(r"max_capacitance : ([^;]+);", text)]
+    assert len(limits) == 2 and max(limits) <= cell.loads_pf[-1]
+    assert 'enable : "WL";' in text and 'data_in : "BL";' in text
+
+    # BL_N switches with BL, so its rising edge is BL's falling one
+    for kind in ("setup_falling", "hold_falling"):
+        for edge, other in (("rise", "fall"), ("fall", "rise")):
+            bit_line = table_rows(text, "BL", kind, f"{edge}_constraint")
+            complement = table_rows(text, "BL_N", kind, f"{other}_constraint")
+            assert bit_line == complement and len({value for row in bit_line for value in row}) == 9
+    assert table_rows(text, "BL", "setup_falling", "rise_constraint") != \
+        table_rows(text, "BL", "setup_falling", "fall_constraint")
+
+
+def test_missing_data_constraint_stops_the_storage_writer():
+    cell = load_cell(ROOT / "cells" / "sky130" / "storage_6t.toml")
+    results = fixed_results(cell)
+    del results["constraints"]["hold_fall"]
+    with pytest.raises(LibertyError, match="table hold_fall was not measured"):
+        written("storage_6t", results)
 
 
 if __name__ == "__main__" and sys.argv[1:] == ["--write"]:

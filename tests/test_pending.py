@@ -23,3 +23,18 @@ def test_row_without_reason_fails():
 
 def test_missing_list_fails():
     assert pending.pending_main([str(CASES / "no_such_pending")]) == 1
+
+
+@pytest.mark.parametrize("key, gate", [
+    ("piqrit_sky130:arcs:storage_6t/*/setup/*", False),
+    ("piqrit_sky130:arcs:storage_6t/sensor_sleep/pulse/WL-WL/rise", False),
+    ("piqrit_sky130:arcs:storage_6t/*/delay/*", True),
+    ("piqrit_sky130:arcs:storage_6t/*/slew/BL-Q/rise", True),
+    ("piqrit_sky130:arcs:storage_6t/*/*/*", True),
+    ("piqrit_sky130:arcs:storage_6t/*", True),
+    ("piqrit_sky130:arcs:storage_6t/sensor_sleep/setup", True),
+    ("piqrit_sky130:arcs", True),
+    ("piqrit_sky130:arcs:*", True),
+])
+def test_only_roughly_compared_arcs_items_may_stand(key, gate):
+    assert pending.accuracy_gates([(key, "reason")]) == ([key] if gate else [])

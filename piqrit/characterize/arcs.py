@@ -1,4 +1,5 @@
 from piqrit.characterize import measure
+from piqrit.characterize.cells import other_output
 from piqrit.characterize.energy import settled_energy, state_power
 from piqrit.characterize.testbench import (LEAD, SETTLED, BenchError, empty_table, grid_points, guessed_step,
                                           run_settled, stepped)
@@ -16,9 +17,14 @@ def output_edges(sense):
 
 
 class Edge:
-    """One input edge of a run and its window, from the ramp's start to the next edge's start."""
+    """One input edge of a run and its window, from the ramp's start to the next edge's start.
 
-    def __init__(self, in_edge, out_edge, start, middle, stop, before, after):
+    complement is the other storage node of a cell whose outputs are its storage nodes, or None. Both nodes
+    switch on the edge and carry the load, so the edge's energy, less the load's share on the rising node, is
+    booked half on each.
+    """
+
+    def __init__(self, in_edge, out_edge, start, middle, stop, before, after, complement=None):
         self.in_edge = in_edge
         self.out_edge = out_edge
         self.start = start
@@ -26,10 +32,16 @@ class Edge:
         self.stop = stop
         self.before = before
         self.after = after
+        self.complement = complement
 
     def energy(self, waves, output, load):
-        return settled_energy(waves, output, self.start, self.middle, self.stop, self.before, self.after, load,
-                              self.out_edge == "rise")
+        if self.complement is None:
+            return settled_energy(waves, output, self.start, self.middle, self.stop, self.before, self.after, load,
+                                  self.out_edge == "rise")
+        rising = output if self.out_edge == "rise" else self.complement
+        energy, closed = settled_energy(waves, rising, self.start, self.middle, self.stop, self.before, self.after,
+                                        load, True)
+        return (None if energy is None else energy / 2), closed
 
 
 def edge_figures(bench, waves, related, output, edge, load):
@@ -92,6 +104,18 @@ def unsettled(waves, output, edges, load):
     return None
 
 
+def gives_capacitance(cell, arc):
+    """Whether the arc's run gives its related pin's capacitance: the arc to a latch's own output, and any arc
+    of other cells. A data pin of a cell whose outputs are its storage nodes takes it from its input power run
+    instead, with the enable low."""
+    latch = cell.latch
+    if latch is None:
+        return True
+    if cell.storage_outputs and arc.related in cell.partners(latch.data_in):
+        return False
+    return arc.output == latch.output
+
+
 def stepped_point(bench, waves_in, output, load, stop, slew, edges, guess, checks=()):
     """One run of an arc point at the step that its input slew and measured output edges set, as (waves, why
     the run is too short or None, the edges it measured).
@@ -100,7 +124,7 @@ def stepped_point(bench, waves_in, output, load, stop, slew, edges, guess, check
     and its energy windows closed.
     """
     def run(step):
-        waves = bench.run(waves_in, {output: load}, stop, step)
+        waves = bench.run(waves_in, bench.output_loads(output, load), stop, step)
         reason = unsettled(waves, output, edges, load)
         for check in checks:
             reason = reason or check(waves)
@@ -150,8 +174,9 @@ def combinational_table(bench, arc, leakage):
             for pin, value in arc.side.items():
                 waves_in[pin] = Pwl(value * bench.vdd)
             rise_start, fall_start = middle_rise - ramp_rise / 2, middle_fall - ramp_fall / 2
-            edges = (Edge("rise", first, rise_start, middle_rise, fall_start, low, high),
-                     Edge("fall", second, fall_start, middle_fall, stop, high, low))
+            complement = other_output(cell, arc.output)
+            edges = (Edge("rise", first, rise_start, middle_rise, fall_start, low, high, complement),
+                     Edge("fall", second, fall_start, middle_fall, stop, high, low, complement))
 
             waves, reason, timed, step = stepped_point(bench, waves_in, arc.output, load, stop, slew, edges, guess)
             return (waves, edges, stop, step, timed), reason
@@ -164,7 +189,8 @@ def combinational_table(bench, arc, leakage):
         if i == rows // 2 and j == 0:
             capacitance = {"rise": waves.charge(arc.related, rise_start, fall_start) / bench.vdd,
                            "fall": -waves.charge(arc.related, fall_start, stop) / bench.vdd}
-    return {"tables": tables, "capacitance": {arc.related: capacitance}, "waits": waits, "max_step": steps}
+    return {"tables": tables, "capacitance": {arc.related: capacitance} if gives_capacitance(cell, arc) else {},
+            "waits": waits, "max_step": steps}
 
 
 def enable_table(bench, arc, leakage):
@@ -183,6 +209,11 @@ def enable_table(bench, arc, leakage):
 
     closed_rise, open_rise_state = power(1, 0, 0), power(1, 1, 1)
     closed_fall, open_fall_state = power(0, 0, 1), power(0, 1, 0)
+
+    # an output with the complement of the stored value falls as the latch loads a 1
+    inverted = cell.outputs[arc.output] == latch.state[1]
+    first, second = ("fall", "rise") if inverted else ("rise", "fall")
+    complement = other_output(cell, arc.output)
 
     steep = bench.ramp(conditions.slews[0])
     waits = [conditions.wait] * columns
@@ -208,18 +239,19 @@ def enable_table(bench, arc, leakage):
             open_fall = data_fall + steep / 2 + wait + ramp / 2
             enable.ramp_at(open_fall, ramp, bench.vdd)
             stop = open_fall + ramp / 2 + wait
-            edges = (Edge("rise", "rise", open_rise - ramp / 2, open_rise, close_second - steep / 2,
-                          closed_rise, open_rise_state),
-                     Edge("rise", "fall", open_fall - ramp / 2, open_fall, stop, closed_fall, open_fall_state))
+            edges = (Edge("rise", first, open_rise - ramp / 2, open_rise, close_second - steep / 2,
+                          closed_rise, open_rise_state, complement),
+                     Edge("rise", second, open_fall - ramp / 2, open_fall, stop, closed_fall, open_fall_state,
+                          complement))
 
-            def low_before_data(waves):
-                if not waves.settled(arc.output, data_rise - steep / 2, False):
-                    return f"{arc.output} is not low before the data rises"
+            def old_before_data(waves):
+                if not waves.settled(arc.output, data_rise - steep / 2, inverted):
+                    return f"{arc.output} is not at its old rail before the data rises"
                 return None
 
             waves, reason, timed, step = stepped_point(bench, {latch.enable: enable, latch.data_in: data},
                                                        arc.output, load, stop, slew, edges, guess,
-                                                       [low_before_data])
+                                                       [old_before_data])
             return (waves, edges, close_second, data_fall, step, timed), reason
 
         (waves, edges, close_second, data_fall, steps[i][j], timed), waits[j] = run_settled(
@@ -230,4 +262,5 @@ def enable_table(bench, arc, leakage):
             close_start = close_second - steep / 2
             capacitance = {"rise": waves.charge(arc.related, edges[0].start, close_start) / bench.vdd,
                            "fall": -waves.charge(arc.related, close_start, data_fall - steep / 2) / bench.vdd}
-    return {"tables": tables, "capacitance": {arc.related: capacitance}, "waits": waits, "max_step": steps}
+    return {"tables": tables, "capacitance": {arc.related: capacitance} if gives_capacitance(cell, arc) else {},
+            "waits": waits, "max_step": steps}

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -10,6 +11,8 @@ CELL_DIR = Path("cells/sky130")
 ARC_KINDS = ("combinational", "enable", "preset", "clear")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 LATCH_KEYS = ("enable", "data_in", "preset", "clear", "output", "state", "storage")
+# the capacitance of a sense stage, the most that a cell whose outputs are its own storage nodes may drive (pF)
+SENSE_LOAD_PF = 0.010
 NODE_COUNTS = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2, "i": 2, "j": 3, "l": 2, "m": 4, "q": 3,
                "r": 2, "s": 4, "v": 2, "w": 2, "z": 3}
 
@@ -66,10 +69,25 @@ class Cell:
     latch: Latch | None
     leakage: tuple
     input_power: tuple = ()
+    complements: dict = field(default_factory=dict)
+    rest: dict = field(default_factory=dict)
+    loads_pf: tuple | None = None
 
     @property
     def signal_ports(self):
         return [port for port in self.ports if port not in SUPPLY_PORTS]
+
+    @property
+    def storage_outputs(self):
+        """Whether the latch's storage nodes are the cell's own output ports, as in a 6t cell."""
+        if self.latch is None:
+            return False
+        outputs = {pin.lower() for pin in self.outputs}
+        return all(node.lower() in outputs for node in self.latch.storage)
+
+    def partners(self, pin):
+        """The pin and its complement, where it has one."""
+        return (pin, self.complements[pin]) if pin in self.complements else (pin,)
 
 
 def _require(table, key, where):
@@ -128,6 +146,7 @@ def load_cell(path):
         raise CellError(f"{where}: pins {sorted(pins)} do not match the signal ports of {ports}")
     if any(function is None for function in outputs.values()):
         raise CellError(f"{where}: every output needs a function")
+    complements = _complements(pins, inputs, where)
 
     latch = None
     if "latch" in data:
@@ -150,6 +169,11 @@ def load_cell(path):
                       **{key: _text(entry, key, where) for key in ("enable", "data_in", "preset", "clear")
                          if key in entry})
         _check_latch(latch, inputs, outputs, where)
+        paired = [pin for pin in (latch.enable, latch.preset, latch.clear) if pin in complements]
+        if paired:
+            raise CellError(f"{where}: the latch's {paired[0]} has a complement pin, which only a data pin may have")
+    if complements and (latch is None or not latch.gated or latch.data_in not in complements):
+        raise CellError(f"{where}: a complement pin must pair with the data_in of a latch with an enable")
 
     arcs = []
     entries = data.get("arc", [])
@@ -164,6 +188,9 @@ def load_cell(path):
         if arc.related not in inputs or arc.output not in outputs:
             raise CellError(f"{where}: arc {arc.related} to {arc.output} names an unknown pin")
         _check_side(arc, inputs, where)
+        if complements.get(arc.related) in arc.side:
+            raise CellError(f"{where}: arc {arc.related} to {arc.output} holds {complements[arc.related]} in side, "
+                            f"which follows {arc.related} as its complement")
         _check_arc_kind(arc, latch, outputs, where)
         arcs.append(arc)
     if not arcs:
@@ -197,9 +224,11 @@ def load_cell(path):
         raise CellError(f"{where}: input_power = {entries!r} is not a list of [[input_power]] tables")
     input_power = tuple(InputPower(pin=_text(entry, "pin", where), when=_text(entry, "when", where))
                         for entry in entries)
+    rest = _rest(data.get("rest", {}), inputs, where)
     cell = Cell(name=name, netlist=netlist, source=source, ports=ports, area=area, area_source=area_source,
                 inputs=inputs, outputs=outputs, arcs=tuple(arcs), latch=latch, leakage=tuple(leakage),
-                input_power=input_power)
+                input_power=input_power, complements=complements, rest=rest)
+    cell = dataclasses.replace(cell, loads_pf=_loads(data, cell, where))
     _check_leakage(cell, where)
     if latch is not None:
         try:
@@ -230,6 +259,81 @@ def _check_latch(latch, inputs, outputs, where):
         if function not in latch.state:
             raise CellError(f"{where}: output {pin} of a latch must give {latch.state[0]} or {latch.state[1]}, "
                             f"not {function}")
+
+
+def _complements(pins, inputs, where):
+    """Pairs of input pins that always carry opposite levels, each pin mapped to its complement."""
+    complements = {}
+    for pin, entry in pins.items():
+        if "complement" not in entry:
+            continue
+        other = entry["complement"]
+        if pin not in inputs or other not in inputs or other == pin:
+            raise CellError(f"{where}: pin {pin} has complement = {other!r}, but a complement pairs two inputs")
+        if pin in complements or other in complements:
+            raise CellError(f"{where}: pin {pin} and {other} pair more than once")
+        complements[pin], complements[other] = other, pin
+    return complements
+
+
+def _rest(rest, inputs, where):
+    if not isinstance(rest, dict):
+        raise CellError(f"{where}: rest = {rest!r} is not a table of pin levels")
+    for pin, value in rest.items():
+        if pin not in inputs:
+            raise CellError(f"{where}: rest names {pin}, which is not an input of the cell")
+        if isinstance(value, bool) or not isinstance(value, int) or value not in (0, 1):
+            raise CellError(f"{where}: rest gives {pin} = {value!r}, which is not 0 or 1")
+    return dict(rest)
+
+
+def _loads(data, cell, where):
+    """The cell's own load index (pF), which replaces the corner's; a cell whose outputs are its storage nodes
+    must give one, within SENSE_LOAD_PF."""
+    if "load_pf" not in data:
+        if cell.storage_outputs:
+            raise CellError(f"{where}: the outputs are the storage nodes, so the description must give load_pf, "
+                            f"at most {SENSE_LOAD_PF} pF")
+        return None
+    loads = data["load_pf"]
+    if (not isinstance(loads, list) or len(loads) < 2 or
+            any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in loads)):
+        raise CellError(f"{where}: load_pf = {loads!r} is not a list of two or more numbers")
+    if not all(0 < value < math.inf for value in loads) or any(b <= a for a, b in zip(loads, loads[1:])):
+        raise CellError(f"{where}: load_pf = {loads!r} is not positive and increasing")
+    if cell.storage_outputs and loads[-1] > SENSE_LOAD_PF:
+        raise CellError(f"{where}: load_pf reaches {loads[-1]} pF, past the {SENSE_LOAD_PF} pF of a sense stage "
+                        f"that the storage nodes {' and '.join(cell.latch.storage)} may drive")
+    return tuple(float(value) for value in loads)
+
+
+def complemented(cell, levels):
+    """The levels with the complement of every paired pin whose partner they leave open."""
+    levels = dict(levels)
+    for pin, other in cell.complements.items():
+        if pin in levels and other not in levels:
+            levels[other] = 1 - levels[pin]
+    return levels
+
+
+def implied(cell, levels):
+    """The levels with those that they imply: the complement of every paired pin, and a latch's stored value
+    where they give it on another output."""
+    levels = complemented(cell, levels)
+    latch = cell.latch
+    if latch is not None and latch.output not in levels:
+        for pin, function in cell.outputs.items():
+            if pin in levels:
+                levels[latch.output] = levels[pin] if function == latch.state[0] else 1 - levels[pin]
+                break
+    return levels
+
+
+def other_output(cell, output):
+    """The other storage node of a cell whose outputs are its storage nodes, or None."""
+    if not cell.storage_outputs:
+        return None
+    return next(pin for pin in cell.outputs if pin != output)
 
 
 def arc_effect(latch, outputs, related, output):
@@ -291,7 +395,7 @@ def _check_leakage(cell, where):
             raise CellError(f"{where}: {error}") from None
         if cell.latch is not None:
             try:
-                _check_latch_state(cell, levels, f"leakage state {state}")
+                _check_latch_state(cell, state_levels(state, cell), f"leakage state {state}")
             except CellError as error:
                 raise CellError(f"{where}: {error}") from None
         key = tuple(sorted(levels.items()))
@@ -380,12 +484,15 @@ def _read_subckt(cell):
 
 
 def _check_storage(cell):
-    # the bench reads the pair as xdut.NODE, which ngspice knows only for nodes inside the subcircuit
+    # the bench reads the pair as xdut.NODE, which ngspice knows only for nodes inside the subcircuit, or as
+    # the output ports themselves where the outputs are the storage nodes
+    if cell.storage_outputs:
+        return
     _, nodes = _read_subckt(cell)
     unknown = [node for node in cell.latch.storage if node.lower() not in nodes]
     if unknown:
         raise CellError(f"latch storage {', '.join(unknown)} is not an internal node of {cell.name} in "
-                        f"{cell.netlist}")
+                        f"{cell.netlist} nor both of its outputs")
 
 
 def check_netlist(cell):
@@ -413,9 +520,11 @@ def parse_when(entry, cell):
     if entry.pin not in cell.inputs:
         raise CellError(f"{what}: {entry.pin} is not an input of {cell.name}")
     levels = _terms(entry.when, cell, what)
-    others = set(cell.inputs) - {entry.pin}
-    if entry.pin in levels or set(levels) & others != others:
-        raise CellError(f"{what}: the condition must set every other input and not {entry.pin} itself")
+    own = set(cell.partners(entry.pin))
+    others = set(cell.inputs) - own
+    if own & set(levels) or set(levels) & others != others:
+        named = f"{entry.pin} itself" if len(own) == 1 else f"{entry.pin} or its complement {cell.complements[entry.pin]}"
+        raise CellError(f"{what}: the condition must set every other input and not {named}")
     latch = cell.latch
     if latch is None:
         if set(levels) - others:
@@ -426,10 +535,11 @@ def parse_when(entry, cell):
     if latch.gated:
         if entry.pin == latch.enable and levels[latch.data_in] != levels[latch.output]:
             raise CellError(f"{what}: opening the latch would pass {latch.data_in} to {latch.output}")
-        if entry.pin == latch.data_in and levels[latch.enable] != 0:
+        data = cell.partners(latch.data_in)
+        if entry.pin in data and levels[latch.enable] != 0:
             raise CellError(f"{what}: {entry.pin} reaches {latch.output} while {latch.enable} is high")
-        if entry.pin not in (latch.enable, latch.data_in):
-            raise CellError(f"{what}: the latch bench knows only {latch.enable} and {latch.data_in}")
+        if entry.pin != latch.enable and entry.pin not in data:
+            raise CellError(f"{what}: the latch bench knows only {latch.enable} and {' and '.join(data)}")
         return levels
 
     # both levels of the pin must be states the latch holds, so its edges only confirm the stored value
@@ -441,11 +551,18 @@ def parse_when(entry, cell):
 
 
 def parse_state(text, cell):
-    """A leakage state as Liberty writes it, e.g. 'D&!GATE&Q', into pin levels."""
+    """A leakage state as Liberty writes it, e.g. 'D&!GATE&Q', into pin levels. An input that the cell gives a
+    rest level may be left open."""
     levels = _terms(text, cell, f"leakage state {text}")
-    if set(cell.inputs) - set(levels):
+    if set(cell.inputs) - set(levels) - set(cell.rest):
         raise CellError(f"leakage state {text} of {cell.name} leaves an input open")
     return levels
+
+
+def state_levels(text, cell):
+    """The levels at which the bench holds a leakage state: its own, the complement of a paired pin that it
+    names, and the rest level of every other input that it leaves open."""
+    return dict(cell.rest, **complemented(cell, parse_state(text, cell)))
 
 
 def _terms(text, cell, what):
@@ -459,4 +576,8 @@ def _terms(text, cell, what):
         if pin in levels:
             raise CellError(f"{what} of {cell.name} names {pin} twice")
         levels[pin] = value
+    for pin, other in sorted(cell.complements.items()):
+        if pin in levels and other in levels and levels[pin] == levels[other]:
+            raise CellError(f"{what} of {cell.name} gives {pin} and {other} one level, but they are a complement "
+                            "pair")
     return levels

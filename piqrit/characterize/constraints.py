@@ -131,6 +131,20 @@ def extended(run, wait, runs=RETRIES):
     return UNDECIDED
 
 
+def probe_loads(bench, kind):
+    """Output loads of a constraint or pulse-width probe.
+
+    Where the outputs are the storage nodes, setup and pulse width load both with the largest load of the
+    index, because a loaded node is slowest to write, and hold leaves both unloaded, because an unloaded node
+    flips soonest. Any other latch loads its output with the first load.
+    """
+    cell = bench.cell
+    loads = bench.conditions.loads
+    if cell.storage_outputs:
+        return {} if kind == "hold" else {pin: loads[-1] for pin in cell.outputs}
+    return {cell.latch.output: loads[0]}
+
+
 def constraint_slews(conditions):
     slews = conditions.slews
     return (slews[0], slews[len(slews) // 2], slews[-1])
@@ -144,14 +158,10 @@ def halvings(width, step):
     return min(MAX_HALVINGS, max(1, math.ceil(math.log2(width / step))))
 
 
-def storage_pair(waves, latch):
-    return tuple(waves.internal(node) for node in latch.storage)
-
-
 class LatchProbe:
     """One data edge against the closing enable edge of a positive latch."""
 
-    def __init__(self, bench, data_edge, enable_slew, data_slew, guess=None):
+    def __init__(self, bench, data_edge, enable_slew, data_slew, guess=None, kind="setup"):
         self.bench = bench
         self.latch = bench.cell.latch
         self.vdd = bench.vdd
@@ -162,7 +172,7 @@ class LatchProbe:
         self.edge = None
         self.enable_ramp = bench.ramp(enable_slew, "fall")
         self.data_ramp = bench.ramp(data_slew, data_edge)
-        self.load = bench.conditions.loads[0]
+        self.loads = probe_loads(bench, kind)
         self.wait = bench.conditions.wait
         self.level = bench.level("output", data_edge)
         self.step = bench.conditions.max_step
@@ -181,9 +191,8 @@ class LatchProbe:
         enable.ramp_at(close, self.enable_ramp, 0.0)
         data.ramp_at(change, self.data_ramp, self.new)
         stop = max(close, change) + span + tail
-        waves = self.bench.run({self.latch.enable: enable, self.latch.data_in: data},
-                               {self.latch.output: self.load}, stop, self.step)
-        return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), change
+        waves = self.bench.run({self.latch.enable: enable, self.latch.data_in: data}, self.loads, stop, self.step)
+        return waves.time, waves.v(self.latch.output), waves.storage_pair(), change
 
     def passes(self, offset, judge):
         verdict = extended(judge_run(self.simulate, offset, judge), self.wait)
@@ -291,7 +300,7 @@ def constraint_table(bench, kind, data_edge):
     edge = None
     for i, enable_slew in enumerate(slews):
         for j, data_slew in enumerate(slews):
-            probe = LatchProbe(bench, data_edge, enable_slew, data_slew, guess=edge)
+            probe = LatchProbe(bench, data_edge, enable_slew, data_slew, guess=edge, kind=kind)
             relaxed, reference_delay = probe.reference()
             edge = probe.edge
             step = resolution(reference_delay)
@@ -332,7 +341,7 @@ class Pulse:
         self.guess = guess
         self.edge = None
         self.ramp = bench.ramp(slew)
-        self.load = bench.conditions.loads[0]
+        self.loads = probe_loads(bench, "pulse")
         self.wait = bench.conditions.wait
         self.level = bench.level("output", output_edge)
         self.step = bench.conditions.max_step
@@ -384,9 +393,8 @@ class PulseProbe(Pulse):
         opening = change + self.steep / 2 + self.wait + self.ramp / 2
         enable.pulse(opening, width, self.ramp, self.vdd, 0.0)
         stop = opening + max(width, 0.0) + self.ramp + tail
-        waves = self.bench.run({self.latch.enable: enable, self.latch.data_in: data}, {self.latch.output: self.load},
-                               stop, self.step)
-        return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), opening
+        waves = self.bench.run({self.latch.enable: enable, self.latch.data_in: data}, self.loads, stop, self.step)
+        return waves.time, waves.v(self.latch.output), waves.storage_pair(), opening
 
     def reference(self):
         loading = "1" if self.data_edge == "rise" else "0"

@@ -1,6 +1,6 @@
 import math
 
-from piqrit.characterize.cells import parse_state
+from piqrit.characterize.cells import implied, parse_state
 from piqrit.characterize.testbench import BenchError
 
 WINDOW_SETTLED = 0.01
@@ -11,6 +11,7 @@ ENERGY_FLOOR = 1e-18
 
 def state_power(cell, leakage, levels):
     """The settled leakage power of the one leakage state that agrees with the given pin levels."""
+    levels = implied(cell, levels)
     matches = []
     for state in cell.leakage:
         named = parse_state(state, cell)

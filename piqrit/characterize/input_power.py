@@ -15,6 +15,8 @@ def first_level(cell, pin, levels):
         return 1
     if latch is not None and pin == latch.data_in:
         return levels[latch.output]
+    if latch is not None and pin in cell.partners(latch.data_in):
+        return 1 - levels[latch.output]
     return 0
 
 
@@ -38,6 +40,15 @@ def still_outputs(bench, waves, start):
     return None
 
 
+def gives_capacitance(cell, entry):
+    """Whether the run of this entry gives its pin's capacitance: the first entry of a data pin of a cell
+    whose outputs are its storage nodes, because that pin's own arcs run with the pass gate open and the
+    charge that they draw holds the write's current."""
+    if not cell.storage_outputs or entry.pin not in cell.partners(cell.latch.data_in):
+        return False
+    return entry == next(item for item in cell.input_power if item.pin == entry.pin)
+
+
 def input_power_table(bench, entry, leakage):
     """Supply energy of input edges that switch no output, less leakage, at each slew of the index."""
     cell = bench.cell
@@ -48,8 +59,13 @@ def input_power_table(bench, entry, leakage):
     start_power = state_power(cell, leakage, dict(levels, **{entry.pin: start_level}))
     other_power = state_power(cell, leakage, dict(levels, **{entry.pin: 1 - start_level}))
     edges = ("rise", "fall") if start_level == 0 else ("fall", "rise")
+
+    # a pin and its complement switch together, and a power tool counts the toggles of each, so each books
+    # its share of the pair's energy
+    share = 1 / len(cell.partners(entry.pin))
     steep = bench.ramp(conditions.slews[0])
     tables = {"rise_power": [None] * len(conditions.slews), "fall_power": [None] * len(conditions.slews)}
+    capacitance = {}
     wait = conditions.wait
     waits, steps = [], []
     for index, slew in enumerate(conditions.slews):
@@ -61,11 +77,16 @@ def input_power_table(bench, entry, leakage):
             waves_in = {pin: Pwl(level * bench.vdd) for pin, level in levels.items() if pin in cell.inputs}
             ready = LEAD
 
-            # a latch loads its stored value first, through the open enable
+            # a latch loads its stored value first, through the open enable; a data pin's complement follows the
+            # pin that the run drives
             if latch is not None and latch.gated:
+                data = cell.partners(latch.data_in)
+                for pin in data:
+                    waves_in.pop(pin, None)
                 waves_in[latch.data_in] = Pwl(levels[latch.output] * bench.vdd)
                 waves_in[latch.enable] = Pwl(bench.vdd)
-                if entry.pin == latch.data_in:
+                if entry.pin in data:
+                    waves_in.pop(latch.data_in)
                     waves_in[latch.enable].ramp_at(LEAD + steep, steep, 0.0)
                     ready = LEAD + 2 * steep + wait
 
@@ -85,18 +106,22 @@ def input_power_table(bench, entry, leakage):
             if moved is not None:
                 raise BenchError(f"{cell.name}: {entry.pin} edges when {entry.when} at slew {slew:.4g} s switch an "
                                  f"output ({moved}), so the condition does not hold the outputs still")
-            figures, closed = {}, True
+            figures, charges, closed = {}, {}, True
             for number, (edge, start, middle) in enumerate(windows):
                 end = windows[number + 1][1] if number + 1 < len(windows) else stop
                 before, after = (start_power, other_power) if number == 0 else (other_power, start_power)
                 figures[edge], done = settled_energy(waves, None, start, middle, end, before, after, 0.0, False)
                 closed = closed and done
-            return figures, None if closed else "an energy window had not closed"
+                charges[edge] = waves.charge(entry.pin, start, end) * (1 if edge == "rise" else -1) / bench.vdd
+            return (figures, charges), None if closed else "an energy window had not closed"
 
-        figures, wait = run_settled(point, wait, f"{cell.name}: {entry.pin} when {entry.when} at slew {slew:.4g} s")
+        (figures, charges), wait = run_settled(point, wait,
+                                               f"{cell.name}: {entry.pin} when {entry.when} at slew {slew:.4g} s")
+        if index == len(conditions.slews) // 2 and gives_capacitance(cell, entry):
+            capacitance = {entry.pin: charges}
         waits.append(wait)
         steps.append(step)
         for edge, energy in figures.items():
-            tables[f"{edge}_power"][index] = energy
-    return {"input_power": {"pin": entry.pin, "when": entry.when, "tables": tables}, "waits": waits,
-            "max_step": steps}
+            tables[f"{edge}_power"][index] = energy * share
+    return {"input_power": {"pin": entry.pin, "when": entry.when, "tables": tables}, "capacitance": capacitance,
+            "waits": waits, "max_step": steps}

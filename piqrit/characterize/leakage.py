@@ -1,6 +1,6 @@
 from piqrit.characterize import measure
 from piqrit.characterize.testbench import LEAD, BenchError
-from piqrit.characterize.cells import parse_state
+from piqrit.characterize.cells import state_levels
 from piqrit.characterize.preset_clear import released
 from piqrit.characterize.waveform import Pwl
 
@@ -30,19 +30,24 @@ def leakage_states(bench):
     results = {}
     steep = bench.ramp(bench.conditions.slews[0])
     for state in cell.leakage:
-        levels = parse_state(state, cell)
+        levels = state_levels(state, cell)
         waves_in = {}
         if cell.latch is not None and cell.latch.set_reset:
             waves_in, start = set_reset_prelude(bench, levels, settle)
         elif cell.latch is not None:
             latch = cell.latch
             stored = levels[latch.output]
-            enable, data = Pwl(bench.vdd), Pwl(stored * bench.vdd)
+            enable = Pwl(bench.vdd)
             close = LEAD + steep + settle
             if levels[latch.enable] == 0:
                 enable.ramp_at(close, steep, 0.0)
-            data.ramp_at(close + steep + settle / 2, steep, levels[latch.data_in] * bench.vdd)
-            waves_in = {latch.enable: enable, latch.data_in: data}
+            waves_in = {latch.enable: enable}
+
+            # the data pair writes the stored value, then each pin goes to its level in the state
+            for pin in cell.partners(latch.data_in):
+                written = stored if pin == latch.data_in else 1 - stored
+                waves_in[pin] = Pwl(written * bench.vdd)
+                waves_in[pin].ramp_at(close + steep + settle / 2, steep, levels[pin] * bench.vdd)
             start = close + 2 * steep + settle
         else:
             start = LEAD

@@ -1,6 +1,6 @@
 from piqrit.characterize.arcs import Edge, edge_figures, expected_edge, stepped_point
 from piqrit.characterize.cells import arc_tables
-from piqrit.characterize.constraints import Pulse, constraint_slews, storage_pair
+from piqrit.characterize.constraints import Pulse, constraint_slews
 from piqrit.characterize.energy import state_power
 from piqrit.characterize.testbench import LEAD, BenchError, empty_table, grid_points, guessed_step, run_settled
 from piqrit.characterize.waveform import Pwl
@@ -121,9 +121,8 @@ class SetResetPulse(Pulse):
         opening = ready + self.wait + self.ramp / 2
         pulse.pulse(opening, width, self.ramp, self.vdd, 0.0)
         stop = opening + max(width, 0.0) + self.ramp + tail
-        waves = self.bench.run({self.pin: pulse, self.other: release}, {self.latch.output: self.load}, stop,
-                               self.step)
-        return waves.time, waves.v(self.latch.output), storage_pair(waves, self.latch), opening
+        waves = self.bench.run({self.pin: pulse, self.other: release}, self.loads, stop, self.step)
+        return waves.time, waves.v(self.latch.output), waves.storage_pair(), opening
 
     def reference(self):
         return self.relaxed(f"{self.bench.cell.name}: a relaxed {self.pin} pulse at slew {self.slew}")

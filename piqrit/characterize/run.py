@@ -63,6 +63,13 @@ def conditions_for(corner, thresholds, model_set="combined", step_rule="edge"):
         models=str(kit.model_library(model_set)), step_rule=step_rule)
 
 
+def cell_conditions(conditions, cell):
+    """The corner's conditions with the cell's own load index where it has one."""
+    if cell.loads_pf is None:
+        return conditions
+    return replace(conditions, loads=tuple(value * 1e-12 for value in cell.loads_pf))
+
+
 def tables_of(cell):
     tables = [f"arc:{arc.related}:{arc.output}" for arc in cell.arcs]
     if cell.latch is not None and cell.latch.gated:
@@ -154,6 +161,7 @@ def merge(results):
         elif kind == "power":
             entry = result["input_power"]
             merged["input_power"][(entry["pin"], entry["when"])] = entry["tables"]
+            merged["capacitance"].update(result.get("capacitance", {}))
         else:
             merged["leakage"].update(result["leakage"])
     return merged
@@ -234,7 +242,7 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
         for cell in cells:
             for table in tables_of(cell):
                 folder = run_folder / cell.name / corner.name / job_folder_name(table)
-                job = Job(cell, corner.name, table, conditions, folder)
+                job = Job(cell, corner.name, table, cell_conditions(conditions, cell), folder)
                 (first if table == "leakage" else later).append(job)
 
     remaining = {}

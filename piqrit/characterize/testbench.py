@@ -141,6 +141,13 @@ def internal_vector(node):
     return f"v(xdut.{node.lower()})"
 
 
+def storage_vectors(cell):
+    """Vectors of the latch's storage pair: inside the cell, or the outputs where they are the storage nodes."""
+    if cell.storage_outputs:
+        return tuple(f"v({node.lower()})" for node in cell.latch.storage)
+    return tuple(internal_vector(node) for node in cell.latch.storage)
+
+
 class Bench:
     def __init__(self, cell, conditions, folder):
         self.cell = cell
@@ -164,8 +171,10 @@ class Bench:
         self.session = spice.Session(deck, self.folder, init=kit.ngspice_init())
         self.vectors = ([f"v({pin.lower()})" for pin in cell.signal_ports] + ["i(vpwr)"] +
                         [f"v({charge_node(source)})" for source in supplies])
+        self.storage = ()
         if cell.latch is not None:
-            self.vectors += [internal_vector(node) for node in cell.latch.storage]
+            self.storage = storage_vectors(cell)
+            self.vectors += [vector for vector in self.storage if vector not in self.vectors]
 
     def close(self):
         self.session.close()
@@ -192,8 +201,19 @@ class Bench:
         return (self.vdd * self.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100,
                 self.vdd * self.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100)
 
+    def output_loads(self, output, load):
+        """Loads of a run that times output at load. Where the outputs are the storage nodes, both carry it, as
+        a differential sense stage loads them alike, which is the slower write."""
+        if self.cell.storage_outputs:
+            return {pin: load for pin in self.cell.outputs}
+        return {output: load}
+
     def run(self, waves, loads, stop, max_step=None):
         sources = {}
+        waves = dict(waves)
+        for pin, other in self.cell.complements.items():
+            if pin in waves and other not in waves:
+                waves[other] = waves[pin].complement(self.vdd)
         for pin in self.cell.inputs:
             if pin not in waves:
                 raise BenchError(f"no waveform for input {pin}")
@@ -204,20 +224,21 @@ class Bench:
         alters = [f"alter {load_name(pin)} = {loads.get(pin, 1e-18):.9g}" for pin in self.cell.outputs]
         step = self.conditions.max_step if max_step is None else max_step
         wave = self.session.transient(sources, stop, step, self.vectors, alters)
-        return Waves(wave, self.vdd)
+        return Waves(wave, self.vdd, self.storage)
 
 
 class Waves:
-    def __init__(self, data, vdd):
+    def __init__(self, data, vdd, storage=()):
         self.data = data
         self.vdd = vdd
         self.time = data["time"]
+        self.storage = storage
+
+    def storage_pair(self):
+        return tuple(self.data[vector] for vector in self.storage)
 
     def v(self, pin):
         return self.data[f"v({pin.lower()})"]
-
-    def internal(self, node):
-        return self.data[internal_vector(node)]
 
     def supply_current(self):
         return -self.data["i(vpwr)"]

@@ -40,5 +40,11 @@ class Pwl:
         self.ramp(start, rise_time, peak)
         self.ramp(start + rise_time, rise_time, low)
 
+    def complement(self, high):
+        """The same edges between the other rails, as a pin's complement carries them."""
+        wave = Pwl(high - self.points[0][1])
+        wave.points = [(time, high - level) for time, level in self.points]
+        return wave
+
     def flat(self):
         return [value for point in self.points for value in point]
