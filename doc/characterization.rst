@@ -64,11 +64,11 @@ The storage pair of each latch is named in its description, first the node with 
 iq_n on both own latches, a_560_47 and a_713_21 on dlxtp_1. ngspice folds the case of node names, so an
 internal node q would be the port Q itself. The own latches therefore name their storage nodes after the
 Liberty state, IQ and IQ_N. The output inverters of both own latches have the sizes of dlxtp_1's output
-stage. The areas of the own cells are the footprints of whole hd placement sites
-(six, eleven and eight), because no layout is drawn. The description is refused when its netlist's ports
-differ in order from its ports, when a storage node is not an internal node of the subcircuit, and, for a
-latch with preset and clear, when a leakage or ``when`` state has both high, or sets the pin that writes one
-value beside a stored Q of the other.
+stage. The areas of the own cells are the footprints of whole hd placement sites (six, eleven, eight and
+three), because no layout is drawn. The description is refused when its netlist's ports differ in order
+from its ports, when the storage pair is neither internal nodes of the subcircuit nor its two outputs,
+and, for a latch with preset and clear, when a leakage or ``when`` state has both high, or sets the pin that
+writes one value beside a stored Q of the other.
 
 storage_6t has no output stage, so its storage nodes are its outputs Q and Q_N, which ngspice knows inside
 the cell as q and q_n, and its description names them as the storage pair. The pull-down length is the one
@@ -181,7 +181,7 @@ BL to Q rises in 646 ps after BL_N settled first against 1080 ps with the pair t
 would lie far outside signoff's 5 % on delay. The joint write is the slower of the two, so the tables bound
 a skewed pair from above.
 
-Writing a 1 into Q is the slower edge at every entry of every corner: in the libraries of commit COMMIT,
+Writing a 1 into Q is the slower edge at every entry of every corner: in the libraries of commit 634d71f,
 BL to Q cell_rise exceeds cell_fall by a factor of 1.06 to 5.71, most at sensor_coldstart on the steepest
 slew and the lightest load (tests/test_storage_write.py holds the order at every entry). An
 n-channel pass gate passes a 0 strongly and a 1 only to VDD less its threshold, so on a write of a 1, Q_N
@@ -230,17 +230,18 @@ sequence that it allows shows the arc's energy alone. The rule is checked on the
 and on a table of energies linear in both loads.
 
 A write of storage_6t switches both storage nodes, and both carry the load in the arc runs. The write's
-energy drawn from VPWR, less leakage and less the load's share on the node that rises, is booked half on
-the arc of each node. OpenSTA weighs the arcs of one output from BL and from BL_N by their activity, so it
-takes this share once per write. Through its pass gate the bit line itself charges part of the rising
-node's load, so at the largest load VPWR can give less than the load's share and an arc's energy lies below
-zero. It can never lie below half the load's C VDD\ :sup:`2`, because VPWR gives no energy back over a
-write. In the libraries of commit COMMIT the arcs lie below zero only at the last load, at every
-corner but sensor_sleep, and lowest at ff_n40C_1v95 with −1.656 fJ, 8.7 % of that floor.
-tests/test_energy.py holds every arc of the cell above the floor, and those of every other cell above zero. signoff's comparison takes the same supply energy. At sensor_sleep on the steepest slew and the first load,
-its supplies give 3.102 fJ for a write of each value, and the rise_power plus fall_power of the Q arc and
-of the Q_N arc are 1.557 fJ each (report.json of ``signoff run signoff/piqrit_sky130.toml`` at commit
-COMMIT).
+energy drawn from VPWR, less leakage and less the load's share on the node that rises, is booked half on the
+arc of each node. OpenSTA weighs the arcs of one output from BL and from BL_N by their activity, so it takes
+this share once per write. Through its pass gate the bit line itself charges part of the rising node's load,
+so at the largest load VPWR can give less than the load's share and an arc's energy lies below zero. It can
+never lie below half the load's C VDD\ :sup:`2`, because VPWR gives no energy back over a write. In the
+libraries of commit 634d71f the arcs lie below zero only at the last load, at every corner but sensor_sleep,
+and lowest at ff_n40C_1v95 with −1.656 fJ, 8.7 % of that floor. tests/test_energy.py holds every arc of the
+cell above the floor, and those of every other cell above zero.
+
+signoff's comparison takes the same supply energy. At sensor_sleep on the steepest slew and the first load,
+its supplies give 3.102 fJ for a write of each value, and the rise_power plus fall_power of the Q arc and of
+the Q_N arc are 1.557 fJ each (report.json of ``signoff run signoff/piqrit_sky130.toml`` at commit 634d71f).
 
 The bit lines of a pair switch together on every edge, and a power tool counts the toggles of each pin, so
 each of BL and BL_N books half of the pair's input pin energy.
@@ -752,8 +753,10 @@ another 796 transients and 4.9 core-minutes. At commit b5f28ea ``make library JO
 cells, where dlxtp_1 took 8.34 M steps at sensor_sleep and 47.92 M at sensor_coldstart. At commit 2720bfa
 its two characterize commands took 2037 s and at commit 5d254d6 281 s, with the step study on the same
 cores.
-storage_6t's column comes from ``make library JOBS=6`` on the tree of commit COMMIT, with other jobs on the
+storage_6t's column comes from ``make library JOBS=6`` on the tree of commit 634d71f, with other jobs on the
 machine. That run wrote every other library unchanged and took 967 s for its main characterize command.
+``piqrit characterize --cell storage_6t`` at the six corners with ``--jobs 6`` on a clean clone of the same
+commit wrote the six storage_6t libraries byte for byte again.
 
 .. list-table::
    :header-rows: 1
@@ -1024,14 +1027,17 @@ CI budget
 ---------
 
 The CI sample is every cell at sensor_sleep, and clock_buffer and dlxtp_1 at tt_025C_1v80 as well.
-``[[rebuilt]]`` of the main configuration names exactly those six files: the sensor_sleep folder as a whole
-and the two tt_025C_1v80 libraries by name. The older configuration's ``[[rebuilt]]`` names dlxtp_1's
+``[[rebuilt]]`` of the main configuration names exactly those seven files: the sensor_sleep folder as a
+whole and the two tt_025C_1v80 libraries by name. The older configuration's ``[[rebuilt]]`` names dlxtp_1's
 older-set library at ff_n40C_1v95, which CI rebuilds as well. The figures below come from ``bash .ci/run``
-on a clean clone of commit ecfb6d0 with an empty HOME, limited to two cores with ``taskset -c 0,1``, and are
-read from the seconds that .ci/run prints on every line. ``make drift``, ``make report`` and a
-characterization under the corner step ran on the other six cores at the same time. The whole run took
-875 s of the 60 minutes allowed, against 815 s at commit 1930099 with the two cells alone. The sample's six
-cell-corners ran 3186 transients holding 2.60 M steps and 3.78 M time points.
+on a clean clone of commit 634d71f with an empty HOME, limited to two cores with ``taskset -c 0,1``, and are
+read from the seconds that .ci/run prints on every line. A characterization of storage_6t at six corners ran
+on the other six cores during the unit tests. The whole run took 1324 s of the 60 minutes allowed, against
+875 s at commit ecfb6d0 without storage_6t. The two sample steps took 498 s here against 291 s for the four
+other cells then. The machine's speed varies from day to day, and dlxtp_1 at sensor_sleep took 4.6
+core-minutes here against 3.1 then. The sample's seven cell-corners ran 4491 transients. The transients, steps and time
+points of every cell-corner but storage_6t's are those of the earlier run, because the benches of those cells
+did not change and ran the same transients.
 
 .. list-table::
    :header-rows: 1
@@ -1039,21 +1045,21 @@ cell-corners ran 3186 transients holding 2.60 M steps and 3.78 M time points.
    * - CI step
      - time on 2 cores (s)
    * - system packages, tool check, Python set-up and extraction
-     - 36
-   * - unit tests (959)
-     - 349
+     - 53
+   * - unit tests (1076)
+     - 483
    * - sample rebuild of clock_buffer and dlxtp_1 at sensor_sleep and tt_025C_1v80
-     - 183
-   * - sample rebuild of tg_latch and keeper_latch at sensor_sleep
-     - 108
+     - 258
+   * - sample rebuild of tg_latch, keeper_latch and storage_6t at sensor_sleep
+     - 240
    * - ``piqrit limits`` and ``signoff run`` of the main configuration, whole, at six corners
-     - 24
+     - 48
    * - dlxtp_1 at ff_n40C_1v95 on the older model set
-     - 151
+     - 205
    * - reference runs of both kit configurations and ``piqrit anchors``
-     - 7
+     - 11
    * - ``piqrit replay`` of the older-set library
-     - 16
+     - 25
    * - pending list
      - 1
 
@@ -1083,31 +1089,37 @@ cell-corners ran 3186 transients holding 2.60 M steps and 3.78 M time points.
      - 860
      - 0.85
      - 1.11
-     - 2.4
+     - 2.9
    * - keeper_latch
      - sensor_sleep
      - 404
      - 0.32
      - 0.45
-     - 1.1
+     - 1.5
+   * - storage_6t
+     - sensor_sleep
+     - 1305
+     - 1.01
+     - 1.29
+     - 3.3
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
      - 949
      - 0.97
      - 1.31
-     - 3.1
+     - 4.6
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
      - 831
      - 0.39
      - 0.80
-     - 2.6
+     - 3.5
    * - sky130_fd_sc_hd__dlxtp_1, older set
      - ff_n40C_1v95
      - 796
      - 0.41
      - 0.78
-     - 4.6
+     - 6.2
 
 In that run ``piqrit anchors`` gave dlxtp_1 6.31 % at tt_025C_1v80 and 17.87 % at ff_n40C_1v95 on the
 combined set, 5.44 % at ff_n40C_1v95 on the older set, and 10.85 % at ss_n40C_1v28, where the anchor is

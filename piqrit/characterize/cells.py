@@ -523,7 +523,8 @@ def parse_when(entry, cell):
     own = set(cell.partners(entry.pin))
     others = set(cell.inputs) - own
     if own & set(levels) or set(levels) & others != others:
-        named = f"{entry.pin} itself" if len(own) == 1 else f"{entry.pin} or its complement {cell.complements[entry.pin]}"
+        named = f"{entry.pin} itself" if len(own) == 1 else \
+            f"{entry.pin} or its complement {cell.complements[entry.pin]}"
         raise CellError(f"{what}: the condition must set every other input and not {named}")
     latch = cell.latch
     if latch is None:
