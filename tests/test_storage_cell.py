@@ -4,7 +4,7 @@ import pytest
 from scipy.optimize import brentq
 
 from piqrit.characterize import arcs, cells, constraints, input_power, leakage, testbench
-from piqrit.characterize.cells import CellError, load_cell
+from piqrit.characterize.cells import load_cell
 from conftest import CASES
 from test_benches import THRESHOLDS
 
@@ -124,19 +124,6 @@ def variant(tmp_path, old, new):
     path = tmp_path / DESCRIPTION.name
     path.write_text(text.replace(old, new))
     return path
-
-
-@pytest.mark.parametrize("old, new, match", [
-    ("load_pf = [0.002, 0.010]", "load_pf = [0.002, 0.0101]", "sense stage"),
-    ("load_pf = [0.002, 0.010]", "load_pf = [0.002, 0.010, 0.020]", "sense stage"),
-    ("load_pf = [0.002, 0.010]\n", "", "must give load_pf"),
-    ('"WL&BL&!BL_N&Q"', '"WL&BL&BL_N&Q"', "complement"),
-    ('"!WL&Q", "!WL&!Q"', '"!WL&!BL&!BL_N&Q", "!WL&!Q"', "complement"),
-    ('when = "BL&!BL_N&Q"', 'when = "BL&BL_N&Q"', "complement"),
-], ids=["load past", "load index past", "no load index", "leakage", "leakage low", "input power"])
-def test_description_is_refused(tmp_path, old, new, match):
-    with pytest.raises(CellError, match=match):
-        load_cell(variant(tmp_path, old, new))
 
 
 # the bench

@@ -1,6 +1,3 @@
-import re
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -8,6 +5,7 @@ from piqrit.characterize import constraints, measure, testbench
 from piqrit.characterize.cells import find_cell
 from piqrit.characterize.run import cell_conditions, conditions_for, kit_thresholds
 from piqrit.characterize.waveform import Pwl
+from piqrit.compare import Place, read_library
 from piqrit.corners import get_corner
 
 CORNERS = ("sensor_sleep", "sensor_burst", "sensor_coldstart", "tt_025C_1v80", "ss_n40C_1v28", "ff_n40C_1v95")
@@ -83,13 +81,9 @@ def test_complement_pin_follows_the_driven_bit_line(write_bench):
 
 
 def bit_line_delays(path):
-    text = Path(path).read_text()
-    group = re.search(r'pin \("Q"\).*?related_pin : "BL";(.*?)internal_power', text, re.S).group(1)
-    tables = {}
-    for name, values in re.findall(r'(cell_rise|cell_fall) \("delay_\w+"\) \{.*?values \((.*?)\);', group, re.S):
-        tables[name] = np.array([[float(value) for value in row.split(",")]
-                                 for row in re.findall(r'"([^"]*)"', values)])
-    return tables["cell_rise"], tables["cell_fall"]
+    entries = read_library(path).entries
+    return tuple(np.array(entries[Place("storage_6t", "Q", "BL", "timing_type combinational", name)].values)
+                 for name in ("cell_rise", "cell_fall"))
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -1,5 +1,5 @@
 from piqrit.characterize import measure
-from piqrit.characterize.cells import other_output
+from piqrit.characterize.cells import other_output, writes_storage
 from piqrit.characterize.energy import settled_energy, state_power
 from piqrit.characterize.testbench import (LEAD, SETTLED, BenchError, empty_table, grid_points, guessed_step,
                                           run_settled, stepped)
@@ -106,14 +106,10 @@ def unsettled(waves, output, edges, load):
 
 def gives_capacitance(cell, arc):
     """Whether the arc's run gives its related pin's capacitance: the arc to a latch's own output, and any arc
-    of other cells. A data pin of a cell whose outputs are its storage nodes takes it from its input power run
-    instead, with the enable low."""
-    latch = cell.latch
-    if latch is None:
+    of other cells, but never an arc of a pin that writes the storage nodes (cells.writes_storage)."""
+    if cell.latch is None:
         return True
-    if cell.storage_outputs and arc.related in cell.partners(latch.data_in):
-        return False
-    return arc.output == latch.output
+    return arc.output == cell.latch.output and not writes_storage(cell, arc.related)
 
 
 def stepped_point(bench, waves_in, output, load, stop, slew, edges, guess, checks=()):

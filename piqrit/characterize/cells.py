@@ -329,6 +329,14 @@ def implied(cell, levels):
     return levels
 
 
+def writes_storage(cell, pin):
+    """Whether the pin is a data pin of a cell whose outputs are its storage nodes, which drives the write's
+    current through an open pass gate. Its capacitance is taken with the enable low, from its first input pin
+    power entry, and not on its arcs."""
+    latch = cell.latch
+    return cell.storage_outputs and latch.gated and pin in cell.partners(latch.data_in)
+
+
 def other_output(cell, output):
     """The other storage node of a cell whose outputs are its storage nodes, or None."""
     if not cell.storage_outputs:

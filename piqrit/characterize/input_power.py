@@ -1,6 +1,6 @@
 import numpy as np
 
-from piqrit.characterize.cells import parse_when
+from piqrit.characterize.cells import parse_when, writes_storage
 from piqrit.characterize.constraints import HOLD_EXCURSION
 from piqrit.characterize.energy import settled_energy, state_power
 from piqrit.characterize.testbench import LEAD, SETTLED, BenchError, edge_step, run_settled
@@ -41,12 +41,10 @@ def still_outputs(bench, waves, start):
 
 
 def gives_capacitance(cell, entry):
-    """Whether the run of this entry gives its pin's capacitance: the first entry of a data pin of a cell
-    whose outputs are its storage nodes, because that pin's own arcs run with the pass gate open and the
-    charge that they draw holds the write's current."""
-    if not cell.storage_outputs or entry.pin not in cell.partners(cell.latch.data_in):
-        return False
-    return entry == next(item for item in cell.input_power if item.pin == entry.pin)
+    """Whether the run of this entry gives its pin's capacitance: the first entry of a pin that writes the
+    storage nodes (cells.writes_storage)."""
+    return writes_storage(cell, entry.pin) and entry == next(item for item in cell.input_power
+                                                             if item.pin == entry.pin)
 
 
 def input_power_table(bench, entry, leakage):
