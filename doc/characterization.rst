@@ -1004,18 +1004,55 @@ A job that stops names its job folder in the error. The stopping probe is replay
 terminal, leaves the ngspice prompt open for ``plot``.
 
 Each cell-corner library is written to a hidden temporary file in its corner folder and renamed over the
-earlier library once every job of that cell and corner has succeeded. A cell-corner with a stopped job
-keeps its earlier library, the run writes every other one, exits with status 1 and lists what stopped.
+earlier library once every job of that cell and corner has succeeded. The new file keeps the mode of the
+library it replaces, and a first library takes the mode that the umask gives. A cell-corner with a stopped
+job keeps its earlier library, the run writes every other one, exits with status 1 and lists what stopped.
 The ``--out`` tree is checked before anything is simulated: each corner folder is made and written to
-once, and a library path that is not a plain file stops the run. The run summary, OUT/run_summary.json,
-names the run folder, the transients and core-seconds of each written library and the errors of each
-stopped cell-corner.
+once, and a library path that is not a plain file stops the run.
 
-SIGINT and SIGTERM cancel the queued jobs, end the running jobs with their ngspice processes and make
-``piqrit characterize`` exit with 128 plus the signal number. Libraries that were complete before the
-signal stay written. Each job runs in a process group of its own and asks the kernel to end it when its
+A run holds an advisory lock (flock) on OUT/.piqrit-lock from before it checks ``--out`` until it ends.
+The lock file records the pid, start time, command and run folder of its holder, and a second run on the
+same ``--out`` stops at once with that record in its message. The kernel drops the lock when the holder
+ends, even by SIGKILL, and the file stays for the next run. While it holds the lock, a run removes the
+temporary files (.NAME-XXXXXXXX.tmp) that a killed run left in OUT and in the corner folders it writes,
+and prints their names. .gitignore covers the lock file and such leftovers.
+
+The run summary, OUT/run_summary.json, is written at the end of every run that reached its run folder,
+including one stopped early.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - key
+     - contents
+   * - run_folder
+     - the run's own folder under ``--runs``
+   * - cause
+     - null after a complete run, otherwise what stopped it early
+   * - written
+     - each written library with its transients, ngspice steps, time points, core-seconds and undecided
+       probes
+   * - stopped
+     - the errors of each cell-corner with a failed job or a library that could not be written, and the
+       tables it left unfinished
+   * - not_finished
+     - the tables left unfinished by each other cell-corner of a run stopped early
+
+SIGINT, SIGTERM and SIGHUP cancel the queued jobs, end the running jobs with their ngspice processes and
+make ``piqrit characterize`` exit with 128 plus the signal number. The message counts the running jobs
+that were ended and every job not started, of both phases (the leakage tables first, then the others).
+A SIGHUP that is ignored when the run starts, as under nohup, stays ignored. A library that cannot be
+written, on a full file system for example, and a closed output stream stop the run in the same way with
+status 1, and the message names the library and its cell-corner. Libraries that were complete before the
+stop stay written. Each job runs in a process group of its own and asks the kernel to end it when its
 parent dies (PR_SET_PDEATHSIG), as does each ngspice process, so even a killed ``piqrit`` leaves no job
 and no ngspice behind.
+
+Because the jobs are outside the terminal's foreground group, Ctrl-Z (SIGTSTP) reaches ``piqrit`` alone.
+It then sends SIGSTOP to every running job's process group and stops itself, and when ``fg`` or ``bg``
+continues it, it continues those groups. SIGTTOU, which a progress line written from the background under
+``stty tostop`` raises, is handled the same way.
 
 Corner files and cell descriptions are checked when they are read, before any job starts. Every number
 in a corner file must be finite and of a numeric type, and VDD positive. A cell description must list

@@ -7,7 +7,9 @@ came from running the ``piqrit`` command on bad input and interrupting its runs.
 cases of the review of the changed plan, rows DR19 to DR25 those of the review of its changed section Kit and
 corners, and rows DR26 to DR30 those of the review of the time step for each transient. Cases 12 to 16 came
 from running the first cells at the edges of their tables with the project's own benches, and cases 17 and 18
-from driving the written libraries at their limits in OpenSTA. Each row gives the failing case, its severity,
+from driving the written libraries at their limits in OpenSTA. Cases 19 to 28 came from a second review of
+the runner at commit 85a7927, which ran ``piqrit characterize`` concurrently, under signals and on full and
+read-only file systems. Each row gives the failing case, its severity,
 the fix taken into the plan, and the test or run that covers it. Where the part is not built yet, the row
 names its entry in signoff/pending instead, and the rule stands in that entry's reason.
 
@@ -436,3 +438,76 @@ names its entry in signoff/pending instead, and the rule stands in that entry's 
        ``piqrit limits`` applies the same rule with no slack
      - tests/test_sta_limits.py (OpenSTA at exactly max_capacitance on every committed library, and one
        part per million past the crossing flagged); tests/test_limits.py
+   * - 19
+     - two runs with the same ``--out``, started a second apart with different corner files, both exited
+       0 and printed the same library path, and only the last finisher's library and summary remained
+     - high
+     - a run holds an advisory lock on its ``--out``, and a second run stops at once naming the holder's
+       pid, start time, command and run folder; the kernel drops the lock when the holder dies
+     - tests/test_run_safety.py: ``test_second_run_on_a_held_folder_stops_at_once``; tests/test_output.py:
+       ``test_second_lock_names_the_holder``, ``test_lock_of_a_killed_run_is_free``
+   * - 20
+     - every written library and run summary was mode 0600 whatever the umask, and rewriting a 0644
+       library made it 0600
+     - medium
+     - a new file takes the mode that the umask gives and a rewritten file keeps its earlier mode
+     - tests/test_output.py: ``test_new_file_takes_the_umask``, ``test_rewritten_file_keeps_its_mode``
+   * - 21
+     - after an interrupt, a full disk while writing a library or a closed output pipe the run summary
+       said ``written {}`` and ``stopped {}``
+     - medium
+     - the summary is written at every end and gives the cause, the stopped cell-corners with their
+       unfinished tables, and the tables every other cell-corner left unfinished
+     - tests/test_run_safety.py: ``test_interrupt_ends_every_process_and_starts_no_job``,
+       ``test_full_file_system_names_the_library_and_its_cell_corner``,
+       ``test_closed_output_pipe_stops_the_run_and_the_summary_says_so``,
+       ``test_stopped_cell_corner_lists_its_unfinished_tables_after_a_signal``
+   * - 22
+     - ``--out`` on a full file system gave only "[Errno 28] No space left on device", naming no file
+     - medium
+     - the run stops with a message that names the library, its cell-corner and the cause, and says
+       where the summary is or why it could not be written
+     - tests/test_run_safety.py: ``test_full_file_system_names_the_library_and_its_cell_corner`` (a
+       tmpfs of two pages and of one page)
+   * - 23
+     - SIGKILL while a library was written left a .CELL-XXXX.tmp beside it, never removed and not
+       ignored by git
+     - low
+     - holding the lock, a run removes such leftovers from the folders it writes, and .gitignore covers
+       them
+     - tests/test_output.py: ``test_leftovers_are_removed_and_nothing_else``,
+       ``test_open_output_removes_leftovers_of_the_folders_it_writes``,
+       ``test_git_ignores_leftovers_and_the_lock``
+   * - 24
+     - SIGHUP (a closed terminal) ended the run with status 129, no message and no summary
+     - medium
+     - SIGHUP is handled as SIGTERM, except that a SIGHUP ignored at the start, as under nohup, stays
+       ignored
+     - tests/test_run_safety.py: ``test_interrupt_ends_every_process_and_starts_no_job``;
+       tests/test_pool.py
+   * - 25
+     - Ctrl-C while piqrit was still starting gave a Python traceback
+     - low
+     - the modules of a command load after the signal handlers are in place, and an interrupt there
+       gives "interrupted by SIGINT while starting" with status 130
+     - tests/test_run_safety.py: ``test_interrupt_while_starting_gives_the_message``
+   * - 26
+     - Ctrl-C at 1.6 s reported "0 queued jobs not started" although the arc job never ran
+     - low
+     - the message counts every job not started, of both phases
+     - tests/test_run_safety.py: ``test_interrupt_ends_every_process_and_starts_no_job``,
+       ``test_signal_between_the_phases_counts_every_later_job``
+   * - 27
+     - Ctrl-Z in a terminal stopped piqrit while its ngspice jobs kept running
+     - medium
+     - SIGTSTP stops every running job's process group before piqrit stops itself, and continuing piqrit
+       continues them
+     - tests/test_run_safety.py: ``test_stop_reaches_the_jobs_and_continue_resumes_them``;
+       tests/test_pool.py
+   * - 28
+     - pyproject.toml named its dependencies without versions, so a fresh machine could install other
+       versions than those that wrote the committed libraries and reports
+     - medium
+     - constraints.txt pins every package of the virtual environment, both README commands install
+       through it, and the README says how it is refreshed
+     - tests/test_pinned.py

@@ -8,7 +8,9 @@ import traceback
 from dataclasses import dataclass
 from multiprocessing.connection import Pipe, wait
 
-HANDLED = (signal.SIGINT, signal.SIGTERM)
+HANDLED = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+STOPS = (signal.SIGTSTP, signal.SIGTTOU)
+_TRAPPED = HANDLED + STOPS
 PR_SET_PDEATHSIG = 1
 
 _prctl = ctypes.CDLL(None, use_errno=True).prctl
@@ -29,11 +31,48 @@ class Interrupted(JobError):
         self.not_started = not_started
 
     def __str__(self):
-        return (f"interrupted by {signal_name(self.signal_number)}: {_count(self.ended, 'running job')} ended, "
-                f"{_count(self.not_started, 'queued job')} not started")
+        return (f"interrupted by {signal_name(self.signal_number)}: {count_of(self.ended, 'running job')} ended, "
+                f"{count_of(self.not_started, 'queued job')} not started")
 
 
-def _count(number, noun):
+class SignalReceived(BaseException):
+    """Raised in the main thread by the handler that stop_on_signals installs."""
+
+    def __init__(self, number):
+        super().__init__(number)
+        self.number = number
+
+    def __str__(self):
+        return f"interrupted by {signal_name(self.number)}"
+
+
+def _raise_received(number, frame):
+    raise SignalReceived(number)
+
+
+def stop_on_signals():
+    """Have SIGINT, SIGTERM and SIGHUP raise SignalReceived; returns the handlers replaced, for restore_signals.
+
+    A SIGHUP that is ignored, as under nohup, stays ignored. run_jobs traps the same signals while it runs
+    and puts this handler back when it returns.
+    """
+    previous = {}
+    for number in HANDLED:
+        handler = signal.getsignal(number)
+        if number == signal.SIGHUP and handler == signal.SIG_IGN:
+            continue
+        previous[number] = handler
+        signal.signal(number, _raise_received)
+    return previous
+
+
+def restore_signals(previous):
+    # a handler installed from C reads back as None and cannot be put back from Python
+    for number, handler in previous.items():
+        signal.signal(number, signal.SIG_DFL if handler is None else handler)
+
+
+def count_of(number, noun):
     return f"{number} {noun}{'' if number == 1 else 's'}"
 
 
@@ -90,18 +129,44 @@ class _Running:
 
 
 class _Trap:
-    """SIGINT and SIGTERM recorded, with a wakeup pipe for the wait, while run_jobs runs."""
+    """The HANDLED signals recorded, with a wakeup pipe for the wait, and the STOPS passed on to the running
+    jobs, while run_jobs runs."""
 
-    def __init__(self):
+    def __init__(self, running):
         self.received = []
-        self.previous = {number: signal.getsignal(number) for number in HANDLED}
+        self.running = running
+        self.previous = {number: signal.getsignal(number) for number in _TRAPPED}
+
+        # nohup leaves SIGHUP ignored, and such a run must outlive its terminal
+        if self.previous[signal.SIGHUP] == signal.SIG_IGN:
+            del self.previous[signal.SIGHUP]
+
         self.reader, self.writer = os.pipe2(os.O_NONBLOCK | os.O_CLOEXEC)
         self.wakeup = signal.set_wakeup_fd(self.writer, warn_on_full_buffer=False)
-        for number in HANDLED:
-            signal.signal(number, self.record)
+        for number in self.previous:
+            signal.signal(number, self.pause if number in STOPS else self.record)
 
     def record(self, number, frame):
         self.received.append(number)
+
+    def pause(self, number, frame):
+        # a job's child may ignore SIGTSTP, so the groups get SIGSTOP; SIGTTOU comes from a progress line
+        # written to the terminal from the background under stty tostop, and the write is retried on resume
+        stopped = []
+        for record in self.running.values():
+            try:
+                os.killpg(record.pid, signal.SIGSTOP)
+                stopped.append(record.pid)
+            except ProcessLookupError:
+                pass
+
+        # fg and bg continue this process alone, which then continues the jobs
+        os.kill(os.getpid(), signal.SIGSTOP)
+        for pid in stopped:
+            try:
+                os.killpg(pid, signal.SIGCONT)
+            except ProcessLookupError:
+                pass
 
     def drain(self):
         try:
@@ -111,22 +176,25 @@ class _Trap:
             pass
 
     def restore(self):
-        # a handler installed from C reads back as None and cannot be put back from Python
-        for number, handler in self.previous.items():
-            signal.signal(number, signal.SIG_DFL if handler is None else handler)
-        signal.set_wakeup_fd(self.wakeup)
-        os.close(self.reader)
-        os.close(self.writer)
+        # a signal held back until all is put back reaches the handler restored, which may raise
+        mask = signal.pthread_sigmask(signal.SIG_BLOCK, _TRAPPED)
+        try:
+            restore_signals(self.previous)
+            signal.set_wakeup_fd(self.wakeup)
+            os.close(self.reader)
+            os.close(self.writer)
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, mask)
 
 
-def _job_process(function, job, connection, other_end, mask):
+def _job_process(function, job, connection, other_end, mask, trapped):
     code = 1
     try:
         die_with_parent()
         other_end.close()
         os.setpgid(0, 0)
         signal.set_wakeup_fd(-1)
-        for number in HANDLED:
+        for number in trapped:
             signal.signal(number, signal.SIG_DFL)
         signal.pthread_sigmask(signal.SIG_SETMASK, mask)
 
@@ -164,13 +232,13 @@ def _start(function, index, job, running, trap):
     for stream in (sys.stdout, sys.stderr):
         stream.flush()
 
-    # signals wait until the job process has reset its handlers, and a signal that arrives
-    # meanwhile is seen before the job is let go
-    mask = signal.pthread_sigmask(signal.SIG_BLOCK, HANDLED)
+    # signals wait until the job process has reset its handlers and leads its group, so a SIGTSTP
+    # stops it too, and a signal that arrives meanwhile is seen before the job is let go
+    mask = signal.pthread_sigmask(signal.SIG_BLOCK, _TRAPPED)
     try:
         pid = os.fork()
         if pid == 0:
-            _job_process(function, job, child_end, parent_end, mask)
+            _job_process(function, job, child_end, parent_end, mask, list(trap.previous))
         record = running[index] = _Running(index, pid, parent_end)
         child_end.close()
         try:
@@ -245,8 +313,14 @@ def run_jobs(function, jobs, workers, label=str, stream=sys.stderr, finished=Non
 
     Returns [(result, error_text)] in job order, error_text None for a job that succeeded. Failures do
     not raise. finished(index, result, error_text), if given, is called in this process as each job ends,
-    in the order they end. SIGINT or SIGTERM stops the queue, kills every running job's process group
-    and raises Interrupted, and so does an exception from finished, which then propagates.
+    in the order they end. SIGINT, SIGTERM or SIGHUP stops the queue, kills every running job's process
+    group and raises Interrupted, and so does an exception from finished, which then propagates. A SIGHUP
+    that was ignored when run_jobs was called, as under nohup, stays ignored.
+
+    SIGTSTP (Ctrl-Z), or SIGTTOU for a progress line written from the background under stty tostop, sends
+    SIGSTOP to every running job's process group and then to this process. When this process is continued,
+    it continues the groups it stopped and the run goes on. The previous
+    handlers are restored when run_jobs returns or raises.
 
     Each job process leads its own process group, so a terminal's Ctrl-C reaches only this process, and
     it dies with this process, even on SIGKILL. Whatever is left in a job's group when the job ends is
@@ -265,7 +339,7 @@ def run_jobs(function, jobs, workers, label=str, stream=sys.stderr, finished=Non
     running = {}
     done = 0
     started = time.monotonic()
-    trap = _Trap()
+    trap = _Trap(running)
     try:
         try:
             while not trap.received:

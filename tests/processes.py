@@ -25,6 +25,19 @@ def tagged_processes(tag, variable=TAG_VARIABLE):
     return sorted(found)
 
 
+def process_states(tag, variable=TAG_VARIABLE):
+    """Name and state letter of every tagged process, from /proc/PID/stat."""
+    found = {}
+    for pid in tagged_processes(tag, variable):
+        try:
+            text = Path(f"/proc/{pid}/stat").read_text()
+        except OSError:
+            continue
+        name, _, rest = text.partition("(")[2].rpartition(")")
+        found[pid] = (name, rest.split()[0])
+    return found
+
+
 def kill_tagged(tag, variable=TAG_VARIABLE):
     """SIGKILL to every live process that carries the tag, for the cleanup after a failed check."""
     for pid in tagged_processes(tag, variable):

@@ -12,7 +12,7 @@ import pytest
 
 from piqrit import pool
 from conftest import ROOT
-from processes import TAG_VARIABLE, kill_tagged, tagged_processes, wait_for
+from processes import TAG_VARIABLE, kill_tagged, process_states, tagged_processes, wait_for
 
 SLEEPERS = """
 import subprocess
@@ -88,28 +88,94 @@ def marker_names(markers):
     return sorted(path.name for path in markers.iterdir())
 
 
+def send(process, signal_number, target):
+    # the group is the script's session only, and each job leads a group of its own
+    if target == "group":
+        os.killpg(process.pid, signal_number)
+    else:
+        os.kill(process.pid, signal_number)
+
+
+def stop_and_continue(process, tag, target, number=signal.SIGTSTP):
+    send(process, number, target)
+    assert wait_for(lambda: [state for _, state in process_states(tag).values()] == ["T"] * 3), \
+        process_states(tag)
+
+    # fg and bg continue the main process only
+    os.kill(process.pid, signal.SIGCONT)
+    assert wait_for(lambda: all(state != "T" for _, state in process_states(tag).values())), \
+        process_states(tag)
+    assert len(process_states(tag)) == 3
+
+
+def assert_interrupted(tmp_path, process, tag, signal_number, counts):
+    assert wait_for(lambda: process.poll() is not None)
+    assert process.returncode == 128 + signal_number
+    assert wait_for(lambda: not tagged_processes(tag)), tagged_processes(tag)
+    output = (tmp_path / "output.txt").read_text()
+    assert f"interrupted by {signal.Signals(signal_number).name}: {counts}" in output
+    return output
+
+
 @pytest.mark.parametrize("signal_number, target", [(signal.SIGINT, "process"), (signal.SIGTERM, "process"),
-                                                   (signal.SIGINT, "group")])
+                                                   (signal.SIGHUP, "process"), (signal.SIGINT, "group")])
 def test_signal_ends_the_running_job_and_starts_no_queued_job(tmp_path, signal_number, target):
     with script_run(tmp_path, SLEEPERS) as (process, markers, tag):
         # main process, job process and sleep
         assert wait_for(lambda: len(tagged_processes(tag)) == 3), tagged_processes(tag)
         assert marker_names(markers) == ["started_1"]
 
-        # the group is the script's session only, and the job leads a group of its own
-        if target == "group":
-            os.killpg(process.pid, signal_number)
-        else:
-            os.kill(process.pid, signal_number)
-
-        assert wait_for(lambda: process.poll() is not None)
-        assert process.returncode == 128 + signal_number
-        assert wait_for(lambda: not tagged_processes(tag)), tagged_processes(tag)
+        send(process, signal_number, target)
+        output = assert_interrupted(tmp_path, process, tag, signal_number,
+                                    "1 running job ended, 2 queued jobs not started")
         assert marker_names(markers) == ["started_1"]
-        output = (tmp_path / "output.txt").read_text()
-        name = signal.Signals(signal_number).name
-        assert f"interrupted by {name}: 1 running job ended, 2 queued jobs not started" in output
         assert "FAILED" not in output
+
+
+def test_ignored_hangup_stays_ignored(tmp_path):
+    text = "import signal\nsignal.signal(signal.SIGHUP, signal.SIG_IGN)\n" + SLEEPERS
+    with script_run(tmp_path, text) as (process, markers, tag):
+        assert wait_for(lambda: len(tagged_processes(tag)) == 3), tagged_processes(tag)
+
+        # a SIGHUP that counted would come first, being the lower number, or end the process with 129
+        os.kill(process.pid, signal.SIGHUP)
+        os.kill(process.pid, signal.SIGTERM)
+        assert_interrupted(tmp_path, process, tag, signal.SIGTERM,
+                           "1 running job ended, 2 queued jobs not started")
+
+
+@pytest.mark.parametrize("target, number", [("process", signal.SIGTSTP), ("group", signal.SIGTSTP),
+                                            ("process", signal.SIGTTOU)])
+def test_stop_reaches_every_job_and_continue_resumes_them(tmp_path, target, number):
+    with script_run(tmp_path, SLEEPERS) as (process, markers, tag):
+        assert wait_for(lambda: len(tagged_processes(tag)) == 3), tagged_processes(tag)
+        stop_and_continue(process, tag, target, number)
+
+        os.kill(process.pid, signal.SIGTERM)
+        output = assert_interrupted(tmp_path, process, tag, signal.SIGTERM,
+                                    "1 running job ended, 2 queued jobs not started")
+        assert marker_names(markers) == ["started_1"]
+        assert "FAILED" not in output
+
+
+def test_job_started_after_a_continue_runs(tmp_path):
+    with script_run(tmp_path, SLEEPERS) as (process, markers, tag):
+        assert wait_for(lambda: len(tagged_processes(tag)) == 3), tagged_processes(tag)
+        stop_and_continue(process, tag, "process")
+
+        # the first job fails once its sleep is killed, and the second starts
+        sleeps = [pid for pid, (name, _) in process_states(tag).items() if name == "sleep"]
+        assert len(sleeps) == 1, process_states(tag)
+        os.kill(sleeps[0], signal.SIGKILL)
+        assert wait_for(lambda: marker_names(markers) == ["started_1", "started_2"]), marker_names(markers)
+        assert wait_for(lambda: len(process_states(tag)) == 3 and sleeps[0] not in process_states(tag)), \
+            process_states(tag)
+        assert all(state != "T" for _, state in process_states(tag).values()), process_states(tag)
+
+        os.kill(process.pid, signal.SIGTERM)
+        output = assert_interrupted(tmp_path, process, tag, signal.SIGTERM,
+                                    "1 running job ended, 1 queued job not started")
+        assert output.count("FAILED") == 1
 
 
 def test_killed_main_process_leaves_no_process_and_starts_no_queued_job(tmp_path):
@@ -178,6 +244,60 @@ def test_results_come_back_in_job_order_when_jobs_end_in_the_other_order(tmp_pat
     assert re.fullmatch(r"\[1/2 +\d+ s\] job 1: done", lines[0])
     assert re.fullmatch(r"\[2/2 +\d+ s\] job 0: done", lines[1])
     assert [signal.getsignal(number) for number in pool.HANDLED] == handlers
+
+
+@pytest.mark.parametrize("handler", [signal.SIG_DFL, signal.SIG_IGN, lambda number, frame: None])
+@pytest.mark.parametrize("fail", [False, True])
+def test_stop_and_hangup_handlers_are_left_as_found(handler, fail):
+    numbers = (signal.SIGTSTP, signal.SIGHUP)
+
+    def job(value):
+        return [signal.getsignal(number) for number in numbers]
+
+    def finished(index, result, error_text):
+        if fail:
+            raise RuntimeError("no space left")
+
+    def run():
+        return pool.run_jobs(job, [1], 1, stream=io.StringIO(), finished=finished)
+
+    previous = [signal.signal(number, handler) for number in numbers]
+    try:
+        if fail:
+            with pytest.raises(RuntimeError, match="no space left"):
+                run()
+        else:
+            # the job stops on SIGTSTP, and it ignores SIGHUP only as nohup would have it
+            hangup = signal.SIG_IGN if handler == signal.SIG_IGN else signal.SIG_DFL
+            assert run() == [([signal.SIG_DFL, hangup], None)]
+        assert [signal.getsignal(number) for number in numbers] == [handler, handler]
+    finally:
+        for number, earlier in zip(numbers, previous):
+            signal.signal(number, signal.SIG_DFL if earlier is None else earlier)
+
+
+@pytest.mark.parametrize("number", pool.HANDLED)
+def test_stop_on_signals_raises_and_restore_puts_back(number):
+    earlier = signal.getsignal(number)
+    previous = pool.stop_on_signals()
+    try:
+        with pytest.raises(pool.SignalReceived) as received:
+            signal.raise_signal(number)
+        assert received.value.number == number
+        assert str(received.value) == f"interrupted by {signal.Signals(number).name}"
+    finally:
+        pool.restore_signals(previous)
+    assert signal.getsignal(number) == earlier
+
+
+def test_stop_on_signals_leaves_an_ignored_hangup_ignored():
+    earlier = signal.signal(signal.SIGHUP, signal.SIG_IGN)
+    try:
+        previous = pool.stop_on_signals()
+        assert signal.getsignal(signal.SIGHUP) == signal.SIG_IGN and signal.SIGHUP not in previous
+        pool.restore_signals(previous)
+    finally:
+        signal.signal(signal.SIGHUP, earlier)
 
 
 def test_failing_job_gives_its_error_and_the_others_succeed():
@@ -285,6 +405,7 @@ def test_process_left_behind_by_a_job_is_killed_when_the_job_ends():
 @pytest.mark.parametrize("number, ended, not_started, text", [
     (signal.SIGINT, 2, 5, "interrupted by SIGINT: 2 running jobs ended, 5 queued jobs not started"),
     (signal.SIGTERM, 1, 0, "interrupted by SIGTERM: 1 running job ended, 0 queued jobs not started"),
+    (signal.SIGHUP, 1, 2, "interrupted by SIGHUP: 1 running job ended, 2 queued jobs not started"),
 ])
 def test_interrupted_names_the_signal(number, ended, not_started, text):
     error = pool.Interrupted(number, ended, not_started)

@@ -1,7 +1,7 @@
+import contextlib
 import json
 import os
 import signal
-import stat
 import subprocess
 import sys
 import uuid
@@ -10,10 +10,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 from piqrit import cli, spice
-from piqrit.characterize import run as run_module
+from piqrit.characterize import output
 from piqrit.pending import pending_main
 from conftest import CASES, ROOT
-from processes import tagged_processes, wait_for
+from processes import process_states, tagged_processes, wait_for
 
 CLOCK_BUFFER = ["--cell", "clock_buffer", "--corner", "sensor_sleep"]
 
@@ -71,29 +71,174 @@ def test_concurrent_runs_equal_a_lone_run(tmp_path):
 
 # interrupts
 
-@pytest.mark.parametrize("signal_number", [signal.SIGINT, signal.SIGTERM, signal.SIGKILL])
-def test_interrupt_ends_every_process_and_starts_no_job(tmp_path, signal_number):
+def states(tag):
+    return {state for _, state in process_states(tag).values()}
+
+
+@contextlib.contextmanager
+def clock_buffer_run(tmp_path):
+    """clock_buffer at sensor_sleep on one worker, tagged, from the moment its first ngspice runs."""
     tag = uuid.uuid4().hex
-    runs, out = tmp_path / "runs", tmp_path / "out"
-    process = start(*CLOCK_BUFFER, "--jobs", 1, "--out", out, "--runs", runs,
+    runs = tmp_path / "runs"
+    process = start(*CLOCK_BUFFER, "--jobs", 1, "--out", tmp_path / "out", "--runs", runs,
                     env=dict(os.environ, PIQRIT_TEST_TAG=tag))
     try:
         assert wait_for(lambda: job_folders(runs) and ngspice_running(tag), tries=600, pause=0.05)
-        os.kill(process.pid, signal_number)
-        _, error = process.communicate(timeout=60)
+        yield process, tag
     finally:
         if process.poll() is None:
             process.kill()
             process.communicate()
 
+
+@pytest.mark.parametrize("signal_number", [signal.SIGINT, signal.SIGTERM, signal.SIGHUP, signal.SIGKILL])
+def test_interrupt_ends_every_process_and_starts_no_job(tmp_path, signal_number):
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    with clock_buffer_run(tmp_path) as (process, tag):
+        os.kill(process.pid, signal_number)
+        _, error = process.communicate(timeout=60)
+
+    assert wait_for(lambda: not tagged_processes(tag), tries=200, pause=0.05), tagged_processes(tag)
+    assert [folder.name for folder in job_folders(runs)] == ["leakage"]
+    assert not (out / "sensor_sleep/clock_buffer.lib").exists()
     if signal_number == signal.SIGKILL:
         assert process.returncode == -signal.SIGKILL
-    else:
-        assert process.returncode == 128 + signal_number
-        assert f"interrupted by {signal.Signals(signal_number).name}" in error
-    assert wait_for(lambda: not tagged_processes(tag), tries=200, pause=0.05), tagged_processes(tag)
-    assert len(job_folders(runs)) == 1
-    assert not (out / "sensor_sleep/clock_buffer.lib").exists()
+        return
+
+    # the leakage table was running and the arc table, of the later phase, never started
+    name = signal.Signals(signal_number).name
+    assert process.returncode == 128 + signal_number
+    assert (f"piqrit characterize: interrupted by {name}: 1 running job ended, 1 job not started; "
+            f"libraries finished before it were written whole, see {out / 'run_summary.json'}") in error
+    summary = json.loads((out / "run_summary.json").read_text())
+    assert summary["cause"] == f"interrupted by {name}"
+    assert summary["written"] == {} and summary["stopped"] == {}
+    assert summary["not_finished"] == {"clock_buffer/sensor_sleep": ["leakage", "arc:A:X"]}
+
+
+def test_stop_reaches_the_jobs_and_continue_resumes_them(tmp_path):
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    with clock_buffer_run(tmp_path) as (process, tag):
+        # a terminal's Ctrl-Z reaches the foreground group, which holds piqrit alone
+        os.kill(process.pid, signal.SIGTSTP)
+        assert wait_for(lambda: states(tag) == {"T"}, tries=200, pause=0.05), process_states(tag)
+        assert len(process_states(tag)) >= 3
+        folders = job_folders(runs)
+        assert not wait_for(lambda: states(tag) != {"T"} or job_folders(runs) != folders, tries=20, pause=0.05)
+
+        os.kill(process.pid, signal.SIGCONT)
+        assert wait_for(lambda: "T" not in states(tag), tries=200, pause=0.05), process_states(tag)
+        _, error = process.communicate(timeout=600)
+    assert process.returncode == 0, error
+    summary = json.loads((out / "run_summary.json").read_text())
+    assert list(summary["written"]) == ["clock_buffer/sensor_sleep"] and summary["cause"] is None
+
+
+@pytest.mark.parametrize("module", ["piqrit.pool", "piqrit.characterize.command"])
+def test_interrupt_while_starting_gives_the_message(tmp_path, module):
+    script = f"""
+import importlib.abc
+import os
+import signal
+import sys
+
+
+class Interrupt(importlib.abc.MetaPathFinder):
+    def find_spec(self, name, path, target=None):
+        if name == {module!r}:
+            os.kill(os.getpid(), signal.SIGINT)
+        return None
+
+
+sys.meta_path.insert(0, Interrupt())
+from piqrit import cli
+sys.exit(cli.main(sys.argv[1:]))
+"""
+    result = subprocess.run([sys.executable, "-c", script, "characterize", *CLOCK_BUFFER, "--out", tmp_path / "out",
+                             "--runs", tmp_path / "runs"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 128 + signal.SIGINT
+    assert result.stderr == "piqrit characterize: interrupted by SIGINT while starting\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+# one run an output folder
+
+def test_second_run_on_a_held_folder_stops_at_once(tmp_path):
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    first = start("--cells", "tests/cases", "--cell", "energy_cell", "--corner", "sensor_sleep", "--out", out,
+                  "--runs", runs)
+    try:
+        lock = out / output.LOCK
+        assert wait_for(lambda: lock.exists() and f'"pid": {first.pid},' in lock.read_text()
+                        and '"run_folder": null' not in lock.read_text(), tries=600, pause=0.05)
+        second = run("--spec", CASES / "corner_sleep.toml", "--cells", "tests/cases", "--cell", "energy_cell",
+                     "--corner", "sensor_sleep", "--out", out, "--runs", runs, timeout=120)
+        _, error = first.communicate(timeout=300)
+    finally:
+        if first.poll() is None:
+            first.kill()
+            first.communicate()
+
+    assert second.returncode == 1
+    assert f"--out {out} is held by another run, pid {first.pid} started " in second.stderr
+    assert "wait for it to end or choose another --out" in second.stderr and "Traceback" not in second.stderr
+    assert first.returncode == 0, error
+    assert len(list(runs.iterdir())) == 1
+    summary = json.loads((out / "run_summary.json").read_text())
+    assert list(summary["written"]) == ["energy_cell/sensor_sleep"]
+    assert "--spec corners/sky130.toml" in (out / "sensor_sleep/energy_cell.lib").read_text().splitlines()[0]
+
+
+# output that fails during the run
+
+FULL_DISK = """
+mount -t tmpfs -o size="$1" tmpfs "$2" || exit 90
+"$3" -m piqrit.cli characterize --cells tests/cases --cell energy_cell --corner sensor_sleep --out "$2" \
+    --runs "$4" 2>"$5"
+echo "exit $?"
+ls -A "$2/sensor_sleep"
+echo "--"
+cat "$2/run_summary.json" 2>/dev/null || echo "no summary"
+"""
+
+
+@pytest.mark.parametrize("size", ["8k", "4k"])
+def test_full_file_system_names_the_library_and_its_cell_corner(tmp_path, size):
+    out, errors = tmp_path / "out", tmp_path / "stderr.txt"
+    out.mkdir()
+    result = subprocess.run(["unshare", "--map-root-user", "--mount", "sh", "-c", FULL_DISK, "sh", size, out,
+                             sys.executable, tmp_path / "runs", errors], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stderr
+
+    # the exit status, then the corner folder, which holds no leftover
+    head, _, summary_text = result.stdout.partition("--\n")
+    assert head == "exit 1\n"
+    library = out / "sensor_sleep/energy_cell.lib"
+    cause = f"cannot write the library of energy_cell/sensor_sleep, {library}: No space left on device"
+    stderr = errors.read_text()
+    assert f"piqrit characterize: {cause}: 0 jobs not finished" in stderr and "Traceback" not in stderr
+    if size == "4k":
+        assert f"cannot write the run summary {out / 'run_summary.json'}: No space left on device" in stderr
+        assert summary_text == "no summary\n"
+        return
+    summary = json.loads(summary_text)
+    assert summary["cause"] == cause and summary["written"] == {} and summary["not_finished"] == {}
+    assert summary["stopped"] == {"energy_cell/sensor_sleep": [f"cannot write {library}: No space left on device"]}
+
+
+def test_closed_output_pipe_stops_the_run_and_the_summary_says_so(tmp_path):
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    process = start("--cells", "tests/cases", "--cell", "energy_cell", "--corner", "sensor_sleep", "--out", out,
+                    "--runs", runs)
+    process.stdout.close()
+    process.stderr.close()
+    assert process.wait(timeout=300) == 1
+    summary = json.loads((out / "run_summary.json").read_text())
+    assert summary["cause"] == "its output stream was closed"
+    assert summary["written"] == {} and summary["stopped"] == {}
+    assert summary["not_finished"] == {"energy_cell/sensor_sleep": ["leakage", "arc:A:X"]}
+    assert not (out / "sensor_sleep/energy_cell.lib").exists()
 
 
 # libraries written whole
@@ -237,13 +382,65 @@ def test_stopped_leakage_runs_no_other_table_of_its_cell_corner(tmp_path, monkey
     assert not (tmp_path / "out" / "sensor_sleep" / "energy_cell.lib").exists()
 
 
-@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o077, 0o600), (0o002, 0o664)])
-def test_written_file_takes_the_umask(tmp_path, mask, mode):
-    earlier = os.umask(mask)
-    try:
-        path = tmp_path / "cell.lib"
-        run_module.write_whole("library\n", path)
-    finally:
-        os.umask(earlier)
-    assert path.read_text() == "library\n" and stat.S_IMODE(path.stat().st_mode) == mode
-    assert [item.name for item in tmp_path.iterdir()] == ["cell.lib"]
+def test_signal_between_the_phases_counts_every_later_job(tmp_path, monkeypatch):
+    import io
+
+    from piqrit import pool
+    from piqrit.characterize import run as characterize_run
+    from piqrit.characterize.cells import load_cell
+    from piqrit.corners import get_corner
+
+    calls = []
+
+    def job(item):
+        return {"leakage": {"leakage": []}, "transients": 0, "steps": 0, "time_points": 0, "seconds": 0.0}
+
+    def phases(*arguments, **options):
+        calls.append(len(arguments[1]))
+        if len(calls) == 2:
+            raise pool.SignalReceived(signal.SIGHUP)
+        return real_run_jobs(*arguments, **options)
+
+    real_run_jobs = characterize_run.run_jobs
+    monkeypatch.setattr(characterize_run, "run_job", job)
+    monkeypatch.setattr(characterize_run, "run_jobs", phases)
+    cell = load_cell(CASES / "energy_cell.toml")
+    corners = [get_corner("sensor_sleep"), get_corner("sensor_burst")]
+    with pytest.raises(characterize_run.RunStopped) as stopped:
+        characterize_run.characterize([cell], corners, 1, tmp_path / "out", "corners/sky130.toml",
+                                      runs_root=tmp_path / "runs", stream=io.StringIO())
+    assert calls == [2, 2]
+    assert (stopped.value.signal_number, stopped.value.ended, stopped.value.not_run) == (signal.SIGHUP, 0, 2)
+    assert stopped.value.exit_code == 129
+    summary = json.loads((tmp_path / "out" / "run_summary.json").read_text())
+    assert summary["cause"] == "interrupted by SIGHUP"
+    assert summary["not_finished"] == {"energy_cell/sensor_sleep": ["arc:A:X"], "energy_cell/sensor_burst": ["arc:A:X"]}
+
+
+def test_stopped_cell_corner_lists_its_unfinished_tables_after_a_signal(tmp_path, monkeypatch):
+    import io
+    import time
+
+    from piqrit.characterize import run as characterize_run
+    from piqrit.characterize.cells import load_cell
+    from piqrit.corners import get_corner
+
+    def job(item):
+        if item.table == "leakage":
+            return {"leakage": {"leakage": []}, "transients": 0, "steps": 0, "time_points": 0, "seconds": 0.0}
+        if item.table.startswith("arc:"):
+            raise RuntimeError("arc held on purpose")
+        os.kill(os.getppid(), signal.SIGTERM)
+        time.sleep(600)
+
+    monkeypatch.setattr(characterize_run, "run_job", job)
+    cell = load_cell(CASES / "input_power_cell.toml")
+    with pytest.raises(characterize_run.RunStopped) as stopped:
+        characterize_run.characterize([cell], [get_corner("sensor_sleep")], 1, tmp_path / "out",
+                                      "corners/sky130.toml", runs_root=tmp_path / "runs", stream=io.StringIO())
+    assert (stopped.value.signal_number, stopped.value.ended, stopped.value.not_run) == (signal.SIGTERM, 1, 1)
+    summary = json.loads((tmp_path / "out" / "run_summary.json").read_text())
+    assert summary["not_finished"] == {}
+    assert summary["stopped"] == {"input_power_cell/sensor_sleep": [
+        "arc:B:X: arc held on purpose", "power:A:B: not finished, interrupted by SIGTERM",
+        "power:A:!B: not finished, interrupted by SIGTERM"]}

@@ -1,20 +1,20 @@
 import json
-import os
+import signal
 import sys
 import tempfile
 import time
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from datetime import datetime
 from pathlib import Path
 
 from piqrit import kit
 from piqrit.characterize import arcs, constraints, input_power, leakage, preset_clear, testbench
 from piqrit.characterize.cells import Cell, check_netlist
+from piqrit.characterize.output import SUMMARY, OutputError, open_output, write_whole
 from piqrit.liberty import LibertyError, library_path, write_library
-from piqrit.pool import run_jobs
+from piqrit.pool import Interrupted, SignalReceived, count_of, run_jobs, signal_name
 
 RUNS_ROOT = Path("build/runs")
-SUMMARY = "run_summary.json"
 
 
 class CharacterizeError(RuntimeError):
@@ -167,48 +167,33 @@ def merge(results):
     return merged
 
 
-def prepare_output(cells, corners, out_root):
-    """Make every corner folder and prove it writable, so that a bad --out stops the run before it simulates."""
-    out_root = Path(out_root)
-    for corner in corners:
-        folder = out_root / corner.name
-        try:
-            folder.mkdir(parents=True, exist_ok=True)
-        except (FileExistsError, NotADirectoryError):
-            raise CharacterizeError(f"--out {out_root}: {folder} or a folder above it is a file, "
-                                    "not a folder") from None
-        except OSError as error:
-            raise CharacterizeError(f"--out {out_root}: cannot make {folder}: {error.strerror}") from None
-        for cell in cells:
-            path = library_path(cell.name, corner.name, out_root)
-            if path.exists() and not path.is_file():
-                raise CharacterizeError(f"--out {out_root}: {path} exists and is not a file")
-        try:
-            with tempfile.NamedTemporaryFile(dir=folder, prefix=".piqrit-", suffix=".tmp"):
-                pass
-        except OSError as error:
-            raise CharacterizeError(f"--out {out_root}: cannot write in {folder}: {error.strerror}") from None
+class RunStopped(CharacterizeError):
+    """A run ended early by a signal, a library that could not be written or a closed output stream."""
+
+    def __init__(self, cause, signal_number, ended, not_run, summary, summary_error=None):
+        super().__init__(cause, signal_number, ended, not_run, summary, summary_error)
+        self.cause = cause
+        self.signal_number = signal_number
+        self.ended = ended
+        self.not_run = not_run
+        self.summary = summary
+        self.summary_error = summary_error
+
+    @property
+    def exit_code(self):
+        return 1 if self.signal_number is None else 128 + self.signal_number
+
+    def __str__(self):
+        if self.signal_number is None:
+            counts = f"{count_of(self.ended + self.not_run, 'job')} not finished"
+        else:
+            counts = (f"{count_of(self.ended, 'running job')} ended, "
+                      f"{count_of(self.not_run, 'job')} not started")
+        where = (f"see {self.summary}" if self.summary is not None else self.summary_error)
+        return f"{self.cause}: {counts}; libraries finished before it were written whole, {where}"
 
 
-def current_umask():
-    mask = os.umask(0)
-    os.umask(mask)
-    return mask
-
-
-def write_whole(text, path):
-    """Write beside the target and rename, so a reader never sees half a library."""
-    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.stem}-", suffix=".tmp",
-                                         delete=False)
-    try:
-        with handle:
-            handle.write(text)
-        # a temporary file is made 0600, so it takes the mode that the umask gives a new file before the rename
-        os.chmod(handle.name, 0o666 & ~current_umask())
-        os.replace(handle.name, path)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
+STOP_CAUSES = (Interrupted, SignalReceived, KeyboardInterrupt, OutputError, BrokenPipeError)
 
 
 @dataclass
@@ -216,13 +201,29 @@ class Outcome:
     written: dict
     stopped: dict
     run_folder: Path
+    not_finished: dict = field(default_factory=dict)
+    cause: str | None = None
+
+
+def stop_cause(error):
+    if isinstance(error, Interrupted):
+        return f"interrupted by {signal_name(error.signal_number)}"
+    if isinstance(error, SignalReceived):
+        return f"interrupted by {signal_name(error.number)}"
+    if isinstance(error, KeyboardInterrupt):
+        return "interrupted by SIGINT"
+    if isinstance(error, BrokenPipeError):
+        return "its output stream was closed"
+    return str(error) or type(error).__name__
 
 
 def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, stream=sys.stderr,
                  model_set="combined", step_rule="edge"):
     """Characterize every cell at every corner, writing each cell-corner library once all its jobs succeed.
 
-    A cell-corner with a failed job is not written, so its earlier library stays as it was.
+    A cell-corner with a failed job is not written, so its earlier library stays as it was. A signal, a
+    library that cannot be written or a closed output stream stops the run with RunStopped, and the summary
+    names the cause and every cell-corner left unwritten.
     """
     headers = kit.shipped_headers()
     thresholds = kit_thresholds(headers)
@@ -231,33 +232,50 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
         raise CharacterizeError("no shipped tt_025C_1v80 header, whose units the libraries take")
     for cell in cells:
         check_netlist(cell)
-    prepare_output(cells, corners, out_root)
-    run_folder = new_run_folder(runs_root)
+    run_command = " ".join(["piqrit characterize"] + [f"--cell {cell.name}" for cell in cells]
+                           + [f"--corner {corner.name}" for corner in corners] + [f"--spec {spec}"])
+    lock, removed = open_output(cells, corners, out_root, run_command)
+    with lock:
+        for path in removed:
+            print(f"removed {path}, left by a run that ended early", file=stream, flush=True)
+        run_folder = new_run_folder(runs_root)
+        lock.note_run_folder(run_folder)
+        return run_cell_corners(cells, corners, workers, out_root, spec, run_folder, header,
+                                conditions=[conditions_for(corner, thresholds, model_set, step_rule)
+                                            for corner in corners],
+                                stream=stream, model_set=model_set, step_rule=step_rule)
+
+
+def run_cell_corners(cells, corners, workers, out_root, spec, run_folder, header, conditions, stream,
+                     model_set, step_rule):
     by_name = {corner.name: corner for corner in corners}
 
     # the energy benches subtract the leakage table, so every leakage job runs first
     first, later = [], []
-    for corner in corners:
-        conditions = conditions_for(corner, thresholds, model_set, step_rule)
+    for corner, corner_conditions in zip(corners, conditions):
         for cell in cells:
             for table in tables_of(cell):
                 folder = run_folder / cell.name / corner.name / job_folder_name(table)
-                job = Job(cell, corner.name, table, cell_conditions(conditions, cell), folder)
+                job = Job(cell, corner.name, table, cell_conditions(corner_conditions, cell), folder)
                 (first if table == "leakage" else later).append(job)
 
-    remaining = {}
+    unfinished = {}
     for job in first + later:
-        remaining[job.key] = remaining.get(job.key, 0) + 1
+        unfinished.setdefault(job.key, []).append(job.table)
     results, errors = {}, {}
     outcome = Outcome(written={}, stopped={}, run_folder=run_folder)
+    done = 0
 
     def finished(job, result, error):
+        nonlocal done
+        done += 1
         if error is None:
             results.setdefault(job.key, {})[job.table] = result
         else:
             errors.setdefault(job.key, []).append(f"{job.table}: {error}")
-        remaining[job.key] -= 1
-        if remaining[job.key] == 0:
+        unfinished[job.key].remove(job.table)
+        if not unfinished[job.key]:
+            del unfinished[job.key]
             close_cell_corner(job.cell, by_name[job.corner])
 
     def close_cell_corner(cell, corner):
@@ -277,7 +295,11 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
             outcome.stopped[key] = [f"liberty: {error}"]
             return
         path = library_path(cell.name, corner.name, out_root)
-        write_whole(text, path)
+        try:
+            write_whole(text, path)
+        except OSError as error:
+            outcome.stopped[key] = [f"cannot write {path}: {error.strerror or error}"]
+            raise OutputError(f"cannot write the library of {key}, {path}: {error.strerror or error}") from None
         outcome.written[key] = {"library": str(path), "transients": merged["transients"],
                                 "steps": merged["steps"], "time_points": merged["time_points"],
                                 "core_seconds": round(merged["seconds"], 1), "undecided_probes": merged["undecided"]}
@@ -297,11 +319,40 @@ def characterize(cells, corners, workers, out_root, spec, runs_root=RUNS_ROOT, s
             else:
                 ready.append(replace(job, leakage=results[job.key]["leakage"]["leakage"]))
         run(ready)
-    finally:
-        write_summary(outcome, out_root)
+    except BaseException as error:
+        outcome.cause = stop_cause(error)
+        for (cell, corner), tables in unfinished.items():
+            lines = [f"{table}: not finished, {outcome.cause}" for table in tables]
+            if (cell, corner) in errors:
+                outcome.stopped[f"{cell}/{corner}"] = errors[(cell, corner)] + lines
+            else:
+                outcome.not_finished[f"{cell}/{corner}"] = tables
+        summary, summary_error = close_run(outcome, out_root)
+        if not isinstance(error, STOP_CAUSES):
+            raise
+        number = getattr(error, "signal_number", getattr(error, "number", None))
+        if isinstance(error, KeyboardInterrupt):
+            number = signal.SIGINT
+        ended = error.ended if isinstance(error, Interrupted) else 0
+        raise RunStopped(outcome.cause, number, ended, len(first) + len(later) - done - ended, summary,
+                         summary_error) from None
+    summary, summary_error = close_run(outcome, out_root)
+    if summary_error is not None:
+        raise OutputError(summary_error)
     return outcome
 
 
+def close_run(outcome, out_root):
+    """Write the run summary; returns its path, or None and the reason it could not be written."""
+    path = Path(out_root) / SUMMARY
+    try:
+        write_summary(outcome, out_root)
+    except OSError as error:
+        return None, f"cannot write the run summary {path}: {error.strerror or error}"
+    return path, None
+
+
 def write_summary(outcome, out_root):
-    summary = {"run_folder": str(outcome.run_folder), "written": outcome.written, "stopped": outcome.stopped}
+    summary = {"run_folder": str(outcome.run_folder), "cause": outcome.cause, "written": outcome.written,
+               "stopped": outcome.stopped, "not_finished": outcome.not_finished}
     write_whole(json.dumps(summary, indent=1) + "\n", Path(out_root) / SUMMARY)

@@ -9,7 +9,12 @@ and are listed in signoff/pending until they are built.
 ## Set-up and use
 
 Two commands do all the set-up. Each creates `.venv` and installs the package with numpy, scipy, pandas,
-scikit-learn, matplotlib, pytest and liberty-parser from PyPI.
+scikit-learn, matplotlib, pytest and liberty-parser from PyPI, at the versions in constraints.txt, which
+are those that wrote the committed libraries and reports. constraints.txt pins every package in `.venv`,
+pip and the dependencies of dependencies included. The setuptools that pip fetches to build the package
+itself is not pinned, because it writes no result. To move to newer versions, upgrade them in `.venv`, run
+`make library` and `make test` on them, then write the file again with `make constraints` and commit it
+with the rebuilt libraries.
 
 | command | what it does |
 |---|---|
@@ -33,7 +38,7 @@ the options of each.
 | subcommand | options | output |
 |---|---|---|
 | `piqrit corners` | `--spec FILE`, `--out FILE` | the shipped and project corners, their thresholds, units, pulse constants and Qcrit windows, temperatures outside -40 to 125 C flagged, and the lowest shipped supply as read, printed and written to reports/corners.md |
-| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR`, `--models combined\|older`, `--step-rule edge\|corner` | one Liberty library per cell and corner, OUT/run_summary.json with the transients, ngspice steps, time points and core-seconds of each, and a progress line for every finished table |
+| `piqrit characterize` | `--cell NAME` and `--corner NAME` (each repeatable), `--jobs N`, `--spec FILE`, `--cells DIR`, `--out DIR`, `--runs DIR`, `--models combined\|older`, `--step-rule edge\|corner` | one Liberty library per cell and corner, OUT/run_summary.json with the transients, ngspice steps, time points and core-seconds of each, what stopped and what a stopped run left unfinished, and a progress line for every finished table |
 | `piqrit pending` | `[FILE]` | signoff/pending, and a failure where an accuracy gate stands on it |
 | `piqrit report` | `--corner NAME`, `--reference CSV`, `--older CSV`, `--signoff-report JSON`, `--plots DIR`, `--out FILE` | error histograms of the anchors against the kit's tables, from the reference CSVs of the kit configurations, with each anchor's median against its bound and signoff's pooled median against the 10 % and 25 % lines |
 | `piqrit limits` | `PATH...` (libraries or folders) | one line per library and a verdict: each output's transition at its max_capacitance, with the writer's room for single-precision lookup, must lie within the last slew index and its max_transition |
@@ -42,9 +47,11 @@ the options of each.
 | `piqrit drift` | see `piqrit drift --help` | reports/kit_drift_ss.md, the anchor's medians against each of the kit's ss_n40C files on both model sets |
 | `piqrit compare` | `OLD NEW` (two libraries, or two folders matched by CORNER/CELL.lib) | the largest difference of each table kind, where it lies and a verdict against its bound, which is 0.3 % of the old value for delay, 1 % for transition and energy, and two bisection resolutions for setup, hold and min_pulse_width. Pin capacitance, leakage and max_capacitance are reported without a bound |
 
-`piqrit characterize` exits with status 0 when every library was written, 1 when a cell-corner stopped
-or the input was refused, and 128 plus the signal number after SIGINT or SIGTERM. Each run keeps its
-files in a run folder of its own under build/runs. A stopped job names its folder, where `ngspice
+`piqrit characterize` exits with status 0 when every library was written, 1 when a cell-corner stopped,
+the input was refused or a library could not be written, and 128 plus the signal number after SIGINT,
+SIGTERM or SIGHUP. A run holds a lock on its `--out` folder, and a second run on the same folder stops at
+once, naming the first. Ctrl-Z stops the run with its ngspice jobs, and `fg` or `bg` resumes them. Each
+run keeps its files in a run folder of its own under build/runs. A stopped job names its folder, where `ngspice
 probe.sp` replays the probe that stopped it. The reference manual's chapter Characterization, section
 Run folder, describes the files.
 
@@ -69,11 +76,12 @@ build/extracted, so the Liberty and signoff's re-simulation use the same netlist
 |---|---|
 | piqrit/kit.py, piqrit/corners.py | the shipped Liberty headers and the corner specification |
 | piqrit/spice.py, piqrit/pool.py | deck rendering, ngspice in pipe mode, one run folder and one thread a job |
-| piqrit/characterize/ | cell descriptions, one module a bench (arcs, constraints, preset and clear, input pin power, leakage), the energy window, measurements and the bisection |
+| piqrit/characterize/ | cell descriptions, one module a bench (arcs, constraints, preset and clear, input pin power, leakage), the energy window, measurements and the bisection, the `characterize` command and the lock and writes of its output folder |
 | piqrit/limits.py | the check of max_capacitance against the slew index |
 | piqrit/anchors.py, piqrit/replay.py, piqrit/report.py, piqrit/drift.py | each anchor's kit median, the one-point replay, the kit error reports and the ss_n40C drift study |
 | piqrit/liberty.py | the Liberty writer |
 | piqrit/decks/ | SPICE deck templates |
+| constraints.txt | the package versions that every install takes (`make constraints`) |
 | cells/sky130/ | own cell netlists and the TOML description of every cell |
 | corners/sky130.toml | the corners and their table indices |
 | liberty/sky130/ | committed Liberty, one library per cell and corner |
