@@ -1,3 +1,4 @@
+import errno
 import json
 import os
 import stat
@@ -71,11 +72,23 @@ def test_lock_of_a_killed_run_is_free(tmp_path):
 
 def test_unreadable_holder_record_is_said_so(tmp_path, monkeypatch):
     monkeypatch.setattr(output, "HOLDER_READS", 2)
+    monkeypatch.setattr(output, "HOLDER_PAUSE", 0.0)
     with OutputLock(tmp_path, "first") as first:
         os.ftruncate(first.descriptor, 0)
         os.pwrite(first.descriptor, b"{garbled", 0)
         with pytest.raises(OutputError, match="whose record in .* cannot be read"):
             OutputLock(tmp_path, "second")
+
+
+def test_lock_file_that_cannot_be_written_fails_and_frees_the_lock(tmp_path, monkeypatch):
+    def full(descriptor, data, offset):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+    monkeypatch.setattr(output.os, "pwrite", full)
+    with pytest.raises(OutputError, match=f"cannot write the lock file {tmp_path / LOCK}: No space left on device"):
+        OutputLock(tmp_path, "first")
+    monkeypatch.undo()
+    OutputLock(tmp_path, "second").release()
 
 
 def test_lock_in_a_folder_that_cannot_be_written_fails(tmp_path):

@@ -1,5 +1,4 @@
 import argparse
-import signal
 import sys
 
 from piqrit import kit
@@ -10,7 +9,7 @@ from piqrit.characterize.output import OutputError
 from piqrit.characterize.run import RUNS_ROOT, CharacterizeError, RunStopped, characterize
 from piqrit.corners import CORNER_FILE, CornerError, load_corners, temperature_flag
 from piqrit.liberty import LIBERTY_ROOT
-from piqrit.pool import JobError, SignalReceived, signal_name, worker_count
+from piqrit.pool import JobError, worker_count
 
 
 def unique(names):
@@ -53,10 +52,6 @@ def characterize_main(argv):
     except RunStopped as error:
         complain(f"piqrit characterize: {error}")
         return error.exit_code
-    except (SignalReceived, KeyboardInterrupt) as error:
-        number = getattr(error, "number", signal.SIGINT)
-        complain(f"piqrit characterize: interrupted by {signal_name(number)}")
-        return 128 + number
     except (kit.KitError, CornerError, CellError, CharacterizeError, OutputError, JobError, OSError) as error:
         complain(f"piqrit characterize: {error}")
         return 1

@@ -5,6 +5,7 @@ import os
 import re
 import stat
 import tempfile
+import time
 from datetime import datetime
 from pathlib import Path
 
@@ -16,8 +17,9 @@ LOCK = ".piqrit-lock"
 # what write_whole leaves beside its target when the run is killed: .NAME-XXXXXXXX.tmp
 LEFTOVER = re.compile(r"\..+-[a-z0-9_]{8}\.tmp")
 
-# the holder writes its record just after it takes the lock, so a second run may read it empty once or twice
+# the holder writes its record just after it takes the lock, so a second run may find it empty at first
 HOLDER_READS = 20
+HOLDER_PAUSE = 0.05
 
 
 class OutputError(RuntimeError):
@@ -75,12 +77,19 @@ class OutputLock:
                 raise OutputError(f"--out {root}: cannot lock {self.path}: {error.strerror}") from None
             raise OutputError(f"--out {root} is held by another run, {holder_text(self.path)}; "
                               "wait for it to end or choose another --out") from None
-        self.write()
+        try:
+            self.write()
+        except BaseException:
+            self.release()
+            raise
 
     def write(self):
         data = (json.dumps(self.record) + "\n").encode()
-        os.ftruncate(self.descriptor, 0)
-        os.pwrite(self.descriptor, data, 0)
+        try:
+            os.ftruncate(self.descriptor, 0)
+            os.pwrite(self.descriptor, data, 0)
+        except OSError as error:
+            raise OutputError(f"cannot write the lock file {self.path}: {error.strerror}") from None
 
     def note_run_folder(self, folder):
         self.record["run_folder"] = str(folder)
@@ -99,13 +108,14 @@ class OutputLock:
 
 
 def holder_text(path):
-    for _ in range(HOLDER_READS):
+    for attempt in range(HOLDER_READS):
         try:
             record = json.loads(Path(path).read_text())
             return (f"pid {record['pid']} started {record['started']} with `{record['command']}`"
                     + (f", run folder {record['run_folder']}" if record["run_folder"] else ""))
         except (OSError, ValueError, KeyError, TypeError):
-            continue
+            if attempt < HOLDER_READS - 1:
+                time.sleep(HOLDER_PAUSE)
     return f"whose record in {path} cannot be read"
 
 

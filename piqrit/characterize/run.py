@@ -205,13 +205,20 @@ class Outcome:
     cause: str | None = None
 
 
-def stop_cause(error):
+def signal_of(error):
     if isinstance(error, Interrupted):
-        return f"interrupted by {signal_name(error.signal_number)}"
+        return error.signal_number
     if isinstance(error, SignalReceived):
-        return f"interrupted by {signal_name(error.number)}"
+        return error.number
     if isinstance(error, KeyboardInterrupt):
-        return "interrupted by SIGINT"
+        return signal.SIGINT
+    return None
+
+
+def stop_cause(error):
+    number = signal_of(error)
+    if number is not None:
+        return f"interrupted by {signal_name(number)}"
     if isinstance(error, BrokenPipeError):
         return "its output stream was closed"
     return str(error) or type(error).__name__
@@ -330,11 +337,8 @@ def run_cell_corners(cells, corners, workers, out_root, spec, run_folder, header
         summary, summary_error = close_run(outcome, out_root)
         if not isinstance(error, STOP_CAUSES):
             raise
-        number = getattr(error, "signal_number", getattr(error, "number", None))
-        if isinstance(error, KeyboardInterrupt):
-            number = signal.SIGINT
         ended = error.ended if isinstance(error, Interrupted) else 0
-        raise RunStopped(outcome.cause, number, ended, len(first) + len(later) - done - ended, summary,
+        raise RunStopped(outcome.cause, signal_of(error), ended, len(first) + len(later) - done - ended, summary,
                          summary_error) from None
     summary, summary_error = close_run(outcome, out_root)
     if summary_error is not None:
