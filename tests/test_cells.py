@@ -437,3 +437,11 @@ def test_implied_levels_give_the_complement_and_the_stored_value():
     assert cells.implied(cell, {"BL": 1, "Q": 1, "BL_N": 0}) == {"BL": 1, "Q": 1, "BL_N": 0}
     assert cells.other_output(cell, "Q") == "Q_N" and cells.other_output(cell, "Q_N") == "Q"
     assert cells.other_output(cells.load_cell(TG_LATCH.relative_to(ROOT)), "Q") is None
+
+
+def test_arc_is_found_by_its_pins_and_a_missing_one_fails():
+    cell = cells.load_cell(STORAGE)
+    assert (cell.arc("BL", "Q").related, cell.arc("BL", "Q").output) == ("BL", "Q")
+    assert (cell.arc("WL", "Q_N").related, cell.arc("WL", "Q_N").output) == ("WL", "Q_N")
+    with pytest.raises(cells.CellError, match="storage_6t has no arc from Q to BL"):
+        cell.arc("Q", "BL")

@@ -54,14 +54,10 @@ def switch_bench(tmp_path_factory):
         bench.close()
 
 
-def arc(bench, related, output):
-    return next(arc for arc in bench.cell.arcs if (arc.related, arc.output) == (related, output))
-
-
 @pytest.fixture(scope="module")
 def set_table(switch_bench):
     bench, states = switch_bench
-    return preset_clear.preset_clear_table(bench, arc(bench, "S", "Q"), states)
+    return preset_clear.preset_clear_table(bench, bench.cell.arc("S", "Q"), states)
 
 
 def test_leakage_states_hold_their_value(switch_bench):
@@ -97,10 +93,10 @@ def test_set_pin_capacitance_is_both_of_its_capacitors(set_table):
 
 def test_reset_delay_and_complement_output(switch_bench):
     bench, states = switch_bench
-    reset = preset_clear.preset_clear_table(bench, arc(bench, "R", "Q"), states)
+    reset = preset_clear.preset_clear_table(bench, bench.cell.arc("R", "Q"), states)
     assert reset["capacitance"]["R"]["rise"] == pytest.approx(PIN, rel=0.01)
     reset = reset["tables"]
-    complement = preset_clear.preset_clear_table(bench, arc(bench, "S", "Q_N"), states)
+    complement = preset_clear.preset_clear_table(bench, bench.cell.arc("S", "Q_N"), states)
     assert complement["capacitance"] == {}
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
@@ -143,7 +139,7 @@ def test_input_power_of_a_confirming_edge(switch_bench):
 
 def test_an_arc_from_a_pin_that_is_not_preset_or_clear_stops(switch_bench):
     bench, states = switch_bench
-    wrong = arc(bench, "S", "Q").__class__(kind="preset", related="Q", output="Q", sense="positive_unate")
+    wrong = bench.cell.arc("S", "Q").__class__(kind="preset", related="Q", output="Q", sense="positive_unate")
     with pytest.raises(BenchError, match="not the preset or clear"):
         preset_clear.preset_clear_table(bench, wrong, states)
 
@@ -152,7 +148,7 @@ def test_a_missing_leakage_state_stops_the_arc(switch_bench):
     bench, states = switch_bench
     partial = {state: power for state, power in states.items() if state != "S&!R&Q"}
     with pytest.raises(BenchError, match="no leakage was measured for state S&!R&Q"):
-        preset_clear.preset_clear_table(bench, arc(bench, "S", "Q"), partial)
+        preset_clear.preset_clear_table(bench, bench.cell.arc("S", "Q"), partial)
 
 
 def test_booked_energies_add_up_to_the_edge_at_any_pair_of_loads():

@@ -145,8 +145,14 @@ def switch_bench(tmp_path_factory):
         bench.close()
 
 
-def find_arc(bench, related, output):
-    return next(arc for arc in bench.cell.arcs if (arc.related, arc.output) == (related, output))
+def assert_delay_and_transition(tables, delay, transition):
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            for edge in ("rise", "fall"):
+                where = (edge, i, j)
+                assert tables[f"cell_{edge}"][i][j] == pytest.approx(delay(slew, load), abs=tolerance(tau(load))), where
+                assert tables[f"{edge}_transition"][i][j] == pytest.approx(transition(slew, load),
+                                                                           abs=tolerance(tau(load))), where
 
 
 @pytest.fixture(scope="module")
@@ -194,15 +200,7 @@ def written_value(output, edge):
 @pytest.mark.parametrize("related, output", WRITE_ARCS)
 def test_write_delay_and_transition(write_tables, related, output):
     result = write_tables[(related, output)]
-    tables = result["tables"]
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
-            for edge in ("rise", "fall"):
-                where = (edge, i, j)
-                assert tables[f"cell_{edge}"][i][j] == pytest.approx(expected_delay(slew, load),
-                                                                     abs=tolerance(tau(load))), where
-                assert tables[f"{edge}_transition"][i][j] == pytest.approx(expected_transition(slew, load),
-                                                                           abs=tolerance(tau(load))), where
+    assert_delay_and_transition(result["tables"], expected_delay, expected_transition)
 
     # the bit lines take their capacitance from input power, with the pass switches open
     assert result["capacitance"] == {}
@@ -223,7 +221,7 @@ def test_a_bench_that_loads_fewer_outputs_misses(switch_bench, monkeypatch, load
     # cpair makes the write of Q depend on the load of Q_N, so only both nodes loaded give tau(load)
     bench, states = switch_bench
     monkeypatch.setattr(bench, "output_loads", lambda output, load: {pin: load for pin in loaded})
-    tables = arcs.combinational_table(bench, find_arc(bench, "BL", "Q"), states)["tables"]
+    tables = arcs.combinational_table(bench, bench.cell.arc("BL", "Q"), states)["tables"]
     load = LOADS[-1]
     for i, slew in enumerate(SLEWS):
         assert abs(tables["cell_rise"][i][-1] - expected_delay(slew, load)) > tolerance(tau(load))
@@ -234,19 +232,15 @@ def test_a_bench_that_loads_fewer_outputs_misses(switch_bench, monkeypatch, load
 @pytest.mark.parametrize("output", ["Q", "Q_N"])
 def test_enable_delay_transition_and_energy(switch_bench, output):
     bench, states = switch_bench
-    result = arcs.enable_table(bench, find_arc(bench, "WL", output), states)
+    result = arcs.enable_table(bench, bench.cell.arc("WL", output), states)
     tables = result["tables"]
-    for i, slew in enumerate(SLEWS):
+    assert_delay_and_transition(tables, expected_enable_delay, lambda slew, load: tau(load) * math.log(4))
+
+    # the bit lines have changed before WL opens, so VPWR gives nothing at all
+    for i in range(len(SLEWS)):
         for j, load in enumerate(LOADS):
             for edge in ("rise", "fall"):
-                where = (edge, i, j)
-                assert tables[f"cell_{edge}"][i][j] == pytest.approx(expected_enable_delay(slew, load),
-                                                                     abs=tolerance(tau(load))), where
-                assert tables[f"{edge}_transition"][i][j] == pytest.approx(tau(load) * math.log(4),
-                                                                           abs=tolerance(tau(load))), where
-
-                # the bit lines have changed before WL opens, so VPWR gives nothing at all
-                assert tables[f"{edge}_power"][i][j] == pytest.approx(-load * VDD ** 2 / 2, rel=0.02), where
+                assert tables[f"{edge}_power"][i][j] == pytest.approx(-load * VDD ** 2 / 2, rel=0.02), (edge, i, j)
 
     # the switches draw no current on their controls, so WL has no capacitance
     if output == "Q":

@@ -85,6 +85,12 @@ class Cell:
         outputs = {pin.lower() for pin in self.outputs}
         return all(node.lower() in outputs for node in self.latch.storage)
 
+    def arc(self, related, output):
+        for arc in self.arcs:
+            if (arc.related, arc.output) == (related, output):
+                return arc
+        raise CellError(f"{self.name} has no arc from {related} to {output}")
+
     def partners(self, pin):
         """The pin and its complement, where it has one."""
         return (pin, self.complements[pin]) if pin in self.complements else (pin,)

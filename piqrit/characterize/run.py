@@ -99,7 +99,7 @@ def job_folder_name(table):
 def run_table(bench, cell, table, leakage_table):
     kind, *rest = table.split(":")
     if kind == "arc":
-        arc = next(arc for arc in cell.arcs if [arc.related, arc.output] == rest)
+        arc = cell.arc(*rest)
         measure_table = {"enable": arcs.enable_table, "preset": preset_clear.preset_clear_table,
                          "clear": preset_clear.preset_clear_table}.get(arc.kind, arcs.combinational_table)
         return measure_table(bench, arc, leakage_table)
