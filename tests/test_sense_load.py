@@ -23,9 +23,11 @@ CORNERS = ROOT / "corners" / "sky130.toml"
 DECK = CASES / "sense_load_storage_6t.sp"
 
 # every check is made where WL and BL are both at 0.5956 ns, entry [3][3] of the constraint tables, and the
-# pulse width at the same WL slew, entry 6 of its index
+# pulse width at the same WL slew, entry 6 of its index, apart from the write of a 0, which is checked at the
+# steepest slews, entry [0][0]
 ROW = COLUMN = 3
 PULSE_COLUMN = 6
+STEEPEST = (0, 0)
 
 SETUP_RISE = Place(CELL, "BL", "WL", "timing_type setup_falling", "rise_constraint")
 SETUP_FALL = Place(CELL, "BL", "WL", "timing_type setup_falling", "fall_constraint")
@@ -61,18 +63,18 @@ class Figures:
     capacitance: float
     thresholds: dict
 
-    def value(self, place):
+    def value(self, place, at=(ROW, COLUMN)):
         entry = self.tables[place]
         if entry.index_2 is None:
             return entry.values[0][PULSE_COLUMN] * self.time
-        return entry.values[ROW][COLUMN] * self.time
+        return entry.values[at[0]][at[1]] * self.time
 
-    def related_slew(self, place):
+    def related_slew(self, place, at=(ROW, COLUMN)):
         entry = self.tables[place]
-        return entry.index_1[ROW if entry.index_2 is not None else PULSE_COLUMN] * self.time
+        return entry.index_1[at[0] if entry.index_2 is not None else PULSE_COLUMN] * self.time
 
-    def constrained_slew(self, place):
-        return self.tables[place].index_2[COLUMN] * self.time
+    def constrained_slew(self, place, at=(ROW, COLUMN)):
+        return self.tables[place].index_2[at[1]] * self.time
 
     def steep_slew(self, place):
         return self.tables[place].index_1[0] * self.time
@@ -150,12 +152,16 @@ class Run:
     q_n: np.ndarray
 
 
-def setup_probe(figures, vdd, offset):
-    enable_ramp = figures.ramp(figures.related_slew(SETUP_RISE), "fall")
-    data_ramp = figures.ramp(figures.constrained_slew(SETUP_RISE), "rise")
+def setup_probe(figures, vdd, offset, loading=1, at=(ROW, COLUMN)):
+    """WL closing offset after the bit lines' midpoint, on a write of a 1 or a 0 into a cell holding the other
+    value."""
+    place = SETUP_RISE if loading else SETUP_FALL
+    old, new = (0.0, vdd) if loading else (vdd, 0.0)
+    enable_ramp = figures.ramp(figures.related_slew(place, at), "fall")
+    data_ramp = figures.ramp(figures.constrained_slew(place, at), "rise" if loading else "fall")
     enable = Wave(vdd).edge(SETUP_DATA_AT + offset, enable_ramp, 0.0)
-    data = Wave(0.0).edge(SETUP_DATA_AT, data_ramp, vdd)
-    return Probe(enable, data, SENSE_LOAD_PF * 1e-12, SETUP_DATA_AT, 0.0, vdd)
+    data = Wave(old).edge(SETUP_DATA_AT, data_ramp, new)
+    return Probe(enable, data, SENSE_LOAD_PF * 1e-12, SETUP_DATA_AT, old, new)
 
 
 def pulse_probe(figures, vdd, width, loading):
@@ -214,8 +220,8 @@ def simulate(probes, corner, folder):
     return {name: Run(columns["time"], columns[f"v(q_{name})"], columns[f"v(q_n_{name})"]) for name in probes}
 
 
-def crossing(run, level, rising, after):
-    value = run.q if rising else -run.q
+def crossing(run, level, rising, after, node="q"):
+    value = getattr(run, node) if rising else -getattr(run, node)
     level = level if rising else -level
     for index in np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]:
         t0, t1 = run.time[index], run.time[index + 1]
@@ -234,15 +240,16 @@ def decided(run, vdd):
     return value if abs(run.q[-1] - value) <= SETTLED * vdd else None
 
 
-def write_delay(run, probe, figures, vdd):
-    edge = "rise" if probe.new > probe.old else "fall"
-    when = crossing(run, figures.level(vdd, edge), probe.new > probe.old, probe.timed_from)
+def write_delay(run, probe, figures, vdd, node="q"):
+    """Delay to the crossing of Q, or of Q_N, which moves the other way."""
+    rising = (probe.new > probe.old) == (node == "q")
+    when = crossing(run, figures.level(vdd, "rise" if rising else "fall"), rising, probe.timed_from, node)
     return None if when is None else when - probe.timed_from
 
 
-def write_verdict(run, probe, figures, vdd, reference):
-    """The setup and pulse-width verdict, and the write delay that it rests on."""
-    delay = write_delay(run, probe, figures, vdd)
+def write_verdict(run, probe, figures, vdd, reference, node="q"):
+    """The setup and pulse-width verdict, and the write delay of the node that it rests on."""
+    delay = write_delay(run, probe, figures, vdd, node)
     value = decided(run, vdd)
     if value is None:
         return "undecided", delay
@@ -251,10 +258,10 @@ def write_verdict(run, probe, figures, vdd, reference):
     return "pass", delay
 
 
-def relaxed_delay(runs, probes, name, figures, vdd):
+def relaxed_delay(runs, probes, name, figures, vdd, node="q"):
     run, probe = runs[name], probes[name]
     assert decided(run, vdd) == probe.new, f"the relaxed probe {name} does not store the new value"
-    delay = write_delay(run, probe, figures, vdd)
+    delay = write_delay(run, probe, figures, vdd, node)
     assert delay is not None and delay < RELAXED / 2, f"the relaxed probe {name} writes in {delay} s"
     return delay
 
@@ -279,6 +286,10 @@ def probes(figures, corner):
         "setup_table": setup_probe(figures, vdd, setup),
         "setup_short": setup_probe(figures, vdd, setup * (1 - SHORT)),
     }
+    setup_0 = figures.value(SETUP_FALL, STEEPEST)
+    found["setup_0_relaxed"] = setup_probe(figures, vdd, RELAXED, 0, STEEPEST)
+    found["setup_0_table"] = setup_probe(figures, vdd, setup_0, 0, STEEPEST)
+    found["setup_0_short"] = setup_probe(figures, vdd, setup_0 * (1 - SHORT), 0, STEEPEST)
     for loading in (1, 0):
         found[f"pulse_{loading}_relaxed"] = pulse_probe(figures, vdd, RELAXED, loading)
         found[f"pulse_{loading}_table"] = pulse_probe(figures, vdd, width, loading)
@@ -309,6 +320,19 @@ def test_setup_rising_with_the_sense_load(figures, corner, probes, runs):
         verdict, delay = write_verdict(runs[name], probes[name], figures, vdd, reference)
         assert verdict == expected, (f"{name}: {verdict}, write delay {delay} s against {reference:.4g} s "
                                      f"relaxed")
+
+
+@pytest.mark.xfail(strict=True, reason="the setup of a write of 0 is judged on Q, which the pass gate pulls "
+                   "down in time at any offset, so the table lies where the pair barely resolves")
+def test_setup_of_a_write_of_0_on_q_n(figures, corner, probes, runs):
+    # a write of 0 is finished by the pull-up raising Q_N, which STA times by BL to Q_N, so the setup of BL's
+    # fall_constraint must hold the push-out of Q_N, at the table and not 10 % short of it
+    vdd = corner.vdd
+    reference = relaxed_delay(runs, probes, "setup_0_relaxed", figures, vdd, "q_n")
+    verdicts = {name: write_verdict(runs[name], probes[name], figures, vdd, reference, "q_n")
+                for name in ("setup_0_table", "setup_0_short")}
+    assert verdicts["setup_0_table"][0] == "pass" and verdicts["setup_0_short"][0] == "fail", (
+        f"{verdicts}, Q_N against {reference:.4g} s relaxed")
 
 
 def test_hold_is_left_out():
