@@ -153,6 +153,86 @@ def test_arrival_still_moving_is_undecided(edge):
     assert constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, 200e-12) == UNDECIDED
 
 
+# a write that the other storage node finishes
+
+FINISHING = 1
+
+
+def two_node_arrival(edge, delay, other_delay, start=1e-9, width=100e-12):
+    """Q crossing delay after start, and the other storage node crossing the other way other_delay after it,
+    on one time grid that holds the corners of both."""
+    def corners(edge, delay):
+        old, new = constraints.rails(edge, VDD)
+        crossed = start + delay
+        return [(0.0, old), (crossed - width / 2, old), (crossed + width / 2, new), (STOP, new)]
+
+    output_corners, other_corners = corners(edge, delay), corners(constraints.opposite(edge), other_delay)
+    time, _ = wave(output_corners + other_corners[1:3])
+    values = [np.interp(time, *zip(*points)) for points in (output_corners, other_corners)]
+    return time, values[0], tuple(values), start
+
+
+def finishing(edge):
+    return FINISHING, constraints.opposite(edge), VDD / 2
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("late", ["output", "other"])
+def test_push_out_limit_holds_the_later_node(edge, late):
+    # either node arriving late fails the write, and the earlier one in time does not rescue it
+    reference = 200e-12
+    limit = (1 + constraints.PUSH_OUT) * reference
+    for delay, expected in ((limit * (1 - NEAR), PASS), (limit * (1 + NEAR), FAIL)):
+        delays = (delay, 100e-12) if late == "output" else (100e-12, delay)
+        time, output, pair, start = two_node_arrival(edge, *delays)
+        verdict = constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, reference,
+                                              finishing(edge))
+        assert verdict == expected
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_output_alone_is_judged_without_a_finishing_node(edge):
+    time, output, pair, start = two_node_arrival(edge, 100e-12, 300e-12)
+    assert constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, 200e-12) == PASS
+    assert constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, 200e-12,
+                                       finishing(edge)) == FAIL
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("order", [(150e-12, 90e-12), (90e-12, 150e-12)])
+def test_arrival_is_the_later_crossing(edge, order):
+    time, output, pair, start = two_node_arrival(edge, *order)
+    assert constraints.arrival(time, output, pair, VDD / 2, edge, start, finishing(edge)) - start == (
+        pytest.approx(150e-12, abs=1e-15))
+    assert constraints.arrival(time, output, pair, VDD / 2, edge, start) - start == (
+        pytest.approx(order[0], abs=1e-15))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_finishing_node_that_never_crosses_is_undecided(edge):
+    # the other node stays at its old rail, so the write never arrives and the pair ends unresolved
+    time, output, _, start = arrival(edge, 100e-12)
+    old, _ = constraints.rails(constraints.opposite(edge), VDD)
+    pair = (output, np.full_like(output, old))
+    assert constraints.arrival(time, output, pair, VDD / 2, edge, start, finishing(edge)) is None
+    verdict = constraints.arrival_verdict(time, output, pair, VDD, TAIL, edge, VDD / 2, start, 200e-12,
+                                          finishing(edge))
+    assert verdict == UNDECIDED
+
+
+def test_finishing_node_of_a_6t_cell_and_of_a_latch():
+    bench = ScriptedBench(stuck)
+    assert constraints.finishing_node(bench, "rise") is None
+    bench.cell = load_cell(CASES / "switch_6t.toml")
+    assert constraints.finishing_node(bench, "rise") == (1, "fall", VDD * THRESHOLDS["output_threshold_pct_fall"] / 100)
+    assert constraints.finishing_node(bench, "fall")[:2] == (1, "rise")
+
+
+def test_bad_edge_has_no_opposite():
+    with pytest.raises(BenchError):
+        constraints.opposite("up")
+
+
 # hold
 
 def glitch(edge, height, end=None):

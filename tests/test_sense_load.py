@@ -308,12 +308,8 @@ def test_sense_load_is_the_last_load_of_the_index(figures):
 
 
 def test_setup_rising_with_the_sense_load(figures, corner, probes, runs):
-    # at [3][3] setup_rising is 1.418 ns and setup_falling 1.256 ns, 11.4 % apart. The probes at the table and
-    # 10 % short of it (1.276 ns) bracket the boundary, so a table off by a factor of 2 either way, or one that
-    # holds the falling value, falls outside the bracket
-    rise, fall = figures.value(SETUP_RISE), figures.value(SETUP_FALL)
-    assert abs(rise - fall) > SHORT * max(rise, fall)
-
+    # the probes at the table (1.418 ns at [3][3]) and 10 % short of it bracket the boundary, so a table off by a
+    # factor of 2 either way falls outside the bracket
     vdd = corner.vdd
     reference = relaxed_delay(runs, probes, "setup_relaxed", figures, vdd)
     for name, expected in (("setup_table", "pass"), ("setup_short", "fail")):
@@ -322,11 +318,10 @@ def test_setup_rising_with_the_sense_load(figures, corner, probes, runs):
                                      f"relaxed")
 
 
-@pytest.mark.xfail(strict=True, reason="the setup of a write of 0 is judged on Q, which the pass gate pulls "
-                   "down in time at any offset, so the table lies where the pair barely resolves")
 def test_setup_of_a_write_of_0_on_q_n(figures, corner, probes, runs):
-    # a write of 0 is finished by the pull-up raising Q_N, which STA times by BL to Q_N, so the setup of BL's
-    # fall_constraint must hold the push-out of Q_N, at the table and not 10 % short of it
+    # a write of 0 is finished by the pull-up raising Q_N, which STA times by BL to Q_N, so BL's fall_constraint
+    # must hold the push-out of Q_N, at the table and not 10 % short of it. Judged on Q, which the pass gate
+    # pulls down in time at any offset, the table would lie where the pair only just resolves, 27 % lower here
     vdd = corner.vdd
     reference = relaxed_delay(runs, probes, "setup_0_relaxed", figures, vdd, "q_n")
     verdicts = {name: write_verdict(runs[name], probes[name], figures, vdd, reference, "q_n")

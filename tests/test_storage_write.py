@@ -7,6 +7,7 @@ from piqrit.characterize.run import cell_conditions, conditions_for, kit_thresho
 from piqrit.characterize.waveform import Pwl
 from piqrit.compare import Place, read_library
 from piqrit.corners import get_corner
+from piqrit.limits import bilinear
 
 CORNERS = ("sensor_sleep", "sensor_burst", "sensor_coldstart", "tt_025C_1v80", "ss_n40C_1v28", "ff_n40C_1v95")
 
@@ -91,6 +92,29 @@ def test_committed_write_of_a_one_is_the_slower_edge(corner):
     rise, fall = bit_line_delays(f"liberty/sky130/{corner}/storage_6t.lib")
     assert rise.shape == fall.shape and rise.size >= 49
     assert np.all(rise > fall)
+
+
+def write_setups(path):
+    """BL's setup rise_constraint and fall_constraint, and the bisection resolution of each entry, from the
+    relaxed write's delay: BL to Q cell_rise at the entry's BL slew and the sense load, read as STA reads it."""
+    library = read_library(path)
+    entries, time = library.entries, library.time
+    setup = {name: entries[Place("storage_6t", "BL", "WL", "timing_type setup_falling", name)]
+             for name in ("rise_constraint", "fall_constraint")}
+    arc = entries[Place("storage_6t", "Q", "BL", "timing_type combinational", "cell_rise")]
+    steps = [[constraints.resolution(time * bilinear(arc.index_1, arc.index_2, arc.values, slew, arc.index_2[-1]))
+              / time for slew in setup["rise_constraint"].index_2] for _ in setup["rise_constraint"].index_1]
+    return (np.array(setup["rise_constraint"].values), np.array(setup["fall_constraint"].values),
+            np.array(steps))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_write_of_a_zero_needs_the_setup_of_a_one(corner):
+    # the cell is symmetric, so a write of 0, which Q_N finishes, needs the setup of a write of 1, which Q
+    # finishes; each bisection ends within its resolution of the same boundary
+    rise, fall, steps = write_setups(f"liberty/sky130/{corner}/storage_6t.lib")
+    assert rise.shape == fall.shape == steps.shape and rise.size >= 49
+    assert np.all(np.abs(fall - rise) <= 2 * steps), np.max(np.abs(fall - rise) / steps)
 
 
 # loads of the storage cell's runs

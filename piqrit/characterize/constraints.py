@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from piqrit.characterize import measure
+from piqrit.characterize.cells import other_output
 from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError, empty_table, referenced
 from piqrit.characterize.bisect import BisectionError, bisect
 from piqrit.characterize.waveform import Pwl
@@ -22,6 +23,11 @@ def rails(edge, vdd):
     if edge == "fall":
         return vdd, 0.0
     raise BenchError(f"edge must be rise or fall, not {edge!r}")
+
+
+def opposite(edge):
+    rails(edge, 1.0)
+    return "fall" if edge == "rise" else "rise"
 
 
 def checked_wave(time, value, vdd):
@@ -87,7 +93,32 @@ def decided_rail(time, value, pair, vdd, tail):
     return rail if rail is not None and stored == rail else None
 
 
-def arrival_verdict(time, value, pair, vdd, tail, edge, level, start, reference_delay):
+def finishing_node(bench, edge):
+    """The node that finishes a write with the output, or None.
+
+    Where the outputs are the storage nodes, the write is done only once the other node has crossed too, on
+    the opposite edge. Returns its place in the storage pair, its edge and the level that it crosses.
+    """
+    cell = bench.cell
+    other = other_output(cell, cell.latch.output)
+    if other is None:
+        return None
+    storage = [node.lower() for node in cell.latch.storage]
+    return storage.index(other.lower()), opposite(edge), bench.level("output", opposite(edge))
+
+
+def arrival(time, value, pair, level, edge, start, finishing=None):
+    """When the new value has arrived: the output's crossing after start, or the later of that and the
+    finishing node's crossing (finishing_node). None while either has not crossed."""
+    crossed = measure.crossing(time, value, checked_time("level", level), edge, after=start)
+    if finishing is None or crossed is None:
+        return crossed
+    place, other_edge, other_level = finishing
+    other = measure.crossing(time, pair[place], checked_time("level", other_level), other_edge, after=start)
+    return None if other is None else max(crossed, other)
+
+
+def arrival_verdict(time, value, pair, vdd, tail, edge, level, start, reference_delay, finishing=None):
     """setup and min_pulse_width: the new value arrives within PUSH_OUT of the relaxed delay and stays."""
     _, new = rails(edge, vdd)
     start = checked_time("start", start)
@@ -99,7 +130,7 @@ def arrival_verdict(time, value, pair, vdd, tail, edge, level, start, reference_
         return UNDECIDED
     if rail != new:
         return FAIL
-    crossed = measure.crossing(time, value, checked_time("level", level), edge, after=start)
+    crossed = arrival(time, value, pair, level, edge, start, finishing)
     if crossed is None or crossed - start > (1 + PUSH_OUT) * reference_delay:
         return FAIL
     return PASS
@@ -191,6 +222,7 @@ class LatchProbe:
         self.loads = probe_loads(bench, kind)
         self.wait = bench.conditions.wait
         self.level = bench.level("output", data_edge)
+        self.finishing = finishing_node(bench, data_edge)
         self.step = bench.conditions.max_step
         self.kept = Kept()
         self.undecided = 0
@@ -231,7 +263,7 @@ class LatchProbe:
     def setup_passes(self, offset, reference_delay):
         def judge(time, output, pair, change, tail):
             return arrival_verdict(time, output, pair, self.vdd, tail, self.data_edge, self.level, change,
-                                   reference_delay)
+                                   reference_delay, self.finishing)
         return self.passes(offset, judge)
 
     def hold_passes(self, offset):
@@ -268,21 +300,21 @@ def judge_run(simulate, value, judge):
     return lambda tail: judge(*simulate(value, tail), tail)
 
 
-def relaxed_delay(simulate, value, wait, vdd, level, levels, edge, what):
-    """Delay and output transition (20 to 80 % time, at the levels given) of a relaxed probe. It must be
-    decided at the new rail, and anything else stops the cell."""
+def relaxed_delay(simulate, value, wait, vdd, level, levels, edge, what, finishing=None):
+    """Delay (to the arrival, as arrival gives it) and output transition (20 to 80 % time, at the levels
+    given) of a relaxed probe. It must be decided at the new rail, and anything else stops the cell."""
     _, new = rails(edge, vdd)
     last = {}
 
     def judge(time, output, pair, start, tail):
-        last.update(time=time, output=output, start=start)
+        last.update(time=time, output=output, pair=pair, start=start)
         rail = decided_rail(time, output, pair, vdd, tail)
         return UNDECIDED if rail is None else PASS if rail == new else FAIL
 
     verdict = extended(judge_run(simulate, value, judge), wait)
     crossed = None
     if verdict == PASS:
-        crossed = measure.crossing(last["time"], last["output"], level, edge, after=last["start"])
+        crossed = arrival(last["time"], last["output"], last["pair"], level, edge, last["start"], finishing)
     if crossed is None:
         raise BenchError(f"{what} does not leave the output and the storage pair settled at the new value "
                          f"({verdict})")
@@ -300,7 +332,7 @@ def stepped_reference(probe, value, edge, timed, what):
         probe.step, probe.kept = step, Kept()
         with probe.kept:
             delay, output_edge = relaxed_delay(probe.simulate, value, probe.wait, probe.vdd, probe.level,
-                                               probe.bench.slew_levels(edge), edge, what)
+                                               probe.bench.slew_levels(edge), edge, what, probe.finishing)
         return (delay, output_edge), [timed, output_edge]
 
     (delay, probe.edge), _ = referenced(run, probe.bench.conditions, [timed], probe.guess)
@@ -361,6 +393,7 @@ class Pulse:
         self.loads = probe_loads(bench, "pulse")
         self.wait = bench.conditions.wait
         self.level = bench.level("output", output_edge)
+        self.finishing = finishing_node(bench, output_edge)
         self.step = bench.conditions.max_step
         self.kept = Kept()
         self.undecided = 0
@@ -378,7 +411,7 @@ class Pulse:
     def passes(self, width, reference_delay):
         def judge(time, output, pair, opening, tail):
             return arrival_verdict(time, output, pair, self.vdd, tail, self.output_edge, self.level, opening,
-                                   reference_delay)
+                                   reference_delay, self.finishing)
 
         verdict = extended(judge_run(self.simulate, width, judge), self.wait)
         if verdict == UNDECIDED:

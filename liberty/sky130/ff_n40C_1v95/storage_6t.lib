@@ -164,13 +164,13 @@ library ("piqrit_storage_6t_ff_n40C_1v95") {
                 fall_constraint ("constraint_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.078635, 0.08396875, 0.09724024, 0.1287942, 0.1994282, 0.324261, 0.5507333", \
-"0.08472481, 0.08946768, 0.1032022, 0.1347398, 0.2061438, 0.332352, 0.5608862", \
-"0.09754658, 0.1035639, 0.1165918, 0.1481299, 0.2205801, 0.3503351, 0.5794572", \
-"0.1295919, 0.1356941, 0.1483303, 0.1802417, 0.2536955, 0.3920424, 0.6262275", \
-"0.2458031, 0.2497096, 0.2582645, 0.2829091, 0.3522226, 0.4854723, 0.7322518", \
-"0.5240932, 0.526817, 0.5332732, 0.5504002, 0.6207237, 0.7473825, 0.9812836", \
-"1.166955, 1.168349, 1.170952, 1.180205, 1.261308, 1.395535, 1.624029");
+                    values ("0.102741, 0.1073127, 0.1190307, 0.1479137, 0.2157569, 0.3376565, 0.5607986", \
+"0.1102597, 0.1149921, 0.1271031, 0.1558439, 0.2231746, 0.3462463, 0.5695431", \
+"0.1297854, 0.1340354, 0.1461459, 0.1736253, 0.2405726, 0.3653654, 0.5887862", \
+"0.1785609, 0.183127, 0.1942078, 0.2212188, 0.2848598, 0.4096734, 0.6353278", \
+"0.2967851, 0.300921, 0.3108293, 0.3360349, 0.3971511, 0.521002, 0.7467569", \
+"0.5762138, 0.578961, 0.5885121, 0.6098429, 0.6671125, 0.7922175, 1.017375", \
+"1.234581, 1.237419, 1.2431, 1.258484, 1.310453, 1.438572, 1.665082");
                 }
             }
             internal_power () {
@@ -210,13 +210,13 @@ library ("piqrit_storage_6t_ff_n40C_1v95") {
                 rise_constraint ("constraint_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.078635, 0.08396875, 0.09724024, 0.1287942, 0.1994282, 0.324261, 0.5507333", \
-"0.08472481, 0.08946768, 0.1032022, 0.1347398, 0.2061438, 0.332352, 0.5608862", \
-"0.09754658, 0.1035639, 0.1165918, 0.1481299, 0.2205801, 0.3503351, 0.5794572", \
-"0.1295919, 0.1356941, 0.1483303, 0.1802417, 0.2536955, 0.3920424, 0.6262275", \
-"0.2458031, 0.2497096, 0.2582645, 0.2829091, 0.3522226, 0.4854723, 0.7322518", \
-"0.5240932, 0.526817, 0.5332732, 0.5504002, 0.6207237, 0.7473825, 0.9812836", \
-"1.166955, 1.168349, 1.170952, 1.180205, 1.261308, 1.395535, 1.624029");
+                    values ("0.102741, 0.1073127, 0.1190307, 0.1479137, 0.2157569, 0.3376565, 0.5607986", \
+"0.1102597, 0.1149921, 0.1271031, 0.1558439, 0.2231746, 0.3462463, 0.5695431", \
+"0.1297854, 0.1340354, 0.1461459, 0.1736253, 0.2405726, 0.3653654, 0.5887862", \
+"0.1785609, 0.183127, 0.1942078, 0.2212188, 0.2848598, 0.4096734, 0.6353278", \
+"0.2967851, 0.300921, 0.3108293, 0.3360349, 0.3971511, 0.521002, 0.7467569", \
+"0.5762138, 0.578961, 0.5885121, 0.6098429, 0.6671125, 0.7922175, 1.017375", \
+"1.234581, 1.237419, 1.2431, 1.258484, 1.310453, 1.438572, 1.665082");
                 }
                 fall_constraint ("constraint_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");

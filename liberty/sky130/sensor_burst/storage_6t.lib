@@ -165,14 +165,14 @@ library ("piqrit_storage_6t_sensor_burst") {
                 fall_constraint ("constraint_8x8") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
                     index_2 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
-                    values ("0.2410436, 0.2598177, 0.3097, 0.4411366, 0.7850355, 1.621347, 2.375416, 3.50368", \
-"0.2603167, 0.2788763, 0.3285192, 0.4611296, 0.803922, 1.643763, 2.396327, 3.536373", \
-"0.3092501, 0.3282265, 0.377892, 0.5098196, 0.8543077, 1.696551, 2.447072, 3.595158", \
-"0.4390868, 0.4572018, 0.507073, 0.6389699, 0.9815426, 1.833849, 2.590979, 3.730182", \
-"0.8073359, 0.8217336, 0.861403, 0.9776924, 1.31829, 2.172912, 2.960189, 4.112803", \
-"1.924336, 1.934784, 1.963214, 2.048504, 2.320606, 3.127498, 3.859107, 5.072899", \
-"3.040174, 3.045701, 3.063569, 3.125623, 3.365587, 4.177952, 4.911215, 6.018777", \
-"4.835097, 4.832867, 4.833002, 4.856751, 5.049591, 5.893724, 6.633752, 7.737474");
+                    values ("0.3293087, 0.3464477, 0.395194, 0.520542, 0.8515188, 1.695408, 2.452329, 3.599548", \
+"0.348143, 0.3656272, 0.4125405, 0.5369832, 0.8686401, 1.719231, 2.480614, 3.616794", \
+"0.396882, 0.4138745, 0.4616251, 0.5870143, 0.9199008, 1.770644, 2.53437, 3.678146", \
+"0.5282652, 0.5445046, 0.5919459, 0.7166157, 1.048931, 1.901552, 2.667082, 3.828007", \
+"0.9185428, 0.9348882, 0.979018, 1.095389, 1.414975, 2.250706, 3.034943, 4.200794", \
+"2.005631, 2.020519, 2.060496, 2.165953, 2.455554, 3.230834, 4.002582, 5.180478", \
+"3.108454, 3.121417, 3.156373, 3.253111, 3.51904, 4.257881, 5.021091, 6.185551", \
+"4.889413, 4.900922, 4.928273, 5.00889, 5.245759, 5.948508, 6.705138, 7.862941");
                 }
             }
             internal_power () {
@@ -212,14 +212,14 @@ library ("piqrit_storage_6t_sensor_burst") {
                 rise_constraint ("constraint_8x8") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
                     index_2 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
-                    values ("0.2410436, 0.2598177, 0.3097, 0.4411366, 0.7850355, 1.621347, 2.375416, 3.50368", \
-"0.2603167, 0.2788763, 0.3285192, 0.4611296, 0.803922, 1.643763, 2.396327, 3.536373", \
-"0.3092501, 0.3282265, 0.377892, 0.5098196, 0.8543077, 1.696551, 2.447072, 3.595158", \
-"0.4390868, 0.4572018, 0.507073, 0.6389699, 0.9815426, 1.833849, 2.590979, 3.730182", \
-"0.8073359, 0.8217336, 0.861403, 0.9776924, 1.31829, 2.172912, 2.960189, 4.112803", \
-"1.924336, 1.934784, 1.963214, 2.048504, 2.320606, 3.127498, 3.859107, 5.072899", \
-"3.040174, 3.045701, 3.063569, 3.125623, 3.365587, 4.177952, 4.911215, 6.018777", \
-"4.835097, 4.832867, 4.833002, 4.856751, 5.049591, 5.893724, 6.633752, 7.737474");
+                    values ("0.3293087, 0.3464477, 0.395194, 0.520542, 0.8515188, 1.695408, 2.452329, 3.599548", \
+"0.348143, 0.3656272, 0.4125405, 0.5369832, 0.8686401, 1.719231, 2.480614, 3.616794", \
+"0.396882, 0.4138745, 0.4616251, 0.5870143, 0.9199008, 1.770644, 2.53437, 3.678146", \
+"0.5282652, 0.5445046, 0.5919459, 0.7166157, 1.048931, 1.901552, 2.667082, 3.828007", \
+"0.9185428, 0.9348882, 0.979018, 1.095389, 1.414975, 2.250706, 3.034943, 4.200794", \
+"2.005631, 2.020519, 2.060496, 2.165953, 2.455554, 3.230834, 4.002582, 5.180478", \
+"3.108454, 3.121417, 3.156373, 3.253111, 3.51904, 4.257881, 5.021091, 6.185551", \
+"4.889413, 4.900922, 4.928273, 5.00889, 5.245759, 5.948508, 6.705138, 7.862941");
                 }
                 fall_constraint ("constraint_8x8") {
                     index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");

@@ -165,14 +165,14 @@ library ("piqrit_storage_6t_sensor_sleep") {
                 fall_constraint ("constraint_8x8") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 7.179, 11.81");
                     index_2 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 7.179, 11.81");
-                    values ("0.4964138, 0.5293118, 0.6226493, 0.8774973, 1.575803, 3.450703, 5.253138, 8.066609", \
-"0.5305982, 0.5641164, 0.6563917, 0.9125187, 1.6102, 3.491846, 5.303929, 8.096321", \
-"0.6220234, 0.6558132, 0.748285, 1.005154, 1.700295, 3.581125, 5.387915, 8.210515", \
-"0.8737795, 0.906086, 0.9995724, 1.255631, 1.950471, 3.834713, 5.645232, 8.463527", \
-"1.558188, 1.590504, 1.683345, 1.939205, 2.635212, 4.501658, 6.33632, 9.200667", \
-"3.697459, 3.720064, 3.784698, 3.976072, 4.546848, 6.315528, 8.158021, 11.06829", \
-"5.969337, 5.985578, 6.033738, 6.185733, 6.679728, 8.381437, 10.10047, 12.91595", \
-"9.710037, 9.716066, 9.73607, 9.821261, 10.19143, 11.85861, 13.59829, 16.30008");
+                    values ("0.6811029, 0.7167632, 0.8029549, 1.049107, 1.718031, 3.601238, 5.416872, 8.248007", \
+"0.7151178, 0.7485484, 0.8360428, 1.079583, 1.75579, 3.625406, 5.469901, 8.313213", \
+"0.8052999, 0.837276, 0.9282944, 1.168788, 1.844167, 3.730282, 5.546276, 8.398181", \
+"1.055766, 1.085273, 1.173559, 1.418078, 2.0958, 3.959525, 5.804502, 8.662828", \
+"1.767115, 1.798008, 1.885042, 2.122977, 2.795746, 4.644245, 6.504257, 9.35938", \
+"3.875588, 3.901468, 3.981527, 4.204989, 4.832276, 6.585065, 8.384941, 11.30252", \
+"6.092856, 6.119658, 6.193311, 6.402504, 6.990528, 8.650068, 10.39721, 13.29403", \
+"9.782241, 9.807318, 9.873095, 10.05357, 10.58306, 12.12951, 13.79476, 16.63147");
                 }
             }
             internal_power () {
@@ -212,14 +212,14 @@ library ("piqrit_storage_6t_sensor_sleep") {
                 rise_constraint ("constraint_8x8") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 7.179, 11.81");
                     index_2 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 7.179, 11.81");
-                    values ("0.4964138, 0.5293118, 0.6226493, 0.8774973, 1.575803, 3.450703, 5.253138, 8.066609", \
-"0.5305982, 0.5641164, 0.6563917, 0.9125187, 1.6102, 3.491846, 5.303929, 8.096321", \
-"0.6220234, 0.6558132, 0.748285, 1.005154, 1.700295, 3.581125, 5.387915, 8.210515", \
-"0.8737795, 0.906086, 0.9995724, 1.255631, 1.950471, 3.834713, 5.645232, 8.463527", \
-"1.558188, 1.590504, 1.683345, 1.939205, 2.635212, 4.501658, 6.33632, 9.200667", \
-"3.697459, 3.720064, 3.784698, 3.976072, 4.546848, 6.315528, 8.158021, 11.06829", \
-"5.969337, 5.985578, 6.033738, 6.185733, 6.679728, 8.381437, 10.10047, 12.91595", \
-"9.710037, 9.716066, 9.73607, 9.821261, 10.19143, 11.85861, 13.59829, 16.30008");
+                    values ("0.6811029, 0.7167632, 0.8029549, 1.049107, 1.718031, 3.601238, 5.416872, 8.248007", \
+"0.7151178, 0.7485484, 0.8360428, 1.079583, 1.75579, 3.625406, 5.469901, 8.313213", \
+"0.8052999, 0.837276, 0.9282944, 1.168788, 1.844167, 3.730282, 5.546276, 8.398181", \
+"1.055766, 1.085273, 1.173559, 1.418078, 2.0958, 3.959525, 5.804502, 8.662828", \
+"1.767115, 1.798008, 1.885042, 2.122977, 2.795746, 4.644245, 6.504257, 9.35938", \
+"3.875588, 3.901468, 3.981527, 4.204989, 4.832276, 6.585065, 8.384941, 11.30252", \
+"6.092856, 6.119658, 6.193311, 6.402504, 6.990528, 8.650068, 10.39721, 13.29403", \
+"9.782241, 9.807318, 9.873095, 10.05357, 10.58306, 12.12951, 13.79476, 16.63147");
                 }
                 fall_constraint ("constraint_8x8") {
                     index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 4.364, 7.179, 11.81");

@@ -164,13 +164,13 @@ library ("piqrit_storage_6t_tt_025C_1v80") {
                 fall_constraint ("constraint_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.1128275, 0.1187559, 0.1330791, 0.1665718, 0.2477267, 0.4150874, 0.7243203", \
-"0.1191249, 0.1252316, 0.1388181, 0.1730688, 0.2541566, 0.4219282, 0.7321902", \
-"0.1336624, 0.1395994, 0.1534362, 0.1875586, 0.2678097, 0.4385777, 0.7517426", \
-"0.1677806, 0.1732959, 0.1876488, 0.2214241, 0.3025355, 0.4776325, 0.7955835", \
-"0.2675188, 0.2718185, 0.28264, 0.3108538, 0.3837803, 0.5624098, 0.8974243", \
-"0.5457443, 0.5490275, 0.5575991, 0.5796742, 0.6447328, 0.8119019, 1.130753", \
-"1.197607, 1.19976, 1.204554, 1.217593, 1.271562, 1.445938, 1.756496");
+                    values ("0.1439525, 0.1495197, 0.1621038, 0.193915, 0.2702343, 0.4349994, 0.7409538", \
+"0.1512222, 0.1569143, 0.1697748, 0.2009155, 0.2774737, 0.4435714, 0.7472829", \
+"0.1680768, 0.1734544, 0.1862901, 0.2180363, 0.2938166, 0.4604177, 0.7657653", \
+"0.2132371, 0.2186304, 0.2309723, 0.2609088, 0.3347346, 0.5001238, 0.8115443", \
+"0.3289272, 0.3333519, 0.3447148, 0.3727353, 0.4426877, 0.6025802, 0.915687", \
+"0.6049037, 0.609286, 0.6192403, 0.6452924, 0.7100515, 0.8641078, 1.175795", \
+"1.260937, 1.26374, 1.271767, 1.292873, 1.347646, 1.499003, 1.807305");
                 }
             }
             internal_power () {
@@ -210,13 +210,13 @@ library ("piqrit_storage_6t_tt_025C_1v80") {
                 rise_constraint ("constraint_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("0.1128275, 0.1187559, 0.1330791, 0.1665718, 0.2477267, 0.4150874, 0.7243203", \
-"0.1191249, 0.1252316, 0.1388181, 0.1730688, 0.2541566, 0.4219282, 0.7321902", \
-"0.1336624, 0.1395994, 0.1534362, 0.1875586, 0.2678097, 0.4385777, 0.7517426", \
-"0.1677806, 0.1732959, 0.1876488, 0.2214241, 0.3025355, 0.4776325, 0.7955835", \
-"0.2675188, 0.2718185, 0.28264, 0.3108538, 0.3837803, 0.5624098, 0.8974243", \
-"0.5457443, 0.5490275, 0.5575991, 0.5796742, 0.6447328, 0.8119019, 1.130753", \
-"1.197607, 1.19976, 1.204554, 1.217593, 1.271562, 1.445938, 1.756496");
+                    values ("0.1439525, 0.1495197, 0.1621038, 0.193915, 0.2702343, 0.4349994, 0.7409538", \
+"0.1512222, 0.1569143, 0.1697748, 0.2009155, 0.2774737, 0.4435714, 0.7472829", \
+"0.1680768, 0.1734544, 0.1862901, 0.2180363, 0.2938166, 0.4604177, 0.7657653", \
+"0.2132371, 0.2186304, 0.2309723, 0.2609088, 0.3347346, 0.5001238, 0.8115443", \
+"0.3289272, 0.3333519, 0.3447148, 0.3727353, 0.4426877, 0.6025802, 0.915687", \
+"0.6049037, 0.609286, 0.6192403, 0.6452924, 0.7100515, 0.8641078, 1.175795", \
+"1.260937, 1.26374, 1.271767, 1.292873, 1.347646, 1.499003, 1.807305");
                 }
                 fall_constraint ("constraint_7x7") {
                     index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
