@@ -157,11 +157,12 @@ constraints are those of the other latches, with the rules below.
    * - WL to Q and Q_N
      - the bit lines settled at the new value before WL opens
    * - setup and hold of BL and BL_N
-     - setup with ``SENSE_LOAD_PF`` on Q and on Q_N, because a loaded node is slowest to write, and hold
-       with both unloaded, because an unloaded node flips soonest; BL_N's rise_constraint is BL's
-       fall_constraint, since the pair switches together
+     - setup with ``SENSE_LOAD_PF`` on Q and on Q_N, because a loaded node is slowest to write, and timed
+       to the later of the two nodes' crossings, and hold with both unloaded, because an unloaded node
+       flips soonest; BL_N's rise_constraint is BL's fall_constraint, since the pair switches together
    * - min_pulse_width of WL
-     - ``SENSE_LOAD_PF`` on both nodes, the greater of loading a 1 and loading a 0
+     - ``SENSE_LOAD_PF`` on both nodes, timed to the later crossing, the greater of loading a 1 and loading
+       a 0
    * - BL and BL_N capacitance
      - from the bit line's first input pin power run, with WL low. With WL high the charge drawn from a
        bit line includes the current through the pass gate, which grows with the ramp and is no
@@ -291,6 +292,14 @@ and every probe's tail starts from the corner's wait, whatever its neighbours ne
      - Q ends at the value that the pin writes, and the pin to Q delay is at most ``PUSH_OUT`` over the
        relaxed pulse's
 
+Where the outputs are the storage nodes, as on storage_6t, a write is done only once both nodes have
+crossed, Q at its own edge and Q_N at the other. The delay of setup and min_pulse_width, in the relaxed
+probe and in the bisection alike, therefore runs to the later of the two crossings. On a write of 0 the pass
+gate pulls Q down while WL is still high, whatever the offset, and the pull-up raising Q_N finishes the
+write. Timed on Q alone, the setup of a write of 0 would end where the pair only just resolves, and Q_N would
+cross tens of nanoseconds after its arc. The cell is symmetric, so BL's fall_constraint equals its
+rise_constraint within the bisection resolution at every entry (tests/test_storage_write.py).
+
 Recovery and removal are not built yet, because they belong to the flip-flop anchor on the pending list.
 
 A probe is decided once Q ends the run within ``SETTLED`` of a rail, has moved by no more than ``DRIFT``
@@ -357,9 +366,10 @@ are taken at ``SENSE_LOAD_PF``, so signoff reports them as too large at some cor
 holds for every cell of a configuration, so these items stand on the pending list as ``tool:`` rows. The
 project's own check, tests/test_sense_load.py, runs decks of its own (not the benches) at one point of the
 sensor_sleep library, WL and BL both at 0.5956 ns: setup and the WL pulse width with 10 fF on both nodes
-must pass at the table value and fail 10 % short of it. The margins catch a table off by a factor of 2 or
-with its rise and fall swapped. storage_6t's hold is left out of its libraries (section Between grid
-points), so the test checks that none is written.
+must pass at the table value and fail 10 % short of it. The setup of a write of 0 is checked the same way
+at the steepest slews, judged on Q_N. The margins catch a table off by a factor of 2, and one taken with the
+write of 0 timed on Q, which lies 27 % low there. storage_6t's hold is left out of its libraries (section
+Between grid points), so the test checks that none is written.
 
 Settling and time step
 ----------------------
@@ -806,7 +816,9 @@ The table gives the points that the check ran on the tables that the libraries k
 difference of each kind as a share of its limit (1 is the bound), from ``piqrit between`` on every library
 that ``make library``'s characterize command wrote from the tree of commit 1a80c76, with the storage_6t hold
 and tg_latch pulse-width entries not yet in ``LEAVE_OUT``; the libraries committed at 1a80c76 hold the same
-tables less those. No point of a kept table missed.
+tables less those. The setup column is storage_6t's alone, from ``piqrit between --jobs 6
+liberty/sky130/*/storage_6t.lib`` on its libraries of commit aef9eb9, where its pulse widths took at most
+0.38 of their limit. No point of a kept table missed.
 
 .. list-table::
    :header-rows: 1
@@ -820,37 +832,37 @@ tables less those. No point of a kept table missed.
    * - sensor_sleep
      - 3614 / 0.59
      - 3614 / 0.94
-     - 644 / 0.50
+     - 644 / 0.16
      - none kept
      - 60 / 0.47
    * - sensor_burst
      - 3120 / 0.66
      - 3120 / 0.85
-     - 644 / 0.43
+     - 644 / 0.23
      - 322 / 0.57
      - 48 / 0.16
    * - sensor_coldstart
      - 7120 / 0.36
      - 7120 / 0.90
-     - 1044 / 0.53
+     - 1044 / 0.27
      - none kept
      - 64 / 0.31
    * - tt_025C_1v80
      - 3120 / 0.72
      - 3120 / 0.72
-     - 480 / 0.82
+     - 480 / 0.34
      - 240 / 0.62
      - 60 / 0.45
    * - ss_n40C_1v28
      - 3058 / 0.43
      - 3058 / 0.84
-     - 644 / 0.74
+     - 644 / 0.22
      - none kept
      - 48 / 0.73
    * - ff_n40C_1v95
      - 3614 / 0.74
      - 3614 / 0.58
-     - 480 / 0.51
+     - 480 / 0.36
      - none kept
      - 48 / 0.38
 
@@ -876,10 +888,12 @@ the kit).
 The transients, ngspice steps (the sum of stop time over largest step of every transient), time points (as
 ngspice counts them) and core-minutes below, each given in that order, come from the characterize command
 of ``make library`` run with ``--jobs 8`` from the tree of commit 1a80c76, on a machine that ran other
-simulations beside it, so the core-minutes are longer than on an idle machine. storage_6t and tg_latch at
-sensor_sleep, sensor_burst, sensor_coldstart, ss_n40C_1v28 and ff_n40C_1v95 come from a second run of it
-with ``--jobs 4``, after the last entries of ``LEAVE_OUT``. The libraries of every cell-corner take 45 367
-transients and 100.9 core-minutes, and the older-set library of dlxtp_1 at ff_n40C_1v95, without constraint
+simulations beside it, so the core-minutes are longer than on an idle machine. tg_latch at sensor_sleep,
+sensor_burst, sensor_coldstart, ss_n40C_1v28 and ff_n40C_1v95 comes from a second run of it with ``--jobs
+4``, after the last entries of ``LEAVE_OUT``. storage_6t comes from ``piqrit characterize --cell storage_6t``
+at the six corners with its hold left out, run with ``--jobs 6`` from the tree of commit aef9eb9. The
+libraries of every cell-corner take 39 907 transients and 93.5 core-minutes, and the older-set library of
+dlxtp_1 at ff_n40C_1v95, without constraint
 tables, another 220 transients and 3.0 core-minutes. The left-out tables are neither run nor counted. At
 commit 7ed25cf, on the 3-point constraint index and a 7-point slew index (9 at sensor_coldstart), ``make
 library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an idle machine.
@@ -899,42 +913,42 @@ library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an
      - 75 / 0.04 / 0.06 / 0.3
      - 639 / 0.55 / 0.86 / 2.5
      - 781 / 0.53 / 0.76 / 2.2
-     - 4050 / 2.03 / 2.88 / 4.3
+     - 2921 / 0.94 / 1.58 / 3.5
      - 581 / 0.55 / 0.90 / 3.7
    * - sensor_burst
      - 2
      - 69 / 0.04 / 0.06 / 0.3
      - 2134 / 0.97 / 1.48 / 3.6
      - 695 / 0.42 / 0.64 / 2.1
-     - 3528 / 1.07 / 1.87 / 3.6
+     - 2830 / 0.73 / 1.38 / 3.0
      - 537 / 0.46 / 0.81 / 2.9
    * - sensor_coldstart
      - 4
      - 157 / 0.16 / 0.20 / 0.3
      - 405 / 0.72 / 0.97 / 2.0
      - 1277 / 1.94 / 2.35 / 4.3
-     - 6126 / 8.42 / 9.74 / 9.6
+     - 4543 / 4.21 / 5.25 / 6.6
      - 935 / 2.02 / 2.60 / 7.4
    * - tt_025C_1v80
      - 1
      - 73 / 0.03 / 0.05 / 0.3
      - 1981 / 0.57 / 1.24 / 4.3
      - 635 / 0.21 / 0.44 / 1.9
-     - 3069 / 0.46 / 1.26 / 3.9
+     - 2681 / 0.40 / 1.09 / 2.9
      - 554 / 0.27 / 0.69 / 3.1
    * - ss_n40C_1v28
      - 2
      - 82 / 0.05 / 0.07 / 0.3
      - 710 / 0.59 / 0.97 / 2.6
      - 802 / 0.51 / 0.78 / 2.0
-     - 4711 / 2.75 / 3.80 / 5.9
+     - 3294 / 1.30 / 2.08 / 4.0
      - 6366 / 4.48 / 6.52 / 18.5
    * - ff_n40C_1v95
      - 0.5
      - 79 / 0.03 / 0.05 / 0.2
      - 221 / 0.14 / 0.30 / 1.3
      - 648 / 0.21 / 0.45 / 1.4
-     - 2873 / 0.38 / 1.17 / 3.1
+     - 2628 / 0.35 / 1.07 / 3.1
      - 574 / 0.30 / 0.75 / 3.1
 
 The max_capacitance in pF of each output, from the same runs, is below. keeper_latch's Q and Q_N share one

@@ -9,8 +9,8 @@ corners, and rows DR26 to DR30 those of the review of the time step for each tra
 from running the first cells at the edges of their tables with the project's own benches, and cases 17 and 18
 from driving the written libraries at their limits in OpenSTA. Cases 19 to 28 came from a second review of
 the runner at commit 85a7927, which ran ``piqrit characterize`` concurrently, under signals and on full and
-read-only file systems, case 29 from running the written tables between their grid points, and case 30
-from a path through a driver cell. Each row gives the failing case, its severity, the fix taken into the
+read-only file systems, case 29 from running the written tables between their grid points, case 30
+from a path through a driver cell, and case 31 from timing a write of 0 on the node that finishes it. Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where the part is not built yet, the row names its entry in
 signoff/pending instead, and the rule stands in that entry's reason.
 
@@ -524,3 +524,9 @@ signoff/pending instead, and the rule stands in that entry's reason.
      - medium
      - the tables are stated for ideal bit-line ramps
      - signoff/pending: ``piqrit:mapping``
+   * - 31
+     - storage_6t's setup for a write of 0 was timed on Q, which the pass gate pulls down at any offset, so
+       the tables lay 22 to 29 % low at the steepest slews
+     - high
+     - a write of a cell whose outputs are its storage nodes is timed to the later of Q and Q_N
+     - tests/test_sense_load.py, tests/test_storage_write.py, tests/test_constraints.py
