@@ -154,8 +154,11 @@ sys.meta_path.insert(0, Interrupt())
 from piqrit import cli
 sys.exit(cli.main(sys.argv[1:]))
 """
+    # a shell's background job starts with SIGINT ignored, and Python then keeps it ignored until piqrit's own
+    # handler is in place, so the child starts with the default action as it would from a terminal
     result = subprocess.run([sys.executable, "-c", script, "characterize", *CLOCK_BUFFER, "--out", tmp_path / "out",
-                             "--runs", tmp_path / "runs"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+                             "--runs", tmp_path / "runs"], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     assert result.returncode == 128 + signal.SIGINT
     assert result.stderr == "piqrit characterize: interrupted by SIGINT while starting\n"
     assert list(tmp_path.iterdir()) == []
