@@ -7,8 +7,9 @@ from piqrit.characterize.run import Job, cell_conditions, conditions_for, job_fo
 from piqrit.liberty import ARC_TABLES, LibertyError, pulse_kind, pulse_result
 from piqrit.limits import LimitError, axis, bilinear, plain, quoted_rows, single
 from piqrit.pool import run_jobs
-from piqrit.replay import (STATED_SLACK, ReplayError, agrees, library_parser, name_of, parse_library, prepare,
-                           read_units, run_on_libraries, tolerance)
+from piqrit.accuracy import agrees, tolerance
+from piqrit.replay import (STATED_SLACK, ReplayError, library_parser, name_of, parse_library, prepare, read_units,
+                           run_on_libraries)
 
 CONSTRAINT_TYPES = {"setup_falling": "setup", "hold_falling": "hold"}
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")

@@ -8,6 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from piqrit import kit
+from piqrit.accuracy import TOLERANCE_FLOOR, TOLERANCE_SHARE, agrees, tolerance
 from piqrit.characterize.cells import CELL_DIR, CellError, check_netlist, find_cell
 from piqrit.characterize.run import (RUNS_ROOT, CharacterizeError, Job, conditions_for, job_folder_name,
                                      new_run_folder, run_job)
@@ -16,25 +17,11 @@ from piqrit.liberty import ARC_TABLES, TIMING_TYPES, LibertyError, unit_scale
 from piqrit.limits import LimitError, plain, positive, read_table, single
 from piqrit.pool import Interrupted, JobError, run_jobs, worker_count
 
-# a library value agrees when it lies within 5 % of the ngspice value or 2 ps of it, whichever is larger
-TOLERANCE_SHARE = 0.05
-TOLERANCE_FLOOR = 2e-12
-
 # libraries print 7 significant digits, so their voltage and temperature match the corner's this closely
 STATED_SLACK = 1e-6
 
 class ReplayError(RuntimeError):
     pass
-
-
-def agrees(library_value, ngspice_value):
-    if not (math.isfinite(library_value) and math.isfinite(ngspice_value)):
-        return False
-    return abs(library_value - ngspice_value) <= tolerance(ngspice_value)
-
-
-def tolerance(ngspice_value):
-    return max(TOLERANCE_SHARE * abs(ngspice_value), TOLERANCE_FLOOR)
 
 
 def replay_index(axis):

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from piqrit.replay import TOLERANCE_FLOOR, TOLERANCE_SHARE, agrees, replay_main
+from piqrit.accuracy import TOLERANCE_FLOOR, TOLERANCE_SHARE, agrees
+from piqrit.replay import replay_main
 from conftest import CASES, CORNER_SLEEP
 
 OLDER_LIBRARY = Path("liberty/older/sky130/ff_n40C_1v95/sky130_fd_sc_hd__dlxtp_1.lib")
