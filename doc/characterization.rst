@@ -327,9 +327,16 @@ re-simulation tg_latch at sensor_coldstart still held its 1 through a GATE pulse
 table, then measured loading a 1 only, gave 358 ps. A pulse of zero width is a triangle that just reaches
 VDD/2. Where even that one writes the latch in time, no narrower pulse of the slew exists, so the entry is 0
 and its bracket has no failing end. dlxtp_1 on the older set at ff_n40C_1v95 loads a 0 with a pulse of zero
-width at the 1.5 ns slew. The bisection stops at 0.5 % of the relaxed delay, and at least 1 ps, and the passing end of
-its bracket is written. It takes at most ``MAX_HALVINGS`` (20) halvings. tg_latch at sensor_coldstart needs
-18 on its widest bracket, 353 ns at 2.48 ps, where the closing GATE ramp alone is 144 ns long.
+width at the 1.5 ns slew.
+
+The bisection stops once its bracket is no wider than its resolution, and the passing end of the bracket is
+written. The resolution is 0.5 % of the relaxed delay, and at least 1 ps, but never more than
+``BOUND_SHARE`` (a quarter) of the bound that judges the table, 5 % or 2 ps of the constraint, taken at the
+end of the bracket nearer zero. A constraint near zero is therefore bisected to 0.5 ps, and the table and a
+second bisection of the same point, each the passing end of its own bracket, differ by at most a quarter of
+the bound. A bisection takes at most ``MAX_HALVINGS`` (20) halvings, counted from the finest resolution
+that the relaxed delay allows, which takes a bracket of up to 524 ns down to 0.5 ps. The widest is tg_latch's
+at sensor_coldstart, 353 ns, where the closing GATE ramp alone is 144 ns long.
 
 The rules are checked against a positive latch of ideal switches (tests/cases/switch_latch.spice) whose
 storage node is Q, charged through a pass switch with the time constant τ. Its storage pair is Q and its

@@ -298,7 +298,7 @@ def resolutions(entry, library):
         for column in range(len(values_row)):
             slew = constraint_slew(entry, row, column)
             delay = bilinear(arc.index_1, arc.index_2, arc.values, slew, arc.index_2[0])
-            step = resolution(delay * library.time) / library.time
+            step = resolution(delay * library.time, values_row[column] * library.time) / library.time
             note = (f"resolution {step * library.time * 1e12:.4g} ps from the reference {arc.place.name} of "
                     f"{delay * library.time * 1e12:.7g} ps at slew {slew * library.time * 1e12:.7g} ps")
             steps[row].append((step, note))

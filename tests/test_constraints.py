@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from piqrit.characterize import constraints, testbench
+from piqrit.characterize.bisect import Bracket
 from piqrit.characterize.cells import load_cell
 from piqrit.characterize.constraints import FAIL, PASS, UNDECIDED
 from piqrit.characterize.testbench import RETRIES, SETTLED, BenchError
@@ -725,8 +726,42 @@ def test_switch_latch_pulse_width_records_the_edge_that_set_it(switch_bench):
 
 
 def test_narrowest_bisects_down_to_the_resolution():
-    bracket = constraints.narrowest(lambda width: width >= 130e-12, 1e-9, 1e-12, "test")
-    assert bracket[1] < 130e-12 <= bracket[0] and bracket[0] - bracket[1] <= 1e-12
+    bracket = constraints.narrowest(lambda width: width >= 130e-12, 1e-9, 200e-12, "test")
+    assert bracket[1] < 130e-12 <= bracket[0]
+    assert bracket[0] - bracket[1] <= constraints.resolution(200e-12, bracket[1])
+
+
+# bisection resolution
+
+@pytest.mark.parametrize("reference, value, expected", [
+    (1e-9, 0.0, 0.5e-12),
+    (100e-12, 0.0, 0.5e-12),
+    (1e-9, 1e-9, 5e-12),
+    (10e-9, 200e-12, 2.5e-12),
+    (10e-9, -200e-12, 2.5e-12),
+    (100e-12, 1e-9, 1e-12),
+], ids=["floor of the bound", "floor under 1 ps", "relaxed delay", "share of the bound", "negative value",
+        "1 ps"])
+def test_resolution_takes_the_finer_rule(reference, value, expected):
+    assert constraints.resolution(reference, value) == pytest.approx(expected, rel=1e-9)
+
+
+def test_resolution_is_a_quarter_of_the_bound_on_either_side_of_its_corner():
+    # the bound turns from 2 ps to 5 % at 40 ps
+    for value, expected in ((40e-12 * (1 - NEAR), 0.5e-12), (40e-12 * (1 + NEAR), 0.5e-12 * (1 + NEAR))):
+        assert constraints.resolution(1e-6, value) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("passing, failing", [(100e-12, 110e-12), (110e-12, 100e-12), (-100e-12, -110e-12),
+                                              (-110e-12, -100e-12)])
+def test_bracket_resolution_is_taken_at_the_end_nearer_zero(passing, failing):
+    width = constraints.bracket_resolution(10e-9)
+    assert width(Bracket(passing, failing)) == pytest.approx(constraints.resolution(10e-9, 100e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("passing, failing", [(-1e-12, 300e-12), (300e-12, -1e-12)])
+def test_bracket_resolution_over_zero_is_that_of_zero(passing, failing):
+    assert constraints.bracket_resolution(10e-9)(Bracket(passing, failing)) == pytest.approx(0.5e-12, rel=1e-9)
 
 
 def test_narrowest_gives_zero_where_a_zero_width_pulse_passes():
@@ -736,13 +771,13 @@ def test_narrowest_gives_zero_where_a_zero_width_pulse_passes():
         asked.append(width)
         return True
 
-    assert constraints.narrowest(passes, 1e-9, 1e-12, "test") == [0.0, None]
+    assert constraints.narrowest(passes, 1e-9, 200e-12, "test") == [0.0, None]
     assert asked == [1e-9, 0.0]
 
 
 def test_narrowest_stops_when_the_relaxed_width_fails():
     with pytest.raises(BenchError, match="test: the relaxed width 1e-09 fails"):
-        constraints.narrowest(lambda width: False, 1e-9, 1e-12, "test")
+        constraints.narrowest(lambda width: False, 1e-9, 200e-12, "test")
 
 
 def test_narrowest_asks_each_width_once():
@@ -752,5 +787,5 @@ def test_narrowest_asks_each_width_once():
         asked.append(width)
         return width >= 0.3e-9
 
-    constraints.narrowest(passes, 1e-9, 1e-12, "test")
+    constraints.narrowest(passes, 1e-9, 200e-12, "test")
     assert len(asked) == len(set(asked))

@@ -87,6 +87,27 @@ def test_bisect_finds_boundary_from_either_side(passing, failing):
     assert passes(bracket.passing) and abs(bracket.passing - boundary) <= 0.01
 
 
+@pytest.mark.parametrize("passing, failing", [(10.0, 0.0), (0.0, 10.0)])
+def test_bisect_takes_a_resolution_that_follows_the_bracket(passing, failing):
+    # coarse far from zero and fine near it, so a boundary near zero is found more closely
+    def width(bracket):
+        return 0.01 * min(abs(bracket.passing), abs(bracket.failing)) + 0.001
+
+    for boundary in (0.2, 8.0):
+        def passes(value):
+            return value >= boundary if passing > failing else value <= boundary
+
+        bracket = bisect(passes, passing, failing, resolution=width, halvings=20)
+        assert bracket.width <= width(bracket) and min(bracket.passing, bracket.failing) <= boundary <= max(
+            bracket.passing, bracket.failing)
+        assert bracket.width > 0.001 if boundary > 1 else bracket.width <= 0.01
+
+
+def test_bisect_refuses_a_resolution_that_is_not_positive():
+    with pytest.raises(BisectionError):
+        bisect(lambda value: value >= 3.3, 10.0, 0.0, lambda bracket: 0.0, 12)
+
+
 def test_bisect_fails_without_boundary():
     with pytest.raises(BisectionError, match="failing end"):
         bisect(lambda value: True, 10.0, 0.0, 0.01, 12)

@@ -102,10 +102,11 @@ def write_setups(path):
     setup = {name: entries[Place("storage_6t", "BL", "WL", "timing_type setup_falling", name)]
              for name in ("rise_constraint", "fall_constraint")}
     arc = entries[Place("storage_6t", "Q", "BL", "timing_type combinational", "cell_rise")]
-    steps = [[constraints.resolution(time * bilinear(arc.index_1, arc.index_2, arc.values, slew, arc.index_2[-1]))
-              / time for slew in setup["rise_constraint"].index_2] for _ in setup["rise_constraint"].index_1]
-    return (np.array(setup["rise_constraint"].values), np.array(setup["fall_constraint"].values),
-            np.array(steps))
+    rise, fall = (np.array(setup[name].values) for name in ("rise_constraint", "fall_constraint"))
+    steps = [[constraints.resolution(time * bilinear(arc.index_1, arc.index_2, arc.values, slew, arc.index_2[-1]),
+                                     time * min(abs(rise[row][column]), abs(fall[row][column]))) / time
+              for column, slew in enumerate(setup["rise_constraint"].index_2)] for row in range(len(rise))]
+    return rise, fall, np.array(steps)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

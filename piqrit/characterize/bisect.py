@@ -33,21 +33,23 @@ def bisect(probe, passing, failing, resolution, halvings):
 
     probe(value) returns True for a pass. Both ends are probed first, so a bracket
     that does not hold a boundary stops the search instead of giving an end value.
-    The result is the passing edge of the final bracket.
+    resolution is the width at which the search stops, or a function of the bracket
+    that gives it. The result is the passing edge of the final bracket.
     """
-    if resolution <= 0:
+    width = resolution if callable(resolution) else lambda bracket: resolution
+    bracket = Bracket(passing, failing)
+    if not width(bracket) > 0:
         raise BisectionError("resolution must be positive")
     if not probe(passing):
         raise BisectionError(f"the passing end {passing:.6g} fails")
     if probe(failing):
         raise BisectionError(f"the failing end {failing:.6g} passes")
-    bracket = Bracket(passing, failing)
     for _ in range(halvings):
-        if bracket.width <= resolution:
+        if bracket.width <= width(bracket):
             break
         middle = bracket.middle
         bracket = update(bracket, middle, probe(middle))
-    if bracket.width > resolution:
+    if bracket.width > width(bracket):
         raise BisectionError(
-            f"bracket {bracket.width:.4g} still wider than {resolution:.4g} after {halvings} halvings")
+            f"bracket {bracket.width:.4g} still wider than {width(bracket):.4g} after {halvings} halvings")
     return bracket

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from piqrit.accuracy import tolerance
 from piqrit.characterize import measure
 from piqrit.characterize.cells import other_output
 from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError, empty_table, referenced
@@ -13,6 +14,8 @@ HOLD_EXCURSION = 0.10
 PAIR_RESOLVED = 0.8
 DRIFT = SETTLED / 10
 MAX_HALVINGS = 20
+# share of the 5 % or 2 ps bound that a bisection may leave open
+BOUND_SHARE = 0.25
 PASS, FAIL, UNDECIDED = "pass", "fail", "undecided"
 
 
@@ -197,8 +200,20 @@ def data_slews(conditions):
     return tuple(conditions.data_slews)
 
 
-def resolution(reference_delay):
-    return max(1e-12, 0.005 * reference_delay)
+def resolution(reference_delay, value=0.0):
+    """Bracket width at which a bisection stops: 0.5 % of the relaxed delay and at least 1 ps, but never more
+    than BOUND_SHARE of the bound that judges the constraint at its value, so that the written table and a
+    second bisection of the same point cannot differ by a whole bound."""
+    return min(max(1e-12, 0.005 * reference_delay), BOUND_SHARE * tolerance(value))
+
+
+def bracket_resolution(reference_delay):
+    """resolution at the end of a bracket nearer zero, or at zero where the bracket holds it."""
+    def width(bracket):
+        low, high = sorted((bracket.passing, bracket.failing))
+        nearest = 0.0 if low <= 0.0 <= high else min(abs(low), abs(high))
+        return resolution(reference_delay, nearest)
+    return width
 
 
 def halvings(width, step):
@@ -352,18 +367,18 @@ def constraint_table(bench, kind, data_edge):
             probe = LatchProbe(bench, data_edge, enable_slew, data_slew, guess=edge, kind=kind)
             relaxed, reference_delay = probe.reference()
             edge = probe.edge
-            step = resolution(reference_delay)
+            step, finest = bracket_resolution(reference_delay), resolution(reference_delay)
             far = abs(relaxed) + reference_delay
             try:
                 if kind == "setup":
                     bracket = bisect(lambda offset: probe.setup_passes(-offset, reference_delay),
                                      passing=-relaxed, failing=-far, resolution=step,
-                                     halvings=halvings(abs(relaxed) + far, step))
+                                     halvings=halvings(abs(relaxed) + far, finest))
                     table[i][j] = bracket.passing
                     brackets[i][j] = [-bracket.passing, -bracket.failing]
                 else:
                     bracket = bisect(probe.hold_passes, passing=far, failing=relaxed, resolution=step,
-                                     halvings=halvings(far - relaxed, step))
+                                     halvings=halvings(far - relaxed, finest))
                     table[i][j] = bracket.passing
                     brackets[i][j] = [bracket.passing, bracket.failing]
             except BisectionError as error:
@@ -421,8 +436,7 @@ class Pulse:
     def bracket(self, what):
         """The final bracket of the width, from the relaxed pulse of reference() down to zero."""
         relaxed, reference_delay = self.reference()
-        return narrowest(lambda width: self.passes(width, reference_delay), relaxed, resolution(reference_delay),
-                         what)
+        return narrowest(lambda width: self.passes(width, reference_delay), relaxed, reference_delay, what)
 
 
 class PulseProbe(Pulse):
@@ -451,7 +465,7 @@ class PulseProbe(Pulse):
         return self.relaxed(f"{self.bench.cell.name}: a relaxed enable pulse at slew {self.slew} loading {loading}")
 
 
-def narrowest(passes, relaxed, step, what):
+def narrowest(passes, relaxed, reference_delay, what):
     """The final bracket [passing, failing] of a pulse-width bisection from the relaxed width down to zero.
 
     A pulse of zero width is a triangle that just reaches VDD/2. Where even that one passes, no narrower
@@ -469,7 +483,8 @@ def narrowest(passes, relaxed, step, what):
     if probe(0.0):
         return [0.0, None]
     try:
-        bracket = bisect(probe, passing=relaxed, failing=0.0, resolution=step, halvings=halvings(relaxed, step))
+        bracket = bisect(probe, passing=relaxed, failing=0.0, resolution=bracket_resolution(reference_delay),
+                         halvings=halvings(relaxed, resolution(reference_delay)))
     except BisectionError as error:
         raise BenchError(f"{what}: {error}") from None
     return [bracket.passing, bracket.failing]
