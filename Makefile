@@ -18,29 +18,17 @@ LEAVE_OUT := sky130_fd_sc_hd__dlxtp_1/sensor_sleep/setup \
 	sky130_fd_sc_hd__dlxtp_1/sensor_burst/hold \
 	sky130_fd_sc_hd__dlxtp_1/sensor_coldstart/setup \
 	sky130_fd_sc_hd__dlxtp_1/sensor_coldstart/hold \
-	sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/setup \
-	sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/hold \
-	sky130_fd_sc_hd__dlxtp_1/ff_n40C_1v95/setup \
-	sky130_fd_sc_hd__dlxtp_1/ff_n40C_1v95/hold \
 	tg_latch/sensor_sleep/setup \
-	tg_latch/sensor_burst/setup \
 	tg_latch/sensor_coldstart/setup \
-	tg_latch/tt_025C_1v80/setup \
 	tg_latch/ss_n40C_1v28/setup \
-	tg_latch/ff_n40C_1v95/setup \
 	tg_latch/sensor_sleep/hold \
 	tg_latch/sensor_coldstart/hold \
 	tg_latch/ss_n40C_1v28/hold \
-	tg_latch/ff_n40C_1v95/hold \
 	storage_6t/sensor_sleep/hold \
-	storage_6t/sensor_burst/hold \
 	storage_6t/sensor_coldstart/hold \
 	storage_6t/tt_025C_1v80/hold \
 	storage_6t/ss_n40C_1v28/hold \
-	storage_6t/ff_n40C_1v95/hold \
-	tg_latch/sensor_burst/pulse \
-	tg_latch/sensor_coldstart/pulse \
-	tg_latch/ff_n40C_1v95/pulse
+	storage_6t/ff_n40C_1v95/hold
 # shipped corners whose tables follow the older model set, where the anchors are also written on that set
 OLDER_CORNERS := ff_n40C_1v95
 JOBS ?=

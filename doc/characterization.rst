@@ -176,7 +176,7 @@ constraints are those of the other latches, with the rules below.
 
 The bit lines are driven as a pair, so every arc and constraint of BL_N describes the same write as the
 corresponding one of BL, and a late BL_N is timed by its own arcs and checked by its own setup (the hold of
-both bit lines is left out, section Between grid points).
+both bit lines is written at sensor_burst alone, section Between grid points).
 Each arc is timed with the pair switching together, not with the other bit line settled first. signoff
 drives a ``legal = "BL ^ BL_N"`` pair together, and a write with BL_N already low lifts Q from a point
 where both nodes have sunk towards ground: at sensor_sleep, on the steepest slew with 10 fF on both nodes,
@@ -375,8 +375,8 @@ project's own check, tests/test_sense_load.py, runs decks of its own (not the be
 sensor_sleep library, WL and BL both at 0.5956 ns: setup and the WL pulse width with 10 fF on both nodes
 must pass at the table value and fail 10 % short of it. The setup of a write of 0 is checked the same way
 at the steepest slews, judged on Q_N. The margins catch a table off by a factor of 2, and one taken with the
-write of 0 timed on Q, which lies 27 % low there. storage_6t's hold is left out of its libraries (section
-Between grid points), so the test checks that none is written.
+write of 0 timed on Q, which lies 27 % low there. storage_6t's hold is left out of its sensor_sleep
+library (section Between grid points), so the test checks that none is written.
 
 Settling and time step
 ----------------------
@@ -794,10 +794,14 @@ the midpoint of every interval of each index. Each kind of table has its own ind
    * - ``constraint_slew_ns``
      - setup and hold, the same index on the enable and the data pin: the geometric slew index of the
        corner, and the midpoint of its last interval at sensor_sleep, sensor_burst, sensor_coldstart and
-       ss_n40C_1v28, where storage_6t's hold missed there (it then missed one interval lower, and is left
-       out)
+       ss_n40C_1v28, where storage_6t's hold missed there; at sensor_burst, tt_025C_1v80 and
+       ff_n40C_1v95 the midpoint of every interval of that index as well, and at tt_025C_1v80 also the
+       midpoints of the two intervals in which dlxtp_1's and tg_latch's setup still missed, 0.3478 and
+       1.217 ns (15 points at sensor_burst and tt_025C_1v80, 13 at ff_n40C_1v95)
    * - ``pulse_slew_ns``
-     - min_pulse_width: the geometric slew index of the corner and every midpoint of it
+     - min_pulse_width: the geometric slew index of the corner and every midpoint of it, and the midpoint
+       of each interval in which tg_latch's pulse width still missed: 0.1695 ns at sensor_burst, 0.764 ns
+       at sensor_coldstart, and 0.06547 and 0.09941 ns at ff_n40C_1v95 and then 0.08955 ns between those
 
 A cell's own load index (storage_6t's ``load_pf``) takes no midpoints, because no table on it missed.
 
@@ -805,27 +809,33 @@ A setup, hold or pulse-width table that misses at any point is left out of the w
 other tables of its kind, and stands in signoff/pending as ``piqrit:left_out:CELL/CORNER/KIND`` with its measured error.
 ``LEAVE_OUT`` in the Makefile lists the same entries, and ``piqrit characterize --leave-out`` neither runs
 nor writes them. A test holds the two lists equal. ``make left-out`` characterizes those cell-corners whole
-into build/left_out and runs the check on them, which gives the errors of the pending list. Their indices
-were not made denser still, for two reasons that the checks measured. The constraint surfaces of dlxtp_1
-and tg_latch bend sharply between grid points and cross zero there with slopes of hundreds of picoseconds
-per nanosecond of slew, where the bound is its 2 ps floor (the worst points in signoff/pending). And the
-bisection resolution, 0.5 % of the relaxed data-to-output delay, is itself wider than 2 ps at the
-low-voltage corners (over the setup and hold points of ``make left-out`` at commit 1a80c76 its median is
-7.1 ps at sensor_sleep, 3.1 ps at sensor_burst and 21.6 ps at sensor_coldstart, and its largest 315 ps).
+into build/left_out and runs the check on them, which gives the errors of the pending list. Each bisection
+stops within a quarter of the bound that judges it (section Constraint probes), so a table and the check
+differ by the bend of the cell's constraint between grid points, and a quarter of the bound at most by
+their brackets. The tables left out at sensor_sleep, sensor_coldstart and ss_n40C_1v28 have not been checked
+on a denser index, and their rows give the figures of ``make left-out`` at commit 1a80c76, whose bisection
+stopped at 0.5 % of the relaxed data-to-output delay, wider than the bound at those corners. The rows of
+dlxtp_1 at sensor_burst and of storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 give the check on the
+present indices, where they still miss by 2.1 to 2.9 times their bound. The specification allows one wider
+figure for a class of arcs, at most twice the bound (10 % or 4 ps), where a run measures the reason. None is
+taken: the tables checked on the present indices miss past even that figure, and the others have not been
+checked with the present bisection.
 
-The written libraries of commit 1a80c76 keep every delay and transition table, every pulse width but
-tg_latch's at sensor_burst, sensor_coldstart and ff_n40C_1v95, storage_6t's setup at every corner and
-tg_latch's hold at sensor_burst and tt_025C_1v80. signoff/pending lists the rest: the setup and hold of
-dlxtp_1 at every corner where it is written, tg_latch's setup at every corner and its hold at the other
-four, and storage_6t's hold at every corner.
+The written libraries keep every delay and transition table and every pulse width. They keep the setup
+and hold of dlxtp_1 and of tg_latch at tt_025C_1v80 and ff_n40C_1v95, tg_latch's setup and hold at
+sensor_burst as well, storage_6t's setup at every corner and its hold at sensor_burst. signoff/pending
+lists the rest: the setup and hold of dlxtp_1 at sensor_sleep, sensor_burst and sensor_coldstart, tg_latch's
+setup and hold at sensor_sleep, sensor_coldstart and ss_n40C_1v28, and storage_6t's hold at the five other
+corners. dlxtp_1 at ss_n40C_1v28 goes to liberty/left_out whole (section Anchors against the kit), and the
+check does not run it.
 
 The table gives the points that the check ran on the tables that the libraries keep, and the largest
-difference of each kind as a share of its limit (1 is the bound), from ``piqrit between`` on every library
-that ``make library``'s characterize command wrote from the tree of commit 1a80c76, with the storage_6t hold
-and tg_latch pulse-width entries not yet in ``LEAVE_OUT``; the libraries committed at 1a80c76 hold the same
-tables less those. The setup column is storage_6t's alone, from ``piqrit between --jobs 6
-liberty/sky130/*/storage_6t.lib`` on its libraries of commit aef9eb9, where its pulse widths took at most
-0.38 of their limit. No point of a kept table missed.
+difference of each kind as a share of its limit (1 is the bound). The delay and transition columns come
+from ``piqrit between`` on every library that ``make library``'s characterize command wrote from the tree
+of commit 1a80c76; those tables are unchanged since. The setup, hold and pulse-width columns come from
+``piqrit between`` on the libraries of the latches written from the tree of commit 03f9835 on the present
+indices, with their delay, transition and energy tables dropped from its reading by a study script that is
+not committed. No point of a kept table missed.
 
 .. list-table::
    :header-rows: 1
@@ -845,20 +855,20 @@ liberty/sky130/*/storage_6t.lib`` on its libraries of commit aef9eb9, where its 
    * - sensor_burst
      - 3120 / 0.66
      - 3120 / 0.85
-     - 644 / 0.23
-     - 322 / 0.57
-     - 48 / 0.16
+     - 3696 / 0.66
+     - 3696 / 0.64
+     - 65 / 0.17
    * - sensor_coldstart
      - 7120 / 0.36
      - 7120 / 0.90
      - 1044 / 0.27
      - none kept
-     - 64 / 0.31
+     - 85 / 0.52
    * - tt_025C_1v80
      - 3120 / 0.72
      - 3120 / 0.72
-     - 480 / 0.34
-     - 240 / 0.62
+     - 4928 / 0.92
+     - 2464 / 0.96
      - 60 / 0.45
    * - ss_n40C_1v28
      - 3058 / 0.43
@@ -869,9 +879,9 @@ liberty/sky130/*/storage_6t.lib`` on its libraries of commit aef9eb9, where its 
    * - ff_n40C_1v95
      - 3614 / 0.74
      - 3614 / 0.58
-     - 480 / 0.36
-     - none kept
-     - 48 / 0.38
+     - 3648 / 0.69
+     - 1824 / 0.71
+     - 75 / 0.60
 
 tests/test_between.py runs the check on the ideal-switch energy_cell and on switch_latch, and compares its
 delay and its setup and hold at centre points with the values worked out by hand. On energy_cell two
@@ -893,13 +903,13 @@ then moved to liberty/left_out by the Makefile, because its anchor misses the ki
 the kit).
 
 The transients, ngspice steps (the sum of stop time over largest step of every transient), time points (as
-ngspice counts them) and core-minutes below, each given in that order, come from the characterize command
-of ``make library`` run with ``--jobs 8`` from the tree of commit 1a80c76, on a machine that ran other
-simulations beside it, so the core-minutes are longer than on an idle machine. tg_latch at sensor_sleep,
-sensor_burst, sensor_coldstart, ss_n40C_1v28 and ff_n40C_1v95 comes from a second run of it with ``--jobs
-4``, after the last entries of ``LEAVE_OUT``. storage_6t comes from ``piqrit characterize --cell storage_6t``
-at the six corners with its hold left out, run with ``--jobs 6`` from the tree of commit aef9eb9. The
-libraries of every cell-corner take 39 907 transients and 93.5 core-minutes, and the older-set library of
+ngspice counts them) and core-minutes below, each given in that order, come from runs on a machine that ran
+other simulations beside them, so the core-minutes are longer than on an idle machine. clock_buffer comes
+from the characterize command of ``make library`` run with ``--jobs 8`` from the tree of commit 1a80c76.
+The four latches come from ``piqrit characterize`` with the entries of ``LEAVE_OUT``, from the tree of
+commit 03f9835 with the present corner file, run with ``--jobs 8`` at sensor_sleep and ss_n40C_1v28 and
+with ``--jobs 3`` at the other corners. The
+libraries of every cell-corner take 121 938 transients and 199.9 core-minutes, and the older-set library of
 dlxtp_1 at ff_n40C_1v95, without constraint
 tables, another 220 transients and 3.0 core-minutes. The left-out tables are neither run nor counted. At
 commit 7ed25cf, on the 3-point constraint index and a 7-point slew index (9 at sensor_coldstart), ``make
@@ -918,45 +928,45 @@ library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an
    * - sensor_sleep
      - 4
      - 75 / 0.04 / 0.06 / 0.3
-     - 639 / 0.55 / 0.86 / 2.5
-     - 781 / 0.53 / 0.76 / 2.2
-     - 2921 / 0.94 / 1.58 / 3.5
-     - 581 / 0.55 / 0.90 / 3.7
+     - 639 / 0.55 / 0.86 / 2.2
+     - 781 / 0.53 / 0.76 / 1.6
+     - 2921 / 0.94 / 1.58 / 2.8
+     - 586 / 0.55 / 0.91 / 2.5
    * - sensor_burst
      - 2
      - 69 / 0.04 / 0.06 / 0.3
-     - 2134 / 0.97 / 1.48 / 3.6
-     - 695 / 0.42 / 0.64 / 2.1
-     - 2830 / 0.73 / 1.38 / 3.0
-     - 537 / 0.46 / 0.81 / 2.9
+     - 14503 / 5.71 / 9.13 / 26.1
+     - 729 / 0.43 / 0.67 / 2.1
+     - 14818 / 3.43 / 6.07 / 11.8
+     - 562 / 0.47 / 0.83 / 3.1
    * - sensor_coldstart
      - 4
      - 157 / 0.16 / 0.20 / 0.3
-     - 405 / 0.72 / 0.97 / 2.0
-     - 1277 / 1.94 / 2.35 / 4.3
-     - 4543 / 4.21 / 5.25 / 6.6
-     - 935 / 2.02 / 2.60 / 7.4
+     - 1028 / 1.73 / 2.25 / 4.6
+     - 1318 / 2.00 / 2.42 / 3.6
+     - 4579 / 4.22 / 5.27 / 6.7
+     - 976 / 2.03 / 2.64 / 7.0
    * - tt_025C_1v80
      - 1
      - 73 / 0.03 / 0.05 / 0.3
-     - 1981 / 0.57 / 1.24 / 4.3
-     - 635 / 0.21 / 0.44 / 1.9
-     - 2681 / 0.40 / 1.09 / 2.9
-     - 554 / 0.27 / 0.69 / 3.1
+     - 13719 / 3.06 / 6.79 / 18.0
+     - 638 / 0.21 / 0.44 / 1.1
+     - 8675 / 0.92 / 2.89 / 4.8
+     - 14132 / 3.68 / 8.79 / 24.1
    * - ss_n40C_1v28
      - 2
      - 82 / 0.05 / 0.07 / 0.3
-     - 710 / 0.59 / 0.97 / 2.6
-     - 802 / 0.51 / 0.78 / 2.0
-     - 3294 / 1.30 / 2.08 / 4.0
-     - 6366 / 4.48 / 6.52 / 18.5
+     - 710 / 0.59 / 0.97 / 2.2
+     - 805 / 0.51 / 0.78 / 1.7
+     - 3294 / 1.30 / 2.08 / 3.0
+     - 7142 / 5.33 / 7.56 / 18.4
    * - ff_n40C_1v95
      - 0.5
      - 79 / 0.03 / 0.05 / 0.2
-     - 221 / 0.14 / 0.30 / 1.3
-     - 648 / 0.21 / 0.45 / 1.4
-     - 2628 / 0.35 / 1.07 / 3.1
-     - 574 / 0.30 / 0.75 / 3.1
+     - 10475 / 2.43 / 5.40 / 15.3
+     - 740 / 0.23 / 0.50 / 1.9
+     - 6840 / 0.67 / 2.35 / 5.9
+     - 10793 / 2.81 / 6.97 / 27.7
 
 The max_capacitance in pF of each output, from the same runs, is below. keeper_latch's Q and Q_N share one
 value at every corner, because the cell is symmetric. storage_6t's Q and Q_N keep ``SENSE_LOAD_PF``, the
@@ -1013,7 +1023,7 @@ sensor_coldstart the rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF. 
 therefore carries two points past the geometric seven at the same ratio, to 86.55 ns, and Q keeps the last
 load there as well. On the 7-slew grid that ended at 11.81 ns, Q was limited to 25 fF. With the midpoints
 of section Between grid points its delay and energy tables are 13 by 9 (templates delay_13x9 and
-energy_13x9), its setup and hold tables 10 by 10 and its pulse widths 17 points long.
+energy_13x9), its setup and hold tables 10 by 10 and its pulse widths 18 points long.
 
 Anchors against the kit
 -----------------------

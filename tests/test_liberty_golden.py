@@ -14,7 +14,9 @@ GOLDENS = {"sky130_fd_sc_hd__dlxtp_1": ROOT / "tests" / "cases" / "golden_dlxtp_
            "keeper_latch": ROOT / "tests" / "cases" / "golden_keeper_latch.lib",
            "storage_6t": ROOT / "tests" / "cases" / "golden_storage_6t.lib"}
 COMMAND = "tests/test_liberty_golden.py --write"
-# the constraint and pulse-width indices of tt_025C_1v80, at which the goldens are written
+# tt_025C_1v80 on the indices at which the goldens are written, whatever corners/sky130.toml gives it
+CORNERS = ROOT / "tests" / "cases" / "corner_golden.toml"
+# the constraint and pulse-width indices of that corner
 CONSTRAINT_POINTS = 7
 PULSE_POINTS = 13
 
@@ -57,7 +59,7 @@ def written(name, results=None, left_out=()):
     headers = kit.shipped_headers()
     header = next(item for item in headers if item.corner == "tt_025C_1v80")
     cell = load_cell(ROOT / "cells" / "sky130" / f"{name}.toml")
-    corner = get_corner("tt_025C_1v80", headers=headers)
+    corner = get_corner("tt_025C_1v80", CORNERS, headers)
     assert (len(corner.constraint_slews_ns), len(corner.pulse_slews_ns)) == (CONSTRAINT_POINTS, PULSE_POINTS)
     return write_library(cell, corner, header, results or fixed_results(cell), COMMAND,
                          source="the fixed results of that file, not from a simulation", left_out=left_out)

@@ -331,7 +331,7 @@ def test_setup_of_a_write_of_0_on_q_n(figures, corner, probes, runs):
 
 
 def test_hold_is_left_out():
-    # hold misses the bound between grid points at every corner, so the library carries none
+    # at this corner hold misses the bound between grid points, so the library carries none
     assert "hold_falling" not in LIBRARY.read_text()
 
 

@@ -42,9 +42,9 @@ library ("piqrit_keeper_latch_ff_n40C_1v95") {
         index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 0.988, 1.5");
         index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
     }
-    lu_table_template ("pulse_13") {
+    lu_table_template ("pulse_16") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+        index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.06547, 0.08067, 0.08955, 0.09941, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
     }
     power_lut_template ("energy_8") {
         variable_1 : "input_transition_time";
@@ -104,9 +104,9 @@ library ("piqrit_keeper_latch_ff_n40C_1v95") {
             timing () {
                 related_pin : "S";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_13") {
-                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
-                    values ("0.02756082, 0.03081606, 0.0358332, 0.04289368, 0.05170642, 0.06218276, 0.074488, 0.08802166, 0.1045791, 0.1244841, 0.1494037, 0.1830495, 0.2354935");
+                rise_constraint ("pulse_16") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.06547, 0.08067, 0.08955, 0.09941, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("0.02756082, 0.03081606, 0.0358332, 0.04289368, 0.05170642, 0.05627419, 0.06176261, 0.06453444, 0.06748769, 0.074488, 0.08802166, 0.1045791, 0.1244841, 0.1494037, 0.1830495, 0.2354935");
                 }
             }
             internal_power () {
@@ -132,9 +132,9 @@ library ("piqrit_keeper_latch_ff_n40C_1v95") {
             timing () {
                 related_pin : "R";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_13") {
-                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
-                    values ("0.0333631, 0.03595208, 0.04105888, 0.04748944, 0.05647932, 0.06806492, 0.08266352, 0.1006684, 0.1226906, 0.1490996, 0.1812293, 0.220702, 0.2717233");
+                rise_constraint ("pulse_16") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.06547, 0.08067, 0.08955, 0.09941, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("0.03300046, 0.03595208, 0.04068562, 0.04748944, 0.05647932, 0.06198317, 0.06806492, 0.0717999, 0.07488957, 0.08266352, 0.1006684, 0.1226906, 0.1490996, 0.1812293, 0.220702, 0.2717233");
                 }
             }
             internal_power () {

@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell sky130_fd_sc_hd__dlxtp_1 --corner ff_n40C_1v95 --spec corners/sky130.toml --leave-out sky130_fd_sc_hd__dlxtp_1/ff_n40C_1v95/hold --leave-out sky130_fd_sc_hd__dlxtp_1/ff_n40C_1v95/setup from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell sky130_fd_sc_hd__dlxtp_1 --corner ff_n40C_1v95 --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -42,9 +42,15 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
         index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 0.988, 1.5");
         index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
     }
-    lu_table_template ("pulse_13") {
+    lu_table_template ("constraint_13x13") {
         variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
         index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+        index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+    }
+    lu_table_template ("pulse_16") {
+        variable_1 : "related_pin_transition";
+        index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.06547, 0.08067, 0.08955, 0.09941, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
     }
     power_lut_template ("energy_8") {
         variable_1 : "input_transition_time";
@@ -109,6 +115,82 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "GATE";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_13x13") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("0.1369293, 0.1388416, 0.1408786, 0.1443828, 0.1485462, 0.1528435, 0.1575565, 0.1617201, 0.1635915, 0.162821, 0.1560733, 0.1396225, 0.1079825", \
+"0.1350894, 0.1369564, 0.1389155, 0.1423057, 0.1462861, 0.1512663, 0.1555973, 0.1591796, 0.1614993, 0.160499, 0.154426, 0.1380343, 0.1068678", \
+"0.1326512, 0.1335762, 0.1363032, 0.1395329, 0.1432532, 0.1478274, 0.1525734, 0.1564462, 0.1589623, 0.1581385, 0.1514512, 0.1350204, 0.1035555", \
+"0.1282716, 0.1299734, 0.1316503, 0.1346286, 0.1389064, 0.1439046, 0.1488843, 0.1527511, 0.1543386, 0.1537005, 0.1473835, 0.1307479, 0.09894802", \
+"0.1214518, 0.1230084, 0.1253735, 0.1289677, 0.1327433, 0.1369348, 0.1417454, 0.1455649, 0.1480306, 0.1467411, 0.1405841, 0.124191, 0.09317861", \
+"0.1124597, 0.1138227, 0.1158965, 0.1200542, 0.1241455, 0.1283035, 0.1326002, 0.1364559, 0.1390923, 0.1384518, 0.1313502, 0.1155828, 0.08388391", \
+"0.1012711, 0.1034365, 0.1051628, 0.1088619, 0.1132007, 0.11711, 0.1216892, 0.1257365, 0.1278073, 0.126697, 0.1210193, 0.1045245, 0.07283774", \
+"0.08882023, 0.09024708, 0.0927133, 0.09590494, 0.09993113, 0.1040733, 0.1087876, 0.1126443, 0.1149185, 0.1141208, 0.1077207, 0.09181757, 0.06054636", \
+"0.07537808, 0.0765954, 0.0787809, 0.08213209, 0.08593984, 0.09053161, 0.09480413, 0.09840417, 0.1006487, 0.09954291, 0.09282873, 0.07742639, 0.04699047", \
+"0.05990745, 0.06133356, 0.06331227, 0.06634734, 0.07018264, 0.074944, 0.07905862, 0.0827424, 0.08425786, 0.08319953, 0.07678732, 0.06124107, 0.03188245", \
+"0.04194657, 0.04336522, 0.0452817, 0.04821659, 0.05212138, 0.05632343, 0.06057095, 0.06379174, 0.06537146, 0.06405041, 0.05728693, 0.04224096, 0.01352474", \
+"0.01839212, 0.01935742, 0.02113212, 0.02399089, 0.02765733, 0.03154294, 0.03560288, 0.03908695, 0.04026195, 0.03869474, 0.03228544, 0.01723569, -0.01013281", \
+"-0.01455607, -0.01379564, -0.01203012, -0.009763263, -0.00633431, -0.002439051, 0.00152186, 0.004513956, 0.005635299, 0.003756487, -0.002793145, -0.0168248, -0.04238893");
+                }
+                fall_constraint ("constraint_13x13") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("0.0192461, 0.02071088, 0.02344075, 0.02796752, 0.03545955, 0.0467045, 0.06263163, 0.08338008, 0.1102171, 0.1443468, 0.1884615, 0.2486234, 0.3293714", \
+"0.01733925, 0.01920008, 0.02191128, 0.02641595, 0.03387739, 0.04506193, 0.06138586, 0.0819512, 0.1084383, 0.1427448, 0.1870567, 0.2463042, 0.3273653", \
+"0.01459422, 0.01643475, 0.01911479, 0.02357294, 0.03096897, 0.04252471, 0.05815961, 0.07888612, 0.1053859, 0.1395206, 0.1844396, 0.2434419, 0.3243544", \
+"0.009832008, 0.01163418, 0.01426034, 0.01909287, 0.02639667, 0.03779618, 0.05364094, 0.07440098, 0.1006518, 0.1349534, 0.1789438, 0.2390883, 0.3206589", \
+"0.002577398, 0.004335949, 0.006885001, 0.01162963, 0.01926761, 0.0304524, 0.04640211, 0.06695233, 0.09385998, 0.1277974, 0.1719438, 0.2311032, 0.3132977", \
+"-0.009304275, -0.0076139, -0.004694749, -6.363583e-05, 0.007408561, 0.01880305, 0.03501168, 0.05536773, 0.08174438, 0.1158954, 0.1598368, 0.2199781, 0.3010737", \
+"-0.02695464, -0.02558843, -0.02249833, -0.01772096, -0.01014136, 0.001239165, 0.01739821, 0.0379521, 0.06475086, 0.09840416, 0.1428529, 0.2022342, 0.2828256", \
+"-0.05062189, -0.04903935, -0.04620934, -0.04168928, -0.03407965, -0.02245077, -0.006369787, 0.01427369, 0.04035012, 0.07375869, 0.11756, 0.1766076, 0.2572585", \
+"-0.08050764, -0.07948846, -0.07649529, -0.07170032, -0.06394913, -0.05277957, -0.0367691, -0.01596619, 0.01004229, 0.0433074, 0.08712527, 0.1453383, 0.2263615", \
+"-0.1189771, -0.1170789, -0.1143634, -0.1095724, -0.1022199, -0.09081064, -0.074521, -0.05421656, -0.02855208, 0.004548969, 0.04804685, 0.1060249, 0.1876701", \
+"-0.1667899, -0.1652909, -0.1627187, -0.1584811, -0.1510838, -0.1388476, -0.1232716, -0.1027708, -0.07726567, -0.04410053, -0.001361149, 0.05641937, 0.1363186", \
+"-0.2300623, -0.2284801, -0.2259677, -0.2211056, -0.2137843, -0.2026477, -0.1869358, -0.1661288, -0.1406731, -0.1078837, -0.06500874, -0.007536429, 0.07181534", \
+"-0.3145903, -0.3136778, -0.3104584, -0.3061864, -0.2981833, -0.2871021, -0.2714595, -0.2514556, -0.2253281, -0.1921802, -0.1501969, -0.09308459, -0.01418645");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_13x13") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("-0.1310014, -0.1328497, -0.1347895, -0.1381462, -0.1430108, -0.1470258, -0.151317, -0.1559941, -0.1583794, -0.1574285, -0.1503763, -0.1341324, -0.1022816", \
+"-0.1299577, -0.1309055, -0.1336457, -0.1369095, -0.1407002, -0.145398, -0.1503555, -0.1534114, -0.1562534, -0.155077, -0.1487037, -0.1325252, -0.1003355", \
+"-0.1265746, -0.1283128, -0.1300654, -0.1340598, -0.1375904, -0.1428732, -0.1472676, -0.1506139, -0.1536652, -0.1526717, -0.1456905, -0.1300978, -0.09781739", \
+"-0.122059, -0.1236968, -0.126187, -0.1290389, -0.1340903, -0.1378429, -0.1424008, -0.1468217, -0.1489638, -0.1481656, -0.1415645, -0.1257864, -0.09317588", \
+"-0.1159495, -0.1174513, -0.119733, -0.1232009, -0.1267867, -0.1317357, -0.1361948, -0.1407033, -0.1425376, -0.1419084, -0.1346765, -0.1191705, -0.08652283", \
+"-0.1066885, -0.1079966, -0.1099871, -0.1140184, -0.11792, -0.1228803, -0.1268254, -0.131415, -0.1334201, -0.1326567, -0.1263151, -0.1098339, -0.07798167", \
+"-0.09509137, -0.09616284, -0.09884489, -0.1024176, -0.1065667, -0.1113464, -0.1155741, -0.1197591, -0.1218627, -0.1206636, -0.114773, -0.09796657, -0.06595616", \
+"-0.08145378, -0.08282119, -0.08519712, -0.08825183, -0.09267701, -0.09716489, -0.1014925, -0.105486, -0.1077657, -0.1068121, -0.1000716, -0.08363801, -0.051686", \
+"-0.06441276, -0.06555235, -0.06761978, -0.07145896, -0.07569666, -0.07993556, -0.08442229, -0.08887374, -0.09104437, -0.08962333, -0.0828744, -0.06661417, -0.03403737", \
+"-0.04271569, -0.04442324, -0.04663696, -0.04983863, -0.05414388, -0.0588475, -0.06356747, -0.06767358, -0.06987127, -0.06820079, -0.06130545, -0.04446367, -0.01120269", \
+"-0.01407426, -0.01535804, -0.0175478, -0.0211441, -0.02558893, -0.03041359, -0.03505752, -0.03917658, -0.04103329, -0.03950691, -0.0322816, -0.01524874, 0.01819141", \
+"0.02672269, 0.02531464, 0.02317798, 0.01976742, 0.01540105, 0.01040008, 0.005846723, 0.001626001, -0.0004578866, 0.0008532834, 0.00829505, 0.02535081, 0.05923384", \
+"0.08653944, 0.08557006, 0.08328463, 0.07981532, 0.07579889, 0.07075819, 0.06561354, 0.06153731, 0.05914168, 0.06068858, 0.06765507, 0.08432931, 0.1180414");
+                }
+                fall_constraint ("constraint_13x13") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("-0.01354353, -0.01535551, -0.01799292, -0.02280819, -0.03010075, -0.04198611, -0.05804222, -0.07884528, -0.105654, -0.1396698, -0.1845759, -0.2448412, -0.325976", \
+"-0.0119892, -0.01337374, -0.01640864, -0.02120602, -0.02846801, -0.04030138, -0.05624437, -0.07738269, -0.1038456, -0.1380425, -0.1831543, -0.2425093, -0.3239614", \
+"-0.009160919, -0.01051874, -0.0135289, -0.01828616, -0.02593991, -0.03721764, -0.05347463, -0.07426637, -0.101411, -0.1355699, -0.1805116, -0.2396279, -0.3209377", \
+"-0.004272391, -0.006014413, -0.008987531, -0.01368949, -0.02126074, -0.03287441, -0.0488685, -0.0697035, -0.09661852, -0.1309542, -0.1759686, -0.2352451, -0.3172227", \
+"0.003174143, 0.001475719, -0.001435039, -0.006049103, -0.01396928, -0.02538301, -0.04176933, -0.06273869, -0.08905116, -0.1237244, -0.1679179, -0.2272157, -0.309832", \
+"0.01534717, 0.01371692, 0.01041365, 0.005425656, -0.00211575, -0.01377423, -0.0301884, -0.0509972, -0.07748806, -0.1117103, -0.1567501, -0.2160234, -0.2975632", \
+"0.03294119, 0.03087524, 0.02811511, 0.02319668, 0.01552255, 0.003549667, -0.01258632, -0.03367249, -0.06029029, -0.09404889, -0.1386011, -0.1981773, -0.279247", \
+"0.05667801, 0.05514635, 0.05183228, 0.04742102, 0.03938781, 0.02767885, 0.01126851, -0.00965818, -0.0363746, -0.07006777, -0.1142161, -0.1737997, -0.2554175", \
+"0.08679689, 0.08519042, 0.08226125, 0.07756421, 0.06996261, 0.05798035, 0.04152406, 0.02069688, -0.005674916, -0.03955328, -0.08354632, -0.1423736, -0.2225229", \
+"0.125709, 0.1238524, 0.121201, 0.1165078, 0.1085177, 0.09649811, 0.08047515, 0.05920784, 0.03301849, -0.0009084564, -0.04476674, -0.1028221, -0.1835933", \
+"0.1742197, 0.1727577, 0.1702425, 0.1651405, 0.1578596, 0.1458003, 0.1294596, 0.1087561, 0.08195879, 0.04832846, 0.004719927, -0.05374615, -0.1340995", \
+"0.2384849, 0.236935, 0.2338649, 0.2290736, 0.2212391, 0.2096203, 0.193465, 0.1722611, 0.1457403, 0.1126099, 0.06854331, 0.0103643, -0.06932171", \
+"0.3243097, 0.3226127, 0.3202482, 0.3152202, 0.3073086, 0.2955241, 0.2792108, 0.2585733, 0.2318536, 0.1981564, 0.1545649, 0.09617622, 0.01636918");
+                }
+            }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_8") {
@@ -144,9 +226,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ff_n40C_1v95") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_13") {
-                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
-                    values ("0.1153203, 0.1151934, 0.1157114, 0.1148938, 0.1153451, 0.1159625, 0.1189991, 0.1254562, 0.1355438, 0.1455831, 0.1494037, 0.1425005, 0.1110521");
+                rise_constraint ("pulse_16") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.06547, 0.08067, 0.08955, 0.09941, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("0.1153203, 0.1151934, 0.1157114, 0.1148938, 0.1153451, 0.1158107, 0.1159625, 0.1162475, 0.1175592, 0.1189991, 0.1254562, 0.1355438, 0.1455831, 0.1494037, 0.1425005, 0.1110521");
                 }
             }
             internal_power () {

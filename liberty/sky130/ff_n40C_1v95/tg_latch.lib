@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell tg_latch --corner ff_n40C_1v95 --spec corners/sky130.toml --leave-out tg_latch/ff_n40C_1v95/hold --leave-out tg_latch/ff_n40C_1v95/pulse --leave-out tg_latch/ff_n40C_1v95/setup from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell tg_latch --corner ff_n40C_1v95 --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_tg_latch_ff_n40C_1v95") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -41,6 +41,16 @@ library ("piqrit_tg_latch_ff_n40C_1v95") {
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 0.988, 1.5");
         index_2 ("0.0005, 0.00137188, 0.00376411, 0.0103278, 0.0283371, 0.0777501, 0.213328");
+    }
+    lu_table_template ("constraint_13x13") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+        index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+    }
+    lu_table_template ("pulse_16") {
+        variable_1 : "related_pin_transition";
+        index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.06547, 0.08067, 0.08955, 0.09941, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
     }
     power_lut_template ("energy_8") {
         variable_1 : "input_transition_time";
@@ -105,6 +115,82 @@ library ("piqrit_tg_latch_ff_n40C_1v95") {
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "GATE";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_13x13") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("0.04159364, 0.04352139, 0.04591665, 0.04932238, 0.05449674, 0.06095455, 0.06856846, 0.07726076, 0.0860565, 0.09365872, 0.09933926, 0.09869639, 0.08830041", \
+"0.04309245, 0.04465891, 0.04708644, 0.05053657, 0.05577342, 0.06230143, 0.0695004, 0.07820074, 0.08634417, 0.09448051, 0.09911296, 0.09863088, 0.08865005", \
+"0.04538672, 0.04699217, 0.04907443, 0.05259706, 0.05793617, 0.06412761, 0.07140704, 0.07962937, 0.08771449, 0.09498303, 0.1001641, 0.100035, 0.08999295", \
+"0.05032992, 0.05201165, 0.05419826, 0.05745795, 0.06169256, 0.06714674, 0.07406548, 0.08179554, 0.08979414, 0.09686807, 0.101757, 0.1018654, 0.09162199", \
+"0.06099734, 0.06240337, 0.06436017, 0.06702361, 0.07070404, 0.07514899, 0.07942074, 0.0850874, 0.09295295, 0.0997306, 0.1051306, 0.1049593, 0.09533344", \
+"0.07789267, 0.07905003, 0.08128569, 0.08295961, 0.08620201, 0.08827343, 0.09096718, 0.09482254, 0.09909439, 0.104873, 0.1098038, 0.1096914, 0.1014157", \
+"0.1038081, 0.1052088, 0.1059032, 0.1080051, 0.1088532, 0.1094177, 0.1099766, 0.1108238, 0.1142182, 0.1197844, 0.1245376, 0.1269163, 0.1222512", \
+"0.1435266, 0.1441953, 0.1446812, 0.144633, 0.1437771, 0.141444, 0.1382839, 0.136309, 0.1373211, 0.1426835, 0.151615, 0.1601326, 0.1588469", \
+"0.2041745, 0.204506, 0.2034717, 0.2012648, 0.1968996, 0.190787, 0.1821557, 0.1750666, 0.1730165, 0.178994, 0.1934335, 0.2114224, 0.2182667", \
+"0.2969139, 0.2959749, 0.2934423, 0.2880762, 0.278641, 0.2654698, 0.2498127, 0.2354909, 0.229055, 0.235436, 0.2587254, 0.2902687, 0.310407", \
+"0.4377333, 0.4347434, 0.4297497, 0.4193573, 0.4029013, 0.3807109, 0.3526576, 0.3276312, 0.3151989, 0.3235629, 0.3609299, 0.4102403, 0.4493073", \
+"0.6510676, 0.6458078, 0.6366645, 0.6197773, 0.5918278, 0.5543003, 0.5093624, 0.4682721, 0.4469287, 0.4594619, 0.5185311, 0.5965216, 0.6632948", \
+"0.9751591, 0.9668459, 0.9523, 0.9238191, 0.8784529, 0.818923, 0.747169, 0.6822223, 0.6464646, 0.6671692, 0.7584648, 0.8808252, 0.9899339");
+                }
+                fall_constraint ("constraint_13x13") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("0.06193711, 0.06372554, 0.06724982, 0.07108964, 0.0780506, 0.0881533, 0.1022722, 0.1197364, 0.1426837, 0.1710509, 0.2066057, 0.2533302, 0.3146229", \
+"0.06140912, 0.06319548, 0.06591992, 0.07055501, 0.07750988, 0.08758946, 0.1016432, 0.1189477, 0.1415987, 0.1702129, 0.2060925, 0.2527738, 0.3141468", \
+"0.06256068, 0.06396661, 0.0667146, 0.0705526, 0.07665788, 0.08670315, 0.1006611, 0.1188366, 0.1412105, 0.1693171, 0.2053172, 0.2516364, 0.314272", \
+"0.06938402, 0.07128142, 0.07333505, 0.07649852, 0.08195941, 0.0904441, 0.1011109, 0.1186081, 0.1405691, 0.1686874, 0.2045977, 0.2508347, 0.3136286", \
+"0.08070259, 0.08188955, 0.0841158, 0.08754093, 0.09341174, 0.1005566, 0.1113406, 0.1238967, 0.1401105, 0.1680133, 0.2034317, 0.2502098, 0.313487", \
+"0.09920072, 0.1005635, 0.1030785, 0.1060062, 0.1105935, 0.1180006, 0.1271094, 0.1382871, 0.1513922, 0.1711557, 0.2034302, 0.2504121, 0.3144961", \
+"0.1284878, 0.130106, 0.1310798, 0.134533, 0.1388797, 0.1447255, 0.152257, 0.1610283, 0.1711182, 0.1869793, 0.2158795, 0.2596425, 0.3211151", \
+"0.172998, 0.1738872, 0.1757519, 0.1777395, 0.1813406, 0.1854909, 0.190756, 0.1956089, 0.2016874, 0.2134764, 0.2404238, 0.2855869, 0.3494679", \
+"0.2406091, 0.24117, 0.2422988, 0.2436513, 0.245011, 0.2463152, 0.2486888, 0.2486514, 0.2473392, 0.2532166, 0.2790684, 0.3270426, 0.3956783", \
+"0.3429408, 0.3429632, 0.3429631, 0.3425178, 0.340569, 0.3376813, 0.3324433, 0.3216413, 0.3037236, 0.2961705, 0.3289005, 0.3890855, 0.4662852", \
+"0.4954344, 0.4944854, 0.4925573, 0.4900163, 0.4826881, 0.4710386, 0.4533407, 0.4228106, 0.3750015, 0.3483281, 0.3836884, 0.4664526, 0.5700622", \
+"0.7261663, 0.7240802, 0.720008, 0.7119584, 0.6974123, 0.673174, 0.6365854, 0.5763759, 0.4888974, 0.438559, 0.476421, 0.5781701, 0.7124329", \
+"1.077645, 1.072741, 1.064924, 1.050611, 1.023843, 0.9801271, 0.9156101, 0.8115974, 0.665024, 0.5813579, 0.6262736, 0.7579128, 0.927971");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_13x13") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("-0.03241115, -0.03384113, -0.03645574, -0.04001232, -0.04481899, -0.05072441, -0.05703099, -0.06336421, -0.06945386, -0.07379316, -0.07364628, -0.06770929, -0.04855942", \
+"-0.03419561, -0.03604754, -0.03832119, -0.04194755, -0.04684869, -0.05242334, -0.0583467, -0.06473328, -0.07086597, -0.0752411, -0.07606742, -0.07052426, -0.05282948", \
+"-0.0367358, -0.03863773, -0.04097794, -0.04428896, -0.04887693, -0.05456403, -0.06059739, -0.06709201, -0.0727017, -0.07781624, -0.07881492, -0.07418275, -0.05685843", \
+"-0.04065935, -0.04223052, -0.0446638, -0.04768014, -0.05242928, -0.05737911, -0.06354312, -0.06958951, -0.0751834, -0.0802339, -0.08206016, -0.0776224, -0.06154034", \
+"-0.04512463, -0.04677792, -0.04890523, -0.05206754, -0.05611616, -0.06123224, -0.06704089, -0.07312617, -0.07865268, -0.08354251, -0.08607653, -0.08226145, -0.06661951", \
+"-0.05016542, -0.05192202, -0.05418273, -0.057071, -0.060853, -0.06566993, -0.07105234, -0.07706273, -0.08295622, -0.08821422, -0.09030146, -0.08782825, -0.07480437", \
+"-0.0554441, -0.05685374, -0.05878471, -0.06184572, -0.0653056, -0.06972848, -0.07506752, -0.08077415, -0.08666601, -0.09248301, -0.09628117, -0.09547385, -0.08406305", \
+"-0.06044496, -0.06197724, -0.06352866, -0.066267, -0.069329, -0.07382197, -0.07900805, -0.0848029, -0.09031628, -0.09609694, -0.1006949, -0.1013908, -0.09326218", \
+"-0.06399968, -0.06569764, -0.0673792, -0.0697243, -0.07292216, -0.07683485, -0.08242536, -0.08736127, -0.09354799, -0.09953311, -0.1045756, -0.1061233, -0.1013197", \
+"-0.06547033, -0.06669655, -0.06783955, -0.07040692, -0.07305501, -0.07774816, -0.08307145, -0.08846738, -0.09431964, -0.1008835, -0.1071046, -0.1109698, -0.1079861", \
+"-0.06166654, -0.06312063, -0.06442227, -0.06647961, -0.06937134, -0.07346195, -0.07857485, -0.08477756, -0.0913447, -0.09853044, -0.1062252, -0.1129977, -0.1148208", \
+"-0.05003143, -0.05070422, -0.05232386, -0.05425539, -0.05710119, -0.06112716, -0.06637315, -0.07314892, -0.0801178, -0.08880018, -0.09872244, -0.1085388, -0.1163314", \
+"-0.02403972, -0.02497824, -0.02639888, -0.0282115, -0.03115941, -0.03499469, -0.04021918, -0.04717038, -0.05618928, -0.06562331, -0.07787521, -0.09339185, -0.1085222");
+                }
+                fall_constraint ("constraint_13x13") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("-0.0441339, -0.04570761, -0.04890485, -0.05306696, -0.05973203, -0.06966843, -0.08274415, -0.09960851, -0.1200938, -0.144699, -0.1764728, -0.2171471, -0.2698816", \
+"-0.04419448, -0.04617136, -0.04899313, -0.0535883, -0.06030074, -0.07029696, -0.0829314, -0.09976024, -0.1194888, -0.1444706, -0.1767706, -0.2183125, -0.2726143", \
+"-0.04506423, -0.04706941, -0.04992823, -0.05416376, -0.06093908, -0.07055168, -0.08370126, -0.09942501, -0.1195146, -0.144884, -0.176749, -0.2188516, -0.2742471", \
+"-0.04616432, -0.04820766, -0.0511206, -0.05543128, -0.06187366, -0.0715966, -0.08432916, -0.09998509, -0.1191906, -0.1439434, -0.1767, -0.2190392, -0.2750479", \
+"-0.04735468, -0.04945323, -0.05200699, -0.05641151, -0.06297832, -0.07188561, -0.08465231, -0.09957471, -0.1189075, -0.143585, -0.1760826, -0.2186687, -0.2754129", \
+"-0.04763434, -0.04980328, -0.05242759, -0.05695878, -0.06320812, -0.07224797, -0.08454391, -0.0991891, -0.1185119, -0.1436013, -0.1754536, -0.2189527, -0.276775", \
+"-0.04617219, -0.04843733, -0.05115178, -0.05534985, -0.06176241, -0.07041623, -0.08268663, -0.09810888, -0.1171895, -0.1422227, -0.1750678, -0.2187815, -0.2782734", \
+"-0.04361568, -0.04550555, -0.04837428, -0.05224569, -0.05838433, -0.067269, -0.07899304, -0.09389945, -0.1138248, -0.1390967, -0.1726187, -0.2177831, -0.2783555", \
+"-0.04006722, -0.04184992, -0.04439063, -0.04860894, -0.05461323, -0.06273665, -0.07407844, -0.08864192, -0.1072386, -0.1333519, -0.1673962, -0.2140875, -0.2773212", \
+"-0.03476663, -0.03647402, -0.03904465, -0.0431624, -0.04885087, -0.05669598, -0.06720888, -0.0810153, -0.1004114, -0.1255737, -0.1596354, -0.20729, -0.2725042", \
+"-0.02713911, -0.02880592, -0.03153379, -0.03521811, -0.0407186, -0.04810836, -0.05808111, -0.07176143, -0.0900745, -0.1151284, -0.1495993, -0.1981426, -0.2650739", \
+"-0.01374992, -0.01568128, -0.01812079, -0.02210827, -0.02719381, -0.03452686, -0.04429497, -0.05783631, -0.07540134, -0.09936949, -0.1341232, -0.1837935, -0.2524986", \
+"0.008477685, 0.006925757, 0.004219279, 0.0005556691, -0.004647178, -0.01160334, -0.02143273, -0.03475782, -0.05228364, -0.07672169, -0.1114155, -0.1615503, -0.232081");
+                }
+            }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_8") {
@@ -137,6 +223,14 @@ library ("piqrit_tg_latch_ff_n40C_1v95") {
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "GATE";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_16") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.06547, 0.08067, 0.08955, 0.09941, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
+                    values ("0.05584693, 0.05649612, 0.05934874, 0.06893628, 0.08352576, 0.08971248, 0.08319045, 0.07436418, 0.07314795, 0.07721318, 0.08448055, 0.09055731, 0.0928356, 0.0875205, 0.0666161, 0.02205291");
+                }
+            }
             internal_power () {
                 when : "D&Q";
                 rise_power ("energy_8") {

@@ -42,9 +42,9 @@ library ("piqrit_keeper_latch_sensor_burst") {
         index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
         index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
     }
-    lu_table_template ("pulse_13") {
+    lu_table_template ("pulse_14") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
+        index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.1695, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
     }
     power_lut_template ("energy_7") {
         variable_1 : "input_transition_time";
@@ -104,9 +104,9 @@ library ("piqrit_keeper_latch_sensor_burst") {
             timing () {
                 related_pin : "S";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_13") {
-                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
-                    values ("0.0895752, 0.1030464, 0.1238144, 0.1574542, 0.2129102, 0.298437, 0.4260662, 0.6199551, 0.9150231, 1.36915, 2.067495, 3.160207, 4.877911");
+                rise_constraint ("pulse_14") {
+                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.1695, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
+                    values ("0.0895752, 0.1030464, 0.1238144, 0.1574542, 0.2129102, 0.2511993, 0.298437, 0.4260662, 0.6199551, 0.9150231, 1.36915, 2.067495, 3.160207, 4.877911");
                 }
             }
             internal_power () {
@@ -132,9 +132,9 @@ library ("piqrit_keeper_latch_sensor_burst") {
             timing () {
                 related_pin : "R";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_13") {
-                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
-                    values ("0.1132131, 0.1274029, 0.1495828, 0.18285, 0.2361367, 0.3215973, 0.447404, 0.6433496, 0.9438175, 1.401923, 2.111021, 3.209671, 4.921923");
+                rise_constraint ("pulse_14") {
+                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.1695, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
+                    values ("0.1132131, 0.1274029, 0.1495828, 0.18285, 0.2361367, 0.2740356, 0.3215973, 0.447404, 0.6433496, 0.9438175, 1.401923, 2.111021, 3.209671, 4.921923");
                 }
             }
             internal_power () {

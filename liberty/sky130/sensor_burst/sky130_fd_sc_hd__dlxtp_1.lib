@@ -42,9 +42,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
         index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
         index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
     }
-    lu_table_template ("pulse_13") {
+    lu_table_template ("pulse_14") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
+        index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.1695, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
     }
     power_lut_template ("energy_7") {
         variable_1 : "input_transition_time";
@@ -144,9 +144,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_burst") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_13") {
-                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
-                    values ("0.7116252, 0.7094592, 0.7039193, 0.6958458, 0.6916354, 0.6828979, 0.7103398, 0.8188086, 1.049397, 1.434695, 2.002205, 2.82495, 3.975681");
+                rise_constraint ("pulse_14") {
+                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.1695, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
+                    values ("0.7116252, 0.7094592, 0.7039193, 0.6958458, 0.6916354, 0.6837842, 0.6828979, 0.7103398, 0.8188086, 1.049397, 1.434695, 2.002205, 2.82495, 3.975681");
                 }
             }
             internal_power () {

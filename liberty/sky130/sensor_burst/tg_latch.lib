@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell tg_latch --corner sensor_burst --spec corners/sky130.toml --leave-out tg_latch/sensor_burst/pulse --leave-out tg_latch/sensor_burst/setup from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell tg_latch --corner sensor_burst --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_tg_latch_sensor_burst") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -42,11 +42,15 @@ library ("piqrit_tg_latch_sensor_burst") {
         index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 5.976");
         index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
     }
-    lu_table_template ("constraint_8x8") {
+    lu_table_template ("constraint_15x15") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
-        index_2 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
+        index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+        index_2 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+    }
+    lu_table_template ("pulse_14") {
+        variable_1 : "related_pin_transition";
+        index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.1695, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
     }
     power_lut_template ("energy_7") {
         variable_1 : "input_transition_time";
@@ -113,30 +117,86 @@ library ("piqrit_tg_latch_sensor_burst") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "GATE";
-                timing_type : "hold_falling";
-                rise_constraint ("constraint_8x8") {
-                    index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
-                    index_2 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
-                    values ("-0.1206067, -0.1372528, -0.180449, -0.2875923, -0.5195045, -0.9881004, -1.364152, -1.8792", \
-"-0.1336753, -0.1506742, -0.1940905, -0.3003989, -0.5291593, -0.9920035, -1.367553, -1.88091", \
-"-0.1724729, -0.1890947, -0.2321261, -0.3364223, -0.5609779, -1.014096, -1.385604, -1.897708", \
-"-0.2697752, -0.2865392, -0.3279501, -0.4286554, -0.6437365, -1.085912, -1.453689, -1.961542", \
-"-0.4538856, -0.4702272, -0.5091002, -0.6029991, -0.8124416, -1.245614, -1.6077, -2.109461", \
-"-0.7713991, -0.7866209, -0.8227729, -0.9119197, -1.113636, -1.535565, -1.890003, -2.378234", \
-"-0.9958901, -1.010109, -1.046305, -1.1324, -1.331599, -1.749664, -2.098777, -2.590487", \
-"-1.271102, -1.285858, -1.320853, -1.406348, -1.600882, -2.018707, -2.362807, -2.849852");
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_15x15") {
+                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+                    index_2 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+                    values ("0.1499114, 0.1560827, 0.1662569, 0.1824956, 0.2089946, 0.2514803, 0.3161335, 0.4166895, 0.5615108, 0.7691311, 1.066962, 1.251797, 1.475942, 1.7375, 2.044328", \
+"0.1559582, 0.162186, 0.1718011, 0.1881717, 0.2142183, 0.2556424, 0.3206962, 0.4202983, 0.5657254, 0.7721343, 1.065766, 1.255416, 1.479705, 1.741347, 2.048218", \
+"0.1684248, 0.1747527, 0.1845246, 0.1998367, 0.2255943, 0.2662125, 0.329199, 0.4282591, 0.5714907, 0.7808537, 1.071302, 1.261236, 1.485746, 1.747538, 2.054467", \
+"0.1885365, 0.1950255, 0.2043942, 0.2200954, 0.2458057, 0.2852942, 0.3496424, 0.4445395, 0.5848778, 0.7886586, 1.080207, 1.270605, 1.489533, 1.750679, 2.056619", \
+"0.2206669, 0.2267446, 0.236499, 0.2521489, 0.2767798, 0.3170087, 0.3806224, 0.4738294, 0.6110536, 0.8091017, 1.099259, 1.285669, 1.505128, 1.766645, 2.072741", \
+"0.2744595, 0.2802521, 0.2899436, 0.3051957, 0.3292381, 0.3681933, 0.4307236, 0.5222079, 0.6548493, 0.8494764, 1.127143, 1.309879, 1.5302, 1.7854, 2.09066", \
+"0.3654272, 0.3711188, 0.3796522, 0.3942744, 0.417755, 0.4550915, 0.5144339, 0.601633, 0.7289456, 0.9135545, 1.179083, 1.354257, 1.570518, 1.826561, 2.124108", \
+"0.5169464, 0.5220442, 0.5304683, 0.5435543, 0.5659336, 0.5999668, 0.6525058, 0.7313768, 0.8475958, 1.019691, 1.28006, 1.445161, 1.64799, 1.892761, 2.190821", \
+"0.7667898, 0.770666, 0.7777772, 0.7889716, 0.807044, 0.8346896, 0.8766423, 0.9402623, 1.040471, 1.195333, 1.432855, 1.594686, 1.792355, 2.021617, 2.306676", \
+"1.169777, 1.173239, 1.177165, 1.184623, 1.195297, 1.212401, 1.237224, 1.276696, 1.350418, 1.47271, 1.680801, 1.832399, 2.012655, 2.233537, 2.506536", \
+"1.819957, 1.820587, 1.820624, 1.82064, 1.821656, 1.820901, 1.816711, 1.819332, 1.847773, 1.922073, 2.078549, 2.205719, 2.36649, 2.574851, 2.825676", \
+"2.280697, 2.279306, 2.276836, 2.272182, 2.264703, 2.251346, 2.22892, 2.203494, 2.203511, 2.238848, 2.362887, 2.469941, 2.615139, 2.809297, 3.046627", \
+"2.865501, 2.862113, 2.856262, 2.845375, 2.828096, 2.798861, 2.751776, 2.692989, 2.651486, 2.644188, 2.720737, 2.807563, 2.934541, 3.10774, 3.33509", \
+"3.606981, 3.600849, 3.590372, 3.57184, 3.542114, 3.493163, 3.4148, 3.313352, 3.224194, 3.161357, 3.17759, 3.23928, 3.339233, 3.487247, 3.690954", \
+"4.548119, 4.5382, 4.522287, 4.493281, 4.448422, 4.374534, 4.255786, 4.101727, 3.950356, 3.813186, 3.759273, 3.788514, 3.854318, 3.976938, 4.152538");
                 }
-                fall_constraint ("constraint_8x8") {
-                    index_1 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
-                    index_2 ("0.02, 0.0517, 0.1337, 0.3457, 0.8939, 2.311, 3.716, 5.976");
-                    values ("-0.2199926, -0.2359093, -0.279247, -0.3876309, -0.642372, -1.146373, -1.537594, -2.053312", \
-"-0.202986, -0.2188561, -0.2620842, -0.3714667, -0.6261549, -1.1327, -1.530144, -2.047863", \
-"-0.1830705, -0.1991114, -0.2427878, -0.3514603, -0.6003863, -1.100587, -1.496664, -2.018676", \
-"-0.1859517, -0.2030859, -0.246622, -0.3502316, -0.5793264, -1.054821, -1.440194, -1.96421", \
-"-0.2089432, -0.2257913, -0.2665187, -0.3619635, -0.5752612, -1.024809, -1.406424, -1.909615", \
-"-0.2230268, -0.2376068, -0.2803064, -0.3741381, -0.5758551, -1.012253, -1.378686, -1.887827", \
-"-0.2377612, -0.2513979, -0.2942818, -0.3913546, -0.595379, -1.021297, -1.376079, -1.871106", \
-"-0.2823255, -0.2964401, -0.3373819, -0.4364357, -0.643679, -1.067704, -1.410129, -1.893991");
+                fall_constraint ("constraint_15x15") {
+                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+                    index_2 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+                    values ("0.3002374, 0.3056822, 0.3157694, 0.3329925, 0.358767, 0.4007119, 0.468684, 0.5714548, 0.7274701, 0.95127, 1.263521, 1.459459, 1.691834, 1.963491, 2.274791", \
+"0.292949, 0.2996819, 0.3097617, 0.325642, 0.3527093, 0.3945949, 0.4609958, 0.5634147, 0.7204656, 0.9471187, 1.258167, 1.458376, 1.690153, 1.96097, 2.271147", \
+"0.2814163, 0.2881334, 0.298181, 0.3153468, 0.3410005, 0.3841354, 0.4503215, 0.5538584, 0.7118979, 0.9372876, 1.25049, 1.44927, 1.679102, 1.954183, 2.262131", \
+"0.2660556, 0.2727672, 0.2827896, 0.2985753, 0.3255077, 0.3670984, 0.4344165, 0.5373674, 0.6958963, 0.9189699, 1.232379, 1.4335, 1.666064, 1.937778, 2.24922", \
+"0.2447352, 0.2514467, 0.261462, 0.2785974, 0.3041312, 0.3470525, 0.4141926, 0.5166018, 0.6738066, 0.8977751, 1.21527, 1.413149, 1.647285, 1.92086, 2.234738", \
+"0.2385347, 0.2440027, 0.2528086, 0.2688273, 0.2947308, 0.3367732, 0.4030921, 0.5028651, 0.6546703, 0.8762229, 1.187791, 1.385994, 1.619993, 1.89306, 2.206196", \
+"0.2972421, 0.3017145, 0.3083307, 0.3211234, 0.3398815, 0.3707553, 0.4213235, 0.5042327, 0.645368, 0.8580329, 1.158798, 1.356486, 1.588928, 1.859307, 2.168584", \
+"0.4297331, 0.4334211, 0.4396479, 0.4497471, 0.4604434, 0.4795891, 0.4996555, 0.5456298, 0.6550371, 0.8442564, 1.139287, 1.331069, 1.554612, 1.819599, 2.129385", \
+"0.6263587, 0.629295, 0.6336609, 0.6393733, 0.6446705, 0.6530351, 0.6540427, 0.650218, 0.7110622, 0.8739238, 1.138149, 1.312793, 1.539288, 1.791012, 2.090666", \
+"0.937242, 0.936552, 0.9359578, 0.9317269, 0.9219198, 0.9094243, 0.8668444, 0.8040359, 0.8220116, 0.9496077, 1.179351, 1.344309, 1.542978, 1.77943, 2.075163", \
+"1.437573, 1.431869, 1.422183, 1.403091, 1.365588, 1.313992, 1.197474, 1.034985, 0.9841502, 1.075215, 1.274253, 1.427779, 1.604787, 1.827519, 2.102873", \
+"1.791924, 1.783374, 1.766827, 1.736283, 1.680535, 1.601778, 1.432944, 1.198795, 1.100697, 1.16548, 1.340985, 1.479261, 1.664376, 1.881137, 2.146778", \
+"2.241257, 2.22762, 2.205088, 2.158492, 2.080874, 1.967571, 1.732711, 1.411929, 1.252583, 1.286634, 1.432896, 1.555061, 1.724734, 1.943944, 2.209555", \
+"2.811843, 2.791562, 2.757954, 2.69533, 2.587686, 2.431289, 2.114955, 1.678504, 1.445234, 1.441727, 1.554359, 1.663489, 1.812739, 2.016304, 2.276616", \
+"3.534449, 3.509082, 3.46269, 3.377081, 3.231853, 3.01891, 2.598322, 2.019885, 1.691557, 1.638693, 1.71592, 1.806026, 1.938292, 2.126784, 2.372371");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_15x15") {
+                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+                    index_2 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+                    values ("-0.1206067, -0.1266461, -0.1372529, -0.1538101, -0.180449, -0.2214307, -0.2875917, -0.3816161, -0.5195014, -0.7113183, -0.9881106, -1.1584, -1.364161, -1.602339, -1.879227", \
+"-0.1252606, -0.1319932, -0.1420388, -0.1587229, -0.1855663, -0.2268547, -0.2920554, -0.386641, -0.5235922, -0.7180371, -0.9867463, -1.161841, -1.367736, -1.605987, -1.88291", \
+"-0.1336753, -0.1404948, -0.1506736, -0.1669171, -0.1940901, -0.2358791, -0.3003992, -0.3944269, -0.5291588, -0.722654, -0.9920119, -1.167375, -1.367566, -1.605076, -1.880936", \
+"-0.1482424, -0.1545536, -0.1649516, -0.1815377, -0.2079107, -0.249113, -0.3133229, -0.4073246, -0.5422261, -0.7300751, -1.000482, -1.171044, -1.376776, -1.61449, -1.890439", \
+"-0.1724729, -0.1783413, -0.1890949, -0.2055687, -0.2321258, -0.2739379, -0.3364217, -0.4282647, -0.5609809, -0.7499009, -1.014103, -1.185326, -1.385613, -1.622783, -1.897743", \
+"-0.2115235, -0.2184085, -0.2283653, -0.2450251, -0.271549, -0.3125516, -0.3734791, -0.4644539, -0.593259, -0.7772446, -1.040797, -1.213627, -1.409362, -1.647064, -1.922227", \
+"-0.2697752, -0.2764892, -0.286538, -0.302344, -0.3279508, -0.3681831, -0.428655, -0.5171026, -0.6437391, -0.8270504, -1.085918, -1.256089, -1.453701, -1.686098, -1.961568", \
+"-0.3490765, -0.355027, -0.364685, -0.3807063, -0.4051742, -0.4439476, -0.5027974, -0.5901948, -0.7166037, -0.8974177, -1.153198, -1.321415, -1.515284, -1.748877, -2.016562", \
+"-0.4538856, -0.4607492, -0.470227, -0.4852874, -0.5091008, -0.546341, -0.603001, -0.6882725, -0.8124425, -0.9921743, -1.245622, -1.41179, -1.607711, -1.834885, -2.109494", \
+"-0.5923595, -0.5986736, -0.6081445, -0.623304, -0.6459116, -0.6821059, -0.7373086, -0.8206685, -0.9419085, -1.119692, -1.370956, -1.534332, -1.724163, -1.956643, -2.227069", \
+"-0.7713991, -0.7770457, -0.7866214, -0.8009797, -0.8227741, -0.8579954, -0.9119193, -0.9937329, -1.113636, -1.287307, -1.535568, -1.697895, -1.89001, -2.117858, -2.378264", \
+"-0.8776793, -0.8828705, -0.8924926, -0.9062873, -0.9284324, -0.9623337, -1.016031, -1.096863, -1.215272, -1.389497, -1.634211, -1.793603, -1.988033, -2.211527, -2.473741", \
+"-0.9958901, -1.001169, -1.010109, -1.024522, -1.046304, -1.080569, -1.132401, -1.211888, -1.331601, -1.501665, -1.749676, -1.905948, -2.098784, -2.321585, -2.590512", \
+"-1.126396, -1.13174, -1.140518, -1.154812, -1.176761, -1.210437, -1.261238, -1.340456, -1.458132, -1.630684, -1.875259, -2.032336, -2.22355, -2.445467, -2.709809", \
+"-1.271102, -1.276469, -1.285858, -1.299841, -1.320853, -1.354386, -1.406348, -1.483916, -1.600884, -1.772757, -2.01397, -2.172768, -2.362815, -2.590129, -2.849871");
+                }
+                fall_constraint ("constraint_15x15") {
+                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+                    index_2 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 2.93, 3.716, 4.712, 5.976");
+                    values ("-0.2199926, -0.226383, -0.2359093, -0.2522291, -0.2792469, -0.3217083, -0.3876309, -0.4910903, -0.6423713, -0.8537809, -1.146387, -1.328547, -1.537613, -1.779716, -2.053338", \
+"-0.2123974, -0.2187759, -0.2295998, -0.2459059, -0.2728973, -0.3139183, -0.3811179, -0.4843433, -0.6351195, -0.8493822, -1.140786, -1.321971, -1.535674, -1.776927, -2.049416", \
+"-0.202986, -0.2093603, -0.2188561, -0.2351335, -0.2620801, -0.3043966, -0.3714667, -0.4743815, -0.6261543, -0.8391536, -1.132711, -1.317714, -1.530167, -1.769711, -2.047889", \
+"-0.1908177, -0.1972036, -0.2067018, -0.2229932, -0.2499658, -0.2922773, -0.35929, -0.4619516, -0.6129683, -0.8241472, -1.118697, -1.306592, -1.516489, -1.759473, -2.034288", \
+"-0.1830705, -0.1895191, -0.1991114, -0.2155657, -0.2427924, -0.285464, -0.3514597, -0.4513406, -0.6003805, -0.8099491, -1.100601, -1.285253, -1.496681, -1.741486, -2.018695", \
+"-0.1863372, -0.191588, -0.2028216, -0.2183072, -0.2447807, -0.2854852, -0.3496569, -0.4459965, -0.5869802, -0.7909996, -1.076378, -1.261905, -1.473826, -1.71893, -1.996435", \
+"-0.1859517, -0.1928434, -0.2030859, -0.2206238, -0.2466209, -0.2887533, -0.3502278, -0.4421467, -0.5793259, -0.7789052, -1.054839, -1.235453, -1.440208, -1.682519, -1.964231", \
+"-0.1938095, -0.2011601, -0.2105618, -0.2276923, -0.2553162, -0.2951193, -0.3564281, -0.443345, -0.5743957, -0.7662142, -1.041979, -1.217618, -1.42089, -1.660262, -1.929101", \
+"-0.2089432, -0.2154004, -0.2257913, -0.2413128, -0.2682216, -0.3047116, -0.3619619, -0.4468043, -0.5752629, -0.7586553, -1.024822, -1.199788, -1.406432, -1.640658, -1.909641", \
+"-0.2178997, -0.2243953, -0.2344544, -0.2503735, -0.275329, -0.3127922, -0.3669277, -0.4475314, -0.5713708, -0.7576044, -1.015873, -1.184569, -1.387113, -1.628196, -1.902981", \
+"-0.2230268, -0.2275981, -0.2376068, -0.2535574, -0.2803031, -0.3183088, -0.3741372, -0.4552072, -0.5758513, -0.7553142, -1.012262, -1.179248, -1.378702, -1.610746, -1.887856", \
+"-0.2280825, -0.2320723, -0.2421954, -0.2577745, -0.2842025, -0.3231493, -0.3803611, -0.461815, -0.5840929, -0.7612118, -1.012997, -1.175077, -1.373884, -1.605897, -1.87957", \
+"-0.2377612, -0.242463, -0.2513979, -0.2680432, -0.2942815, -0.333314, -0.3913527, -0.472721, -0.5953779, -0.7720341, -1.021311, -1.184069, -1.376097, -1.600444, -1.871132", \
+"-0.2538872, -0.2595293, -0.2685505, -0.2850029, -0.3110585, -0.3503664, -0.4081464, -0.4918315, -0.6146681, -0.7895626, -1.039884, -1.197166, -1.388616, -1.612559, -1.877883", \
+"-0.2823255, -0.287333, -0.2964401, -0.3116329, -0.3373795, -0.3770016, -0.4364366, -0.5196128, -0.6436861, -0.8208893, -1.06772, -1.226227, -1.41014, -1.631511, -1.894019");
                 }
             }
             internal_power () {
@@ -171,6 +231,14 @@ library ("piqrit_tg_latch_sensor_burst") {
             max_transition : 5.976;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "GATE";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_14") {
+                    index_1 ("0.02, 0.03216, 0.0517, 0.08314, 0.1337, 0.1695, 0.215, 0.3457, 0.5559, 0.8939, 1.437, 2.311, 3.716, 5.976");
+                    values ("0.2811666, 0.2822848, 0.2815677, 0.2818937, 0.2864609, 0.2968719, 0.3480662, 0.4763132, 0.6462739, 0.8766305, 1.194365, 1.623527, 2.203901, 2.970758");
+                }
+            }
             internal_power () {
                 when : "D&Q";
                 rise_power ("energy_7") {

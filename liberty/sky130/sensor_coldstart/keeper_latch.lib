@@ -42,9 +42,9 @@ library ("piqrit_keeper_latch_sensor_coldstart") {
         index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 2.652, 3.402, 4.364, 7.179, 11.81, 31.97, 52.6, 86.55");
         index_2 ("0.0005, 0.001308, 0.002116, 0.003422, 0.005534, 0.008951, 0.02341, 0.06125, 0.1602");
     }
-    lu_table_template ("pulse_17") {
+    lu_table_template ("pulse_18") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
+        index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.764, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
     }
     power_lut_template ("energy_13") {
         variable_1 : "input_transition_time";
@@ -104,9 +104,9 @@ library ("piqrit_keeper_latch_sensor_coldstart") {
             timing () {
                 related_pin : "S";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_17") {
-                    index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
-                    values ("0.1848587, 0.2134379, 0.2549801, 0.3205763, 0.4257212, 0.5969849, 0.8699238, 1.301479, 1.985846, 3.08094, 4.832461, 7.642354, 12.18899, 19.55392, 31.4399, 50.83496, 82.10083");
+                rise_constraint ("pulse_18") {
+                    index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.764, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
+                    values ("0.1848587, 0.2134379, 0.2549801, 0.3205763, 0.4257212, 0.5969849, 0.8699238, 1.0601, 1.301479, 1.985846, 3.08094, 4.832461, 7.642354, 12.18899, 19.55392, 31.4399, 50.83496, 82.10083");
                 }
             }
             internal_power () {
@@ -132,9 +132,9 @@ library ("piqrit_keeper_latch_sensor_coldstart") {
             timing () {
                 related_pin : "R";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_17") {
-                    index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
-                    values ("0.2425659, 0.2702242, 0.3138216, 0.3815448, 0.4899251, 0.6606632, 0.9383901, 1.367169, 2.04089, 3.129844, 4.880402, 7.706755, 12.23946, 19.6168, 31.56483, 50.83496, 82.10083");
+                rise_constraint ("pulse_18") {
+                    index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.764, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
+                    values ("0.2406097, 0.2702242, 0.3138216, 0.3815448, 0.4899251, 0.6606632, 0.9383901, 1.129149, 1.367169, 2.04089, 3.129844, 4.880402, 7.706755, 12.23946, 19.6168, 31.56483, 50.83496, 82.10083");
                 }
             }
             internal_power () {

@@ -42,9 +42,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
         index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 2.652, 3.402, 4.364, 7.179, 11.81, 31.97, 52.6, 86.55");
         index_2 ("0.0005, 0.001308, 0.002116, 0.003422, 0.005534, 0.008951, 0.02341, 0.06125, 0.1602");
     }
-    lu_table_template ("pulse_17") {
+    lu_table_template ("pulse_18") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
+        index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.764, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
     }
     power_lut_template ("energy_13") {
         variable_1 : "input_transition_time";
@@ -144,9 +144,9 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_sensor_coldstart") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "min_pulse_width";
-                rise_constraint ("pulse_17") {
-                    index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
-                    values ("7.668213, 7.644603, 7.657247, 7.615162, 7.554329, 7.450371, 7.313804, 7.094496, 6.808613, 6.615352, 7.63222, 10.00375, 14.43499, 21.12578, 31.56483, 47.79655, 72.46216");
+                rise_constraint ("pulse_18") {
+                    index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.764, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
+                    values ("7.668213, 7.644603, 7.657247, 7.615162, 7.554329, 7.450371, 7.313804, 7.213555, 7.094496, 6.808613, 6.615352, 7.63222, 10.00375, 14.43499, 21.12578, 31.56483, 47.79655, 72.46216");
                 }
             }
             internal_power () {

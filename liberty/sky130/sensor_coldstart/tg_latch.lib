@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell tg_latch --corner sensor_coldstart --spec corners/sky130.toml --leave-out tg_latch/sensor_coldstart/hold --leave-out tg_latch/sensor_coldstart/pulse --leave-out tg_latch/sensor_coldstart/setup from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell tg_latch --corner sensor_coldstart --spec corners/sky130.toml --leave-out tg_latch/sensor_coldstart/hold --leave-out tg_latch/sensor_coldstart/setup from piqrit's own ngspice runs; do not edit */
 library ("piqrit_tg_latch_sensor_coldstart") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -41,6 +41,10 @@ library ("piqrit_tg_latch_sensor_coldstart") {
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.03, 0.0812, 0.22, 0.5956, 1.612, 2.652, 3.402, 4.364, 7.179, 11.81, 31.97, 52.6, 86.55");
         index_2 ("0.0005, 0.001308, 0.002116, 0.003422, 0.005534, 0.008951, 0.02341, 0.06125, 0.1602");
+    }
+    lu_table_template ("pulse_18") {
+        variable_1 : "related_pin_transition";
+        index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.764, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
     }
     power_lut_template ("energy_13") {
         variable_1 : "input_transition_time";
@@ -137,6 +141,14 @@ library ("piqrit_tg_latch_sensor_coldstart") {
             max_transition : 86.55;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "GATE";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_18") {
+                    index_1 ("0.03, 0.04936, 0.0812, 0.1337, 0.22, 0.362, 0.5956, 0.764, 0.9799, 1.612, 2.652, 4.364, 7.179, 11.81, 19.43, 31.97, 52.6, 86.55");
+                    values ("1.353674, 1.347205, 1.333742, 1.309839, 1.276176, 1.241729, 1.232392, 1.311925, 1.597083, 2.36269, 3.512183, 5.254342, 7.878494, 11.86092, 17.82488, 26.73433, 40.08366, 59.89746");
+                }
+            }
             internal_power () {
                 when : "D&Q";
                 rise_power ("energy_13") {

@@ -134,7 +134,7 @@ library ("piqrit_keeper_latch_ss_n40C_1v28") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_13") {
                     index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.9789, 5");
-                    values ("0.1083467, 0.119236, 0.1333376, 0.1558388, 0.1914871, 0.2482039, 0.3409103, 0.4828562, 0.7072724, 1.071987, 1.663492, 2.621911, 4.184959");
+                    values ("0.1083467, 0.1182744, 0.1333376, 0.1558388, 0.1914871, 0.2482039, 0.3409103, 0.4828562, 0.7072724, 1.071987, 1.663492, 2.621911, 4.184959");
                 }
             }
             internal_power () {

@@ -106,7 +106,7 @@ library ("piqrit_keeper_latch_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_13") {
                     index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.4286, 0.6507, 0.988, 1.5");
-                    values ("0.03772786, 0.04105205, 0.04664762, 0.05529291, 0.06750286, 0.08364353, 0.104071, 0.1304883, 0.164426, 0.2092692, 0.2687051, 0.3521566, 0.4733887");
+                    values ("0.03723145, 0.04105205, 0.04664762, 0.05529291, 0.06750286, 0.08364353, 0.104071, 0.1304883, 0.164426, 0.2092692, 0.2687051, 0.3521566, 0.4733887");
                 }
             }
             internal_power () {

@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell sky130_fd_sc_hd__dlxtp_1 --corner tt_025C_1v80 --spec corners/sky130.toml --leave-out sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/hold --leave-out sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/setup from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell sky130_fd_sc_hd__dlxtp_1 --corner tt_025C_1v80 --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -41,6 +41,12 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
         index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
+    }
+    lu_table_template ("constraint_15x15") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+        index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
     }
     lu_table_template ("pulse_13") {
         variable_1 : "related_pin_transition";
@@ -109,6 +115,90 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_tt_025C_1v80") {
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "GATE";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    values ("0.2034019, 0.2053941, 0.2084224, 0.2118061, 0.2187299, 0.226949, 0.2360623, 0.2482669, 0.2614049, 0.2672145, 0.2728767, 0.2848033, 0.2931583, 0.2934128, 0.2932468", \
+"0.20133, 0.2032854, 0.2062583, 0.2095473, 0.216341, 0.2243455, 0.2344853, 0.2462798, 0.258785, 0.2659131, 0.2711899, 0.2821072, 0.290441, 0.291549, 0.2907518", \
+"0.1981442, 0.2000445, 0.2029318, 0.2073072, 0.2126787, 0.2216728, 0.2313831, 0.2425029, 0.2556307, 0.2621776, 0.268634, 0.2791657, 0.2870448, 0.2887486, 0.2870062", \
+"0.1931435, 0.1949589, 0.197719, 0.2019017, 0.2082394, 0.216821, 0.2258493, 0.2374141, 0.250762, 0.2564401, 0.262793, 0.2741089, 0.281894, 0.2837039, 0.2822609", \
+"0.1857022, 0.1873983, 0.1899749, 0.1938784, 0.2011024, 0.2090658, 0.2185019, 0.2301401, 0.2431165, 0.249292, 0.2551741, 0.2674643, 0.2754483, 0.2768211, 0.2750419", \
+"0.1751559, 0.1766839, 0.1803056, 0.183846, 0.1905599, 0.1990474, 0.2086095, 0.2198377, 0.2334012, 0.2396677, 0.2445264, 0.256401, 0.2639623, 0.2653642, 0.2639492", \
+"0.1618801, 0.163195, 0.1651923, 0.1696082, 0.1756403, 0.1844725, 0.193766, 0.2055324, 0.218811, 0.2245273, 0.2305685, 0.2427769, 0.2494908, 0.2515608, 0.2495129", \
+"0.1457493, 0.1468028, 0.1498774, 0.1538188, 0.1590757, 0.1682596, 0.177095, 0.1891305, 0.2014666, 0.2081032, 0.2138479, 0.2247962, 0.2327266, 0.2344053, 0.2323355", \
+"0.1270247, 0.1285888, 0.1313757, 0.1347971, 0.1408676, 0.1497348, 0.1589266, 0.1702541, 0.1831624, 0.1895026, 0.1956021, 0.2065559, 0.2142487, 0.2144105, 0.2129975", \
+"0.1184195, 0.1198879, 0.1225555, 0.1257414, 0.1315044, 0.1398529, 0.1498409, 0.1603813, 0.1736658, 0.1792446, 0.1854489, 0.1960083, 0.2027984, 0.2043488, 0.2029172", \
+"0.1090672, 0.1104474, 0.1130155, 0.1169223, 0.1224267, 0.1303205, 0.1403571, 0.1512264, 0.1628436, 0.1687845, 0.1751373, 0.1852355, 0.1925597, 0.1936515, 0.1918977", \
+"0.08932633, 0.09058527, 0.09305455, 0.09680814, 0.101979, 0.1103467, 0.119971, 0.1299159, 0.1421682, 0.1481254, 0.1538461, 0.1633896, 0.1700571, 0.169618, 0.1687197", \
+"0.06562356, 0.06756182, 0.06945569, 0.07267542, 0.077933, 0.08571011, 0.09516113, 0.1053381, 0.1172627, 0.1226019, 0.1275818, 0.1372044, 0.1429428, 0.1429292, 0.1415958", \
+"0.05217019, 0.05347773, 0.05545102, 0.05883445, 0.0639775, 0.07126714, 0.08068411, 0.09088426, 0.1017578, 0.107229, 0.1128035, 0.1212374, 0.1268784, 0.1274989, 0.1254491", \
+"0.03657655, 0.03754201, 0.03967899, 0.04245371, 0.04757093, 0.05489043, 0.06364281, 0.07386856, 0.08461864, 0.08967173, 0.09434523, 0.1034861, 0.108939, 0.1087193, 0.1061097");
+                }
+                fall_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    values ("0.03290078, 0.0348638, 0.03772381, 0.04241594, 0.05061501, 0.06261747, 0.08096971, 0.1076072, 0.1422126, 0.1641215, 0.1866591, 0.2421032, 0.3147972, 0.3580704, 0.4067775", \
+"0.03115187, 0.03310276, 0.03594808, 0.04061361, 0.04878789, 0.06073631, 0.0796652, 0.1061969, 0.14057, 0.1614263, 0.1845749, 0.2403995, 0.3121892, 0.3564613, 0.4046374", \
+"0.02846687, 0.0301152, 0.03293407, 0.03785793, 0.04538106, 0.05754542, 0.07633076, 0.1033158, 0.137251, 0.1577692, 0.1814178, 0.2372572, 0.3089819, 0.3524196, 0.401428", \
+"0.02356355, 0.02547374, 0.02824785, 0.03311511, 0.04086599, 0.0532372, 0.07184937, 0.0984941, 0.1325611, 0.153486, 0.1765741, 0.2330447, 0.3041145, 0.3479414, 0.3975198", \
+"0.01594254, 0.01751148, 0.02051907, 0.02530319, 0.03292583, 0.04511033, 0.06443284, 0.0905415, 0.1252264, 0.1454474, 0.1685678, 0.2247908, 0.296666, 0.3402842, 0.3896879", \
+"0.003382356, 0.005183892, 0.008108211, 0.0130925, 0.02086823, 0.03314097, 0.05171451, 0.07891482, 0.1130442, 0.1340359, 0.1568666, 0.2130257, 0.2843489, 0.3284503, 0.3766838", \
+"-0.01581241, -0.01409045, -0.01094036, -0.006090236, 0.001830878, 0.01415399, 0.03294553, 0.05956002, 0.09430461, 0.1148001, 0.1377697, 0.1934832, 0.2648421, 0.308126, 0.3573728", \
+"-0.04463393, -0.04299529, -0.03993355, -0.03520447, -0.02744471, -0.01463602, 0.004047814, 0.03079712, 0.06544942, 0.08604439, 0.109773, 0.1648514, 0.2370082, 0.2798111, 0.3285575", \
+"-0.08364393, -0.08204212, -0.07936438, -0.07421919, -0.06679488, -0.05427795, -0.03523914, -0.008241594, 0.02597783, 0.04648681, 0.06984746, 0.1259484, 0.1972618, 0.2398974, 0.2884107", \
+"-0.1070382, -0.1054162, -0.1026856, -0.09824325, -0.0897706, -0.07737257, -0.05890863, -0.03180245, 0.002258951, 0.0228069, 0.04587146, 0.1013879, 0.1727183, 0.2149321, 0.2649225", \
+"-0.134012, -0.1323353, -0.129491, -0.1239307, -0.1168951, -0.1039691, -0.08486761, -0.05822748, -0.02411629, -0.003839083, 0.01947837, 0.07493747, 0.1450136, 0.1887033, 0.2359573", \
+"-0.1967395, -0.1947671, -0.1919416, -0.1869901, -0.1787065, -0.1669919, -0.147437, -0.120981, -0.08725136, -0.06679969, -0.04374638, 0.01127202, 0.08150176, 0.1241282, 0.1724326", \
+"-0.2752439, -0.2733162, -0.2709139, -0.2657392, -0.2583686, -0.2459967, -0.2269891, -0.2005649, -0.1654166, -0.1462143, -0.1232332, -0.06840479, 0.001299961, 0.04296399, 0.09094438", \
+"-0.3223858, -0.3200637, -0.317121, -0.3124721, -0.3051805, -0.2928634, -0.273776, -0.2474248, -0.2131601, -0.1930738, -0.1703079, -0.1151095, -0.04612863, -0.004290799, 0.04348714", \
+"-0.3750889, -0.3731311, -0.3703587, -0.3654724, -0.3582498, -0.3459336, -0.3265821, -0.3009426, -0.2661367, -0.24648, -0.2233577, -0.1688243, -0.09973201, -0.05812787, -0.01041439");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    values ("-0.194116, -0.1960339, -0.1977652, -0.2021616, -0.208825, -0.2166518, -0.2279012, -0.2394517, -0.2516119, -0.2585046, -0.2634937, -0.2769499, -0.2847683, -0.2854878, -0.2841718", \
+"-0.1919766, -0.1938577, -0.1967177, -0.1998354, -0.2063687, -0.2152765, -0.224905, -0.237414, -0.2489414, -0.2554107, -0.2617647, -0.2742243, -0.2820257, -0.2836029, -0.2816558", \
+"-0.1886884, -0.1905144, -0.1932887, -0.1974928, -0.2038633, -0.2125141, -0.2217131, -0.2335602, -0.2457102, -0.2533615, -0.2591448, -0.271238, -0.2785911, -0.2807704, -0.2778781", \
+"-0.1835321, -0.1852733, -0.1879205, -0.1919318, -0.1980092, -0.2075262, -0.2174442, -0.2283548, -0.2407249, -0.2475269, -0.2541653, -0.2661132, -0.273382, -0.2756771, -0.2730842", \
+"-0.1758546, -0.1774765, -0.1811946, -0.1849481, -0.190636, -0.1995644, -0.2099196, -0.2209037, -0.2346046, -0.2402312, -0.2473869, -0.2593653, -0.2668477, -0.2671004, -0.2657914", \
+"-0.1662255, -0.1676885, -0.1699123, -0.1746019, -0.1797349, -0.1892322, -0.1982831, -0.2103323, -0.2229181, -0.2303828, -0.2365599, -0.2481451, -0.2566831, -0.2571516, -0.2564592", \
+"-0.1511293, -0.1523699, -0.1556215, -0.1598876, -0.1656918, -0.1741808, -0.1845063, -0.1956185, -0.2079193, -0.2158645, -0.2223297, -0.2330692, -0.2405515, -0.243178, -0.2418868", \
+"-0.1327244, -0.1336944, -0.136642, -0.1403907, -0.1468791, -0.1556708, -0.1655685, -0.1768408, -0.1909142, -0.1969468, -0.2030326, -0.2146751, -0.2234772, -0.2240359, -0.2225444", \
+"-0.1101833, -0.1124565, -0.1151023, -0.1191339, -0.1248952, -0.1341617, -0.1444996, -0.1559111, -0.1686348, -0.1752991, -0.1816833, -0.1931209, -0.1996693, -0.2017642, -0.1997597", \
+"-0.09789295, -0.09924986, -0.1026151, -0.1064324, -0.1127313, -0.1214834, -0.131696, -0.1432197, -0.1562099, -0.1620563, -0.168464, -0.1792466, -0.1877393, -0.1876095, -0.187243", \
+"-0.08419938, -0.08545421, -0.0887646, -0.09239296, -0.09843391, -0.1076832, -0.1179006, -0.1297212, -0.1420222, -0.1481866, -0.154674, -0.1662222, -0.1734308, -0.1743948, -0.1724969", \
+"-0.05021333, -0.05241382, -0.05463971, -0.05858601, -0.06491412, -0.07423254, -0.08452694, -0.09600364, -0.1087309, -0.1147082, -0.1217326, -0.1321668, -0.1393413, -0.1401281, -0.1383467", \
+"-0.005411741, -0.007146812, -0.009773018, -0.01358137, -0.01991989, -0.02885107, -0.03944253, -0.05138782, -0.06447023, -0.07092859, -0.07728997, -0.08830045, -0.09466964, -0.09531088, -0.09394711", \
+"0.02322678, 0.02135964, 0.01893605, 0.01486974, 0.008882299, -0.000137065, -0.01044982, -0.02263889, -0.03566862, -0.04236555, -0.04846467, -0.05969069, -0.06736364, -0.06780976, -0.06600762", \
+"0.05665616, 0.05503345, 0.0528086, 0.04876721, 0.04263634, 0.03420413, 0.02341937, 0.01132011, -0.001697528, -0.008413347, -0.0147631, -0.02644865, -0.03387568, -0.03493305, -0.03306996");
+                }
+                fall_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    values ("-0.02455457, -0.0264479, -0.02948493, -0.03430828, -0.04197562, -0.05454071, -0.07304941, -0.1004236, -0.134159, -0.1554833, -0.1791759, -0.2364525, -0.3076848, -0.3515919, -0.4011909", \
+"-0.02302274, -0.02462362, -0.02764809, -0.03244692, -0.0403874, -0.05260473, -0.07169431, -0.09824852, -0.1324743, -0.154482, -0.1779976, -0.2335934, -0.3064823, -0.349966, -0.3990381", \
+"-0.01996135, -0.02182581, -0.0245412, -0.02960159, -0.03719412, -0.04964655, -0.06828301, -0.09529703, -0.1299072, -0.1507737, -0.1747957, -0.2315534, -0.3032494, -0.3458987, -0.3958095", \
+"-0.01491226, -0.01675278, -0.01971409, -0.02472271, -0.03254788, -0.04489605, -0.06368503, -0.09036842, -0.1251298, -0.1464128, -0.169884, -0.2261419, -0.2983432, -0.3413817, -0.3918722", \
+"-0.006774067, -0.008569077, -0.01177126, -0.01670413, -0.02472386, -0.03723366, -0.05609135, -0.08300689, -0.1176622, -0.1382561, -0.1617743, -0.2189647, -0.2908356, -0.3336654, -0.383996", \
+"0.005826531, 0.003785413, 0.0006517239, -0.004179686, -0.01237491, -0.02499535, -0.04418037, -0.0711561, -0.1061413, -0.1266653, -0.1499163, -0.2058999, -0.2784289, -0.3217418, -0.3709247", \
+"0.02488396, 0.02322705, 0.02017685, 0.01514429, 0.007104966, -0.005599873, -0.02505396, -0.05227079, -0.0871293, -0.1071571, -0.1305811, -0.1873748, -0.2587859, -0.3029925, -0.3515115", \
+"0.05372929, 0.05179891, 0.04882639, 0.04387264, 0.03594377, 0.023428, 0.003984733, -0.0234736, -0.058335, -0.07899506, -0.1022227, -0.1584847, -0.2307453, -0.2727598, -0.3225412", \
+"0.0929801, 0.09143404, 0.08884194, 0.0838278, 0.07578648, 0.06270684, 0.04317374, 0.01576126, -0.01904585, -0.03970296, -0.06290549, -0.1191897, -0.1906854, -0.2325325, -0.2821593", \
+"0.117014, 0.1154478, 0.1119597, 0.1067835, 0.09934854, 0.08633449, 0.06685552, 0.03974856, 0.00449269, -0.01625926, -0.0395174, -0.0950653, -0.1659287, -0.2092485, -0.2585112", \
+"0.1438798, 0.1413525, 0.1385795, 0.1340482, 0.1262599, 0.1135886, 0.09387376, 0.06617012, 0.0312789, 0.0104637, -0.0127791, -0.06831893, -0.1397241, -0.1808623, -0.2315516", \
+"0.2064398, 0.2045093, 0.201748, 0.1968948, 0.1887615, 0.1761335, 0.1568884, 0.1296594, 0.09521195, 0.07441841, 0.05066618, -0.005078779, -0.07567008, -0.1177052, -0.1664736", \
+"0.2860624, 0.2848503, 0.2818267, 0.2767393, 0.2688065, 0.255917, 0.2371805, 0.2096505, 0.1750241, 0.1545129, 0.131024, 0.07514589, 0.004246019, -0.03813298, -0.08629269", \
+"0.3339258, 0.3324103, 0.3295246, 0.3241824, 0.3162271, 0.3040882, 0.2844508, 0.2576285, 0.2220982, 0.2013812, 0.1779785, 0.1225028, 0.05214051, 0.009494534, -0.03850932", \
+"0.3874718, 0.3864333, 0.382824, 0.3780142, 0.3700043, 0.3578536, 0.3387539, 0.3115627, 0.2762263, 0.2558237, 0.2319495, 0.1770237, 0.1056609, 0.06379222, 0.0154109");
+                }
+            }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_7") {

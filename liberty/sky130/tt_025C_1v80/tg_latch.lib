@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell tg_latch --corner tt_025C_1v80 --spec corners/sky130.toml --leave-out tg_latch/tt_025C_1v80/setup from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell tg_latch --corner tt_025C_1v80 --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_tg_latch_tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -42,11 +42,11 @@ library ("piqrit_tg_latch_tt_025C_1v80") {
         index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
         index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
     }
-    lu_table_template ("constraint_7x7") {
+    lu_table_template ("constraint_15x15") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-        index_2 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+        index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+        index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
     }
     lu_table_template ("pulse_13") {
         variable_1 : "related_pin_transition";
@@ -117,28 +117,86 @@ library ("piqrit_tg_latch_tt_025C_1v80") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "GATE";
-                timing_type : "hold_falling";
-                rise_constraint ("constraint_7x7") {
-                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("-0.04539153, -0.05021071, -0.06061044, -0.08002704, -0.1086642, -0.1452419, -0.179508", \
-"-0.05020818, -0.05520395, -0.06540729, -0.0848181, -0.1134589, -0.1497524, -0.1866281", \
-"-0.06077758, -0.06559114, -0.07596152, -0.09472771, -0.1216482, -0.1579751, -0.1971092", \
-"-0.07901181, -0.08324839, -0.09235193, -0.1095133, -0.1351943, -0.1712868, -0.2124697", \
-"-0.1000986, -0.1044437, -0.112106, -0.1280704, -0.1536478, -0.1884016, -0.2323663", \
-"-0.1215168, -0.1251815, -0.1327741, -0.1476484, -0.1730116, -0.2079378, -0.2559921", \
-"-0.1303471, -0.1343912, -0.1406955, -0.1548778, -0.1813459, -0.2220065, -0.2813605");
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    values ("0.06051043, 0.06202896, 0.06513697, 0.06942866, 0.07517339, 0.08405801, 0.09681278, 0.1119831, 0.1307016, 0.1410721, 0.1519258, 0.176289, 0.2023654, 0.2152231, 0.2282845", \
+"0.06180344, 0.06333902, 0.06647972, 0.07026748, 0.07661895, 0.08558675, 0.09782442, 0.1130543, 0.1310445, 0.1413646, 0.1530316, 0.1768056, 0.2026418, 0.2161116, 0.2291019", \
+"0.06403918, 0.06560312, 0.06825285, 0.07265051, 0.07910501, 0.08761715, 0.09999366, 0.1146812, 0.1327226, 0.1430496, 0.1538147, 0.1778628, 0.2034089, 0.2166875, 0.2294523", \
+"0.06746207, 0.06906926, 0.07234139, 0.0762968, 0.08232582, 0.09161812, 0.1036194, 0.117846, 0.1360499, 0.1456045, 0.1563503, 0.179737, 0.2055985, 0.218732, 0.2313329", \
+"0.07635792, 0.07806083, 0.08093224, 0.08451843, 0.09024655, 0.0980831, 0.1091774, 0.1230347, 0.1399309, 0.1503377, 0.1602036, 0.1828527, 0.2082355, 0.221051, 0.2341894", \
+"0.09297413, 0.09484174, 0.09738334, 0.1007183, 0.1063384, 0.1135804, 0.1221617, 0.133203, 0.1466429, 0.1562549, 0.1660523, 0.1884102, 0.2132778, 0.2265564, 0.2394413", \
+"0.1200757, 0.1215771, 0.1232255, 0.1270418, 0.1314527, 0.1376101, 0.1444618, 0.1529161, 0.1632953, 0.1688706, 0.1768894, 0.1962725, 0.2209374, 0.2337217, 0.2469762", \
+"0.1616748, 0.1628107, 0.1641836, 0.1673252, 0.1705181, 0.1742309, 0.178613, 0.1836371, 0.1900448, 0.194228, 0.1997263, 0.215131, 0.2348064, 0.2462826, 0.258946", \
+"0.2249124, 0.2256308, 0.2267029, 0.2283422, 0.2293628, 0.2302285, 0.2309522, 0.2302778, 0.2311872, 0.2322496, 0.2354163, 0.2471937, 0.265924, 0.2778372, 0.2912271", \
+"0.2681989, 0.2682609, 0.2695461, 0.2698698, 0.2695697, 0.2682829, 0.2658976, 0.2627268, 0.2588799, 0.2589076, 0.2604599, 0.2692337, 0.2865811, 0.2986408, 0.3133683", \
+"0.3216321, 0.3217816, 0.3215533, 0.3211945, 0.3193183, 0.315483, 0.3104124, 0.3018117, 0.2940317, 0.291716, 0.2907819, 0.2967341, 0.3133576, 0.3256628, 0.3419447", \
+"0.4682293, 0.4674724, 0.4657827, 0.4629332, 0.4566882, 0.4464366, 0.4311358, 0.4122077, 0.3921198, 0.383019, 0.3770836, 0.3742989, 0.3878721, 0.4015254, 0.4212396", \
+"0.692084, 0.6897799, 0.6856216, 0.6786334, 0.6659459, 0.6453468, 0.6167093, 0.5807507, 0.5415004, 0.5244391, 0.5099753, 0.4956513, 0.5044761, 0.5204168, 0.5464998", \
+"0.8437292, 0.8402632, 0.8346422, 0.8257385, 0.8079557, 0.7802376, 0.7431663, 0.6958341, 0.643395, 0.6197431, 0.6005851, 0.5783803, 0.5852618, 0.6034812, 0.6344942", \
+"1.031979, 1.026982, 1.019438, 1.006264, 0.9844896, 0.9475539, 0.8986692, 0.8375866, 0.7701343, 0.7385585, 0.7123131, 0.6809162, 0.6853057, 0.7064544, 0.7442282");
                 }
-                fall_constraint ("constraint_7x7") {
-                    index_1 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2 ("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    values ("-0.06273039, -0.0676545, -0.07928881, -0.1050542, -0.1494356, -0.2152137, -0.3081628", \
-"-0.06230358, -0.06726433, -0.07897468, -0.1048194, -0.1488756, -0.2141725, -0.3083078", \
-"-0.06516382, -0.07029602, -0.08178484, -0.1062195, -0.148415, -0.2116942, -0.3056846", \
-"-0.06804485, -0.07352047, -0.08437846, -0.1082867, -0.1481292, -0.2099123, -0.3053888", \
-"-0.0666061, -0.07131153, -0.08257891, -0.1048554, -0.1449137, -0.2079216, -0.3061965", \
-"-0.06504548, -0.06971276, -0.08066638, -0.1000687, -0.1369531, -0.1972101, -0.2977559", \
-"-0.06269323, -0.06712197, -0.07741449, -0.09519666, -0.1286725, -0.1841234, -0.2855701");
+                fall_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    values ("0.09236712, 0.09426489, 0.09741263, 0.1019762, 0.1088446, 0.1192942, 0.1347152, 0.1560091, 0.1826471, 0.1981968, 0.2153077, 0.2555024, 0.3047964, 0.3337868, 0.3640933", \
+"0.09083876, 0.0927253, 0.09585834, 0.1003965, 0.1072268, 0.1176079, 0.1329178, 0.154008, 0.1810527, 0.1963892, 0.2141241, 0.2548035, 0.3034378, 0.3319824, 0.3626473", \
+"0.08875612, 0.09062959, 0.09374482, 0.09825282, 0.1056092, 0.1159316, 0.1311298, 0.1520032, 0.178629, 0.1944825, 0.2118759, 0.2526542, 0.3013975, 0.3292742, 0.3609375", \
+"0.08631782, 0.08873182, 0.09127709, 0.09632782, 0.1030701, 0.1139182, 0.1289889, 0.1503013, 0.1764714, 0.1919649, 0.2097991, 0.2493699, 0.2989956, 0.3275524, 0.3583526", \
+"0.08660821, 0.08848351, 0.09103764, 0.09554334, 0.1029066, 0.1131709, 0.1282061, 0.148637, 0.17506, 0.1901586, 0.2074637, 0.246537, 0.2953052, 0.3241177, 0.3553413", \
+"0.1026151, 0.1040513, 0.1062182, 0.1098359, 0.1151704, 0.1233968, 0.1335519, 0.1490787, 0.1750767, 0.1897519, 0.2064757, 0.2448494, 0.2938195, 0.321205, 0.3525397", \
+"0.1295021, 0.1311422, 0.1329858, 0.1364339, 0.1411334, 0.1482689, 0.1559804, 0.1643064, 0.1783668, 0.1899027, 0.2058569, 0.2441445, 0.2926792, 0.31977, 0.350884", \
+"0.1720597, 0.1733173, 0.1748654, 0.1775533, 0.1809857, 0.1863848, 0.190843, 0.1931013, 0.198357, 0.2033666, 0.2108769, 0.2432224, 0.2908836, 0.3186122, 0.3507155", \
+"0.2362925, 0.2371123, 0.238333, 0.2401622, 0.2413646, 0.2439984, 0.242992, 0.2381403, 0.2333753, 0.2305992, 0.2322134, 0.2511657, 0.2897868, 0.3183929, 0.3497485", \
+"0.279169, 0.2801211, 0.2807263, 0.2820213, 0.2818594, 0.2823806, 0.2780622, 0.2665308, 0.2525378, 0.2447108, 0.2420405, 0.2577599, 0.2962793, 0.321732, 0.3511824", \
+"0.3313552, 0.3315693, 0.3323078, 0.3320559, 0.3311503, 0.3282302, 0.3189926, 0.2980478, 0.2698825, 0.2554146, 0.2481317, 0.2613908, 0.302126, 0.3295534, 0.3625876", \
+"0.4737406, 0.4729994, 0.4718539, 0.4689954, 0.4626354, 0.4515211, 0.4262259, 0.37632, 0.3129055, 0.2829433, 0.2662774, 0.2704772, 0.3101199, 0.3408582, 0.3826405", \
+"0.6895585, 0.6872172, 0.6836606, 0.675867, 0.6615116, 0.6375178, 0.587618, 0.4974164, 0.3836886, 0.3343588, 0.3042739, 0.2952017, 0.3324691, 0.3671137, 0.4151243", \
+"0.8359623, 0.832436, 0.8274757, 0.8160886, 0.7963505, 0.7639295, 0.6979165, 0.5793753, 0.4335093, 0.3717161, 0.3329078, 0.3143504, 0.351638, 0.3899256, 0.4437733", \
+"1.017195, 1.012112, 1.004433, 0.9901317, 0.9634358, 0.9201708, 0.8335838, 0.6819792, 0.4968773, 0.4181595, 0.3691967, 0.3406217, 0.3788189, 0.4219501, 0.4846881");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    values ("-0.04539153, -0.04730096, -0.05021047, -0.05420122, -0.06061052, -0.06944076, -0.08002708, -0.09370188, -0.1086638, -0.1174159, -0.1262857, -0.1452426, -0.16386, -0.172091, -0.1795086", \
+"-0.04708786, -0.04902321, -0.0519725, -0.05601812, -0.0625108, -0.07086412, -0.08217671, -0.09534056, -0.1104127, -0.1192261, -0.1281577, -0.1472491, -0.1660491, -0.174406, -0.1828769", \
+"-0.05020818, -0.05218762, -0.05520383, -0.05934353, -0.06540748, -0.07392503, -0.08481814, -0.09817635, -0.113459, -0.1215645, -0.130551, -0.149752, -0.1693668, -0.1786867, -0.1866294", \
+"-0.05500347, -0.05650351, -0.05961259, -0.0633208, -0.06955598, -0.07830754, -0.08885268, -0.1018054, -0.1165433, -0.1255389, -0.1337384, -0.1535553, -0.1733705, -0.1828343, -0.1918647", \
+"-0.06077758, -0.06291115, -0.06559116, -0.07004502, -0.07596151, -0.08382795, -0.09472794, -0.1066546, -0.1216453, -0.1299178, -0.1381419, -0.1579752, -0.1777398, -0.1879648, -0.1971096", \
+"-0.06924117, -0.07091777, -0.07375932, -0.07786705, -0.08348632, -0.09110339, -0.1017856, -0.113369, -0.1278418, -0.1361704, -0.1443943, -0.1635925, -0.1836976, -0.1937985, -0.2037333", \
+"-0.07901181, -0.08081866, -0.08324839, -0.08701224, -0.09235286, -0.09974049, -0.1095127, -0.1214022, -0.1351965, -0.1434667, -0.1515214, -0.1712869, -0.1913637, -0.2018979, -0.2124696", \
+"-0.08923664, -0.09120324, -0.09317018, -0.09724445, -0.1022941, -0.1094461, -0.1189491, -0.130317, -0.1439839, -0.1520338, -0.1601726, -0.179324, -0.2004376, -0.2109256, -0.2215665", \
+"-0.1000986, -0.1022772, -0.1044435, -0.1074034, -0.1121064, -0.1189607, -0.1280707, -0.1395112, -0.1536469, -0.1611927, -0.1696249, -0.1884002, -0.209308, -0.2205712, -0.2323667", \
+"-0.1057651, -0.1072796, -0.1095638, -0.1126718, -0.1175973, -0.1238715, -0.1332015, -0.1446808, -0.1585016, -0.1662039, -0.1741113, -0.1932147, -0.2142255, -0.2260273, -0.2375711", \
+"-0.1113044, -0.1129171, -0.1153491, -0.1186453, -0.1229509, -0.1294882, -0.1381517, -0.1501687, -0.1636126, -0.1708736, -0.1793252, -0.1979485, -0.2194669, -0.2316081, -0.2436285", \
+"-0.1215168, -0.1228769, -0.1251818, -0.1284478, -0.1327749, -0.1389429, -0.147648, -0.1587284, -0.1730129, -0.1804434, -0.1887409, -0.2079381, -0.2305847, -0.2437948, -0.2559944", \
+"-0.128964, -0.1306168, -0.1320983, -0.1353707, -0.1398142, -0.1455738, -0.1538657, -0.1653705, -0.1797714, -0.1884147, -0.1966482, -0.2175482, -0.2414728, -0.2552431, -0.2702714", \
+"-0.1302708, -0.1321356, -0.1345513, -0.1367061, -0.1408807, -0.1471902, -0.1553178, -0.1665045, -0.1817165, -0.1900238, -0.1993095, -0.2201622, -0.2457628, -0.2603948, -0.2762235", \
+"-0.1303471, -0.1324905, -0.1343912, -0.1368446, -0.140696, -0.1468769, -0.1548776, -0.1667622, -0.181346, -0.190919, -0.2001931, -0.2220068, -0.2488473, -0.2639097, -0.2813619");
+                }
+                fall_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    index_2 ("0.01, 0.01518, 0.02305, 0.03499, 0.05313, 0.08067, 0.1225, 0.186, 0.2823, 0.3478, 0.4286, 0.6507, 0.988, 1.217, 1.5");
+                    values ("-0.06273039, -0.06489949, -0.0676545, -0.07217336, -0.07928879, -0.08962704, -0.1050536, -0.1250575, -0.1494356, -0.164197, -0.1793482, -0.2152136, -0.256691, -0.2805028, -0.3081518", \
+"-0.06256631, -0.06420432, -0.06750418, -0.07203435, -0.07916961, -0.0895226, -0.104964, -0.1249428, -0.149213, -0.1630501, -0.1788992, -0.2143587, -0.2565635, -0.2816979, -0.3083838", \
+"-0.06230358, -0.06449183, -0.06726433, -0.07181418, -0.07897513, -0.08935721, -0.1048194, -0.1240659, -0.1488757, -0.1625669, -0.1782205, -0.2141715, -0.2556906, -0.2803625, -0.3082971", \
+"-0.06323614, -0.06489892, -0.06825994, -0.07286594, -0.0795214, -0.08998474, -0.1048859, -0.1240998, -0.1479342, -0.1622289, -0.1767035, -0.2127655, -0.2543628, -0.279927, -0.3072554", \
+"-0.06516382, -0.06686091, -0.07029602, -0.07441122, -0.08178484, -0.09180391, -0.1062217, -0.124781, -0.1484138, -0.1616346, -0.1766389, -0.2116934, -0.253019, -0.2776517, -0.3056704", \
+"-0.0674108, -0.06915701, -0.07209982, -0.07692752, -0.08324992, -0.09345748, -0.1073847, -0.1259737, -0.1485207, -0.1613751, -0.1758678, -0.2104574, -0.2522929, -0.2773384, -0.3050568", \
+"-0.06804485, -0.07047164, -0.07352047, -0.07787937, -0.08437913, -0.09416218, -0.1082855, -0.1261176, -0.1481298, -0.1613574, -0.1761407, -0.2099117, -0.2530975, -0.2774724, -0.3053772", \
+"-0.06782902, -0.069714, -0.07290669, -0.07745405, -0.08349518, -0.09357674, -0.1072158, -0.1257869, -0.1479994, -0.1615495, -0.1754416, -0.2099552, -0.2529419, -0.2775624, -0.3059162", \
+"-0.0666061, -0.06863248, -0.07131153, -0.07617972, -0.08257872, -0.09160439, -0.1048554, -0.1226452, -0.1449128, -0.1580897, -0.1728223, -0.2079197, -0.2514819, -0.2772511, -0.3061861", \
+"-0.06607465, -0.06821054, -0.07102482, -0.07531973, -0.08200129, -0.09049845, -0.1032043, -0.1201982, -0.1430987, -0.1558255, -0.1704332, -0.2059359, -0.2500978, -0.27568, -0.3054341", \
+"-0.06604025, -0.06744798, -0.07043862, -0.07499824, -0.08116474, -0.09005999, -0.1022914, -0.1190942, -0.1407722, -0.1536316, -0.1681746, -0.2027795, -0.2472429, -0.2742262, -0.303594", \
+"-0.06504548, -0.06722908, -0.06971276, -0.0740187, -0.08066638, -0.08867147, -0.1000683, -0.1163388, -0.1369535, -0.1492274, -0.1632991, -0.197209, -0.2409217, -0.2677579, -0.2977427", \
+"-0.06542425, -0.06685832, -0.06999793, -0.07407332, -0.07964634, -0.08807295, -0.09815847, -0.1131353, -0.1327669, -0.1442149, -0.1576663, -0.1915385, -0.2348039, -0.2619569, -0.2916023", \
+"-0.06434839, -0.06600918, -0.06886442, -0.07278656, -0.07917949, -0.08642065, -0.09694114, -0.1117552, -0.130837, -0.1416529, -0.1551301, -0.1880105, -0.2314464, -0.2586297, -0.2891046", \
+"-0.06312868, -0.06508218, -0.06756038, -0.07172544, -0.07741524, -0.08493845, -0.09519688, -0.1099657, -0.1286733, -0.1399605, -0.1527626, -0.1841229, -0.2274792, -0.2537758, -0.2855576");
                 }
             }
             internal_power () {

@@ -126,21 +126,21 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
 "1.440088, 1.451797, 1.47541, 1.549043, 1.765199, 2.275825, 2.742928, 3.47113", \
 "1.30755, 1.317579, 1.346674, 1.423543, 1.642867, 2.152874, 2.62906, 3.348384", \
 "0.9953103, 1.007564, 1.032605, 1.11217, 1.33272, 1.839321, 2.318266, 3.043385", \
-"0.2847165, 0.2927048, 0.318258, 0.3742049, 0.5599306, 1.099494, 1.616251, 2.396139", \
-"-0.3831486, -0.3768127, -0.3456206, -0.265497, -0.05484043, 0.3976068, 0.8625064, 1.577661", \
-"-1.383568, -1.370727, -1.341969, -1.267856, -1.050919, -0.5515054, -0.1180792, 0.564535");
+"0.2808655, 0.2907706, 0.3143409, 0.3742049, 0.5554923, 1.099494, 1.616251, 2.396139", \
+"-0.3879795, -0.3792369, -0.3505177, -0.2730475, -0.06161314, 0.3976068, 0.8549347, 1.577661", \
+"-1.383568, -1.370727, -1.341969, -1.267856, -1.050919, -0.5555655, -0.1249915, 0.5590158");
                 }
                 fall_constraint ("constraint_8x8") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
                     index_2 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    values ("0.06242437, 0.07197466, 0.09905869, 0.1920549, 0.4627006, 1.25304, 2.090644, 3.434637", \
-"0.05340598, 0.06291353, 0.08987658, 0.1826281, 0.4523015, 1.246374, 2.080745, 3.432315", \
-"0.01093798, 0.02020649, 0.05584915, 0.1523961, 0.4246397, 1.21603, 2.048431, 3.394186", \
-"-0.08218836, -0.07333618, -0.0432629, 0.05063374, 0.3308042, 1.121976, 1.961601, 3.312662", \
-"-0.3599225, -0.3519133, -0.3234642, -0.2278173, 0.0497817, 0.845162, 1.677436, 3.034538", \
-"-1.153814, -1.146107, -1.116332, -1.02482, -0.7473658, 0.04514472, 0.8821528, 2.251556", \
-"-1.995433, -1.986339, -1.959512, -1.868377, -1.589757, -0.797992, 0.04725264, 1.40165", \
-"-3.386333, -3.376193, -3.349285, -3.259727, -2.988545, -2.192955, -1.355416, 0.007393574");
+                    values ("0.05965814, 0.06807235, 0.0967799, 0.1896356, 0.4627006, 1.25304, 2.090644, 3.434637", \
+"0.05062126, 0.05898534, 0.08758299, 0.180194, 0.4523015, 1.246374, 2.080745, 3.432315", \
+"0.01008694, 0.01992069, 0.0535139, 0.1486825, 0.4246397, 1.21603, 2.048431, 3.394186", \
+"-0.08457518, -0.07634084, -0.04694185, 0.04966132, 0.3278123, 1.121976, 1.961601, 3.312662", \
+"-0.36264, -0.3519133, -0.3234642, -0.2307412, 0.04562845, 0.845162, 1.677436, 3.034538", \
+"-1.153814, -1.146107, -1.116332, -1.02482, -0.7473658, 0.04144575, 0.8821528, 2.251556", \
+"-1.995433, -1.986339, -1.959512, -1.868377, -1.589757, -0.797992, 0.03829242, 1.40165", \
+"-3.386333, -3.376193, -3.349285, -3.259727, -2.988545, -2.192955, -1.355416, -0.00551847");
                 }
             }
             timing () {
@@ -154,21 +154,21 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
 "-1.212733, -1.22283, -1.252117, -1.329771, -1.551102, -2.061797, -2.544871, -3.260108", \
 "-1.095282, -1.103875, -1.13429, -1.211395, -1.433257, -1.949676, -2.426543, -3.148143", \
 "-0.7851193, -0.7961109, -0.8236203, -0.9061103, -1.122324, -1.638505, -2.114503, -2.833884", \
-"-0.05365838, -0.06059524, -0.09106408, -0.1715165, -0.3557712, -0.8576862, -1.352582, -2.11007", \
-"0.6246931, 0.6095367, 0.5806798, 0.507114, 0.2824036, -0.2033401, -0.6656433, -1.370999", \
+"-0.05606523, -0.0673651, -0.0959605, -0.1715165, -0.3602094, -0.8631818, -1.352582, -2.11007", \
+"0.6246931, 0.6095367, 0.5806798, 0.5020803, 0.2796945, -0.2065778, -0.6656433, -1.380393", \
 "1.668498, 1.656428, 1.62981, 1.548352, 1.326374, 0.8194764, 0.3577066, -0.3437651");
                 }
                 fall_constraint ("constraint_8x8") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
                     index_2 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    values ("0.01724297, 0.00830138, -0.02613713, -0.1243148, -0.4007028, -1.197822, -2.039351, -3.391999", \
-"0.0312493, 0.01789491, -0.01648167, -0.114474, -0.3899784, -1.190949, -2.029304, -3.375347", \
-"0.06168396, 0.04838383, 0.01887881, -0.07812386, -0.3614, -1.160021, -1.996573, -3.351209", \
-"0.1537928, 0.145448, 0.1168419, 0.01678742, -0.2649822, -1.064325, -1.908569, -3.254421", \
-"0.4305777, 0.4230082, 0.3958306, 0.2979888, 0.01667035, -0.7828806, -1.632365, -2.973651", \
-"1.223148, 1.215763, 1.186916, 1.090363, 0.8111796, 0.01941908, -0.8296286, -2.183216", \
-"2.064869, 2.056029, 2.025241, 1.931237, 1.652567, 0.8552342, 0.01311092, -1.344516", \
-"3.449071, 3.439101, 3.412681, 3.318048, 3.043577, 2.248991, 1.410558, 0.05960947");
+                    values ("0.01724297, 0.004956545, -0.02955533, -0.1243148, -0.4035209, -1.197822, -2.039351, -3.391999", \
+"0.02707223, 0.01761433, -0.01791517, -0.114474, -0.3928113, -1.190949, -2.029304, -3.375347", \
+"0.05771245, 0.04838383, 0.01741928, -0.08245641, -0.3614, -1.160021, -1.996573, -3.351209", \
+"0.151406, 0.1430443, 0.1131629, 0.01581499, -0.2649822, -1.064325, -1.908569, -3.254421", \
+"0.4305777, 0.4202738, 0.3930472, 0.2979888, 0.0141784, -0.7828806, -1.632365, -2.973651", \
+"1.223148, 1.215763, 1.186916, 1.090363, 0.8111796, 0.00899472, -0.8361941, -2.183216", \
+"2.064869, 2.056029, 2.025241, 1.931237, 1.652567, 0.8552342, 0.006037069, -1.354038", \
+"3.449071, 3.439101, 3.412681, 3.318048, 3.043577, 2.248991, 1.410558, 0.04285871");
                 }
             }
             internal_power () {
