@@ -176,7 +176,7 @@ constraints are those of the other latches, with the rules below.
 
 The bit lines are driven as a pair, so every arc and constraint of BL_N describes the same write as the
 corresponding one of BL, and a late BL_N is timed by its own arcs and checked by its own setup (the hold of
-both bit lines is written at sensor_burst alone, section Between grid points).
+both bit lines is written at sensor_burst and ss_n40C_1v28 alone, section Between grid points).
 Each arc is timed with the pair switching together, not with the other bit line settled first. signoff
 drives a ``legal = "BL ^ BL_N"`` pair together, and a write with BL_N already low lifts Q from a point
 where both nodes have sunk towards ground: at sensor_sleep, on the steepest slew with 10 fF on both nodes,
@@ -794,10 +794,10 @@ the midpoint of every interval of each index. Each kind of table has its own ind
    * - ``constraint_slew_ns``
      - setup and hold, the same index on the enable and the data pin: the geometric slew index of the
        corner, and the midpoint of its last interval at sensor_sleep, sensor_burst, sensor_coldstart and
-       ss_n40C_1v28, where storage_6t's hold missed there; at sensor_burst, tt_025C_1v80 and
-       ff_n40C_1v95 the midpoint of every interval of that index as well, and at tt_025C_1v80 also the
-       midpoints of the two intervals in which dlxtp_1's and tg_latch's setup still missed, 0.3478 and
-       1.217 ns (15 points at sensor_burst and tt_025C_1v80, 13 at ff_n40C_1v95)
+       ss_n40C_1v28, where storage_6t's hold missed there; at sensor_burst, tt_025C_1v80, ss_n40C_1v28
+       and ff_n40C_1v95 the midpoint of every interval of that index as well, and at tt_025C_1v80 also the
+       midpoints of the two intervals in which dlxtp_1's setup and hold and tg_latch's setup still missed,
+       0.3478 and 1.217 ns (15 points at sensor_burst, tt_025C_1v80 and ss_n40C_1v28, 13 at ff_n40C_1v95)
    * - ``pulse_slew_ns``
      - min_pulse_width: the geometric slew index of the corner and every midpoint of it, and the midpoint
        of each interval in which tg_latch's pulse width still missed: 0.1695 ns at sensor_burst, 0.764 ns
@@ -809,25 +809,26 @@ A setup, hold or pulse-width table that misses at any point is left out of the w
 other tables of its kind, and stands in signoff/pending as ``piqrit:left_out:CELL/CORNER/KIND`` with its measured error.
 ``LEAVE_OUT`` in the Makefile lists the same entries, and ``piqrit characterize --leave-out`` neither runs
 nor writes them. A test holds the two lists equal. ``make left-out`` characterizes those cell-corners whole
-into build/left_out and runs the check on them, which gives the errors of the pending list. Each bisection
+into build/left_out and runs the check on them. Each bisection
 stops within a quarter of the bound that judges it (section Constraint probes), so a table and the check
 differ by the bend of the cell's constraint between grid points, and a quarter of the bound at most by
-their brackets. The tables left out at sensor_sleep, sensor_coldstart and ss_n40C_1v28 have not been checked
-on a denser index, and their rows give the figures of ``make left-out`` at commit 1a80c76, whose bisection
+their brackets. The tables left out at sensor_sleep and sensor_coldstart have not been checked on a denser
+index, and their rows give the figures of ``make left-out`` at commit 1a80c76, whose bisection
 stopped at 0.5 % of the relaxed data-to-output delay, wider than the bound at those corners. The rows of
-dlxtp_1 at sensor_burst and of storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 give the check on the
-present indices, where they still miss by 2.1 to 2.9 times their bound. The specification allows one wider
-figure for a class of arcs, at most twice the bound (10 % or 4 ps), where a run measures the reason. None is
-taken: the tables checked on the present indices miss past even that figure, and the others have not been
-checked with the present bisection.
+dlxtp_1 at sensor_burst, of tg_latch at ss_n40C_1v28 and of storage_6t's hold at tt_025C_1v80 and
+ff_n40C_1v95 give the check on the present indices, where they still miss by 1.1 to 2.9 times their bound.
+The specification allows one wider figure for a class of arcs, at most twice the bound (10 % or 4 ps), where
+a run measures the reason. None is taken: no run here has measured such a reason, dlxtp_1 at sensor_burst
+and storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 miss past even that figure, and the tables at
+sensor_sleep and sensor_coldstart have not been checked with the present bisection.
 
 The written libraries keep every delay and transition table and every pulse width. They keep the setup
 and hold of dlxtp_1 and of tg_latch at tt_025C_1v80 and ff_n40C_1v95, tg_latch's setup and hold at
-sensor_burst as well, storage_6t's setup at every corner and its hold at sensor_burst. signoff/pending
-lists the rest: the setup and hold of dlxtp_1 at sensor_sleep, sensor_burst and sensor_coldstart, tg_latch's
-setup and hold at sensor_sleep, sensor_coldstart and ss_n40C_1v28, and storage_6t's hold at the five other
-corners. dlxtp_1 at ss_n40C_1v28 goes to liberty/left_out whole (section Anchors against the kit), and the
-check does not run it.
+sensor_burst as well, storage_6t's setup at every corner and its hold at sensor_burst and ss_n40C_1v28.
+signoff/pending lists the rest: the setup and hold of dlxtp_1 at sensor_sleep, sensor_burst and
+sensor_coldstart, tg_latch's setup and hold at sensor_sleep, sensor_coldstart and ss_n40C_1v28, and
+storage_6t's hold at the four other corners. dlxtp_1 at ss_n40C_1v28 goes to liberty/left_out whole
+(section Anchors against the kit), and the check does not run it.
 
 The table gives the points that the check ran on the tables that the libraries keep, and the largest
 difference of each kind as a share of its limit (1 is the bound). The delay and transition columns come
@@ -873,8 +874,8 @@ not committed. No point of a kept table missed.
    * - ss_n40C_1v28
      - 3058 / 0.43
      - 3058 / 0.84
-     - 644 / 0.22
-     - none kept
+     - 2464 / 0.10
+     - 2464 / 0.54
      - 48 / 0.73
    * - ff_n40C_1v95
      - 3614 / 0.74
@@ -907,9 +908,9 @@ ngspice counts them) and core-minutes below, each given in that order, come from
 other simulations beside them, so the core-minutes are longer than on an idle machine. clock_buffer comes
 from the characterize command of ``make library`` run with ``--jobs 8`` from the tree of commit 1a80c76.
 The four latches come from ``piqrit characterize`` with the entries of ``LEAVE_OUT``, from the tree of
-commit 03f9835 with the present corner file, run with ``--jobs 8`` at sensor_sleep and ss_n40C_1v28 and
-with ``--jobs 3`` at the other corners. The
-libraries of every cell-corner take 121 938 transients and 199.9 core-minutes, and the older-set library of
+commit 03f9835 with the present corner file, run with ``--jobs 8`` at sensor_sleep, ``--jobs 6`` at
+ss_n40C_1v28 and ``--jobs 3`` at the other corners. The
+libraries of every cell-corner take 150 911 transients and 230.3 core-minutes, and the older-set library of
 dlxtp_1 at ff_n40C_1v95, without constraint
 tables, another 220 transients and 3.0 core-minutes. The left-out tables are neither run nor counted. At
 commit 7ed25cf, on the 3-point constraint index and a 7-point slew index (9 at sensor_coldstart), ``make
@@ -956,10 +957,10 @@ library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an
    * - ss_n40C_1v28
      - 2
      - 82 / 0.05 / 0.07 / 0.3
-     - 710 / 0.59 / 0.97 / 2.2
-     - 805 / 0.51 / 0.78 / 1.7
-     - 3294 / 1.30 / 2.08 / 3.0
-     - 7142 / 5.33 / 7.56 / 18.4
+     - 710 / 0.59 / 0.97 / 2.0
+     - 805 / 0.51 / 0.78 / 1.5
+     - 15913 / 4.73 / 7.72 / 8.3
+     - 23496 / 14.65 / 21.59 / 43.9
    * - ff_n40C_1v95
      - 0.5
      - 79 / 0.03 / 0.05 / 0.2
@@ -1225,11 +1226,12 @@ without the constraint kinds of ``LEAVE_OUT``. ``[[rebuilt]]`` of the main confi
 those seven files: the sensor_sleep folder as a whole and the two tt_025C_1v80 libraries by name. The older
 configuration's ``[[rebuilt]]`` names dlxtp_1's older-set library at ff_n40C_1v95, which CI rebuilds as
 well. ``make between-sample`` runs every table of the rebuilt sample at its cell centres. The figures below
-come from ``bash .ci/run`` on a clean clone of commit 570668e with an empty HOME, limited to two cores with
-``taskset -c 0,1`` on an otherwise idle machine, and are read from the seconds that .ci/run prints on every
-line. The whole run took 1564 s of the 60 minutes allowed, against 1061 s at commit c4672bc. The sample's
-seven cell-corners ran 6753 transients, 4050 of them storage_6t's (its setup on an 8 by 8 index and its
-pulse width at 13 slews), and the check between grid points ran 2884 points.
+come from ``bash .ci/run`` on a clean clone of commit af65ee4 with an empty HOME, limited to two cores with
+``taskset -c 0,1`` on a machine that ran other simulations on its other cores, and are read from the seconds
+that .ci/run prints on every line. The whole run took 2388 s of the 60 minutes allowed, against 1564 s at
+commit 570668e, where dlxtp_1 at tt_025C_1v80 carried no setup or hold. The sample's seven cell-corners ran
+19 207 transients, 14 132 of them dlxtp_1's at tt_025C_1v80 (its setup and hold on a 15 by 15 index), and
+the check between grid points ran 3668 points.
 
 .. list-table::
    :header-rows: 1
@@ -1237,23 +1239,23 @@ pulse width at 13 slews), and the check between grid points ran 2884 points.
    * - CI step
      - time on 2 cores (s)
    * - system packages, tool check, Python set-up and extraction
-     - 54
-   * - unit tests (1183)
-     - 647
+     - 48
+   * - unit tests (1263)
+     - 612
    * - sample rebuild of clock_buffer and dlxtp_1 at sensor_sleep and tt_025C_1v80
-     - 208
+     - 743
    * - sample rebuild of tg_latch, keeper_latch and storage_6t at sensor_sleep
-     - 238
+     - 173
    * - ``piqrit limits`` and ``signoff run`` of the main configuration, whole, at six corners
-     - 34
+     - 28
    * - dlxtp_1 at ff_n40C_1v95 on the older model set, without constraint tables
-     - 92
+     - 79
    * - reference runs of both kit configurations and ``piqrit anchors``
      - 7
    * - ``piqrit replay`` of the older-set library
-     - 19
+     - 15
    * - ``piqrit between --centres`` of the rebuilt sample
-     - 264
+     - 682
    * - pending list
      - under 1
 
@@ -1283,37 +1285,31 @@ pulse width at 13 slews), and the check between grid points ran 2884 points.
      - 639
      - 0.55
      - 0.86
-     - 1.9
+     - 1.8
    * - keeper_latch
      - sensor_sleep
      - 781
      - 0.53
      - 0.76
-     - 1.6
+     - 1.5
    * - storage_6t
      - sensor_sleep
-     - 4050
-     - 2.03
-     - 2.88
-     - 4.2
+     - 2921
+     - 0.94
+     - 1.58
+     - 2.4
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
-     - 581
+     - 586
      - 0.55
-     - 0.90
-     - 3.0
+     - 0.91
+     - 2.5
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
-     - 554
-     - 0.27
-     - 0.69
-     - 2.8
-   * - sky130_fd_sc_hd__dlxtp_1, older set
-     - ff_n40C_1v95
-     - 220
-     - 0.13
-     - 0.31
-     - 2.5
+     - 14132
+     - 3.68
+     - 8.79
+     - 21.8
 
 In that run ``piqrit anchors`` gave dlxtp_1 6.31 % at tt_025C_1v80 and 18.35 % at ff_n40C_1v95 on the
 combined set, 5.70 % at ff_n40C_1v95 on the older set, and 10.81 % at ss_n40C_1v28, where the anchor is

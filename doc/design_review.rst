@@ -10,9 +10,9 @@ from running the first cells at the edges of their tables with the project's own
 from driving the written libraries at their limits in OpenSTA. Cases 19 to 28 came from a second review of
 the runner at commit 85a7927, which ran ``piqrit characterize`` concurrently, under signals and on full and
 read-only file systems, case 29 from running the written tables between their grid points, case 30
-from a path through a driver cell, case 31 from timing a write of 0 on the node that finishes it, and case 32 from running the left-out
-tables' worst points again. Each row gives the failing case, its severity, the fix taken into the
-plan, and the test or run that covers it. Where the part is not built yet, the row names its entry in
+from a path through a driver cell, case 31 from timing a write of 0 on the node that finishes it, and case
+32 from running the left-out tables' worst points again. Each row gives the failing case, its severity, the
+fix taken into the plan, and the test or run that covers it. Where the part is not built yet, the row names its entry in
 signoff/pending instead, and the rule stands in that entry's reason.
 
 .. list-table::

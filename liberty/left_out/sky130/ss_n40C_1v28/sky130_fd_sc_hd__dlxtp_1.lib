@@ -42,11 +42,11 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
         index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.05737, 1.77477, 5");
         index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
     }
-    lu_table_template ("constraint_8x8") {
+    lu_table_template ("constraint_15x15") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-        index_2 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
+        index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+        index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
     }
     lu_table_template ("pulse_13") {
         variable_1 : "related_pin_transition";
@@ -118,57 +118,85 @@ library ("piqrit_sky130_fd_sc_hd__dlxtp_1_ss_n40C_1v28") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
-                rise_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    index_2 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    values ("1.500221, 1.512771, 1.538942, 1.619587, 1.831088, 2.338683, 2.808592, 3.524672", \
-"1.486387, 1.498728, 1.524256, 1.603145, 1.815708, 2.319815, 2.790404, 3.508466", \
-"1.440088, 1.451797, 1.47541, 1.549043, 1.765199, 2.275825, 2.742928, 3.47113", \
-"1.30755, 1.317579, 1.346674, 1.423543, 1.642867, 2.152874, 2.62906, 3.348384", \
-"0.9953103, 1.007564, 1.032605, 1.11217, 1.33272, 1.839321, 2.318266, 3.043385", \
-"0.2808655, 0.2907706, 0.3143409, 0.3742049, 0.5554923, 1.099494, 1.616251, 2.396139", \
-"-0.3879795, -0.3792369, -0.3505177, -0.2730475, -0.06161314, 0.3976068, 0.8549347, 1.577661", \
-"-1.383568, -1.370727, -1.341969, -1.267856, -1.050919, -0.5555655, -0.1249915, 0.5590158");
+                rise_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+                    index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+                    values ("1.500221, 1.504879, 1.512771, 1.526175, 1.538942, 1.566875, 1.619587, 1.696896, 1.831088, 2.031583, 2.33868, 2.549569, 2.808592, 3.13451, 3.524674", \
+"1.49626, 1.500896, 1.508743, 1.512246, 1.534701, 1.562402, 1.614749, 1.691421, 1.824579, 2.023329, 2.335684, 2.54545, 2.80306, 3.1272, 3.529061", \
+"1.486387, 1.490966, 1.498728, 1.50205, 1.524256, 1.55152, 1.603145, 1.684123, 1.815708, 2.011813, 2.319815, 2.53556, 2.790404, 3.111042, 3.508466", \
+"1.463196, 1.46767, 1.475257, 1.488145, 1.509986, 1.53658, 1.587111, 1.666231, 1.794719, 1.999338, 2.301401, 2.512919, 2.772702, 3.099994, 3.492755", \
+"1.440088, 1.444431, 1.451797, 1.454297, 1.47541, 1.500672, 1.549043, 1.635762, 1.765202, 1.968946, 2.275825, 2.4901, 2.742928, 3.073469, 3.471131", \
+"1.387814, 1.391905, 1.393791, 1.405588, 1.425607, 1.454126, 1.499406, 1.586763, 1.720404, 1.919057, 2.232076, 2.435721, 2.695908, 3.024485, 3.420459", \
+"1.30755, 1.311267, 1.317579, 1.328354, 1.346674, 1.377604, 1.423545, 1.509114, 1.642867, 1.843201, 2.152872, 2.366746, 2.62906, 2.94873, 3.34837", \
+"1.184442, 1.187585, 1.198416, 1.207662, 1.223427, 1.255735, 1.300226, 1.386486, 1.5213, 1.721655, 2.030766, 2.246539, 2.49955, 2.832571, 3.222979", \
+"0.9953103, 0.9976537, 1.007564, 1.020489, 1.032605, 1.065309, 1.112172, 1.195847, 1.332722, 1.530322, 1.839321, 2.055595, 2.318266, 2.63854, 3.043379", \
+"0.7235485, 0.7248681, 0.733762, 0.7445427, 0.7652513, 0.7916027, 0.840704, 0.9274708, 1.056874, 1.261315, 1.577532, 1.785744, 2.046462, 2.375762, 2.77808", \
+"0.2808655, 0.2847633, 0.2907706, 0.2991665, 0.3143409, 0.3370687, 0.3742049, 0.4369205, 0.5554923, 0.7581659, 1.099494, 1.332847, 1.616247, 1.968257, 2.396143", \
+"-0.02989871, -0.02573584, -0.01863589, -0.007804248, 0.009472832, 0.03758601, 0.08565869, 0.1657653, 0.2812534, 0.4585476, 0.7509887, 0.961634, 1.225236, 1.562507, 1.966467", \
+"-0.3879795, -0.3868786, -0.3792369, -0.3702053, -0.3505177, -0.3233565, -0.2730505, -0.1911714, -0.06161272, 0.1214442, 0.3976076, 0.6001074, 0.8549256, 1.166595, 1.577664", \
+"-0.835082, -0.8314853, -0.823469, -0.8116172, -0.7912541, -0.7639667, -0.7158173, -0.6322571, -0.5023046, -0.3061069, -0.0242477, 0.1680486, 0.4138878, 0.719078, 1.114773", \
+"-1.383568, -1.379624, -1.370727, -1.364223, -1.341969, -1.31935, -1.267855, -1.185709, -1.050912, -0.8550913, -0.5555736, -0.3611076, -0.1249892, 0.1760031, 0.5590076");
                 }
-                fall_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    index_2 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    values ("0.05965814, 0.06807235, 0.0967799, 0.1896356, 0.4627006, 1.25304, 2.090644, 3.434637", \
-"0.05062126, 0.05898534, 0.08758299, 0.180194, 0.4523015, 1.246374, 2.080745, 3.432315", \
-"0.01008694, 0.01992069, 0.0535139, 0.1486825, 0.4246397, 1.21603, 2.048431, 3.394186", \
-"-0.08457518, -0.07634084, -0.04694185, 0.04966132, 0.3278123, 1.121976, 1.961601, 3.312662", \
-"-0.36264, -0.3519133, -0.3234642, -0.2307412, 0.04562845, 0.845162, 1.677436, 3.034538", \
-"-1.153814, -1.146107, -1.116332, -1.02482, -0.7473658, 0.04144575, 0.8821528, 2.251556", \
-"-1.995433, -1.986339, -1.959512, -1.868377, -1.589757, -0.797992, 0.03829242, 1.40165", \
-"-3.386333, -3.376193, -3.349285, -3.259727, -2.988545, -2.192955, -1.355416, -0.00551847");
+                fall_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+                    index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+                    values ("0.05965814, 0.06275212, 0.06807235, 0.07830952, 0.0967799, 0.1306744, 0.1896356, 0.2899871, 0.4627006, 0.7544538, 1.25304, 1.612936, 2.090644, 2.688375, 3.434638", \
+"0.05683543, 0.05937134, 0.06523821, 0.07490064, 0.09391516, 0.1277926, 0.1855023, 0.2869823, 0.459515, 0.7508605, 1.248566, 1.616636, 2.084361, 2.680617, 3.439088", \
+"0.05062126, 0.05369694, 0.05898534, 0.06918053, 0.08758014, 0.1213895, 0.180194, 0.2802281, 0.4523015, 0.7491946, 1.246375, 1.604943, 2.080744, 2.675699, 3.432315", \
+"0.03713364, 0.04074487, 0.04654984, 0.05724354, 0.07612843, 0.1098067, 0.1683702, 0.2705743, 0.4420543, 0.737674, 1.232109, 1.597341, 2.071276, 2.663489, 3.416276", \
+"0.01008694, 0.01335749, 0.01992069, 0.03249101, 0.05351363, 0.08867817, 0.1486825, 0.251525, 0.4246397, 0.7181423, 1.21603, 1.578488, 2.048431, 2.647036, 3.394186", \
+"-0.02491599, -0.02199868, -0.01640593, -0.005722265, 0.0144538, 0.05132115, 0.1125135, 0.2168269, 0.3877719, 0.6868117, 1.177705, 1.543298, 2.016617, 2.619146, 3.371331", \
+"-0.08457518, -0.0817716, -0.07634084, -0.06557602, -0.04694192, -0.0124528, 0.04966062, 0.1545239, 0.3278123, 0.6271665, 1.121976, 1.488418, 1.9616, 2.550534, 3.312663", \
+"-0.1878034, -0.1845374, -0.1793386, -0.1688999, -0.1501167, -0.1160017, -0.0563663, 0.04788928, 0.2230077, 0.5177889, 1.021705, 1.38392, 1.860308, 2.451207, 3.200429", \
+"-0.36264, -0.3581798, -0.3519133, -0.3417985, -0.3234705, -0.289985, -0.2307411, -0.12876, 0.04562831, 0.3413763, 0.8451621, 1.206211, 1.677436, 2.283136, 3.034538", \
+"-0.6556303, -0.6542035, -0.6480127, -0.6380869, -0.6198988, -0.5863809, -0.5238283, -0.4225112, -0.2509359, 0.04343447, 0.5440057, 0.9089216, 1.390069, 1.987579, 2.736828", \
+"-1.153814, -1.148979, -1.146107, -1.135675, -1.116334, -1.084179, -1.024819, -0.9226142, -0.7473655, -0.4562579, 0.04144455, 0.4081421, 0.8821528, 1.488275, 2.251556", \
+"-1.517529, -1.51638, -1.509362, -1.50221, -1.481312, -1.450809, -1.391264, -1.286866, -1.117162, -0.8199773, -0.3241518, 0.04086905, 0.5164397, 1.118143, 1.88668", \
+"-1.995433, -1.989575, -1.986339, -1.978353, -1.959513, -1.925292, -1.868376, -1.76302, -1.589756, -1.298629, -0.797992, -0.433507, 0.03829242, 0.6420611, 1.401652", \
+"-2.608823, -2.601995, -2.598112, -2.588603, -2.571722, -2.536839, -2.481284, -2.38237, -2.210424, -1.910779, -1.418784, -1.049101, -0.5758695, 0.0228807, 0.7786336", \
+"-3.386333, -3.381209, -3.376193, -3.367383, -3.349288, -3.315571, -3.259723, -3.159094, -2.988543, -2.694208, -2.192956, -1.827245, -1.355417, -0.7581315, -0.005513628");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
-                rise_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    index_2 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    values ("-1.2684, -1.279268, -1.310692, -1.389238, -1.608935, -2.127591, -2.602369, -3.329298", \
-"-1.253147, -1.263805, -1.294646, -1.371496, -1.59246, -2.107954, -2.58359, -3.312678", \
-"-1.212733, -1.22283, -1.252117, -1.329771, -1.551102, -2.061797, -2.544871, -3.260108", \
-"-1.095282, -1.103875, -1.13429, -1.211395, -1.433257, -1.949676, -2.426543, -3.148143", \
-"-0.7851193, -0.7961109, -0.8236203, -0.9061103, -1.122324, -1.638505, -2.114503, -2.833884", \
-"-0.05606523, -0.0673651, -0.0959605, -0.1715165, -0.3602094, -0.8631818, -1.352582, -2.11007", \
-"0.6246931, 0.6095367, 0.5806798, 0.5020803, 0.2796945, -0.2065778, -0.6656433, -1.380393", \
-"1.668498, 1.656428, 1.62981, 1.548352, 1.326374, 0.8194764, 0.3577066, -0.3437651");
+                rise_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+                    index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+                    values ("-1.2684, -1.272428, -1.279268, -1.290922, -1.310692, -1.333945, -1.389238, -1.475932, -1.608935, -1.814005, -2.127588, -2.331731, -2.602369, -2.920258, -3.3293", \
+"-1.263909, -1.267915, -1.274711, -1.286286, -1.305944, -1.328964, -1.383915, -1.470015, -1.602017, -1.805398, -2.116175, -2.327347, -2.596616, -2.912749, -3.319566", \
+"-1.253147, -1.257095, -1.263805, -1.275238, -1.294646, -1.31723, -1.371496, -1.461976, -1.59246, -1.800118, -2.107955, -2.317012, -2.58359, -2.90819, -3.312678", \
+"-1.238243, -1.242113, -1.248691, -1.259902, -1.278945, -1.300858, -1.354093, -1.44284, -1.576385, -1.779818, -2.088731, -2.302762, -2.565265, -2.896614, -3.296532", \
+"-1.212733, -1.216471, -1.22283, -1.23368, -1.252117, -1.272901, -1.329771, -1.415919, -1.551105, -1.754667, -2.061797, -2.278742, -2.544871, -2.869201, -3.260109", \
+"-1.166488, -1.170001, -1.175987, -1.191318, -1.208782, -1.233027, -1.287412, -1.369225, -1.50324, -1.709061, -2.01577, -2.231624, -2.496186, -2.818727, -3.222277", \
+"-1.095282, -1.098461, -1.103875, -1.113154, -1.13429, -1.161149, -1.211397, -1.29773, -1.433257, -1.635938, -1.949674, -2.159413, -2.426543, -2.74047, -3.148129", \
+"-0.9728989, -0.9755296, -0.985506, -0.9988248, -1.012279, -1.040719, -1.090353, -1.17845, -1.31014, -1.514626, -1.830355, -2.043444, -2.303247, -2.632611, -3.033831", \
+"-0.7851193, -0.7869895, -0.7961109, -0.8077228, -0.8236203, -0.8527627, -0.9061121, -0.9933198, -1.122326, -1.327304, -1.638505, -1.853882, -2.114503, -2.444861, -2.833879", \
+"-0.5601912, -0.5611822, -0.5695282, -0.5793971, -0.5985854, -0.629161, -0.6810865, -0.768437, -0.9026975, -1.108243, -1.420354, -1.634806, -1.890256, -2.212471, -2.60582", \
+"-0.05606523, -0.06006166, -0.0673651, -0.07859446, -0.0959605, -0.1247794, -0.1715165, -0.2480003, -0.3602094, -0.5502253, -0.8631818, -1.081919, -1.352578, -1.687528, -2.110074", \
+"0.2486037, 0.2431701, 0.2360891, 0.2253721, 0.2069139, 0.1788631, 0.1277321, 0.04120815, -0.08786455, -0.2690901, -0.5614682, -0.7695937, -1.028714, -1.35933, -1.75429", \
+"0.6246931, 0.6166581, 0.6095367, 0.5989381, 0.5806798, 0.5509619, 0.5020834, 0.4151262, 0.2796941, 0.08138019, -0.2065786, -0.4088618, -0.6656341, -0.9825091, -1.380396", \
+"1.090262, 1.086968, 1.079455, 1.068443, 1.049478, 1.018867, 0.9688259, 0.8798326, 0.7476916, 0.5412681, 0.2400095, 0.04050368, -0.2108277, -0.523771, -0.9125687", \
+"1.668498, 1.664843, 1.656428, 1.650726, 1.62981, 1.602837, 1.548351, 1.465449, 1.326367, 1.12367, 0.8194846, 0.6061838, 0.3577043, 0.04551901, -0.3437568");
                 }
-                fall_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    index_2 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.9789, 5");
-                    values ("0.01724297, 0.004956545, -0.02955533, -0.1243148, -0.4035209, -1.197822, -2.039351, -3.391999", \
-"0.02707223, 0.01761433, -0.01791517, -0.114474, -0.3928113, -1.190949, -2.029304, -3.375347", \
-"0.05771245, 0.04838383, 0.01741928, -0.08245641, -0.3614, -1.160021, -1.996573, -3.351209", \
-"0.151406, 0.1430443, 0.1131629, 0.01581499, -0.2649822, -1.064325, -1.908569, -3.254421", \
-"0.4305777, 0.4202738, 0.3930472, 0.2979888, 0.0141784, -0.7828806, -1.632365, -2.973651", \
-"1.223148, 1.215763, 1.186916, 1.090363, 0.8111796, 0.00899472, -0.8361941, -2.183216", \
-"2.064869, 2.056029, 2.025241, 1.931237, 1.652567, 0.8552342, 0.006037069, -1.354038", \
-"3.449071, 3.439101, 3.412681, 3.318048, 3.043577, 2.248991, 1.410558, 0.04285871");
+                fall_constraint ("constraint_15x15") {
+                    index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+                    index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.629961, 1.05737, 1.77477, 2.29932, 2.9789, 3.85934, 5");
+                    values ("0.01724297, 0.0132569, 0.004956545, -0.008340314, -0.02955533, -0.06482293, -0.1243148, -0.2283552, -0.4035209, -0.6961646, -1.197822, -1.55941, -2.039351, -2.64043, -3.392", \
+"0.02081221, 0.01710486, 0.0102069, -0.003632829, -0.02509997, -0.06061691, -0.1212448, -0.2226445, -0.4002194, -0.6924719, -1.19327, -1.563043, -2.033012, -2.632627, -3.382194", \
+"0.02707223, 0.02365635, 0.01761433, 0.00436033, -0.01791227, -0.05394726, -0.114474, -0.2182413, -0.3928113, -0.6841331, -1.19095, -1.551239, -2.029303, -2.627636, -3.375347", \
+"0.0380178, 0.0348974, 0.02888546, 0.01765732, -0.005122123, -0.04191724, -0.10223, -0.2069149, -0.3822375, -0.6788387, -1.176466, -1.543451, -2.019679, -2.615302, -3.373456", \
+"0.05771245, 0.05434439, 0.04838383, 0.03779504, 0.01741956, -0.02063496, -0.08245641, -0.187226, -0.3614, -0.6588369, -1.160021, -1.524284, -1.996573, -2.59864, -3.351209", \
+"0.09200054, 0.0886848, 0.08281582, 0.07235491, 0.05305262, 0.01645148, -0.0470048, -0.1514542, -0.3264865, -0.6200403, -1.121083, -1.488568, -1.96432, -2.558212, -3.313678", \
+"0.151406, 0.1481794, 0.1430443, 0.132782, 0.113163, 0.07851846, 0.01581571, -0.09009072, -0.2649822, -0.5657482, -1.064325, -1.432806, -1.908568, -2.501198, -3.254422", \
+"0.2543258, 0.2524839, 0.2463091, 0.2363506, 0.2158072, 0.1817098, 0.1208852, 0.014789, -0.1622579, -0.4612196, -0.9623253, -1.326826, -1.806042, -2.400884, -3.156007", \
+"0.4305777, 0.4262739, 0.4202738, 0.4106119, 0.3930536, 0.3580382, 0.2979888, 0.1932829, 0.01376321, -0.285234, -0.7828807, -1.156561, -1.632365, -2.231155, -2.973651", \
+"0.726133, 0.7217785, 0.7158221, 0.7062949, 0.6887841, 0.6532319, 0.5958043, 0.4909182, 0.3133332, 0.01230055, -0.4912443, -0.8557929, -1.330252, -1.932815, -2.689076", \
+"1.223148, 1.222088, 1.215763, 1.205674, 1.186918, 1.151988, 1.090362, 0.990685, 0.8111792, 0.5170259, 0.008995928, -0.3580203, -0.8361941, -1.428841, -2.183216", \
+"1.586822, 1.585779, 1.578942, 1.572098, 1.551724, 1.517914, 1.459781, 1.353331, 1.178017, 0.8811934, 0.3764165, 0.006557722, -0.4674929, -1.071006, -1.814925", \
+"2.064869, 2.059105, 2.056029, 2.043651, 2.025241, 1.991752, 1.931236, 1.827813, 1.652566, 1.355173, 0.8552342, 0.4850816, 0.006037071, -0.5958104, -1.35404", \
+"2.67297, 2.671569, 2.667824, 2.658551, 2.636659, 2.602402, 2.547906, 2.445076, 2.269931, 1.974488, 1.468322, 1.102253, 0.6254412, 0.01789985, -0.737678", \
+"3.449071, 3.44401, 3.439101, 3.430472, 3.412684, 3.376294, 3.318044, 3.218754, 3.043575, 2.752601, 2.248991, 1.878374, 1.410558, 0.8033745, 0.04285386");
                 }
             }
             internal_power () {
