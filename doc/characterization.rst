@@ -334,8 +334,8 @@ written. The resolution is 0.5 % of the relaxed delay, and at least 1 ps, but ne
 ``BOUND_SHARE`` (a quarter) of the bound that judges the table, 5 % or 2 ps of the constraint, taken at the
 end of the bracket nearer zero. A constraint near zero is therefore bisected to 0.5 ps, and the table and a
 second bisection of the same point, each the passing end of its own bracket, differ by at most a quarter of
-the bound. A bisection takes at most ``MAX_HALVINGS`` (20) halvings, counted from the finest resolution
-that the relaxed delay allows, which takes a bracket of up to 524 ns down to 0.5 ps. The widest is tg_latch's
+the bound. A bisection takes at most ``MAX_HALVINGS`` (20) halvings, counted from ``FINEST``, the
+resolution at a constraint of zero (0.5 ps), which takes a bracket of up to 524 ns down to it. The widest is tg_latch's
 at sensor_coldstart, 353 ns, where the closing GATE ramp alone is 144 ns long.
 
 The rules are checked against a positive latch of ideal switches (tests/cases/switch_latch.spice) whose

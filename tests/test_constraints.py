@@ -746,6 +746,12 @@ def test_resolution_takes_the_finer_rule(reference, value, expected):
     assert constraints.resolution(reference, value) == pytest.approx(expected, rel=1e-9)
 
 
+@pytest.mark.parametrize("reference", [1e-12, 100e-12, 1e-6])
+def test_the_finest_resolution_is_that_of_a_zero_constraint(reference):
+    assert constraints.resolution(reference, 0.0) == pytest.approx(constraints.FINEST, rel=1e-9)
+    assert constraints.FINEST == pytest.approx(0.5e-12, rel=1e-9)
+
+
 def test_resolution_is_a_quarter_of_the_bound_on_either_side_of_its_corner():
     # the bound turns from 2 ps to 5 % at 40 ps
     for value, expected in ((40e-12 * (1 - NEAR), 0.5e-12), (40e-12 * (1 + NEAR), 0.5e-12 * (1 + NEAR))):

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from piqrit.accuracy import tolerance
+from piqrit.accuracy import TOLERANCE_FLOOR, tolerance
 from piqrit.characterize import measure
 from piqrit.characterize.cells import other_output
 from piqrit.characterize.testbench import LEAD, RETRIES, SETTLED, BenchError, empty_table, referenced
@@ -16,6 +16,8 @@ DRIFT = SETTLED / 10
 MAX_HALVINGS = 20
 # share of the 5 % or 2 ps bound that a bisection may leave open
 BOUND_SHARE = 0.25
+# the finest resolution, at a constraint of zero, from which a bisection's halvings are counted
+FINEST = BOUND_SHARE * TOLERANCE_FLOOR
 PASS, FAIL, UNDECIDED = "pass", "fail", "undecided"
 
 
@@ -367,18 +369,18 @@ def constraint_table(bench, kind, data_edge):
             probe = LatchProbe(bench, data_edge, enable_slew, data_slew, guess=edge, kind=kind)
             relaxed, reference_delay = probe.reference()
             edge = probe.edge
-            step, finest = bracket_resolution(reference_delay), resolution(reference_delay)
+            step = bracket_resolution(reference_delay)
             far = abs(relaxed) + reference_delay
             try:
                 if kind == "setup":
                     bracket = bisect(lambda offset: probe.setup_passes(-offset, reference_delay),
                                      passing=-relaxed, failing=-far, resolution=step,
-                                     halvings=halvings(abs(relaxed) + far, finest))
+                                     halvings=halvings(abs(relaxed) + far, FINEST))
                     table[i][j] = bracket.passing
                     brackets[i][j] = [-bracket.passing, -bracket.failing]
                 else:
                     bracket = bisect(probe.hold_passes, passing=far, failing=relaxed, resolution=step,
-                                     halvings=halvings(far - relaxed, finest))
+                                     halvings=halvings(far - relaxed, FINEST))
                     table[i][j] = bracket.passing
                     brackets[i][j] = [bracket.passing, bracket.failing]
             except BisectionError as error:
@@ -484,7 +486,7 @@ def narrowest(passes, relaxed, reference_delay, what):
         return [0.0, None]
     try:
         bracket = bisect(probe, passing=relaxed, failing=0.0, resolution=bracket_resolution(reference_delay),
-                         halvings=halvings(relaxed, resolution(reference_delay)))
+                         halvings=halvings(relaxed, FINEST))
     except BisectionError as error:
         raise BenchError(f"{what}: {error}") from None
     return [bracket.passing, bracket.failing]
