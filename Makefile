@@ -14,16 +14,12 @@ LEFT_OUT := sky130_fd_sc_hd__dlxtp_1/ss_n40C_1v28
 # hold, pulse or pulse:PIN; they are neither run nor written, and make left-out measures them
 LEAVE_OUT := sky130_fd_sc_hd__dlxtp_1/sensor_sleep/setup \
 	sky130_fd_sc_hd__dlxtp_1/sensor_sleep/hold \
-	sky130_fd_sc_hd__dlxtp_1/sensor_burst/setup \
-	sky130_fd_sc_hd__dlxtp_1/sensor_burst/hold \
 	sky130_fd_sc_hd__dlxtp_1/sensor_coldstart/setup \
 	sky130_fd_sc_hd__dlxtp_1/sensor_coldstart/hold \
 	tg_latch/sensor_sleep/setup \
 	tg_latch/sensor_coldstart/setup \
-	tg_latch/ss_n40C_1v28/setup \
 	tg_latch/sensor_sleep/hold \
 	tg_latch/sensor_coldstart/hold \
-	tg_latch/ss_n40C_1v28/hold \
 	storage_6t/sensor_sleep/hold \
 	storage_6t/sensor_coldstart/hold \
 	storage_6t/tt_025C_1v80/hold \

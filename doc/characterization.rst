@@ -794,10 +794,14 @@ the midpoint of every interval of each index. Each kind of table has its own ind
    * - ``constraint_slew_ns``
      - setup and hold, the same index on the enable and the data pin: the geometric slew index of the
        corner, and the midpoint of its last interval at sensor_sleep, sensor_burst, sensor_coldstart and
-       ss_n40C_1v28, where storage_6t's hold missed there; at sensor_burst, tt_025C_1v80, ss_n40C_1v28
-       and ff_n40C_1v95 the midpoint of every interval of that index as well, and at tt_025C_1v80 also the
-       midpoints of the two intervals in which dlxtp_1's setup and hold and tg_latch's setup still missed,
-       0.3478 and 1.217 ns (15 points at sensor_burst, tt_025C_1v80 and ss_n40C_1v28, 13 at ff_n40C_1v95)
+       ss_n40C_1v28, where storage_6t's hold missed there. At sensor_burst, tt_025C_1v80, ss_n40C_1v28
+       and ff_n40C_1v95 it takes the midpoint of every interval of that index as well, and then the
+       midpoint of each interval in which a table still missed: at sensor_burst every interval from 0.8939
+       ns up, where dlxtp_1's setup and hold bend, and then 2.052 ns, where its setup crosses zero; at
+       tt_025C_1v80 0.3478 and 1.217 ns (dlxtp_1's setup and hold, tg_latch's setup); at ss_n40C_1v28
+       0.486247, 1.36989, 2.02009 and 2.61714 ns (tg_latch's setup and hold). That gives 22 points at
+       sensor_burst, 19 at ss_n40C_1v28, 15 at tt_025C_1v80, 13 at ff_n40C_1v95, 10 at sensor_coldstart
+       and 8 at sensor_sleep
    * - ``pulse_slew_ns``
      - min_pulse_width: the geometric slew index of the corner and every midpoint of it, and the midpoint
        of each interval in which tg_latch's pulse width still missed: 0.1695 ns at sensor_burst, 0.764 ns
@@ -814,29 +818,36 @@ stops within a quarter of the bound that judges it (section Constraint probes), 
 differ by the bend of the cell's constraint between grid points, and a quarter of the bound at most by
 their brackets. The tables left out at sensor_sleep and sensor_coldstart have not been checked on a denser
 index, and their rows give the figures of ``make left-out`` at commit 1a80c76, whose bisection
-stopped at 0.5 % of the relaxed data-to-output delay, wider than the bound at those corners. The rows of
-dlxtp_1 at sensor_burst, of tg_latch at ss_n40C_1v28 and of storage_6t's hold at tt_025C_1v80 and
-ff_n40C_1v95 give the check on the present indices, where they still miss by 1.1 to 2.9 times their bound.
-The specification allows one wider figure for a class of arcs, at most twice the bound (10 % or 4 ps), where
-a run measures the reason. None is taken: no run here has measured such a reason, dlxtp_1 at sensor_burst
-and storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 miss past even that figure, and the tables at
-sensor_sleep and sensor_coldstart have not been checked with the present bisection.
+stopped at 0.5 % of the relaxed data-to-output delay, wider than the bound at those corners. sensor_sleep
+is in the CI sample, so every constraint table written there is characterized again in every CI run
+(section CI budget). The rows of storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 give the check on the
+present indices, 2.9 and 2.1 times the bound. No index mends them, because that hold has a step in it. At
+WL 0.01 ns it goes from -22.3 to -10.6 ps between BL 0.014 and 0.0143 ns at tt_025C_1v80, and from -16.6 to
+-8.7 ps between BL 0.0175 and 0.01871 ns at ff_n40C_1v95. With WL still open, the unloaded Q rises just
+after the BL edge to about a tenth of VDD, and on the slower edge past ``HOLD_EXCURSION``, so the hold rule
+fails every probe until WL has begun to close (the constraint bench of commit c931525, run at those slews
+by a study script that is not committed). The specification allows one wider figure for a class of arcs,
+at most twice the bound (10 % or 4 ps), where a run measures the reason. It is not taken: the worst points
+of those two rows lie 5.7 and 4.2 ps from the bench, past even that figure, and the tables at sensor_sleep
+and sensor_coldstart have not been checked with the present bisection.
 
 The written libraries keep every delay and transition table and every pulse width. They keep the setup
-and hold of dlxtp_1 and of tg_latch at tt_025C_1v80 and ff_n40C_1v95, tg_latch's setup and hold at
-sensor_burst as well, storage_6t's setup at every corner and its hold at sensor_burst and ss_n40C_1v28.
-signoff/pending lists the rest: the setup and hold of dlxtp_1 at sensor_sleep, sensor_burst and
-sensor_coldstart, tg_latch's setup and hold at sensor_sleep, sensor_coldstart and ss_n40C_1v28, and
-storage_6t's hold at the four other corners. dlxtp_1 at ss_n40C_1v28 goes to liberty/left_out whole
-(section Anchors against the kit), and the check does not run it.
+and hold of dlxtp_1 at sensor_burst, tt_025C_1v80 and ff_n40C_1v95, those of tg_latch at sensor_burst,
+tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v95, storage_6t's setup at every corner and its hold at
+sensor_burst and ss_n40C_1v28. signoff/pending lists the rest: the setup and hold of dlxtp_1 and of
+tg_latch at sensor_sleep and sensor_coldstart, and storage_6t's hold at the four other corners. dlxtp_1
+at ss_n40C_1v28 goes to liberty/left_out whole (section Anchors against the kit), and the check does not
+run it.
 
 The table gives the points that the check ran on the tables that the libraries keep, and the largest
 difference of each kind as a share of its limit (1 is the bound). The delay and transition columns come
 from ``piqrit between`` on every library that ``make library``'s characterize command wrote from the tree
 of commit 1a80c76; those tables are unchanged since. The setup, hold and pulse-width columns come from
 ``piqrit between`` on the libraries of the latches written from the tree of commit 03f9835 on the present
-indices, with their delay, transition and energy tables dropped from its reading by a study script that is
-not committed. No point of a kept table missed.
+indices, and at sensor_burst and ss_n40C_1v28 on those written from the tree of commit c931525 (section
+Corners and their libraries), with the other tables dropped from its reading by a study script that is not
+committed: its pulse-width figures at those two corners are those of the tree of commit 03f9835, whose
+pulse tables are unchanged since. No point of a kept table missed.
 
 .. list-table::
    :header-rows: 1
@@ -856,8 +867,8 @@ not committed. No point of a kept table missed.
    * - sensor_burst
      - 3120 / 0.66
      - 3120 / 0.85
-     - 3696 / 0.66
-     - 3696 / 0.64
+     - 10920 / 0.89
+     - 10920 / 0.98
      - 65 / 0.17
    * - sensor_coldstart
      - 7120 / 0.36
@@ -874,8 +885,8 @@ not committed. No point of a kept table missed.
    * - ss_n40C_1v28
      - 3058 / 0.43
      - 3058 / 0.84
-     - 2464 / 0.10
-     - 2464 / 0.54
+     - 6048 / 0.62
+     - 6048 / 0.97
      - 48 / 0.73
    * - ff_n40C_1v95
      - 3614 / 0.74
@@ -909,8 +920,11 @@ other simulations beside them, so the core-minutes are longer than on an idle ma
 from the characterize command of ``make library`` run with ``--jobs 8`` from the tree of commit 1a80c76.
 The four latches come from ``piqrit characterize`` with the entries of ``LEAVE_OUT``, from the tree of
 commit 03f9835 with the present corner file, run with ``--jobs 8`` at sensor_sleep, ``--jobs 6`` at
-ss_n40C_1v28 and ``--jobs 3`` at the other corners. The
-libraries of every cell-corner take 150 911 transients and 230.3 core-minutes, and the older-set library of
+ss_n40C_1v28 and ``--jobs 3`` at the other corners. The exceptions are tg_latch and storage_6t at
+sensor_burst and ss_n40C_1v28 and dlxtp_1 at sensor_burst, whose constraint index grew after that: they
+come from the tree of commit c931525 with the present corner file, run with ``--jobs 6`` (``--jobs 2`` for
+tg_latch and storage_6t at sensor_burst). The
+libraries of every cell-corner take 245 871 transients and 365.3 core-minutes, and the older-set library of
 dlxtp_1 at ff_n40C_1v95, without constraint
 tables, another 220 transients and 3.0 core-minutes. The left-out tables are neither run nor counted. At
 commit 7ed25cf, on the 3-point constraint index and a 7-point slew index (9 at sensor_coldstart), ``make
@@ -936,10 +950,10 @@ library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an
    * - sensor_burst
      - 2
      - 69 / 0.04 / 0.06 / 0.3
-     - 14503 / 5.71 / 9.13 / 26.1
+     - 29976 / 11.98 / 18.44 / 36.5
      - 729 / 0.43 / 0.67 / 2.1
-     - 14818 / 3.43 / 6.07 / 11.8
-     - 562 / 0.47 / 0.83 / 3.1
+     - 30019 / 6.07 / 11.31 / 17.3
+     - 33299 / 16.03 / 25.42 / 74.4
    * - sensor_coldstart
      - 4
      - 157 / 0.16 / 0.20 / 0.3
@@ -957,9 +971,9 @@ library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an
    * - ss_n40C_1v28
      - 2
      - 82 / 0.05 / 0.07 / 0.3
-     - 710 / 0.59 / 0.97 / 2.0
+     - 24000 / 9.71 / 15.68 / 38.9
      - 805 / 0.51 / 0.78 / 1.5
-     - 15913 / 4.73 / 7.72 / 8.3
+     - 24172 / 6.18 / 10.68 / 19.2
      - 23496 / 14.65 / 21.59 / 43.9
    * - ff_n40C_1v95
      - 0.5

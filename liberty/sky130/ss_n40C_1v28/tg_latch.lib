@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell tg_latch --corner ss_n40C_1v28 --spec corners/sky130.toml --leave-out tg_latch/ss_n40C_1v28/hold --leave-out tg_latch/ss_n40C_1v28/setup from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell tg_latch --corner ss_n40C_1v28 --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_tg_latch_ss_n40C_1v28") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -41,6 +41,12 @@ library ("piqrit_tg_latch_ss_n40C_1v28") {
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.05737, 1.77477, 5");
         index_2 ("0.0005, 0.00118984, 0.00283145, 0.00673794, 0.0160342, 0.0381562, 0.0907998");
+    }
+    lu_table_template ("constraint_19x19") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+        index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
     }
     lu_table_template ("pulse_13") {
         variable_1 : "related_pin_transition";
@@ -109,6 +115,106 @@ library ("piqrit_tg_latch_ss_n40C_1v28") {
             max_transition : 5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "GATE";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_19x19") {
+                    index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+                    index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+                    values ("0.1747682, 0.1786415, 0.1849175, 0.1952831, 0.2134162, 0.2432925, 0.2937357, 0.3765891, 0.4372765, 0.5134573, 0.7301743, 0.8756887, 1.060354, 1.168306, 1.28785, 1.420959, 1.569861, 1.91421, 2.338322", \
+"0.1765492, 0.1804403, 0.1877423, 0.1981631, 0.2163882, 0.2464136, 0.2960003, 0.3791511, 0.4400337, 0.517736, 0.7322555, 0.8779587, 1.06281, 1.17085, 1.290479, 1.423663, 1.567895, 1.917098, 2.341305", \
+"0.1818638, 0.1857928, 0.192152, 0.2026633, 0.2210341, 0.2512983, 0.301264, 0.3838381, 0.4438457, 0.5206101, 0.7357501, 0.8817692, 1.066935, 1.171249, 1.290757, 1.423785, 1.572546, 1.916401, 2.346299", \
+"0.1931673, 0.1971649, 0.2026218, 0.2133049, 0.2309315, 0.2605849, 0.3112299, 0.393677, 0.4531279, 0.5306261, 0.7446117, 0.8914532, 1.07386, 1.178401, 1.298143, 1.43139, 1.575586, 1.924537, 2.348079", \
+"0.2154002, 0.2195225, 0.2251661, 0.2361857, 0.253312, 0.2827678, 0.3314464, 0.4134783, 0.4716838, 0.5492656, 0.7575038, 0.9055227, 1.085473, 1.190415, 1.310549, 1.444157, 1.588664, 1.932592, 2.355488", \
+"0.250433, 0.2537078, 0.2606975, 0.2711887, 0.2880779, 0.3178007, 0.3663465, 0.4480076, 0.5070205, 0.5817837, 0.7894568, 0.9336993, 1.112445, 1.218493, 1.335582, 1.465583, 1.610623, 1.949828, 2.372352", \
+"0.3093978, 0.3129599, 0.3193927, 0.329616, 0.3467196, 0.3763766, 0.4248247, 0.5054772, 0.563921, 0.6384307, 0.8459761, 0.9883284, 1.164363, 1.268613, 1.383466, 1.510723, 1.652388, 1.988149, 2.405026", \
+"0.4141428, 0.4176144, 0.4237159, 0.4335137, 0.4504299, 0.4788451, 0.5253577, 0.6051186, 0.6607312, 0.7327763, 0.9369484, 1.076114, 1.25162, 1.351089, 1.464677, 1.59487, 1.734508, 2.06999, 2.477954", \
+"0.4928328, 0.4966206, 0.5020681, 0.5121328, 0.5286702, 0.5557146, 0.602028, 0.6793244, 0.7342548, 0.8045759, 1.003799, 1.140729, 1.313251, 1.414936, 1.526383, 1.654034, 1.790445, 2.123224, 2.533303", \
+"0.5976525, 0.6012205, 0.6066619, 0.6159053, 0.6316282, 0.6588534, 0.7029364, 0.7771269, 0.8304964, 0.8966399, 1.09053, 1.222296, 1.392462, 1.492545, 1.601945, 1.727134, 1.865592, 2.196717, 2.603189", \
+"0.9173386, 0.919806, 0.9254458, 0.9330913, 0.947494, 0.9710749, 1.010008, 1.074913, 1.119981, 1.176885, 1.349494, 1.472682, 1.632552, 1.726173, 1.832704, 1.949084, 2.088063, 2.405599, 2.805171", \
+"1.153706, 1.156668, 1.160932, 1.168431, 1.180579, 1.201729, 1.237076, 1.292783, 1.331529, 1.382579, 1.540594, 1.657954, 1.80407, 1.89702, 1.997455, 2.112141, 2.243442, 2.56059, 2.957876", \
+"1.460914, 1.463597, 1.467021, 1.473415, 1.482744, 1.49995, 1.528092, 1.574418, 1.60754, 1.64776, 1.786894, 1.893206, 2.034066, 2.116376, 2.2158, 2.329246, 2.452822, 2.757472, 3.14447", \
+"1.647527, 1.649577, 1.652477, 1.657712, 1.666222, 1.681467, 1.705717, 1.746404, 1.774138, 1.811133, 1.938459, 2.037482, 2.172972, 2.252164, 2.348377, 2.452188, 2.577557, 2.879035, 3.261091", \
+"1.859712, 1.861028, 1.863306, 1.868157, 1.874696, 1.887605, 1.907294, 1.940346, 1.964025, 1.992848, 2.108885, 2.199695, 2.329158, 2.404896, 2.497577, 2.603526, 2.718257, 3.008919, 3.393143", \
+"2.10086, 2.10235, 2.103884, 2.107212, 2.112453, 2.121515, 2.136877, 2.160999, 2.178788, 2.202894, 2.303679, 2.387996, 2.505234, 2.583073, 2.665851, 2.767506, 2.88407, 3.163916, 3.534103", \
+"2.374829, 2.376488, 2.377133, 2.379753, 2.383404, 2.38903, 2.398061, 2.414016, 2.423722, 2.440997, 2.524026, 2.600777, 2.707225, 2.777939, 2.862553, 2.952892, 3.06422, 3.339395, 3.703544", \
+"3.043519, 3.043595, 3.043797, 3.043131, 3.041134, 3.039531, 3.034552, 3.027578, 3.022084, 3.020291, 3.064167, 3.115521, 3.202042, 3.259251, 3.329924, 3.41216, 3.515542, 3.772544, 4.114173", \
+"3.910339, 3.908871, 3.906752, 3.902003, 3.894027, 3.881679, 3.860953, 3.824168, 3.798599, 3.771507, 3.761776, 3.78541, 3.840815, 3.883943, 3.940464, 4.007871, 4.09209, 4.320575, 4.6335");
+                }
+                fall_constraint ("constraint_19x19") {
+                    index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+                    index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+                    values ("0.4905014, 0.4950515, 0.501907, 0.5133952, 0.5321852, 0.5659793, 0.620203, 0.7140784, 0.7810583, 0.8686916, 1.12215, 1.301094, 1.535133, 1.674468, 1.825509, 1.998925, 2.18869, 2.648268, 3.206843", \
+"0.4863433, 0.4888214, 0.495648, 0.5070969, 0.527927, 0.5594646, 0.6157247, 0.7069323, 0.7761173, 0.8634652, 1.11602, 1.297601, 1.531051, 1.670009, 1.820604, 1.993485, 2.192411, 2.640692, 3.210763", \
+"0.4772945, 0.4818166, 0.4886209, 0.5000239, 0.5186435, 0.5521797, 0.6059289, 0.6989842, 0.7653165, 0.8547263, 1.108838, 1.289525, 1.521732, 1.659912, 1.818081, 1.9905, 2.179088, 2.635686, 3.203781", \
+"0.4620061, 0.466496, 0.4732303, 0.4845319, 0.5029734, 0.5362029, 0.591696, 0.6839474, 0.7521825, 0.8382204, 1.092646, 1.27483, 1.508626, 1.645651, 1.802488, 1.973326, 2.16987, 2.623511, 3.187607", \
+"0.4372984, 0.4417361, 0.4483814, 0.4595077, 0.4798424, 0.5126649, 0.5674295, 0.6608069, 0.7281252, 0.8155799, 1.069357, 1.248815, 1.478871, 1.621586, 1.776193, 1.953585, 2.14778, 2.595393, 3.165047", \
+"0.4000912, 0.4044619, 0.4109744, 0.4240737, 0.4418722, 0.4740588, 0.5300561, 0.6240701, 0.6900029, 0.7782984, 1.032459, 1.214604, 1.443438, 1.58321, 1.742966, 1.91687, 2.106909, 2.567158, 3.1407", \
+"0.3535614, 0.3556496, 0.3642762, 0.3749861, 0.3946832, 0.4262942, 0.4812775, 0.5759129, 0.6429436, 0.7292156, 0.9825874, 1.166309, 1.395903, 1.535794, 1.691059, 1.868959, 2.063324, 2.510647, 3.080408", \
+"0.3333873, 0.3378003, 0.3443177, 0.3552216, 0.3753208, 0.4074629, 0.4632973, 0.5536121, 0.6208113, 0.7069629, 0.9514034, 1.127978, 1.351347, 1.482779, 1.637149, 1.808878, 1.995684, 2.447121, 3.008213", \
+"0.3974976, 0.3997592, 0.4067197, 0.4134237, 0.4272452, 0.4510039, 0.4910122, 0.5620814, 0.6189138, 0.6997697, 0.9441585, 1.112319, 1.332857, 1.466552, 1.614043, 1.782592, 1.965407, 2.406359, 2.966914", \
+"0.5131646, 0.5183225, 0.5208542, 0.528497, 0.5413848, 0.5625715, 0.5959304, 0.6504447, 0.6902179, 0.7470163, 0.9421891, 1.105991, 1.320444, 1.447919, 1.592755, 1.758017, 1.947345, 2.378605, 2.92519", \
+"0.7920487, 0.7953753, 0.8003612, 0.8086699, 0.8206702, 0.8400533, 0.869947, 0.912126, 0.9438596, 0.9834874, 1.105661, 1.214798, 1.36364, 1.457077, 1.573471, 1.722215, 1.897767, 2.323669, 2.852015", \
+"0.983319, 0.9855292, 0.9896438, 0.9959476, 1.006527, 1.023874, 1.048057, 1.082256, 1.107064, 1.13605, 1.231423, 1.328237, 1.46762, 1.547907, 1.644631, 1.760585, 1.899105, 2.288011, 2.811583", \
+"1.227714, 1.228549, 1.231603, 1.235468, 1.244266, 1.255477, 1.268933, 1.291265, 1.307581, 1.319688, 1.383074, 1.470395, 1.59429, 1.676041, 1.768746, 1.874238, 1.9884, 2.291276, 2.766418", \
+"1.375333, 1.376279, 1.377763, 1.382033, 1.386006, 1.394495, 1.401581, 1.411839, 1.423039, 1.431636, 1.46992, 1.549249, 1.669591, 1.752246, 1.839878, 1.945764, 2.059972, 2.326246, 2.746591", \
+"1.544381, 1.54348, 1.545148, 1.545889, 1.550364, 1.551725, 1.551569, 1.548191, 1.551442, 1.544693, 1.568772, 1.639482, 1.756166, 1.828267, 1.922274, 2.022375, 2.136466, 2.393782, 2.760516", \
+"1.736375, 1.735453, 1.735217, 1.736148, 1.734781, 1.732269, 1.721654, 1.702776, 1.694709, 1.675443, 1.670924, 1.737113, 1.84962, 1.922343, 2.010992, 2.111417, 2.218619, 2.473824, 2.793365", \
+"1.952888, 1.951929, 1.951732, 1.950577, 1.947005, 1.937717, 1.915056, 1.880829, 1.859941, 1.8215, 1.781977, 1.842968, 1.950729, 2.017662, 2.10679, 2.20747, 2.314387, 2.567888, 2.86533", \
+"2.484729, 2.481039, 2.47695, 2.473068, 2.4612, 2.437396, 2.389928, 2.311935, 2.262154, 2.182593, 2.05603, 2.089048, 2.178774, 2.246259, 2.329603, 2.423428, 2.53755, 2.778553, 3.065064", \
+"3.172652, 3.166715, 3.160283, 3.147909, 3.126005, 3.085217, 3.002144, 2.871094, 2.782423, 2.651455, 2.410935, 2.404769, 2.464798, 2.5215, 2.597878, 2.683576, 2.789138, 3.033506, 3.318209");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_19x19") {
+                    index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+                    index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+                    values ("-0.1084852, -0.1121405, -0.1190503, -0.1298218, -0.1479839, -0.1793617, -0.2304558, -0.313788, -0.3740702, -0.4467185, -0.6500398, -0.7909578, -0.9658757, -1.067946, -1.180812, -1.306341, -1.446638, -1.775671, -2.180512", \
+"-0.1140495, -0.1177356, -0.124695, -0.1355519, -0.1538546, -0.184416, -0.2347479, -0.3196983, -0.3791203, -0.4508536, -0.6579188, -0.7963487, -0.9718275, -1.074212, -1.18742, -1.313315, -1.454018, -1.783968, -2.196524", \
+"-0.1220622, -0.126796, -0.1328343, -0.1438228, -0.162337, -0.193249, -0.2441458, -0.3276601, -0.3875923, -0.4612317, -0.6671472, -0.8064748, -0.9830183, -1.086003, -1.199862, -1.326475, -1.467955, -1.805274, -2.260626", \
+"-0.1359124, -0.1397246, -0.1458847, -0.1570801, -0.1749037, -0.2063607, -0.2570259, -0.3418383, -0.4014394, -0.4734872, -0.6816476, -0.8223795, -1.000577, -1.104484, -1.219346, -1.351493, -1.499271, -1.84653, -2.262204", \
+"-0.1563837, -0.1603174, -0.1666717, -0.1782076, -0.1965792, -0.2268016, -0.277722, -0.3622563, -0.4219345, -0.4941756, -0.7030646, -0.8458467, -1.02643, -1.127751, -1.247949, -1.377185, -1.521522, -1.865416, -2.275905", \
+"-0.1911851, -0.1953171, -0.2020023, -0.2130407, -0.2312344, -0.2617932, -0.3127114, -0.3970565, -0.4563947, -0.5284405, -0.737297, -0.8799527, -1.056434, -1.159089, -1.276542, -1.40697, -1.552547, -1.882126, -2.292243", \
+"-0.2459011, -0.2503507, -0.2564681, -0.2672572, -0.2857082, -0.3162235, -0.3671052, -0.4504817, -0.5092192, -0.5836164, -0.7862823, -0.9299722, -1.107249, -1.208105, -1.323397, -1.446571, -1.588516, -1.919564, -2.324035", \
+"-0.3361935, -0.3400128, -0.3468911, -0.3572345, -0.3754841, -0.4058467, -0.4559356, -0.5382254, -0.5966159, -0.6683323, -0.8683783, -1.00499, -1.17693, -1.276257, -1.389637, -1.514873, -1.653922, -1.976568, -2.381736", \
+"-0.3952284, -0.3987478, -0.4055343, -0.4166626, -0.4338092, -0.4650608, -0.5146604, -0.5952049, -0.6511066, -0.7233285, -0.9199108, -1.05686, -1.224782, -1.325737, -1.436295, -1.562911, -1.69816, -2.022429, -2.421895", \
+"-0.4654262, -0.4692701, -0.4753854, -0.4861912, -0.5041639, -0.5340236, -0.5833832, -0.6624921, -0.7189459, -0.7891407, -0.986356, -1.120684, -1.289005, -1.387796, -1.500275, -1.623962, -1.760715, -2.081841, -2.48283", \
+"-0.6540604, -0.6580507, -0.6641115, -0.6743855, -0.6918238, -0.7211941, -0.7687721, -0.8460744, -0.9016368, -0.9717307, -1.16612, -1.30001, -1.466566, -1.56124, -1.673689, -1.796522, -1.931496, -2.252144, -2.64176", \
+"-0.779616, -0.7833348, -0.7893887, -0.8001682, -0.817375, -0.84542, -0.8934022, -0.9683981, -1.023749, -1.092367, -1.285929, -1.417849, -1.58601, -1.683452, -1.788514, -1.913599, -2.044677, -2.361143, -2.758141", \
+"-0.9316243, -0.935865, -0.9419019, -0.9524093, -0.9693061, -0.9974854, -1.043248, -1.119199, -1.172482, -1.239448, -1.432362, -1.564553, -1.72987, -1.825086, -1.932596, -2.054552, -2.187274, -2.506274, -2.89611", \
+"-1.019523, -1.023158, -1.029625, -1.039948, -1.056166, -1.084361, -1.130171, -1.205621, -1.257651, -1.325722, -1.517215, -1.650801, -1.81464, -1.911423, -2.014723, -2.13789, -2.271549, -2.584763, -2.981909", \
+"-1.115392, -1.119296, -1.12623, -1.136327, -1.152727, -1.180898, -1.226703, -1.301521, -1.354268, -1.421387, -1.611293, -1.743843, -1.905903, -2.004281, -2.108884, -2.227239, -2.361727, -2.675711, -3.07248", \
+"-1.222372, -1.225548, -1.231966, -1.242811, -1.259371, -1.286393, -1.332074, -1.406009, -1.457183, -1.525395, -1.71328, -1.844558, -2.010265, -2.104537, -2.210438, -2.32999, -2.465546, -2.780752, -3.168824", \
+"-1.33933, -1.343306, -1.349119, -1.359678, -1.376365, -1.403117, -1.44854, -1.521323, -1.574265, -1.638738, -1.829484, -1.959505, -2.123413, -2.219365, -2.326852, -2.441055, -2.577649, -2.885808, -3.280942", \
+"-1.609189, -1.613197, -1.619334, -1.629692, -1.645835, -1.672227, -1.716515, -1.789848, -1.841207, -1.906042, -2.09113, -2.220714, -2.383311, -2.479575, -2.586856, -2.703307, -2.830683, -3.148003, -3.531691", \
+"-1.935433, -1.939394, -1.945846, -1.955703, -1.971516, -1.998417, -2.041137, -2.112496, -2.164266, -2.228898, -2.412243, -2.541052, -2.702009, -2.794822, -2.901894, -3.021202, -3.150466, -3.456355, -3.846413");
+                }
+                fall_constraint ("constraint_19x19") {
+                    index_1 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+                    index_2 ("0.01, 0.0167847, 0.0281727, 0.0472871, 0.0793701, 0.133221, 0.223607, 0.375318, 0.486247, 0.629961, 1.05737, 1.36989, 1.77477, 2.02009, 2.29932, 2.61714, 2.9789, 3.85934, 5");
+                    values ("-0.27312, -0.2769858, -0.2847543, -0.2943163, -0.3141031, -0.3468983, -0.4036113, -0.4954746, -0.565285, -0.6542623, -0.9142607, -1.103107, -1.333099, -1.475753, -1.664442, -1.835541, -2.02281, -2.454344, -2.99031", \
+"-0.2683767, -0.2722332, -0.2779154, -0.2895305, -0.3092762, -0.3420005, -0.3963416, -0.4902338, -0.5573548, -0.6485883, -0.9108177, -1.099289, -1.32872, -1.471018, -1.633864, -1.829902, -2.016575, -2.457999, -2.994053", \
+"-0.2583455, -0.2621833, -0.2678326, -0.2793927, -0.299038, -0.331605, -0.3879173, -0.4814519, -0.5482717, -0.6390989, -0.8999421, -1.087296, -1.3189, -1.460457, -1.622426, -1.826583, -2.012706, -2.44126, -2.986774", \
+"-0.2434894, -0.2473015, -0.2549897, -0.2665009, -0.2860613, -0.318456, -0.372191, -0.4650149, -0.5337996, -0.6240107, -0.8857807, -1.075053, -1.304954, -1.445419, -1.606118, -1.790574, -2.002959, -2.440024, -2.970102", \
+"-0.2244691, -0.2282548, -0.2337996, -0.2452158, -0.2646406, -0.29901, -0.3523562, -0.4469007, -0.5151935, -0.6046891, -0.8669697, -1.054323, -1.28898, -1.428109, -1.587211, -1.769789, -1.979982, -2.41107, -2.960353", \
+"-0.2064971, -0.2102869, -0.217987, -0.2294539, -0.2489428, -0.2811599, -0.3368278, -0.4288739, -0.4969172, -0.5859695, -0.8430102, -1.027981, -1.259039, -1.403928, -1.578089, -1.759153, -1.947579, -2.381433, -2.934692", \
+"-0.2089623, -0.2128619, -0.2185491, -0.2303271, -0.2503418, -0.2833741, -0.3379076, -0.4316527, -0.4980711, -0.5825176, -0.8274976, -1.00395, -1.223634, -1.353276, -1.532212, -1.718166, -1.90164, -2.334323, -2.886074", \
+"-0.2183322, -0.2224288, -0.2307776, -0.2431848, -0.2642493, -0.2964741, -0.3509451, -0.4456306, -0.511366, -0.5921244, -0.8272869, -0.9964707, -1.209995, -1.337544, -1.482929, -1.644463, -1.830049, -2.279095, -2.810422", \
+"-0.2292523, -0.2335132, -0.2397327, -0.2526116, -0.274448, -0.310386, -0.3641131, -0.4560687, -0.5204306, -0.5996196, -0.830481, -0.9925343, -1.20899, -1.335696, -1.475259, -1.634811, -1.817948, -2.247988, -2.780903", \
+"-0.2448588, -0.2493391, -0.2558715, -0.2668072, -0.2896892, -0.3219434, -0.3805966, -0.4702255, -0.533515, -0.6114887, -0.8353372, -0.9940449, -1.201559, -1.32699, -1.464691, -1.621857, -1.796612, -2.22961, -2.750681", \
+"-0.2520685, -0.2556492, -0.2629941, -0.275275, -0.296527, -0.3324457, -0.3881273, -0.4792654, -0.5404982, -0.6195259, -0.8319918, -0.9833557, -1.184485, -1.30745, -1.446197, -1.598226, -1.765951, -2.166326, -2.684396", \
+"-0.190799, -0.192972, -0.1991183, -0.2104335, -0.2311596, -0.2671636, -0.3300895, -0.4295974, -0.4924005, -0.5729563, -0.8025428, -0.9578604, -1.152497, -1.273533, -1.404094, -1.55736, -1.725526, -2.131374, -2.638369", \
+"-0.08661265, -0.08882794, -0.09358396, -0.1038211, -0.1222561, -0.1558626, -0.2166169, -0.3220653, -0.3962475, -0.4825801, -0.7270405, -0.8905786, -1.097247, -1.21615, -1.348814, -1.503811, -1.672651, -2.077082, -2.577753", \
+"-0.02604317, -0.02739654, -0.03184496, -0.04201313, -0.06068586, -0.09415893, -0.1522548, -0.2529182, -0.3267379, -0.4165432, -0.6721065, -0.8404544, -1.056593, -1.174403, -1.311182, -1.464171, -1.636522, -2.040008, -2.544931", \
+"0.0402269, 0.03884103, 0.03469142, 0.02453763, 0.005953626, -0.02731219, -0.0851283, -0.183298, -0.2529448, -0.3449449, -0.6044022, -0.778388, -0.9939656, -1.127783, -1.263297, -1.420633, -1.590376, -1.992748, -2.501624", \
+"0.1120265, 0.110585, 0.1062081, 0.09650529, 0.07739022, 0.04466584, -0.01292073, -0.1092208, -0.1781582, -0.2662107, -0.5263876, -0.7073642, -0.9291199, -1.05671, -1.203236, -1.36548, -1.539571, -1.949528, -2.455607", \
+"0.1912064, 0.1885545, 0.1849978, 0.1735043, 0.15536, 0.1221908, 0.06481489, -0.03058901, -0.09860619, -0.184764, -0.4410187, -0.6193472, -0.8485448, -0.982416, -1.128553, -1.296423, -1.475474, -1.893951, -2.397009", \
+"0.3648271, 0.3629849, 0.360044, 0.3504467, 0.3317491, 0.2982907, 0.2424847, 0.1469173, 0.07910731, -0.005745777, -0.2517023, -0.4280432, -0.6596279, -0.7964488, -0.9438202, -1.111677, -1.303794, -1.735879, -2.263222", \
+"0.5737833, 0.5729698, 0.5676765, 0.5589344, 0.5391976, 0.5063741, 0.4501161, 0.3572286, 0.2889884, 0.2045378, -0.03572305, -0.207612, -0.4323161, -0.5649336, -0.7139018, -0.8863155, -1.072721, -1.520009, -2.062213");
+                }
+            }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_8") {
