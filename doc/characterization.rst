@@ -794,14 +794,15 @@ the midpoint of every interval of each index. Each kind of table has its own ind
    * - ``constraint_slew_ns``
      - setup and hold, the same index on the enable and the data pin: the geometric slew index of the
        corner, and the midpoint of its last interval at sensor_sleep, sensor_burst, sensor_coldstart and
-       ss_n40C_1v28, where storage_6t's hold missed there. At sensor_burst, tt_025C_1v80, ss_n40C_1v28
-       and ff_n40C_1v95 it takes the midpoint of every interval of that index as well, and then the
+       ss_n40C_1v28, where storage_6t's hold missed there. At sensor_burst, sensor_coldstart,
+       tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v95 it takes the midpoint of every interval of that index
+       as well, and then the
        midpoint of each interval in which a table still missed: at sensor_burst every interval from 0.8939
        ns up, where dlxtp_1's setup and hold bend, and then 2.052 ns, where its setup crosses zero; at
        tt_025C_1v80 0.3478 and 1.217 ns (dlxtp_1's setup and hold, tg_latch's setup); at ss_n40C_1v28
        0.486247, 1.36989, 2.02009 and 2.61714 ns (tg_latch's setup and hold). That gives 22 points at
-       sensor_burst, 19 at ss_n40C_1v28, 15 at tt_025C_1v80, 13 at ff_n40C_1v95, 10 at sensor_coldstart
-       and 8 at sensor_sleep
+       sensor_burst, 19 at sensor_coldstart and ss_n40C_1v28, 15 at tt_025C_1v80, 13 at ff_n40C_1v95 and 8
+       at sensor_sleep
    * - ``pulse_slew_ns``
      - min_pulse_width: the geometric slew index of the corner and every midpoint of it, and the midpoint
        of each interval in which tg_latch's pulse width still missed: 0.1695 ns at sensor_burst, 0.764 ns
@@ -816,9 +817,11 @@ nor writes them. A test holds the two lists equal. ``make left-out`` characteriz
 into build/left_out and runs the check on them. Each bisection
 stops within a quarter of the bound that judges it (section Constraint probes), so a table and the check
 differ by the bend of the cell's constraint between grid points, and a quarter of the bound at most by
-their brackets. The tables left out at sensor_sleep and sensor_coldstart have not been checked on a denser
-index, and their rows give the figures of ``make left-out`` at commit 1a80c76, whose bisection
-stopped at 0.5 % of the relaxed data-to-output delay, wider than the bound at those corners. sensor_sleep
+their brackets. The tables left out at sensor_sleep, and dlxtp_1's at sensor_coldstart, have not been
+checked on a denser index, and their rows give the figures of ``make left-out`` at commit 1a80c76, whose
+bisection stopped at 0.5 % of the relaxed data-to-output delay, wider than the bound at those corners.
+tg_latch's rows at sensor_coldstart give the check on the present index, where its setup misses by 2.2
+times the bound and its hold by 18.5 times. sensor_sleep
 is in the CI sample, so every constraint table written there is characterized again in every CI run
 (section CI budget). The rows of storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 give the check on the
 present indices, 2.9 and 2.1 times the bound. No index mends them, because that hold has a step in it. At
@@ -828,14 +831,16 @@ after the BL edge to about a tenth of VDD, and on the slower edge past ``HOLD_EX
 fails every probe until WL has begun to close (the constraint bench of commit c931525, run at those slews
 by a study script that is not committed). The specification allows one wider figure for a class of arcs,
 at most twice the bound (10 % or 4 ps), where a run measures the reason. It is not taken: the worst points
-of those two rows lie 5.7 and 4.2 ps from the bench, past even that figure, and the tables at sensor_sleep
-and sensor_coldstart have not been checked with the present bisection.
+of those two rows lie 5.7 and 4.2 ps from the bench, past even that figure, tg_latch's at sensor_coldstart
+lie further still, and the tables at sensor_sleep and dlxtp_1's at sensor_coldstart have not been checked
+with the present bisection.
 
 The written libraries keep every delay and transition table and every pulse width. They keep the setup
 and hold of dlxtp_1 at sensor_burst, tt_025C_1v80 and ff_n40C_1v95, those of tg_latch at sensor_burst,
 tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v95, storage_6t's setup at every corner and its hold at
-sensor_burst and ss_n40C_1v28. signoff/pending lists the rest: the setup and hold of dlxtp_1 and of
-tg_latch at sensor_sleep and sensor_coldstart, and storage_6t's hold at the four other corners. dlxtp_1
+sensor_burst, sensor_coldstart and ss_n40C_1v28. signoff/pending lists the rest: the setup and hold of
+dlxtp_1 and of tg_latch at sensor_sleep and sensor_coldstart, and storage_6t's hold at the three other
+corners. dlxtp_1
 at ss_n40C_1v28 goes to liberty/left_out whole (section Anchors against the kit), and the check does not
 run it.
 
@@ -844,10 +849,10 @@ difference of each kind as a share of its limit (1 is the bound). The delay and 
 from ``piqrit between`` on every library that ``make library``'s characterize command wrote from the tree
 of commit 1a80c76; those tables are unchanged since. The setup, hold and pulse-width columns come from
 ``piqrit between`` on the libraries of the latches written from the tree of commit 03f9835 on the present
-indices, and at sensor_burst and ss_n40C_1v28 on those written from the tree of commit c931525 (section
-Corners and their libraries), with the other tables dropped from its reading by a study script that is not
-committed: its pulse-width figures at those two corners are those of the tree of commit 03f9835, whose
-pulse tables are unchanged since. No point of a kept table missed.
+indices, and at sensor_burst, sensor_coldstart and ss_n40C_1v28 on those written from the tree of commit
+c931525 (section Corners and their libraries), with the other tables dropped from its reading by a study
+script that is not committed: its pulse-width figures at those three corners are those of the tree of
+commit 03f9835, whose pulse tables are unchanged since. No point of a kept table missed.
 
 .. list-table::
    :header-rows: 1
@@ -873,8 +878,8 @@ pulse tables are unchanged since. No point of a kept table missed.
    * - sensor_coldstart
      - 7120 / 0.36
      - 7120 / 0.90
-     - 1044 / 0.27
-     - none kept
+     - 4032 / 0.16
+     - 4032 / 0.51
      - 85 / 0.52
    * - tt_025C_1v80
      - 3120 / 0.72
@@ -921,10 +926,10 @@ from the characterize command of ``make library`` run with ``--jobs 8`` from the
 The four latches come from ``piqrit characterize`` with the entries of ``LEAVE_OUT``, from the tree of
 commit 03f9835 with the present corner file, run with ``--jobs 8`` at sensor_sleep, ``--jobs 6`` at
 ss_n40C_1v28 and ``--jobs 3`` at the other corners. The exceptions are tg_latch and storage_6t at
-sensor_burst and ss_n40C_1v28 and dlxtp_1 at sensor_burst, whose constraint index grew after that: they
-come from the tree of commit c931525 with the present corner file, run with ``--jobs 6`` (``--jobs 2`` for
-tg_latch and storage_6t at sensor_burst). The
-libraries of every cell-corner take 245 871 transients and 365.3 core-minutes, and the older-set library of
+sensor_burst and ss_n40C_1v28, dlxtp_1 at sensor_burst and storage_6t at sensor_coldstart, whose
+constraint index grew after that: they come from the tree of commit c931525 with the present corner file,
+run with ``--jobs 6`` (``--jobs 2`` for tg_latch and storage_6t at sensor_burst). The
+libraries of every cell-corner take 265 816 transients and 390.1 core-minutes, and the older-set library of
 dlxtp_1 at ff_n40C_1v95, without constraint
 tables, another 220 transients and 3.0 core-minutes. The left-out tables are neither run nor counted. At
 commit 7ed25cf, on the 3-point constraint index and a 7-point slew index (9 at sensor_coldstart), ``make
@@ -959,7 +964,7 @@ library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an
      - 157 / 0.16 / 0.20 / 0.3
      - 1028 / 1.73 / 2.25 / 4.6
      - 1318 / 2.00 / 2.42 / 3.6
-     - 4579 / 4.22 / 5.27 / 6.7
+     - 24524 / 23.06 / 27.37 / 31.5
      - 976 / 2.03 / 2.64 / 7.0
    * - tt_025C_1v80
      - 1
