@@ -796,13 +796,12 @@ the midpoint of every interval of each index. Each kind of table has its own ind
        corner, and the midpoint of its last interval at sensor_sleep, sensor_burst, sensor_coldstart and
        ss_n40C_1v28, where storage_6t's hold missed there. At sensor_burst, sensor_coldstart,
        tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v95 it takes the midpoint of every interval of that index
-       as well, and then the
-       midpoint of each interval in which a table still missed: at sensor_burst every interval from 0.8939
-       ns up, where dlxtp_1's setup and hold bend, and then 2.052 ns, where its setup crosses zero; at
-       tt_025C_1v80 0.3478 and 1.217 ns (dlxtp_1's setup and hold, tg_latch's setup); at ss_n40C_1v28
-       0.486247, 1.36989, 2.02009 and 2.61714 ns (tg_latch's setup and hold). That gives 22 points at
-       sensor_burst, 19 at sensor_coldstart and ss_n40C_1v28, 15 at tt_025C_1v80, 13 at ff_n40C_1v95 and 8
-       at sensor_sleep
+       as well, and then the midpoint of each interval in which a table still missed: at sensor_burst
+       every interval from 0.8939 ns up, where dlxtp_1's setup and hold bend, and then 2.052 ns, where its
+       setup crosses zero; at tt_025C_1v80 0.3478 and 1.217 ns (dlxtp_1's setup and hold, tg_latch's
+       setup); at ss_n40C_1v28 0.486247, 1.36989, 2.02009 and 2.61714 ns (tg_latch's setup and hold).
+       That gives 22 points at sensor_burst, 19 at sensor_coldstart and ss_n40C_1v28, 15 at tt_025C_1v80,
+       13 at ff_n40C_1v95 and 8 at sensor_sleep
    * - ``pulse_slew_ns``
      - min_pulse_width: the geometric slew index of the corner and every midpoint of it, and the midpoint
        of each interval in which tg_latch's pulse width still missed: 0.1695 ns at sensor_burst, 0.764 ns
@@ -821,9 +820,8 @@ their brackets. The tables left out at sensor_sleep, and dlxtp_1's at sensor_col
 checked on a denser index, and their rows give the figures of ``make left-out`` at commit 1a80c76, whose
 bisection stopped at 0.5 % of the relaxed data-to-output delay, wider than the bound at those corners.
 tg_latch's rows at sensor_coldstart give the check on the present index, where its setup misses by 2.2
-times the bound and its hold by 18.5 times. sensor_sleep
-is in the CI sample, so every constraint table written there is characterized again in every CI run
-(section CI budget). The rows of storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 give the check on the
+times the bound and its hold by 18.5 times. sensor_sleep is in the CI sample, so every constraint table
+written there is characterized again in every CI run (section CI budget). The rows of storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 give the check on the
 present indices, 2.9 and 2.1 times the bound. No index mends them, because that hold has a step in it. At
 WL 0.01 ns it goes from -22.3 to -10.6 ps between BL 0.014 and 0.0143 ns at tt_025C_1v80, and from -16.6 to
 -8.7 ps between BL 0.0175 and 0.01871 ns at ff_n40C_1v95. With WL still open, the unloaded Q rises just
@@ -840,9 +838,8 @@ and hold of dlxtp_1 at sensor_burst, tt_025C_1v80 and ff_n40C_1v95, those of tg_
 tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v95, storage_6t's setup at every corner and its hold at
 sensor_burst, sensor_coldstart and ss_n40C_1v28. signoff/pending lists the rest: the setup and hold of
 dlxtp_1 and of tg_latch at sensor_sleep and sensor_coldstart, and storage_6t's hold at the three other
-corners. dlxtp_1
-at ss_n40C_1v28 goes to liberty/left_out whole (section Anchors against the kit), and the check does not
-run it.
+corners. dlxtp_1 at ss_n40C_1v28 goes to liberty/left_out whole (section Anchors against the kit), and
+the check does not run it.
 
 The table gives the points that the check ran on the tables that the libraries keep, and the largest
 difference of each kind as a share of its limit (1 is the bound). The delay and transition columns come

@@ -1,9 +1,10 @@
 """Copy the worst point between grid points of every piqrit:left_out: row of the pending list into the test cases
-of tests/test_left_out_points.py."""
+of tests/test_left_out_points.py, and keep the recorded points of rows that have left the list."""
 import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from piqrit.between import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PULSE_TYPE
@@ -72,6 +73,33 @@ def worst_points(rows):
     return points
 
 
+def name_of(point):
+    return "/".join(str(point[field]) for field in ("cell", "corner", "kind"))
+
+
+def recorded_points(path):
+    """The points that the cases file holds, or none where there is no file yet."""
+    if not path.exists():
+        return []
+    try:
+        points = tomllib.loads(path.read_text())["point"]
+        for point in points:
+            name_of(point)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise RowError(f"{path} is no list of [[point]] tables with a cell, corner and kind: {error!r}") from None
+    return points
+
+
+def merged(points, recorded):
+    """The points of the standing rows, then the recorded points of rows that have left the list, as they were.
+
+    A standing row's point always comes from the row, so that the test runs the worst point that the row gives
+    now and not the one of an older check.
+    """
+    standing = {name_of(point) for point in points}
+    return points + [point for point in recorded if name_of(point) not in standing]
+
+
 def numbers(point):
     """A point with its numbers read as floats, the way the TOML file gives them back."""
     return {name: value if name in TEXT_FIELDS else float(value)
@@ -114,12 +142,13 @@ def main(argv=None):
         # with no rows left the committed cases stay, since the test then reads the libraries at their points
         if not points:
             raise RowError(f"{arguments.pending} holds no {PREFIX} row; {arguments.out} is left as it is")
-        text = toml_text(points, source_text(arguments.pending))
+        cases = merged(points, recorded_points(arguments.out))
+        text = toml_text(cases, source_text(arguments.pending))
     except (PendingError, RowError) as error:
         print(f"{SCRIPT}: {error}", file=sys.stderr)
         return 1
     arguments.out.write_text(text)
-    print(f"wrote {len(points)} points to {arguments.out}")
+    print(f"wrote {len(cases)} points to {arguments.out}, {len(points)} of them from standing rows")
     return 0
 
 

@@ -30,8 +30,7 @@ ENTRIES = tomllib.loads(POINTS.read_text())["point"]
 STANDING = {key for key, _ in read_pending(PENDING) if key.startswith(generator.PREFIX)}
 
 
-def name_of(point):
-    return f"{point['cell']}/{point['corner']}/{point['kind']}"
+name_of = generator.name_of
 
 
 def where_of(point):
@@ -225,3 +224,28 @@ def test_list_without_left_out_rows_keeps_the_cases(tmp_path, capsys):
     assert generator.main(["--pending", str(pending), "--out", str(out)]) == 1
     assert out.read_text() == "kept\n"
     assert "holds no piqrit:left_out: row" in capsys.readouterr().err
+
+
+def test_a_standing_row_takes_its_own_point_and_a_gone_row_keeps_the_recorded_one():
+    hold = generator.worst_point(*HOLD_ROW)
+    older = dict(generator.numbers(hold), related_slew_ns=67.47, written_ps=-59.7)
+    gone = generator.numbers(generator.worst_point(*PULSE_ROW))
+    assert generator.merged([hold], [older, gone]) == [hold, gone]
+    assert generator.merged([hold], []) == [hold]
+
+
+def test_recorded_points_read_back(tmp_path):
+    out = tmp_path / "points.toml"
+    assert generator.recorded_points(out) == []
+    points = [generator.worst_point(*HOLD_ROW), generator.worst_point(*PULSE_ROW)]
+    out.write_text(generator.toml_text(points, "signoff/pending at 1a80c76"))
+    assert generator.recorded_points(out) == [generator.numbers(point) for point in points]
+
+
+@pytest.mark.parametrize("text", ["[[point]]\ncell = \"tg_latch\"\ncorner = \"sensor_burst\"\n", "point = 3\n",
+                                  "[[point]\n", "cell = \"tg_latch\"\n"])
+def test_garbled_cases_file_fails(tmp_path, text):
+    out = tmp_path / "points.toml"
+    out.write_text(text)
+    with pytest.raises(generator.RowError, match="is no list of"):
+        generator.recorded_points(out)
