@@ -16,11 +16,8 @@ LEAVE_OUT := sky130_fd_sc_hd__dlxtp_1/sensor_sleep/setup \
 	sky130_fd_sc_hd__dlxtp_1/sensor_sleep/hold \
 	sky130_fd_sc_hd__dlxtp_1/sensor_coldstart/setup \
 	sky130_fd_sc_hd__dlxtp_1/sensor_coldstart/hold \
-	tg_latch/sensor_sleep/setup \
 	tg_latch/sensor_coldstart/setup \
-	tg_latch/sensor_sleep/hold \
 	tg_latch/sensor_coldstart/hold \
-	storage_6t/sensor_sleep/hold \
 	storage_6t/tt_025C_1v80/hold \
 	storage_6t/ff_n40C_1v95/hold
 # shipped corners whose tables follow the older model set, where the anchors are also written on that set

@@ -375,8 +375,8 @@ project's own check, tests/test_sense_load.py, runs decks of its own (not the be
 sensor_sleep library, WL and BL both at 0.5956 ns: setup and the WL pulse width with 10 fF on both nodes
 must pass at the table value and fail 10 % short of it. The setup of a write of 0 is checked the same way
 at the steepest slews, judged on Q_N. The margins catch a table off by a factor of 2, and one taken with the
-write of 0 timed on Q, which lies 27 % low there. storage_6t's hold is left out of its sensor_sleep
-library (section Between grid points), so the test checks that none is written.
+write of 0 timed on Q, which lies 27 % low there. The test does not check storage_6t's hold, which the
+sensor_sleep library now carries; the check between grid points and signoff's rough comparison hold it.
 
 Settling and time step
 ----------------------
@@ -800,8 +800,10 @@ the midpoint of every interval of each index. Each kind of table has its own ind
        every interval from 0.8939 ns up, where dlxtp_1's setup and hold bend, and then 2.052 ns, where its
        setup crosses zero; at tt_025C_1v80 0.3478 and 1.217 ns (dlxtp_1's setup and hold, tg_latch's
        setup); at ss_n40C_1v28 0.486247, 1.36989, 2.02009 and 2.61714 ns (tg_latch's setup and hold).
-       That gives 22 points at sensor_burst, 19 at sensor_coldstart and ss_n40C_1v28, 15 at tt_025C_1v80,
-       13 at ff_n40C_1v95 and 8 at sensor_sleep
+       At sensor_sleep it takes the midpoints 0.362, 0.9799 and 2.652 ns, where tg_latch's setup and hold
+       and storage_6t's hold missed, and then 9.208 ns, where tg_latch's hold still missed. That gives 22
+       points at sensor_burst, 19 at sensor_coldstart and ss_n40C_1v28, 15 at tt_025C_1v80, 13 at
+       ff_n40C_1v95 and 12 at sensor_sleep
    * - ``pulse_slew_ns``
      - min_pulse_width: the geometric slew index of the corner and every midpoint of it, and the midpoint
        of each interval in which tg_latch's pulse width still missed: 0.1695 ns at sensor_burst, 0.764 ns
@@ -810,35 +812,50 @@ the midpoint of every interval of each index. Each kind of table has its own ind
 A cell's own load index (storage_6t's ``load_pf``) takes no midpoints, because no table on it missed.
 
 A setup, hold or pulse-width table that misses at any point is left out of the written library with the
-other tables of its kind, and stands in signoff/pending as ``piqrit:left_out:CELL/CORNER/KIND`` with its measured error.
-``LEAVE_OUT`` in the Makefile lists the same entries, and ``piqrit characterize --leave-out`` neither runs
-nor writes them. A test holds the two lists equal. ``make left-out`` characterizes those cell-corners whole
-into build/left_out and runs the check on them. Each bisection
-stops within a quarter of the bound that judges it (section Constraint probes), so a table and the check
-differ by the bend of the cell's constraint between grid points, and a quarter of the bound at most by
-their brackets. The tables left out at sensor_sleep, and dlxtp_1's at sensor_coldstart, have not been
-checked on a denser index, and their rows give the figures of ``make left-out`` at commit 1a80c76, whose
-bisection stopped at 0.5 % of the relaxed data-to-output delay, wider than the bound at those corners.
-tg_latch's rows at sensor_coldstart give the check on the present index, where its setup misses by 2.2
-times the bound and its hold by 18.5 times. sensor_sleep is in the CI sample, so every constraint table
-written there is characterized again in every CI run (section CI budget). The rows of storage_6t's hold at tt_025C_1v80 and ff_n40C_1v95 give the check on the
-present indices, 2.9 and 2.1 times the bound. No index mends them, because that hold has a step in it. At
-WL 0.01 ns it goes from -22.3 to -10.6 ps between BL 0.014 and 0.0143 ns at tt_025C_1v80, and from -16.6 to
--8.7 ps between BL 0.0175 and 0.01871 ns at ff_n40C_1v95. With WL still open, the unloaded Q rises just
-after the BL edge to about a tenth of VDD, and on the slower edge past ``HOLD_EXCURSION``, so the hold rule
-fails every probe until WL has begun to close (the constraint bench of commit c931525, run at those slews
-by a study script that is not committed). The specification allows one wider figure for a class of arcs,
-at most twice the bound (10 % or 4 ps), where a run measures the reason. It is not taken: the worst points
-of those two rows lie 5.7 and 4.2 ps from the bench, past even that figure, tg_latch's at sensor_coldstart
-lie further still, and the tables at sensor_sleep and dlxtp_1's at sensor_coldstart have not been checked
-with the present bisection.
+other tables of its kind, and stands in signoff/pending as ``piqrit:left_out:CELL/CORNER/KIND`` with its
+measured error. ``LEAVE_OUT`` in the Makefile lists the same entries, and ``piqrit characterize
+--leave-out`` neither runs nor writes them. One test holds the two lists equal, and another holds each
+latch's written library to the setup and hold that they do not leave out. ``make left-out`` characterizes
+those cell-corners whole into build/left_out and runs the check on them. Each bisection stops within a
+quarter of the bound that judges it (section Constraint probes), so a table and the check differ by the
+bend of the cell's constraint between grid points, and a quarter of the bound at most by their brackets.
+
+Eight kinds stay left out, each for a reason that a run measured:
+
+- dlxtp_1 at sensor_sleep. Its rows give the check on the present index: the setup misses by 12.0 times
+  the bound and the hold by 4.7 times, most of it at the midpoints between GATE 1.612 and 7.179 ns, where
+  the two bend. sensor_sleep is in the CI sample, so every constraint table written there is characterized
+  again in every CI run (section CI budget). On the present index dlxtp_1's setup and hold there took 31.7
+  core-minutes.
+- dlxtp_1 at sensor_coldstart. Its rows give the figures of ``make left-out`` at commit 1a80c76, on a
+  10-point index, with a bisection that stopped at 0.5 % of the relaxed data-to-output delay, wider than
+  the bound at that corner.
+- tg_latch at sensor_coldstart. Its setup misses by 2.2 times the bound where it turns: at D 0.03 ns it
+  lies at 889.1, 890.1, 940.8 and 1238.0 ps for GATE 0.9799, 1.1, 1.257 and 1.612 ns. Its hold misses by
+  18.5 times where it crosses zero, along a line across the table, and the limit falls to its 2 ps floor.
+  At D 7.179 ns it runs -1057.8, -525.3, 51.9, 638.6 and 1365.7 ps for GATE 19.43, 22, 24.92, 28 and
+  31.97 ns, 48.7 ps above the straight line between grid points at 24.92 ns. With 24.92 ns on the index,
+  the straight lines through those values would still lie 13.2 and 12.6 ps from the bench at 22 and 28
+  ns, more than 2 ps wherever the zero line crosses a midpoint.
+- storage_6t at tt_025C_1v80 and ff_n40C_1v95. Their rows give the check on the present indices, 2.9
+  and 2.1 times the bound. No index mends them, because that hold has a step in it. At WL 0.01 ns it
+  goes from -22.3 to -10.6 ps between BL 0.014 and 0.0143 ns at tt_025C_1v80, and from -16.6 to -8.7 ps
+  between BL 0.0175 and 0.01871 ns at ff_n40C_1v95. With WL still open, the unloaded Q rises just after
+  the BL edge to about a tenth of VDD, and on the slower edge past ``HOLD_EXCURSION``, so the hold rule
+  fails every probe until WL has begun to close.
+
+The figures of tg_latch's runs come from the constraint bench of commit fa6d3d0, and those of
+storage_6t's step from that of commit c931525, each run at those slews by a study script that is not
+committed. The specification allows one wider figure for a class of arcs, at most twice the bound (10 %
+or 4 ps), where a run measures the reason. It is not taken: the worst points of storage_6t's two rows lie
+5.7 and 4.2 ps from the bench, past even that figure, and the other rows further still.
 
 The written libraries keep every delay and transition table and every pulse width. They keep the setup
-and hold of dlxtp_1 at sensor_burst, tt_025C_1v80 and ff_n40C_1v95, those of tg_latch at sensor_burst,
-tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v95, storage_6t's setup at every corner and its hold at
-sensor_burst, sensor_coldstart and ss_n40C_1v28. signoff/pending lists the rest: the setup and hold of
-dlxtp_1 and of tg_latch at sensor_sleep and sensor_coldstart, and storage_6t's hold at the three other
-corners. dlxtp_1 at ss_n40C_1v28 goes to liberty/left_out whole (section Anchors against the kit), and
+and hold of dlxtp_1 at sensor_burst, tt_025C_1v80 and ff_n40C_1v95, those of tg_latch at every corner but
+sensor_coldstart, storage_6t's setup at every corner and its hold at sensor_sleep, sensor_burst,
+sensor_coldstart and ss_n40C_1v28. signoff/pending lists the rest: the setup and hold of dlxtp_1 at
+sensor_sleep and sensor_coldstart and of tg_latch at sensor_coldstart, and storage_6t's hold at the two
+other corners. dlxtp_1 at ss_n40C_1v28 goes to liberty/left_out whole (section Anchors against the kit), and
 the check does not run it.
 
 The table gives the points that the check ran on the tables that the libraries keep, and the largest
@@ -846,10 +863,11 @@ difference of each kind as a share of its limit (1 is the bound). The delay and 
 from ``piqrit between`` on every library that ``make library``'s characterize command wrote from the tree
 of commit 1a80c76; those tables are unchanged since. The setup, hold and pulse-width columns come from
 ``piqrit between`` on the libraries of the latches written from the tree of commit 03f9835 on the present
-indices, and at sensor_burst, sensor_coldstart and ss_n40C_1v28 on those written from the tree of commit
-c931525 (section Corners and their libraries), with the other tables dropped from its reading by a study
-script that is not committed: its pulse-width figures at those three corners are those of the tree of
-commit 03f9835, whose pulse tables are unchanged since. No point of a kept table missed.
+indices, at sensor_burst, sensor_coldstart and ss_n40C_1v28 on those written from the tree of commit
+c931525, and at sensor_sleep on tg_latch's and storage_6t's written from the tree of commit fa6d3d0
+(section Corners and their libraries). At those four corners a study script that is not committed dropped
+the other tables from the check's reading, so their pulse-width figures are those of the tree of commit
+03f9835, whose pulse tables are unchanged since. No point of a kept table missed.
 
 .. list-table::
    :header-rows: 1
@@ -863,8 +881,8 @@ commit 03f9835, whose pulse tables are unchanged since. No point of a kept table
    * - sensor_sleep
      - 3614 / 0.59
      - 3614 / 0.94
-     - 644 / 0.16
-     - none kept
+     - 2310 / 0.82
+     - 2310 / 0.74
      - 60 / 0.47
    * - sensor_burst
      - 3120 / 0.66
@@ -925,10 +943,11 @@ commit 03f9835 with the present corner file, run with ``--jobs 8`` at sensor_sle
 ss_n40C_1v28 and ``--jobs 3`` at the other corners. The exceptions are tg_latch and storage_6t at
 sensor_burst and ss_n40C_1v28, dlxtp_1 at sensor_burst and storage_6t at sensor_coldstart, whose
 constraint index grew after that: they come from the tree of commit c931525 with the present corner file,
-run with ``--jobs 6`` (``--jobs 2`` for tg_latch and storage_6t at sensor_burst). The
-libraries of every cell-corner take 265 816 transients and 390.1 core-minutes, and the older-set library of
-dlxtp_1 at ff_n40C_1v95, without constraint
-tables, another 220 transients and 3.0 core-minutes. The left-out tables are neither run nor counted. At
+run with ``--jobs 6`` (``--jobs 2`` for tg_latch and storage_6t at sensor_burst), and tg_latch and
+storage_6t at sensor_sleep from the tree of commit fa6d3d0 with the present corner file, run with ``--jobs
+4``. The libraries of every cell-corner take 281 718 transients and 412.2 core-minutes, and the older-set
+library of dlxtp_1 at ff_n40C_1v95, without constraint tables, another 220 transients and 3.0
+core-minutes. The left-out tables are neither run nor counted. At
 commit 7ed25cf, on the 3-point constraint index and a 7-point slew index (9 at sensor_coldstart), ``make
 library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an idle machine.
 
@@ -945,9 +964,9 @@ library JOBS=8`` ran 13 725 transients in 47.6 core-minutes and took 460 s on an
    * - sensor_sleep
      - 4
      - 75 / 0.04 / 0.06 / 0.3
-     - 639 / 0.55 / 0.86 / 2.2
+     - 9618 / 4.44 / 6.59 / 18.1
      - 781 / 0.53 / 0.76 / 1.6
-     - 2921 / 0.94 / 1.58 / 2.8
+     - 9844 / 2.81 / 4.53 / 9.0
      - 586 / 0.55 / 0.91 / 2.5
    * - sensor_burst
      - 2
@@ -1040,7 +1059,8 @@ sensor_coldstart the rise transition of dlxtp_1 Q reaches 71.4 ns at 0.1602 pF. 
 therefore carries two points past the geometric seven at the same ratio, to 86.55 ns, and Q keeps the last
 load there as well. On the 7-slew grid that ended at 11.81 ns, Q was limited to 25 fF. With the midpoints
 of section Between grid points its delay and energy tables are 13 by 9 (templates delay_13x9 and
-energy_13x9), its setup and hold tables 10 by 10 and its pulse widths 18 points long.
+energy_13x9) and its pulse widths 18 points long. The corner's setup and hold tables are 19 by 19, and
+dlxtp_1's own are left out there (section Between grid points).
 
 Anchors against the kit
 -----------------------

@@ -330,11 +330,6 @@ def test_setup_of_a_write_of_0_on_q_n(figures, corner, probes, runs):
         f"{verdicts}, Q_N against {reference:.4g} s relaxed")
 
 
-def test_hold_is_left_out():
-    # at this corner hold misses the bound between grid points, so the library carries none
-    assert "hold_falling" not in LIBRARY.read_text()
-
-
 def test_pulse_width_with_the_sense_load(figures, corner, probes, runs):
     vdd = corner.vdd
     verdicts = {}

@@ -1,4 +1,4 @@
-/* written by piqrit characterize --cell tg_latch --corner sensor_sleep --spec corners/sky130.toml --leave-out tg_latch/sensor_sleep/hold --leave-out tg_latch/sensor_sleep/setup from piqrit's own ngspice runs; do not edit */
+/* written by piqrit characterize --cell tg_latch --corner sensor_sleep --spec corners/sky130.toml from piqrit's own ngspice runs; do not edit */
 library ("piqrit_tg_latch_sensor_sleep") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -41,6 +41,12 @@ library ("piqrit_tg_latch_sensor_sleep") {
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.03, 0.0812, 0.22, 0.5956, 0.9799, 1.612, 4.364, 11.81");
         index_2 ("0.0005, 0.001308, 0.003422, 0.008951, 0.02341, 0.06125, 0.1602");
+    }
+    lu_table_template ("constraint_12x12") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+        index_2 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
     }
     lu_table_template ("pulse_13") {
         variable_1 : "related_pin_transition";
@@ -109,6 +115,78 @@ library ("piqrit_tg_latch_sensor_sleep") {
             max_transition : 11.81;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "GATE";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_12x12") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+                    index_2 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+                    values ("0.3307272, 0.3612135, 0.443808, 0.5311272, 0.671223, 0.8976609, 1.262122, 1.818817, 2.647516, 3.884943, 4.710258, 5.715118", \
+"0.3601132, 0.3898194, 0.4711049, 0.5570004, 0.6933024, 0.9193973, 1.28078, 1.833654, 2.665399, 3.905444, 4.731742, 5.721133", \
+"0.4587066, 0.4886781, 0.5686955, 0.6516614, 0.7883501, 1.011354, 1.365041, 1.905572, 2.723372, 3.948893, 4.762079, 5.764992", \
+"0.5571148, 0.5858828, 0.6657471, 0.7498259, 0.88372, 1.106323, 1.458823, 1.995414, 2.792348, 4.005629, 4.821469, 5.810006", \
+"0.7218774, 0.7516771, 0.8278205, 0.9092965, 1.042, 1.262692, 1.606633, 2.139079, 2.933473, 4.111405, 4.904886, 5.8943", \
+"1.004563, 1.030682, 1.105986, 1.183156, 1.313111, 1.522153, 1.855879, 2.367434, 3.14147, 4.316255, 5.094525, 6.043092", \
+"1.480438, 1.505459, 1.575475, 1.648322, 1.770941, 1.965369, 2.269666, 2.757251, 3.498288, 4.637689, 5.404805, 6.35017", \
+"2.279714, 2.302897, 2.362657, 2.426309, 2.528384, 2.69163, 2.956444, 3.385699, 4.080675, 5.174556, 5.923017, 6.836233", \
+"3.605282, 3.620889, 3.662366, 3.708273, 3.778469, 3.890678, 4.079049, 4.435865, 5.037751, 6.054195, 6.755803, 7.637986", \
+"5.788248, 5.79085, 5.800911, 5.812481, 5.83317, 5.861164, 5.926945, 6.152553, 6.609218, 7.4767, 8.105174, 8.931916", \
+"7.360803, 7.355217, 7.341977, 7.330031, 7.314317, 7.283305, 7.260973, 7.388691, 7.737958, 8.492877, 9.096714, 9.869238", \
+"9.378146, 9.36259, 9.319707, 9.278035, 9.212536, 9.106577, 8.97045, 8.972237, 9.186872, 9.798013, 10.33593, 11.04059");
+                }
+                fall_constraint ("constraint_12x12") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+                    index_2 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+                    values ("0.6938986, 0.7242293, 0.8059351, 0.8865384, 1.023961, 1.24508, 1.591643, 2.143722, 2.979792, 4.200021, 5.009622, 5.973478", \
+"0.6563829, 0.6865786, 0.7678626, 0.8479774, 0.9845678, 1.207277, 1.551086, 2.105762, 2.942745, 4.173646, 4.976578, 5.947721", \
+"0.567961, 0.5979091, 0.6784515, 0.7605932, 0.8957091, 1.118722, 1.463698, 2.023761, 2.861552, 4.098585, 4.911219, 5.878837", \
+"0.5064457, 0.5364335, 0.6170246, 0.7020732, 0.837018, 1.059297, 1.408821, 1.963513, 2.797802, 4.034652, 4.845161, 5.826027", \
+"0.5312221, 0.5594573, 0.6370601, 0.7127146, 0.8387539, 1.042295, 1.366166, 1.902664, 2.723976, 3.942589, 4.757892, 5.72757", \
+"0.7440778, 0.7692836, 0.8204964, 0.8744724, 0.9745581, 1.139669, 1.414722, 1.878413, 2.653935, 3.838635, 4.638559, 5.602273", \
+"1.142954, 1.162907, 1.20826, 1.248857, 1.316293, 1.42343, 1.624137, 1.975119, 2.650033, 3.759012, 4.526457, 5.460032", \
+"1.748311, 1.755007, 1.77176, 1.793305, 1.835288, 1.889613, 2.029254, 2.292002, 2.806312, 3.765427, 4.456292, 5.355293", \
+"2.730278, 2.716968, 2.67517, 2.648464, 2.619258, 2.579271, 2.635652, 2.825415, 3.237912, 3.972803, 4.577548, 5.377927", \
+"4.347833, 4.300354, 4.164793, 4.057868, 3.911442, 3.690607, 3.574469, 3.620336, 3.943509, 4.533814, 5.002212, 5.645808", \
+"5.511001, 5.441331, 5.236423, 5.073568, 4.842848, 4.49289, 4.250328, 4.185645, 4.417836, 4.93676, 5.357002, 5.939149", \
+"7.005886, 6.9027, 6.616478, 6.378944, 6.039807, 5.52307, 5.118346, 4.919364, 5.029925, 5.424272, 5.788394, 6.326385");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_12x12") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+                    index_2 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+                    values ("-0.2055696, -0.2375444, -0.3211233, -0.408161, -0.5491316, -0.780193, -1.129776, -1.671165, -2.525679, -3.705371, -4.489015, -5.423648", \
+"-0.2512283, -0.2826041, -0.3667127, -0.4528262, -0.596686, -0.8291465, -1.188594, -1.7399, -2.533607, -3.713234, -4.482093, -5.428914", \
+"-0.34615, -0.3778351, -0.4621572, -0.5482696, -0.6898698, -0.9226335, -1.278271, -1.802538, -2.589998, -3.742749, -4.510397, -5.438044", \
+"-0.4380053, -0.4685078, -0.5541518, -0.6384943, -0.780291, -1.00308, -1.349438, -1.866753, -2.638071, -3.79752, -4.55361, -5.480748", \
+"-0.5685978, -0.5999681, -0.6829534, -0.7701544, -0.9071052, -1.126514, -1.465312, -1.97445, -2.736826, -3.875201, -4.633415, -5.544586", \
+"-0.7688932, -0.7991807, -0.8834176, -0.9668343, -1.10233, -1.316964, -1.64798, -2.145285, -2.897988, -4.023131, -4.773309, -5.669845", \
+"-1.055858, -1.087596, -1.1677, -1.251187, -1.383919, -1.591871, -1.918431, -2.413025, -3.157183, -4.266439, -4.996697, -5.895685", \
+"-1.467171, -1.496121, -1.575564, -1.655923, -1.785277, -1.988902, -2.305232, -2.796356, -3.528392, -4.62445, -5.364365, -6.249784", \
+"-2.043848, -2.072818, -2.151536, -2.229139, -2.353983, -2.553189, -2.862003, -3.339942, -4.057419, -5.155281, -5.870713, -6.750597", \
+"-2.840316, -2.867395, -2.945242, -3.020559, -3.143329, -3.341081, -3.645476, -4.1142, -4.824397, -5.893446, -6.612111, -7.479215", \
+"-3.338505, -3.365306, -3.44123, -3.518597, -3.641581, -3.832863, -4.135344, -4.59973, -5.304409, -6.354414, -7.073521, -7.95263", \
+"-3.912855, -3.940644, -4.016493, -4.091651, -4.21316, -4.403439, -4.705148, -5.162214, -5.869103, -6.920007, -7.619878, -8.48844");
+                }
+                fall_constraint ("constraint_12x12") {
+                    index_1 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+                    index_2 ("0.03, 0.0812, 0.22, 0.362, 0.5956, 0.9799, 1.612, 2.652, 4.364, 7.179, 9.208, 11.81");
+                    values ("-0.4253601, -0.4559541, -0.5366387, -0.619192, -0.7549944, -0.9814187, -1.344074, -1.970851, -2.771827, -3.935145, -4.676356, -5.567563", \
+"-0.3830545, -0.4135102, -0.4937483, -0.5758076, -0.7137052, -0.935546, -1.302017, -1.908277, -2.743358, -3.907853, -4.65624, -5.557043", \
+"-0.3248435, -0.3526388, -0.4358985, -0.5181153, -0.6530699, -0.8742949, -1.238689, -1.863513, -2.669401, -3.842502, -4.602324, -5.501839", \
+"-0.3400375, -0.3714268, -0.4510781, -0.5352379, -0.6701164, -0.8825054, -1.222996, -1.809082, -2.603339, -3.776142, -4.533724, -5.429864", \
+"-0.3825301, -0.4153976, -0.4957594, -0.5774475, -0.7113211, -0.9142745, -1.234096, -1.761257, -2.535624, -3.680087, -4.442272, -5.343542", \
+"-0.4491752, -0.4813213, -0.5643122, -0.6483286, -0.7740265, -0.9669274, -1.261723, -1.74032, -2.480094, -3.582378, -4.330718, -5.211051", \
+"-0.4837909, -0.5156677, -0.5995052, -0.6803413, -0.8051787, -0.996002, -1.281234, -1.737344, -2.445966, -3.519121, -4.222987, -5.074503", \
+"-0.4425165, -0.4709132, -0.5573256, -0.6434696, -0.7773521, -0.972765, -1.272355, -1.722483, -2.412363, -3.453607, -4.151915, -4.987886", \
+"-0.3634656, -0.3885832, -0.4688453, -0.5566049, -0.6938292, -0.9026713, -1.215515, -1.692629, -2.394214, -3.412397, -4.089981, -4.923364", \
+"-0.3143266, -0.3391095, -0.4210962, -0.5053623, -0.6419201, -0.8481576, -1.162459, -1.651044, -2.355343, -3.390921, -4.076127, -4.873902", \
+"-0.3204904, -0.3470414, -0.4249489, -0.5112747, -0.6447372, -0.8500049, -1.165938, -1.649053, -2.37027, -3.395556, -4.075693, -4.8961", \
+"-0.3648164, -0.3862173, -0.4662217, -0.5516051, -0.6891408, -0.8907089, -1.200029, -1.683437, -2.402468, -3.434641, -4.098363, -4.90611");
+                }
+            }
             internal_power () {
                 when : "!GATE&Q";
                 rise_power ("energy_8") {
