@@ -3,9 +3,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := clock_buffer tg_latch keeper_latch storage_6t sky130_fd_sc_hd__dlxtp_1
 CORNERS := sensor_sleep sensor_burst sensor_coldstart tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95
-# the CI sample: every cell at sensor_sleep, and those of SAMPLE_CELLS at tt_025C_1v80 as well
-SAMPLE_CELLS := clock_buffer sky130_fd_sc_hd__dlxtp_1
-SAMPLE_CORNERS := sensor_sleep tt_025C_1v80
+# the CI sample: every cell at sensor_sleep
+SAMPLE_CORNER := sensor_sleep
 ANCHORS := sky130_fd_sc_hd__dlxtp_1
 # anchors that miss their kit median at a shipped corner (signoff/pending); their libraries go to a tree of
 # their own, which the kit configuration reads and the main configuration does not
@@ -33,8 +32,7 @@ SHIPPED := tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95
 
 cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
-sample_args := $(foreach cell,$(SAMPLE_CELLS),--cell $(cell)) $(foreach corner,$(SAMPLE_CORNERS),--corner $(corner))
-sample_sleep_args := $(foreach cell,$(filter-out $(SAMPLE_CELLS),$(CELLS)),--cell $(cell)) --corner sensor_sleep
+sample_args := $(cell_args) --corner $(SAMPLE_CORNER)
 # the older-set libraries serve the kit median and the replay, which judge delays and transitions only, so
 # their constraint tables are neither run nor written
 older_args := $(foreach cell,$(ANCHORS),--cell $(cell)) $(foreach corner,$(OLDER_CORNERS),--corner $(corner)) \
@@ -79,7 +77,6 @@ unit: $(BIN)/piqrit extract
 
 sample: $(BIN)/piqrit extract
 	$(BIN)/piqrit characterize $(sample_args) $(leave_args) $(job_args) --out build/liberty/sky130
-	$(BIN)/piqrit characterize $(sample_sleep_args) $(leave_args) $(job_args) --out build/liberty/sky130
 
 limits: $(BIN)/piqrit sample
 	$(BIN)/piqrit limits liberty/sky130 liberty/left_out/sky130 liberty/older/sky130 build/liberty/sky130

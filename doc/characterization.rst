@@ -1257,9 +1257,11 @@ two different internal nodes of its subcircuit in the netlist.
 CI budget
 ---------
 
-The CI sample is every cell at sensor_sleep, and clock_buffer and dlxtp_1 at tt_025C_1v80 as well, each
-without the constraint kinds of ``LEAVE_OUT``. ``[[rebuilt]]`` of the main configuration names exactly
-those seven files: the sensor_sleep folder as a whole and the two tt_025C_1v80 libraries by name. The older
+The CI sample is every cell at sensor_sleep, without the constraint kinds of ``LEAVE_OUT``.
+``[[rebuilt]]`` of the main configuration names exactly those five files, the sensor_sleep folder as a
+whole. clock_buffer and dlxtp_1 at tt_025C_1v80 left the sample when tg_latch's setup and hold and
+storage_6t's hold were written at sensor_sleep on its 12-point index, the first to give way as the design
+asks; the figures below are those of commit af65ee4, whose sample still held them. The older
 configuration's ``[[rebuilt]]`` names dlxtp_1's older-set library at ff_n40C_1v95, which CI rebuilds as
 well. ``make between-sample`` runs every table of the rebuilt sample at its cell centres. The figures below
 come from ``bash .ci/run`` on a clean clone of commit af65ee4 with an empty HOME, limited to two cores with
