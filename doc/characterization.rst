@@ -827,9 +827,11 @@ Eight kinds stay left out, each for a reason that a run measured:
   the two bend. sensor_sleep is in the CI sample, so every constraint table written there is characterized
   again in every CI run (section CI budget). On the present index dlxtp_1's setup and hold there took 31.7
   core-minutes.
-- dlxtp_1 at sensor_coldstart. Its rows give the figures of ``make left-out`` at commit 1a80c76, on a
-  10-point index, with a bisection that stopped at 0.5 % of the relaxed data-to-output delay, wider than
-  the bound at that corner.
+- dlxtp_1 at sensor_coldstart. Its rows give the check on the present index: the setup misses by 12.0
+  times the bound and the hold by 9.3 times, most of it at the midpoints from GATE 4.364 to 11.81 ns. At
+  D 0.03 ns the setup falls from 2804.0 ps at GATE 7.179 ns to 1616.3 ps at 8 ns, 712.3 ps at 9.208 ns
+  and -992.9 ps at 11.81 ns, steepest just past 7.179 ns. dlxtp_1's setup and hold there took 163.9
+  core-minutes to characterize on the present index.
 - tg_latch at sensor_coldstart. Its setup misses by 2.2 times the bound where it turns: at D 0.03 ns it
   lies at 889.1, 890.1, 940.8 and 1238.0 ps for GATE 0.9799, 1.1, 1.257 and 1.612 ns. Its hold misses by
   18.5 times where it crosses zero, along a line across the table, and the limit falls to its 2 ps floor.
@@ -844,11 +846,13 @@ Eight kinds stay left out, each for a reason that a run measured:
   the BL edge to about a tenth of VDD, and on the slower edge past ``HOLD_EXCURSION``, so the hold rule
   fails every probe until WL has begun to close.
 
-The figures of tg_latch's runs come from the constraint bench of commit fa6d3d0, and those of
-storage_6t's step from that of commit c931525, each run at those slews by a study script that is not
-committed. The specification allows one wider figure for a class of arcs, at most twice the bound (10 %
-or 4 ps), where a run measures the reason. It is not taken: the worst points of storage_6t's two rows lie
-5.7 and 4.2 ps from the bench, past even that figure, and the other rows further still.
+The figures of dlxtp_1's and tg_latch's runs at sensor_coldstart come from the constraint bench of commit
+fa6d3d0, and those of storage_6t's step from that of commit c931525, each run at those slews by a study
+script that is not committed. The core-minutes of dlxtp_1 come from ``piqrit characterize`` of commit
+fa6d3d0 on a machine that ran other simulations beside it. The specification allows one wider figure for
+a class of arcs, at most twice the bound (10 % or 4 ps), where a run measures the reason. It is not taken:
+the worst points of storage_6t's two rows lie 5.7 and 4.2 ps from the bench, past even that figure, and
+the other rows further still.
 
 The written libraries keep every delay and transition table and every pulse width. They keep the setup
 and hold of dlxtp_1 at sensor_burst, tt_025C_1v80 and ff_n40C_1v95, those of tg_latch at every corner but
@@ -1261,15 +1265,14 @@ The CI sample is every cell at sensor_sleep, without the constraint kinds of ``L
 ``[[rebuilt]]`` of the main configuration names exactly those five files, the sensor_sleep folder as a
 whole. clock_buffer and dlxtp_1 at tt_025C_1v80 left the sample when tg_latch's setup and hold and
 storage_6t's hold were written at sensor_sleep on its 12-point index, the first to give way as the design
-asks; the figures below are those of commit af65ee4, whose sample still held them. The older
-configuration's ``[[rebuilt]]`` names dlxtp_1's older-set library at ff_n40C_1v95, which CI rebuilds as
-well. ``make between-sample`` runs every table of the rebuilt sample at its cell centres. The figures below
-come from ``bash .ci/run`` on a clean clone of commit af65ee4 with an empty HOME, limited to two cores with
-``taskset -c 0,1`` on a machine that ran other simulations on its other cores, and are read from the seconds
-that .ci/run prints on every line. The whole run took 2388 s of the 60 minutes allowed, against 1564 s at
-commit 570668e, where dlxtp_1 at tt_025C_1v80 carried no setup or hold. The sample's seven cell-corners ran
-19 207 transients, 14 132 of them dlxtp_1's at tt_025C_1v80 (its setup and hold on a 15 by 15 index), and
-the check between grid points ran 3668 points.
+asks; at commit af65ee4 their rebuild took 743 s of a run of 2388 s. The older configuration's
+``[[rebuilt]]`` names dlxtp_1's older-set library at ff_n40C_1v95, which CI rebuilds as well. ``make
+between-sample`` runs every table of the rebuilt sample at its cell centres. The figures below come from
+``bash .ci/run`` on a clean clone of commit 8ca02eb with an empty HOME, limited to two cores with
+``taskset -c 0,1`` on a machine that ran other simulations on its other cores, and are read from the
+seconds that .ci/run prints on every line. The whole run took 2283 s of the 60 minutes allowed. The
+sample's five cell-corners ran 20 904 transients, 19 462 of them tg_latch's and storage_6t's, and the
+check between grid points ran 3696 points.
 
 .. list-table::
    :header-rows: 1
@@ -1277,23 +1280,21 @@ the check between grid points ran 3668 points.
    * - CI step
      - time on 2 cores (s)
    * - system packages, tool check, Python set-up and extraction
-     - 48
-   * - unit tests (1263)
-     - 612
-   * - sample rebuild of clock_buffer and dlxtp_1 at sensor_sleep and tt_025C_1v80
-     - 743
-   * - sample rebuild of tg_latch, keeper_latch and storage_6t at sensor_sleep
-     - 173
+     - 49
+   * - unit tests (1263 passed, 9 expected failures)
+     - 879
+   * - sample rebuild of every cell at sensor_sleep
+     - 701
    * - ``piqrit limits`` and ``signoff run`` of the main configuration, whole, at six corners
-     - 28
+     - 32
    * - dlxtp_1 at ff_n40C_1v95 on the older model set, without constraint tables
-     - 79
+     - 95
    * - reference runs of both kit configurations and ``piqrit anchors``
-     - 7
+     - 8
    * - ``piqrit replay`` of the older-set library
-     - 15
+     - 20
    * - ``piqrit between --centres`` of the rebuilt sample
-     - 682
+     - 498
    * - pending list
      - under 1
 
@@ -1312,18 +1313,12 @@ the check between grid points ran 3668 points.
      - 0.04
      - 0.06
      - 0.2
-   * - clock_buffer
-     - tt_025C_1v80
-     - 73
-     - 0.03
-     - 0.05
-     - 0.2
    * - tg_latch
      - sensor_sleep
-     - 639
-     - 0.55
-     - 0.86
-     - 1.8
+     - 9618
+     - 4.44
+     - 6.59
+     - 13.2
    * - keeper_latch
      - sensor_sleep
      - 781
@@ -1332,22 +1327,16 @@ the check between grid points ran 3668 points.
      - 1.5
    * - storage_6t
      - sensor_sleep
-     - 2921
-     - 0.94
-     - 1.58
-     - 2.4
+     - 9844
+     - 2.81
+     - 4.53
+     - 5.6
    * - sky130_fd_sc_hd__dlxtp_1
      - sensor_sleep
      - 586
      - 0.55
      - 0.91
-     - 2.5
-   * - sky130_fd_sc_hd__dlxtp_1
-     - tt_025C_1v80
-     - 14132
-     - 3.68
-     - 8.79
-     - 21.8
+     - 2.4
 
 In that run ``piqrit anchors`` gave dlxtp_1 6.31 % at tt_025C_1v80 and 18.35 % at ff_n40C_1v95 on the
 combined set, 5.70 % at ff_n40C_1v95 on the older set, and 10.81 % at ss_n40C_1v28, where the anchor is
