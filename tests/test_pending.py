@@ -3,6 +3,9 @@ import re
 import pytest
 
 from piqrit import pending
+from piqrit.between import read_tables
+from piqrit.characterize.cells import find_cell
+from piqrit.characterize.run import constraint_kinds
 from conftest import CASES, ROOT
 
 
@@ -57,23 +60,16 @@ def test_left_out_tables_are_those_of_the_pending_list():
     assert makefile_list("LEAVE_OUT") == listed
 
 
-CONSTRAINT_TIMING_TYPES = {"setup": "setup_falling", "hold": "hold_falling"}
-
-
-def written_kinds(library):
-    types = set(re.findall(r'timing_type : "(\w+)"', library.read_text()))
-    return {kind for kind, timing_type in CONSTRAINT_TIMING_TYPES.items() if timing_type in types}
-
-
 def test_written_setup_and_hold_are_those_not_left_out():
     # a latch's library at a corner carries its setup and hold unless a piqrit:left_out row stands for them
     left_out = makefile_list("LEAVE_OUT")
     checked = 0
     for library in sorted((ROOT / "liberty" / "sky130").glob("*/*.lib")):
-        corner, cell = library.parent.name, library.stem
-        if cell not in ("tg_latch", "storage_6t", "sky130_fd_sc_hd__dlxtp_1"):
+        corner, cell = library.parent.name, find_cell(library.stem)
+        kinds = {kind for kind in constraint_kinds(cell) if kind in ("setup", "hold")}
+        if not kinds:
             continue
-        expected = {kind for kind in CONSTRAINT_TIMING_TYPES if f"{cell}/{corner}/{kind}" not in left_out}
-        assert written_kinds(library) == expected, library
+        written = {table.kind for table in read_tables(library, cell)} & {"setup", "hold"}
+        assert written == {kind for kind in kinds if f"{cell.name}/{corner}/{kind}" not in left_out}, library
         checked += 1
     assert checked == 17
